@@ -1,0 +1,89 @@
+# flow/check.tcl -- every row of the spec against what was measured.
+#   tclsh flow/check.tcl [-build dir] [-rows {name ...}] [-kit k]
+#   tclsh flow/check.tcl -unmet 1      print the unmet list only
+# A binding row that is not met fails, unless it stands in the unmet list
+# (spec/unmet.tcl); a listed row that is met fails too, until it is taken
+# off. Stretch rows are printed and gate nothing. Exit 1 on any failure.
+
+source [file join [file dirname [info script]] lib.tcl]
+namespace eval check {}
+
+# One record a (row kit view corner): the value and its judgement; a value
+# never written is "none" (not measured).
+proc check::points {build row kit} {
+    set out {}
+    foreach p [flow::row_points $row $kit] {
+        lassign $p view corner
+        set r [flow::read_results [flow::results_file $build $kit $row $view $corner]]
+        set fig [spec::get $row -figure]
+        set v [expr {[dict exists $r $fig] ? [dict get $r $fig] : "none"}]
+        set j [expr {$v eq "none" ? "none" : [spec::judge $row $v]}]
+        lappend out [list $view $corner $v $j]
+    }
+    return $out
+}
+
+# met, missed or unmeasured, over all points of a row.
+proc check::status {points} {
+    set js [lmap p $points { lindex $p 3 }]
+    if {"miss" in $js} { return missed }
+    if {"none" in $js} { return unmeasured }
+    return met
+}
+
+# The verdict of a row: PASS, FAIL, UNMET (listed and not met) or STRETCH.
+proc check::verdict {row kit status} {
+    if {[spec::get $row -kind] eq "stretch"} { return STRETCH }
+    set listed [spec::is_unmet $row $kit]
+    if {$status eq "met"} { return [expr {$listed ? "FAIL" : "PASS"}] }
+    return [expr {$listed ? "UNMET" : "FAIL"}]
+}
+
+proc check::run {build rows kits} {
+    set fails 0
+    set lines {}
+    # Every entry of the unmet list must name a row of the table.
+    dict for {key reason} $spec::unmet {
+        lassign $key row kit
+        if {![dict exists $spec::rows $row] || $kit ni [spec::get $row -kits]} {
+            lappend lines "FAIL    unmet list names no row: $row $kit"; incr fails
+        }
+    }
+    foreach row $rows {
+        foreach kit [spec::get $row -kits] {
+            if {[llength $kits] && $kit ni $kits} continue
+            set pts [check::points $build $row $kit]
+            set st [check::status $pts]
+            set v [check::verdict $row $kit $st]
+            if {$v eq "FAIL"} { incr fails }
+            set shown [lmap p $pts { lassign $p view corner val j; format %s/%s=%s%s $view $corner [spec::show $row $val] [expr {$j eq "miss" ? "!" : ""}] }]
+            set given [spec::given_text $row]
+            set lim [spec::limit_text $row]
+            if {$given ne ""} { append lim " (given: $given)" }
+            lappend lines [format "%-7s %-18s %-6s %-10s %-28s %s" $v $row $kit $st $lim [join $shown " "]]
+        }
+    }
+    return [list $fails $lines]
+}
+
+proc check::unmet_list {} {
+    set lines [list "Unmet list ([dict size $spec::unmet] rows; no release while it holds one):"]
+    dict for {key reason} $spec::unmet {
+        lassign $key row kit
+        set lim [expr {[dict exists $spec::rows $row] ? [spec::limit_text $row] : "?"}]
+        lappend lines [format "  %-14s %-6s %-16s %s" $row $kit $lim $reason]
+    }
+    return $lines
+}
+
+flow::main {
+    set o [flow::options $argv [dict create build [file join $flow::top build] rows {} kit {} unmet 0]]
+    if {[dict get $o unmet]} { puts [join [check::unmet_list] \n]; exit 0 }
+    set rows [dict get $o rows]
+    if {$rows eq ""} { set rows [dict keys $spec::rows] }
+    lassign [check::run [file normalize [dict get $o build]] $rows [dict get $o kit]] fails lines
+    puts [join $lines \n]
+    puts [join [check::unmet_list] \n]
+    puts "spec check: $fails failing row(s)"
+    exit [expr {$fails ? 1 : 0}]
+}

@@ -1,0 +1,163 @@
+# flow/datasheet.tcl -- the block's datasheet from the measured figures.
+#   tclsh flow/datasheet.tcl -kit sky130 -block latch [-build dir] [-out reports] [-png 1]
+# Writes <out>/<block>-<kit>.md (and the layout PNG). Every number comes
+# from a results file of the flow; nothing is typed here.
+
+source [file join [file dirname [info script]] lib.tcl]
+source [file join [file dirname [info script]] check.tcl]
+source [file join [file dirname [info script]] plot.tcl]
+namespace eval ds {}
+
+# Waveform columns of the decide bench at one view and corner.
+proc ds::wave {view corner} {
+    set f [file join [flow::dir sim $view $corner] wave.txt]
+    set rows {}
+    if {![file exists $f]} { return {} }
+    set ch [open $f]; gets $ch
+    while {[gets $ch line] >= 0} { if {[llength $line] == 5} { lappend rows $line } }
+    close $ch
+    return $rows
+}
+
+# The first decision (+1 LSB) at tt: clock, outp and outn of both views,
+# from 0.2 ns before the clock edge to 1.8 ns after it.
+proc ds::decision_plot {file} {
+    set T [bench::c tclk]
+    set vdd [flow::corner_value tt vdd]
+    set p [plot::new 480 240 -0.2 1.8 0 $vdd 0.2 [expr {$vdd/4}]]
+    foreach {view cp cn} {sch blue red pex green orange} {
+        set xs {}; set ps {}; set ns {}; set cs {}
+        foreach r [ds::wave $view tt] {
+            lassign $r t clk op on
+            set x [expr {($t - $T/2)*1e9}]
+            if {$x < -0.2 || $x > 1.8} continue
+            lappend xs $x; lappend ps $op; lappend ns $on; lappend cs $clk
+        }
+        if {$view eq "sch"} { plot::curve $p black $xs $cs }
+        plot::curve $p $cp $xs $ps
+        plot::curve $p $cn $xs $ns
+    }
+    plot::write $p $file
+}
+
+# Offsets of the 30-run MC, both views, 1 mV bins from -25 to +25 mV.
+proc ds::offset_plot {file} {
+    set p [plot::new 480 200 -25 25 0 10 5 2]
+    foreach {view colour} {sch blue pex green} {
+        set s [flow::read_results [file join [flow::dir mc $view ramp n30] samples.tcl]]
+        plot::histogram $p $colour [lmap v [dict values $s] { expr {$v*1e3} }] 1
+    }
+    plot::write $p $file
+}
+
+proc ds::results {args} { flow::read_results [file join [flow::dir {*}$args] results.tcl] }
+proc ds::fmt {row v} { expr {[string is double -strict $v] ? [spec::show $row $v] : $v} }
+
+# Devices of the LVS netlist: name, model, W, L, terminals.
+proc ds::devices {} {
+    set lvs [file join [flow::dir netlist] [flow::opt block]_lvs.spice]
+    set out {}
+    foreach line [split [flow::slurp $lvs] \n] {
+        if {[regexp -nocase {^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+L=(\S+)\s+W=(\S+)} $line -> n d g s b m l w]} {
+            lappend out "| $n | [regsub {^.*__} $m {}] | $w | $l | $d | $g | $s | $b |"
+        }
+    }
+    return $out
+}
+
+proc ds::figure_table {} {
+    set kit [flow::opt kit]
+    set pvt [spec::pvt_corners $kit]
+    set head "| row | limit |"
+    set rule "|---|---|"
+    foreach v {sch pex} { foreach c $pvt { append head " $v $c |"; append rule "---|" } }
+    append head " verdict |"; append rule "---|"
+    set out [list $head $rule]
+    lassign [check::run [flow::opt build] [spec::rows [list -block [flow::opt block] -corners pvt]] $kit] fails lines
+    foreach row [spec::rows [list -block [flow::opt block] -corners pvt]] {
+        set lim "[spec::limit_text $row]"
+        if {[spec::given_text $row] ne ""} { append lim " (given [spec::given_text $row])" }
+        set cells {}
+        foreach p [check::points [flow::opt build] $row $kit] {
+            lassign $p view corner v j
+            lappend cells "[ds::fmt $row $v][expr {$j eq "miss" ? " **miss**" : ""}]"
+        }
+        set verdict [lindex [lsearch -inline -regexp $lines "^\\S+\\s+$row\\s"] 0]
+        lappend out "| $row | $lim | [join $cells { | }] | $verdict |"
+    }
+    return $out
+}
+
+proc ds::mc_table {runs} {
+    set kit [flow::opt kit]
+    set out [list "| view | runs | seed | mean | sigma | limits |" "|---|---|---|---|---|---|"]
+    foreach view {sch pex} {
+        set r [flow::read_results [file join [flow::opt build] $kit [flow::opt block] mc $view ramp n$runs results.tcl]]
+        if {![dict size $r]} continue
+        lappend out "| $view | [dict get $r runs] | [dict get $r seed] | [ds::fmt latch_offset_mean [dict get $r offset_mean]] mV | [ds::fmt latch_offset_sigma [dict get $r offset_sigma]] mV | mean [spec::limit_text latch_offset_mean], sigma [spec::limit_text latch_offset_sigma] |"
+    }
+    return $out
+}
+
+proc ds::signoff_table {} {
+    set drc [ds::results drc]; set lvs [ds::results lvs]; set ring [ds::results ring]
+    set g {{d k} { expr {[dict exists $d $k] ? [dict get $d $k] : "none"} }}
+    list "| check | result | limit |" "|---|---|---|" \
+        "| Magic DRC, [kit::get magic_drc_style] | [apply $g $drc magic_errors] errors | [spec::limit_text latch_drc_magic] |" \
+        "| KLayout DRC, sky130A_mr.drc (feol, beol, offgrid) | [apply $g $drc klayout_errors] errors | [spec::limit_text latch_drc_klayout] |" \
+        "| LVS, netgen against the xschem netlist | [apply $g $lvs mismatches] differences (unique match [apply $g $lvs unique], property errors [apply $g $lvs property_errors], pins differing [apply $g $lvs pin_diff]) | [spec::limit_text latch_lvs] |" \
+        "| Guard ring, Magic layer check | [apply $g $ring open_gates] of [apply $g $ring gates] gates outside a closed tap ring | [spec::limit_text latch_ring] |"
+}
+
+proc ds::corner_table {} {
+    set out [list "| corner | FET | R | C | T (C) | VDD (V) | extraction |" "|---|---|---|---|---|---|---|"]
+    foreach c [spec::corner_names [flow::opt kit]] {
+        set d [spec::corner_of [flow::opt kit] $c]
+        lappend out "| $c | [dict get $d -fet][expr {[dict get $d -mismatch] ? " + mismatch" : ""}] | [dict get $d -res] | [dict get $d -cap] | [dict get $d -temp] | [dict get $d -vdd] | [dict get $d -rc]: [kit::extract_style [dict get $d -rc]] |"
+    }
+    return $out
+}
+
+flow::main {
+    flow::setup $argv [dict create out [file join $flow::top reports] png 1]
+    set kit [flow::opt kit]; set block [flow::opt block]
+    source [file join $flow::top benches $block bench.tcl]
+    set out [file normalize [flow::opt out]]
+    file mkdir $out
+    set name $block-$kit
+    set png $name-layout.png
+    if {[flow::opt png]} {
+        ds::decision_plot [file join $out $name-decision.png]
+        ds::offset_plot [file join $out $name-offset.png]
+        flow::run [flow::dir layout] png.log klayout -zz -r [file join $flow::top flow layout_png.py] \
+            -rd gds=[file join [flow::dir layout] $block.gds] -rd png=[file join $out $png] -rd cell=$block
+    }
+    set md {}
+    lappend md "# Comparator latch on $kit -- datasheet" ""
+    lappend md "Made by `make datasheet KIT=$kit BLOCK=$block` from the flow's result files; no figure here is typed by hand." ""
+    lappend md "StrongARM dynamic latch of the disar-rc SAR comparator: clocked NMOS tail, NMOS input pair, cross-coupled inverters, PMOS reset on both outputs and both internal nodes, inside a closed p-tap guard ring. inp > inn keeps outp high and pulls outn low. Schematic: `xschem/$kit/$block.sch`; layout: `layout/$kit/$block.tcl`." ""
+    lappend md "## Figures at each corner" ""
+    lappend md "Bench `benches/$block/decide.cir`: +-[expr {[bench::c vid]*1e3}] mV differential input at [bench::c vcm] V common mode, [expr {[bench::c cload]*1e15}] fF on each output, [expr {[bench::c tclk]*1e9}] ns clock. sch: xschem netlist; pex: Magic R+C extraction at the corner's extraction corner." ""
+    lappend md {*}[ds::figure_table] ""
+    lappend md "!\[first decision at tt\]($name-decision.png)" ""
+    lappend md "First decision at tt, +1 LSB: clock (black), outp and outn of the schematic (blue, red) and of the extraction (green, orange). x: -0.2 to 1.8 ns from the clock's rising edge, 0.2 ns a grid line; y: 0 to VDD, VDD/4 a grid line." ""
+    lappend md "## Input offset, mismatch Monte Carlo at tt" ""
+    lappend md "Bench `benches/$block/offset.cir` with `offset_ramp.ctl`: a slow differential ramp of +-[expr {[bench::c ramp_span]*1e3}] mV over [bench::c ramp_cycles] decisions ([format %.2f [expr {2e3*[bench::c ramp_span]/[bench::c ramp_cycles]}]] mV a step); sample i uses seed [bench::c mc_seed] + i." ""
+    lappend md {*}[ds::mc_table 30] ""
+    lappend md "!\[offsets\]($name-offset.png)" ""
+    lappend md "Offsets of the 30 runs, schematic (blue) and extraction (green), stacked in 1 mV bins. x: -25 to +25 mV, 5 mV a grid line; y: 0 to 10 runs, 2 a grid line." ""
+    lappend md "<!-- mc300 -->"
+    set r300 [ds::mc_table 300]
+    if {[llength $r300] > 2} { lappend md "300 runs (`make mc`):" "" {*}$r300 "" }
+    lappend md "<!-- /mc300 -->" ""
+    lappend md "## Sign-off" ""
+    lappend md {*}[ds::signoff_table] ""
+    lappend md "## Corners" ""
+    lappend md {*}[ds::corner_table] ""
+    lappend md "## Devices" ""
+    lappend md "| device | model | W (um) | L (um) | D | G | S | B |" "|---|---|---|---|---|---|---|---|" {*}[ds::devices] ""
+    lappend md "## Layout" "" "!\[layout\]($png)" ""
+    flow::spit [file join $out $name.md] [join $md \n]
+    puts [join [ds::figure_table] \n]
+    puts "datasheet: [file join $out $name.md]"
+}

@@ -1,0 +1,73 @@
+# flow/layout.tcl -- draw the block's layout in Magic and write it out.
+#   tclsh flow/layout.tcl -kit sky130 -block latch [-build dir] [-patch file.tcl]
+# One Magic session sources layout/<kit>/<block>.tcl, draws the cell
+# (layout::draw returns the anchors dict), sources the patch if one is given
+# (a planted fault: it sees the Tcl variable `anchors`), then saves
+# <block>.mag and <block>.gds in build/<kit>/<block>/layout/ and writes
+# anchors.tcl there (`set anchors {...}`, microns) for the tests.
+
+source [file join [file dirname [info script]] lib.tcl]
+
+flow::main {
+    flow::setup $argv {patch {}}
+    set kit [flow::opt kit]; set block [flow::opt block]
+    set script [file join $flow::top layout $kit $block.tcl]
+    if {![file exists $script]} { error "no layout script $script" }
+    set patch [flow::opt patch]
+    if {$patch ne ""} {
+        set patch [file normalize $patch]
+        if {![file exists $patch]} { error "no patch file $patch" }
+    }
+    set dir [flow::dir layout]
+    # Magic loads an existing <block>.mag from its folder instead of making
+    # a new cell: clear the outputs of an earlier run first.
+    foreach f [list $block.mag $block.gds anchors.tcl results.tcl] { file delete -force [file join $dir $f] }
+
+    # The Magic script: values first (as Tcl words), then the fixed body.
+    set vars ""
+    foreach {k v} [list kittcl [file join $flow::top kits kit.tcl] kit $kit script $script \
+                       block $block patch $patch dir $dir] {
+        append vars [list set $k $v] \n
+    }
+    set body $vars
+    append body {
+        source $kittcl
+        kit::load $kit
+        source $script
+        units internal
+        load $block -quiet
+        if {[cellname list self] ne $block} { error "edit cell is [cellname list self], not $block" }
+        # A new cell is empty: anything else was found on Magic's library path.
+        select top cell
+        if {[box values] ne {0 0 1 1}} { error "a cell $block already exists on Magic's path" }
+        select clear
+        set anchors [layout::draw]
+        if {$patch ne ""} {
+            puts "PATCH: $patch"
+            source $patch
+        }
+        # Size from the saved geometry (after any patch).
+        select top cell
+        units internal
+        set grid [kit::get grid_um]
+        puts "BBOX-UM [lmap v [box values] {expr {$v * $grid}}]"
+        # Magic runs in $dir; a path in `save` would become the cell's name.
+        save $block
+        gds write $block.gds
+        set f [open [file join $dir anchors.tcl] w]
+        puts $f "# Anchors of $block (microns): named boxes the fault patches use."
+        puts $f [list set anchors $anchors]
+        close $f
+    }
+    set log [flow::magic $dir layout $body]
+    foreach f [list $block.mag $block.gds anchors.tcl] {
+        if {![file exists [file join $dir $f]]} { error "layout: Magic wrote no $f (see $dir/layout.log)" }
+    }
+    if {![regexp {BBOX-UM ([-0-9.e]+) ([-0-9.e]+) ([-0-9.e]+) ([-0-9.e]+)} $log -> x1 y1 x2 y2]} {
+        error "layout: no cell size in $dir/layout.log"
+    }
+    set w [format %.3f [expr {$x2 - $x1}]]; set h [format %.3f [expr {$y2 - $y1}]]
+    flow::write_results [file join $dir results.tcl] [dict create width_um $w height_um $h \
+        area_um2 [format %.2f [expr {$w * $h}]] patch [expr {$patch eq "" ? "none" : [file tail $patch]}]]
+    puts "layout: $dir/$block.mag $dir/$block.gds (${w} x ${h} um)[expr {$patch ne "" ? " patch [file tail $patch]" : ""}]"
+}

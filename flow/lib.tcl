@@ -1,0 +1,216 @@
+# flow/lib.tcl -- what every sign-off script shares: options, run folders,
+# result files, and running a tool whose exit code means nothing.
+
+namespace eval flow {
+    variable top [file normalize [file join [file dirname [info script]] ..]]
+    variable opt [dict create]
+}
+source [file join $flow::top kits kit.tcl]
+source [file join $flow::top spec spec.tcl]
+
+# Parse "-key value" pairs over defaults; unknown keys are an error.
+proc flow::options {argv defaults} {
+    set o $defaults
+    foreach {k v} $argv {
+        set k [string trimleft $k -]
+        if {![dict exists $defaults $k]} { error "unknown option -$k (have: [dict keys $defaults])" }
+        dict set o $k $v
+    }
+    return $o
+}
+
+# Common start of every flow script: options, the kit, the build folder.
+# -build is the run folder of this worker (tests give each its own).
+proc flow::setup {argv {more {}}} {
+    variable opt
+    variable top
+    set opt [flow::options $argv [dict merge [dict create kit sky130 block latch \
+                  build [file join $top build]] $more]]
+    dict set opt build [file normalize [dict get $opt build]]
+    kit::load [dict get $opt kit]
+    return $opt
+}
+proc flow::opt {key} { dict get $flow::opt $key }
+
+# build/<kit>/<block>/<step...>, created on demand.
+proc flow::dir {args} {
+    set d [file join [flow::opt build] [flow::opt kit] [flow::opt block] {*}$args]
+    file mkdir $d
+    return $d
+}
+
+# Results are plain "key value" lines, one figure a line, sorted by key.
+proc flow::write_results {file values} {
+    set f [open $file w]
+    foreach k [lsort [dict keys $values]] { puts $f [list $k [dict get $values $k]] }
+    close $f
+}
+proc flow::read_results {file} {
+    if {![file exists $file]} { return {} }
+    set f [open $file]; set d [dict create]
+    foreach line [split [read $f] \n] {
+        if {[string trim $line] ne ""} { dict set d [lindex $line 0] [lindex $line 1] }
+    }
+    close $f
+    return $d
+}
+
+proc flow::slurp {file} { set f [open $file]; set t [read $f]; close $f; return $t }
+proc flow::spit {file text} { set f [open $file w]; puts -nonewline $f $text; close $f }
+
+# Fill @KEY@ fields of a template.
+proc flow::render {text values} {
+    set map {}
+    dict for {k v} $values { lappend map @$k@ $v }
+    set out [string map $map $text]
+    if {[regexp {@[A-Z_]+@} $out hole]} { error "template field $hole not filled" }
+    return $out
+}
+
+# Run a command in a folder with stdout and stderr to a log; return the log.
+# The exit code is kept in the log's last line but never decides a pass.
+proc flow::run {dir log args} {
+    set logf [file join $dir $log]
+    set rc [catch {exec -ignorestderr sh -c {cd "$1" && shift && exec "$@" >"$0" 2>&1 </dev/null} $logf $dir {*}$args} err]
+    set text [expr {[file exists $logf] ? [flow::slurp $logf] : ""}]
+    return $text
+}
+
+# Run a Tcl script in Magic (batch, kit's magicrc). Magic exits 0 even when a
+# script dies, so the wrapper prints a marker only after the body finished.
+proc flow::magic {dir name body} {
+    set wrapper [file join $dir $name.magic.tcl]
+    flow::spit $wrapper "if {\[catch {\n$body\n} err\]} {\n puts \"FLOW-ERROR: \$err\"\n puts \$::errorInfo\n exit 1\n}\nputs FLOW-DONE\nexit 0\n"
+    set log [flow::run $dir $name.log magic -dnull -noconsole -rcfile [kit::get magicrc] $wrapper]
+    if {![regexp {(?n)^FLOW-DONE$} $log]} {
+        error "magic $name did not finish (see [file join $dir $name.log]): [lindex [regexp -inline {FLOW-ERROR: [^\n]*} $log] 0]"
+    }
+    return $log
+}
+
+# ngspice in batch, one thread (the deck sets num_threads=1), the kit's
+# spiceinit copied beside the deck.
+proc flow::ngspice {dir deck {interactive 0}} {
+    file copy -force [kit::get spiceinit] [file join $dir .spiceinit]
+    set log [file rootname [file tail $deck]].log
+    if {$interactive} {
+        return [flow::run $dir $log ngspice [file tail $deck]]
+    }
+    return [flow::run $dir $log ngspice -b [file tail $deck]]
+}
+
+# A script's main body: any error ends the process with code 1 and a
+# message. A script sourced by another (a test reusing its procs) skips it.
+proc flow::main {body} {
+    if {[file normalize [info script]] ne [file normalize $::argv0]} return
+    if {[catch {uplevel #0 $body} err]} {
+        puts stderr "error: $err"
+        exit 1
+    }
+}
+
+# Run jobs, at most $n at a time. Each job is {dir log cmd...}; stdout and
+# stderr go to dir/log. Returns when all have ended.
+proc flow::parallel {n jobs} {
+    variable pool_running 0
+    variable pool_done 0
+    set total [llength $jobs]
+    set queue $jobs
+    while {$flow::pool_done < $total} {
+        while {$flow::pool_running < $n && [llength $queue]} {
+            set job [lindex $queue 0]; set queue [lrange $queue 1 end]
+            lassign $job dir log
+            set cmd [lrange $job 2 end]
+            set chan [open |[list sh -c {cd "$1" && shift && exec "$@" >"$0" 2>&1 </dev/null} \
+                              [file join $dir $log] $dir {*}$cmd] r]
+            fconfigure $chan -blocking 0
+            fileevent $chan readable [list flow::pool_reap $chan]
+            incr flow::pool_running
+        }
+        vwait flow::pool_done
+    }
+}
+proc flow::pool_reap {chan} {
+    read $chan
+    if {[eof $chan]} {
+        fconfigure $chan -blocking 1
+        catch {close $chan}
+        incr flow::pool_running -1
+        incr flow::pool_done
+    }
+}
+
+# The netlist a bench simulates: the schematic's, or the extraction at the
+# corner's RC corner.
+proc flow::dut {view corner} {
+    set block [flow::opt block]
+    switch -- $view {
+        sch { set f [file join [flow::opt build] [flow::opt kit] $block netlist $block.spice] }
+        pex {
+            set rc [dict get [spec::corner_of [flow::opt kit] $corner] -rc]
+            set f [file join [flow::opt build] [flow::opt kit] $block pex $rc $block.spice]
+        }
+        default { error "unknown view '$view' (sch or pex)" }
+    }
+    if {![file exists $f]} { error "no $view netlist $f: run the step that makes it first" }
+    return [file normalize $f]
+}
+
+# The instance line of the block in a bench: the bench's nets carry the pin
+# names, and the order is read from the netlist's own .subckt line (xschem
+# and Magic order ports differently).
+proc flow::instance {name dutfile} {
+    set block [flow::opt block]
+    set text [string map {"\n+" " "} [flow::slurp $dutfile]]
+    if {![regexp -nocase -line "^\\.subckt\\s+$block\\s+(\[^\\n\]*)$" $text -> pins]} {
+        error "no .subckt $block in $dutfile"
+    }
+    set pins [lsearch -all -inline -not -regexp $pins {=}]
+    return "$name [join $pins] $block"
+}
+
+# SPICE lines for a corner of the spec: models, temperature, supply value.
+proc flow::corner_lines {corner} {
+    set c [spec::corner_of [flow::opt kit] $corner]
+    return [kit::model_lines [dict get $c -fet] [dict get $c -res] [dict get $c -cap] [dict get $c -mismatch]]
+}
+proc flow::corner_value {corner key} { dict get [spec::corner_of [flow::opt kit] $corner] -$key }
+
+# Values printed by ngspice `meas` ("name = value ...") in a log, as a dict.
+proc flow::meas_values {log} {
+    set d [dict create]
+    foreach {- k v} [regexp -all -inline -line {^(\w+)\s+=\s+([-+0-9.eE]+)} $log] {
+        dict set d [string tolower $k] $v
+    }
+    return $d
+}
+
+# The kit's PVT corners (the mismatch corner runs only in flow/mc.tcl).
+proc flow::pvt_corners {} { spec::pvt_corners [flow::opt kit] }
+proc flow::mc_corner {} { spec::mc_corner [flow::opt kit] }
+
+# Where the results a row is judged on are written, by the kind of row:
+# PVT benches under sim/<view>/<corner>, the mismatch MC (30 runs, ramp)
+# under mc/<view>/ramp/n30, layout checks under <bench>/.
+proc flow::results_file {build kit row view corner} {
+    set block [spec::get $row -block]
+    set base [file join $build $kit $block]
+    switch -- [spec::get $row -corners] {
+        pvt     { return [file join $base sim $view $corner results.tcl] }
+        mc      { return [file join $base mc $view ramp n30 results.tcl] }
+        none    { return [file join $base [spec::get $row -bench] results.tcl] }
+    }
+    error "row $row: unknown -corners [spec::get $row -corners]"
+}
+
+# The (view corner) pairs a row is measured at for a kit.
+proc flow::row_points {row kit} {
+    set corners [switch -- [spec::get $row -corners] {
+        pvt  { spec::pvt_corners $kit }
+        mc   { spec::mc_corner $kit }
+        none { list - }
+    }]
+    set out {}
+    foreach v [spec::get $row -views] { foreach c $corners { lappend out [list $v $c] } }
+    return $out
+}

@@ -1,0 +1,31 @@
+# flow/netlist.tcl -- xschem schematic -> simulation and LVS netlists.
+#   tclsh flow/netlist.tcl -kit sky130 -block latch [-sch file.sch] [-build dir]
+# Writes build/<kit>/<block>/netlist/<block>.spice (simulation, with a
+# .subckt) and <block>_lvs.spice. xschem exits 0 on a missing symbol, so the
+# netlist text is read for it.
+
+source [file join [file dirname [info script]] lib.tcl]
+namespace eval netlist {}
+
+proc netlist::xschem {sch dir out tclset} {
+    flow::run $dir [file rootname $out].log xschem -n -s -q -x --rcfile [kit::get xschemrc] \
+        --tcl $tclset -o $dir -N $out $sch
+    set f [file join $dir $out]
+    if {![file exists $f]} { error "xschem wrote no $out (see [file join $dir [file rootname $out].log])" }
+    set text [flow::slurp $f]
+    if {[regexp {IS MISSING} $text]} { error "xschem: a symbol is missing in $sch" }
+    if {![regexp -nocase "(?n)^\\.subckt [flow::opt block] " $text]} { error "xschem: no .subckt [flow::opt block] in $out" }
+    return $f
+}
+
+
+flow::main {
+    flow::setup $argv {sch {}}
+    set block [flow::opt block]
+    set sch [flow::opt sch]
+    if {$sch eq ""} { set sch [file join $flow::top xschem [flow::opt kit] $block.sch] }
+    set dir [flow::dir netlist]
+    netlist::xschem [file normalize $sch] $dir $block.spice {set top_is_subckt 1}
+    netlist::xschem [file normalize $sch] $dir ${block}_lvs.spice {set lvs_netlist 1}
+    puts "netlist: $dir/$block.spice $dir/${block}_lvs.spice"
+}

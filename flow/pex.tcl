@@ -1,0 +1,216 @@
+# flow/pex.tcl -- R+C extraction of the block at each extraction corner.
+#   tclsh flow/pex.tcl -kit sky130 -block latch [-build dir]
+# The corners are the distinct -rc values of the spec's corner table for the
+# kit; kit::extract_style names Magic's style for each. Per corner a fresh
+# Magic session flattens the cell (extresist leaves nodes dangling across
+# hierarchy), extracts, runs ext2sim + extresist, and writes
+# build/<kit>/<block>/pex/<rc>/<block>.spice: `.subckt <block> <pins>`, the
+# devices as the kit's X subcircuits (w, l in um) under their schematic
+# names and order, parasitic R and C; its first line names the style.
+# Whether it works is the benches' business (make postsim). Results in
+# build/<kit>/<block>/pex/results.tcl; a corner whose netlist is missing,
+# lacks a pin or parasitics, or whose devices do not match the schematic's
+# ends the step with an error after the results are written.
+
+source [file join [file dirname [info script]] lib.tcl]
+namespace eval pex {}
+
+# Extraction corners in the order the spec names them.
+proc pex::corners {kit} {
+    set rcs {}
+    foreach c [spec::corner_names $kit] {
+        set rc [dict get [spec::corner_of $kit $c] -rc]
+        if {$rc ni $rcs} { lappend rcs $rc }
+    }
+    return $rcs
+}
+
+# Extract one corner; returns the netlist path.
+proc pex::extract {dir lay block style} {
+    file copy -force [file join $lay $block.mag] [file join $dir $block.mag]
+    set flat ${block}_flat
+    foreach f [glob -nocomplain -directory $dir $flat.* $block.spice] { file delete -force $f }
+    set vars ""
+    foreach {k v} [list block $block flat $flat style $style] { append vars [list set $k $v] \n }
+    set body $vars
+    append body {
+        load $block -quiet
+        if {[cellname list self] ne $block} { error "could not load $block" }
+        flatten $flat
+        load $flat
+        # extresist finds its cell through the box.
+        select top cell
+        extract style $style
+        extract all
+        ext2sim labels on
+        ext2sim
+        extresist tolerance 10
+        extresist all
+        ext2spice extresist on
+        ext2spice format ngspice
+        ext2spice scale off
+        ext2spice hierarchy off
+        ext2spice subcircuit top on
+        ext2spice cthresh 0
+        ext2spice rthresh 0
+        ext2spice -o $block.spice
+        # The same extraction without the resistor networks: its substrate
+        # capacitances are the reference for pex::fix_substrate_caps.
+        ext2spice extresist off
+        ext2spice -o ${block}_c.spice
+    }
+    flow::magic $dir extract $body
+    set f [file join $dir $block.spice]
+    if {![file exists $f]} { error "pex: Magic wrote no $f (see $dir/extract.log)" }
+    # The flattened copy's name back to the block's.
+    set text [flow::slurp $f]
+    if {![regsub -line "^\\.subckt $flat " $text ".subckt $block " text]} { error "pex: no .subckt $flat in $f" }
+    regsub -all -line "^\\.ends $flat\$" $text ".ends" text
+    flow::spit $f $text
+    return $f
+}
+
+# Pins of `.subckt <cell>` (continuation lines joined).
+proc pex::pins {file cell} {
+    set text [regsub -all {\n\+} [flow::slurp $file] " "]
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> rest]} { error "pex: no .subckt $cell in $file" }
+    set pins {}
+    foreach p $rest { if {[string match *=* $p]} break; lappend pins [string tolower $p] }
+    return $pins
+}
+
+# What the netlist holds: devices, resistors, capacitors (instance lines).
+proc pex::census {file} {
+    set d [dict create devices 0 r 0 c 0]
+    foreach line [split [flow::slurp $file] \n] {
+        switch -regexp -- $line {
+            {^[Xx]} { dict incr d devices }
+            {^[Rr]} { dict incr d r }
+            {^[Cc]} { dict incr d c }
+        }
+    }
+    return $d
+}
+
+# Capacitors of a netlist: {name a b farads substrate?}; Magic marks the
+# ones to the substrate node with "**FLOATING".
+proc pex::caps {file} {
+    set out {}
+    foreach line [split [flow::slurp $file] \n] {
+        if {![regexp -nocase {^(C\S+)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f} $line -> n a b v]} continue
+        lappend out [list $n $a $b [expr {$v*1e-15}] [string match {*\*\*FLOATING*} $line]]
+    }
+    return $out
+}
+proc pex::dget {d k} { expr {[dict exists $d $k] ? [dict get $d $k] : 0.0} }
+proc pex::net {node} { string tolower [regsub {\.[tn][0-9]+$} $node {}] }
+
+# extresist adds every coupling capacitance to the substrate capacitance of
+# both its nodes and ext2spice keeps the coupling capacitor as well (Magic
+# issue 550): each coupling is counted twice. Scale each net's substrate
+# capacitances, spread over its resistor network, so that they add up to
+# the same net's substrate capacitance in the extraction without networks.
+# Returns the capacitance removed (F).
+proc pex::fix_substrate_caps {file cfile} {
+    set ref [pex::caps $cfile]
+    set subs [lmap c $ref { if {[lindex $c 4]} { lindex $c 2 } else continue }]
+    if {![llength $subs]} { error "pex: no substrate capacitance in $cfile" }
+    set sub [lindex [lsort -unique $subs] 0]
+    if {[llength [lsort -unique $subs]] != 1} { error "pex: more than one substrate node in $cfile" }
+    set want [dict create]
+    foreach c $ref { lassign $c n a b v s; if {$s} { dict set want [pex::net $a] [expr {[pex::dget $want [pex::net $a]] + $v}] } }
+    set have [dict create]
+    foreach c [pex::caps $file] {
+        lassign $c n a b v s
+        if {!$s} continue
+        if {[pex::net $b] ne $sub} { error "pex: substrate capacitor $n not on $sub" }
+        dict set have [pex::net $a] [expr {[pex::dget $have [pex::net $a]] + $v}]
+    }
+    set removed 0.0
+    set out {}
+    foreach line [split [flow::slurp $file] \n] {
+        if {[regexp -nocase {^(C\S+)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f(.*)$} $line -> n a b v rest] && [string match {*\*\*FLOATING*} $rest]} {
+            set k [expr {[pex::dget $want [pex::net $a]] / [dict get $have [pex::net $a]]}]
+            set removed [expr {$removed + $v*1e-15*(1-$k)}]
+            set line [format "%s %s %s %.6gf%s" $n $a $b [expr {$v*$k}] $rest]
+        }
+        lappend out $line
+    }
+    flow::spit $file [join $out \n]
+    return $removed
+}
+
+# Devices of a netlist as {name model w l g {d s}} with nets stripped of
+# extresist's ".tN"/".nN" sub-node suffixes; continuation lines joined.
+proc pex::devices {file} {
+    set out {}
+    foreach line [split [regsub -all {\n\+} [flow::slurp $file] " "] \n] {
+        if {![regexp -nocase {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$} $line -> n d g s b m rest]} continue
+        set w [expr {[regexp -nocase {\mw=([0-9.e+-]+)} $rest -> w] ? double($w) : ""}]
+        set l [expr {[regexp -nocase {\ml=([0-9.e+-]+)} $rest -> l] ? double($l) : ""}]
+        set net {{x} { string tolower [regsub {\.[tn][0-9]+$} $x {}] }}
+        lappend out [list $n $m $w $l [apply $net $g] [lsort [list [apply $net $d] [apply $net $s]]] $line]
+    }
+    return $out
+}
+
+# Give each extracted device its schematic name and put the devices in the
+# schematic's order. The layout labels every net (pins and xn, xp, tail), so
+# a device is known by model, W, L, gate net and drain/source nets; each
+# must match exactly one schematic device. Same order and names mean the
+# mismatch Monte Carlo draws the same deviation for the same device in the
+# schematic and the extracted netlist (ngspice draws in instance order).
+proc pex::align {file lvs} {
+    set sch [pex::devices $lvs]
+    set ext [pex::devices $file]
+    if {[llength $sch] != [llength $ext]} { error "pex: [llength $ext] devices extracted, [llength $sch] in the schematic" }
+    set key {{d} { lrange $d 1 5 }}
+    set lines {}
+    foreach sd $sch {
+        set hits [lsearch -all -exact [lmap e $ext { apply $key $e }] [apply $key $sd]]
+        if {[llength $hits] != 1} { error "pex: schematic device [lindex $sd 0] [apply $key $sd] matches [llength $hits] extracted devices" }
+        set e [lindex $ext [lindex $hits 0]]
+        lappend lines [regsub {^\S+} [lindex $e 6] [lindex $sd 0]]
+    }
+    # Drop the extracted device lines (and their continuations) and put the
+    # renamed ones, in schematic order, right after the .subckt line.
+    set text [regsub -all {\n\+} [flow::slurp $file] " "]
+    set kept {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^X} $line]} continue
+        lappend kept $line
+        if {[regexp -nocase {^\.subckt } $line]} { lappend kept {*}$lines }
+    }
+    flow::spit $file [join $kept \n]
+}
+
+flow::main {
+    flow::setup $argv
+    set kit [flow::opt kit]; set block [flow::opt block]
+    set lay [flow::dir layout]
+    if {![file exists [file join $lay $block.mag]]} { error "pex: no $lay/$block.mag (run the layout step)" }
+    file delete -force [file join [flow::dir pex] results.tcl]
+    # Expected pins: the schematic's, when its netlist is there.
+    set sch [file join [flow::opt build] $kit $block netlist ${block}_lvs.spice]
+    set want [expr {[file exists $sch] ? [lsort [pex::pins $sch $block]] : ""}]
+    set res [dict create corners [pex::corners $kit]]
+    set bad {}
+    foreach rc [pex::corners $kit] {
+        set dir [flow::dir pex $rc]
+        set style [kit::extract_style $rc]
+        set f [pex::extract $dir $lay $block $style]
+        set pins [pex::pins $f $block]
+        set n [pex::census $f]
+        dict for {k x} $n { dict set res ${rc}_$k $x }
+        if {$want ne "" && [lsort $pins] ne $want} { lappend bad "$rc: pins {$pins}, schematic {$want}" }
+        if {[dict get $n r] == 0 || [dict get $n c] == 0} { lappend bad "$rc: no parasitic R or C" }
+        set fixed [pex::fix_substrate_caps $f [file join $dir ${block}_c.spice]]
+        dict set res ${rc}_double_counted_fF [format %.3f [expr {$fixed*1e15}]]
+        if {[file exists $sch]} { pex::align $f $sch }
+        flow::spit $f "* extraction style $style (disar-rc flow/pex.tcl)\n[flow::slurp $f]"
+        dict set res ${rc}_style $style
+        puts "pex: $rc ($style) $f: [dict get $n devices] devices, [dict get $n r] R, [dict get $n c] C, [format %.2f [expr {$fixed*1e15}]] fF counted twice removed"
+    }
+    flow::write_results [file join [flow::dir pex] results.tcl] $res
+    if {[llength $bad]} { error "pex: [join $bad {; }]" }
+}

@@ -1,0 +1,27 @@
+# flow/sim.tcl -- the block's PVT bench at every PVT corner of the kit.
+#   tclsh flow/sim.tcl -kit sky130 -block latch -view sch|pex [-jobs N]
+# Writes build/<kit>/<block>/sim/<view>/<corner>/results.tcl.
+
+source [file join [file dirname [info script]] lib.tcl]
+
+flow::main {
+    flow::setup $argv {view sch jobs 2}
+    source [file join $flow::top benches [flow::opt block] bench.tcl]
+    set view [flow::opt view]
+    set jobs {}
+    set dirs {}
+    foreach corner [flow::pvt_corners] {
+        set dir [flow::dir sim $view $corner]
+        file delete {*}[glob -nocomplain -directory $dir *]
+        set deck [bench::pvt_deck $view $corner $dir]
+        file copy -force [kit::get spiceinit] [file join $dir .spiceinit]
+        lappend jobs [list $dir [file rootname [file tail $deck]].log ngspice -b [file tail $deck]]
+        dict set dirs $corner $dir
+    }
+    flow::parallel [flow::opt jobs] $jobs
+    dict for {corner dir} $dirs {
+        set fig [bench::pvt_figures $dir $corner]
+        flow::write_results [file join $dir results.tcl] $fig
+        puts [format "%-4s %-3s %s" $view $corner $fig]
+    }
+}

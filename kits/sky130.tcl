@@ -1,0 +1,108 @@
+# kits/sky130.tcl -- every SKY130 fact the project uses (sourced into ::kit).
+#
+# Corner *names* (fet ss, res high, rc max ...) belong to the spec's corner
+# table; this file says what each name means in this kit.
+
+variable root [file join $::env(PDK_ROOT) sky130A]
+variable tech [file join $root libs.tech]
+
+variable facts [dict create \
+    pdk           sky130A \
+    vdd           1.80 \
+    grid_um       0.005 \
+    nmos          sky130_fd_pr__nfet_01v8 \
+    pmos          sky130_fd_pr__pfet_01v8 \
+    mim           sky130_fd_pr__cap_mim_m3_1 \
+    rhigh         sky130_fd_pr__res_xhigh_po \
+    min_l_um      0.15 \
+    min_w_um      0.42 \
+    spice_units   um \
+    spiceinit     [file join $tech combined spinit] \
+    xschemrc      [file join $tech xschem xschemrc] \
+    magicrc       [file join $tech magic sky130A.magicrc] \
+    netgen_setup  [file join $tech netgen sky130A_setup.tcl] \
+    klayout_drc   [file join $tech klayout drc sky130A_mr.drc] \
+    klayout_drc_flags {feol 1 beol 1 offgrid 1 floating_met 0 seal 0} \
+    magic_drc_style   drc(full) \
+    tap_layers    {psd nsd} \
+    gate_layers   {nfet pfet} \
+    avt_nmos      3.356e-3 \
+    avt_pmos      5.856e-3 \
+    cj_n          1.35e-3 \
+    cj_p          0.7408e-3 \
+    tox           4.148e-9 \
+    diff_len_um   0.29 \
+]
+# avt_*: Pelgrom coefficient of Vth in V*um (sw_mm_vth0_* of models_global),
+# cj_*: n+ and p+ bottom junction capacitance in F/m2 (sw_nsd_pw_cj,
+# sw_psd_nw_cj at tt), tox: thin-oxide thickness in m (sw_tox_lv_corner),
+# diff_len_um: source/drain extent the xschem symbols assume (AD = W*0.29).
+
+# Files the kit must have for any flow step to run.
+proc required_files {} {
+    variable tech
+    list [dict get $kit::facts spiceinit] [file join $tech combined continuous models_fet.spice] \
+        [dict get $kit::facts magicrc] [dict get $kit::facts netgen_setup] \
+        [dict get $kit::facts klayout_drc] [dict get $kit::facts xschemrc]
+}
+
+# FET corner names of the spec are the kit's parameter-file names.
+variable fet_corners {tt ss ff sf fs}
+
+# SPICE lines that load the models for one corner. The combined library's
+# own .lib sections tie ss/ff to nominal R and C, so the corner is composed
+# here from its parameter files to give e.g. ss with high R and C.
+# mismatch 1 turns on the per-device Pelgrom terms (MC_MM_SWITCH).
+proc model_lines {fet res cap {mismatch 0}} {
+    variable tech
+    variable fet_corners
+    if {$fet ni $fet_corners} { error "sky130: no FET corner '$fet'" }
+    foreach {what c} [list res $res cap $cap] {
+        if {$c ni {nom high low}} { error "sky130: no $what corner '$c'" }
+    }
+    set d [file join $tech combined continuous]
+    set lines [list ".param MC_MM_SWITCH=$mismatch MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    foreach f [list parameters_fet_$fet parameters_res_$res parameters_cap_$cap \
+                   models_global models_fet models_resistors models_capacitors models_diodes] {
+        lappend lines ".include [file join $d $f.spice]"
+    }
+    return [join $lines \n]
+}
+
+# Magic extraction style for each extraction (RC) corner of the spec.
+proc extract_style {rc} {
+    set styles {nom ngspice() max ngspice(hrhc) min ngspice(lrlc)}
+    if {![dict exists $styles $rc]} { error "sky130: no extraction corner '$rc'" }
+    dict get $styles $rc
+}
+
+# KLayout DRC command for a GDS file.
+proc klayout_drc_cmd {gds top report} {
+    set cmd [list klayout -b -r [dict get $kit::facts klayout_drc] \
+                 -rd input=$gds -rd top_cell=$top -rd report=$report -rd thr=1]
+    foreach {k v} [dict get $kit::facts klayout_drc_flags] { lappend cmd -rd $k=$v }
+    return $cmd
+}
+
+# ---- layout and sign-off facts (physical side)
+# Magic paint types the layout scripts draw with, by role (sky130A.tech names).
+dict set facts magic_types {ndiff ndiff pdiff pdiff ndiffc ndiffc pdiffc pdiffc
+    poly poly pc polycont li locali mcon mcon m1 metal1 via1 via1 m2 metal2
+    ptap psd ptapc psc ntap nsd ntapc nsc nwell nwell}
+# Design rules the drawing is built from, in um (rule names of the SKY130
+# manual). Contacts are drawn at cut size or as cut arrays; Magic's via1 is
+# drawn with its metal enclosure included (via.1a + 2 via.4a).
+dict set facts rules_um {
+    diff_sp 0.27 ct 0.17 ct_sp 0.17 diff_ct_enc 0.06 ct_gate 0.055
+    poly_w 0.15 poly_sp 0.21 poly_endcap 0.13 poly_diff_sp 0.075 poly_tap_sp 0.055
+    pc_ndiff_sp 0.19 pc_pdiff_sp 0.235 pc_enc 0.05 pc_enc_dir 0.08
+    li_w 0.17 li_sp 0.17 li_ct_dir 0.08
+    mcon_sp 0.19 m1_w 0.14 m1_sp 0.14 m1_ct_enc 0.03 m1_ct_dir 0.06
+    via1 0.26 via1_enc_dir 0.03 m2_w 0.14
+    ndiff_nwell_sp 0.34 nwell_enc 0.18 ptap_nwell_sp 0.13 tap_ct_dir 0.12
+}
+# Metal1 spacing (met1.2) and the Magic type the spacing faults paint.
+dict set facts m1_space_um 0.14
+dict set facts m1_type metal1
+# KLayout layer colours for the datasheet picture (flow/layout_png.py -rd lyp=).
+dict set facts klayout_lyp [file join $tech klayout tech sky130A.lyp]

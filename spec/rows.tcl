@@ -1,0 +1,43 @@
+# spec/rows.tcl -- every figure disar-rc gates on.
+# -corners pvt: each PVT corner of the kit (spec/corners.tcl); mc: the
+# mismatch Monte Carlo; none: a layout check. -views: sch (xschem netlist),
+# pex (Magic R+C extraction at the corner's RC corner), layout.
+
+# ---- The brief's table: the ADC, both kits, after extraction and trim ----
+set adc {-kits {sky130 sg13g2} -block adc -corners pvt -views pex -source brief}
+spec::row adc_rate         {*}$adc -figure rate    -bench adc_fft    -min 6.25e6 -unit MS/s -note "conversion rate"
+spec::row adc_missing      {*}$adc -figure missing -bench adc_codes  -max 0      -unit count -note "missing codes"
+spec::row adc_dnl          {*}$adc -figure dnl     -bench adc_codes  -min -1 -max 1 -unit LSB -note "DNL"
+spec::row adc_sndr         {*}$adc -figure sndr    -bench adc_fft    -min 62     -unit dB  -note "SNDR, coherent input near Nyquist"
+spec::row adc_offset       {*}$adc -figure offset  -bench adc_codes  -min -1 -max 1 -unit LSB -note "offset after trim"
+spec::row adc_kickback     {*}$adc -figure kick    -bench adc_kick   -max 0.5    -unit LSB -note "driver-node kickback left at the end of tracking"
+spec::row adc_power        {*}$adc -figure power   -bench adc_power  -max 2.19e-3 -unit mW -note "ADC power at 6.25 MS/s"
+# Stretch rows: measured and printed, they gate nothing.
+spec::row adc_sndr_under   {*}$adc -figure sndr_under -bench adc_fft -min 62 -unit dB -kind stretch \
+    -note "SNDR, 6.875 MHz input undersampled to 625 kHz"
+spec::row adc_sndr_slow    {*}$adc -figure sndr_slow  -bench adc_fft -min 62 -unit dB -kind stretch \
+    -note "SNDR in the 160 kS/s low-rate mode"
+unset adc
+
+# ---- The comparator latch (issue 2): derived for the latch, not the brief ----
+set latch {-kits sky130 -block latch -source {issue 2}}
+spec::row latch_tdec   {*}$latch -figure tdec   -bench decide -corners pvt -max 1.5e-9 -unit ns \
+    -note "clock 50 % to output 50 % at +-0.88 mV (1 LSB) input"
+spec::row latch_sense  {*}$latch -figure sense  -bench decide -corners pvt -min 0.9 -unit VDD \
+    -note "(outp-outn)*sign(inp-inn)/VDD at the end of evaluation, worse of both polarities"
+spec::row latch_reset  {*}$latch -figure treset -bench decide -corners pvt -max 1e-9 -unit ns \
+    -note "clock falling 50 % to both outputs >= 0.9 VDD"
+spec::row latch_energy {*}$latch -figure energy -bench decide -corners pvt -max 100e-15 -unit fJ \
+    -note "supply energy per decision, 5 fF on each output" -given {-max 50e-15} \
+    -why "hand/latch.tcl: at ff 1.98 V the full-swing floor (5 fF load, one output, both internal nodes) is 36 fJ, the load alone 19.6 fJ; the winning output's common-mode dip and the crowbar current while the pair regenerates add about as much again, and wiring adds more. At 12 decisions a conversion and 6.25 MS/s, 100 fJ is 7.5 uW, 0.34 % of the ADC budget of 2.19 mW."
+spec::row latch_offset_mean  {*}$latch -figure offset_mean  -bench offset -corners mc -min -2e-3 -max 2e-3 -unit mV \
+    -note "mean input offset over the fixed-seed mismatch Monte Carlo, slow input ramp"
+spec::row latch_offset_sigma {*}$latch -figure offset_sigma -bench offset -corners mc -max 10e-3 -unit mV \
+    -note "sigma of the input offset over the same runs"
+# Sign-off gates of the layout, as rows so one checker judges them all.
+set gate {-kits sky130 -block latch -corners none -views layout -source {issue 2}}
+spec::row latch_drc_magic   {*}$gate -figure magic_errors   -bench drc  -max 0 -unit count -note "Magic drc(full) errors"
+spec::row latch_drc_klayout {*}$gate -figure klayout_errors -bench drc  -max 0 -unit count -note "KLayout sky130A_mr.drc errors, feol beol offgrid"
+spec::row latch_lvs         {*}$gate -figure mismatches     -bench lvs  -max 0 -unit count -note "netgen: not a unique match, pin, net, device or property differences"
+spec::row latch_ring        {*}$gate -figure open_gates     -bench ring -max 0 -unit count -note "gates not enclosed by a closed tap ring"
+unset latch gate

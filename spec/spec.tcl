@@ -1,0 +1,111 @@
+# spec/spec.tcl -- the specification table of disar-rc, and how a figure is
+# judged against it. Rows are data (spec/rows.tcl, spec/corners.tcl,
+# spec/unmet.tcl); this file only holds the procs that read them.
+#
+# Limits are in SI units (s, V, J, W, dB, LSB, counts). A row's -given is the
+# limit as the brief or issue first stated it; a row whose limit differs
+# carries -why, and the ratio may not exceed 2 (6 dB for dB rows).
+
+namespace eval spec {
+    variable here    [file dirname [file normalize [info script]]]
+    variable rows    [dict create]
+    variable corners [dict create]
+    variable unmet   [dict create]
+    variable units   {s 1 ns 1e-9 ps 1e-12 V 1 mV 1e-3 uV 1e-6 J 1 fJ 1e-15 pJ 1e-12
+                      W 1 mW 1e-3 uW 1e-6 S/s 1 MS/s 1e6 kS/s 1e3 dB 1 LSB 1 count 1 VDD 1}
+}
+
+proc spec::row {name args} {
+    variable rows
+    set r [dict merge {-kits {} -block {} -figure {} -bench {} -corners {} -views {sch pex}
+                       -min {} -max {} -unit {} -given {} -why {} -kind binding -source {} -note {}} $args]
+    foreach k {-kits -block -figure -bench -unit -source} {
+        if {[dict get $r $k] eq ""} { error "spec row $name lacks $k" }
+    }
+    if {[dict get $r -min] eq "" && [dict get $r -max] eq ""} { error "spec row $name has no limit" }
+    if {[dict get $r -kind] ni {binding stretch}} { error "spec row $name: kind must be binding or stretch" }
+    dict set rows $name $r
+}
+
+# corner KIT NAME -fet F -res R -cap C -temp T -vdd V -rc X -mismatch 0|1
+proc spec::corner {kit name args} {
+    variable corners
+    dict set corners $kit $name [dict merge {-mismatch 0} $args]
+}
+
+proc spec::unmet {name kit reason} {
+    variable unmet
+    dict set unmet [list $name $kit] $reason
+}
+
+proc spec::rows {{filter {}}} {
+    variable rows
+    set out {}
+    dict for {name r} $rows {
+        set ok 1
+        foreach {k v} $filter {
+            if {$k eq "-kits"} { if {$v ni [dict get $r -kits]} { set ok 0 } } \
+            elseif {[dict get $r $k] ne $v} { set ok 0 }
+        }
+        if {$ok} { lappend out $name }
+    }
+    return $out
+}
+proc spec::get {name key} { dict get $spec::rows $name $key }
+proc spec::corner_of {kit name} {
+    variable corners
+    if {![dict exists $corners $kit $name]} { error "spec: kit $kit has no corner $name" }
+    dict get $corners $kit $name
+}
+proc spec::corner_names {kit} { dict keys [dict get $spec::corners $kit] }
+proc spec::is_unmet {name kit} { dict exists $spec::unmet [list $name $kit] }
+
+# Judge one value against a row: returns pass or miss. A value that is not a
+# number (the bench failed to measure it) is a miss.
+proc spec::judge {name value} {
+    if {![string is double -strict $value]} { return miss }
+    set lo [spec::get $name -min]
+    set hi [spec::get $name -max]
+    if {$lo ne "" && $value < $lo} { return miss }
+    if {$hi ne "" && $value > $hi} { return miss }
+    return pass
+}
+
+# A value in the row's display unit, e.g. 3.1e-10 s -> 0.310 ns.
+proc spec::show {name value} {
+    if {![string is double -strict $value]} { return $value }
+    set u [spec::get $name -unit]
+    set scale [dict get $spec::units $u]
+    return [format %.4g [expr {$value / $scale}]]
+}
+proc spec::limit_text {name {which {}}} {
+    set t {}
+    set r [dict get $spec::rows $name]
+    if {$which eq ""} { set lim [list -min [dict get $r -min] -max [dict get $r -max]] } else { set lim $which }
+    set lo [dict get $lim -min]; set hi [dict get $lim -max]
+    set u [dict get $r -unit]
+    if {$lo ne "" && $hi ne ""} { return "[spec::show $name $lo] .. [spec::show $name $hi] $u" }
+    if {$lo ne ""} { return ">= [spec::show $name $lo] $u" }
+    return "<= [spec::show $name $hi] $u"
+}
+# The limit as first given (brief or issue), for printing beside a revision.
+proc spec::given_text {name} {
+    set g [spec::get $name -given]
+    if {$g eq ""} { return "" }
+    return [spec::limit_text $name [dict merge {-min {} -max {}} $g]]
+}
+
+
+proc spec::pvt_corners {kit} {
+    set out {}
+    dict for {c d} [dict get $spec::corners $kit] { if {![dict get $d -mismatch]} { lappend out $c } }
+    return $out
+}
+proc spec::mc_corner {kit} {
+    dict for {c d} [dict get $spec::corners $kit] { if {[dict get $d -mismatch]} { return $c } }
+    error "spec: kit $kit has no mismatch corner"
+}
+
+source [file join $spec::here corners.tcl]
+source [file join $spec::here rows.tcl]
+source [file join $spec::here unmet.tcl]

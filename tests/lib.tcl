@@ -1,0 +1,60 @@
+# tests/lib.tcl -- what a test file may use. A test file declares tests:
+#   test NAME ?-needs main? BODY
+# BODY runs in its own tclsh, in its own run folder ($::rundir); it passes
+# unless it raises an error (expect raises one with the reason).
+# -needs main: the test reads the reference flow run in $::mainbuild.
+
+namespace eval t {
+    variable tests {}
+    variable top [file normalize [file join [file dirname [info script]] ..]]
+}
+source [file join $t::top flow lib.tcl]
+
+proc test {name args} {
+    set body [lindex $args end]
+    set opts [dict merge {-needs {}} [lrange $args 0 end-1]]
+    lappend t::tests [list $name [dict get $opts -needs] $body]
+}
+
+proc expect {cond what} {
+    if {![uplevel 1 [list expr $cond]]} { error "expected $what" }
+}
+
+# make in the project with its own run folder; returns {exit-code output}.
+proc make_run {build args} {
+    set rc [catch {exec -ignorestderr make -C $t::top --no-print-directory BUILD=$build JOBS=1 {*}$args 2>@1} out]
+    if {$rc} { set out [string trimright $out] }
+    set rcv [expr {$rc ? [lindex $::errorCode 2] : 0}]
+    if {$rcv eq ""} { set rcv 1 }
+    return [list $rcv $out]
+}
+# make that must succeed.
+proc make_ok {build args} {
+    lassign [make_run $build {*}$args] rc out
+    if {$rc != 0} { error "make [join $args] failed:\n[string range $out end-1500 end]" }
+    return $out
+}
+
+# Results written by a flow step in a run folder.
+proc results {build args} {
+    set f [file join $build sky130 latch {*}$args results.tcl]
+    if {![file exists $f]} { error "no results file $f" }
+    flow::read_results $f
+}
+
+# A copy of the schematic with a text change, for a planted fault.
+proc schematic_with {dir map} {
+    set src [file join $t::top xschem sky130 latch.sch]
+    set text [flow::slurp $src]
+    set new [string map $map $text]
+    if {$new eq $text} { error "planted fault changed nothing in $src" }
+    set f [file join $dir latch.sch]
+    flow::spit $f $new
+    return $f
+}
+
+# Load spec and kit into this test process, as the flow scripts do.
+proc use_kit {{kit sky130}} {
+    set flow::opt [dict create kit $kit block latch build $::mainbuild]
+    kit::load $kit
+}

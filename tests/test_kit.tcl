@@ -1,0 +1,36 @@
+# Kit adapter: unknown or missing kits are refused with "nokit"; no kit
+# path is typed outside kits/.
+
+test kit_unknown_make {
+    lassign [make_run $::rundir KIT=foo drc] rc out
+    expect {$rc != 0} "make KIT=foo drc to fail"
+    expect {[string match *nokit* $out]} "'nokit' in: $out"
+}
+
+test kit_unknown_flow {
+    set rc [catch {exec tclsh [file join $t::top flow sim.tcl] -kit foo -build $::rundir 2>@1} out]
+    expect {$rc != 0} "flow/sim.tcl -kit foo to fail"
+    expect {[string match *nokit* $out]} "'nokit' in: $out"
+}
+
+test kit_missing_install {
+    set env_root $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [file join $::rundir no-such-pdk]
+    set rc [catch {exec tclsh [file join $t::top flow netlist.tcl] -kit sky130 -build $::rundir 2>@1} out]
+    set ::env(PDK_ROOT) $env_root
+    expect {$rc != 0} "a missing kit install to fail"
+    expect {[string match *nokit* $out]} "'nokit' in: $out"
+}
+
+test kit_paths_only_in_adapter {
+    set files [exec git -C $t::top ls-files]
+    set bad {}
+    foreach f $files {
+        if {[string match kits/* $f] || [string match *.md $f] || [string match *.png $f]} continue
+        set text [flow::slurp [file join $t::top $f]]
+        foreach pat {/opt/pdk sky130A/libs libs.tech sky130A.magicrc sky130.lib.spice} {
+            if {[string first $pat $text] >= 0} { lappend bad "$f: $pat" }
+        }
+    }
+    expect {[llength $bad] == 0} "no kit path outside kits/: $bad"
+}
