@@ -31,8 +31,9 @@ sim: netlist
 	$(TCLSH) flow/sim.tcl $(F) -view sch -jobs $(JOBS)
 mc30: netlist
 	$(TCLSH) flow/mc.tcl $(F) -view sch -runs 30 -jobs $(JOBS)
-mc: netlist
+mc: netlist pex
 	$(TCLSH) flow/mc.tcl $(F) -view sch -runs $(RUNS) -jobs $(JOBS)
+	$(TCLSH) flow/mc.tcl $(F) -view pex -runs $(RUNS) -jobs $(JOBS)
 layout:
 	$(TCLSH) flow/layout.tcl $(F) $(if $(PATCH),-patch $(PATCH))
 drc: layout

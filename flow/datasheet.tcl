@@ -55,14 +55,10 @@ proc ds::fmt {row v} { expr {[string is double -strict $v] ? [spec::show $row $v
 
 # Devices of the LVS netlist: name, model, W, L, terminals.
 proc ds::devices {} {
-    set lvs [file join [flow::dir netlist] [flow::opt block]_lvs.spice]
-    set out {}
-    foreach line [split [flow::slurp $lvs] \n] {
-        if {[regexp -nocase {^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+L=(\S+)\s+W=(\S+)} $line -> n d g s b m l w]} {
-            lappend out "| $n | [regsub {^.*__} $m {}] | $w | $l | $d | $g | $s | $b |"
-        }
+    lmap dev [flow::devices [file join [flow::dir netlist] [flow::opt block]_lvs.spice]] {
+        dict with dev { format "| %s | %s | %s | %s | %s | %s | %s | %s |" [string range $name 1 end] \
+            [regsub {^.*__} $model {}] [format %g $w] [format %g $l] $d $g $s $b }
     }
-    return $out
 }
 
 proc ds::figure_table {} {

@@ -109,35 +109,43 @@ proc flow::main {body} {
     }
 }
 
-# Run jobs, at most $n at a time. Each job is {dir log cmd...}; stdout and
-# stderr go to dir/log. Returns when all have ended.
+# Start a command in a folder, its output (stdout and stderr) to dir/log;
+# when it has ended, call {*}$done with 1 (exit 0) or 0. The output comes
+# through the pipe, so end-of-file means the command has ended.
+proc flow::spawn {dir log cmd done} {
+    set out [open [file join $dir $log] w]
+    fconfigure $out -translation binary
+    set chan [open |[list sh -c {cd "$0" && exec "$@" 2>&1 </dev/null} $dir {*}$cmd] r]
+    fconfigure $chan -blocking 0 -translation binary
+    fileevent $chan readable [list flow::spawn_read $chan $out $done]
+}
+proc flow::spawn_read {chan out done} {
+    puts -nonewline $out [read $chan]
+    if {![eof $chan]} return
+    close $out
+    fconfigure $chan -blocking 1
+    set ok [expr {![catch {close $chan}]}]
+    {*}$done $ok
+}
+
+# Run jobs, at most $n at a time. Each job is {dir log cmd...}. Returns
+# when all have ended.
 proc flow::parallel {n jobs} {
     variable pool_running 0
     variable pool_done 0
     set total [llength $jobs]
-    set queue $jobs
     while {$flow::pool_done < $total} {
-        while {$flow::pool_running < $n && [llength $queue]} {
-            set job [lindex $queue 0]; set queue [lrange $queue 1 end]
-            lassign $job dir log
-            set cmd [lrange $job 2 end]
-            set chan [open |[list sh -c {cd "$1" && shift && exec "$@" >"$0" 2>&1 </dev/null} \
-                              [file join $dir $log] $dir {*}$cmd] r]
-            fconfigure $chan -blocking 0
-            fileevent $chan readable [list flow::pool_reap $chan]
+        while {$flow::pool_running < $n && [llength $jobs]} {
+            set jobs [lassign $jobs job]
+            flow::spawn [lindex $job 0] [lindex $job 1] [lrange $job 2 end] flow::pool_reap
             incr flow::pool_running
         }
         vwait flow::pool_done
     }
 }
-proc flow::pool_reap {chan} {
-    read $chan
-    if {[eof $chan]} {
-        fconfigure $chan -blocking 1
-        catch {close $chan}
-        incr flow::pool_running -1
-        incr flow::pool_done
-    }
+proc flow::pool_reap {ok} {
+    incr flow::pool_running -1
+    incr flow::pool_done
 }
 
 # The netlist a bench simulates: the schematic's, or the extraction at the
@@ -156,17 +164,43 @@ proc flow::dut {view corner} {
     return [file normalize $f]
 }
 
+# Pins of `.subckt <cell>` in a SPICE file, lower case (SPICE names are
+# case-blind), continuation lines joined, parameters dropped.
+proc flow::subckt_pins {file cell} {
+    set text [regsub -all {\n\+} [flow::slurp $file] " "]
+    foreach line [split $text \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $w 0]] eq ".subckt" && [string tolower [lindex $w 1]] eq [string tolower $cell]} {
+            set pins {}
+            foreach p [lrange $w 2 end] {
+                if {[string match *=* $p]} break
+                lappend pins [string tolower $p]
+            }
+            return $pins
+        }
+    }
+    error "no .subckt $cell in $file"
+}
+
+# Transistors of a SPICE netlist, one dict each: name model d g s b w l
+# (um, as the kit writes them) and the instance line; continuations joined.
+proc flow::devices {file} {
+    set out {}
+    foreach line [split [regsub -all {\n\+} [flow::slurp $file] " "] \n] {
+        if {![regexp -nocase {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$} $line -> n d g s b m rest]} continue
+        set w [expr {[regexp -nocase {\mw=([0-9.e+-]+)} $rest -> w] ? double($w) : ""}]
+        set l [expr {[regexp -nocase {\ml=([0-9.e+-]+)} $rest -> l] ? double($l) : ""}]
+        lappend out [dict create name $n model $m d $d g $g s $s b $b w $w l $l line $line]
+    }
+    return $out
+}
+
 # The instance line of the block in a bench: the bench's nets carry the pin
 # names, and the order is read from the netlist's own .subckt line (xschem
 # and Magic order ports differently).
 proc flow::instance {name dutfile} {
     set block [flow::opt block]
-    set text [string map {"\n+" " "} [flow::slurp $dutfile]]
-    if {![regexp -nocase -line "^\\.subckt\\s+$block\\s+(\[^\\n\]*)$" $text -> pins]} {
-        error "no .subckt $block in $dutfile"
-    }
-    set pins [lsearch -all -inline -not -regexp $pins {=}]
-    return "$name [join $pins] $block"
+    return "$name [join [flow::subckt_pins $dutfile $block]] $block"
 }
 
 # SPICE lines for a corner of the spec: models, temperature, supply value.

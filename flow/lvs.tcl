@@ -37,24 +37,6 @@ proc lvs::extract {dir lay block} {
     return $f
 }
 
-# Pin names of `.subckt <cell>` in a SPICE file (continuation lines joined),
-# lower case: SPICE names are case-blind.
-proc lvs::pins {file cell} {
-    set text [regsub -all {\n\+} [flow::slurp $file] " "]
-    foreach line [split $text \n] {
-        set w [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $w 0]] eq ".subckt" && [lindex $w 1] eq $cell} {
-            set pins {}
-            foreach p [lrange $w 2 end] {
-                if {[string match *=* $p]} break     ;# parameters follow the pins
-                lappend pins [string tolower $p]
-            }
-            return $pins
-        }
-    }
-    error "lvs: no .subckt $cell in $file"
-}
-
 # Pins on one side only.
 proc lvs::pin_diff {a b} {
     set n 0
@@ -118,7 +100,7 @@ flow::main {
     flow::run $dir netgen.log netgen -batch lvs [list $laysp $block] [list $sch $block] \
         [kit::get netgen_setup] report.txt -json
     set r [lvs::judge [file join $dir report.txt] [file join $dir report.json] $block]
-    dict set r pin_diff [lvs::pin_diff [lvs::pins $laysp $block] [lvs::pins $sch $block]]
+    dict set r pin_diff [lvs::pin_diff [flow::subckt_pins $laysp $block] [flow::subckt_pins $sch $block]]
     set m [expr {(1 - [dict get $r unique]) + [dict get $r property_errors] + [dict get $r badnets] \
                  + [dict get $r badelements] + [dict get $r pin_diff]}]
     dict set r mismatches $m

@@ -70,15 +70,6 @@ proc pex::extract {dir lay block style} {
     return $f
 }
 
-# Pins of `.subckt <cell>` (continuation lines joined).
-proc pex::pins {file cell} {
-    set text [regsub -all {\n\+} [flow::slurp $file] " "]
-    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> rest]} { error "pex: no .subckt $cell in $file" }
-    set pins {}
-    foreach p $rest { if {[string match *=* $p]} break; lappend pins [string tolower $p] }
-    return $pins
-}
-
 # What the netlist holds: devices, resistors, capacitors (instance lines).
 proc pex::census {file} {
     set d [dict create devices 0 r 0 c 0]
@@ -140,18 +131,12 @@ proc pex::fix_substrate_caps {file cfile} {
     return $removed
 }
 
-# Devices of a netlist as {name model w l g {d s}} with nets stripped of
-# extresist's ".tN"/".nN" sub-node suffixes; continuation lines joined.
-proc pex::devices {file} {
-    set out {}
-    foreach line [split [regsub -all {\n\+} [flow::slurp $file] " "] \n] {
-        if {![regexp -nocase {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$} $line -> n d g s b m rest]} continue
-        set w [expr {[regexp -nocase {\mw=([0-9.e+-]+)} $rest -> w] ? double($w) : ""}]
-        set l [expr {[regexp -nocase {\ml=([0-9.e+-]+)} $rest -> l] ? double($l) : ""}]
-        set net {{x} { string tolower [regsub {\.[tn][0-9]+$} $x {}] }}
-        lappend out [list $n $m $w $l [apply $net $g] [lsort [list [apply $net $d] [apply $net $s]]] $line]
+# A device as pex::align compares it: model, W, L, gate net and the
+# drain/source nets, with extresist's ".tN"/".nN" sub-node suffixes stripped.
+proc pex::key {dev} {
+    dict with dev {
+        list $model $w $l [pex::net $g] [lsort [list [pex::net $d] [pex::net $s]]]
     }
-    return $out
 }
 
 # Give each extracted device its schematic name and put the devices in the
@@ -161,16 +146,16 @@ proc pex::devices {file} {
 # mismatch Monte Carlo draws the same deviation for the same device in the
 # schematic and the extracted netlist (ngspice draws in instance order).
 proc pex::align {file lvs} {
-    set sch [pex::devices $lvs]
-    set ext [pex::devices $file]
+    set sch [flow::devices $lvs]
+    set ext [flow::devices $file]
     if {[llength $sch] != [llength $ext]} { error "pex: [llength $ext] devices extracted, [llength $sch] in the schematic" }
-    set key {{d} { lrange $d 1 5 }}
+    set keys [lmap e $ext { pex::key $e }]
     set lines {}
     foreach sd $sch {
-        set hits [lsearch -all -exact [lmap e $ext { apply $key $e }] [apply $key $sd]]
-        if {[llength $hits] != 1} { error "pex: schematic device [lindex $sd 0] [apply $key $sd] matches [llength $hits] extracted devices" }
+        set hits [lsearch -all -exact $keys [pex::key $sd]]
+        if {[llength $hits] != 1} { error "pex: schematic device [dict get $sd name] [pex::key $sd] matches [llength $hits] extracted devices" }
         set e [lindex $ext [lindex $hits 0]]
-        lappend lines [regsub {^\S+} [lindex $e 6] [lindex $sd 0]]
+        lappend lines [regsub {^\S+} [dict get $e line] [dict get $sd name]]
     }
     # Drop the extracted device lines (and their continuations) and put the
     # renamed ones, in schematic order, right after the .subckt line.
@@ -192,14 +177,14 @@ flow::main {
     file delete -force [file join [flow::dir pex] results.tcl]
     # Expected pins: the schematic's, when its netlist is there.
     set sch [file join [flow::opt build] $kit $block netlist ${block}_lvs.spice]
-    set want [expr {[file exists $sch] ? [lsort [pex::pins $sch $block]] : ""}]
+    set want [expr {[file exists $sch] ? [lsort [flow::subckt_pins $sch $block]] : ""}]
     set res [dict create corners [pex::corners $kit]]
     set bad {}
     foreach rc [pex::corners $kit] {
         set dir [flow::dir pex $rc]
         set style [kit::extract_style $rc]
         set f [pex::extract $dir $lay $block $style]
-        set pins [pex::pins $f $block]
+        set pins [flow::subckt_pins $f $block]
         set n [pex::census $f]
         dict for {k x} $n { dict set res ${rc}_$k $x }
         if {$want ne "" && [lsort $pins] ne $want} { lappend bad "$rc: pins {$pins}, schematic {$want}" }

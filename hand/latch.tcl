@@ -3,11 +3,11 @@
 # limits. Sizes are read from the schematic's netlist, kit facts from the
 # adapter, conditions from the bench. Sourced by flow/hand.tcl.
 
-# W and L (um) of each device of the LVS netlist, by instance name.
+# W and L (um) of each device of the LVS netlist, by name without the X.
 proc hand::sizes {lvs} {
     set d [dict create]
-    foreach {- name l w} [regexp -all -inline -line -nocase {^X(M\d+)\s.*\sL=([0-9.]+)\s+W=([0-9.]+)} [flow::slurp $lvs]] {
-        dict set d $name [list $w $l]
+    foreach dev [flow::devices $lvs] {
+        dict set d [string range [dict get $dev name] 1 end] [list [dict get $dev w] [dict get $dev l]]
     }
     if {[dict size $d] == 0} { error "no devices read from $lvs" }
     return $d

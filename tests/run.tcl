@@ -40,19 +40,12 @@ set mainok 0
 proc start {name cmdspec} {
     global running
     lassign $cmdspec dir log
-    set cmd [lrange $cmdspec 2 end]
     file mkdir $dir
-    set chan [open |[list sh -c {cd "$1" && shift && exec "$@" >"$0" 2>&1 </dev/null} [file join $dir $log] $dir {*}$cmd] r]
-    fconfigure $chan -blocking 0
-    fileevent $chan readable [list reap $chan $name [file join $dir $log]]
     dict set running $name [clock seconds]
+    flow::spawn $dir $log [lrange $cmdspec 2 end] [list reap $name [file join $dir $log]]
 }
-proc reap {chan name logf} {
+proc reap {name logf ok} {
     global running results maindone mainok
-    read $chan
-    if {![eof $chan]} return
-    fconfigure $chan -blocking 1
-    set ok [expr {![catch {close $chan}]}]
     set secs [expr {[clock seconds] - [dict get $running $name]}]
     dict unset running $name
     set log [expr {[file exists $logf] ? [string trimright [flow::slurp $logf]] : ""}]
@@ -66,7 +59,6 @@ proc reap {chan name logf} {
         dict set results $name [expr {$pass ? "pass" : "fail"}]
         puts [format "%-5s %-34s %4ds%s" [expr {$pass ? "ok" : "FAIL"}] $name $secs \
                   [expr {$pass ? "" : "  [string range $last 0 600]"}]]
-        if {!$pass && $last ne [string trim [lindex [split $log \n] end]]} { puts $log }
     }
     incr ::tick
 }

@@ -26,7 +26,8 @@ test kit_paths_only_in_adapter {
     set files [exec git -C $t::top ls-files]
     set bad {}
     foreach f $files {
-        if {[string match kits/* $f] || [string match *.md $f] || [string match *.png $f]} continue
+        # The adapter itself, this test (which names the patterns) and pictures.
+        if {[string match kits/* $f] || $f eq "tests/test_kit.tcl" || [string match *.png $f]} continue
         set text [flow::slurp [file join $t::top $f]]
         foreach pat {/opt/pdk sky130A/libs libs.tech sky130A.magicrc sky130.lib.spice} {
             if {[string first $pat $text] >= 0} { lappend bad "$f: $pat" }

@@ -38,7 +38,7 @@ stops with `nokit`.
 | hand | hand analysis beside the limits (`hand/<block>.tcl`) | hand/ |
 | netlist | xschem netlists for simulation and LVS | netlist/ |
 | sim | the PVT bench at every corner, schematic netlist | sim/sch/<corner>/ |
-| mc30, mc | mismatch Monte Carlo, 30 runs (gating) or RUNS=300 | mc/sch/ramp/n30, n300 |
+| mc30, mc | mismatch Monte Carlo: 30 runs of the schematic (gating; postsim runs the extraction's), or RUNS=300 of both | mc/<view>/ramp/n30, n300 |
 | layout | Magic draws the cell from `layout/<kit>/<block>.tcl` | layout/ |
 | drc | Magic drc(full) and the kit's KLayout deck | drc/ |
 | lvs | Magic extraction against the xschem netlist in netgen | lvs/ |

@@ -33,6 +33,13 @@ Bench `benches/latch/offset.cir` with `offset_ramp.ctl`: a slow differential ram
 Offsets of the 30 runs, schematic (blue) and extraction (green), stacked in 1 mV bins. x: -25 to +25 mV, 5 mV a grid line; y: 0 to 10 runs, 2 a grid line.
 
 <!-- mc300 -->
+300 runs (`make mc`):
+
+| view | runs | seed | mean | sigma | limits |
+|---|---|---|---|---|---|
+| sch | 300 | 4242 | -0.3917 mV | 6.745 mV | mean -2 .. 2 mV, sigma <= 10 mV |
+| pex | 300 | 4242 | -0.185 mV | 6.543 mV | mean -2 .. 2 mV, sigma <= 10 mV |
+
 <!-- /mc300 -->
 
 ## Sign-off
