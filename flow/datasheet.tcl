@@ -152,7 +152,12 @@ flow::main {
     lappend md {*}[ds::corner_table] ""
     lappend md "## Devices" ""
     lappend md "| device | model | W (um) | L (um) | D | G | S | B |" "|---|---|---|---|---|---|---|---|" {*}[ds::devices] ""
-    lappend md "## Layout" "" "!\[layout\]($png)" ""
+    set lay [ds::results layout]
+    lappend md "## Layout" ""
+    if {[dict exists $lay width_um]} {
+        lappend md "Cell [dict get $lay width_um] x [dict get $lay height_um] um ([dict get $lay area_um2] um2), drawn by `layout/$kit/$block.tcl`." ""
+    }
+    lappend md "!\[layout\]($png)" ""
     flow::spit [file join $out $name.md] [join $md \n]
     puts [join [ds::figure_table] \n]
     puts "datasheet: [file join $out $name.md]"

@@ -78,4 +78,6 @@ Offsets of the 30 runs, schematic (blue) and extraction (green), stacked in 1 mV
 
 ## Layout
 
+Cell 3.310 x 9.840 um (32.57 um2), drawn by `layout/sky130/latch.tcl`.
+
 ![layout](latch-sky130-layout.png)
