@@ -61,16 +61,20 @@ proc ds::devices {} {
     }
 }
 
-proc ds::figure_table {} {
+# One line a row of the block measured at the given kind of corner (pvt or
+# mc): the limit (and the figure first given), each view and corner, the
+# check's verdict.
+proc ds::figure_table {kind} {
     set kit [flow::opt kit]
-    set pvt [spec::pvt_corners $kit]
+    set rows [spec::rows [list -block [flow::opt block] -corners $kind]]
+    set pts [flow::row_points [lindex $rows 0] $kit]
     set head "| row | limit |"
     set rule "|---|---|"
-    foreach v {sch pex} { foreach c $pvt { append head " $v $c |"; append rule "---|" } }
+    foreach p $pts { append head " [join $p { }] |"; append rule "---|" }
     append head " verdict |"; append rule "---|"
     set out [list $head $rule]
-    lassign [check::run [flow::opt build] [spec::rows [list -block [flow::opt block] -corners pvt]] $kit] fails lines
-    foreach row [spec::rows [list -block [flow::opt block] -corners pvt]] {
+    lassign [check::run [flow::opt build] $rows $kit] fails lines
+    foreach row $rows {
         set lim "[spec::limit_text $row]"
         if {[spec::given_text $row] ne ""} { append lim " (given [spec::given_text $row])" }
         set cells {}
@@ -126,7 +130,8 @@ flow::main {
         ds::decision_plot [file join $out $name-decision.png]
         ds::offset_plot [file join $out $name-offset.png]
         flow::run [flow::dir layout] png.log klayout -zz -r [file join $flow::top flow layout_png.py] \
-            -rd gds=[file join [flow::dir layout] $block.gds] -rd png=[file join $out $png] -rd cell=$block
+            -rd gds=[file join [flow::dir layout] $block.gds] -rd png=[file join $out $png] -rd cell=$block \
+            -rd lyp=[kit::get klayout_lyp]
     }
     set md {}
     lappend md "# Comparator latch on $kit -- datasheet" ""
@@ -134,11 +139,12 @@ flow::main {
     lappend md "StrongARM dynamic latch of the disar-rc SAR comparator: clocked NMOS tail, NMOS input pair, cross-coupled inverters, PMOS reset on both outputs and both internal nodes, inside a closed p-tap guard ring. inp > inn keeps outp high and pulls outn low. Schematic: `xschem/$kit/$block.sch`; layout: `layout/$kit/$block.tcl`." ""
     lappend md "## Figures at each corner" ""
     lappend md "Bench `benches/$block/decide.cir`: +-[expr {[bench::c vid]*1e3}] mV differential input at [bench::c vcm] V common mode, [expr {[bench::c cload]*1e15}] fF on each output, [expr {[bench::c tclk]*1e9}] ns clock. sch: xschem netlist; pex: Magic R+C extraction at the corner's extraction corner." ""
-    lappend md {*}[ds::figure_table] ""
+    lappend md {*}[ds::figure_table pvt] ""
     lappend md "!\[first decision at tt\]($name-decision.png)" ""
     lappend md "First decision at tt, +1 LSB: clock (black), outp and outn of the schematic (blue, red) and of the extraction (green, orange). x: -0.2 to 1.8 ns from the clock's rising edge, 0.2 ns a grid line; y: 0 to VDD, VDD/4 a grid line." ""
     lappend md "## Input offset, mismatch Monte Carlo at tt" ""
     lappend md "Bench `benches/$block/offset.cir` with `offset_ramp.ctl`: a slow differential ramp of +-[expr {[bench::c ramp_span]*1e3}] mV over [bench::c ramp_cycles] decisions ([format %.2f [expr {2e3*[bench::c ramp_span]/[bench::c ramp_cycles]}]] mV a step); sample i uses seed [bench::c mc_seed] + i." ""
+    lappend md {*}[ds::figure_table mc] ""
     lappend md {*}[ds::mc_table 30] ""
     lappend md "!\[offsets\]($name-offset.png)" ""
     lappend md "Offsets of the 30 runs, schematic (blue) and extraction (green), stacked in 1 mV bins. x: -25 to +25 mV, 5 mV a grid line; y: 0 to 10 runs, 2 a grid line." ""
@@ -159,6 +165,6 @@ flow::main {
     }
     lappend md "!\[layout\]($png)" ""
     flow::spit [file join $out $name.md] [join $md \n]
-    puts [join [ds::figure_table] \n]
+    puts [join [concat [ds::figure_table pvt] [lrange [ds::figure_table mc] 2 end]] \n]
     puts "datasheet: [file join $out $name.md]"
 }

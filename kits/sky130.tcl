@@ -14,9 +14,6 @@ variable facts [dict create \
     pmos          sky130_fd_pr__pfet_01v8 \
     mim           sky130_fd_pr__cap_mim_m3_1 \
     rhigh         sky130_fd_pr__res_xhigh_po \
-    min_l_um      0.15 \
-    min_w_um      0.42 \
-    spice_units   um \
     spiceinit     [file join $tech combined spinit] \
     xschemrc      [file join $tech xschem xschemrc] \
     magicrc       [file join $tech magic sky130A.magicrc] \

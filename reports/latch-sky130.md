@@ -23,6 +23,11 @@ First decision at tt, +1 LSB: clock (black), outp and outn of the schematic (blu
 
 Bench `benches/latch/offset.cir` with `offset_ramp.ctl`: a slow differential ramp of +-60.0 mV over 240 decisions (0.50 mV a step); sample i uses seed 4242 + i.
 
+| row | limit | sch mc | pex mc | verdict |
+|---|---|---|---|---|
+| latch_offset_mean | -2 .. 2 mV | 0.6333 | 0.8167 | PASS |
+| latch_offset_sigma | <= 10 mV | 6.466 | 6.373 | PASS |
+
 | view | runs | seed | mean | sigma | limits |
 |---|---|---|---|---|---|
 | sch | 30 | 4242 | 0.6333 mV | 6.466 mV | mean -2 .. 2 mV, sigma <= 10 mV |
