@@ -150,7 +150,11 @@ flow::main {
     lappend md "Offsets of the 30 runs, schematic (blue) and extraction (green), stacked in 1 mV bins. x: -25 to +25 mV, 5 mV a grid line; y: 0 to 10 runs, 2 a grid line." ""
     lappend md "<!-- mc300 -->"
     set r300 [ds::mc_table 300]
-    if {[llength $r300] > 2} { lappend md "300 runs (`make mc`):" "" {*}$r300 "" }
+    if {[llength $r300] > 2} {
+        lappend md "300 runs (`make mc`):" "" {*}$r300 ""
+    } else {
+        lappend md "The 300-run figures appear here after `make mc`." ""
+    }
     lappend md "<!-- /mc300 -->" ""
     lappend md "## Sign-off" ""
     lappend md {*}[ds::signoff_table] ""
