@@ -8,17 +8,6 @@ source [file join [file dirname [info script]] check.tcl]
 source [file join [file dirname [info script]] plot.tcl]
 namespace eval ds {}
 
-# Waveform columns of the decide bench at one view and corner.
-proc ds::wave {view corner} {
-    set f [file join [flow::dir sim $view $corner] wave.txt]
-    set rows {}
-    if {![file exists $f]} { return {} }
-    set ch [open $f]; gets $ch
-    while {[gets $ch line] >= 0} { if {[llength $line] == 5} { lappend rows $line } }
-    close $ch
-    return $rows
-}
-
 # The first decision (+1 LSB) at tt: clock, outp and outn of both views,
 # from 0.2 ns before the clock edge to 1.8 ns after it.
 proc ds::decision_plot {file} {
@@ -27,7 +16,7 @@ proc ds::decision_plot {file} {
     set p [plot::new 480 240 -0.2 1.8 0 $vdd 0.2 [expr {$vdd/4}]]
     foreach {view cp cn} {sch blue red pex green orange} {
         set xs {}; set ps {}; set ns {}; set cs {}
-        foreach r [ds::wave $view tt] {
+        foreach r [bench::wave [flow::dir sim $view tt]] {
             lassign $r t clk op on
             set x [expr {($t - $T/2)*1e9}]
             if {$x < -0.2 || $x > 1.8} continue

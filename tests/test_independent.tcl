@@ -2,15 +2,6 @@
 # second measurement made another way, tight enough to catch a factor of 2,
 # a swapped edge or sense, and the better polarity reported for the worse.
 
-# Waveform columns written by the decide bench: time clk outp outn qdraw.
-proc wave {dir} {
-    set rows {}
-    set f [open [file join $dir wave.txt]]
-    gets $f
-    while {[gets $f line] >= 0} { if {[llength $line] == 5} { lappend rows $line } }
-    close $f
-    return $rows
-}
 # Time a column crosses a level (dir rise|fall) first after t0, linearly
 # interpolated; the column is an expression of the row's values.
 proc crossing {rows t0 level sense expr} {
@@ -51,7 +42,8 @@ foreach view {sch pex} {
             set dir [file join $::mainbuild sky130 latch sim @VIEW@ $c]
             set r [flow::read_results [file join $dir results.tcl]]
             set vdd [flow::corner_value $c vdd]
-            set rows [wave $dir]
+            set rows [bench::wave $dir]
+            expect {[llength $rows] > 100} "@VIEW@/$c waveform written"
             set vh [expr {$vdd/2}]; set v90 [expr {0.9*$vdd}]
             set vmin {min($p,$n)}
             # Decision: clock rising 50 % to the first output falling through 50 %.

@@ -27,6 +27,18 @@ proc bench::decide_fields {view corner} {
         WAVE wave.txt
 }
 
+# The decide bench's waveform (wrdata): rows of time clk outp outn qdraw.
+proc bench::wave {dir} {
+    set f [file join $dir wave.txt]
+    if {![file exists $f]} { return {} }
+    set rows {}
+    set ch [open $f]
+    gets $ch
+    while {[gets $ch line] >= 0} { if {[llength $line] == 5} { lappend rows $line } }
+    close $ch
+    return $rows
+}
+
 proc bench::decide_deck {view corner dir} {
     set deck [file join $dir decide.cir]
     flow::spit $deck [flow::render [template decide.cir] [decide_fields $view $corner]]
