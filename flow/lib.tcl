@@ -88,15 +88,15 @@ proc flow::magic {dir name body} {
     return $log
 }
 
-# ngspice in batch, one thread (the deck sets num_threads=1), the kit's
-# spiceinit copied beside the deck.
-proc flow::ngspice {dir deck {interactive 0}} {
+# A job for flow::parallel that runs ngspice on a deck in its folder, with
+# the kit's spiceinit copied beside it; the log is <deck>.log. A circuit
+# deck runs in batch (-b); a control file (batch 0) drives its own runs.
+# One thread a run: every deck sets num_threads=1.
+proc flow::ngspice_job {deck {batch 1}} {
+    set dir [file dirname $deck]
     file copy -force [kit::get spiceinit] [file join $dir .spiceinit]
-    set log [file rootname [file tail $deck]].log
-    if {$interactive} {
-        return [flow::run $dir $log ngspice [file tail $deck]]
-    }
-    return [flow::run $dir $log ngspice -b [file tail $deck]]
+    set cmd [expr {$batch ? [list ngspice -b [file tail $deck]] : [list ngspice [file tail $deck]]}]
+    list $dir [file rootname [file tail $deck]].log {*}$cmd
 }
 
 # A script's main body: any error ends the process with code 1 and a

@@ -27,20 +27,20 @@ flow::main {
     if {$corner eq ""} { set corner [flow::mc_corner] }
     set top [flow::dir mc $view $mode n$runs]
     if {$corner ne [flow::mc_corner]} { set top [flow::dir mc $view $mode $corner n$runs] }
-    set jobs {}; set dirs {}
+    set jobs {}; set logs {}
     for {set w 0} {$w < $n} {incr w} {
         set first [expr {$w*$runs/$n}]; set last [expr {($w+1)*$runs/$n}]
         set dir [file join $top w$w]
         file delete -force $dir; file mkdir $dir
         set ctl [bench::mc_deck $view $corner $dir $first $last $mode]
-        file copy -force [kit::get spiceinit] [file join $dir .spiceinit]
-        lappend jobs [list $dir run.log ngspice [file tail $ctl]]
-        lappend dirs $dir
+        set job [flow::ngspice_job $ctl 0]
+        lappend jobs $job
+        lappend logs [file join $dir [lindex $job 1]]
     }
     flow::parallel $n $jobs
     set samples [dict create]
-    foreach dir $dirs {
-        set samples [dict merge $samples [bench::mc_samples [flow::slurp [file join $dir run.log]] $mode]]
+    foreach log $logs {
+        set samples [dict merge $samples [bench::mc_samples [flow::slurp $log] $mode]]
     }
     set fig [bench::mc_figure]
     if {[dict size $samples] != $runs} {

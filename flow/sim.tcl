@@ -14,8 +14,7 @@ flow::main {
         set dir [flow::dir sim $view $corner]
         file delete {*}[glob -nocomplain -directory $dir *]
         set deck [bench::pvt_deck $view $corner $dir]
-        file copy -force [kit::get spiceinit] [file join $dir .spiceinit]
-        lappend jobs [list $dir [file rootname [file tail $deck]].log ngspice -b [file tail $deck]]
+        lappend jobs [flow::ngspice_job $deck]
         dict set dirs $corner $dir
     }
     flow::parallel [flow::opt jobs] $jobs

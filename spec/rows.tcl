@@ -29,7 +29,7 @@ spec::row latch_reset  {*}$latch -figure treset -bench decide -corners pvt -max 
     -note "clock falling 50 % to both outputs >= 0.9 VDD"
 spec::row latch_energy {*}$latch -figure energy -bench decide -corners pvt -max 100e-15 -unit fJ \
     -note "supply energy per decision, 5 fF on each output" -given {-max 50e-15} \
-    -why "hand/latch.tcl: at ff 1.98 V the full-swing floor (5 fF load, one output, both internal nodes) is 36 fJ, the load alone 19.6 fJ; the winning output's common-mode dip and the crowbar current while the pair regenerates add about as much again, and wiring adds more. At 12 decisions a conversion and 6.25 MS/s, 100 fJ is 7.5 uW, 0.34 % of the ADC budget of 2.19 mW."
+    -why "make hand (hand/latch.tcl): at ff, 1.98 V, the full-swing floor alone (the 5 fF load, one output, both internal nodes) takes most of 50 fJ; the winning output's common-mode dip and the crowbar current while the pair regenerates add about as much again, and wiring adds more. 100 fJ at 12 decisions a conversion and 6.25 MS/s is 7.5 uW, 0.34 % of the ADC budget of 2.19 mW."
 spec::row latch_offset_mean  {*}$latch -figure offset_mean  -bench offset -corners mc -min -2e-3 -max 2e-3 -unit mV \
     -note "mean input offset over the fixed-seed mismatch Monte Carlo, slow input ramp"
 spec::row latch_offset_sigma {*}$latch -figure offset_sigma -bench offset -corners mc -max 10e-3 -unit mV \

@@ -10,3 +10,13 @@ test hand_analysis_prints_revisions {
     }
     expect {[regexp {latch_offset_sigma\s+[0-9.]+ mV} $out]} "an offset estimate:\n$out"
 }
+
+# The energy revision rests on the hand-analysis floor at ff taking most of
+# the 50 fJ first given: hold that claim to the printed estimate.
+test hand_energy_floor_backs_revision {
+    make_ok $::rundir netlist
+    set out [make_ok $::rundir hand]
+    expect {[regexp {(?n)^latch_energy\s+([0-9.]+) fJ .*\mff 1\.98 V} $out -> floor]} "an ff energy floor:\n$out"
+    set given [expr {[dict get [spec::get latch_energy -given] -max]*1e15}]
+    expect {$floor > 0.5*$given && $floor < $given} "floor $floor fJ is most of the $given fJ first given"
+}
