@@ -45,7 +45,7 @@ proc ds::fmt {row v} { expr {[string is double -strict $v] ? [spec::show $row $v
 # Devices of the LVS netlist: name, model, W, L, terminals.
 proc ds::devices {} {
     lmap dev [flow::devices [file join [flow::dir netlist] [flow::opt block]_lvs.spice]] {
-        dict with dev { format "| %s | %s | %s | %s | %s | %s | %s | %s |" [string range $name 1 end] \
+        dict with dev { format "| %s | %s | %s | %s | %s | %s | %s | %s |" $dev \
             [regsub {^.*__} $model {}] [format %g $w] [format %g $l] $d $g $s $b }
     }
 }
@@ -93,7 +93,7 @@ proc ds::signoff_table {} {
     set g {{d k} { expr {[dict exists $d $k] ? [dict get $d $k] : "none"} }}
     list "| check | result | limit |" "|---|---|---|" \
         "| Magic DRC, [kit::get magic_drc_style] | [apply $g $drc magic_errors] errors | [spec::limit_text latch_drc_magic] |" \
-        "| KLayout DRC, sky130A_mr.drc (feol, beol, offgrid) | [apply $g $drc klayout_errors] errors | [spec::limit_text latch_drc_klayout] |" \
+        "| KLayout DRC, [kit::get klayout_drc_name] | [apply $g $drc klayout_errors] errors | [spec::limit_text latch_drc_klayout] |" \
         "| LVS, netgen against the xschem netlist | [apply $g $lvs mismatches] differences (unique match [apply $g $lvs unique], property errors [apply $g $lvs property_errors], pins differing [apply $g $lvs pin_diff]) | [spec::limit_text latch_lvs] |" \
         "| Guard ring, Magic layer check | [apply $g $ring open_gates] of [apply $g $ring gates] gates outside a closed tap ring | [spec::limit_text latch_ring] |"
 }

@@ -47,27 +47,34 @@ proc drc::magic {dir lay block} {
     return $n
 }
 
-# KLayout's count from the report, or "fail" when there is no report.
+# KLayout's count from the kit deck's reports (one file on SKY130, one per
+# rule table on SG13G2), or "fail" when there is none.
 proc drc::klayout {dir lay block} {
-    set report [file join $dir $block.lyrdb]
-    file delete -force $report
-    flow::run $dir drc_klayout.log {*}[kit::klayout_drc_cmd [file join $lay $block.gds] $block $report]
-    if {![file exists $report]} {
+    set rundir [file join $dir klayout]
+    file delete -force $rundir
+    file mkdir $rundir
+    flow::run $dir drc_klayout.log {*}[kit::klayout_drc_cmd [file join $lay $block.gds] $block $rundir]
+    set reports [kit::klayout_drc_reports $rundir]
+    if {![llength $reports]} {
         puts "drc: klayout wrote no report (see $dir/drc_klayout.log)"
         return fail
     }
-    set text [flow::slurp $report]
-    if {![regexp {<report-database>} $text]} {
-        puts "drc: $report is not a report database"
-        return fail
-    }
-    set n [llength [regexp -all -inline {<item>} $text]]
-    # Per-rule counts for the log: each item names its category.
+    set n 0
     set per [dict create]
-    foreach chunk [lrange [split [string map [list <item> \x01] $text] \x01] 1 end] {
-        if {[regexp {<category>'?([^<']*)'?</category>} $chunk -> c]} { dict incr per $c }
+    foreach report $reports {
+        set text [flow::slurp $report]
+        if {![regexp {<report-database>} $text]} {
+            puts "drc: $report is not a report database"
+            return fail
+        }
+        incr n [llength [regexp -all -inline {<item>} $text]]
+        # Per-rule counts for the log: each item names its category.
+        foreach chunk [lrange [split [string map [list <item> \x01] $text] \x01] 1 end] {
+            if {[regexp {<category>'?([^<']*)'?</category>} $chunk -> c]} { dict incr per $c }
+        }
     }
     dict for {c k} $per { puts "  klayout: $k $c" }
+    puts "drc: klayout read [llength $reports] report(s)"
     return $n
 }
 

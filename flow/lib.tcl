@@ -92,11 +92,30 @@ proc flow::magic {dir name body} {
 # the kit's spiceinit copied beside it; the log is <deck>.log. A circuit
 # deck runs in batch (-b); a control file (batch 0) drives its own runs.
 # One thread a run: every deck sets num_threads=1.
+# The kit's ngspice_env (e.g. PDK for SG13G2's .spiceinit) is set for the run.
 proc flow::ngspice_job {deck {batch 1}} {
     set dir [file dirname $deck]
     file copy -force [kit::get spiceinit] [file join $dir .spiceinit]
     set cmd [expr {$batch ? [list ngspice -b [file tail $deck]] : [list ngspice [file tail $deck]]}]
+    set env {}
+    foreach {k v} [kit::get ngspice_env] { lappend env $k=$v }
+    if {[llength $env]} { set cmd [list env {*}$env {*}$cmd] }
     list $dir [file rootname [file tail $deck]].log {*}$cmd
+}
+
+# A SPICE number with its scale suffix (2u, 0.5e-6, 10f, 1meg) as a double.
+proc flow::spice_number {text} {
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?} $text -> v s]} {
+        error "not a SPICE number: $text"
+    }
+    set mult [dict create t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18]
+    set s [string tolower $s]
+    expr {$s eq "" ? double($v) : double($v) * [dict get $mult $s]}
+}
+# A device length or width as a netlist writes it, in um: the kit says what
+# a bare number means (SKY130's library sets scale=1u; SG13G2 reads metres).
+proc flow::length_um {text} {
+    expr {round([flow::spice_number $text] * [kit::get netlist_um] * 1e6) / 1e6}
 }
 
 # A script's main body: any error ends the process with code 1 and a
@@ -182,15 +201,20 @@ proc flow::subckt_pins {file cell} {
     error "no .subckt $cell in $file"
 }
 
-# Transistors of a SPICE netlist, one dict each: name model d g s b w l
-# (um, as the kit writes them) and the instance line; continuations joined.
+# Transistors of a SPICE netlist, one dict each: name, dev (the name
+# without its element letter, X or M: the schematic's device name), model d g s b
+# w l (um) and the instance line; continuations joined. X lines (kit models
+# as subcircuits) and M lines (CDL, as xschem writes SG13G2 for LVS).
 proc flow::devices {file} {
     set out {}
     foreach line [split [regsub -all {\n\+} [flow::slurp $file] " "] \n] {
-        if {![regexp -nocase {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$} $line -> n d g s b m rest]} continue
-        set w [expr {[regexp -nocase {\mw=([0-9.e+-]+)} $rest -> w] ? double($w) : ""}]
-        set l [expr {[regexp -nocase {\ml=([0-9.e+-]+)} $rest -> l] ? double($l) : ""}]
-        lappend out [dict create name $n model $m d $d g $g s $s b $b w $w l $l line $line]
+        if {![regexp -nocase {^([XM]\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$} $line -> n d g s b m rest]} continue
+        if {[string match -nocase *=* $m]} continue
+        set w [expr {[regexp -nocase {\mw=([0-9.e+-]+[a-z]*)} $rest -> w] ? [flow::length_um $w] : ""}]
+        set l [expr {[regexp -nocase {\ml=([0-9.e+-]+[a-z]*)} $rest -> l] ? [flow::length_um $l] : ""}]
+        if {$w eq "" || $l eq ""} continue
+        set dev [string range $n 1 end]
+        lappend out [dict create name $n dev $dev model $m d $d g $g s $s b $b w $w l $l line $line]
     }
     return $out
 }

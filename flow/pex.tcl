@@ -133,8 +133,8 @@ proc pex::fix_substrate_caps {file cfile} {
 
 # A device as pex::align compares it: model, W, L, gate net and the
 # drain/source nets, with extresist's ".tN"/".nN" sub-node suffixes stripped.
-proc pex::key {dev} {
-    dict with dev {
+proc pex::key {device} {
+    dict with device {
         list $model $w $l [pex::net $g] [lsort [list [pex::net $d] [pex::net $s]]]
     }
 }
@@ -155,7 +155,7 @@ proc pex::align {file lvs} {
         set hits [lsearch -all -exact $keys [pex::key $sd]]
         if {[llength $hits] != 1} { error "pex: schematic device [dict get $sd name] [pex::key $sd] matches [llength $hits] extracted devices" }
         set e [lindex $ext [lindex $hits 0]]
-        lappend lines [regsub {^\S+} [dict get $e line] [dict get $sd name]]
+        lappend lines [regsub {^\S+} [dict get $e line] X[dict get $sd dev]]
     }
     # Drop the extracted device lines (and their continuations) and put the
     # renamed ones, in schematic order, right after the .subckt line.

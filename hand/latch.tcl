@@ -7,7 +7,7 @@
 proc hand::sizes {lvs} {
     set d [dict create]
     foreach dev [flow::devices $lvs] {
-        dict set d [string range [dict get $dev name] 1 end] [list [dict get $dev w] [dict get $dev l]]
+        dict set d [dict get $dev dev] [list [dict get $dev w] [dict get $dev l]]
     }
     if {[dict size $d] == 0} { error "no devices read from $lvs" }
     return $d

@@ -10,6 +10,7 @@ variable facts [dict create \
     pdk           sky130A \
     vdd           1.80 \
     grid_um       0.005 \
+    netlist_um    1 \
     nmos          sky130_fd_pr__nfet_01v8 \
     pmos          sky130_fd_pr__pfet_01v8 \
     mim           sky130_fd_pr__cap_mim_m3_1 \
@@ -20,6 +21,9 @@ variable facts [dict create \
     netgen_setup  [file join $tech netgen sky130A_setup.tcl] \
     klayout_drc   [file join $tech klayout drc sky130A_mr.drc] \
     klayout_drc_flags {feol 1 beol 1 offgrid 1 floating_met 0 seal 0} \
+    klayout_drc_name "sky130A_mr.drc (feol, beol, offgrid)" \
+    ngspice_env   {} \
+    mc_redraw     mc_source \
     magic_drc_style   drc(full) \
     tap_layers    {psd nsd} \
     gate_layers   {nfet pfet} \
@@ -73,12 +77,29 @@ proc extract_style {rc} {
     dict get $styles $rc
 }
 
-# KLayout DRC command for a GDS file.
-proc klayout_drc_cmd {gds top report} {
+# KLayout DRC command for a GDS file; its report lands in rundir.
+proc klayout_drc_cmd {gds top rundir} {
     set cmd [list klayout -b -r [dict get $kit::facts klayout_drc] \
-                 -rd input=$gds -rd top_cell=$top -rd report=$report -rd thr=1]
+                 -rd input=$gds -rd top_cell=$top -rd report=[file join $rundir $top.lyrdb] -rd thr=1]
     foreach {k v} [dict get $kit::facts klayout_drc_flags] { lappend cmd -rd $k=$v }
     return $cmd
+}
+proc klayout_drc_reports {rundir} {
+    glob -nocomplain -directory $rundir *.lyrdb
+}
+
+# The model's multiplier of the Pelgrom term for a device of W x L (um):
+# models_fet.spice scales swx_vth (which carries sw_mm_vth0/sqrt(l*w*mult))
+# by (0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(w*l)+0.999) for the
+# nfet_01v8. The pfet_01v8 adds its mismatch term after the W/L factor,
+# so its factor is 1.
+proc avt_factor {type w l} {
+    set w [expr {double($w)}]; set l [expr {double($l)}]
+    switch -- $type {
+        nmos { expr {(0.008*8/$l+0.992)*(0.035*7/$w+0.965)*(0.001*56/($w*$l)+0.999)} }
+        pmos { return 1.0 }
+        default { error "sky130: no device type $type" }
+    }
 }
 
 # ---- layout and sign-off facts (physical side)

@@ -19,25 +19,27 @@ spec::row adc_sndr_slow    {*}$adc -figure sndr_slow  -bench adc_fft -min 62 -un
     -note "SNDR in the 160 kS/s low-rate mode"
 unset adc
 
-# ---- The comparator latch (issue 2): derived for the latch, not the brief ----
-set latch {-kits sky130 -block latch -source {issue 2}}
+# ---- The comparator latch (issues 2 and 5): derived for the latch, not the brief ----
+set latch {-kits {sky130 sg13g2} -block latch -source {issues 2, 5}}
 spec::row latch_tdec   {*}$latch -figure tdec   -bench decide -corners pvt -max 1.5e-9 -unit ns \
-    -note "clock 50 % to output 50 % at +-0.88 mV (1 LSB) input"
+    -note "clock 50 % to output 50 % at +-1 LSB input (SKY130 0.88 mV, SG13G2 0.586 mV)"
 spec::row latch_sense  {*}$latch -figure sense  -bench decide -corners pvt -min 0.9 -unit VDD \
     -note "(outp-outn)*sign(inp-inn)/VDD at the end of evaluation, worse of both polarities"
 spec::row latch_reset  {*}$latch -figure treset -bench decide -corners pvt -max 1e-9 -unit ns \
     -note "clock falling 50 % to both outputs >= 0.9 VDD"
-spec::row latch_energy {*}$latch -figure energy -bench decide -corners pvt -max 100e-15 -unit fJ \
-    -note "supply energy per decision, 5 fF on each output" -given {-max 50e-15} \
+spec::row latch_energy -kits sky130 -block latch -source {issue 2} -figure energy -bench decide -corners pvt -max 100e-15 -unit fJ \
+    -note "energy per decision from the supply and the clock driver, 5 fF on each output" -given {-max 50e-15} \
     -why "make hand (hand/latch.tcl): at ff, 1.98 V, the full-swing floor alone (the 5 fF load, one output, both internal nodes) takes most of 50 fJ; the winning output's common-mode dip and the crowbar current while the pair regenerates add about as much again, and wiring adds more. 100 fJ at 12 decisions a conversion and 6.25 MS/s is 7.5 uW, 0.34 % of the ADC budget of 2.19 mW."
+spec::row latch_energy_sg13g2 -kits sg13g2 -block latch -source {issue 5} -figure energy -bench decide -corners pvt \
+    -max 50e-15 -unit fJ -note "energy per decision from the supply and the clock driver, 5 fF on each output"
 spec::row latch_offset_mean  {*}$latch -figure offset_mean  -bench offset -corners mc -min -2e-3 -max 2e-3 -unit mV \
     -note "mean input offset over the fixed-seed mismatch Monte Carlo, slow input ramp"
 spec::row latch_offset_sigma {*}$latch -figure offset_sigma -bench offset -corners mc -max 10e-3 -unit mV \
     -note "sigma of the input offset over the same runs"
 # Sign-off gates of the layout, as rows so one checker judges them all.
-set gate {-kits sky130 -block latch -corners none -views layout -source {issue 2}}
+set gate {-kits {sky130 sg13g2} -block latch -corners none -views layout -source {issues 2, 5}}
 spec::row latch_drc_magic   {*}$gate -figure magic_errors   -bench drc  -max 0 -unit count -note "Magic drc(full) errors"
-spec::row latch_drc_klayout {*}$gate -figure klayout_errors -bench drc  -max 0 -unit count -note "KLayout sky130A_mr.drc errors, feol beol offgrid"
+spec::row latch_drc_klayout {*}$gate -figure klayout_errors -bench drc  -max 0 -unit count -note "KLayout errors on the kit's full deck (SKY130 sky130A_mr.drc feol beol offgrid; SG13G2 run_drc.py main and extra rules)"
 spec::row latch_lvs         {*}$gate -figure mismatches     -bench lvs  -max 0 -unit count -note "netgen: not a unique match, pin, net, device or property differences"
 spec::row latch_ring        {*}$gate -figure open_gates     -bench ring -max 0 -unit count -note "gates not enclosed by a closed tap ring"
 unset latch gate

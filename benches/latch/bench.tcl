@@ -6,35 +6,45 @@ namespace eval bench {
     variable here [file dirname [file normalize [info script]]]
     source [file join $here conditions.tcl]
 }
-proc bench::c {key} { variable conditions; dict get $conditions $key }
+# A condition; one given per kit ({sky130 v sg13g2 v}) is the loaded kit's.
+proc bench::c {key} {
+    variable conditions
+    set v [dict get $conditions $key]
+    if {[llength $v] > 1} {
+        if {![dict exists $v $kit::name]} { error "bench condition $key has no value for kit $kit::name" }
+        set v [dict get $v $kit::name]
+    }
+    return $v
+}
 proc bench::template {name} { flow::slurp [file join $bench::here $name] }
 
 # ---- decide: decision time, sense, reset time and energy at a PVT corner ----
 
 # Fields of the decide deck; times follow from the clock period T: rising
-# edges at T/2 + kT, falling edges at T + kT.
+# edges at T/2 + kT, falling edges at T + kT (period k). Decisions are read
+# in periods 2 (+) and 4 (-), energies over the whole periods 3 and 5.
 proc bench::decide_fields {view corner} {
     set T [c tclk]
     set vdd [flow::corner_value $corner vdd]
     set dut [flow::dut $view $corner]
     dict create TITLE "$view $corner" MODELS [flow::corner_lines $corner] DUT $dut \
         INST [flow::instance Xdut $dut] TEMP [flow::corner_value $corner temp] \
-        VDD $vdd VCM [c vcm] VID [c vid] TCLK $T TRF [c trf] CLOAD [c cload] \
-        TSTEP [c tstep] TSTOP [expr {4.6*$T}] VH [expr {$vdd/2}] V90 [expr {0.9*$vdd}] \
-        TD0 [expr {0.5*$T}] TD2 [expr {2.5*$T}] TR0 $T TR2 [expr {3*$T}] \
-        TE0 [expr {$T-50e-12}] TE2 [expr {3*$T-50e-12}] \
-        C1A [expr {1.5*$T}] C1B [expr {2.5*$T}] C3A [expr {3.5*$T}] C3B [expr {4.5*$T}] \
+        VDD $vdd VDDV $vdd VCM [c vcm] VID [c vid] TCLK $T TRF [c trf] CLOAD [c cload] \
+        TSTEP [c tstep] TSTOP [expr {6.6*$T}] VH [expr {$vdd/2}] V90 [expr {0.9*$vdd}] \
+        TD2 [expr {2.5*$T}] TD4 [expr {4.5*$T}] TR2 [expr {3*$T}] TR4 [expr {5*$T}] \
+        TE2 [expr {3*$T-50e-12}] TE4 [expr {5*$T-50e-12}] \
+        C3A [expr {3.5*$T}] C3B [expr {4.5*$T}] C5A [expr {5.5*$T}] C5B [expr {6.5*$T}] \
         WAVE wave.txt
 }
 
-# The decide bench's waveform (wrdata): rows of time clk outp outn qdraw.
+# The decide bench's waveform (wrdata): rows of time clk outp outn qdraw qclk.
 proc bench::wave {dir} {
     set f [file join $dir wave.txt]
     if {![file exists $f]} { return {} }
     set rows {}
     set ch [open $f]
     gets $ch
-    while {[gets $ch line] >= 0} { if {[llength $line] == 5} { lappend rows $line } }
+    while {[gets $ch line] >= 0} { if {[llength $line] == 6} { lappend rows $line } }
     close $ch
     return $rows
 }
@@ -46,10 +56,12 @@ proc bench::decide_deck {view corner dir} {
 }
 
 # Figures from the meas values: the worse polarity of each. A missing or
-# non-causal measurement gives "fail", which no limit accepts.
+# non-causal measurement gives "fail", which no limit accepts. Energy is
+# the supply's plus the clock driver's (VDD times the charge into clk).
 proc bench::decide_figures {meas vdd} {
     set get {{k} {upvar meas m; expr {[dict exists $m $k] ? [dict get $m $k] : "fail"}}}
-    foreach k {tdec_p tdec_n treset_p treset_n vd_p vd_n e_p e_n q1a q1b q3a q3b} {
+    foreach k {tdec_p tdec_n treset_p treset_n vd_p vd_n esup_p esup_n eclk_p eclk_n
+               q3a q3b q5a q5b k3a k3b k5a k5b} {
         set $k [apply $get $k]
     }
     set f [dict create]
@@ -57,14 +69,18 @@ proc bench::decide_figures {meas vdd} {
     dict set f treset [bench::worst max [list $treset_p $treset_n] positive]
     dict set f sense  [bench::worst min [list [bench::scaled $vd_p [expr {1.0/$vdd}]] \
                                               [bench::scaled $vd_n [expr {-1.0/$vdd}]]]]
+    set e_p [bench::sum $esup_p $eclk_p]; set e_n [bench::sum $esup_n $eclk_n]
     dict set f energy [bench::worst max [list $e_p $e_n] positive]
-    # The same energy from the charge the circuit integrated (independent check).
-    set qa [bench::delta $q1a $q1b]; set qb [bench::delta $q3a $q3b]
-    dict set f energy_q [bench::worst max [list [bench::scaled $qa [expr {$vdd*1e-12}]] \
-                                                [bench::scaled $qb [expr {$vdd*1e-12}]]] positive]
-    foreach k {tdec_p tdec_n treset_p treset_n} { dict set f $k [set $k] }
+    dict set f energy_clk [bench::worst max [list $eclk_p $eclk_n] positive]
+    # The same energy from the charges the circuit integrated (independent check).
+    set qp [bench::sum [bench::delta $q3a $q3b] [bench::delta $k3a $k3b]]
+    set qn [bench::sum [bench::delta $q5a $q5b] [bench::delta $k5a $k5b]]
+    dict set f energy_q [bench::worst max [list [bench::scaled $qp [expr {$vdd*1e-12}]] \
+                                                [bench::scaled $qn [expr {$vdd*1e-12}]]] positive]
+    foreach k {tdec_p tdec_n treset_p treset_n e_p e_n} { dict set f $k [set $k] }
     return $f
 }
+proc bench::sum {a b} { expr {[isnum $a] && [isnum $b] ? $a+$b : "fail"} }
 proc bench::isnum {v} { string is double -strict $v }
 proc bench::scaled {v k} { expr {[isnum $v] ? $v*$k : "fail"} }
 proc bench::delta {a b} { expr {[isnum $a] && [isnum $b] ? $b-$a : "fail"} }
@@ -96,7 +112,7 @@ proc bench::offset_fields {view corner dir first last mode} {
     dict create TITLE "$view $corner samples $first..[expr {$last-1}]" \
         MODELS [flow::corner_lines $corner] DUT $dut INST [flow::instance Xdut $dut] \
         TEMP [flow::corner_value $corner temp] VDD $vdd VCM [c vcm] TCLK $T TRF [c trf] \
-        SPAN $span NCYC [c ramp_cycles] INPUTS $inputs CLOAD [c cload] \
+        SPAN $span NCYC [c ramp_cycles] INPUTS $inputs CLOAD [c cload] REDRAW [kit::get mc_redraw] \
         CIRCUIT [file join $dir offset.cir] FIRST $first LAST $last SEED [c mc_seed] \
         TSTEP $tstep TSTOP $tstop VH [expr {$vdd/2}] TE0 [expr {$T-50e-12}] STEPS [c bisect_steps]
 }

@@ -7,7 +7,7 @@ let s = @FIRST@
 while s < @LAST@
   let seed = @SEED@ + s
   setseed $&seed
-  mc_source
+  @REDRAW@
   let lo = -@SPAN@
   let hi = @SPAN@
   let i = 0

@@ -7,7 +7,7 @@ let s = @FIRST@
 while s < @LAST@
   let seed = @SEED@ + s
   setseed $&seed
-  mc_source
+  @REDRAW@
   tran @TSTEP@ @TSTOP@
   let vd = v(outp) - v(outn)
   meas tran tflip when vd=@VH@ rise=1

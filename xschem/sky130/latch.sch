@@ -104,7 +104,7 @@ C {lab_pin.sym} 380 -300 0 0 {name=l22 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 420 -330 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 -300 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -100 0 0 {name=M3
-W=0.64
+W=0.5
 L=0.2
 nf=1
 mult=1
@@ -120,7 +120,7 @@ C {lab_pin.sym} -220 -100 0 0 {name=l26 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -180 -70 0 1 {name=l27 sig_type=std_logic lab=xn}
 C {lab_pin.sym} -180 -100 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -100 0 0 {name=M4
-W=0.64
+W=0.5
 L=0.2
 nf=1
 mult=1
@@ -136,7 +136,7 @@ C {lab_pin.sym} 80 -100 0 0 {name=l30 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 120 -70 0 1 {name=l31 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 120 -100 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -200 100 0 0 {name=M1
-W=2
+W=1.5
 L=0.6
 nf=1
 mult=1
@@ -152,7 +152,7 @@ C {lab_pin.sym} -220 100 0 0 {name=l34 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -180 130 0 1 {name=l35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -180 100 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=M2
-W=2
+W=1.5
 L=0.6
 nf=1
 mult=1
@@ -168,7 +168,7 @@ C {lab_pin.sym} 80 100 0 0 {name=l38 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 120 130 0 1 {name=l39 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 120 100 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -50 300 0 0 {name=M0
-W=1
+W=0.7
 L=0.15
 nf=1
 mult=1

@@ -1,0 +1,93 @@
+# kits/sg13g2.tcl -- every IHP SG13G2 fact the project uses (sourced into ::kit).
+#
+# Corner *names* (fet ss, res wcs, rc max ...) belong to the spec's corner
+# table; this file says what each name means in this kit.
+
+variable root [file join $::env(PDK_ROOT) ihp-sg13g2]
+variable tech [file join $root libs.tech]
+variable models [file join $tech ngspice models]
+
+variable facts [dict create \
+    pdk           ihp-sg13g2 \
+    vdd           1.20 \
+    grid_um       0.005 \
+    netlist_um    1e6 \
+    nmos          sg13_lv_nmos \
+    pmos          sg13_lv_pmos \
+    mim           cap_cmim \
+    rhigh         rppd \
+    spiceinit     [file join $tech ngspice .spiceinit] \
+    ngspice_env   {PDK ihp-sg13g2} \
+    mc_redraw     reset \
+    xschemrc      [file join $tech xschem xschemrc] \
+    magicrc       [file join $tech magic ihp-sg13g2.magicrc] \
+    netgen_setup  [file join $tech netgen ihp-sg13g2_setup.tcl] \
+    klayout_drc   [file join $tech klayout tech drc run_drc.py] \
+    klayout_drc_name "run_drc.py (main and extra rules, no density)" \
+    magic_drc_style   drc(full) \
+    tap_layers    {psd nsd} \
+    gate_layers   {nfet pfet} \
+    avt_nmos      3.9e-3 \
+    avt_pmos      2.2e-3 \
+    cj_n          1.0e-3 \
+    cj_p          1.0e-3 \
+    tox           2.24e-9 \
+    diff_len_um   0.34 \
+]
+# avt_*: Pelgrom coefficient of Vth in V*um (sg13g2_lv_*_delvto_mm of
+# sg13g2_moslv_mismatch.lib; the model divides it by sqrt(W*L) and nothing
+# else, see avt_factor), cj_*: source/drain bottom junction capacitance in
+# F/m2 (PSP cjorbot of sg13g2_moslv_mod.lib, order of magnitude), tox: lv
+# gate oxide in m, diff_len_um: the model's z1 (source/drain extent for AS/AD).
+
+# Files the kit must have for any flow step to run.
+proc required_files {} {
+    variable models
+    list [dict get $kit::facts spiceinit] [file join $models cornerMOSlv.lib] \
+        [file join $models cornerRES.lib] [file join $models cornerCAP.lib] \
+        [dict get $kit::facts magicrc] [dict get $kit::facts netgen_setup] \
+        [dict get $kit::facts klayout_drc] [dict get $kit::facts xschemrc]
+}
+
+# The model's multiplier of the Pelgrom term for a device of W x L (um):
+# sg13g2_moslv_mod_mismatch.lib uses delvto_mm/sqrt(m*l*w) as it stands.
+proc avt_factor {type w l} { return 1.0 }
+
+# FET corners are cornerMOSlv's sections mos_<name>.
+variable fet_corners {tt ss ff sf fs}
+
+# SPICE lines that load the models for one corner: cornerMOSlv mos_<fet>,
+# cornerRES res_<res>, cornerCAP cap_<cap>; mismatch 1 takes the
+# *_mismatch section of each (per-device agauss terms).
+proc model_lines {fet res cap {mismatch 0}} {
+    variable models
+    variable fet_corners
+    if {$fet ni $fet_corners} { error "sg13g2: no FET corner '$fet'" }
+    foreach {what c} [list res $res cap $cap] {
+        if {$c ni {typ wcs bcs}} { error "sg13g2: no $what corner '$c'" }
+    }
+    set mm [expr {$mismatch ? "_mismatch" : ""}]
+    return [join [list \
+        ".lib [file join $models cornerMOSlv.lib] mos_$fet$mm" \
+        ".lib [file join $models cornerRES.lib] res_$res$mm" \
+        ".lib [file join $models cornerCAP.lib] cap_$cap$mm"] \n]
+}
+
+# Magic extraction style for each extraction (RC) corner of the spec.
+proc extract_style {rc} {
+    set styles {nom ngspice() max ngspice(hrhc) min ngspice(lrlc)}
+    if {![dict exists $styles $rc]} { error "sg13g2: no extraction corner '$rc'" }
+    dict get $styles $rc
+}
+
+# KLayout DRC: the kit's run_drc.py with its default tables (main and extra
+# rules: the full deck), FEOL and BEOL on, no density (a cell, not a tile),
+# one part at a time (it defaults to every core). Reports land in rundir.
+proc klayout_drc_cmd {gds top rundir} {
+    set py [expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "python3"}]
+    list $py [dict get $kit::facts klayout_drc] --path=$gds --topcell=$top \
+        --run_dir=$rundir --mp=1 --no_density
+}
+proc klayout_drc_reports {rundir} {
+    glob -nocomplain -directory $rundir *.lyrdb
+}
