@@ -44,6 +44,7 @@ ring: layout
 	$(TCLSH) flow/ring.tcl $(F)
 pex: layout
 	$(TCLSH) flow/pex.tcl $(F)
+	$(TCLSH) flow/pexcheck.tcl $(F)
 postsim: pex
 	$(TCLSH) flow/sim.tcl $(F) -view pex -jobs $(JOBS)
 	$(TCLSH) flow/mc.tcl $(F) -view pex -runs 30 -jobs $(JOBS)

@@ -6,7 +6,7 @@
 # off. Stretch rows are printed and gate nothing. Exit 1 on any failure.
 
 source [file join [file dirname [info script]] lib.tcl]
-namespace eval check {}
+namespace eval check { variable stale {} }
 
 # One record a (row kit view corner): the value and its judgement; a value
 # never written is "none" (not measured).
@@ -14,10 +14,20 @@ proc check::points {build row kit} {
     set out {}
     foreach p [flow::row_points $row $kit] {
         lassign $p view corner
-        set r [flow::read_results [flow::results_file $build $kit $row $view $corner]]
+        set file [flow::results_file $build $kit $row $view $corner]
+        set r [flow::read_results $file]
         set fig [spec::get $row -figure]
         set v [expr {[dict exists $r $fig] ? [dict get $r $fig] : "none"}]
         set j [expr {$v eq "none" ? "none" : [spec::judge $row $v]}]
+        # A figure made from files that have changed since is not judged.
+        if {$v ne "none"} {
+            set why [flow::stale $file]
+            if {$why ne ""} {
+                variable stale
+                dict set stale $file $why
+                set v stale; set j miss
+            }
+        }
         lappend out [list $view $corner $v $j]
     }
     return $out
@@ -79,10 +89,12 @@ proc check::unmet_list {} {
 flow::main {
     set o [flow::options $argv [dict create build [file join $flow::top build] rows {} kit {} unmet 0]]
     if {[dict get $o unmet]} { puts [join [check::unmet_list] \n]; exit 0 }
+    set check::stale [dict create]
     set rows [dict get $o rows]
     if {$rows eq ""} { set rows [dict keys $spec::rows] }
     lassign [check::run [file normalize [dict get $o build]] $rows [dict get $o kit]] fails lines
     puts [join $lines \n]
+    dict for {f why} $check::stale { puts "STALE   $f: $why" }
     puts [join [check::unmet_list] \n]
     puts "spec check: $fails failing row(s)"
     exit [expr {$fails ? 1 : 0}]

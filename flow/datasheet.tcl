@@ -8,35 +8,41 @@ source [file join [file dirname [info script]] check.tcl]
 source [file join [file dirname [info script]] plot.tcl]
 namespace eval ds {}
 
-# The first decision (+1 LSB) at tt: clock, outp and outn of both views,
-# from 0.2 ns before the clock edge to 1.8 ns after it.
+# The nominal corner: the kit's first PVT corner (tt, typ).
+proc ds::nominal {} { lindex [flow::pvt_corners] 0 }
+
+# The +1 LSB decision in steady state (period 2 of the decide bench) at the
+# nominal corner: clock, outp and outn of both views, from 0.2 ns before
+# the clock's rising edge to 1.8 ns after it.
 proc ds::decision_plot {file} {
     set T [bench::c tclk]
-    set vdd [flow::corner_value tt vdd]
-    set p [plot::new 480 240 -0.2 1.8 0 $vdd 0.2 [expr {$vdd/4}]]
-    foreach {view cp cn} {sch blue red pex green orange} {
-        set xs {}; set ps {}; set ns {}; set cs {}
-        foreach r [bench::wave [flow::dir sim $view tt]] {
+    set c [ds::nominal]
+    set t0 [expr {2.5*$T}]
+    set series {}
+    foreach {view what} {sch schematic pex extraction} {
+        set xs {}; set cs {}; set ps {}; set ns {}
+        foreach r [bench::wave [flow::dir sim $view $c]] {
             lassign $r t clk op on
-            set x [expr {($t - $T/2)*1e9}]
+            set x [expr {($t - $t0)*1e9}]
             if {$x < -0.2 || $x > 1.8} continue
-            lappend xs $x; lappend ps $op; lappend ns $on; lappend cs $clk
+            lappend xs $x; lappend cs $clk; lappend ps $op; lappend ns $on
         }
-        if {$view eq "sch"} { plot::curve $p black $xs $cs }
-        plot::curve $p $cp $xs $ps
-        plot::curve $p $cn $xs $ns
+        if {$view eq "sch"} { lappend series [list clk $xs $cs "lw 1 lc rgb 'black'"] }
+        lappend series [list "outp, $what" $xs $ps] [list "outn, $what" $xs $ns]
     }
-    plot::write $p $file
+    plot::lines $file "Latch decision at +1 LSB, [flow::opt kit] $c, steady state" \
+        "time from the clock's rising edge (ns)" "voltage (V)" $series
 }
 
-# Offsets of the 30-run MC, both views, 1 mV bins from -25 to +25 mV.
+# Offsets of the 30-run MC, both views, 1 mV bins.
 proc ds::offset_plot {file} {
-    set p [plot::new 480 200 -25 25 0 10 5 2]
-    foreach {view colour} {sch blue pex green} {
+    set series {}
+    foreach {view what} {sch schematic pex extraction} {
         set s [flow::read_results [file join [flow::dir mc $view ramp n30] samples.tcl]]
-        plot::histogram $p $colour [lmap v [dict values $s] { expr {$v*1e3} }] 1
+        lappend series [list $what [lmap v [dict values $s] { expr {$v*1e3} }]]
     }
-    plot::write $p $file
+    plot::histogram $file "Latch input offset, 30 mismatch samples, [flow::opt kit] [flow::mc_corner]" \
+        "input offset (mV)" "samples (count)" $series 1.0 {"set ytics 1"}
 }
 
 proc ds::results {args} { flow::read_results [file join [flow::dir {*}$args] results.tcl] }
@@ -44,8 +50,8 @@ proc ds::fmt {row v} { expr {[string is double -strict $v] ? [spec::show $row $v
 
 # Devices of the LVS netlist: name, model, W, L, terminals.
 proc ds::devices {} {
-    lmap dev [flow::devices [file join [flow::dir netlist] [flow::opt block]_lvs.spice]] {
-        dict with dev { format "| %s | %s | %s | %s | %s | %s | %s | %s |" $dev \
+    lmap device [flow::devices [file join [flow::dir netlist] [flow::opt block]_lvs.spice]] {
+        dict with device { format "| %s | %s | %s | %s | %s | %s | %s | %s |" $dev \
             [regsub {^.*__} $model {}] [format %g $w] [format %g $l] $d $g $s $b }
     }
 }
@@ -55,7 +61,7 @@ proc ds::devices {} {
 # check's verdict.
 proc ds::figure_table {kind} {
     set kit [flow::opt kit]
-    set rows [spec::rows [list -block [flow::opt block] -corners $kind]]
+    set rows [spec::rows [list -block [flow::opt block] -corners $kind -kits $kit]]
     set pts [flow::row_points [lindex $rows 0] $kit]
     set head "| row | limit |"
     set rule "|---|---|"
@@ -89,11 +95,13 @@ proc ds::mc_table {runs} {
 }
 
 proc ds::signoff_table {} {
-    set drc [ds::results drc]; set lvs [ds::results lvs]; set ring [ds::results ring]
+    set drc [ds::results drc]; set lvs [ds::results lvs]; set ring [ds::results ring]; set pxc [ds::results pexcheck]
     set g {{d k} { expr {[dict exists $d $k] ? [dict get $d $k] : "none"} }}
     list "| check | result | limit |" "|---|---|---|" \
         "| Magic DRC, [kit::get magic_drc_style] | [apply $g $drc magic_errors] errors | [spec::limit_text latch_drc_magic] |" \
         "| KLayout DRC, [kit::get klayout_drc_name] | [apply $g $drc klayout_errors] errors | [spec::limit_text latch_drc_klayout] |" \
+        "| Extraction sanity: R+C against C-only, worst signal net | [apply $g $pxc cap_match] relative difference | [spec::limit_text latch_pex_match] |" \
+        "| Extraction sanity: signal-net wiring over the devices' own capacitance | [apply $g $pxc cap_floor] | [spec::limit_text latch_pex_floor] |" \
         "| LVS, netgen against the xschem netlist | [apply $g $lvs mismatches] differences (unique match [apply $g $lvs unique], property errors [apply $g $lvs property_errors], pins differing [apply $g $lvs pin_diff]) | [spec::limit_text latch_lvs] |" \
         "| Guard ring, Magic layer check | [apply $g $ring open_gates] of [apply $g $ring gates] gates outside a closed tap ring | [spec::limit_text latch_ring] |"
 }
@@ -116,6 +124,7 @@ flow::main {
     set name $block-$kit
     set png $name-layout.png
     if {[flow::opt png]} {
+        set plot::workdir [flow::dir datasheet]
         ds::decision_plot [file join $out $name-decision.png]
         ds::offset_plot [file join $out $name-offset.png]
         flow::run [flow::dir layout] png.log klayout -zz -r [file join $flow::top flow layout_png.py] \
@@ -127,16 +136,14 @@ flow::main {
     lappend md "Made by `make datasheet KIT=$kit BLOCK=$block` from the flow's result files; no figure here is typed by hand." ""
     lappend md "StrongARM dynamic latch of the disar-rc SAR comparator: clocked NMOS tail, NMOS input pair, cross-coupled inverters, PMOS reset on both outputs and both internal nodes, inside a closed p-tap guard ring. inp > inn keeps outp high and pulls outn low. Schematic: `xschem/$kit/$block.sch`; layout: `layout/$kit/$block.tcl`." ""
     lappend md "## Figures at each corner" ""
-    lappend md "Bench `benches/$block/decide.cir`: +-[expr {[bench::c vid]*1e3}] mV differential input at [bench::c vcm] V common mode, [expr {[bench::c cload]*1e15}] fF on each output, [expr {[bench::c tclk]*1e9}] ns clock. sch: xschem netlist; pex: Magic R+C extraction at the corner's extraction corner." ""
+    lappend md "Bench `benches/$block/decide.cir`: +-[expr {[bench::c vid]*1e3}] mV (1 LSB) differential input at [bench::c vcm] V common mode, [expr {[bench::c cload]*1e15}] fF on each output, [expr {[bench::c tclk]*1e9}] ns clock. Six clock periods; both polarities are measured in steady state, each right after a decision of the other sign (periods 2 and 4), and the energy over a whole period that repeats the sign before it (periods 3 and 5). Energy is the supply's plus the clock driver's: VDD times the net charge the driver's pull-up pushes into clk, from the start of the rising edge to the middle of the falling one. sch: xschem netlist; pex: Magic R+C extraction at the corner's extraction corner." ""
     lappend md {*}[ds::figure_table pvt] ""
-    lappend md "!\[first decision at tt\]($name-decision.png)" ""
-    lappend md "First decision at tt, +1 LSB: clock (black), outp and outn of the schematic (blue, red) and of the extraction (green, orange). x: -0.2 to 1.8 ns from the clock's rising edge, 0.2 ns a grid line; y: 0 to VDD, VDD/4 a grid line." ""
-    lappend md "## Input offset, mismatch Monte Carlo at tt" ""
+    lappend md "!\[decision at [ds::nominal]\]($name-decision.png)" ""
+    lappend md "## Input offset, mismatch Monte Carlo at [ds::nominal] with mismatch" ""
     lappend md "Bench `benches/$block/offset.cir` with `offset_ramp.ctl`: a slow differential ramp of +-[expr {[bench::c ramp_span]*1e3}] mV over [bench::c ramp_cycles] decisions ([format %.2f [expr {2e3*[bench::c ramp_span]/[bench::c ramp_cycles]}]] mV a step); sample i uses seed [bench::c mc_seed] + i." ""
     lappend md {*}[ds::figure_table mc] ""
     lappend md {*}[ds::mc_table 30] ""
     lappend md "!\[offsets\]($name-offset.png)" ""
-    lappend md "Offsets of the 30 runs, schematic (blue) and extraction (green), stacked in 1 mV bins. x: -25 to +25 mV, 5 mV a grid line; y: 0 to 10 runs, 2 a grid line." ""
     lappend md "<!-- mc300 -->"
     set r300 [ds::mc_table 300]
     if {[llength $r300] > 2} {

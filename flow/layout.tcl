@@ -19,6 +19,7 @@ flow::main {
         if {![file exists $patch]} { error "no patch file $patch" }
     }
     set dir [flow::dir layout]
+    flow::inputs [list $script $patch]
     # Magic loads an existing <block>.mag from its folder instead of making
     # a new cell: clear the outputs of an earlier run first.
     foreach f [list $block.mag $block.gds anchors.tcl results.tcl] { file delete -force [file join $dir $f] }
@@ -53,6 +54,9 @@ flow::main {
         puts "BBOX-UM [lmap v [box values] {expr {$v * $grid}}]"
         # Magic runs in $dir; a path in `save` would become the cell's name.
         save $block
+        # A fixed date: the same drawing gives the same GDS, so the results
+        # made from it stay fresh when the layout is only redrawn.
+        gds datestamp 0
         gds write $block.gds
         set f [open [file join $dir anchors.tcl] w]
         puts $f "# Anchors of $block (microns): named boxes the fault patches use."

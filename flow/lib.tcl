@@ -40,7 +40,16 @@ proc flow::dir {args} {
 }
 
 # Results are plain "key value" lines, one figure a line, sorted by key.
-proc flow::write_results {file values} {
+# A step that declared its inputs (flow::inputs) also records them: _inputs
+# holds {path md5} of every file the result was made from, _from the result
+# files of the steps it builds on. flow::stale names a result whose inputs
+# have changed since, so no check judges a figure made from other files.
+proc flow::write_results {file values {record 1}} {
+    variable prov
+    if {$record && [info exists prov] && [llength $prov]} {
+        dict set values _inputs [lindex $prov 0]
+        dict set values _from [lindex $prov 1]
+    }
     set f [open $file w]
     foreach k [lsort [dict keys $values]] { puts $f [list $k [dict get $values $k]] }
     close $f
@@ -53,6 +62,51 @@ proc flow::read_results {file} {
     }
     close $f
     return $d
+}
+
+# Checksum of a file ("missing" when it is not there). A Magic .mag file
+# is summed without its timestamp line: the same drawing saved again is the
+# same input.
+proc flow::md5 {file} {
+    if {![file isfile $file]} { return missing }
+    if {[file extension $file] eq ".mag"} {
+        return [lindex [exec sh -c {grep -v '^timestamp ' "$0" | md5sum} $file] 0]
+    }
+    lindex [exec md5sum $file] 0
+}
+
+# Declare what this step's results are made from: files (their checksums
+# are taken now) and the result files of earlier steps. Every step records
+# the flow script that ran, the kit adapter and flow/lib.tcl as well.
+proc flow::inputs {files {from {}}} {
+    variable prov
+    variable top
+    set all [list [file normalize $::argv0] [file join $top flow lib.tcl] \
+                 [file join $top kits [flow::opt kit].tcl]]
+    foreach f $files { if {$f ne ""} { lappend all [file normalize $f] } }
+    set sums {}
+    foreach f [lsort -unique $all] { lappend sums [list $f [flow::md5 $f]] }
+    set prov [list $sums [lmap r $from { file normalize $r }]]
+}
+
+# "" when a result file is fresh; otherwise why not: a recorded input whose
+# checksum differs, or an earlier step's result that is missing or stale.
+# A result without a record (written by hand, or by an old flow) is stale.
+proc flow::stale {file {seen {}}} {
+    if {$file in $seen} { return "" }
+    lappend seen $file
+    set r [flow::read_results $file]
+    if {![dict size $r]} { return "no result $file" }
+    if {![dict exists $r _inputs]} { return "$file records no inputs" }
+    foreach pair [dict get $r _inputs] {
+        lassign $pair f sum
+        if {[flow::md5 $f] ne $sum} { return "$f changed since $file was made" }
+    }
+    foreach up [dict get $r _from] {
+        set why [flow::stale $up $seen]
+        if {$why ne ""} { return $why }
+    }
+    return ""
 }
 
 proc flow::slurp {file} { set f [open $file]; set t [read $f]; close $f; return $t }
@@ -165,6 +219,20 @@ proc flow::parallel {n jobs} {
 proc flow::pool_reap {ok} {
     incr flow::pool_running -1
     incr flow::pool_done
+}
+
+# What a bench result is made from: the bench folder's files, the corner
+# table, and the netlist simulated with the result of the step that made it.
+proc flow::bench_inputs {view corners} {
+    set files [glob -nocomplain -directory [file join $flow::top benches [flow::opt block]] *]
+    lappend files [file join $flow::top spec corners.tcl]
+    set from {}
+    foreach c $corners {
+        lappend files [flow::dut $view $c]
+        lappend from [file join [flow::opt build] [flow::opt kit] [flow::opt block] \
+                          [expr {$view eq "sch" ? "netlist" : "pex"}] results.tcl]
+    }
+    flow::inputs $files [lsort -unique $from]
 }
 
 # The netlist a bench simulates: the schematic's, or the extraction at the

@@ -20,13 +20,16 @@ proc lvs::extract {dir lay block} {
     file copy -force [file join $lay $block.mag] [file join $dir $block.mag]
     set out ${block}_layout.spice
     file delete -force [file join $dir $out] [file join $dir $block.ext]
-    set body [string cat [list set block $block] \n [list set out $out] \n {
+    # The kit's extraction style for LVS (devices as the LVS netlist has them).
+    set body [string cat [list set block $block] \n [list set out $out] \n \
+                  [list set style [kit::get magic_lvs_style]] \n {
         load $block -quiet
         if {[cellname list self] ne $block} { error "could not load $block" }
         select top cell
         units internal
         lassign [box values] x1 y1 x2 y2
         if {$x2 <= $x1 || $y2 <= $y1} { error "$block is empty" }
+        extract style $style
         extract all
         ext2spice lvs
         ext2spice -o $out
@@ -92,6 +95,7 @@ flow::main {
         }
     }
 
+    flow::inputs [list [file join $lay $block.mag] $sch] [list [file join $lay results.tcl] [file join [flow::dir netlist] results.tcl]]
     # A step that cannot finish leaves `fail`, never a count that passes.
     if {[catch {lvs::extract $dir $lay $block} laysp]} {
         flow::write_results [file join $dir results.tcl] [dict create mismatches fail unique 0]

@@ -25,6 +25,7 @@ flow::main {
     set runs [flow::opt runs]; set n [expr {min([flow::opt jobs], $runs)}]
     set corner [flow::opt corner]
     if {$corner eq ""} { set corner [flow::mc_corner] }
+    flow::bench_inputs $view [list $corner]
     set top [flow::dir mc $view $mode n$runs]
     if {$corner ne [flow::mc_corner]} { set top [flow::dir mc $view $mode $corner n$runs] }
     set jobs {}; set logs {}
@@ -53,6 +54,6 @@ flow::main {
                    saturated [bench::mc_saturated $values]]
     }
     flow::write_results [file join $top results.tcl] $r
-    flow::write_results [file join $top samples.tcl] $samples
+    flow::write_results [file join $top samples.tcl] $samples 0
     puts "mc $view $mode n$runs: $r"
 }

@@ -25,7 +25,11 @@ flow::main {
     set sch [flow::opt sch]
     if {$sch eq ""} { set sch [file join $flow::top xschem [flow::opt kit] $block.sch] }
     set dir [flow::dir netlist]
+    file delete -force [file join $dir results.tcl]
+    flow::inputs [list $sch]
     netlist::xschem [file normalize $sch] $dir $block.spice {set top_is_subckt 1}
     netlist::xschem [file normalize $sch] $dir ${block}_lvs.spice {set lvs_netlist 1}
+    flow::write_results [file join $dir results.tcl] [dict create sim $block.spice lvs ${block}_lvs.spice \
+        schematic [file normalize $sch]]
     puts "netlist: $dir/$block.spice $dir/${block}_lvs.spice"
 }

@@ -98,32 +98,45 @@ proc pex::net {node} { string tolower [regsub {\.[tn][0-9]+$} $node {}] }
 
 # extresist adds every coupling capacitance to the substrate capacitance of
 # both its nodes and ext2spice keeps the coupling capacitor as well (Magic
-# issue 550): each coupling is counted twice. Scale each net's substrate
-# capacitances, spread over its resistor network, so that they add up to
-# the same net's substrate capacitance in the extraction without networks.
-# Returns the capacitance removed (F).
+# issue 550): each coupling is counted twice. Scale each net's capacitors to
+# the substrate node (marked "**FLOATING", or plain ones to the net the
+# substrate is tied to), spread over its resistor network, so that they add
+# up to the same net's substrate capacitance in the extraction without
+# networks. Returns the capacitance removed (F).
 proc pex::fix_substrate_caps {file cfile} {
     set ref [pex::caps $cfile]
-    set subs [lmap c $ref { if {[lindex $c 4]} { lindex $c 2 } else continue }]
-    if {![llength $subs]} { error "pex: no substrate capacitance in $cfile" }
+    set subs [lmap c [concat $ref [pex::caps $file]] { if {[lindex $c 4]} { pex::net [lindex $c 2] } else continue }]
+    if {![llength $subs]} { error "pex: no substrate capacitance in $cfile or $file" }
     set sub [lindex [lsort -unique $subs] 0]
-    if {[llength [lsort -unique $subs]] != 1} { error "pex: more than one substrate node in $cfile" }
+    if {[llength [lsort -unique $subs]] != 1} { error "pex: more than one substrate node ([lsort -unique $subs])" }
+    # The net on the other side of a capacitor to the substrate, or "".
+    set other {{c sub} {
+        lassign $c n a b
+        set a [pex::net $a]; set b [pex::net $b]
+        if {$b eq $sub && $a ne $sub} { return $a }
+        if {$a eq $sub && $b ne $sub} { return $b }
+        return ""
+    }}
     set want [dict create]
-    foreach c $ref { lassign $c n a b v s; if {$s} { dict set want [pex::net $a] [expr {[pex::dget $want [pex::net $a]] + $v}] } }
+    foreach c $ref {
+        set x [apply $other $c $sub]
+        if {$x ne ""} { dict set want $x [expr {[pex::dget $want $x] + [lindex $c 3]}] }
+    }
     set have [dict create]
     foreach c [pex::caps $file] {
-        lassign $c n a b v s
-        if {!$s} continue
-        if {[pex::net $b] ne $sub} { error "pex: substrate capacitor $n not on $sub" }
-        dict set have [pex::net $a] [expr {[pex::dget $have [pex::net $a]] + $v}]
+        set x [apply $other $c $sub]
+        if {$x ne ""} { dict set have $x [expr {[pex::dget $have $x] + [lindex $c 3]}] }
     }
     set removed 0.0
     set out {}
     foreach line [split [flow::slurp $file] \n] {
-        if {[regexp -nocase {^(C\S+)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f(.*)$} $line -> n a b v rest] && [string match {*\*\*FLOATING*} $rest]} {
-            set k [expr {[pex::dget $want [pex::net $a]] / [dict get $have [pex::net $a]]}]
-            set removed [expr {$removed + $v*1e-15*(1-$k)}]
-            set line [format "%s %s %s %.6gf%s" $n $a $b [expr {$v*$k}] $rest]
+        if {[regexp -nocase {^(C\S+)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f(.*)$} $line -> n a b v rest]} {
+            set x [apply $other [list $n $a $b] $sub]
+            if {$x ne "" && [pex::dget $have $x] > 0} {
+                set k [expr {[pex::dget $want $x] / [dict get $have $x]}]
+                set removed [expr {$removed + $v*1e-15*(1-$k)}]
+                set line [format "%s %s %s %.6gf%s" $n $a $b [expr {$v*$k}] $rest]
+            }
         }
         lappend out $line
     }
@@ -178,6 +191,7 @@ flow::main {
     # Expected pins: the schematic's, when its netlist is there.
     set sch [file join [flow::opt build] $kit $block netlist ${block}_lvs.spice]
     set want [expr {[file exists $sch] ? [lsort [flow::subckt_pins $sch $block]] : ""}]
+    flow::inputs [list [file join $lay $block.mag] $sch] [list [file join $lay results.tcl] [file join [flow::dir netlist] results.tcl]]
     set res [dict create corners [pex::corners $kit]]
     set bad {}
     foreach rc [pex::corners $kit] {

@@ -1,15 +1,24 @@
 # flow/ring.tcl -- guard-ring check: every transistor gate of the block must
-# sit in a hole of a closed ring of tap diffusion.
+# sit in a hole of a closed ring of one tap type (the kit's ring_layers:
+# p-tap), joined edge to edge and at least the tap's minimum width
+# everywhere.
 #   tclsh flow/ring.tcl -kit sky130 -block latch [-build dir]
 # No kit rule asks for a ring (a tap within reach satisfies latch-up rules),
 # so this is a layer check of our own, done in Magic:
 #   1. flatten the cell and save the flat copy; read its rectangles;
-#   2. tap = the kit's tap_layers and every contact built on them, merged;
-#      gates = connected regions of the kit's gate_layers;
+#   2. tap = the kit's ring_layers and every contact built on them, merged
+#      (n-tap in a p-tap ring is a hole in it); gates = connected regions of
+#      the kit's gate_layers;
 #   3. in an empty scratch cell paint a filler over the cell grown by a
-#      margin, erase the filler wherever there is tap, select the filler
-#      connected to an outside corner and delete it: what is left is the
-#      inside of closed rings. A gate with no filler under it is open.
+#      margin and erase the filler wherever there is tap;
+#   4. grow every filler rectangle by a on its left and bottom sides and b
+#      on its right and top, a + b = minimum tap width - one grid step: tap
+#      narrower than the minimum anywhere, or two pieces that meet only at
+#      a corner, no longer separate the inside from the outside (a band of
+#      width W keeps W - a - b > 0 only if W >= the minimum);
+#   5. select the filler connected to an outside corner and delete it: what
+#      is left is the inside of closed rings. A gate with no filler under it
+#      is open.
 # Connectivity is tile adjacency, so a gap of one grid step still joins the
 # inside to the outside. Writes build/<kit>/<block>/ring/results.tcl:
 #   gates N, gates_expected (transistors of the schematic's LVS netlist, when
@@ -29,11 +38,17 @@ flow::main {
         error "ring: no $lay/$block.mag (run the layout step)"
     }
     file copy -force [file join $lay $block.mag] [file join $dir $block.mag]
+    set schf [file join [flow::opt build] [flow::opt kit] $block netlist ${block}_lvs.spice]
+    flow::inputs [list [file join $lay $block.mag] $schf] [list [file join $lay results.tcl]]
 
     set vars ""
     # The filler can be any paint type: the scratch cell holds nothing else.
-    foreach {k v} [list block $block taps [kit::get tap_layers] gatel [kit::get gate_layers] \
-                       filler [kit::get m1_type] margin_um 1.0 grid_um [kit::get grid_um]] {
+    set grid [kit::get grid_um]
+    set wmin [kit::get tap_min_um]
+    set grow_a [expr {round(ceil(($wmin - $grid) / 2.0 / $grid - 1e-9))}]
+    set grow_b [expr {round(($wmin - $grid) / $grid) - $grow_a}]
+    foreach {k v} [list block $block taps [kit::get ring_layers] gatel [kit::get gate_layers] \
+                       filler [kit::get m1_type] margin_um 1.0 grid_um $grid grow_a $grow_a grow_b $grow_b] {
         append vars [list set $k $v] \n
     }
     set body $vars
@@ -111,6 +126,34 @@ flow::main {
             box values {*}$r
             erase $filler
         }
+        # 4. Read the filler back (save, parse its rectangles) and paint each
+        # grown by grow_a (left, bottom) and grow_b (right, top) grid steps:
+        # the union of grown rectangles is the filler dilated, i.e. the tap
+        # eroded by just under its minimum width.
+        save ${block}_ringfill
+        set fill {}
+        set fs [expr {double($ld) / $ln}]
+        set in 0
+        set f [open ${block}_ringfill.mag]
+        foreach line [split [read $f] \n] {
+            if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} { set fs [expr {$fs * $a / $b}] }
+            if {[regexp {^<< (\S+) >>} $line -> sec]} {
+                set in [expr {![catch {tech layers $sec} c] && $c eq [tech layers $filler]}]
+                continue
+            }
+            if {$in && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> fx1 fy1 fx2 fy2]} {
+                lappend fill [lmap v [list $fx1 $fy1 $fx2 $fy2] {expr {round($v * $fs)}}]
+            }
+        }
+        close $f
+        if {![llength $fill]} { error "ring: no filler read back from ${block}_ringfill.mag" }
+        # Internal units are grid steps here (as for the margin above).
+        foreach r $fill {
+            lassign $r fx1 fy1 fx2 fy2
+            box values [expr {$fx1 - $grow_a}] [expr {$fy1 - $grow_a}] [expr {$fx2 + $grow_b}] [expr {$fy2 + $grow_b}]
+            paint $filler
+        }
+        puts "RING-ERODE [llength $fill] rectangles grown by $grow_a/$grow_b grid steps"
         box values [expr {$x1-$m}] [expr {$y1-$m}] [expr {$x1-$m+1}] [expr {$y1-$m+1}]
         select clear
         select net
@@ -150,7 +193,8 @@ flow::main {
     set res [dict create gates $gates open_gates $open tap_rects $taps]
     set sch [file join [flow::opt build] [flow::opt kit] $block netlist ${block}_lvs.spice]
     if {[file exists $sch]} {
-        set want [llength [regexp -all -inline -line {^\s*[Xx]\S*\s} [flow::slurp $sch]]]
+        # Transistors as flow::devices reads them (X lines, or CDL M lines).
+        set want [llength [flow::devices $sch]]
         dict set res gates_expected $want
         if {$gates != $want} {
             puts "ring: found $gates gates, the schematic has $want transistors"

@@ -8,6 +8,7 @@ flow::main {
     flow::setup $argv {view sch jobs 2}
     source [file join $flow::top benches [flow::opt block] bench.tcl]
     set view [flow::opt view]
+    flow::bench_inputs $view [flow::pvt_corners]
     set jobs {}
     set dirs {}
     foreach corner [flow::pvt_corners] {

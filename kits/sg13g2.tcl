@@ -91,3 +91,40 @@ proc klayout_drc_cmd {gds top rundir} {
 proc klayout_drc_reports {rundir} {
     glob -nocomplain -directory $rundir *.lyrdb
 }
+
+# The guard ring: its tap type (p-tap, Magic's psd; n-tap in it is a break)
+# and the minimum tap width it must keep everywhere (Act.a).
+dict set facts ring_layers {psd}
+dict set facts tap_min_um 0.15
+
+# ---- layout and sign-off facts (physical side)
+# Magic paint types the layout scripts draw with, by role (ihp-sg13g2.tech
+# names). There is no local interconnect: contacts land on metal1.
+dict set facts magic_types {ndiff ndiff pdiff pdiff ndiffc ndiffc pdiffc pdiffc
+    poly poly pc polycont m1 metal1 via1 via1 m2 metal2
+    ptap psd ptapc psc ntap nsd ntapc nsc nwell nwell}
+# Design rules the drawing is built from, in um (areas in um2), keyed by the
+# rule names of the SG13G2 layout rules (as IHP's KLayout deck and Magic's
+# drc(full) name them). Magic draws a via1 with its metal2 enclosure
+# included: V1.a + 2 M2.c square; metal enclosures of it are measured from
+# that (V1.c - M2.c, V1.c1 - M2.c, M2.c1 - M2.c). Act.c is the S/D overhang
+# of a gate that Magic checks. pSD.* hold where Magic generates pSD: around
+# p+ tap by pSD.c1, around p+ S/D by 0.18, around a PMOS gate by pSD.i.
+dict set facts rules_um {
+    Act.a 0.15 Act.b 0.21 Act.c 0.23
+    Gat.a 0.13 Gat.b 0.18 Gat.c 0.18 Gat.d 0.07
+    Cnt.a 0.16 Cnt.b 0.18 Cnt.c 0.07 Cnt.d 0.07 Cnt.e 0.14 Cnt.f 0.11
+    M1.a 0.16 M1.b 0.18 M1.c 0.0 M1.c1 0.05 M1.d 0.09
+    V1.a 0.19 V1.b 0.22 V1.c 0.01 V1.c1 0.05
+    M2.a 0.20 M2.b 0.21 M2.c 0.005 M2.c1 0.05 M2.d 0.144
+    NW.a 0.62 NW.c 0.31 NW.d 0.31 NW.e 0.24 NW.f 0.24
+    pSD.c1 0.03 pSD.d 0.18 pSD.d1 0.03 pSD.i 0.30 pSD.j 0.30
+}
+# Metal1 spacing (M1.b) and the Magic type the spacing faults paint.
+dict set facts m1_space_um 0.18
+dict set facts m1_type metal1
+# KLayout layer colours for the datasheet picture (flow/layout_png.py -rd lyp=).
+dict set facts klayout_lyp [file join $tech klayout tech sg13g2.lyp]
+# Magic extraction style for LVS: the (lvs) variant writes the MOSFETs as
+# M devices, as xschem's LVS netlist (CDL) has them.
+dict set facts magic_lvs_style ngspice(lvs)

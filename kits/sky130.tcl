@@ -119,8 +119,14 @@ dict set facts rules_um {
     via1 0.26 via1_enc_dir 0.03 m2_w 0.14
     ndiff_nwell_sp 0.34 nwell_enc 0.18 ptap_nwell_sp 0.13 tap_ct_dir 0.12
 }
+# The guard ring: its tap type (p-tap; n-tap in it is a break) and the
+# minimum tap width it must keep everywhere (difftap.1).
+dict set facts ring_layers {psd}
+dict set facts tap_min_um 0.15
 # Metal1 spacing (met1.2) and the Magic type the spacing faults paint.
 dict set facts m1_space_um 0.14
 dict set facts m1_type metal1
 # KLayout layer colours for the datasheet picture (flow/layout_png.py -rd lyp=).
 dict set facts klayout_lyp [file join $tech klayout tech sky130A.lyp]
+# Magic extraction style for LVS (Magic's default for the kit).
+dict set facts magic_lvs_style ngspice()

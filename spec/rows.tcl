@@ -41,5 +41,9 @@ set gate {-kits {sky130 sg13g2} -block latch -corners none -views layout -source
 spec::row latch_drc_magic   {*}$gate -figure magic_errors   -bench drc  -max 0 -unit count -note "Magic drc(full) errors"
 spec::row latch_drc_klayout {*}$gate -figure klayout_errors -bench drc  -max 0 -unit count -note "KLayout errors on the kit's full deck (SKY130 sky130A_mr.drc feol beol offgrid; SG13G2 run_drc.py main and extra rules)"
 spec::row latch_lvs         {*}$gate -figure mismatches     -bench lvs  -max 0 -unit count -note "netgen: not a unique match, pin, net, device or property differences"
+spec::row latch_pex_match   {*}$gate -figure cap_match -bench pexcheck -max 0.05 -unit ratio \
+    -note "worst |C(R+C netlist) - C(C-only extraction)| / C over the signal nets and RC corners"
+spec::row latch_pex_floor   {*}$gate -figure cap_floor -bench pexcheck -min 0.1 -unit ratio \
+    -note "signal-net wiring capacitance of the R+C netlist over the devices' own (hand-computed junction and gate), worst RC corner; 0 if a net has none"
 spec::row latch_ring        {*}$gate -figure open_gates     -bench ring -max 0 -unit count -note "gates not enclosed by a closed tap ring"
 unset latch gate

@@ -12,7 +12,7 @@ namespace eval spec {
     variable corners [dict create]
     variable unmet   [dict create]
     variable units   {s 1 ns 1e-9 ps 1e-12 V 1 mV 1e-3 uV 1e-6 J 1 fJ 1e-15 pJ 1e-12
-                      W 1 mW 1e-3 uW 1e-6 S/s 1 MS/s 1e6 kS/s 1e3 dB 1 LSB 1 count 1 VDD 1}
+                      W 1 mW 1e-3 uW 1e-6 S/s 1 MS/s 1e6 kS/s 1e3 dB 1 LSB 1 count 1 VDD 1 ratio 1}
 }
 
 proc spec::row {name args} {

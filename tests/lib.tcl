@@ -35,22 +35,37 @@ proc make_ok {build args} {
     return $out
 }
 
-# Results written by a flow step in a run folder.
-proc results {build args} {
-    set f [file join $build sky130 latch {*}$args results.tcl]
+# Results written by a flow step in a run folder, for a kit.
+proc results {build kit args} {
+    set f [file join $build $kit latch {*}$args results.tcl]
     if {![file exists $f]} { error "no results file $f" }
     flow::read_results $f
 }
 
-# A copy of the schematic with a text change, for a planted fault.
-proc schematic_with {dir map} {
-    set src [file join $t::top xschem sky130 latch.sch]
+# The kits the tests run on.
+proc kits {} { list sky130 sg13g2 }
+
+# A copy of a kit's schematic with a text change, for a planted fault.
+proc schematic_with {dir kit map} {
+    set src [file join $t::top xschem $kit latch.sch]
     set text [flow::slurp $src]
     set new [string map $map $text]
     if {$new eq $text} { error "planted fault changed nothing in $src" }
+    file mkdir $dir
     set f [file join $dir latch.sch]
     flow::spit $f $new
     return $f
+}
+
+# A copy of a kit's schematic with one device's W scaled by k (the unit
+# suffix kept: SKY130 writes W=2, SG13G2 w=1.4u).
+proc schematic_w_scaled {dir kit dev k} {
+    set text [flow::slurp [file join $t::top xschem $kit latch.sch]]
+    if {![regexp "name=$dev\n(\[wW\])=(\[0-9.\]+)(\[a-z\]*)\n" $text whole key w unit]} {
+        error "no W of $dev in the $kit schematic"
+    }
+    set new [format "name=%s\n%s=%s%s\n" $dev $key [format %g [expr {$w * $k}]] $unit]
+    schematic_with $dir $kit [list $whole $new]
 }
 
 # Load spec and kit into this test process, as the flow scripts do.

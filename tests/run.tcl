@@ -30,7 +30,12 @@ proc main_job {} {
     global top mainbuild
     file delete -force $mainbuild
     file mkdir $mainbuild
-    list $mainbuild flow.log make -C $top --no-print-directory BUILD=$mainbuild JOBS=2 signoff
+    # Both kits, one after the other (each spreads its ngspice runs over 2).
+    set cmd {}
+    foreach kit [kits] {
+        lappend cmd "make -C '$top' --no-print-directory BUILD='$mainbuild' KIT=$kit JOBS=2 signoff"
+    }
+    list $mainbuild flow.log sh -c [join $cmd " && "]
 }
 
 set running [dict create]
@@ -51,7 +56,7 @@ proc reap {name logf ok} {
     set log [expr {[file exists $logf] ? [string trimright [flow::slurp $logf]] : ""}]
     if {$name eq "main"} {
         set maindone 1; set mainok $ok
-        puts [format "%-5s %-34s %4ds  %s" [expr {$ok ? "ok" : "FAIL"}] "reference flow (make signoff)" $secs $logf]
+        puts [format "%-5s %-34s %4ds  %s" [expr {$ok ? "ok" : "FAIL"}] "reference flow (make signoff, both kits)" $secs $logf]
         if {!$ok} { puts [string range $log end-2000 end] }
     } else {
         set last [lindex [split $log \n] end]
@@ -77,6 +82,9 @@ while {[llength $queue] || [dict size $running]} {
                 dict set results $name fail
                 puts [format "%-5s %-34s %4ds  %s" FAIL $name 0 "the reference flow failed"]
             } else {
+                # Each test starts from an empty run folder (a second run
+                # of make test must not see the first one's files).
+                file delete -force [file join $root $name]
                 start $name [list [file join $root $name] test.log tclsh [file join $top tests harness.tcl] $f $name [file join $root $name] $mainbuild]
             }
             set progressed 1

@@ -32,13 +32,14 @@ test edge_every_row_both_sides {
 # The checker's verdicts on result files written here: a missed binding
 # row fails unless listed, a listed row that is met fails, stretch never.
 test edge_unmet_list_rules {
-    use_kit
     source [file join $t::top flow check.tcl]
+    use_kit
     set row latch_tdec
     set lim [spec::get $row -max]
     foreach {value listed want} [list [expr {$lim*0.999}] 0 PASS [expr {$lim*1.001}] 0 FAIL \
                                       [expr {$lim*0.999}] 1 FAIL [expr {$lim*1.001}] 1 UNMET] {
         set build [file join $::rundir b[incr i]]
+        flow::inputs {}
         foreach p [flow::row_points $row sky130] {
             lassign $p view corner
             set f [flow::results_file $build sky130 $row $view $corner]
@@ -59,38 +60,45 @@ test edge_unmet_list_rules {
     expect {$fails == 0 && [string match STRETCH* [lindex $lines end]]} "stretch row gates nothing"
 }
 
-# DRC: a metal1 spacing at exactly the minimum passes both decks, one grid
-# step (5 nm) less fails both.
-test edge_drc_spacing_inside {
-    make_ok $::rundir PATCH=[file join $t::top tests cases latch_spacing_inside.tcl] drc
-    set r [results $::rundir drc]
-    expect {[dict get $r magic_errors] == 0 && [dict get $r klayout_errors] == 0} "0 errors at min spacing: $r"
-}
-test edge_drc_spacing_past {
-    make_ok $::rundir PATCH=[file join $t::top tests cases latch_spacing_edge.tcl] drc
-    set r [results $::rundir drc]
-    expect {[dict get $r magic_errors] > 0} "Magic flags min spacing - 5 nm: $r"
-    expect {[dict get $r klayout_errors] > 0} "KLayout flags min spacing - 5 nm: $r"
-}
-
-# Ring: a gap of one grid step opens the ring.
-test edge_ring_gap {
-    make_ok $::rundir PATCH=[file join $t::top tests cases latch_ring_gap.tcl] ring
-    set r [results $::rundir ring]
-    expect {[dict get $r open_gates] > 0} "a 5 nm gap opens the ring: $r"
-}
-
-# LVS: netgen's tolerance on W is 1 % (kit set-up): a schematic W 0.5 % off
-# still matches, 2 % off is a property error.
-test edge_lvs_width_inside {
-    set sch [schematic_with $::rundir {"name=M1\nW=2\n" "name=M1\nW=2.01\n"}]
-    make_ok $::rundir SCH=$sch lvs
-    set r [results $::rundir lvs]
-    expect {[dict get $r mismatches] == 0} "W +0.5 % within tolerance: $r"
-}
-test edge_lvs_width_past {
-    set sch [schematic_with $::rundir {"name=M1\nW=2\n" "name=M1\nW=2.04\n"}]
-    make_ok $::rundir SCH=$sch lvs
-    set r [results $::rundir lvs]
-    expect {[dict get $r mismatches] > 0 && [dict get $r property_errors] > 0} "W +2 % is a property error: $r"
+# Layout gate edges on both kits. DRC: a metal1 spacing at exactly the
+# minimum passes both decks, one grid step (5 nm) less fails both. Ring: a
+# band narrowed to exactly the minimum tap width still closes the ring, one
+# grid step narrower opens it, and so does a gap of one grid step.
+foreach kit [kits] {
+    set K [list @KIT@ $kit]
+    test edge_drc_spacing_inside_$kit [string map $K {
+        make_ok $::rundir KIT=@KIT@ PATCH=[file join $t::top tests cases latch_spacing_inside.tcl] drc
+        set r [results $::rundir @KIT@ drc]
+        expect {[dict get $r magic_errors] == 0 && [dict get $r klayout_errors] == 0} "0 errors at min spacing: $r"
+    }]
+    test edge_drc_spacing_past_$kit [string map $K {
+        make_ok $::rundir KIT=@KIT@ PATCH=[file join $t::top tests cases latch_spacing_edge.tcl] drc
+        set r [results $::rundir @KIT@ drc]
+        expect {[dict get $r magic_errors] > 0} "Magic flags min spacing - 5 nm: $r"
+        expect {[dict get $r klayout_errors] > 0} "KLayout flags min spacing - 5 nm: $r"
+    }]
+    test edge_ring_neck_inside_$kit [string map $K {
+        make_ok $::rundir KIT=@KIT@ PATCH=[file join $t::top tests cases latch_ring_neck_inside.tcl] ring
+        set r [results $::rundir @KIT@ ring]
+        expect {[dict get $r open_gates] == 0 && [dict get $r gates] == 11} "a band of the minimum tap width closes the ring: $r"
+    }]
+    test edge_ring_neck_past_$kit [string map $K {
+        make_ok $::rundir KIT=@KIT@ PATCH=[file join $t::top tests cases latch_ring_neck_past.tcl] ring
+        set r [results $::rundir @KIT@ ring]
+        expect {[dict get $r open_gates] > 0} "a band one grid step under the minimum opens the ring: $r"
+    }]
+    # LVS: a schematic W 0.5 % off still matches (netgen's tolerance is
+    # 1 % in both kits' set-ups), 2 % off is a property error.
+    test edge_lvs_width_inside_$kit [string map $K {
+        set sch [schematic_w_scaled $::rundir @KIT@ M1 1.005]
+        make_ok $::rundir KIT=@KIT@ SCH=$sch lvs
+        set r [results $::rundir @KIT@ lvs]
+        expect {[dict get $r mismatches] == 0} "W +0.5 % within tolerance: $r"
+    }]
+    test edge_lvs_width_past_$kit [string map $K {
+        set sch [schematic_w_scaled $::rundir @KIT@ M1 1.02]
+        make_ok $::rundir KIT=@KIT@ SCH=$sch lvs
+        set r [results $::rundir @KIT@ lvs]
+        expect {[dict get $r mismatches] > 0 && [dict get $r property_errors] > 0} "W +2 % is a property error: $r"
+    }]
 }

@@ -1,53 +1,110 @@
-# Planted faults (issue 2, item 7): each on a copy in its own run folder;
-# the test passes only if the gate fails for the planted reason.
+# Planted faults (issue 2, item 7; issue 5, item 4 and a-d), on both kits:
+# each on a copy in its own run folder; the test passes only if the gate
+# fails for the planted reason.
 
-# a. One input device halved in width -> the offset row fails.
-test fault_a_input_device_halved {
-    set sch [schematic_with $::rundir {"name=M1\nW=2\n" "name=M1\nW=1\n"}]
-    make_ok $::rundir SCH=$sch mc30
-    set r [results $::rundir mc sch ramp n30]
-    expect {[spec::judge latch_offset_mean [dict get $r offset_mean]] eq "miss"} "offset mean row to fail: $r"
-}
+foreach kit [kits] {
+    set K [list @KIT@ $kit]
 
-# b. A net opened in the layout -> LVS fails.
-test fault_b_net_opened {
-    make_ok $::rundir PATCH=[file join $t::top tests cases latch_open_net.tcl] lvs
-    set r [results $::rundir lvs]
-    expect {[spec::judge latch_lvs [dict get $r mismatches]] eq "miss"} "LVS to fail: $r"
-}
+    # a. One input device halved in width -> the offset row fails.
+    test fault_a_input_device_halved_$kit [string map $K {
+        set sch [schematic_w_scaled $::rundir @KIT@ M1 0.5]
+        make_ok $::rundir KIT=@KIT@ SCH=$sch mc30
+        set r [results $::rundir @KIT@ mc sch ramp n30]
+        expect {[spec::judge latch_offset_mean [dict get $r offset_mean]] eq "miss"} "offset mean row to fail: $r"
+    }]
 
-# c. A metal spacing cut -> both DRC decks fail.
-test fault_c_spacing_cut {
-    make_ok $::rundir PATCH=[file join $t::top tests cases latch_spacing_cut.tcl] drc
-    set r [results $::rundir drc]
-    expect {[spec::judge latch_drc_magic [dict get $r magic_errors]] eq "miss"} "Magic DRC to fail: $r"
-    expect {[spec::judge latch_drc_klayout [dict get $r klayout_errors]] eq "miss"} "KLayout DRC to fail: $r"
-}
+    # b. A net opened in the layout -> LVS fails.
+    test fault_b_net_opened_$kit [string map $K {
+        make_ok $::rundir KIT=@KIT@ PATCH=[file join $t::top tests cases latch_open_net.tcl] lvs
+        set r [results $::rundir @KIT@ lvs]
+        expect {[spec::judge latch_lvs [dict get $r mismatches]] eq "miss"} "LVS to fail: $r"
+    }]
 
-# d. The guard ring deleted -> the ring check fails.
-test fault_d_ring_deleted {
-    make_ok $::rundir PATCH=[file join $t::top tests cases latch_ring_deleted.tcl] ring
-    set r [results $::rundir ring]
-    expect {[spec::judge latch_ring [dict get $r open_gates]] eq "miss"} "ring check to fail: $r"
-    expect {[dict get $r gates] == 11} "all 11 gates found: $r"
-}
+    # c. A metal spacing cut -> both DRC decks fail.
+    test fault_c_spacing_cut_$kit [string map $K {
+        make_ok $::rundir KIT=@KIT@ PATCH=[file join $t::top tests cases latch_spacing_cut.tcl] drc
+        set r [results $::rundir @KIT@ drc]
+        expect {[spec::judge latch_drc_magic [dict get $r magic_errors]] eq "miss"} "Magic DRC to fail: $r"
+        expect {[spec::judge latch_drc_klayout [dict get $r klayout_errors]] eq "miss"} "KLayout DRC to fail: $r"
+    }]
 
-# e. outp and outn swapped at the pins -> the sense row fails at every corner.
-test fault_e_outputs_swapped {
-    # The device-side labels swap; the pins keep their names.
-    set text [flow::slurp [file join $t::top xschem sky130 latch.sch]]
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match {C {lab_pin.sym}*} $line]} {
-            set line [string map {lab=outp lab=outn lab=outn lab=outp} $line]
+    # d. The guard ring deleted, cut by a grid step, bridged only at a
+    # corner, or a stretch of it laid in n-tap -> the ring check fails.
+    foreach case {deleted gap corner ntap} {
+        test fault_d_ring_${case}_$kit [string map [concat $K [list @CASE@ $case]] {
+            make_ok $::rundir KIT=@KIT@ PATCH=[file join $t::top tests cases latch_ring_@CASE@.tcl] ring
+            set r [results $::rundir @KIT@ ring]
+            expect {[spec::judge latch_ring [dict get $r open_gates]] eq "miss"} "ring check to fail: $r"
+            expect {[dict get $r gates] == 11} "all 11 gates found: $r"
+        }]
+    }
+
+    # e. outp and outn swapped at the pins -> the sense row fails at every corner.
+    test fault_e_outputs_swapped_$kit [string map $K {
+        # The device-side labels swap; the pins keep their names.
+        set lines {}
+        foreach line [split [flow::slurp [file join $t::top xschem @KIT@ latch.sch]] \n] {
+            if {[string match {C {lab_pin.sym}*} $line]} {
+                set line [string map {lab=outp lab=outn lab=outn lab=outp} $line]
+            }
+            lappend lines $line
         }
-        lappend lines $line
+        set sch [file join $::rundir latch.sch]
+        flow::spit $sch [join $lines \n]
+        make_ok $::rundir KIT=@KIT@ SCH=$sch sim
+        foreach c [spec::pvt_corners @KIT@] {
+            set r [results $::rundir @KIT@ sim sch $c]
+            expect {[spec::judge latch_sense [dict get $r sense]] eq "miss"} "sense row to fail at $c: $r"
+        }
+    }]
+
+    # Extraction sanity (issue 5, d): the extracted netlists with every
+    # capacitor removed, or each halved, fail the extraction gate.
+    foreach {how scale} {removed 0 halved 0.5} {
+        test fault_pex_caps_${how}_$kit -needs main [string map [concat $K [list @SCALE@ $scale]] {
+            foreach d {netlist layout pex} {
+                file mkdir [file join $::rundir @KIT@ latch]
+                file copy -force [file join $::mainbuild @KIT@ latch $d] [file join $::rundir @KIT@ latch $d]
+            }
+            foreach f [glob [file join $::rundir @KIT@ latch pex * latch.spice]] {
+                set out {}
+                foreach line [split [flow::slurp $f] \n] {
+                    if {[regexp -nocase {^(C\S+\s+\S+\s+\S+\s+)([0-9.eE+-]+)f(.*)$} $line -> head v tail]} {
+                        if {@SCALE@ == 0} continue
+                        set line "$head[expr {$v*@SCALE@}]f$tail"
+                    }
+                    lappend out $line
+                }
+                flow::spit $f [join $out \n]
+            }
+            exec tclsh [file join $t::top flow pexcheck.tcl] -kit @KIT@ -build $::rundir
+            set r [results $::rundir @KIT@ pexcheck]
+            expect {[spec::judge latch_pex_match [dict get $r cap_match]] eq "miss"} "the R+C/C-only match to fail: $r"
+            if {@SCALE@ == 0} {
+                expect {[spec::judge latch_pex_floor [dict get $r cap_floor]] eq "miss"} "the floor to fail: $r"
+            }
+        }]
     }
-    set sch [file join $::rundir latch.sch]
-    flow::spit $sch [join $lines \n]
-    make_ok $::rundir SCH=$sch sim
-    foreach c {tt ss ff} {
-        set r [results $::rundir sim sch $c]
-        expect {[spec::judge latch_sense [dict get $r sense]] eq "miss"} "sense row to fail at $c: $r"
-    }
+}
+
+# Stale results (issue 5, b): after the layout changes, the LVS result
+# made from the old layout is refused by the check, named stale.
+test fault_stale_lvs_refused {
+    make_ok $::rundir lvs
+    set ok [catch {exec tclsh [file join $t::top flow check.tcl] -build $::rundir -rows latch_lvs -kit sky130} out]
+    expect {[regexp {(?n)^PASS +latch_lvs +sky130} $out]} "a fresh LVS result passes:\n$out"
+    make_ok $::rundir PATCH=[file join $t::top tests cases latch_open_net.tcl] layout
+    set rc [catch {exec tclsh [file join $t::top flow check.tcl] -build $::rundir -rows latch_lvs -kit sky130} out]
+    expect {$rc != 0} "the check to fail:\n$out"
+    expect {[regexp {(?n)^FAIL +latch_lvs +sky130 .*stale} $out] && [regexp {(?n)^STALE .*lvs/results.tcl: .*latch.mag changed} $out]} \
+        "the LVS result named stale:\n$out"
+}
+
+# A result that records no inputs (written by hand) is stale too.
+test fault_stale_unrecorded {
+    use_kit
+    set f [flow::results_file $::rundir sky130 latch_ring layout -]
+    file mkdir [file dirname $f]
+    flow::spit $f "open_gates 0\ngates 11\n"
+    expect {[flow::stale $f] ne ""} "a result without a record is stale"
 }

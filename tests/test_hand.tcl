@@ -20,3 +20,53 @@ test hand_energy_floor_backs_revision {
     set given [expr {[dict get [spec::get latch_energy -given] -max]*1e15}]
     expect {$floor > 0.5*$given && $floor < $given} "floor $floor fJ is most of the $given fJ first given"
 }
+
+# The offset estimate (issue 5, item g): each cross-coupled pair's Pelgrom
+# term is divided by a divider measured by a series gate source
+# (benches/latch/xsens.*), and every Pelgrom term carries the model's W/L
+# factor. Both kits.
+proc hand_offset_basis {kit} {
+    set k [list KIT=$kit]
+    make_ok $::rundir {*}$k netlist
+    set out [make_ok $::rundir {*}$k hand]
+    expect {[regexp {(?n)^latch_offset_sigma\s+\S+ mV.*$} $out line]} "an offset row on $kit:\n$out"
+    return $line
+}
+
+test hand_cross_divider_measured {
+    foreach kit {sky130 sg13g2} {
+        set line [hand_offset_basis $kit]
+        expect {[regexp {cross NMOS [^;]*/ divider ([0-9.]+) measured} $line -> d3]} "an NMOS divider on $kit: $line"
+        expect {$d3 > 3 && $d3 < 30} "NMOS divider $d3 on $kit between 3 and 30"
+        expect {[regexp {cross PMOS [^;]*/ divider ([0-9.]+) measured} $line -> d5]} "a PMOS divider on $kit: $line"
+        # The printed figure is the one the bench wrote.
+        set r [flow::read_results [file join $::rundir $kit latch hand xsens results.tcl]]
+        expect {abs([dict get $r divider_M3] - $d3) < 0.01 && abs([dict get $r divider_M5] - $d5) < 0.01} \
+            "printed dividers $d3 $d5 as measured on $kit: $r"
+        # Plus and minus source move the trip point opposite ways.
+        expect {[dict get $r trip_plus_M3] * [dict get $r trip_minus_M3] < 0} "M3 trip points of opposite sign on $kit: $r"
+    }
+}
+
+test hand_avt_factor_applied {
+    foreach kit {sky130 sg13g2} {
+        set line [hand_offset_basis $kit]
+        set flow::opt [dict create kit $kit block latch build $::rundir]
+        kit::load $kit
+        set sz [dict create]
+        foreach dev [flow::devices [file join $::rundir $kit latch netlist latch_lvs.spice]] {
+            dict set sz [dict get $dev dev] [list [dict get $dev w] [dict get $dev l]]
+        }
+        set nsum 0.0
+        foreach {what dev type} {{input pair} M1 nmos {cross NMOS} M3 nmos {cross PMOS} M5 pmos} {
+            expect {[regexp "$what (\[0-9.\]+) mV \\($dev " $line -> printed]} "a $what term on $kit: $line"
+            lassign [dict get $sz $dev] w l
+            set f [kit::avt_factor $type $w $l]
+            set want [expr {sqrt(2)*[kit::get avt_$type]*$f/sqrt($w*$l)*1e3}]
+            expect {abs($printed - $want) <= 0.002} "$what term $printed mV = sqrt(2)*avt*$f/sqrt($w*$l) = $want mV on $kit"
+            if {$type eq "nmos"} { set nsum [expr {$nsum + abs($f - 1)}] }
+        }
+        # SKY130's nfet model scales the Pelgrom term well above 1 at these sizes.
+        if {$kit eq "sky130"} { expect {$nsum > 0.5} "the sky130 NMOS factors differ from 1" }
+    }
+}

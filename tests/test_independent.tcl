@@ -7,7 +7,7 @@
 proc crossing {rows t0 level sense expr} {
     set prev {}
     foreach r $rows {
-        lassign $r t clk p n q
+        lassign $r t clk p n q k
         set v [expr $expr]
         if {$prev ne "" && $t > $t0} {
             lassign $prev tp vp
@@ -21,7 +21,7 @@ proc crossing {rows t0 level sense expr} {
 proc at {rows t0 expr} {
     set prev {}
     foreach r $rows {
-        lassign $r t clk p n q
+        lassign $r t clk p n q k
         set v [expr $expr]
         if {$t >= $t0 && $prev ne ""} {
             lassign $prev tp vp
@@ -33,63 +33,70 @@ proc at {rows t0 expr} {
 }
 proc close_to {a b rel abs} { expr {abs($a-$b) <= max($abs, $rel*abs($b))} }
 
+foreach kit [kits] {
 foreach view {sch pex} {
-    test indep_times_${view} -needs main [string map [list @VIEW@ $view] {
-        use_kit
+    test indep_times_${view}_$kit -needs main [string map [list @VIEW@ $view @KIT@ $kit] {
+        use_kit @KIT@
         source [file join $t::top benches latch bench.tcl]
         set T [bench::c tclk]
-        foreach c [spec::pvt_corners sky130] {
-            set dir [file join $::mainbuild sky130 latch sim @VIEW@ $c]
+        foreach c [spec::pvt_corners @KIT@] {
+            set dir [file join $::mainbuild @KIT@ latch sim @VIEW@ $c]
             set r [flow::read_results [file join $dir results.tcl]]
             set vdd [flow::corner_value $c vdd]
             set rows [bench::wave $dir]
             expect {[llength $rows] > 100} "@VIEW@/$c waveform written"
             set vh [expr {$vdd/2}]; set v90 [expr {0.9*$vdd}]
             set vmin {min($p,$n)}
-            # Decision: clock rising 50 % to the first output falling through 50 %.
-            set tp [expr {[crossing $rows [expr {0.5*$T}] $vh fall $vmin] - [crossing $rows 0 $vh rise {$clk}]}]
-            set tn [expr {[crossing $rows [expr {2.5*$T}] $vh fall $vmin] - [crossing $rows [expr {2*$T}] $vh rise {$clk}]}]
+            # Decision: clock rising 50 % to the first output falling through
+            # 50 %, in period 2 (+1 LSB) and period 4 (-1 LSB).
+            set tp [expr {[crossing $rows [expr {2.5*$T}] $vh fall $vmin] - [crossing $rows [expr {2*$T}] $vh rise {$clk}]}]
+            set tn [expr {[crossing $rows [expr {4.5*$T}] $vh fall $vmin] - [crossing $rows [expr {4*$T}] $vh rise {$clk}]}]
             expect {[close_to [dict get $r tdec_p] $tp 0.005 1e-12]} "@VIEW@/$c tdec_p [dict get $r tdec_p] vs waveform $tp"
             expect {[close_to [dict get $r tdec_n] $tn 0.005 1e-12]} "@VIEW@/$c tdec_n [dict get $r tdec_n] vs waveform $tn"
             expect {[close_to [dict get $r tdec] [expr {max($tp,$tn)}] 0.002 0.2e-12]} "@VIEW@/$c tdec is the worse polarity"
             # Reset: clock falling 50 % to both outputs back above 90 %.
-            set rp [expr {[crossing $rows $T $v90 rise $vmin] - [crossing $rows [expr {0.9*$T}] $vh fall {$clk}]}]
-            set rn [expr {[crossing $rows [expr {3*$T}] $v90 rise $vmin] - [crossing $rows [expr {2.9*$T}] $vh fall {$clk}]}]
+            set rp [expr {[crossing $rows [expr {3*$T}] $v90 rise $vmin] - [crossing $rows [expr {2.9*$T}] $vh fall {$clk}]}]
+            set rn [expr {[crossing $rows [expr {5*$T}] $v90 rise $vmin] - [crossing $rows [expr {4.9*$T}] $vh fall {$clk}]}]
             expect {[close_to [dict get $r treset] [expr {max($rp,$rn)}] 0.005 1e-12]} "@VIEW@/$c treset [dict get $r treset] vs waveform [expr {max($rp,$rn)}]"
             # Sense: the sign and size of outp-outn at the end of each evaluation.
-            set sp [expr {[at $rows [expr {$T-50e-12}] {$p-$n}]/$vdd}]
-            set sn [expr {-[at $rows [expr {3*$T-50e-12}] {$p-$n}]/$vdd}]
+            set sp [expr {[at $rows [expr {3*$T-50e-12}] {$p-$n}]/$vdd}]
+            set sn [expr {-[at $rows [expr {5*$T-50e-12}] {$p-$n}]/$vdd}]
             expect {[close_to [dict get $r sense] [expr {min($sp,$sn)}] 0.01 0.01]} "@VIEW@/$c sense [dict get $r sense] vs waveform [expr {min($sp,$sn)}]"
-            # Energy: supply-power integral (reported) against the charge the
-            # bench's integrator drew from the supply, read here from the waveform.
-            set q1 [expr {[at $rows [expr {2.5*$T}] {$q}] - [at $rows [expr {1.5*$T}] {$q}]}]
-            set q3 [expr {[at $rows [expr {4.5*$T}] {$q}] - [at $rows [expr {3.5*$T}] {$q}]}]
-            set eq [expr {$vdd*1e-12*max($q1,$q3)}]
+            # Energy: supply-power and clock-current integrals (reported)
+            # against the charges the bench's integrators drew from the
+            # supply and pushed into clk, read here from the waveform.
+            set q3 [expr {[at $rows [expr {4.5*$T}] {$q+$k}] - [at $rows [expr {3.5*$T}] {$q+$k}]}]
+            set q5 [expr {[at $rows [expr {6.5*$T}] {$q+$k}] - [at $rows [expr {5.5*$T}] {$q+$k}]}]
+            set eq [expr {$vdd*1e-12*max($q3,$q5)}]
             expect {[close_to [dict get $r energy] $eq 0.01 0]} "@VIEW@/$c energy [dict get $r energy] vs charge $eq"
+            # The clock's share is there and is no small part.
+            expect {[dict get $r energy_clk] > 0.05*[dict get $r energy]} "@VIEW@/$c clock energy counted: $r"
         }
     }]
+}
 }
 
 # Offset: the ramp's trip points against bisection of the trip point with
 # DC inputs, for the same mismatch samples (same seeds).
+foreach kit [kits] {
 foreach {view runs} {sch 30 pex 6} {
-    test indep_offset_${view} -needs main [string map [list @VIEW@ $view @RUNS@ $runs] {
-        file mkdir [file join $::rundir sky130 latch]
+    test indep_offset_${view}_$kit -needs main [string map [list @VIEW@ $view @RUNS@ $runs @KIT@ $kit] {
+        file mkdir [file join $::rundir @KIT@ latch]
         foreach d {netlist pex} {
-            file copy -force [file join $::mainbuild sky130 latch $d] [file join $::rundir sky130 latch $d]
+            file copy -force [file join $::mainbuild @KIT@ latch $d] [file join $::rundir @KIT@ latch $d]
         }
-        exec tclsh [file join $t::top flow mc.tcl] -build $::rundir -view @VIEW@ -runs @RUNS@ -mode bisect -jobs 1
-        set ramp [flow::read_results [file join $::mainbuild sky130 latch mc @VIEW@ ramp n30 samples.tcl]]
-        set bis [flow::read_results [file join $::rundir sky130 latch mc @VIEW@ bisect n@RUNS@ samples.tcl]]
+        exec tclsh [file join $t::top flow mc.tcl] -kit @KIT@ -build $::rundir -view @VIEW@ -runs @RUNS@ -mode bisect -jobs 1
+        set ramp [flow::read_results [file join $::mainbuild @KIT@ latch mc @VIEW@ ramp n30 samples.tcl]]
+        set bis [flow::read_results [file join $::rundir @KIT@ latch mc @VIEW@ bisect n@RUNS@ samples.tcl]]
         expect {[dict size $bis] == @RUNS@} "@RUNS@ bisection samples"
-        use_kit
+        use_kit @KIT@
         source [file join $t::top benches latch bench.tcl]
         set step [expr {2*[bench::c ramp_span]/[bench::c ramp_cycles]}]
         dict for {s v} $bis {
             expect {abs([dict get $ramp $s] - $v) <= 1.2*$step} "sample $s: ramp [dict get $ramp $s] vs bisection $v"
         }
         if {@RUNS@ == 30} {
-            set r [flow::read_results [file join $::mainbuild sky130 latch mc @VIEW@ ramp n30 results.tcl]]
+            set r [flow::read_results [file join $::mainbuild @KIT@ latch mc @VIEW@ ramp n30 results.tcl]]
             set vals [dict values $bis]
             set mean [expr {[tcl::mathop::+ {*}$vals]/30.0}]
             set ss 0; foreach v $vals { set ss [expr {$ss+($v-$mean)**2}] }
@@ -99,24 +106,32 @@ foreach {view runs} {sch 30 pex 6} {
         }
     }]
 }
+}
 
-# Extraction: each net's capacitance in the R+C netlist (after the flow
-# removes what extresist counts twice) against Magic's extraction without
-# resistor networks, net by net.
-test indep_pex_capacitance -needs main {
-    source [file join $t::top flow pex.tcl]
-    foreach rc {nom max min} {
-        set dir [file join $::mainbuild sky130 latch pex $rc]
-        foreach {which f} [list rc latch.spice c latch_c.spice] {
-            set tot($which) [dict create]
-            foreach c [pex::caps [file join $dir $f]] {
-                lassign $c n a b v
-                foreach x [list [pex::net $a] [pex::net $b]] { dict set tot($which) $x [expr {[pex::dget $tot($which) $x] + $v}] }
+# Extraction: each signal net's capacitance in the R+C netlist (after the
+# flow removes what extresist counts twice) against Magic's extraction
+# without resistor networks, net by net, read here from the files (the gate
+# flow/pexcheck.tcl does the same; this holds its figure to them).
+foreach kit [kits] {
+    test indep_pex_capacitance_$kit -needs main [string map [list @KIT@ $kit] {
+        source [file join $t::top flow pex.tcl]
+        set worst 0.0
+        foreach rc {nom max min} {
+            set dir [file join $::mainbuild @KIT@ latch pex $rc]
+            foreach {which f} [list rc latch.spice c latch_c.spice] {
+                set tot($which) [dict create]
+                foreach c [pex::caps [file join $dir $f]] {
+                    lassign $c n a b v
+                    foreach x [lsort -unique [list [pex::net $a] [pex::net $b]]] { dict set tot($which) $x [expr {[pex::dget $tot($which) $x] + $v}] }
+                }
+            }
+            foreach net {outp outn xn xp tail inp inn clk} {
+                set a [dict get $tot(rc) $net]; set b [dict get $tot(c) $net]
+                expect {abs($a-$b) <= 0.05*$b} "$rc $net: [format %.3g $a] F in the R+C netlist, [format %.3g $b] F without networks"
+                set worst [expr {max($worst, abs($a-$b)/$b)}]
             }
         }
-        foreach net {outp outn xn xp tail} {
-            set a [dict get $tot(rc) $net]; set b [dict get $tot(c) $net]
-            expect {abs($a-$b) <= 0.05*$b} "$rc $net: [format %.3g $a] F in the R+C netlist, [format %.3g $b] F without networks"
-        }
-    }
+        set r [results $::mainbuild @KIT@ pexcheck]
+        expect {abs([dict get $r cap_match] - $worst) <= 1e-6 + 0.01*$worst} "gate figure [dict get $r cap_match] vs $worst"
+    }]
 }

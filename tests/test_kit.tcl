@@ -2,14 +2,14 @@
 # path is typed outside kits/.
 
 test kit_unknown_make {
-    lassign [make_run $::rundir KIT=foo drc] rc out
-    expect {$rc != 0} "make KIT=foo drc to fail"
+    lassign [make_run $::rundir KIT=nokit drc] rc out
+    expect {$rc != 0} "make KIT=nokit drc to fail"
     expect {[string match *nokit* $out]} "'nokit' in: $out"
 }
 
 test kit_unknown_flow {
-    set rc [catch {exec tclsh [file join $t::top flow sim.tcl] -kit foo -build $::rundir 2>@1} out]
-    expect {$rc != 0} "flow/sim.tcl -kit foo to fail"
+    set rc [catch {exec tclsh [file join $t::top flow sim.tcl] -kit nokit -build $::rundir 2>@1} out]
+    expect {$rc != 0} "flow/sim.tcl -kit nokit to fail"
     expect {[string match *nokit* $out]} "'nokit' in: $out"
 }
 
@@ -27,9 +27,11 @@ test kit_paths_only_in_adapter {
     set bad {}
     foreach f $files {
         # The adapter itself, this test (which names the patterns) and pictures.
-        if {[string match kits/* $f] || $f eq "tests/test_kit.tcl" || [string match *.png $f]} continue
+        if {[string match kits/* $f] || $f eq "tests/test_kit.tcl" || [string match *.png $f]
+            || [string match reports/*.md $f] || $f eq "README.md"} continue
         set text [flow::slurp [file join $t::top $f]]
-        foreach pat {/opt/pdk sky130A/libs libs.tech sky130A.magicrc sky130.lib.spice} {
+        foreach pat {/opt/pdk sky130A/libs libs.tech sky130A.magicrc sky130.lib.spice ihp-sg13g2/libs
+                     ihp-sg13g2.magicrc ihp-sg13g2_setup cornerMOSlv.lib} {
             if {[string first $pat $text] >= 0} { lappend bad "$f: $pat" }
         }
     }

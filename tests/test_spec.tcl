@@ -31,15 +31,22 @@ test spec_brief_rows {
 test spec_latch_rows {
     set want {
         latch_tdec {{} 1.5e-9} latch_sense {0.9 {}} latch_reset {{} 1e-9}
-        latch_offset_mean {-2e-3 2e-3} latch_offset_sigma {{} 10e-3}
+        latch_offset_mean {-2e-3 2e-3} latch_offset_sigma {{} 10e-3} latch_energy_sg13g2 {{} 50e-15}
     }
     dict for {row lim} $want {
         expect {[row_limit $row] eq $lim} "$row limit $lim, have [row_limit $row]"
         expect {[spec::get $row -given] eq ""} "$row not revised"
     }
-    expect {[dict get [spec::get latch_energy -given] -max] == 50e-15} "energy given as 50 fJ"
-    foreach row [spec::rows {-block latch}] {
-        expect {![spec::is_unmet $row sky130]} "latch row $row not on the unmet list"
+    foreach row {latch_tdec latch_sense latch_reset latch_offset_mean latch_offset_sigma
+                 latch_drc_magic latch_drc_klayout latch_lvs latch_ring latch_pex_match latch_pex_floor} {
+        expect {[spec::get $row -kits] eq {sky130 sg13g2}} "$row on both kits"
+    }
+    expect {[spec::get latch_energy -kits] eq "sky130" && [spec::get latch_energy_sg13g2 -kits] eq "sg13g2"} "one energy row a kit"
+    expect {[dict get [spec::get latch_energy -given] -max] == 50e-15} "SKY130 energy given as 50 fJ"
+    foreach kit {sky130 sg13g2} {
+        foreach row [spec::rows [list -block latch -kits $kit]] {
+            expect {![spec::is_unmet $row $kit]} "latch row $row not on the unmet list for $kit"
+        }
     }
 }
 
@@ -61,59 +68,85 @@ test spec_revisions_within_factor_2 {
     }
 }
 
-# The corner table, as the issue states it.
+# The corner tables, as the issues state them.
 test spec_corner_table {
     set want {
-        tt {-fet tt -res nom  -cap nom  -temp 27  -vdd 1.80 -rc nom}
-        ss {-fet ss -res high -cap high -temp 85  -vdd 1.62 -rc max}
-        ff {-fet ff -res low  -cap low  -temp -40 -vdd 1.98 -rc min}
+        sky130 {
+            tt  {-fet tt -res nom  -cap nom  -temp 27  -vdd 1.80 -rc nom}
+            ss  {-fet ss -res high -cap high -temp 85  -vdd 1.62 -rc max}
+            ff  {-fet ff -res low  -cap low  -temp -40 -vdd 1.98 -rc min}
+        }
+        sg13g2 {
+            typ {-fet tt -res typ -cap typ -temp 27  -vdd 1.20 -rc nom}
+            wcs {-fet ss -res wcs -cap wcs -temp 85  -vdd 1.08 -rc max}
+            bcs {-fet ff -res bcs -cap bcs -temp -40 -vdd 1.32 -rc min}
+        }
     }
-    dict for {c w} $want {
-        set have [spec::corner_of sky130 $c]
-        dict for {k v} $w { expect {[dict get $have $k] == $v || [dict get $have $k] eq $v} "$c $k = $v" }
+    dict for {kit corners} $want {
+        dict for {c w} $corners {
+            set have [spec::corner_of $kit $c]
+            dict for {k v} $w { expect {[dict get $have $k] == $v || [dict get $have $k] eq $v} "$kit $c $k = $v" }
+        }
+        expect {[spec::pvt_corners $kit] eq [dict keys $corners]} "three PVT corners on $kit"
+        expect {[dict get [spec::corner_of $kit [spec::mc_corner $kit]] -fet] eq "tt"} "MC at tt FETs on $kit"
     }
-    expect {[spec::pvt_corners sky130] eq {tt ss ff}} "three PVT corners"
-    expect {[dict get [spec::corner_of sky130 mc] -fet] eq "tt"} "MC at tt"
 }
 
 # What the benches actually simulate and extract with, read back from the
-# files the flow wrote in the reference run, against the corner table.
+# files the flow wrote in the reference run, against the corner tables:
+# SKY130 composes parameter files, SG13G2 takes .lib sections.
+proc model_patterns {kit cd mismatch} {
+    set mm [expr {$mismatch ? "_mismatch" : ""}]
+    if {$kit eq "sky130"} {
+        return [list parameters_fet_[dict get $cd -fet]\\.spice {parameters_fet_[a-z]+\.spice} \
+                     parameters_res_[dict get $cd -res]\\.spice {parameters_res_[a-z]+\.spice} \
+                     parameters_cap_[dict get $cd -cap]\\.spice {parameters_cap_[a-z]+\.spice} \
+                     "MC_MM_SWITCH=$mismatch " {MC_MM_SWITCH=}]
+    }
+    return [list "cornerMOSlv\\.lib mos_[dict get $cd -fet]$mm\n" {cornerMOSlv\.lib } \
+                 "cornerRES\\.lib res_[dict get $cd -res]$mm\n" {cornerRES\.lib } \
+                 "cornerCAP\\.lib cap_[dict get $cd -cap]$mm\n" {cornerCAP\.lib }]
+}
 test spec_pairs_used_by_benches -needs main {
-    use_kit
-    set sim [file join $::mainbuild sky130 latch sim]
-    foreach view {sch pex} {
-        foreach c [spec::pvt_corners sky130] {
-            set deck [flow::slurp [file join $sim $view $c decide.cir]]
-            set cd [spec::corner_of sky130 $c]
-            foreach {k file} [list -fet parameters_fet_ -res parameters_res_ -cap parameters_cap_] {
-                set n [regexp -all "${file}[dict get $cd $k]\\.spice" $deck]
-                expect {$n == 1} "$view/$c deck includes ${file}[dict get $cd $k]"
-                expect {[regexp -all "${file}\[a-z\]+\\.spice" $deck] == 1} "$view/$c deck includes one ${file}*"
-            }
-            expect {[regexp "(?n)^\\.temp [dict get $cd -temp]$" $deck]} "$view/$c at [dict get $cd -temp] C"
-            expect {[regexp "vdd=[dict get $cd -vdd] " $deck]} "$view/$c at [dict get $cd -vdd] V"
-            expect {[regexp "MC_MM_SWITCH=0 " $deck]} "$view/$c without mismatch"
-            if {$view eq "pex"} {
-                set rc [dict get $cd -rc]
-                expect {[string match "*pex/$rc/latch.spice*" $deck]} "$view/$c simulates the $rc extraction"
-                set log [flow::slurp [file join $::mainbuild sky130 latch pex $rc extract.log]]
-                expect {[string first "Extraction style is now \"[kit::extract_style $rc]\"" $log] >= 0} \
-                    "$rc netlist extracted with Magic style [kit::extract_style $rc]"
+    foreach kit {sky130 sg13g2} {
+        use_kit $kit
+        set sim [file join $::mainbuild $kit latch sim]
+        foreach view {sch pex} {
+            foreach c [spec::pvt_corners $kit] {
+                set deck [flow::slurp [file join $sim $view $c decide.cir]]
+                set cd [spec::corner_of $kit $c]
+                foreach {want any} [model_patterns $kit $cd 0] {
+                    expect {[regexp -all $want $deck] == 1} "$kit $view/$c deck loads $want"
+                    expect {[regexp -all $any $deck] == 1} "$kit $view/$c deck loads one $any"
+                }
+                expect {[regexp "(?n)^\\.temp [dict get $cd -temp]$" $deck]} "$view/$c at [dict get $cd -temp] C"
+                expect {[regexp "vdd=[dict get $cd -vdd] " $deck]} "$view/$c at [dict get $cd -vdd] V"
+                if {$view eq "pex"} {
+                    set rc [dict get $cd -rc]
+                    expect {[string match "*pex/$rc/latch.spice*" $deck]} "$view/$c simulates the $rc extraction"
+                    set log [flow::slurp [file join $::mainbuild $kit latch pex $rc extract.log]]
+                    expect {[string first "Extraction style is now \"[kit::extract_style $rc]\"" $log] >= 0} \
+                        "$rc netlist extracted with Magic style [kit::extract_style $rc]"
+                }
             }
         }
+        set mcdeck [flow::slurp [lindex [glob [file join $::mainbuild $kit latch mc sch ramp n30 w*]] 0]/offset.cir]
+        foreach {want any} [model_patterns $kit [spec::corner_of $kit [spec::mc_corner $kit]] 1] {
+            expect {[regexp -all $want $mcdeck] == 1} "$kit MC deck loads $want"
+        }
     }
-    set mc [flow::slurp [lindex [glob [file join $::mainbuild sky130 latch mc sch ramp n30 w*]] 0 ]/offset.cir]
-    expect {[regexp "MC_MM_SWITCH=1 " $mc]} "MC with mismatch on"
-    expect {[regexp {parameters_fet_tt\.spice} $mc]} "MC at tt"
 }
 
-# The bench conditions stated by the issue.
+# The bench conditions stated by the issues: 1 LSB of 12 bits over a
+# 2*VDD differential span at VDD/2 common mode, 5 fF a side.
 test spec_bench_conditions {
-    use_kit
-    source [file join $t::top benches latch bench.tcl]
-    expect {[bench::c vid] == 0.88e-3} "+-0.88 mV (1 LSB) input"
-    expect {[bench::c cload] == 5e-15} "5 fF on each output"
-    expect {[bench::c vcm] == 0.9} "0.9 V common mode"
-    expect {[bench::c vid] > 0.999*2*[kit::get vdd]/4096 && [bench::c vid] < 1.001*2*[kit::get vdd]/4096 + 1e-6} \
-        "1 LSB of 12 bits over a 2 VDD differential span"
+    foreach {kit vid vcm} {sky130 0.88e-3 0.9 sg13g2 0.586e-3 0.6} {
+        use_kit $kit
+        source [file join $t::top benches latch bench.tcl]
+        expect {[bench::c vid] == $vid} "+-$vid V (1 LSB) input on $kit"
+        expect {[bench::c cload] == 5e-15} "5 fF on each output"
+        expect {[bench::c vcm] == $vcm} "$vcm V common mode on $kit"
+        set lsb [expr {2*[kit::get vdd]/4096}]
+        expect {abs([bench::c vid] - $lsb) < 0.002*$lsb + 1e-6} "1 LSB of 12 bits over a 2 VDD span on $kit"
+    }
 }

@@ -22,7 +22,9 @@ proc bench::template {name} { flow::slurp [file join $bench::here $name] }
 
 # Fields of the decide deck; times follow from the clock period T: rising
 # edges at T/2 + kT, falling edges at T + kT (period k). Decisions are read
-# in periods 2 (+) and 4 (-), energies over the whole periods 3 and 5.
+# in periods 2 (+) and 4 (-), energies over the whole periods 3 and 5 (the
+# clock driver's share while it holds clk high: rising edge to the middle
+# of the falling one).
 proc bench::decide_fields {view corner} {
     set T [c tclk]
     set vdd [flow::corner_value $corner vdd]
@@ -34,6 +36,7 @@ proc bench::decide_fields {view corner} {
         TD2 [expr {2.5*$T}] TD4 [expr {4.5*$T}] TR2 [expr {3*$T}] TR4 [expr {5*$T}] \
         TE2 [expr {3*$T-50e-12}] TE4 [expr {5*$T-50e-12}] \
         C3A [expr {3.5*$T}] C3B [expr {4.5*$T}] C5A [expr {5.5*$T}] C5B [expr {6.5*$T}] \
+        F3 [expr {4*$T + [c trf]/2}] F5 [expr {6*$T + [c trf]/2}] \
         WAVE wave.txt
 }
 

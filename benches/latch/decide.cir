@@ -5,8 +5,11 @@
 * output swing are read. Periods 3 (+) and 5 (-) repeat the sign before
 * them: the energy of each whole period is read there. Both polarities are
 * measured in steady state, alike.
-* Energy counts the supply and the clock driver: a CMOS driver draws from
-* its own supply the charge it pushes into the clk pin, at VDD.
+* Energy counts the supply and the clock driver: a CMOS driver pays VDD
+* times the net charge it pushes into the clk pin while its pull-up holds
+* clk high, from the start of the rising edge to the middle of the falling
+* one (charge the pin hands back meanwhile, as the outputs' Miller currents
+* reverse, returns to the driver's supply).
 @MODELS@
 .include @DUT@
 .options num_threads=1
@@ -27,7 +30,7 @@ Cn outn 0 @CLOAD@
 Fq qdraw 0 Vdd 1
 Cq qdraw 0 1p
 Rq qdraw 0 1G
-Bqc 0 qclk I = max(0, -i(Vclk))
+Fqc qclk 0 Vclk 1
 Cqc qclk 0 1p
 Rqc qclk 0 1G
 .control
@@ -37,7 +40,7 @@ let vmin = (v(outp) + v(outn) - vdabs) / 2
 let vd = v(outp) - v(outn)
 let pvdd = -v(vdd) * vdd#branch
 let iclk = -vclk#branch
-let pclk = @VDDV@ * (iclk + abs(iclk)) / 2
+let pclk = @VDDV@ * iclk
 meas tran tdec_p trig v(clk) val=@VH@ rise=3 targ vmin val=@VH@ fall=1 td=@TD2@
 meas tran tdec_n trig v(clk) val=@VH@ rise=5 targ vmin val=@VH@ fall=1 td=@TD4@
 meas tran treset_p trig v(clk) val=@VH@ fall=3 targ vmin val=@V90@ rise=1 td=@TR2@
@@ -46,16 +49,16 @@ meas tran vd_p find vd at=@TE2@
 meas tran vd_n find vd at=@TE4@
 meas tran esup_p integ pvdd from=@C3A@ to=@C3B@
 meas tran esup_n integ pvdd from=@C5A@ to=@C5B@
-meas tran eclk_p integ pclk from=@C3A@ to=@C3B@
-meas tran eclk_n integ pclk from=@C5A@ to=@C5B@
+meas tran eclk_p integ pclk from=@C3A@ to=@F3@
+meas tran eclk_n integ pclk from=@C5A@ to=@F5@
 meas tran q3a find v(qdraw) at=@C3A@
 meas tran q3b find v(qdraw) at=@C3B@
 meas tran q5a find v(qdraw) at=@C5A@
 meas tran q5b find v(qdraw) at=@C5B@
 meas tran k3a find v(qclk) at=@C3A@
-meas tran k3b find v(qclk) at=@C3B@
+meas tran k3b find v(qclk) at=@F3@
 meas tran k5a find v(qclk) at=@C5A@
-meas tran k5b find v(qclk) at=@C5B@
+meas tran k5b find v(qclk) at=@F5@
 set wr_singlescale
 set wr_vecnames
 wrdata @WAVE@ v(clk) v(outp) v(outn) v(qdraw) v(qclk)

@@ -33,7 +33,7 @@ namespace eval layout {
     # Device sizes (um), as in the schematic (xschem/sky130/latch.sch); the
     # right-hand device of each pair mirrors the left one. LVS checks them.
     variable sizes {
-        M0 {w 0.7  l 0.15}
+        M0 {w 0.8  l 0.15}
         M1 {w 1.5  l 0.6}
         M3 {w 0.5  l 0.2}
         M5 {w 0.42 l 0.15}

@@ -168,7 +168,7 @@ C {lab_pin.sym} 80 100 0 0 {name=l38 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 120 130 0 1 {name=l39 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 120 100 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -50 300 0 0 {name=M0
-W=0.7
+W=0.8
 L=0.15
 nf=1
 mult=1

@@ -14,24 +14,27 @@ Each block walks one path: hand analysis, xschem schematic, ngspice
 benches over corners and mismatch, Magic layout, DRC (Magic and KLayout),
 LVS (netgen), guard-ring check, R+C extraction, re-simulation against the
 spec table, datasheet. The first block on that path is the comparator
-latch on SKY130.
+latch, signed off on both kits (`reports/latch-sky130.md`,
+`reports/latch-sg13g2.md`).
 
 ## Two commands
 
 On a fresh machine of this kind (the EDA tools and kits come with it):
 
     make          # the default block (latch) on the default kit (sky130) through the whole flow; prints its datasheet table
+                  # (make KIT=sg13g2 does the same on IHP SG13G2)
     make test     # the tests: planted faults, gate edges, independent checks, the spec check
 
 `make test` spreads its runs over all cores (one run folder a test under
-`build/test/`, one thread an ngspice run, fixed seeds). CI (`.ci/run`)
-installs what it needs, names a missing tool or kit, prints the unmet list
-and runs `make test`.
+`build/test/`, emptied before each run, one thread an ngspice run, fixed
+seeds); its reference flow runs `make signoff` on both kits. CI (`.ci/run`)
+installs what it needs (gnuplot-nox, tcllib when absent), names a missing
+tool or kit, prints the unmet list and runs `make test`.
 
 ## Per-step targets
 
-`make KIT=sky130 BLOCK=latch <target>`; an unknown kit (`make KIT=foo drc`)
-stops with `nokit`.
+`make KIT=sky130|sg13g2 BLOCK=latch <target>`; an unknown kit
+(`make KIT=nokit drc`) stops with `nokit`.
 
 | target | what it does | writes under build/<kit>/<block>/ |
 |---|---|---|
@@ -43,10 +46,10 @@ stops with `nokit`.
 | drc | Magic drc(full) and the kit's KLayout deck | drc/ |
 | lvs | Magic extraction against the xschem netlist in netgen | lvs/ |
 | ring | closed tap ring around every gate (Magic layer check) | ring/ |
-| pex | flattened R+C extraction at each RC corner | pex/<rc>/ |
+| pex | flattened R+C extraction at each RC corner, then its sanity gate (`flow/pexcheck.tcl`: each signal net's capacitance against the C-only extraction, and the nets' wiring against the devices' own capacitance) | pex/<rc>/, pexcheck/ |
 | postsim | the PVT bench and the 30-run MC on the extracted netlists | sim/pex, mc/pex |
 | datasheet | `reports/<block>-<kit>.md` and its layout PNG | |
-| check | every spec row against what was measured; prints the unmet list | |
+| check | every spec row against what was measured; refuses a stale result; prints the unmet list | |
 
 Variables: `BUILD` (run folder), `JOBS` (parallel ngspice runs), `SCH` (a
 replacement schematic) and `PATCH` (a Magic Tcl file applied to the
@@ -71,7 +74,37 @@ bench (`benches/`) -> result file (`build/.../results.tcl`) -> datasheet
 (`reports/`). A limit revised from hand analysis carries the figure first
 given and the reason, and both are printed.
 
+Every result file records what it was made from: `_inputs` holds the md5
+of each input file (schematic or netlist, layout script and patch, the
+GDS/.mag, bench files, corner table, kit adapter, the flow script) and
+`_from` the result files of the steps it builds on. `make check` recomputes
+them and judges a figure whose inputs have changed since as `stale` (a
+miss), naming the file that changed: `make layout PATCH=...` after `make
+lvs` makes the LVS, DRC, ring and extraction results stale until re-run.
+
 ## Notes on the kits and tools
+
+What differs between the two kits (all of it in `kits/<kit>.tcl`):
+
+| | SKY130 | SG13G2 |
+|---|---|---|
+| supply, corners | 1.80 V; tt, ss 85 C 1.62 V, ff -40 C 1.98 V | 1.20 V; typ, wcs 85 C 1.08 V, bcs -40 C 1.32 V |
+| models | combined library, composed from its parameter files | `.lib` sections of cornerMOSlv, cornerRES, cornerCAP (`_mismatch` for the MC); the kit's `.spiceinit` with PDK=ihp-sg13g2 loads the OSDI models |
+| mismatch redraw | `mc_source` between samples | `reset` between samples |
+| W, L in netlists | um (the library sets scale=1u) | metres with suffixes (w=1.4u) |
+| xschem LVS netlist | X lines | M lines (CDL) |
+| KLayout DRC | sky130A_mr.drc, feol beol offgrid | run_drc.py, main and extra rules, no density (a cell, not a tile), `--mp=1` |
+| Pelgrom factor | nfet_01v8 scales the mismatch term by a W/L factor | none |
+| latch input | +-0.88 mV at 0.9 V | +-0.586 mV at 0.6 V |
+| latch energy limit | 100 fJ (50 fJ given, revised in issue 2) | 50 fJ |
+
+The latch's energy per decision counts the clock driver's share: VDD times
+the net charge the driver's pull-up pushes into clk, from the start of the
+rising edge to the middle of the falling one (the outputs' Miller charge
+that the pin hands back while clk is high returns to that supply). With it
+the issue-2 SKY130 latch measured 102 fJ at ff after extraction; it was
+resized (tail 1 -> 0.8 um, input pair 2/0.6 -> 1.5/0.6 um, cross-coupled
+NMOS 0.64 -> 0.5 um) rather than the limit.
 
 - SKY130 corners are composed from the kit's combined model library's
   parameter files, because its `.lib ss`/`ff` sections tie slow and fast
@@ -81,3 +114,6 @@ given and the reason, and both are printed.
   and capacitors (cornerRES, cornerCAP); MOS corners are mos_ss/mos_ff of
   cornerMOSlv. The spec's SG13G2 corner table pairs them.
 - No package named by the brief is missing on this machine.
+- The guard-ring check accepts a ring of p-tap only (n-tap laid in it is a
+  break), eroded by just under the minimum tap width so that two pieces
+  meeting at a corner, or a neck narrower than the minimum, open it.

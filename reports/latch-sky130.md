@@ -6,44 +6,35 @@ StrongARM dynamic latch of the disar-rc SAR comparator: clocked NMOS tail, NMOS 
 
 ## Figures at each corner
 
-Bench `benches/latch/decide.cir`: +-0.88 mV differential input at 0.9 V common mode, 5.0 fF on each output, 5.0 ns clock. sch: xschem netlist; pex: Magic R+C extraction at the corner's extraction corner.
+Bench `benches/latch/decide.cir`: +-0.88 mV (1 LSB) differential input at 0.9 V common mode, 5.0 fF on each output, 5.0 ns clock. Six clock periods; both polarities are measured in steady state, each right after a decision of the other sign (periods 2 and 4), and the energy over a whole period that repeats the sign before it (periods 3 and 5). Energy is the supply's plus the clock driver's: VDD times the net charge the driver's pull-up pushes into clk, from the start of the rising edge to the middle of the falling one. sch: xschem netlist; pex: Magic R+C extraction at the corner's extraction corner.
 
 | row | limit | sch tt | sch ss | sch ff | pex tt | pex ss | pex ff | verdict |
 |---|---|---|---|---|---|---|---|---|
-| latch_tdec | <= 1.5 ns | 0.5189 | 0.6965 | 0.4064 | 0.731 | 0.9893 | 0.5762 | PASS |
-| latch_sense | >= 0.9 VDD | 1 | 1 | 1 | 1 | 0.9944 | 1 | PASS |
-| latch_reset | <= 1 ns | 0.1972 | 0.2887 | 0.1401 | 0.2935 | 0.4338 | 0.206 | PASS |
-| latch_energy | <= 100 fJ (given <= 50 fJ) | 68.22 | 57.9 | 78.38 | 80.48 | 70.06 | 90.63 | PASS |
+| latch_tdec | <= 1.5 ns | 0.6197 | 0.8438 | 0.4846 | 0.8686 | 1.197 | 0.6793 | PASS |
+| latch_sense | >= 0.9 VDD | 1 | 0.9998 | 1 | 0.9997 | 0.9662 | 1 | PASS |
+| latch_reset | <= 1 ns | 0.1855 | 0.2706 | 0.1322 | 0.2762 | 0.4038 | 0.1944 | PASS |
+| latch_energy | <= 100 fJ (given <= 50 fJ) | 66.22 | 55.2 | 77.69 | 82.1 | 70.09 | 93.78 | PASS |
 
-![first decision at tt](latch-sky130-decision.png)
+![decision at tt](latch-sky130-decision.png)
 
-First decision at tt, +1 LSB: clock (black), outp and outn of the schematic (blue, red) and of the extraction (green, orange). x: -0.2 to 1.8 ns from the clock's rising edge, 0.2 ns a grid line; y: 0 to VDD, VDD/4 a grid line.
-
-## Input offset, mismatch Monte Carlo at tt
+## Input offset, mismatch Monte Carlo at tt with mismatch
 
 Bench `benches/latch/offset.cir` with `offset_ramp.ctl`: a slow differential ramp of +-60.0 mV over 240 decisions (0.50 mV a step); sample i uses seed 4242 + i.
 
 | row | limit | sch mc | pex mc | verdict |
 |---|---|---|---|---|
-| latch_offset_mean | -2 .. 2 mV | 0.6333 | 0.8167 | PASS |
-| latch_offset_sigma | <= 10 mV | 6.466 | 6.373 | PASS |
+| latch_offset_mean | -2 .. 2 mV | 0.8833 | 0.95 | PASS |
+| latch_offset_sigma | <= 10 mV | 8.038 | 7.845 | PASS |
 
 | view | runs | seed | mean | sigma | limits |
 |---|---|---|---|---|---|
-| sch | 30 | 4242 | 0.6333 mV | 6.466 mV | mean -2 .. 2 mV, sigma <= 10 mV |
-| pex | 30 | 4242 | 0.8167 mV | 6.373 mV | mean -2 .. 2 mV, sigma <= 10 mV |
+| sch | 30 | 4242 | 0.8833 mV | 8.038 mV | mean -2 .. 2 mV, sigma <= 10 mV |
+| pex | 30 | 4242 | 0.95 mV | 7.845 mV | mean -2 .. 2 mV, sigma <= 10 mV |
 
 ![offsets](latch-sky130-offset.png)
 
-Offsets of the 30 runs, schematic (blue) and extraction (green), stacked in 1 mV bins. x: -25 to +25 mV, 5 mV a grid line; y: 0 to 10 runs, 2 a grid line.
-
 <!-- mc300 -->
-300 runs (`make mc`):
-
-| view | runs | seed | mean | sigma | limits |
-|---|---|---|---|---|---|
-| sch | 300 | 4242 | -0.3917 mV | 6.745 mV | mean -2 .. 2 mV, sigma <= 10 mV |
-| pex | 300 | 4242 | -0.185 mV | 6.543 mV | mean -2 .. 2 mV, sigma <= 10 mV |
+The 300-run figures appear here after `make mc`.
 
 <!-- /mc300 -->
 
@@ -53,6 +44,8 @@ Offsets of the 30 runs, schematic (blue) and extraction (green), stacked in 1 mV
 |---|---|---|
 | Magic DRC, drc(full) | 0 errors | <= 0 count |
 | KLayout DRC, sky130A_mr.drc (feol, beol, offgrid) | 0 errors | <= 0 count |
+| Extraction sanity: R+C against C-only, worst signal net | 3.54049141957169e-7 relative difference | <= 0.05 ratio |
+| Extraction sanity: signal-net wiring over the devices' own capacitance | 0.25396142765260354 | >= 0.1 ratio |
 | LVS, netgen against the xschem netlist | 0 differences (unique match 1, property errors 0, pins differing 0) | <= 0 count |
 | Guard ring, Magic layer check | 0 of 11 gates outside a closed tap ring | <= 0 count |
 
@@ -75,14 +68,14 @@ Offsets of the 30 runs, schematic (blue) and extraction (green), stacked in 1 mV
 | M6 | pfet_01v8 | 0.42 | 0.15 | outp | outn | vdd | vdd |
 | M8 | pfet_01v8 | 0.42 | 0.15 | outp | clk | vdd | vdd |
 | M10 | pfet_01v8 | 0.42 | 0.15 | xp | clk | vdd | vdd |
-| M3 | nfet_01v8 | 0.64 | 0.2 | outn | outp | xn | vss |
-| M4 | nfet_01v8 | 0.64 | 0.2 | outp | outn | xp | vss |
-| M1 | nfet_01v8 | 2 | 0.6 | xn | inp | tail | vss |
-| M2 | nfet_01v8 | 2 | 0.6 | xp | inn | tail | vss |
-| M0 | nfet_01v8 | 1 | 0.15 | tail | clk | vss | vss |
+| M3 | nfet_01v8 | 0.5 | 0.2 | outn | outp | xn | vss |
+| M4 | nfet_01v8 | 0.5 | 0.2 | outp | outn | xp | vss |
+| M1 | nfet_01v8 | 1.5 | 0.6 | xn | inp | tail | vss |
+| M2 | nfet_01v8 | 1.5 | 0.6 | xp | inn | tail | vss |
+| M0 | nfet_01v8 | 0.8 | 0.15 | tail | clk | vss | vss |
 
 ## Layout
 
-Cell 3.310 x 9.840 um (32.57 um2), drawn by `layout/sky130/latch.tcl`.
+Cell 3.310 x 9.200 um (30.45 um2), drawn by `layout/sky130/latch.tcl`.
 
 ![layout](latch-sky130-layout.png)
