@@ -2,6 +2,8 @@
 #   make                     the default block and kit, whole flow, datasheet table
 #   make KIT=sky130 BLOCK=latch sim|mc|layout|drc|lvs|ring|pex|postsim|datasheet|check
 #   make test                the tests (planted faults, gate edges, independent checks)
+#   make KIT=sky130 BLOCK=adc beh [FORM=short] [PARAMS=file] [DECK=template]
+#                            the behavioural converter's coherent FFT (issue 6)
 # BUILD is the run folder (one per worker); SCH and PATCH plant faults:
 # SCH replaces the schematic, PATCH is a Magic Tcl file applied to the layout.
 
@@ -13,6 +15,9 @@ PATCH ?=
 RUNS  ?= 300
 JOBS  ?= $(shell nproc)
 TCLSH ?= tclsh
+FORM  ?= full
+PARAMS ?=
+DECK  ?=
 
 ifeq ($(wildcard kits/$(KIT).tcl),)
 $(error nokit: no kit adapter kits/$(KIT).tcl (known: $(basename $(notdir $(filter-out kits/kit.tcl,$(wildcard kits/*.tcl))))))
@@ -20,7 +25,7 @@ endif
 
 F := -kit $(KIT) -block $(BLOCK) -build $(BUILD)
 
-.PHONY: all netlist sim mc mc30 layout drc lvs ring pex postsim signoff datasheet check hand test clean
+.PHONY: all netlist sim mc mc30 layout drc lvs ring pex postsim signoff datasheet check hand beh test clean
 all: datasheet
 
 hand:
@@ -51,6 +56,8 @@ postsim: pex
 signoff: sim mc30 drc lvs ring postsim
 datasheet: signoff
 	$(TCLSH) flow/datasheet.tcl $(F)
+beh:
+	$(TCLSH) flow/beh.tcl $(F) -form $(FORM) $(if $(PARAMS),-params $(PARAMS)) $(if $(DECK),-deck $(DECK))
 check:
 	$(TCLSH) flow/check.tcl -build $(BUILD)
 test:

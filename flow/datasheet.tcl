@@ -87,8 +87,11 @@ proc ds::mc_table {runs} {
     set kit [flow::opt kit]
     set out [list "| view | runs | seed | mean | sigma | limits |" "|---|---|---|---|---|---|"]
     foreach view {sch pex} {
-        set r [flow::read_results [file join [flow::opt build] $kit [flow::opt block] mc $view ramp n$runs results.tcl]]
+        set rf [file join [flow::opt build] $kit [flow::opt block] mc $view ramp n$runs results.tcl]
+        set r [flow::read_results $rf]
         if {![dict size $r]} continue
+        # A result made from other files than the current ones says so.
+        if {[flow::stale $rf] ne ""} { set view "$view (stale: re-run make mc)" }
         lappend out "| $view | [dict get $r runs] | [dict get $r seed] | [ds::fmt latch_offset_mean [dict get $r offset_mean]] mV | [ds::fmt latch_offset_sigma [dict get $r offset_sigma]] mV | mean [spec::limit_text latch_offset_mean], sigma [spec::limit_text latch_offset_sigma] |"
     }
     return $out
@@ -97,11 +100,15 @@ proc ds::mc_table {runs} {
 proc ds::signoff_table {} {
     set drc [ds::results drc]; set lvs [ds::results lvs]; set ring [ds::results ring]; set pxc [ds::results pexcheck]
     set g {{d k} { expr {[dict exists $d $k] ? [dict get $d $k] : "none"} }}
+    # Fractions to two decimals (a percentage for the match): the last
+    # digits of a worst-case ratio are rounding noise of the extraction.
+    set pct {{d k} { set v [expr {[dict exists $d $k] ? [dict get $d $k] : "none"}]; expr {[string is double -strict $v] ? [format "%.2f %%" [expr {100*$v}]] : $v} }}
+    set two {{d k} { set v [expr {[dict exists $d $k] ? [dict get $d $k] : "none"}]; expr {[string is double -strict $v] ? [format %.2f $v] : $v} }}
     list "| check | result | limit |" "|---|---|---|" \
         "| Magic DRC, [kit::get magic_drc_style] | [apply $g $drc magic_errors] errors | [spec::limit_text latch_drc_magic] |" \
         "| KLayout DRC, [kit::get klayout_drc_name] | [apply $g $drc klayout_errors] errors | [spec::limit_text latch_drc_klayout] |" \
-        "| Extraction sanity: R+C against C-only, worst signal net | [apply $g $pxc cap_match] relative difference | [spec::limit_text latch_pex_match] |" \
-        "| Extraction sanity: signal-net wiring over the devices' own capacitance | [apply $g $pxc cap_floor] | [spec::limit_text latch_pex_floor] |" \
+        "| Extraction sanity: R+C against C-only, worst signal net | [apply $pct $pxc cap_match] | [format "%.0f %%" [expr {100*[spec::get latch_pex_match -max]}]] |" \
+        "| Extraction sanity: signal-net wiring over the devices' own capacitance | [apply $two $pxc cap_floor] | [spec::limit_text latch_pex_floor] |" \
         "| LVS, netgen against the xschem netlist | [apply $g $lvs mismatches] differences (unique match [apply $g $lvs unique], property errors [apply $g $lvs property_errors], pins differing [apply $g $lvs pin_diff]) | [spec::limit_text latch_lvs] |" \
         "| Guard ring, Magic layer check | [apply $g $ring open_gates] of [apply $g $ring gates] gates outside a closed tap ring | [spec::limit_text latch_ring] |"
 }

@@ -9,15 +9,22 @@ namespace eval hand {}
 flow::main {
     flow::setup $argv
     set block [flow::opt block]
-    source [file join $flow::top benches $block bench.tcl]
+    set bench [file join $flow::top benches $block bench.tcl]
+    if {[file exists $bench]} { source $bench }
+    flow::inputs [list [file join $flow::top hand $block.tcl] $bench]
     source [file join $flow::top hand $block.tcl]
-    puts [format "%-20s %-12s %-24s %s" row estimate limit basis]
+    puts "[flow::opt kit] $block: hand analysis"
+    puts [format "%-20s %-14s %-26s %s" item estimate limit basis]
     set out {}
+    # A row is {name estimate basis} (name a spec row) or {name estimate
+    # shown basis} (any figure; a spec row's limit is printed beside it).
     foreach r [hand::${block}_table] {
-        lassign $r row est basis
-        set lim [spec::limit_text $row]
-        if {[spec::given_text $row] ne ""} { append lim " (given [spec::given_text $row])" }
-        puts [format "%-20s %-12s %-24s %s" $row "[spec::show $row $est] [spec::get $row -unit]" $lim $basis]
+        if {[llength $r] == 4} { lassign $r row est shown basis } else { lassign $r row est basis; set shown "" }
+        set isrow [dict exists $spec::rows $row]
+        if {$shown eq ""} { set shown "[spec::show $row $est] [spec::get $row -unit]" }
+        set lim [expr {$isrow && [flow::opt kit] in [spec::get $row -kits] ? [spec::limit_text $row] : "-"}]
+        if {$isrow && [spec::given_text $row] ne ""} { append lim " (given [spec::given_text $row])" }
+        puts [format "%-20s %-14s %-26s %s" $row $shown $lim $basis]
         lappend out [list $row $est $basis]
     }
     foreach row [spec::rows [list -block $block]] {

@@ -7,6 +7,27 @@
 # anchors.tcl there (`set anchors {...}`, microns) for the tests.
 
 source [file join [file dirname [info script]] lib.tcl]
+namespace eval layout {}
+
+# Zero the dates GDS carries in its BGNLIB and BGNSTR records (Magic's
+# `gds datestamp` fixes only one of the two): the same drawing then gives
+# the same file, byte for byte, and the results made from it stay fresh.
+proc layout::gds_clear_dates {file} {
+    set f [open $file rb]; set data [read $f]; close $f
+    set at 0
+    set n [string length $data]
+    while {$at + 4 <= $n} {
+        binary scan $data @${at}Su len
+        binary scan $data @[expr {$at+2}]cu rec
+        if {$len < 4} break
+        # 0x01 BGNLIB, 0x05 BGNSTR: twelve 2-byte date fields.
+        if {$rec == 0x01 || $rec == 0x05} {
+            set data [string replace $data [expr {$at+4}] [expr {$at+$len-1}] [string repeat \0 [expr {$len-4}]]]
+        }
+        incr at $len
+    }
+    set f [open $file wb]; puts -nonewline $f $data; close $f
+}
 
 flow::main {
     flow::setup $argv {patch {}}
@@ -67,6 +88,7 @@ flow::main {
     foreach f [list $block.mag $block.gds anchors.tcl] {
         if {![file exists [file join $dir $f]]} { error "layout: Magic wrote no $f (see $dir/layout.log)" }
     }
+    layout::gds_clear_dates [file join $dir $block.gds]
     if {![regexp {BBOX-UM ([-0-9.e]+) ([-0-9.e]+) ([-0-9.e]+) ([-0-9.e]+)} $log -> x1 y1 x2 y2]} {
         error "layout: no cell size in $dir/layout.log"
     }

@@ -182,6 +182,34 @@ proc pex::align {file lvs} {
     flow::spit $file [join $kept \n]
 }
 
+# Magic numbers and orders the parasitic elements differently from run to
+# run (hash order): sort the R and C lines by what they connect and their
+# value, and number them again, so one layout always gives one netlist (and
+# the results made from it stay fresh when the extraction is only re-run).
+proc pex::canonical {file} {
+    set lines [split [flow::slurp $file] \n]
+    set rc {}
+    set out {}
+    set at -1
+    foreach line $lines {
+        if {[regexp -nocase {^([RC])\S*\s+(.*)$} $line -> kind rest]} {
+            if {$at < 0} { set at [llength $out] }
+            lappend rc [list [string toupper $kind] $rest]
+            continue
+        }
+        lappend out $line
+    }
+    if {$at < 0} return
+    set n [dict create R 0 C 0]
+    set sorted {}
+    foreach e [lsort -index 1 [lsort -index 0 $rc]] {
+        lassign $e kind rest
+        dict incr n $kind
+        lappend sorted "$kind[dict get $n $kind] $rest"
+    }
+    flow::spit $file [join [linsert $out $at {*}$sorted] \n]
+}
+
 flow::main {
     flow::setup $argv
     set kit [flow::opt kit]; set block [flow::opt block]
@@ -206,6 +234,8 @@ flow::main {
         set fixed [pex::fix_substrate_caps $f [file join $dir ${block}_c.spice]]
         dict set res ${rc}_double_counted_fF [format %.3f [expr {$fixed*1e15}]]
         if {[file exists $sch]} { pex::align $f $sch }
+        pex::canonical $f
+        pex::canonical [file join $dir ${block}_c.spice]
         flow::spit $f "* extraction style $style (disar-rc flow/pex.tcl)\n[flow::slurp $f]"
         dict set res ${rc}_style $style
         puts "pex: $rc ($style) $f: [dict get $n devices] devices, [dict get $n r] R, [dict get $n c] C, [format %.2f [expr {$fixed*1e15}]] fF counted twice removed"

@@ -29,16 +29,16 @@ variable facts [dict create \
     gate_layers   {nfet pfet} \
     avt_nmos      3.9e-3 \
     avt_pmos      2.2e-3 \
-    cj_n          1.0e-3 \
-    cj_p          1.0e-3 \
+    cj_n          0.976e-3 \
+    cj_p          0.863e-3 \
     tox           2.24e-9 \
     diff_len_um   0.34 \
 ]
 # avt_*: Pelgrom coefficient of Vth in V*um (sg13g2_lv_*_delvto_mm of
 # sg13g2_moslv_mismatch.lib; the model divides it by sqrt(W*L) and nothing
 # else, see avt_factor), cj_*: source/drain bottom junction capacitance in
-# F/m2 (PSP cjorbot of sg13g2_moslv_mod.lib, order of magnitude), tox: lv
-# gate oxide in m, diff_len_um: the model's z1 (source/drain extent for AS/AD).
+# F/m2 (PSP cjorbot of sg13g2_moslv_parm.lib), tox: lv NMOS gate oxide in m
+# (toxo there), diff_len_um: the model's z1 (source/drain extent for AS/AD).
 
 # Files the kit must have for any flow step to run.
 proc required_files {} {
@@ -128,3 +128,18 @@ dict set facts klayout_lyp [file join $tech klayout tech sg13g2.lyp]
 # Magic extraction style for LVS: the (lvs) variant writes the MOSFETs as
 # M devices, as xschem's LVS netlist (CDL) has them.
 dict set facts magic_lvs_style ngspice(lvs)
+
+# ---- device instance lines for probe benches (sizes in um) ----
+# Each returns one SPICE line; this kit's models read metres.
+proc mos_line {name d g s b type w l} {
+    set model [dict get $kit::facts [expr {$type eq "p" ? "pmos" : "nmos"}]]
+    format "X%s %s %s %s %s %s w=%gu l=%gu ng=1 m=1" $name $d $g $s $b $model $w $l
+}
+proc cap_line {name a b w l} {
+    format "X%s %s %s %s w=%gu l=%gu" $name $a $b [dict get $kit::facts mim] $w $l
+}
+proc res_line {name a b sub w l} {
+    format "X%s %s %s %s %s w=%gu l=%gu b=0" $name $a $b $sub [dict get $kit::facts rhigh] $w $l
+}
+# The narrowest rppd the kit draws.
+dict set facts rhigh_w_um 0.5

@@ -130,3 +130,18 @@ dict set facts m1_type metal1
 dict set facts klayout_lyp [file join $tech klayout tech sky130A.lyp]
 # Magic extraction style for LVS (Magic's default for the kit).
 dict set facts magic_lvs_style ngspice()
+
+# ---- device instance lines for probe benches (sizes in um) ----
+# Each returns one SPICE line; W and L in um as this kit's library reads them.
+proc mos_line {name d g s b type w l} {
+    set model [dict get $kit::facts [expr {$type eq "p" ? "pmos" : "nmos"}]]
+    format "X%s %s %s %s %s %s w=%g l=%g nf=1 mult=1" $name $d $g $s $b $model $w $l
+}
+proc cap_line {name a b w l} {
+    format "X%s %s %s %s w=%g l=%g mult=1" $name $a $b [dict get $kit::facts mim] $w $l
+}
+proc res_line {name a b sub w l} {
+    format "X%s %s %s %s %s w=%g l=%g mult=1" $name $a $b $sub [dict get $kit::facts rhigh] $w $l
+}
+# The narrowest width of the high-resistance poly (res_xhigh_po_0p35).
+dict set facts rhigh_w_um 0.35

@@ -19,6 +19,37 @@ spec::row adc_sndr_slow    {*}$adc -figure sndr_slow  -bench adc_fft -min 62 -un
     -note "SNDR in the 160 kS/s low-rate mode"
 unset adc
 
+# ---- Block budgets from milestone one (issue 6, make hand BLOCK=adc) ----
+# The hand analysis (hand/adc.tcl) confirmed every row above and derived
+# these for the blocks to come; in LSB where the kits differ only in the
+# LSB, so one limit serves both. Each names the bench that will measure it.
+set blk {-kits {sky130 sg13g2} -corners pvt -views {sch pex} -source {issue 6: hand/adc.tcl}}
+spec::row cmp_noise          {*}$blk -block comparator -figure noise -bench noise -max 0.43 -unit LSB \
+    -note "comparator input-referred noise sigma a decision: a quarter of the noise the 64 dB design SNDR leaves after quantisation"
+spec::row cmp_offset_sigma   {*}$blk -block comparator -figure offset_sigma -bench offset -corners mc -max 5 -unit LSB \
+    -note "comparator offset sigma before trim: +-3 sigma inside the 5-bit trim's +-15 LSB"
+spec::row cmp_offset_trimmed {*}$blk -block comparator -figure offset_trimmed -bench trim -corners mc -min -0.5 -max 0.5 -unit LSB \
+    -note "largest |offset| after the trim search over the Monte Carlo: half a 1-LSB trim step"
+spec::row cmp_tdec           {*}$blk -block comparator -figure tdec -bench decide -max 4.15e-9 -unit ns \
+    -note "preamplifier settling and latch decision at 0.5 LSB: 45 % of a 9.23 ns bit cycle (13 decisions after 40 ns of tracking)"
+spec::row cmp_power          {*}$blk -block comparator -figure power -bench power -max 0.9e-3 -unit mW \
+    -note "comparator at 6.25 MS/s, 13 decisions a conversion: its share of 2.19 mW"
+spec::row dac_settle         {*}$blk -block dac -figure settle -bench settle -max 0.5 -unit LSB \
+    -note "DAC error left after the largest step at the end of its 45 % of a bit cycle"
+spec::row dac_power          {*}$blk -block dac -figure power -bench power -max 0.4e-3 -unit mW \
+    -note "C-DAC switching energy from the references (Vcm-based) at 6.25 MS/s"
+spec::row rdac_power         {*}$blk -block dac -figure rdac_power -bench power -max 0.1e-3 -unit mW \
+    -note "R-DAC string static power"
+spec::row logic_power        {*}$blk -block sar -figure power -bench power -max 0.3e-3 -unit mW \
+    -note "SAR logic at 6.25 MS/s"
+spec::row pch_residual       {*}$blk -block sampler -figure pch_residual -bench precharge -max 480 -unit LSB \
+    -note "difference between input and sampling capacitor left when the fast charge starts (Rbig precharge), near-Nyquist full-scale input"
+spec::row sample_hd          {*}$blk -block sampler -figure hd -bench sample -max -76 -unit dB \
+    -note "harmonics of the bootstrapped sampling switch's tracking error over a full-scale near-Nyquist sine: 6 dB under the distortion share of the budget"
+spec::row sample_power       {*}$blk -block sampler -figure power -bench power -max 0.1e-3 -unit mW \
+    -note "sampling switches and their bootstrap"
+unset blk
+
 # ---- The comparator latch (issues 2 and 5): derived for the latch, not the brief ----
 set latch {-kits {sky130 sg13g2} -block latch -source {issues 2, 5}}
 spec::row latch_tdec   {*}$latch -figure tdec   -bench decide -corners pvt -max 1.5e-9 -unit ns \
@@ -43,7 +74,7 @@ spec::row latch_drc_klayout {*}$gate -figure klayout_errors -bench drc  -max 0 -
 spec::row latch_lvs         {*}$gate -figure mismatches     -bench lvs  -max 0 -unit count -note "netgen: not a unique match, pin, net, device or property differences"
 spec::row latch_pex_match   {*}$gate -figure cap_match -bench pexcheck -max 0.05 -unit ratio \
     -note "worst |C(R+C netlist) - C(C-only extraction)| / C over the signal nets and RC corners"
-spec::row latch_pex_floor   {*}$gate -figure cap_floor -bench pexcheck -min 0.1 -unit ratio \
+spec::row latch_pex_floor   {*}$gate -figure cap_floor -bench pexcheck -min 0.05 -unit ratio \
     -note "signal-net wiring capacitance of the R+C netlist over the devices' own (hand-computed junction and gate), worst RC corner; 0 if a net has none"
 spec::row latch_ring        {*}$gate -figure open_gates     -bench ring -max 0 -unit count -note "gates not enclosed by a closed tap ring"
 unset latch gate

@@ -4,6 +4,12 @@
 
 foreach kit {sky130 sg13g2} {
     foreach row {adc_rate adc_missing adc_dnl adc_sndr adc_offset adc_kickback adc_power} {
-        spec::unmet $row $kit "the ADC is not built yet: the comparator latch is the first block"
+        spec::unmet $row $kit "the ADC is not built yet: its behavioural view runs (make BLOCK=adc beh), the transistor blocks follow"
+    }
+    foreach row {cmp_noise cmp_offset_sigma cmp_offset_trimmed cmp_tdec cmp_power} {
+        spec::unmet $row $kit "the comparator (preamplifier, latch, trim) is the next block (issue 8)"
+    }
+    foreach row {dac_settle dac_power rdac_power logic_power pch_residual sample_hd sample_power} {
+        spec::unmet $row $kit "block budget from milestone one; its block is not built yet"
     }
 }

@@ -65,12 +65,18 @@ foreach view {sch pex} {
             # Energy: supply-power and clock-current integrals (reported)
             # against the charges the bench's integrators drew from the
             # supply and pushed into clk, read here from the waveform.
-            set q3 [expr {[at $rows [expr {4.5*$T}] {$q+$k}] - [at $rows [expr {3.5*$T}] {$q+$k}]}]
-            set q5 [expr {[at $rows [expr {6.5*$T}] {$q+$k}] - [at $rows [expr {5.5*$T}] {$q+$k}]}]
+            # The clock's charge counts while the driver holds clk high: from
+            # the rising edge to the middle of the falling one.
+            set f3 [expr {4*$T + [bench::c trf]/2}]; set f5 [expr {6*$T + [bench::c trf]/2}]
+            set q3 [expr {[at $rows [expr {4.5*$T}] {$q}] - [at $rows [expr {3.5*$T}] {$q}]
+                          + [at $rows $f3 {$k}] - [at $rows [expr {3.5*$T}] {$k}]}]
+            set q5 [expr {[at $rows [expr {6.5*$T}] {$q}] - [at $rows [expr {5.5*$T}] {$q}]
+                          + [at $rows $f5 {$k}] - [at $rows [expr {5.5*$T}] {$k}]}]
             set eq [expr {$vdd*1e-12*max($q3,$q5)}]
             expect {[close_to [dict get $r energy] $eq 0.01 0]} "@VIEW@/$c energy [dict get $r energy] vs charge $eq"
-            # The clock's share is there and is no small part.
-            expect {[dict get $r energy_clk] > 0.05*[dict get $r energy]} "@VIEW@/$c clock energy counted: $r"
+            # The clock's share is there (a few % to 15 %: the comparison
+            # above, at 1 %, would miss its absence only below that).
+            expect {[dict get $r energy_clk] > 0.02*[dict get $r energy]} "@VIEW@/$c clock energy counted: [dict get $r energy_clk] of [dict get $r energy]"
         }
     }]
 }

@@ -1,0 +1,15 @@
+# Ideal behavioural parameters for sg13g2 written by the project until the hand analysis writes build/sg13g2/adc/hand/beh.tcl
+kit sg13g2
+vdd 1.2
+vcm 0.6
+vref 1.2
+fs 6.25e6
+tstrack 40e-9
+ncycles 13
+weights {2048 1024 512 256 128 64 64 32 16 8 4 2 1}
+corr_weights {2048 1024 512 256 128 64 64 32 16 8 4 2 1}
+rdac_levels {0 1 2 3 4 5 6 7}
+offset 0
+cmp_noise 0
+ktc_noise 0
+seed 1

@@ -50,6 +50,7 @@ tool or kit, prints the unmet list and runs `make test`.
 | postsim | the PVT bench and the 30-run MC on the extracted netlists | sim/pex, mc/pex |
 | datasheet | `reports/<block>-<kit>.md` and its layout PNG | |
 | check | every spec row against what was measured; refuses a stale result; prints the unmet list | |
+| beh | (BLOCK=adc) the behavioural converter's coherent FFT: SAR logic `rtl/sar.v` in Icarus through d_cosim, ideal track/hold, B-source DAC and comparator from a parameter file (`PARAMS=`, default the hand analysis's `hand/beh.tcl`); SNDR, SFDR, ENOB and a four-parameter sine fit, beside the spec rows. `FORM=short` (N = 256) for CI, full (N = 1024) by default; `DECK=` a replacement netlist template | beh/<form>/ |
 
 Variables: `BUILD` (run folder), `JOBS` (parallel ngspice runs), `SCH` (a
 replacement schematic) and `PATCH` (a Magic Tcl file applied to the
@@ -65,6 +66,7 @@ layout): the last two plant faults.
 | xschem/<kit>/ | schematics, one hierarchy per kit |
 | layout/<kit>/ | Magic Tcl that draws each cell |
 | benches/<block>/ | ngspice benches and their conditions, shared by the kits |
+| rtl/ | Verilog of the SAR logic (`sar.v`, synthesizable) and its simulation-only logging wrapper |
 | flow/ | sign-off scripts: netlist, sim, mc, layout, drc, lvs, ring, pex, check, datasheet |
 | tests/ | tests; `tests/cases/` inputs the project writes (fault patches), `tests/fixtures/` files taken from elsewhere |
 | reports/ | datasheets, made by `make datasheet` |
@@ -81,6 +83,59 @@ GDS/.mag, bench files, corner table, kit adapter, the flow script) and
 them and judges a figure whose inputs have changed since as `stale` (a
 miss), naming the file that changed: `make layout PATCH=...` after `make
 lvs` makes the LVS, DRC, ring and extraction results stale until re-run.
+
+## Milestone one: the converter on paper (`make hand BLOCK=adc KIT=<kit>`)
+
+`hand/adc.tcl` measures the kit facts it needs with small ngspice probes
+(`benches/adc/probe.*`: 200 copies of a device in one run with a fixed
+seed give the mean and the mismatch spread; a DC sweep gives the switch
+resistance over the input range), makes the design choices below, prints
+one table a kit, writes the behavioural view's parameter file
+(`build/<kit>/adc/hand/beh.tcl`) and confirms the brief's rows. The
+choices and why:
+
+- Full scale +-VDD differential (LSB = 2 VDD/4096): the largest signal,
+  so kT/C and comparator noise are smallest against it.
+- Design SNDR 64 dB, 2 dB over the row; what quantisation leaves is split
+  in quarters: kT/C, comparator noise, sampling distortion, margin.
+- 13 decisions: binary 2048..1 LSB plus one redundant 64 LSB decision after
+  the 128 LSB one. A binary MSB heavier than the rest plus one LSB leaves a
+  gap no digital correction can fill; with the redundant decision an MSB up
+  to 64 LSB heavier leaves none, and the foreground calibration's measured
+  weights put the codes back. That is the calibration range: +64 LSB.
+- The top 4 C-DAC bits are calibrated; the unit capacitor is sized by the
+  first uncalibrated bit (128 LSB, DNL 0.5 LSB at 3 sigma), not by kT/C:
+  2.0 um square on SKY130 (9.2 fF), 2.8 um on SG13G2 (12.2 fF); without
+  calibration the MSB would want 52 fF / 177 fF units.
+- Vcm-based switching (each decision moves one side's capacitor up and
+  the other's down from Vcm): its energy is found by a charge-balance
+  simulation over 256 inputs.
+- Bootstrapped sampling switch: a plain transmission gate meeting the
+  distortion share would be 1100-1700 um wide (its R spreads 7-15x over
+  the range); the bootstrapped NMOS is 2-3 um.
+- 40 ns of tracking (20 ns Rbig precharge, 20 ns fast charge) and 13 bit
+  cycles of 9.23 ns (45 % comparator, 10 % logic, 45 % DAC settling).
+
+The table is fixed: `tests/cases/milestone1_limits.tcl` holds every row's
+limits and `tests/test_milestone.tcl` fails if one changes without its
+first figure as `-given` and a written reason. The budgets the hand
+analysis derives for the blocks to come (comparator noise, offset before
+and after trim, decision time, DAC settling, precharge residual, sampling
+distortion, power per block) are spec rows, each naming its bench, and
+stand on the unmet list until their blocks exist.
+
+Cost, measured on this machine kind (one thread an ngspice run): the
+behavioural converter takes 0.013 s a conversion with its noise off and
+0.016-0.021 s with it (make beh: N = 1024 in about 15 s, FORM=short N = 256
+in about 5 s); a probe of the transistor DAC and latch with XSPICE logic
+took 5-7 s a conversion, with transistor-level standard cells about 120 s,
+an R+C extraction 13-26 s. The plan for the transistor-level converter's
+CI benches: one coherent FFT of N = 64 at the nominal corner per kit on the
+schematic (about 7 min each, run beside the other tests on its own core);
+at the extreme corners and on the extraction, the major-carry codes only
+(the 2047/2048 and C-DAC carries by search, about 12 conversions each);
+the full FFT (N = 1024), the 300-run Monte Carlo and the undersampling and
+160 kS/s stretch rows by make, not CI.
 
 ## Notes on the kits and tools
 
@@ -114,6 +169,13 @@ NMOS 0.64 -> 0.5 um) rather than the limit.
   and capacitors (cornerRES, cornerCAP); MOS corners are mos_ss/mos_ff of
   cornerMOSlv. The spec's SG13G2 corner table pairs them.
 - No package named by the brief is missing on this machine.
+- d_cosim with Icarus (`simulation="ivlng"`, `sim_args=["x.vvp"]`): the
+  input vector maps onto the top module's input ports in declaration
+  order, the output vector onto its outputs, each bus MSB first (at most
+  32 bits a port). Icarus advances only with a `timescale` (its unit is the
+  co-simulation's tick); inputs start at 0 without an event, so an
+  asynchronous reset needs a 1-0-1 pulse. The behavioural bench's noise
+  uses `trrandom` (each draw held); `trnoise` interpolates between draws.
 - The guard-ring check accepts a ring of p-tap only (n-tap laid in it is a
   break), eroded by just under the minimum tap width so that two pieces
   meeting at a corner, or a neck narrower than the minimum, open it.

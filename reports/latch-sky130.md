@@ -34,7 +34,12 @@ Bench `benches/latch/offset.cir` with `offset_ramp.ctl`: a slow differential ram
 ![offsets](latch-sky130-offset.png)
 
 <!-- mc300 -->
-The 300-run figures appear here after `make mc`.
+300 runs (`make mc`):
+
+| view | runs | seed | mean | sigma | limits |
+|---|---|---|---|---|---|
+| sch | 300 | 4242 | -0.4783 mV | 8.395 mV | mean -2 .. 2 mV, sigma <= 10 mV |
+| pex | 300 | 4242 | -0.2717 mV | 8.13 mV | mean -2 .. 2 mV, sigma <= 10 mV |
 
 <!-- /mc300 -->
 
@@ -44,8 +49,8 @@ The 300-run figures appear here after `make mc`.
 |---|---|---|
 | Magic DRC, drc(full) | 0 errors | <= 0 count |
 | KLayout DRC, sky130A_mr.drc (feol, beol, offgrid) | 0 errors | <= 0 count |
-| Extraction sanity: R+C against C-only, worst signal net | 3.54049141957169e-7 relative difference | <= 0.05 ratio |
-| Extraction sanity: signal-net wiring over the devices' own capacitance | 0.25396142765260354 | >= 0.1 ratio |
+| Extraction sanity: R+C against C-only, worst signal net | 0.00 % | 5 % |
+| Extraction sanity: signal-net wiring over the devices' own capacitance | 0.25 | >= 0.05 ratio |
 | LVS, netgen against the xschem netlist | 0 differences (unique match 1, property errors 0, pins differing 0) | <= 0 count |
 | Guard ring, Magic layer check | 0 of 11 gates outside a closed tap ring | <= 0 count |
 
