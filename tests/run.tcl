@@ -1,6 +1,6 @@
 # tests/run.tcl -- make test: every test of tests/test_*.tcl, spread over
 # the machine's cores, one run folder a test under build/test/.
-#   tclsh tests/run.tcl [-jobs N] [-only glob]
+#   tclsh tests/run.tcl [-jobs N] [-only glob] [-root folder]
 # The reference flow (the whole flow of the default block and kit) runs
 # first as job "main"; tests marked -needs main start once it has ended.
 # The last line is "N passed, N failed".
@@ -8,9 +8,9 @@
 set top [file normalize [file join [file dirname [info script]] ..]]
 source [file join $top tests lib.tcl]
 
-array set opt [list -jobs [exec nproc] -only *]
+array set opt [list -jobs [exec nproc] -only * -root [file join $top build test]]
 array set opt $argv
-set root [file join $top build test]
+set root [file normalize $opt(-root)]
 set mainbuild [file join $root main]
 
 # Collect the tests of every file.

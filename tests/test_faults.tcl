@@ -89,15 +89,17 @@ foreach kit [kits] {
 
 # Stale results (issue 5, b): after the layout changes, the LVS result
 # made from the old layout is refused by the check, named stale.
-test fault_stale_lvs_refused {
-    make_ok $::rundir lvs
-    set ok [catch {exec tclsh [file join $t::top flow check.tcl] -build $::rundir -rows latch_lvs -kit sky130} out]
-    expect {[regexp {(?n)^PASS +latch_lvs +sky130} $out]} "a fresh LVS result passes:\n$out"
-    make_ok $::rundir PATCH=[file join $t::top tests cases latch_open_net.tcl] layout
-    set rc [catch {exec tclsh [file join $t::top flow check.tcl] -build $::rundir -rows latch_lvs -kit sky130} out]
-    expect {$rc != 0} "the check to fail:\n$out"
-    expect {[regexp {(?n)^FAIL +latch_lvs +sky130 .*stale} $out] && [regexp {(?n)^STALE .*lvs/results.tcl: .*latch.mag changed} $out]} \
-        "the LVS result named stale:\n$out"
+foreach kit [kits] {
+    test fault_stale_lvs_refused_$kit [string map [list @KIT@ $kit] {
+        make_ok $::rundir KIT=@KIT@ lvs
+        set ok [catch {exec tclsh [file join $t::top flow check.tcl] -build $::rundir -rows latch_lvs -kit @KIT@} out]
+        expect {[regexp {(?n)^PASS +latch_lvs +@KIT@} $out]} "a fresh LVS result passes:\n$out"
+        make_ok $::rundir KIT=@KIT@ PATCH=[file join $t::top tests cases latch_open_net.tcl] layout
+        set rc [catch {exec tclsh [file join $t::top flow check.tcl] -build $::rundir -rows latch_lvs -kit @KIT@} out]
+        expect {$rc != 0} "the check to fail:\n$out"
+        expect {[regexp {(?n)^FAIL +latch_lvs +@KIT@ .*stale} $out] && [regexp {(?n)^STALE .*lvs/results.tcl: .*latch.mag changed} $out]} \
+            "the LVS result named stale:\n$out"
+    }]
 }
 
 # A result that records no inputs (written by hand) is stale too.

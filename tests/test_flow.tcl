@@ -43,3 +43,18 @@ foreach kit [kits] {
         }
     }]
 }
+
+# Issue 5, c: each test starts from an empty run folder, so make test can
+# run twice in one clone. The probe passes only in an empty folder; the
+# check plants a file in the probe's folder and runs the runner on it.
+test run_folder_probe {
+    set left [lsearch -all -inline -not -exact [glob -nocomplain -tails -directory $::rundir *] test.log]
+    expect {[llength $left] == 0} "an empty run folder, found: $left"
+}
+test run_folder_emptied {
+    set root [file join $::rundir inner]
+    file mkdir [file join $root run_folder_probe]
+    flow::spit [file join $root run_folder_probe left_over.txt] "from an earlier run\n"
+    set rc [catch {exec tclsh [file join $t::top tests run.tcl] -only run_folder_probe -jobs 1 -root $root} out]
+    expect {$rc == 0 && [regexp {(?n)^1 passed, 0 failed$} $out]} "the probe ran in an emptied folder:\n$out"
+}
