@@ -3,7 +3,18 @@
 #   make KIT=sky130 BLOCK=latch sim|mc|layout|drc|lvs|ring|pex|postsim|datasheet|check
 #   make test                the tests (planted faults, gate edges, independent checks)
 #   make KIT=sky130 BLOCK=adc beh [FORM=short] [PARAMS=file] [DECK=template]
-#                            the behavioural converter's coherent FFT (issue 6)
+#                            the behavioural converter's coherent FFT (issue 6);
+#                            FORM=under|slow (and _short): the stretch rows
+#   make KIT=sky130 BLOCK=adc density|carry [FORM=short] [PARAMS=file] [DECK=template]
+#                            code density (DNL, INL, missing codes, offset) and the
+#                            major-carry reference, before and after calibration
+#   make KIT=sky130 BLOCK=adc behmc [RUNS=300]   mismatch Monte Carlo in behaviour (30 runs)
+#   make KIT=sky130 BLOCK=adc behds  every behavioural bench, full forms, and
+#                            reports/adc-beh-<kit>.md
+#   make KIT=sky130 BLOCK=adc synth [SDC=file]
+#                            the SAR logic in standard cells, static timing
+#   make KIT=sky130 BLOCK=adc gatesim [FORM=short] [NETLIST=file]
+#                            gate-level netlist against the RTL, bit for bit
 # BUILD is the run folder (one per worker); SCH and PATCH plant faults:
 # SCH replaces the schematic, PATCH is a Magic Tcl file applied to the layout.
 
@@ -18,6 +29,8 @@ TCLSH ?= tclsh
 FORM  ?= full
 PARAMS ?=
 DECK  ?=
+SDC   ?=
+NETLIST ?=
 
 ifeq ($(wildcard kits/$(KIT).tcl),)
 $(error nokit: no kit adapter kits/$(KIT).tcl (known: $(basename $(notdir $(filter-out kits/kit.tcl,$(wildcard kits/*.tcl))))))
@@ -25,7 +38,7 @@ endif
 
 F := -kit $(KIT) -block $(BLOCK) -build $(BUILD)
 
-.PHONY: all netlist sim mc mc30 layout drc lvs ring pex postsim signoff datasheet check hand beh test clean
+.PHONY: all netlist sim mc mc30 layout drc lvs ring pex postsim signoff datasheet check hand beh synth gatesim test clean
 all: datasheet
 
 hand:
@@ -57,7 +70,33 @@ signoff: sim mc30 drc lvs ring postsim
 datasheet: signoff
 	$(TCLSH) flow/datasheet.tcl $(F)
 beh:
-	$(TCLSH) flow/beh.tcl $(F) -form $(FORM) $(if $(PARAMS),-params $(PARAMS)) $(if $(DECK),-deck $(DECK))
+	$(TCLSH) flow/beh.tcl $(F) -form $(FORM) $(if $(PARAMS),-params $(PARAMS)) $(if $(DECK),-deck $(DECK)) $(if $(CAL),-cal $(CAL)) $(if $(CALMETHOD),-calmethod $(CALMETHOD))
+# Issue 7, the behavioural converter's statistics (BLOCK=adc): code density,
+# major carries, mismatch Monte Carlo (RUNS=30 unless given), datasheet.
+# CALMETHOD=cal::run|emulate|ideal: the calibration the benches use
+# (default cal::run, the SAR's own in ngspice; the Monte Carlo emulates it).
+.PHONY: density carry behmc behviews behds
+BEHRUNS = $(if $(filter command line environment,$(origin RUNS)),$(RUNS),30)
+BEHOPT = $(if $(PARAMS),-params $(PARAMS)) $(if $(DECK),-deck $(DECK))
+density:
+	$(TCLSH) flow/density.tcl $(F) -form $(FORM) $(BEHOPT) $(if $(CALSWAP),-calswap $(CALSWAP)) $(if $(CALMETHOD),-cal $(CALMETHOD))
+carry:
+	$(TCLSH) flow/carry.tcl $(F) -form $(FORM) $(BEHOPT) $(if $(REF),-ref $(REF)) $(if $(CALMETHOD),-cal $(CALMETHOD))
+behmc:
+	$(TCLSH) flow/behmc.tcl $(F) -runs $(BEHRUNS) -jobs $(JOBS) $(if $(PARAMS),-params $(PARAMS)) $(if $(filter-out cal::run,$(CALMETHOD)),-cal $(CALMETHOD))
+behviews: hand
+	$(MAKE) --no-print-directory beh FORM=full CAL=1
+	$(MAKE) --no-print-directory beh FORM=under CAL=1
+	$(MAKE) --no-print-directory beh FORM=slow CAL=1
+	$(MAKE) --no-print-directory density FORM=full
+	$(MAKE) --no-print-directory carry FORM=full
+	$(MAKE) --no-print-directory behmc
+behds: behviews
+	$(TCLSH) flow/behds.tcl $(F)
+synth:
+	$(TCLSH) flow/synth.tcl $(F) $(if $(SDC),-sdc $(SDC))
+gatesim: synth
+	$(TCLSH) flow/gatesim.tcl $(F) -form $(FORM) $(if $(NETLIST),-netlist $(NETLIST))
 check:
 	$(TCLSH) flow/check.tcl -build $(BUILD)
 test:

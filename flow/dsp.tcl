@@ -14,7 +14,12 @@ proc dsp::mean {x} { expr {[tcl::mathop::+ {*}$x] / double([llength $x])} }
 
 # The code of one conversion: raw decisions as a string of 0/1 in cycle
 # order (cycle 0 first, as the SAR's raw[12:0] prints MSB first) weighted
-# by the digital correction's weights, clipped to 0 .. 2^bits-1.
+# by the digital correction's weights, rounded to the nearest integer
+# (half up) and clipped to 0 .. 2^bits-1: an integer, as rtl/sar.v's code
+# output (calibrated weights have fractional bits; integer weights give
+# the plain sum). For weights that are multiples of 2^-frac, as the
+# calibration writes them, the double sum is exact and the code is the
+# Verilog's bit for bit.
 proc dsp::code {raw weights bits} {
     if {[string length $raw] != [llength $weights]} {
         error "raw word '$raw' has [string length $raw] decisions, the correction [llength $weights] weights"
@@ -24,7 +29,8 @@ proc dsp::code {raw weights bits} {
         if {$bit eq "1"} { set sum [expr {$sum + $w}] } elseif {$bit ne "0"} { error "raw word '$raw' is not 0/1" }
     }
     set top [expr {(1 << $bits) - 1}]
-    expr {$sum < 0 ? 0 : ($sum > $top ? $top : $sum)}
+    set c [expr {entier(floor($sum + 0.5))}]
+    expr {$c < 0 ? 0 : ($c > $top ? $top : $c)}
 }
 proc dsp::codes {raws weights bits} { lmap r $raws { dsp::code $r $weights $bits } }
 

@@ -27,7 +27,9 @@ flow::main {
         puts [format "%-20s %-14s %-26s %s" $row $shown $lim $basis]
         lappend out [list $row $est $basis]
     }
-    foreach row [spec::rows [list -block $block]] {
+    # Revisions of the block's rows and of the rows its hand analysis set.
+    foreach row [dict keys $spec::rows] {
+        if {[spec::get $row -block] ne $block && [string first "hand/$block.tcl" [spec::get $row -source]] < 0} continue
         if {[spec::get $row -why] ne ""} { puts "revised: $row [spec::given_text $row] -> [spec::limit_text $row]: [spec::get $row -why]" }
     }
     flow::spit [file join [flow::dir hand] table.tcl] [join $out \n]\n

@@ -19,7 +19,7 @@ proc mc::stats {values} {
 }
 
 flow::main {
-    flow::setup $argv {view sch runs 30 jobs 2 mode ramp corner {}}
+    flow::setup $argv {view sch runs 30 jobs 2 mode ramp corner {} form full}
     source [file join $flow::top benches [flow::opt block] bench.tcl]
     set view [flow::opt view]; set mode [flow::opt mode]
     set runs [flow::opt runs]; set n [expr {min([flow::opt jobs], $runs)}]
@@ -34,7 +34,7 @@ flow::main {
         set dir [file join $top w$w]
         file delete -force $dir; file mkdir $dir
         set ctl [bench::mc_deck $view $corner $dir $first $last $mode]
-        set job [flow::ngspice_job $ctl 0]
+        set job [expr {[llength [info commands bench::job]] ? [bench::job $ctl] : [flow::ngspice_job $ctl 0]}]
         lappend jobs $job
         lappend logs [file join $dir [lindex $job 1]]
     }
@@ -52,6 +52,11 @@ flow::main {
         lassign [mc::stats $values] mean sigma
         set r [dict create ${fig}_mean $mean ${fig}_sigma $sigma runs $runs seed [bench::c mc_seed] \
                    saturated [bench::mc_saturated $values]]
+    }
+    # Figures a bench derives from the same runs besides the one it
+    # samples (bench::mc_extra, given the workers' logs in sample order).
+    if {[llength [info commands bench::mc_extra]]} {
+        set r [dict merge $r [bench::mc_extra [lmap log $logs { flow::slurp $log }] $mode $runs]]
     }
     flow::write_results [file join $top results.tcl] $r
     flow::write_results [file join $top samples.tcl] $samples 0

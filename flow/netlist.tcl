@@ -7,7 +7,14 @@
 source [file join [file dirname [info script]] lib.tcl]
 namespace eval netlist {}
 
+# Symbols of the block's own cells (a hierarchy) are found beside the
+# schematic first, then in the kit's tree xschem/<kit>/ (a copy of one
+# schematic, as a planted fault gives, still finds the cells it uses).
 proc netlist::xschem {sch dir out tclset} {
+    set lib [list [file dirname $sch]]
+    set tree [file join $flow::top xschem [flow::opt kit]]
+    if {$tree ni $lib} { lappend lib $tree }
+    append tclset "; set XSCHEM_LIBRARY_PATH \"[join $lib :]:\$XSCHEM_LIBRARY_PATH\""
     flow::run $dir [file rootname $out].log xschem -n -s -q -x --rcfile [kit::get xschemrc] \
         --tcl $tclset -o $dir -N $out $sch
     set f [file join $dir $out]
@@ -18,6 +25,16 @@ proc netlist::xschem {sch dir out tclset} {
     return $f
 }
 
+# The schematics and symbols a netlist was made from (xschem names each
+# one it expanded in a comment), beside the top schematic.
+proc netlist::sources {netlist} {
+    set files {}
+    foreach {- f} [regexp -all -inline -line {^\*\* s[cy][hm]_path: (\S+)$} [flow::slurp $netlist]] {
+        if {[file exists $f]} { lappend files [file normalize $f] }
+    }
+    return $files
+}
+
 
 flow::main {
     flow::setup $argv {sch {}}
@@ -26,9 +43,9 @@ flow::main {
     if {$sch eq ""} { set sch [file join $flow::top xschem [flow::opt kit] $block.sch] }
     set dir [flow::dir netlist]
     file delete -force [file join $dir results.tcl]
-    flow::inputs [list $sch]
-    netlist::xschem [file normalize $sch] $dir $block.spice {set top_is_subckt 1}
+    set sim [netlist::xschem [file normalize $sch] $dir $block.spice {set top_is_subckt 1}]
     netlist::xschem [file normalize $sch] $dir ${block}_lvs.spice {set lvs_netlist 1}
+    flow::inputs [concat [list $sch] [netlist::sources $sim]]
     flow::write_results [file join $dir results.tcl] [dict create sim $block.spice lvs ${block}_lvs.spice \
         schematic [file normalize $sch]]
     puts "netlist: $dir/$block.spice $dir/${block}_lvs.spice"

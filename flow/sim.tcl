@@ -1,11 +1,13 @@
 # flow/sim.tcl -- the block's PVT bench at every PVT corner of the kit.
-#   tclsh flow/sim.tcl -kit sky130 -block latch -view sch|pex [-jobs N]
+#   tclsh flow/sim.tcl -kit sky130 -block latch -view sch|pex [-jobs N] [-form full|short]
+# -form is handed to the bench (flow::opt form); a bench without a short
+# form ignores it.
 # Writes build/<kit>/<block>/sim/<view>/<corner>/results.tcl.
 
 source [file join [file dirname [info script]] lib.tcl]
 
 flow::main {
-    flow::setup $argv {view sch jobs 2}
+    flow::setup $argv {view sch jobs 2 form full}
     source [file join $flow::top benches [flow::opt block] bench.tcl]
     set view [flow::opt view]
     flow::bench_inputs $view [flow::pvt_corners]
@@ -15,7 +17,8 @@ flow::main {
         set dir [flow::dir sim $view $corner]
         file delete {*}[glob -nocomplain -directory $dir *]
         set deck [bench::pvt_deck $view $corner $dir]
-        lappend jobs [flow::ngspice_job $deck]
+        # A bench may run its deck its own way (bench::job), else ngspice -b.
+        lappend jobs [expr {[llength [info commands bench::job]] ? [bench::job $deck] : [flow::ngspice_job $deck]}]
         dict set dirs $corner $dir
     }
     flow::parallel [flow::opt jobs] $jobs

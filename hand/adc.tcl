@@ -23,7 +23,7 @@ namespace eval hand::adc {
         cal_bits 4
         unit_min_um 2.0
         t_track 40e-9  t_pch 20e-9
-        cycle_split {cmp 0.45 logic 0.1 dac 0.45}
+        cycle_split {cmp 0.375 logic 0.25 dac 0.375}
         trim_bits 5  trim_step_lsb 1.0
         dnl_target 0.5 sigmas 3
         probe_n 200
@@ -400,9 +400,15 @@ proc hand::adc::design {} {
     set elatch [expr {[dict exists $lat energy] ? [dict get $lat energy] : [spec::get $erow -max]}]
     dict set f e_latch $elatch
     dict set f p_latch [expr {$elatch*$ncyc*$fs}]
-    # Logic: 13 cycles of a 40-flip-flop SAR, 3 fF of clock load and 2 fF
-    # of switched logic a flip-flop, at VDD.
-    dict set f p_logic [expr {$ncyc*$fs*40*(3e-15+2e-15)*$vdd*$vdd}]
+    # Logic: every flip-flop's clock load (3 fF) each bit cycle, no clock
+    # gating, plus 2 fF of switched logic for each of the 40 that toggle in
+    # a conversion (the rest hold calibrated weights). The flip-flop count
+    # is the mapped SAR's when make synth has run, else rtl/sar.v's 240 as
+    # Yosys counted it (calibration registers and the pipelined adders).
+    set syn [flow::read_results [file join [flow::opt build] [flow::opt kit] adc synth results.tcl]]
+    set nff [expr {[dict exists $syn flops] ? [dict get $syn flops] : 240}]
+    dict set f n_ff $nff
+    dict set f p_logic [expr {$ncyc*$fs*($nff*3e-15 + 40*2e-15)*$vdd*$vdd}]
     dict set f p_boot [expr {$fs*2*4*$cu*$vdd*$vdd}]
     set ptot [expr {[dict get $f p_dac] + [dict get $f p_cmp_pre] + [dict get $f p_latch] + [dict get $f p_logic] + [dict get $f rdac_power] + [dict get $f p_boot]}]
     dict set f p_total $ptot
@@ -474,7 +480,7 @@ proc hand::adc_table {} {
     apply $add p_dac [dict get $f p_dac] uW "Vcm-based switching, charge-balance simulation over 256 inputs: [$fmt [dict get $f e_dac] pJ] a conversion"
     apply $add p_comparator [dict get $f p_cmp_pre] uW "preamplifier for f3dB [$fmt [dict get $f pre_f3] MHz]: first stage gm [$fmt [dict get $f pre_gm] mS] (noise wants [$fmt [dict get $f pre_gm_noise] mS], gain 4 into 20 fF wants [$fmt [dict get $f pre_gm_bw] mS]) at gm/I 12 /V; two more stages at half its current each"
     apply $add p_latch [dict get $f p_latch] uW "[$fmt [dict get $f e_latch] fJ] a decision (latch datasheet, extraction, nominal corner) x [dict get $f ncyc] x fs"
-    apply $add p_logic [dict get $f p_logic] uW "40 flip-flops, 5 fF switched each a cycle"
+    apply $add p_logic [dict get $f p_logic] uW "[dict get $f n_ff] flip-flops' clock (3 fF each) every bit cycle, 40 of them toggling 2 fF of logic"
     apply $add p_rdac [dict get $f rdac_power] uW "VDD^2 / string"
     apply $add p_bootstrap [dict get $f p_boot] uW "bootstrap capacitor recharge, 4 units a side"
     apply $add adc_power [dict get $f p_total] mW "sum of the above"

@@ -143,3 +143,26 @@ proc res_line {name a b sub w l} {
 }
 # The narrowest rppd the kit draws.
 dict set facts rhigh_w_um 0.5
+
+# ---- standard cells: synthesis, gate-level simulation, static timing ----
+# The digital library (sg13g2_stdcell) Yosys maps the SAR logic to.
+# Liberty files by timing corner, at the 1.2 V core supply: typ 25 C
+# 1.20 V, slow 125 C 1.08 V, fast -40 C 1.32 V (the 1.50/1.35/1.65 V files
+# are for a 1.5 V supply, not this design's).
+dict set facts stdcell_lib sg13g2_stdcell
+dict set facts liberty [dict create \
+    typ  [file join $root libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib] \
+    slow [file join $root libs.ref sg13g2_stdcell lib sg13g2_stdcell_slow_1p08V_125C.lib] \
+    fast [file join $root libs.ref sg13g2_stdcell lib sg13g2_stdcell_fast_1p32V_m40C.lib]]
+dict set facts liberty_pvt {typ {typ 25C 1.20V} slow {slow 125C 1.08V} fast {fast -40C 1.32V}}
+# The cells' Verilog models for Icarus: the user-defined primitives, then
+# the cells. No defines: Icarus ignores the specify blocks (zero delay,
+# no timing checks) unless told -gspecify.
+dict set facts stdcell_verilog [list \
+    [file join $root libs.ref sg13g2_stdcell verilog sg13g2_udp.v] \
+    [file join $root libs.ref sg13g2_stdcell verilog sg13g2_stdcell.v]]
+dict set facts stdcell_verilog_defines {}
+# Cells synthesis must not use (as the OpenROAD flow's SG13G2 platform has
+# them): the clock-gating latches, the bus-holder, and the flip-flop
+# dfrbp_2.
+dict set facts stdcell_dont_use {sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2}

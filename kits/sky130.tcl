@@ -145,3 +145,28 @@ proc res_line {name a b sub w l} {
 }
 # The narrowest width of the high-resistance poly (res_xhigh_po_0p35).
 dict set facts rhigh_w_um 0.35
+
+# ---- standard cells: synthesis, gate-level simulation, static timing ----
+# The digital library (sky130_fd_sc_hd, high density) Yosys maps the SAR
+# logic to. Liberty files by timing corner: typ tt 25 C 1.80 V; slow
+# ss 100 C 1.60 V and fast ff -40 C 1.95 V, the kit's nearest to the spec's
+# ss 85 C 1.62 V and ff -40 C 1.98 V corners (each on the pessimistic side
+# of it: hotter and lower for slow, colder and higher for fast).
+dict set facts stdcell_lib sky130_fd_sc_hd
+dict set facts liberty [dict create \
+    typ  [file join $root libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib] \
+    slow [file join $root libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__ss_100C_1v60.lib] \
+    fast [file join $root libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__ff_n40C_1v95.lib]]
+dict set facts liberty_pvt {typ {tt 25C 1.80V} slow {ss 100C 1.60V} fast {ff -40C 1.95V}}
+# The cells' Verilog models for Icarus: the user-defined primitives first,
+# then the cells. FUNCTIONAL takes each cell's functional body (no specify
+# block, no power pins); UNIT_DELAY=#1 gives the flip-flop primitives a
+# 1 ns clock-to-output delay (the models' timescale is 1 ns), so that no
+# flip-flop races another on a clock edge; the gates have zero delay.
+dict set facts stdcell_verilog [list \
+    [file join $root libs.ref sky130_fd_sc_hd verilog primitives.v] \
+    [file join $root libs.ref sky130_fd_sc_hd verilog sky130_fd_sc_hd.v]]
+dict set facts stdcell_verilog_defines {FUNCTIONAL UNIT_DELAY=#1}
+# Cells synthesis must not use: the low-power flow's cells (power-domain
+# cells with extra supplies) and the probe cells (metal on every layer).
+dict set facts stdcell_dont_use {*lpflow* *probe*}

@@ -30,12 +30,14 @@ spec::row cmp_offset_sigma   {*}$blk -block comparator -figure offset_sigma -ben
     -note "comparator offset sigma before trim: +-3 sigma inside the 5-bit trim's +-15 LSB"
 spec::row cmp_offset_trimmed {*}$blk -block comparator -figure offset_trimmed -bench trim -corners mc -min -0.5 -max 0.5 -unit LSB \
     -note "largest |offset| after the trim search over the Monte Carlo: half a 1-LSB trim step"
-spec::row cmp_tdec           {*}$blk -block comparator -figure tdec -bench decide -max 4.15e-9 -unit ns \
-    -note "preamplifier settling and latch decision at 0.5 LSB: 45 % of a 9.23 ns bit cycle (13 decisions after 40 ns of tracking)"
+spec::row cmp_tdec           {*}$blk -block comparator -figure tdec -bench decide -max 3.46e-9 -unit ns \
+    -note "preamplifier settling and latch decision at 0.5 LSB: 37.5 % of a 9.23 ns bit cycle (13 decisions after 40 ns of tracking)" \
+    -given {-max 4.15e-9} \
+    -why "make synth: the SAR logic mapped to sky130_fd_sc_hd needs 22 % of the bit cycle at the slow Liberty (0.84 ns clock-to-output of the DAC control flops plus 0.185 ns clock uncertainty on each side of the edge), not the 10 % milestone one first gave it; the logic share became 25 % (static timing then passes at typical, slow and fast on both kits), and the comparator and the DAC each gave 7.5 points: 45 % -> 37.5 % of 9.23 ns."
 spec::row cmp_power          {*}$blk -block comparator -figure power -bench power -max 0.9e-3 -unit mW \
     -note "comparator at 6.25 MS/s, 13 decisions a conversion: its share of 2.19 mW"
 spec::row dac_settle         {*}$blk -block dac -figure settle -bench settle -max 0.5 -unit LSB \
-    -note "DAC error left after the largest step at the end of its 45 % of a bit cycle"
+    -note "DAC error left after the largest step at the end of its 37.5 % of a bit cycle"
 spec::row dac_power          {*}$blk -block dac -figure power -bench power -max 0.4e-3 -unit mW \
     -note "C-DAC switching energy from the references (Vcm-based) at 6.25 MS/s"
 spec::row rdac_power         {*}$blk -block dac -figure rdac_power -bench power -max 0.1e-3 -unit mW \

@@ -4,7 +4,7 @@
 test hand_analysis_prints_revisions {
     make_ok $::rundir netlist
     set out [make_ok $::rundir hand]
-    foreach row [dict keys $spec::rows] {
+    foreach row [spec::rows {-block latch}] {
         if {[spec::get $row -given] eq ""} continue
         expect {[string first "revised: $row [spec::given_text $row] -> [spec::limit_text $row]" $out] >= 0} "$row revision printed:\n$out"
     }

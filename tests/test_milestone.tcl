@@ -79,3 +79,13 @@ foreach kit [kits] {
         expect {[llength [dict get $beh weights]] == 13 && [dict get $beh vref] == [kit::get vdd]} "beh.tcl written on @KIT@: $beh"
     }]
 }
+
+# The one revision milestone one made (cmp_tdec) is printed with its first
+# figure and reason by the hand analysis that set it.
+test hand_adc_prints_revision {
+    set out [make_ok $::rundir BLOCK=adc hand]
+    foreach row [dict keys $spec::rows] {
+        if {[spec::get $row -given] eq "" || [string first hand/adc.tcl [spec::get $row -source]] < 0} continue
+        expect {[string first "revised: $row [spec::given_text $row] -> [spec::limit_text $row]" $out] >= 0} "$row revision printed:\n$out"
+    }
+}

@@ -18,10 +18,13 @@ namespace eval beh {
     #   amp_dbfs  input amplitude against the differential full scale
     #   phase_deg a phase that keeps the sampled set free of symmetry
     #   forms     record length of each form of the FFT bench
+    #   cal_pedestal_lsb  the calibration self-sample's constant pedestal
+    #             (beh.cir says why)
     variable cond {
         bits 12 rdac_bits 3 tdig 10e-12 chold 1e-12 ron 1 steps_per_bit 4
         amp_dbfs -0.5 phase_deg 37.3
         forms {full 1024 short 256}
+        cal_pedestal_lsb 0.25
     }
 }
 proc beh::c {key} { dict get $beh::cond $key }
@@ -50,10 +53,13 @@ proc beh::params {file} {
 }
 
 # Frame timing: one frame 1/fs; tracking tstrack, then ncycles bit cycles
-# of equal length filling the rest (a burst of the bit clock; no clock
-# while tracking). Rising edge k (k = 0 .. ncycles) of frame m is at
+# of equal length filling the rest (a burst of the bit clock; one edge
+# while tracking). Rising edge k (k = 0 .. ncycles+1) of frame m is at
 # m T + tstrack + k tbit: edge 0 ends tracking, edge ncycles takes the
-# last decision at the frame's end, which is where the next tracking starts.
+# last decision at the frame's end, which is where the next tracking
+# starts, and edge ncycles+1, one bit period into that tracking, is the
+# SAR's result edge (rtl/sar.v: raw, code and done come one edge after
+# the last decision; the calibration's step is the next frame's edge 0).
 proc beh::timing {p} {
     set T [expr {1.0 / [dict get $p fs]}]
     set ts [dict get $p tstrack]
@@ -110,7 +116,9 @@ proc beh::dac_expr {p} {
 
 # The bit clock as a repeating PWL of one frame, shifted by tstrack/2 so
 # that the frame's cut falls in tracking, where the clock rests low. High
-# for half a bit period after each rising edge.
+# for half a bit period after each rising edge. The result edge (edge
+# ncycles+1) falls in the next frame's tracking, before the cut: it must
+# end (high half a period, then the slow fall) before the cut.
 proc beh::clock_pwl {t} {
     set e [c tdig]
     set shift [expr {[dict get $t tstrack] / 2.0}]
@@ -118,8 +126,12 @@ proc beh::clock_pwl {t} {
     # The falling edge, which the logic ignores, is slow: a fast one only
     # costs the simulator time steps.
     set f [expr {[dict get $t tbit] / 8}]
+    set last [expr {[dict get $t tstrack] - $shift + ([dict get $t ncycles] + 1) * [dict get $t tbit] + $hi + $f / 2}]
+    if {$last >= [dict get $t T]} {
+        error "the result edge (a bit period into tracking) does not fit in half the tracking time: tbit [dict get $t tbit] s, tstrack [dict get $t tstrack] s"
+    }
     set pts [list 0 0]
-    for {set k 0} {$k <= [dict get $t ncycles]} {incr k} {
+    for {set k 0} {$k <= [dict get $t ncycles] + 1} {incr k} {
         set r [expr {[dict get $t tstrack] - $shift + $k * [dict get $t tbit]}]
         lappend pts [expr {$r - $e / 2}] 0 [expr {$r + $e / 2}] 1 [expr {$r + $hi - $f / 2}] 1 [expr {$r + $hi + $f / 2}] 0
     }
@@ -135,7 +147,11 @@ proc beh::noise_source {sigma ts td} {
     format "dc 0 trrandom(2 %.12g %.12g %.10g 0)" $ts $td $sigma
 }
 
-proc beh::fields {p n title vvp} {
+# The deck's fields for n frames. opts (a dict, all optional):
+#   cal 1  cal_en = 1 from the start: the SAR calibrates its weights first
+#          (its calibration frames count among the n), then converts.
+proc beh::fields {p n title vvp {opts {}}} {
+    set opts [dict merge {cal 0} $opts]
     set t [beh::timing $p]
     set T [dict get $t T]
     lassign [beh::coherent $n [dict get $p fs]] j fin
@@ -151,6 +167,8 @@ proc beh::fields {p n title vvp} {
         CMPNOISE [beh::noise_source [dict get $p cmp_noise] [expr {$tbit / 2}] 0] \
         CHOLD [c chold] RON [c ron] \
         DBITS [join [beh::nets db $nc]] ABITS [join [beh::nets ab $nc]] DRAW [join [beh::nets dr $nc]] \
+        DCODE [join [beh::nets dc 12]] CALEN [expr {[dict get $opts cal] ? "dc 1" : "dc 0"}] \
+        CALPED [format %.10g [expr {[c cal_pedestal_lsb] * [beh::lsb $p]}]] \
         MSB [expr {$nc - 1}] DAC [beh::dac_expr $p] OFFSET [format %.10g [dict get $p offset]] \
         TDIG $e CLKPWL $pwl CLKTD [format %.12g $shift] \
         TRST1 [expr {[dict get $t tstrack] / 8}] TRST1E [expr {[dict get $t tstrack] / 8 + $e}] \
@@ -158,18 +176,22 @@ proc beh::fields {p n title vvp} {
         TSTART [format %.12g [expr {[dict get $t tstrack] - $tbit / 2}]] TEDGE $e \
         TSTARTW [format %.12g [expr {$tbit - $e}]] TFRAME [format %.12g $T] \
         VVP $vvp SEED [expr {int([dict get $p seed])}] \
-        TSTEP [format %.12g [expr {$tbit / [c steps_per_bit]}]] TSTOP [format %.12g [expr {$n * $T + $tbit / 2}]]
+        TSTEP [format %.12g [expr {$tbit / [c steps_per_bit]}]] TSTOP [format %.12g [expr {$n * $T + 1.5 * $tbit}]]
 }
 
 # ---- running it -----------------------------------------------------------------
 
 # Compile the SAR logic with its logging wrapper into dir; returns the
 # .vvp file. The wrapper goes first: sar inherits its timescale.
-proc beh::compile {dir ncycles} {
+# vparams: more parameters of the wrapper, {name value ...} (KAVG, and
+# CAL_SWAP for a planted fault).
+proc beh::compile {dir ncycles {vparams {}}} {
     set vvp [file join $dir sar.vvp]
     file delete $vvp
     set rtl [file join $flow::top rtl]
-    set log [flow::run $dir iverilog.log iverilog -g2005 -o $vvp -P sar_tb_log.NCYC=$ncycles \
+    set pp [list -P sar_tb_log.NCYC=$ncycles]
+    foreach {k v} $vparams { lappend pp -P sar_tb_log.$k=$v }
+    set log [flow::run $dir iverilog.log iverilog -g2005 -o $vvp {*}$pp \
                  [file join $rtl sar_tb_log.v] [file join $rtl sar.v]]
     if {![file exists $vvp] || [regexp -nocase {(?n)^.*error.*$} $log]} {
         error "iverilog failed (see [file join $dir iverilog.log]): [string range $log 0 400]"
@@ -178,19 +200,21 @@ proc beh::compile {dir ncycles} {
 }
 
 # Write the deck (template tpl) and the run folder's .spiceinit: XSPICE
-# forces trtol=1 unless xtrtol is set there.
-proc beh::deck {dir tpl p n title} {
-    set vvp [beh::compile $dir [dict get $p ncycles]]
+# forces trtol=1 unless xtrtol is set there. opts: beh::fields' options
+# and vparams (beh::compile's).
+proc beh::deck {dir tpl p n title {opts {}}} {
+    set vp [expr {[dict exists $opts vparams] ? [dict get $opts vparams] : {}}]
+    set vvp [beh::compile $dir [dict get $p ncycles] $vp]
     flow::spit [file join $dir .spiceinit] "set xtrtol=7\n"
     set deck [file join $dir beh.cir]
-    flow::spit $deck [flow::render [flow::slurp $tpl] [beh::fields $p $n $title [file tail $vvp]]]
+    flow::spit $deck [flow::render [flow::slurp $tpl] [beh::fields $p $n $title [file tail $vvp] [dict remove $opts vparams]]]
     return $deck
 }
 
 # Run ngspice on the deck (one thread); returns {log seconds}.
 proc beh::simulate {deck} {
     set dir [file dirname $deck]
-    file delete [file join $dir sar_raw.txt]
+    file delete [file join $dir sar_raw.txt] [file join $dir sar_code.txt]
     set t0 [clock milliseconds]
     set log [flow::run $dir beh.log ngspice -b [file tail $deck]]
     list $log [expr {([clock milliseconds] - $t0) / 1000.0}]
@@ -206,6 +230,28 @@ proc beh::raws {dir n} {
     }
     if {[llength $raws] != $n} { error "$f has [llength $raws] conversions, want $n" }
     return $raws
+}
+
+# The wrapper's second log (rtl/sar_tb_log.v): a dict with frac kavg
+# cal_low cal_swap (its header) and frames, a list of one dict a
+# conversion: t raw code cal (1: a calibration frame) cal_done and wreg
+# (the four weight registers, integers in LSB * 2^frac, cycle 0 first).
+proc beh::code_log {dir} {
+    set f [file join $dir sar_code.txt]
+    if {![file exists $f]} { error "no SAR log $f: the simulation did not run (see [file join $dir beh.log])" }
+    set d [dict create frames {}]
+    set frames {}
+    foreach line [split [flow::slurp $f] \n] {
+        if {[string match "#*" $line]} {
+            foreach {k v} [lrange $line 1 end] { dict set d $k $v }
+        } elseif {[llength $line] == 9} {
+            lassign $line t raw code cal done w0 w1 w2 w3
+            lappend frames [dict create t $t raw $raw code $code cal $cal cal_done $done wreg [list $w0 $w1 $w2 $w3]]
+        }
+    }
+    if {![dict exists $d frac]} { error "$f has no header line" }
+    dict set d frames $frames
+    return $d
 }
 
 # The input's samples in LSB above the code range's bottom, for an ideal

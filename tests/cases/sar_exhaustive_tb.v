@@ -2,7 +2,9 @@
 // Icarus, with an ideal comparator and DAC written here in integers:
 // every input level of the code range, one conversion each, checked for
 // the code (sum of raw decisions times the correction weights), the
-// number of clock edges a conversion takes, the trial pattern of each
+// number of clock edges a conversion takes (NCYC+2: the edge that ends
+// tracking, NCYC decisions, and the result edge one bit cycle into
+// tracking, which writes raw and raises done), the trial pattern of each
 // cycle and the sample phase. MSB_DAC sets the MSB's weight in the DAC (2048 nominal);
 // the correction uses the same weights, so the code must stay exact as
 // long as the redundant cycle covers the error.
@@ -58,7 +60,11 @@ module sar_exhaustive_tb;
                 // The trial of this cycle is the highest set pointer bit:
                 // exactly one more bit than the decisions kept so far.
                 // Cycle edges-1 trials bit NCYC-edges; no bit below it is set.
-                if (b[NCYC-edges] !== 1'b1 || (b & ((1 << (NCYC-edges)) - 1)) != 0) badtrial = badtrial + 1;
+                // After the last decision (tracking, before the result
+                // edge) b is all 0.
+                if (sample === 1'b1) begin
+                    if (b !== 0 || edges != NCYC + 1) badtrial = badtrial + 1;
+                end else if (b[NCYC-edges] !== 1'b1 || (b & ((1 << (NCYC-edges)) - 1)) != 0) badtrial = badtrial + 1;
                 dac2 = level2(b);
                 comp = (2 * u + 1) > dac2;
                 tick;
@@ -67,7 +73,7 @@ module sar_exhaustive_tb;
             code = 0;
             for (k = 0; k < NCYC; k = k + 1) if (raw[NCYC-1-k]) code = code + w[k];
             if (code > 4095) code = 4095;
-            if (edges != NCYC + 1 || code != u || sample !== 1'b1 || b !== 0) begin
+            if (edges != NCYC + 2 || code != u || sample !== 1'b1 || b !== 0) begin
                 if (fails < 5) $display("mismatch u=%0d code=%0d edges=%0d raw=%b sample=%b", u, code, edges, raw, sample);
                 fails = fails + 1;
             end

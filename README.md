@@ -51,6 +51,13 @@ tool or kit, prints the unmet list and runs `make test`.
 | datasheet | `reports/<block>-<kit>.md` and its layout PNG | |
 | check | every spec row against what was measured; refuses a stale result; prints the unmet list | |
 | beh | (BLOCK=adc) the behavioural converter's coherent FFT: SAR logic `rtl/sar.v` in Icarus through d_cosim, ideal track/hold, B-source DAC and comparator from a parameter file (`PARAMS=`, default the hand analysis's `hand/beh.tcl`); SNDR, SFDR, ENOB and a four-parameter sine fit, beside the spec rows. `FORM=short` (N = 256) for CI, full (N = 1024) by default; `DECK=` a replacement netlist template | beh/<form>/ |
+| beh (issue 7) | the stretch rows' forms: `FORM=under` (N = 1024; `under_short` 256): a coherent input fs + J fs/N with J nearest N/10 (6.8787 MHz, the nearest to 6.875 MHz) aliasing to about 625 kHz, key `sndr_under`; `FORM=slow` (1024; `slow_short` 128): the 160 kS/s mode, frame 6.25 us with the same bit cycle, key `sndr_slow`. `CAL=1`: the same conversions again with the calibrated correction (`cal::run`), keys `sndr_cal`, `sndr_under_cal`, `sndr_slow_cal` | beh/<form>/ |
+| density | (BLOCK=adc) code density before and after calibration: a sine histogram of the bit-true model (`flow/bittrue.tcl`, the same decisions and codes as the ngspice view) with its noise, N = 2^20 (about 220 hits a code, 160 at mid-scale; `FORM=short` 2^18: 56, 40); transition levels by search (noise off) beside it; a slow ramp on the ngspice view over codes 2048 +-48 (short +-16), 8 steps a code. DNL (worst of histogram and search, both signs), INL, missing codes, offset (best-fit line at 0 V). `CALSWAP=` plants a bit-order swap in the calibration | density/<form>/ |
+| carry | (BLOCK=adc) major carries (code transitions at multiples of 8 LSB) by search on a DC input: all 511 on the bit-true model, the calibrated bits' 15 (`FORM=short`: the top two bits' 3) on the ngspice view, noise off, before and after calibration; `reference.tcl` the levels a transistor view (`DECK=`) is held to within 0.25 LSB; `REF=` holds the view against a reference written before (`tests/cases/adc_carry_<kit>.tcl`) | carry/<form>/ |
+| behmc | (BLOCK=adc) mismatch Monte Carlo of the behavioural converter in the bit-true model, RUNS=30 (RUNS=300 when given): unit-group capacitor and R-DAC string draws from the hand analysis' sigmas, comparator offset before trim (5 LSB sigma) and after (+-0.5 LSB), the SAR's calibration emulated; DNL, INL, missing codes, SNDR, offset and each row's yield, before and after calibration; draw i seed 4242 + i | behmc/n<runs>/ |
+| behds | (BLOCK=adc) runs every behavioural bench's full form (`behviews`: hand, beh full/under/slow with CAL=1, density, carry, behmc) and writes `reports/adc-beh-<kit>.md` with its FFT and DNL/INL plots | behds/ |
+| synth | (BLOCK=adc) Yosys maps `rtl/sar.v` (top `sar`) to the kit's standard cells (sky130_fd_sc_hd, sg13g2_stdcell; typical Liberty, the kit's dont_use cells), read from its log: cells, area, flip-flops; then OpenSTA checks the netlist against `constraints/sar.sdc` (the time budget of `hand/adc.tcl`) with the typical, slow and fast Liberty: worst setup and hold slack. `SDC=` another constraints file | synth/ |
+| gatesim | (BLOCK=adc, after synth) one testbench (`rtl/sar_gatesim_tb.v`: clock, reset, start, a real-valued DAC and comparator model, the calibration sequence) on the RTL and on the mapped netlist with the kit's cell models in Icarus; the two logs must agree bit for bit. `FORM=short` (32 + 256 conversions and the calibration's frames) for CI, full (256 + 4096) by default; `NETLIST=` another netlist (planted faults) | gatesim/<form>/ |
 
 Variables: `BUILD` (run folder), `JOBS` (parallel ngspice runs), `SCH` (a
 replacement schematic) and `PATCH` (a Magic Tcl file applied to the
@@ -68,6 +75,7 @@ layout): the last two plant faults.
 | benches/<block>/ | ngspice benches and their conditions, shared by the kits |
 | rtl/ | Verilog of the SAR logic (`sar.v`, synthesizable) and its simulation-only logging wrapper |
 | flow/ | sign-off scripts: netlist, sim, mc, layout, drc, lvs, ring, pex, check, datasheet |
+| constraints/ | timing constraints (`sar.sdc`: the SAR logic's clock and I/O delays from the time budget) |
 | tests/ | tests; `tests/cases/` inputs the project writes (fault patches), `tests/fixtures/` files taken from elsewhere |
 | reports/ | datasheets, made by `make datasheet` |
 
@@ -114,7 +122,9 @@ choices and why:
   distortion share would be 1100-1700 um wide (its R spreads 7-15x over
   the range); the bootstrapped NMOS is 2-3 um.
 - 40 ns of tracking (20 ns Rbig precharge, 20 ns fast charge) and 13 bit
-  cycles of 9.23 ns (45 % comparator, 10 % logic, 45 % DAC settling).
+  cycles of 9.23 ns (37.5 % comparator, 25 % logic, 37.5 % DAC settling;
+  first 45/10/45, revised once: the mapped logic needs 22 % at the slow
+  Liberty, see the cmp_tdec row).
 
 The table is fixed: `tests/cases/milestone1_limits.tcl` holds every row's
 limits and `tests/test_milestone.tcl` fails if one changes without its
