@@ -2,7 +2,7 @@
 
 Made by `make behds KIT=sg13g2 BLOCK=adc` from the behavioural benches' result files; no figure here is typed by hand. The view: the SAR logic `rtl/sar.v` through d_cosim with an ideal track/hold, B-source DAC and comparator from the hand analysis' parameter file (nominal weights, its kT/C and comparator noise), in ngspice (`benches/adc/beh.cir`), and its bit-true Tcl model (`flow/bittrue.tcl`, the same decisions and codes) where the statistics need many conversions. Calibration: the SAR's own foreground calibration, run in ngspice (cal::run); before it, the nominal correction.
 
-**Stale inputs** (re-run make behviews): /tmp/dsr/mainb/sg13g2/adc/beh/full/results.tcl: /work/main/rtl/sar.v changed since /tmp/dsr/mainb/sg13g2/adc/beh/full/results.tcl was made; /tmp/dsr/mainb/sg13g2/adc/beh/under/results.tcl: /work/main/rtl/sar.v changed since /tmp/dsr/mainb/sg13g2/adc/beh/under/results.tcl was made; /tmp/dsr/mainb/sg13g2/adc/beh/slow/results.tcl: /work/main/rtl/sar.v changed since /tmp/dsr/mainb/sg13g2/adc/beh/slow/results.tcl was made; /tmp/dsr/mainb/sg13g2/adc/behmc/n300/results.tcl: /work/main/spec/rows.tcl changed since /tmp/dsr/mainb/sg13g2/adc/behmc/n300/results.tcl was made
+**Stale inputs** (re-run make behviews): behmc/n300 (spec/rows.tcl changed)
 
 ## The converter's rows
 
@@ -38,17 +38,17 @@ Sine histogram of the bit-true model with the parameter file's noise: N = 104857
 
 ## Monte Carlo yield
 
-300 draws, bit-true, calibration emulate; unit capacitor sigma 0.364 %, R-DAC step sigma 0.0063 LSB; comparator offset sigma 5.0 LSB before trim, uniform +-0.5 LSB after. Static linearity without noise (ramp of 16 steps a code and search), SNDR with noise (N = 1024).
+300 draws, bit-true, calibration emulate; unit capacitor sigma 0.364 %, R-DAC step sigma 0.0069 LSB; comparator offset sigma 5.0 LSB before trim, uniform +-0.5 LSB after. Static linearity without noise (ramp of 16 steps a code and search), SNDR with noise (N = 1024).
 
 | row | limit | yield before | worst before | yield after | worst after | median after |
 |---|---|---|---|---|---|---|
-| adc_dnl | -1 .. 1 LSB | 90 % | 2.443 | 93 % | 1.258 | 0.197 |
+| adc_dnl | -1 .. 1 LSB | 90 % | 2.444 | 93 % | 1.258 | -0.187 |
 | adc_missing | <= 0 count | 92 % | 2 | 95 % | 2 | 0 |
 | adc_sndr | >= 62 dB | 100 % | 65.15 | 100 % | 66.34 | 67.53 |
 | adc_offset | -1 .. 1 LSB | 16 % | 15.101 | 55 % | -3.506 | 0.214 |
 | all four | | 12 % | | 49 % | | |
 
-MSB calibration error over the draws: +0.192 +- 1.253 LSB. adc_offset after trim alone (nominal correction): yield 100 %, worst +0.558 LSB; the rest of the offset after calibration is the calibrated weights' error.
+MSB calibration error over the draws: +0.191 +- 1.252 LSB. adc_offset after trim alone (nominal correction): yield 100 %, worst +0.558 LSB; the rest of the offset after calibration is the calibrated weights' error.
 
 ## Major-carry reference
 

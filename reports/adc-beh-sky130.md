@@ -2,7 +2,7 @@
 
 Made by `make behds KIT=sky130 BLOCK=adc` from the behavioural benches' result files; no figure here is typed by hand. The view: the SAR logic `rtl/sar.v` through d_cosim with an ideal track/hold, B-source DAC and comparator from the hand analysis' parameter file (nominal weights, its kT/C and comparator noise), in ngspice (`benches/adc/beh.cir`), and its bit-true Tcl model (`flow/bittrue.tcl`, the same decisions and codes) where the statistics need many conversions. Calibration: the SAR's own foreground calibration, run in ngspice (cal::run); before it, the nominal correction.
 
-**Stale inputs** (re-run make behviews): /tmp/dsr/mainb/sky130/adc/beh/full/results.tcl: /work/main/rtl/sar.v changed since /tmp/dsr/mainb/sky130/adc/beh/full/results.tcl was made; /tmp/dsr/mainb/sky130/adc/beh/under/results.tcl: /work/main/rtl/sar.v changed since /tmp/dsr/mainb/sky130/adc/beh/under/results.tcl was made; /tmp/dsr/mainb/sky130/adc/beh/slow/results.tcl: /work/main/rtl/sar.v changed since /tmp/dsr/mainb/sky130/adc/beh/slow/results.tcl was made; /tmp/dsr/mainb/sky130/adc/behmc/n300/results.tcl: /work/main/spec/rows.tcl changed since /tmp/dsr/mainb/sky130/adc/behmc/n300/results.tcl was made
+**Stale inputs** (re-run make behviews): behmc/n300 (flow/hand.tcl changed since hand/results.tcl was made)
 
 ## The converter's rows
 
@@ -11,10 +11,10 @@ Before: nominal correction (and, in the Monte Carlo, the comparator offset befor
 | row | limit | before | after | verdict | MC yield before -> after | bench |
 |---|---|---|---|---|---|---|
 | adc_rate | >= 6.25 MS/s | 6.25 | 6.25 | PASS |  | beh full |
-| adc_missing | <= 0 count | 0 | 0 | PASS | 99 % -> 91 % | density full: sine histogram |
-| adc_dnl | -1 .. 1 LSB | -0.329 | -0.329 | PASS | 99 % -> 93 % | density: worst of histogram and search, both signs |
+| adc_missing | <= 0 count | 0 | 0 | PASS | 99 % -> 90 % | density full: sine histogram |
+| adc_dnl | -1 .. 1 LSB | -0.329 | -0.329 | PASS | 99 % -> 92 % | density: worst of histogram and search, both signs |
 | adc_sndr | >= 62 dB | 68.89 | 68.89 | PASS | 100 % -> 100 % | beh full (N = 1024), ngspice |
-| adc_offset | -1 .. 1 LSB | 0.000 | 0.000 | PASS | 16 % -> 73 % | density: best-fit line at 0 V |
+| adc_offset | -1 .. 1 LSB | 0.000 | 0.000 | PASS | 16 % -> 74 % | density: best-fit line at 0 V |
 | adc_sndr_under | >= 62 dB | 68.61 | 68.61 | stretch: pass |  | beh under: 6.8787 MHz |
 | adc_sndr_slow | >= 62 dB | 68.65 | 68.65 | stretch: pass |  | beh slow: 160 kS/s |
 | all four | | | | | 15 % -> 62 % | |
@@ -38,17 +38,17 @@ Sine histogram of the bit-true model with the parameter file's noise: N = 104857
 
 ## Monte Carlo yield
 
-300 draws, bit-true, calibration emulate; unit capacitor sigma 0.232 %, R-DAC step sigma 0.0597 LSB; comparator offset sigma 5.0 LSB before trim, uniform +-0.5 LSB after. Static linearity without noise (ramp of 16 steps a code and search), SNDR with noise (N = 1024).
+300 draws, bit-true, calibration emulate; unit capacitor sigma 0.232 %, R-DAC step sigma 0.0652 LSB; comparator offset sigma 5.0 LSB before trim, uniform +-0.5 LSB after. Static linearity without noise (ramp of 16 steps a code and search), SNDR with noise (N = 1024).
 
 | row | limit | yield before | worst before | yield after | worst after | median after |
 |---|---|---|---|---|---|---|
-| adc_dnl | -1 .. 1 LSB | 99 % | 1.592 | 93 % | 1.250 | -0.312 |
-| adc_missing | <= 0 count | 99 % | 2 | 91 % | 2 | 0 |
-| adc_sndr | >= 62 dB | 100 % | 66.85 | 100 % | 66.87 | 67.63 |
-| adc_offset | -1 .. 1 LSB | 16 % | 15.121 | 73 % | -2.310 | 0.193 |
+| adc_dnl | -1 .. 1 LSB | 99 % | 1.595 | 92 % | 1.250 | -0.290 |
+| adc_missing | <= 0 count | 99 % | 2 | 90 % | 2 | 0 |
+| adc_sndr | >= 62 dB | 100 % | 66.86 | 100 % | 66.89 | 67.58 |
+| adc_offset | -1 .. 1 LSB | 16 % | 15.123 | 74 % | 2.613 | 0.168 |
 | all four | | 15 % | | 62 % | | |
 
-MSB calibration error over the draws: +0.151 +- 0.859 LSB. adc_offset after trim alone (nominal correction): yield 100 %, worst -0.559 LSB; the rest of the offset after calibration is the calibrated weights' error.
+MSB calibration error over the draws: +0.151 +- 0.862 LSB. adc_offset after trim alone (nominal correction): yield 100 %, worst -0.567 LSB; the rest of the offset after calibration is the calibrated weights' error.
 
 ## Major-carry reference
 
