@@ -1,0 +1,285 @@
+# The comparator (issue 8), schematic view, both kits: every PVT row met at
+# the three corners with the benches' short form (trim codes -4..4), a short
+# fixed-seed Monte Carlo (offset before trim, the trim search after it,
+# the trim's reach), the planted faults (an input device halved, a memory
+# switch removed, two trim bits swapped), the gate edges of the figures the
+# bench derives, and the independent checks (offset by ramp against
+# bisection, noise from .noise against the hand formula from gm, decision
+# time from meas against the waveform, power from the supply integral
+# against the charge drawn).
+
+# The comparator's schematic tree of a kit copied into a folder, with a text
+# change to one of its files (a planted fault); returns the top schematic.
+proc cmp_tree_with {dir kit file map} {
+    file mkdir $dir
+    foreach f [glob -directory [file join $t::top xschem $kit] *.sch *.sym] {
+        file copy -force $f $dir
+    }
+    set path [file join $dir $file]
+    set text [flow::slurp $path]
+    set new [string map $map $text]
+    if {$new eq $text} { error "planted fault changed nothing in $file" }
+    flow::spit $path $new
+    return [file join $dir comparator.sch]
+}
+# One device's W scaled in a copied tree (the unit kept: W=40 or w=48u).
+proc cmp_w_scaled {dir kit file dev k} {
+    set text [flow::slurp [file join $t::top xschem $kit $file]]
+    if {![regexp "name=$dev\n(\[wW\])=(\[0-9.\]+)(\[a-z\]*)\n" $text whole key w unit]} {
+        error "no W of $dev in $kit $file"
+    }
+    cmp_tree_with $dir $kit $file [list $whole [format "name=%s\n%s=%s%s\n" $dev $key [format %g [expr {$w*$k}]] $unit]]
+}
+# One device taken out of a schematic of a copied tree (its line and labels
+# stay; xschem nets them to nothing once the component is gone).
+proc cmp_without {dir kit file devs} {
+    set src [flow::slurp [file join $t::top xschem $kit $file]]
+    set out $src
+    foreach dev $devs {
+        if {![regexp "(?s)C \{\[^\}\]*\} \[-0-9 \]+\{name=$dev\n\[^\}\]*\}\n" $out whole]} { error "no $dev in $kit $file" }
+        set out [string map [list $whole ""] $out]
+    }
+    cmp_tree_with $dir $kit $file [list $src $out]
+}
+
+# Load a kit and the comparator's bench into this process, with its own
+# build folder.
+proc cmp_use {kit build {form short}} {
+    set flow::opt [dict create kit $kit block comparator build $build form $form view sch]
+    kit::load $kit
+    source [file join $t::top benches comparator bench.tcl]
+}
+# Run parts of the PVT bench at one corner in this process; returns the figures.
+proc cmp_parts {kit build corner parts {form short}} {
+    cmp_use $kit $build $form
+    set bench::parts $parts
+    set dir [flow::dir sim sch $corner]
+    file delete {*}[glob -nocomplain -directory $dir *]
+    flow::parallel 1 [list [bench::job [bench::pvt_deck sch $corner $dir]]]
+    bench::pvt_figures $dir $corner
+}
+proc cmp_results {build kit args} {
+    set f [file join $build $kit comparator {*}$args results.tcl]
+    if {![file exists $f]} { error "no results file $f" }
+    flow::read_results $f
+}
+proc cmp_tcl {script args} { exec tclsh [file join $t::top flow $script] {*}$args 2>@1 }
+
+foreach kit [kits] {
+    set K [list @KIT@ $kit]
+
+    # Every PVT row on the schematic at the three corners (short form);
+    # the independent checks read the same runs.
+    test comparator_pvt_$kit [string map $K {
+        cmp_tcl netlist.tcl -kit @KIT@ -block comparator -build $::rundir
+        cmp_tcl sim.tcl -kit @KIT@ -block comparator -build $::rundir -view sch -jobs 1 -form short
+        cmp_use @KIT@ $::rundir
+        foreach c [spec::pvt_corners @KIT@] {
+            set r [cmp_results $::rundir @KIT@ sim sch $c]
+            foreach row {cmp_tdec cmp_sense cmp_noise cmp_power cmp_recovery cmp_kickback cmp_trim_step_min cmp_trim_step_max} {
+                set fig [spec::get $row -figure]
+                expect {[spec::judge $row [dict get $r $fig]] eq "pass"} "$row at $c: $fig = [dict get $r $fig]"
+            }
+            set dir [file join $::rundir @KIT@ comparator sim sch $c]
+            set rows [bench::wave $dir]
+            expect {[llength $rows] > 100} "$c waveform written"
+            set T [bench::c tclk]; set vdd [flow::corner_value $c vdd]; set vh [expr {$vdd/2}]
+            # Decision time: clock 50 % to the later of dout and doutb through
+            # 50 %, read from the waveform, against meas (periods 2 and 4).
+            foreach {k sgn} {2 p 4 n} {
+                set t0 [cross $rows [expr {($k+0.3)*$T}] $vh rise 1]
+                set ta [cross $rows [expr {$t0}] $vh [expr {$sgn eq "p" ? "rise" : "fall"}] 2]
+                set tb [cross $rows [expr {$t0}] $vh [expr {$sgn eq "p" ? "fall" : "rise"}] 3]
+                set tw [expr {max($ta,$tb) - $t0}]
+                expect {abs([dict get $r tdec_$sgn] - $tw) <= max(2e-12, 0.005*$tw)} "$c tdec_$sgn [dict get $r tdec_$sgn] vs waveform $tw"
+            }
+            expect {abs([dict get $r tdec] - max([dict get $r tdec_p],[dict get $r tdec_n])) < 1e-15} "$c tdec is the worse polarity"
+            # Energy of period 3 (supply and clock driver): the charge the
+            # supply and the clock source delivered, integrated here from the
+            # written currents, times VDD, against meas' power integral.
+            set q [integ $rows [expr {3.5*$T}] [expr {4.5*$T}] 4]
+            set qc [integ $rows [expr {3.5*$T}] [expr {4*$T + [bench::c trf]/2}] 5]
+            set e [expr {-$vdd*($q + $qc)}]
+            expect {abs([dict get $r energy_p] - $e) <= 0.01*abs($e)} "$c energy [dict get $r energy_p] vs charge x VDD $e"
+            set pw [expr {[dict get $r pstatic_p] + [bench::c decisions]*[bench::c fs]*($e - [dict get $r pstatic_p]*$T)}]
+            expect {abs([dict get $r power_p] - $pw) <= 0.01*$pw} "$c power [dict get $r power_p] vs $pw from the charge"
+        }
+    }]
+
+    # Offset before trim, the trim search and the trim's reach: a short
+    # fixed-seed Monte Carlo (4 samples); the same samples by bisection.
+    test comparator_mc_$kit [string map $K {
+        cmp_tcl netlist.tcl -kit @KIT@ -block comparator -build $::rundir
+        cmp_tcl mc.tcl -kit @KIT@ -block comparator -build $::rundir -view sch -runs 4 -jobs 1
+        cmp_tcl mc.tcl -kit @KIT@ -block comparator -build $::rundir -view sch -runs 4 -jobs 1 -mode bisect
+        cmp_use @KIT@ $::rundir
+        set r [cmp_results $::rundir @KIT@ mc sch ramp n4]
+        foreach row {cmp_offset_sigma cmp_offset_trimmed cmp_trim_cover} {
+            set fig [spec::get $row -figure]
+            expect {[spec::judge $row [dict get $r $fig]] eq "pass"} "$row: $fig = [dict get $r $fig] ($r)"
+        }
+        expect {[dict get $r saturated] == 0} "no sample beyond the ramp: $r"
+        # Offset by ramp against offset by bisection, sample by sample: the
+        # ramp's levels are 2*span/steps apart, so half of that plus 0.1 LSB.
+        set a [flow::read_results [file join $::rundir @KIT@ comparator mc sch ramp n4 samples.tcl]]
+        set b [flow::read_results [file join $::rundir @KIT@ comparator mc sch bisect n4 samples.tcl]]
+        set tol [expr {[bench::c ramp_span]/double([bench::c ramp_steps]) + 0.1}]
+        dict for {s x} $a {
+            expect {abs($x - [dict get $b $s]) <= $tol} "sample $s: ramp $x, bisection [dict get $b $s] (within $tol LSB)"
+        }
+    }]
+
+    # Noise from .noise against the hand formula from gm (hand/comparator.tcl:
+    # each stage's gm probed at its current, the band from the chain's f3).
+    test comparator_noise_hand_$kit [string map $K {
+        cmp_tcl netlist.tcl -kit @KIT@ -block comparator -build $::rundir
+        set out [cmp_tcl hand.tcl -kit @KIT@ -block comparator -build $::rundir]
+        foreach item {stage1_gain stage2_gain stage3_gain preamp_f3 stage1_noise cmp_noise cmp_offset_sigma trim_step cmp_power} {
+            expect {[regexp "(?n)^$item\\s+\\S" $out]} "hand item $item printed:\n$out"
+        }
+        set h [cmp_results $::rundir @KIT@ hand]
+        cmp_use @KIT@ $::rundir
+        set c [lindex [spec::pvt_corners @KIT@] 0]
+        set f [cmp_parts @KIT@ $::rundir $c {noise}]
+        set bn [dict get $f noise_pre]; set hn [dict get $h noise_pre_hand]
+        expect {$hn > 0.7*$bn && $hn < 1.4*$bn} "preamplifier noise: .noise $bn LSB, hand $hn LSB"
+        expect {abs([dict get $f a0] - [dict get $h gain_hand]) <= 0.02*[dict get $f a0]} "gain: bench [dict get $f a0], hand [dict get $h gain_hand]"
+        expect {[bench::c latch_noise] >= [dict get $h latch_noise_hand]} "the bench's latch noise [bench::c latch_noise] covers the hand estimate [dict get $h latch_noise_hand]"
+    }]
+
+    # a. One input device of the first stage halved in width: its offset
+    # lies beyond the trim's reach, the offset after trim fails.
+    test fault_cmp_input_halved_$kit [string map $K {
+        set sch [cmp_w_scaled [file join $::rundir sch] @KIT@ preamp1.sch M1 0.5]
+        cmp_tcl netlist.tcl -kit @KIT@ -block comparator -build $::rundir -sch $sch
+        cmp_tcl mc.tcl -kit @KIT@ -block comparator -build $::rundir -view sch -runs 1 -jobs 1
+        set r [cmp_results $::rundir @KIT@ mc sch ramp n1]
+        expect {[spec::judge cmp_offset_trimmed [dict get $r offset_trimmed]] eq "miss"} "offset after trim to fail: $r"
+    }]
+
+    # b. The first stage's memory switch removed: the decision after a
+    # full-scale input follows the old input, recovery fails.
+    test fault_cmp_memory_switch_$kit [string map $K {
+        set sch [cmp_without [file join $::rundir sch] @KIT@ preamp1.sch {M6 M7}]
+        cmp_tcl netlist.tcl -kit @KIT@ -block comparator -build $::rundir -sch $sch
+        cmp_use @KIT@ $::rundir
+        set f [cmp_parts @KIT@ $::rundir [lindex [spec::pvt_corners @KIT@] 0] {recovery}]
+        expect {[spec::judge cmp_recovery [dict get $f recovery]] eq "miss"} "recovery to fail: $f"
+        expect {[dict get $f recovery_fs] > 0.9} "the full-scale decisions themselves right: $f"
+    }]
+
+    # c. Trim bits 0 and 1 swapped at the comparator's pins: the trim
+    # steps are no longer monotonic.
+    test fault_cmp_trim_swapped_$kit [string map $K {
+        set src [flow::slurp [file join $t::top xschem @KIT@ comparator.sch]]
+        if {![regexp {(?n)^C \{lab_pin.sym\} \S+ \S+ \S+ \S+ \{name=\S+ sig_type=std_logic lab=trim0\}$} $src a] ||
+            ![regexp {(?n)^C \{lab_pin.sym\} \S+ \S+ \S+ \S+ \{name=\S+ sig_type=std_logic lab=trim1\}$} $src b]} {
+            error "no trim0/trim1 labels at the trim instance"
+        }
+        set sch [cmp_tree_with [file join $::rundir sch] @KIT@ comparator.sch \
+                     [list $a [string map {lab=trim0 lab=trim1} $a] $b [string map {lab=trim1 lab=trim0} $b]]]
+        cmp_tcl netlist.tcl -kit @KIT@ -block comparator -build $::rundir -sch $sch
+        set f [cmp_parts @KIT@ $::rundir [lindex [spec::pvt_corners @KIT@] 0] {trim}]
+        expect {[spec::judge cmp_trim_step_min [dict get $f trim_step_min]] eq "miss"} "trim step row to fail: $f"
+    }]
+}
+
+# Gate edges specific to the comparator's figures (the judge itself is
+# edge_every_row_both_sides): the trim steps as bench::trim_figures makes
+# them, the residual the search leaves, and the verdicts while the
+# extraction is missing.
+test comparator_edges {
+    cmp_use sky130 $::rundir
+    set lsb 1.0
+    # Steps of 0.5 and 1.5 exactly pass; a hair outside fails; a step <= 0
+    # (non-monotonic) fails; a missing code fails.
+    foreach {steps want_min want_max} {
+        {0.5 1 1 1.5}      pass pass
+        {0.4999 1 1 1}     miss pass
+        {1 1 1 1.5001}     pass miss
+        {1 -0.2 1 1}       miss pass
+    } {
+        set t [dict create 0 0.0]
+        set n [expr {[llength $steps]/2}]
+        set v 0.0
+        for {set c 1} {$c <= $n} {incr c} { set v [expr {$v + [lindex $steps [expr {$n+$c-1}]]}]; dict set t $c $v }
+        set v 0.0
+        for {set c -1} {$c >= -$n} {incr c -1} { set v [expr {$v - [lindex $steps [expr {$n+$c}]]}]; dict set t $c $v }
+        set f [bench::trim_figures $t $n]
+        expect {[spec::judge cmp_trim_step_min [dict get $f trim_step_min]] eq $want_min} "steps $steps: min [dict get $f trim_step_min] -> $want_min"
+        expect {[spec::judge cmp_trim_step_max [dict get $f trim_step_max]] eq $want_max} "steps $steps: max [dict get $f trim_step_max] -> $want_max"
+    }
+    set t [dict create -1 -1.0 0 0.0 1 1.0]
+    set f [bench::trim_figures $t 2]
+    expect {[spec::judge cmp_trim_step_min [dict get $f trim_step_min]] eq "miss"} "a missing code fails"
+    # The residual the search keeps: a sample at 0.49 LSB passes, 0.51 fails,
+    # whichever sign; a run with a sample missing fails.
+    foreach {res want} {0.49 pass -0.49 pass 0.51 miss -0.51 miss} {
+        set logs [list "SAMPLE 0 1.0 -1 0.1\nREACH 0 -12 0 12" "SAMPLE 1 -2.0 2 $res"]
+        set r [bench::mc_extra $logs ramp 2]
+        expect {[spec::judge cmp_offset_trimmed [dict get $r offset_trimmed]] eq $want} "residual $res -> $want: $r"
+    }
+    set r [bench::mc_extra [list "SAMPLE 0 1.0 -1 0.1"] ramp 2]
+    expect {[spec::judge cmp_offset_trimmed [dict get $r offset_trimmed]] eq "miss"} "a missing sample fails"
+    # Reach over three sigma: the offsets 1 and -1 LSB (sigma 1.414) and a
+    # reach of 4.2426 are a cover of exactly 1.
+    set r [bench::mc_extra [list "SAMPLE 0 1.0 -1 0.1\nREACH 0 -4.2426 0 4.2427" "SAMPLE 1 -1.0 1 0.1"] ramp 2]
+    expect {abs([dict get $r trim_cover] - 4.2426/(3*sqrt(2))) < 1e-9} "cover = reach / 3 sigma: $r"
+    # A comparator row measured on the schematic and met, with no
+    # extraction yet, stays UNMET (listed); met on both views it would fail
+    # CI until taken off the list.
+    source [file join $t::top flow check.tcl]
+    cmp_use sky130 $::rundir
+    set row cmp_kickback
+    flow::inputs {}
+    foreach p [flow::row_points $row sky130] {
+        lassign $p view corner
+        if {$view ne "sch"} continue
+        set f [flow::results_file $::rundir sky130 $row $view $corner]
+        file mkdir [file dirname $f]
+        flow::write_results $f [dict create kick 0.01]
+    }
+    lassign [check::run $::rundir [list $row] sky130] fails lines
+    expect {$fails == 0 && [string match UNMET* [lindex $lines end]]} "sch met, pex missing: UNMET: [lindex $lines end]"
+    foreach p [flow::row_points $row sky130] {
+        lassign $p view corner
+        set f [flow::results_file $::rundir sky130 $row $view $corner]
+        file mkdir [file dirname $f]
+        flow::write_results $f [dict create kick 0.01]
+    }
+    lassign [check::run $::rundir [list $row] sky130] fails lines
+    expect {$fails == 1 && [string match FAIL* [lindex $lines end]]} "met on both views while listed: FAIL: [lindex $lines end]"
+}
+
+# Waveform helpers: the time a column crosses a level (rise|fall) first
+# after t0, linearly interpolated; the integral of a column between times.
+proc cross {rows t0 level sense col} {
+    set prev {}
+    foreach r $rows {
+        set t [lindex $r 0]; set v [lindex $r $col]
+        if {$prev ne "" && $t > $t0} {
+            lassign $prev tp vp
+            set hit [expr {$sense eq "rise" ? ($vp < $level && $v >= $level) : ($vp > $level && $v <= $level)}]
+            if {$hit} { return [expr {$tp + ($level-$vp)*($t-$tp)/($v-$vp)}] }
+        }
+        set prev [list $t $v]
+    }
+    error "no $sense crossing of $level after $t0 in column $col"
+}
+proc integ {rows ta tb col} {
+    set s 0.0; set prev {}
+    foreach r $rows {
+        set t [lindex $r 0]; set v [lindex $r $col]
+        if {$prev ne ""} {
+            lassign $prev tp vp
+            set a [expr {max($tp,$ta)}]; set b [expr {min($t,$tb)}]
+            if {$b > $a} {
+                set va [expr {$vp + ($v-$vp)*($a-$tp)/($t-$tp)}]
+                set vb [expr {$vp + ($v-$vp)*($b-$tp)/($t-$tp)}]
+                set s [expr {$s + ($va+$vb)/2*($b-$a)}]
+            }
+        }
+        set prev [list $t $v]
+    }
+    return $s
+}

@@ -1,0 +1,185 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {disar-rc comparator clock generator: clkb and clkbuf drive the preamplifier memory
+switches (closed while clk is low); the latch clock lclk = clk AND (clk delayed by
+the RC Rd*Cd and two inverters): it rises a set time after the memory switches open, so the
+preamplifier settles first, and falls with clk. Rd is the preamplifier's resistor type, so the
+delay tracks the stages' RC.} -560 -700 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -300 0 0 {name=I1n
+w=0.5u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -380 -330 0 1 {name=l1 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} -420 -300 0 0 {name=l2 sig_type=std_logic lab=clk}
+C {lab_pin.sym} -380 -270 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 -300 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 -300 0 0 {name=I1p
+w=1u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -160 -330 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -200 -300 0 0 {name=l6 sig_type=std_logic lab=clk}
+C {lab_pin.sym} -160 -270 0 1 {name=l7 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} -160 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 -300 0 0 {name=I2n
+w=0.5u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 60 -330 0 1 {name=l9 sig_type=std_logic lab=clkbuf}
+C {lab_pin.sym} 20 -300 0 0 {name=l10 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 60 -270 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 60 -300 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -300 0 0 {name=I2p
+w=1u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 280 -330 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 240 -300 0 0 {name=l14 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 280 -270 0 1 {name=l15 sig_type=std_logic lab=clkbuf}
+C {lab_pin.sym} 280 -300 0 1 {name=l16 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} -400 -80 0 0 {name=Rd
+w=0.5e-6
+l=14e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=7420.0
+}
+C {lab_pin.sym} -400 -110 0 1 {name=l17 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} -400 -50 0 1 {name=l18 sig_type=std_logic lab=rc}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 -80 0 0 {name=Cd
+w=4u
+l=1.7u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -160 -110 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -200 -80 0 0 {name=l20 sig_type=std_logic lab=rc}
+C {lab_pin.sym} -160 -50 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -160 -80 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 -80 0 0 {name=I3n
+w=0.3u
+l=0.26u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 60 -110 0 1 {name=l23 sig_type=std_logic lab=dclk}
+C {lab_pin.sym} 20 -80 0 0 {name=l24 sig_type=std_logic lab=rc}
+C {lab_pin.sym} 60 -50 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 60 -80 0 1 {name=l26 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -80 0 0 {name=I3p
+w=0.6u
+l=0.26u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 280 -110 0 1 {name=l27 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 240 -80 0 0 {name=l28 sig_type=std_logic lab=rc}
+C {lab_pin.sym} 280 -50 0 1 {name=l29 sig_type=std_logic lab=dclk}
+C {lab_pin.sym} 280 -80 0 1 {name=l30 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 140 0 0 {name=N1pa
+w=1u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -380 110 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -420 140 0 0 {name=l32 sig_type=std_logic lab=clkbuf}
+C {lab_pin.sym} -380 170 0 1 {name=l33 sig_type=std_logic lab=lclkb}
+C {lab_pin.sym} -380 140 0 1 {name=l34 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 140 0 0 {name=N1pb
+w=1u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -160 110 0 1 {name=l35 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -200 140 0 0 {name=l36 sig_type=std_logic lab=dclk}
+C {lab_pin.sym} -160 170 0 1 {name=l37 sig_type=std_logic lab=lclkb}
+C {lab_pin.sym} -160 140 0 1 {name=l38 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 140 0 0 {name=N1na
+w=0.5u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 60 110 0 1 {name=l39 sig_type=std_logic lab=lclkb}
+C {lab_pin.sym} 20 140 0 0 {name=l40 sig_type=std_logic lab=clkbuf}
+C {lab_pin.sym} 60 170 0 1 {name=l41 sig_type=std_logic lab=N1x}
+C {lab_pin.sym} 60 140 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 140 0 0 {name=N1nb
+w=0.5u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 280 110 0 1 {name=l43 sig_type=std_logic lab=N1x}
+C {lab_pin.sym} 240 140 0 0 {name=l44 sig_type=std_logic lab=dclk}
+C {lab_pin.sym} 280 170 0 1 {name=l45 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 140 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 140 0 0 {name=I4n
+w=0.6u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 500 110 0 1 {name=l47 sig_type=std_logic lab=lclk}
+C {lab_pin.sym} 460 140 0 0 {name=l48 sig_type=std_logic lab=lclkb}
+C {lab_pin.sym} 500 170 0 1 {name=l49 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 140 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 140 0 0 {name=I4p
+w=1.2u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 110 0 1 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 140 0 0 {name=l52 sig_type=std_logic lab=lclkb}
+C {lab_pin.sym} 720 170 0 1 {name=l53 sig_type=std_logic lab=lclk}
+C {lab_pin.sym} 720 140 0 1 {name=l54 sig_type=std_logic lab=vdd}
+C {iopin.sym} -900 -700 0 0 {name=p55 lab=vdd}
+C {iopin.sym} -900 -660 0 0 {name=p56 lab=vss}
+C {ipin.sym} -900 -620 0 0 {name=p57 lab=clk}
+C {opin.sym} -900 -580 0 0 {name=p58 lab=clkb}
+C {opin.sym} -900 -540 0 0 {name=p59 lab=clkbuf}
+C {opin.sym} -900 -500 0 0 {name=p60 lab=lclk}
