@@ -1,6 +1,5 @@
-# Work in progress (issue 8): the comparator's spec rows as drafted, not yet
-# in spec/rows.tcl; with spec/unmet.tcl entries for each, reason: extraction
-# not done yet.
+# Work in progress (issue 8): the comparator's spec rows, not yet in
+# spec/rows.tcl; each goes on spec/unmet.tcl, reason: extraction not done yet.
 # ---- The comparator (issue 8): figures milestone one did not set ----
 # Derived for the comparator (benches/comparator/), both kits, on the
 # schematic and on the extraction; the milestone's budgets above (noise,

@@ -1,7 +1,8 @@
 # The comparator (issue 8), schematic view, both kits: every PVT row met at
 # the three corners with the benches' short form (trim codes -4..4), a short
-# fixed-seed Monte Carlo (offset before trim, the trim search after it,
-# the trim's reach), the planted faults (an input device halved, a memory
+# fixed-seed Monte Carlo (4 samples: the trim search's residual on each, the
+# offsets inside the trim's reach; sigma and the cover over three sigma
+# are judged on make mc30's 30 runs), the planted faults (an input device halved, a memory
 # switch removed, two trim bits swapped), the gate edges of the figures the
 # bench derives, and the independent checks (offset by ramp against
 # bisection, noise from .noise against the hand formula from gm, decision
@@ -114,11 +115,17 @@ foreach kit [kits] {
         cmp_tcl mc.tcl -kit @KIT@ -block comparator -build $::rundir -view sch -runs 4 -jobs 1 -mode bisect
         cmp_use @KIT@ $::rundir
         set r [cmp_results $::rundir @KIT@ mc sch ramp n4]
-        foreach row {cmp_offset_sigma cmp_offset_trimmed cmp_trim_cover} {
-            set fig [spec::get $row -figure]
-            expect {[spec::judge $row [dict get $r $fig]] eq "pass"} "$row: $fig = [dict get $r $fig] ($r)"
-        }
+        # The residual after the trim search is judged sample by sample, so
+        # four samples are a fair short form of its row; sigma and the trim's
+        # cover over three sigma are not (four draws estimate a sigma to
+        # about +-40 %): their rows are judged on make mc30's 30 runs. Here
+        # every sample's offset must lie inside the trim's reach.
+        expect {[spec::judge cmp_offset_trimmed [dict get $r offset_trimmed]] eq "pass"} "offset after trim: [dict get $r offset_trimmed] ($r)"
         expect {[dict get $r saturated] == 0} "no sample beyond the ramp: $r"
+        set reach [dict get $r trim_reach_mc]
+        dict for {s x} [flow::read_results [file join $::rundir @KIT@ comparator mc sch ramp n4 samples.tcl]] {
+            expect {abs($x) < $reach} "sample $s offset $x LSB inside the trim's reach $reach LSB"
+        }
         # Offset by ramp against offset by bisection, sample by sample: the
         # ramp's levels are 2*span/steps apart, so half of that plus 0.1 LSB.
         set a [flow::read_results [file join $::rundir @KIT@ comparator mc sch ramp n4 samples.tcl]]
