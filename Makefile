@@ -24,6 +24,9 @@ BUILD ?= build
 SCH   ?=
 PATCH ?=
 RUNS  ?= 300
+# The gating Monte Carlo's runs (mc30, postsim): 30; CI's short form of the
+# comparator runs fewer (tests/run.tcl), judged the same way.
+MCRUNS ?= 30
 JOBS  ?= $(shell nproc)
 TCLSH ?= tclsh
 FORM  ?= full
@@ -46,9 +49,9 @@ hand:
 netlist:
 	$(TCLSH) flow/netlist.tcl $(F) $(if $(SCH),-sch $(SCH))
 sim: netlist
-	$(TCLSH) flow/sim.tcl $(F) -view sch -jobs $(JOBS)
+	$(TCLSH) flow/sim.tcl $(F) -view sch -jobs $(JOBS) -form $(FORM)
 mc30: netlist
-	$(TCLSH) flow/mc.tcl $(F) -view sch -runs 30 -jobs $(JOBS)
+	$(TCLSH) flow/mc.tcl $(F) -view sch -runs $(MCRUNS) -jobs $(JOBS)
 mc: netlist pex
 	$(TCLSH) flow/mc.tcl $(F) -view sch -runs $(RUNS) -jobs $(JOBS)
 	$(TCLSH) flow/mc.tcl $(F) -view pex -runs $(RUNS) -jobs $(JOBS)
@@ -64,10 +67,10 @@ pex: layout
 	$(TCLSH) flow/pex.tcl $(F)
 	$(TCLSH) flow/pexcheck.tcl $(F)
 postsim: pex
-	$(TCLSH) flow/sim.tcl $(F) -view pex -jobs $(JOBS)
-	$(TCLSH) flow/mc.tcl $(F) -view pex -runs 30 -jobs $(JOBS)
+	$(TCLSH) flow/sim.tcl $(F) -view pex -jobs $(JOBS) -form $(FORM)
+	$(TCLSH) flow/mc.tcl $(F) -view pex -runs $(MCRUNS) -jobs $(JOBS)
 signoff: sim mc30 drc lvs ring postsim
-datasheet: signoff
+datasheet: signoff hand
 	$(TCLSH) flow/datasheet.tcl $(F)
 beh:
 	$(TCLSH) flow/beh.tcl $(F) -form $(FORM) $(if $(PARAMS),-params $(PARAMS)) $(if $(DECK),-deck $(DECK)) $(if $(CAL),-cal $(CAL)) $(if $(CALMETHOD),-calmethod $(CALMETHOD))

@@ -12,7 +12,8 @@ namespace eval drc {}
 
 # Magic's count, or "fail" with the reason printed.
 proc drc::magic {dir lay block} {
-    file copy -force [file join $lay $block.mag] [file join $dir $block.mag]
+    # Subcells too: every .mag the layout step wrote (a hierarchical cell).
+    foreach m [glob -nocomplain -directory $lay *.mag] { file copy -force $m [file join $dir [file tail $m]] }
     set body [string cat [list set block $block] \n [list set style [kit::get magic_drc_style]] \n {
         load $block -quiet
         if {[cellname list self] ne $block} { error "could not load $block" }

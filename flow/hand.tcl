@@ -25,7 +25,7 @@ flow::main {
         set lim [expr {$isrow && [flow::opt kit] in [spec::get $row -kits] ? [spec::limit_text $row] : "-"}]
         if {$isrow && [spec::given_text $row] ne ""} { append lim " (given [spec::given_text $row])" }
         puts [format "%-20s %-14s %-26s %s" $row $shown $lim $basis]
-        lappend out [list $row $est $basis]
+        lappend out [list $row $est $basis $shown]
     }
     # Revisions of the block's rows and of the rows its hand analysis set.
     foreach row [dict keys $spec::rows] {

@@ -224,7 +224,8 @@ proc flow::pool_reap {ok} {
 # What a bench result is made from: the bench folder's files, the corner
 # table, and the netlist simulated with the result of the step that made it.
 proc flow::bench_inputs {view corners} {
-    set files [glob -nocomplain -directory [file join $flow::top benches [flow::opt block]] *]
+    # The bench's datasheet sections (datasheet.tcl) make no figure.
+    set files [lsearch -all -inline -not [glob -nocomplain -directory [file join $flow::top benches [flow::opt block]] *] */datasheet.tcl]
     lappend files [file join $flow::top spec corners.tcl]
     set from {}
     foreach c $corners {
@@ -317,13 +318,22 @@ proc flow::mc_corner {} { spec::mc_corner [flow::opt kit] }
 
 # Where the results a row is judged on are written, by the kind of row:
 # PVT benches under sim/<view>/<corner>, the mismatch MC (30 runs, ramp)
-# under mc/<view>/ramp/n30, layout checks under <bench>/.
+# under mc/<view>/ramp/n30 (or the one shorter run there), layout checks
+# under <bench>/.
 proc flow::results_file {build kit row view corner} {
     set block [spec::get $row -block]
     set base [file join $build $kit $block]
     switch -- [spec::get $row -corners] {
         pvt     { return [file join $base sim $view $corner results.tcl] }
-        mc      { return [file join $base mc $view ramp n30 results.tcl] }
+        mc      {
+            # The 30-run Monte Carlo; where a run folder holds only a
+            # shorter one (CI's short form, MCRUNS), that one: the result
+            # records its runs, the datasheet prints them.
+            set f [file join $base mc $view ramp n30 results.tcl]
+            set other [glob -nocomplain -directory [file join $base mc $view ramp] n*/results.tcl]
+            if {![file exists $f] && [llength $other] == 1} { set f [lindex $other 0] }
+            return $f
+        }
         none    { return [file join $base [spec::get $row -bench] results.tcl] }
     }
     error "row $row: unknown -corners [spec::get $row -corners]"
@@ -339,4 +349,80 @@ proc flow::row_points {row kit} {
     set out {}
     foreach v [spec::get $row -views] { foreach c $corners { lappend out [list $v $c] } }
     return $out
+}
+
+# Transistors of a netlist, each counted m (mult) times.
+proc flow::transistor_count {file} {
+    set n 0
+    foreach d [flow::flat_devices $file] { incr n [dict get $d m] }
+    return $n
+}
+
+# The transistors of a hierarchical netlist, flattened from its first
+# .subckt (or `top`): one dict each as flow::devices gives, with name and
+# dev the instance path (X1.XM1 -> dev X1_M1 style: path joined by "_",
+# the element letter of the leaf dropped), the nets as the flattened
+# extraction names them (a top net by its name, an inner one
+# <instance>.<...>.<net>, lower case), and m (mult times m, default 1).
+proc flow::flat_devices {file {top {}}} {
+    set subs [dict create]; set order {}
+    set cur ""
+    foreach line [split [regsub -all {\n\+} [flow::slurp $file] " "] \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {![llength $w]} continue
+        set h [string tolower [lindex $w 0]]
+        if {$h eq ".subckt"} {
+            set cur [string tolower [lindex $w 1]]
+            set pins {}
+            foreach p [lrange $w 2 end] { if {[string match *=* $p]} break; lappend pins [string tolower $p] }
+            dict set subs $cur [dict create pins $pins lines {}]
+            lappend order $cur
+            continue
+        }
+        if {$h eq ".ends"} { set cur ""; continue }
+        if {$cur ne "" && [string match {[xm]*} $h]} { dict with subs $cur { lappend lines $line } }
+    }
+    if {$top eq ""} { set top [lindex $order 0] }
+    set top [string tolower $top]
+    if {![dict exists $subs $top]} { error "no .subckt $top in $file" }
+    set out {}
+    flow::flat_walk $subs $top {} [dict create] out
+    return $out
+}
+proc flow::flat_walk {subs cell path map outvar} {
+    upvar $outvar out
+    # A local net's flat name: a pin maps to the parent's net, any other
+    # net takes the instance path.
+    set netof {{path map n} {
+        set n [string tolower $n]
+        if {[dict exists $map $n]} { return [dict get $map $n] }
+        if {![llength $path]} { return $n }
+        return "[join $path .].$n"
+    }}
+    foreach line [dict get $subs $cell lines] {
+        set w [regexp -all -inline {\S+} $line]
+        set nets {}; set params [dict create]
+        foreach t [lrange $w 1 end] {
+            if {[regexp {^([^=]+)=(.*)$} $t -> k v]} { dict set params [string tolower $k] $v } else { lappend nets $t }
+        }
+        set model [string tolower [lindex $nets end]]
+        set nets [lrange $nets 0 end-1]
+        set iname [lindex $w 0]
+        if {[dict exists $subs $model]} {
+            set pins [dict get $subs $model pins]
+            if {[llength $pins] != [llength $nets]} { error "instance $iname of $model: [llength $nets] nets for [llength $pins] pins" }
+            set sub [dict create]
+            foreach p $pins n $nets { dict set sub $p [apply $netof $path $map $n] }
+            flow::flat_walk $subs $model [concat $path [list [string tolower $iname]]] $sub out
+            continue
+        }
+        if {[llength $nets] != 4 || ![dict exists $params w] || ![dict exists $params l]} continue
+        lassign [lmap n $nets { apply $netof $path $map $n }] d g s b
+        set m 1
+        foreach k {mult m} { if {[dict exists $params $k]} { set m [expr {$m * int(round([flow::spice_number [dict get $params $k]]))}] } }
+        set leaf [string range $iname 1 end]
+        set dev [join [concat [lmap p $path { string range $p 0 end }] [list $leaf]] _]
+        lappend out [dict create name [join [concat $path [list $iname]] .] dev $dev model [string tolower $model] \
+            d $d g $g s $s b $b w [flow::length_um [dict get $params w]] l [flow::length_um [dict get $params l]] m $m line $line]
+    }
 }

@@ -17,7 +17,8 @@ namespace eval lvs {}
 
 # Extract the layout netlist; returns its path.
 proc lvs::extract {dir lay block} {
-    file copy -force [file join $lay $block.mag] [file join $dir $block.mag]
+    # Subcells too: every .mag the layout step wrote (a hierarchical cell).
+    foreach m [glob -nocomplain -directory $lay *.mag] { file copy -force $m [file join $dir [file tail $m]] }
     set out ${block}_layout.spice
     file delete -force [file join $dir $out] [file join $dir $block.ext]
     # The kit's extraction style for LVS (devices as the LVS netlist has them).

@@ -27,7 +27,8 @@ proc pex::corners {kit} {
 
 # Extract one corner; returns the netlist path.
 proc pex::extract {dir lay block style} {
-    file copy -force [file join $lay $block.mag] [file join $dir $block.mag]
+    # Subcells too: every .mag the layout step wrote (a hierarchical cell).
+    foreach m [glob -nocomplain -directory $lay *.mag] { file copy -force $m [file join $dir [file tail $m]] }
     set flat ${block}_flat
     foreach f [glob -nocomplain -directory $dir $flat.* $block.spice] { file delete -force $f }
     set vars ""
@@ -47,6 +48,9 @@ proc pex::extract {dir lay block style} {
         extresist tolerance 10
         extresist all
         ext2spice extresist on
+        # Every finger and unit its own device, as drawn: merged into one
+        # device of the summed W, it would take another bin of the models.
+        ext2spice merge none
         ext2spice format ngspice
         ext2spice scale off
         ext2spice hierarchy off
@@ -144,42 +148,120 @@ proc pex::fix_substrate_caps {file cfile} {
     return $removed
 }
 
-# A device as pex::align compares it: model, W, L, gate net and the
-# drain/source nets, with extresist's ".tN"/".nN" sub-node suffixes stripped.
-proc pex::key {device} {
+# A net as pexcheck compares it: extresist's ".tN"/".nN" sub-node
+# suffixes stripped; a net inside a subcell (the flattened extraction's
+# <instance>.<net>, the flattened schematic's the same) by its local name
+# after "~", so the layout's instance names need not be the schematic's.
+proc pex::netkey {node} {
+    set n [pex::net $node]
+    if {[string first . $n] >= 0} { return "~[lindex [split $n .] end]" }
+    return $n
+}
+# A device as pex::align groups it: model, L, gate net and the drain/source
+# nets (fingers and parallel units of one schematic device share a key);
+# map renames a layout instance (the first part of an inner net's name) to
+# the schematic's.
+proc pex::key {device {map {}}} {
+    set rename {{map node} {
+        set n [pex::net $node]
+        set parts [split $n .]
+        if {[llength $parts] > 1 && [dict exists $map [lindex $parts 0]]} {
+            set n [join [lreplace $parts 0 0 [dict get $map [lindex $parts 0]]] .]
+        }
+        return $n
+    }}
     dict with device {
-        list $model $w $l [pex::net $g] [lsort [list [pex::net $d] [pex::net $s]]]
+        list [string tolower $model] $l [apply $rename $map $g] \
+            [lsort [list [apply $rename $map $d] [apply $rename $map $s]]]
     }
 }
-
-# Give each extracted device its schematic name and put the devices in the
-# schematic's order. The layout labels every net (pins and xn, xp, tail), so
-# a device is known by model, W, L, gate net and drain/source nets; each
-# must match exactly one schematic device. Same order and names mean the
-# mismatch Monte Carlo draws the same deviation for the same device in the
-# schematic and the extracted netlist (ngspice draws in instance order).
-proc pex::align {file lvs} {
-    set sch [flow::devices $lvs]
-    set ext [flow::devices $file]
-    if {[llength $sch] != [llength $ext]} { error "pex: [llength $ext] devices extracted, [llength $sch] in the schematic" }
-    set keys [lmap e $ext { pex::key $e }]
-    set lines {}
-    foreach sd $sch {
-        set hits [lsearch -all -exact $keys [pex::key $sd]]
-        if {[llength $hits] != 1} { error "pex: schematic device [dict get $sd name] [pex::key $sd] matches [llength $hits] extracted devices" }
-        set e [lindex $ext [lindex $hits 0]]
-        lappend lines [regsub {^\S+} [dict get $e line] X[dict get $sd dev]]
+# The layout's instance names against the schematic's: each instance of the
+# flattened extraction (the first part of its inner nets' names) is the
+# schematic instance under whose name most of its devices find their key.
+proc pex::instance_map {sch ext} {
+    set keys [lmap d $sch { pex::key $d }]
+    set prefix {{devs} {
+        set out {}
+        foreach d $devs {
+            foreach t {d g s} {
+                set parts [split [pex::net [dict get $d $t]] .]
+                if {[llength $parts] > 1} { lappend out [lindex $parts 0] }
+            }
+        }
+        lsort -unique $out
+    }}
+    set map [dict create]
+    foreach p [apply $prefix $ext] {
+        set best ""; set score 0
+        foreach q [apply $prefix $sch] {
+            set n 0
+            foreach e $ext { if {[pex::key $e [dict create $p $q]] in $keys} { incr n } }
+            if {$n > $score} { set best $q; set score $n }
+        }
+        if {$best ne ""} { dict set map $p $best }
     }
-    # Drop the extracted device lines (and their continuations) and put the
-    # renamed ones, in schematic order, right after the .subckt line.
+    return $map
+}
+
+# Give each extracted transistor its schematic name and put them in the
+# schematic's order. The layout labels every net, so a device is known by
+# model, L, gate net and drain/source nets; the extracted devices of one
+# key must add up to the schematic's W times m of that key, each with the
+# schematic's W (a unit or finger of another width simulates differently:
+# the models are binned by W). A device drawn as fingers or units gives
+# several: X<name>_1, _2, ...; one drawn whole keeps X<name>. Same order
+# and names mean the mismatch Monte Carlo draws the same deviation for the
+# same device in the schematic and a layout that draws it whole (ngspice
+# draws in instance order). Other devices (resistors, capacitors) stay as
+# extracted.
+proc pex::align {file lvs} {
+    set sch [flow::flat_devices $lvs]
+    set ext [flow::devices $file]
+    set map [pex::instance_map $sch $ext]
+    set groups [dict create]; set want [dict create]; set unit [dict create]
+    foreach sd $sch {
+        set k [pex::key $sd]
+        dict lappend groups $k $sd
+        dict set want $k [expr {[pex::dget $want $k] + [dict get $sd w]*[dict get $sd m]}]
+        dict lappend unit $k [dict get $sd w]
+    }
+    set have [dict create]
+    foreach e $ext {
+        set k [pex::key $e $map]
+        if {![dict exists $groups $k]} { error "pex: extracted device [dict get $e name] $k matches no schematic device (instances $map)" }
+        if {[dict get $e w] ni [dict get $unit $k]} {
+            error "pex: extracted device [dict get $e name] $k has W [dict get $e w] um, the schematic's units [lsort -unique [dict get $unit $k]] um"
+        }
+        dict lappend have $k $e
+    }
+    set lines {}
+    dict for {k sds} $groups {
+        set es [expr {[dict exists $have $k] ? [dict get $have $k] : {}}]
+        set wsum 0.0
+        foreach e $es { set wsum [expr {$wsum + [dict get $e w]}] }
+        if {abs($wsum - [dict get $want $k]) > 1e-6} {
+            error "pex: schematic device(s) [lmap d $sds { dict get $d name }] $k: W x m [dict get $want $k] um, extracted [llength $es] device(s) of W [format %g $wsum] um"
+        }
+        set base [dict get [lindex $sds 0] dev]
+        if {[llength $es] == 1 && [llength $sds] == 1 && [dict get [lindex $sds 0] m] == 1} {
+            lappend lines [regsub {^\S+} [dict get [lindex $es 0] line] X$base]
+            continue
+        }
+        set i 0
+        foreach e $es { lappend lines [regsub {^\S+} [dict get $e line] X${base}_[incr i]] }
+    }
+    # Drop the extracted transistor lines (and their continuations) and put
+    # the renamed ones, in schematic order, right after the .subckt line.
+    set mos [lmap e $ext { dict get $e name }]
     set text [regsub -all {\n\+} [flow::slurp $file] " "]
     set kept {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^X} $line]} continue
+        if {[regexp -nocase {^(X\S+)} $line -> n] && $n in $mos} continue
         lappend kept $line
         if {[regexp -nocase {^\.subckt } $line]} { lappend kept {*}$lines }
     }
     flow::spit $file [join $kept \n]
+    return $map
 }
 
 # Magic numbers and orders the parasitic elements differently from run to
@@ -233,7 +315,7 @@ flow::main {
         if {[dict get $n r] == 0 || [dict get $n c] == 0} { lappend bad "$rc: no parasitic R or C" }
         set fixed [pex::fix_substrate_caps $f [file join $dir ${block}_c.spice]]
         dict set res ${rc}_double_counted_fF [format %.3f [expr {$fixed*1e15}]]
-        if {[file exists $sch]} { pex::align $f $sch }
+        if {[file exists $sch]} { dict set res ${rc}_instances [pex::align $f $sch] }
         pex::canonical $f
         pex::canonical [file join $dir ${block}_c.spice]
         flow::spit $f "* extraction style $style (disar-rc flow/pex.tcl)\n[flow::slurp $f]"

@@ -22,12 +22,13 @@ source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] pex.tcl]
 namespace eval pexcheck {}
 
-# Total capacitance (F) of each net (sub-nodes of extresist folded in).
+# Total capacitance (F) of each net (sub-nodes of extresist folded in; a
+# subcell's inner nets by local name, pex::netkey).
 proc pexcheck::net_caps {file} {
     set tot [dict create]
     foreach c [pex::caps $file] {
         lassign $c n a b v
-        foreach x [lsort -unique [list [pex::net $a] [pex::net $b]]] {
+        foreach x [lsort -unique [list [pex::netkey $a] [pex::netkey $b]]] {
             dict set tot $x [expr {[pex::dget $tot $x] + $v}]
         }
     }
@@ -35,19 +36,23 @@ proc pexcheck::net_caps {file} {
 }
 
 # Capacitance the devices alone put on each net: a junction (bottom area
-# W x diff_len) per drain or source, the oxide capacitance W*L per gate.
+# W x diff_len) per drain or source, the oxide capacitance W*L per gate,
+# times m; nets of the flattened schematic as pex::netkey names them.
 proc pexcheck::device_caps {lvs} {
     set cox [expr {3.9*8.854e-12/[kit::get tox]}]
     set dl [expr {[kit::get diff_len_um]*1e-6}]
     set out [dict create]
-    foreach device [flow::devices $lvs] {
+    foreach device [flow::flat_devices $lvs] {
         dict with device {
             set type [expr {[string match -nocase *pfet* $model] || [string match -nocase *pmos* $model] ? "p" : "n"}]
             set cj [kit::get cj_$type]
+            set wm [expr {$w*$m*1e-6}]
             foreach t [list $d $s] {
-                dict set out [string tolower $t] [expr {[pex::dget $out [string tolower $t]] + $cj*$w*1e-6*$dl}]
+                set t [pex::netkey $t]
+                dict set out $t [expr {[pex::dget $out $t] + $cj*$wm*$dl}]
             }
-            dict set out [string tolower $g] [expr {[pex::dget $out [string tolower $g]] + $cox*$w*1e-6*$l*1e-6}]
+            set g [pex::netkey $g]
+            dict set out $g [expr {[pex::dget $out $g] + $cox*$wm*$l*1e-6}]
         }
     }
     return $out

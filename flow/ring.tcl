@@ -21,9 +21,10 @@
 #      is open.
 # Connectivity is tile adjacency, so a gap of one grid step still joins the
 # inside to the outside. Writes build/<kit>/<block>/ring/results.tcl:
-#   gates N, gates_expected (transistors of the schematic's LVS netlist, when
-#   it is there), open_gates K -- or `fail` when the check could not run,
-#   found no gate, or found another count than the schematic's.
+#   gates N, gates_expected (transistors Magic extracts from the same flat
+#   layout), gates_schematic (the schematic's, m counted), open_gates K --
+#   or `fail` when the check could not run, found no gate, or found another
+#   count than the extraction's.
 
 source [file join [file dirname [info script]] lib.tcl]
 
@@ -32,12 +33,13 @@ flow::main {
     set block [flow::opt block]
     set lay [flow::dir layout]
     set dir [flow::dir ring]
-    foreach f [list results.tcl ${block}_flat.mag ${block}_ringfill.mag] { file delete -force [file join $dir $f] }
+    foreach f [list results.tcl ${block}_flat.mag ${block}_ringfill.mag ${block}_ringdev.spice] { file delete -force [file join $dir $f] }
     if {![file exists [file join $lay $block.mag]]} {
         flow::write_results [file join $dir results.tcl] [dict create gates fail open_gates fail]
         error "ring: no $lay/$block.mag (run the layout step)"
     }
-    file copy -force [file join $lay $block.mag] [file join $dir $block.mag]
+    # Subcells too: every .mag the layout step wrote (a hierarchical cell).
+    foreach m [glob -nocomplain -directory $lay *.mag] { file copy -force $m [file join $dir [file tail $m]] }
     set schf [file join [flow::opt build] [flow::opt kit] $block netlist ${block}_lvs.spice]
     flow::inputs [list [file join $lay $block.mag] $schf] [list [file join $lay results.tcl]]
 
@@ -62,6 +64,14 @@ flow::main {
         select top cell
         set bbox [box values]
         save ${block}_flat
+        # The transistors of the same flat layout as Magic extracts them:
+        # the count the gates found below must equal (a layout may draw a
+        # schematic device as several fingers, so the schematic's count is
+        # no reference; LVS holds the extraction to the schematic).
+        extract all
+        ext2spice lvs
+        ext2spice hierarchy off
+        ext2spice -o ${block}_ringdev.spice
 
         # Canonical names of the tap types (with their contacts) and gates.
         set tapc {}
@@ -193,13 +203,16 @@ flow::main {
     set res [dict create gates $gates open_gates $open tap_rects $taps]
     set sch [file join [flow::opt build] [flow::opt kit] $block netlist ${block}_lvs.spice]
     if {[file exists $sch]} {
-        # Transistors as flow::devices reads them (X lines, or CDL M lines).
-        set want [llength [flow::devices $sch]]
-        dict set res gates_expected $want
-        if {$gates != $want} {
-            puts "ring: found $gates gates, the schematic has $want transistors"
-            dict set res open_gates fail
-        }
+        # Transistors as flow::devices reads them (X lines, or CDL M lines),
+        # each counted m times: printed beside, not judged (fingers).
+        dict set res gates_schematic [flow::transistor_count $sch]
+    }
+    set ext [file join $dir ${block}_ringdev.spice]
+    set want [expr {[file exists $ext] ? [llength [flow::devices $ext]] : 0}]
+    dict set res gates_expected $want
+    if {$gates != $want} {
+        puts "ring: found $gates gates, Magic extracts $want transistors from the same layout"
+        dict set res open_gates fail
     }
     if {$gates == 0} { dict set res open_gates fail }
     flow::write_results [file join $dir results.tcl] $res

@@ -39,6 +39,11 @@ proc hand::cmp::subckts {file} {
         foreach t [lrange $w 1 end] {
             if {[regexp {^([^=]+)=(.*)$} $t -> k v]} { dict set params [string tolower $k] [string trim $v '] } else { lappend nets $t }
         }
+        # A fixed-width device names its width in the model (SKY130's
+        # res_xhigh_po_0p69: 0.69 um), the netlist then gives no W.
+        if {![dict exists $params w] && [regexp {_(\d+)p(\d+)$} [lindex $nets end] -> wi wf]} {
+            dict set params w $wi.$wf
+        }
         dict lappend out $cur [list [lindex $w 0] [lindex $nets end] [lrange $nets 0 end-1] $params]
     }
     return $out

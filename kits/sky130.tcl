@@ -43,6 +43,7 @@ variable facts [dict create \
 proc required_files {} {
     variable tech
     list [dict get $kit::facts spiceinit] [file join $tech combined continuous models_fet.spice] \
+        [file join $tech combined rescap sky130_fd_pr__model__res.model.spice] \
         [dict get $kit::facts magicrc] [dict get $kit::facts netgen_setup] \
         [dict get $kit::facts klayout_drc] [dict get $kit::facts xschemrc]
 }
@@ -67,6 +68,10 @@ proc model_lines {fet res cap {mismatch 0}} {
                    models_global models_fet models_resistors models_capacitors models_diodes] {
         lappend lines ".include [file join $d $f.spice]"
     }
+    # The fixed-width poly resistors (res_xhigh_po_0p35 ...), the names
+    # Magic extracts a drawn xhrpoly resistor under: thin wrappers of
+    # res_xhigh_po at the kit's widths, so both netlists simulate alike.
+    lappend lines ".include [file join $tech combined rescap sky130_fd_pr__model__res.model.spice]"
     return [join $lines \n]
 }
 

@@ -52,6 +52,37 @@ spec::row sample_power       {*}$blk -block sampler -figure power -bench power -
     -note "sampling switches and their bootstrap"
 unset blk
 
+# ---- The comparator (issue 8): figures milestone one did not set ----
+# Derived for the comparator (benches/comparator/), both kits, on the
+# schematic and on the extraction; the milestone's budgets above (noise,
+# offset before and after trim, decision time, power) gate it too.
+set cmp {-kits {sky130 sg13g2} -block comparator -views {sch pex} -source {issue 8}}
+spec::row cmp_sense       {*}$cmp -figure sense -bench decide -corners pvt -min 0.9 -unit VDD \
+    -note "(dout-doutb)*sign(inp-inn)/VDD at +-0.5 LSB at the end of evaluation and at the end of the following reset (held for the SAR logic), worse of both polarities"
+spec::row cmp_recovery    {*}$cmp -figure recovery -bench recovery -corners pvt -min 0.9 -unit VDD \
+    -note "sense of a decision at 0.5 LSB right after a full-scale input of the other sign, the small input landing 0.7 ns before the rising edge, worse of both signs"
+spec::row cmp_kickback    {*}$cmp -figure kick -bench kick -corners pvt -max 0.1 -unit LSB \
+    -note "differential disturbance on inputs driven through the C-DAC's top-plate capacitance, within each decision cycle: a fifth of the 0.5 LSB the trimmed offset may leave"
+spec::row cmp_trim_step_min {*}$cmp -figure trim_step_min -bench trim -corners pvt -min 0.5 -unit ratio \
+    -note "smallest trip-point step between adjacent trim codes -15..15 over the nominal 1 LSB (a step <= 0, non-monotonic, fails)"
+spec::row cmp_trim_step_max {*}$cmp -figure trim_step_max -bench trim -corners pvt -max 1.5 -unit ratio \
+    -note "largest trip-point step between adjacent trim codes -15..15 over the nominal 1 LSB"
+spec::row cmp_trim_cover  {*}$cmp -figure trim_cover -bench trim -corners mc -min 1 -unit ratio \
+    -note "the trim's reach (the smaller of trip(+15)-trip(0) and trip(0)-trip(-15), Monte Carlo sample 0) over three sigma of the 30 offsets before trim"
+unset cmp
+
+# Sign-off gates of the comparator's layout (issue 8), as for the latch.
+set gate {-kits {sky130 sg13g2} -block comparator -corners none -views layout -source {issue 8}}
+spec::row cmp_drc_magic   {*}$gate -figure magic_errors   -bench drc  -max 0 -unit count -note "Magic drc(full) errors"
+spec::row cmp_drc_klayout {*}$gate -figure klayout_errors -bench drc  -max 0 -unit count -note "KLayout errors on the kit's full deck (SKY130 sky130A_mr.drc feol beol offgrid; SG13G2 run_drc.py main and extra rules)"
+spec::row cmp_lvs         {*}$gate -figure mismatches     -bench lvs  -max 0 -unit count -note "netgen: not a unique match, pin, net, device or property differences"
+spec::row cmp_pex_match   {*}$gate -figure cap_match -bench pexcheck -max 0.05 -unit ratio \
+    -note "worst |C(R+C netlist) - C(C-only extraction)| / C over the signal nets and RC corners"
+spec::row cmp_pex_floor   {*}$gate -figure cap_floor -bench pexcheck -min 0.05 -unit ratio \
+    -note "signal-net wiring capacitance of the R+C netlist over the devices' own (hand-computed junction and gate), worst RC corner; 0 if a net has none"
+spec::row cmp_ring        {*}$gate -figure open_gates     -bench ring -max 0 -unit count -note "gates not enclosed by a closed tap ring"
+unset gate
+
 # ---- The comparator latch (issues 2 and 5): derived for the latch, not the brief ----
 set latch {-kits {sky130 sg13g2} -block latch -source {issues 2, 5}}
 spec::row latch_tdec   {*}$latch -figure tdec   -bench decide -corners pvt -max 1.5e-9 -unit ns \

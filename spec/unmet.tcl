@@ -6,8 +6,10 @@ foreach kit {sky130 sg13g2} {
     foreach row {adc_rate adc_missing adc_dnl adc_sndr adc_offset adc_kickback adc_power} {
         spec::unmet $row $kit "the ADC is not built yet: its behavioural view runs (make BLOCK=adc beh), the transistor blocks follow"
     }
-    foreach row {cmp_noise cmp_offset_sigma cmp_offset_trimmed cmp_tdec cmp_power} {
-        spec::unmet $row $kit "the comparator (preamplifier, latch, trim) is the next block (issue 8)"
+    foreach row {cmp_noise cmp_offset_sigma cmp_offset_trimmed cmp_tdec cmp_power
+                 cmp_sense cmp_recovery cmp_kickback cmp_trim_step_min cmp_trim_step_max cmp_trim_cover
+                 cmp_drc_magic cmp_drc_klayout cmp_lvs cmp_pex_match cmp_pex_floor cmp_ring} {
+        spec::unmet $row $kit "the comparator is met on the schematic (issue 8); its layout and extraction (pex view) are not done yet"
     }
     foreach row {dac_settle dac_power rdac_power logic_power pch_residual sample_hd sample_power} {
         spec::unmet $row $kit "block budget from milestone one; its block is not built yet"

@@ -1,8 +1,9 @@
 # tests/run.tcl -- make test: every test of tests/test_*.tcl, spread over
 # the machine's cores, one run folder a test under build/test/.
 #   tclsh tests/run.tcl [-jobs N] [-only glob] [-root folder]
-# The reference flow (the whole flow of the default block and kit) runs
-# first as job "main"; tests marked -needs main start once it has ended.
+# The reference flows run first: job "main" (the latch's whole flow) and
+# job "cmp" (the comparator's, short form); a test marked -needs main (or
+# cmp, or both) starts once they have ended.
 # The last line is "N passed, N failed".
 
 set top [file normalize [file join [file dirname [info script]] ..]]
@@ -25,23 +26,26 @@ foreach f [lsort [glob -directory [file join $top tests] test_*.tcl]] {
     }
 }
 
-# The reference flow: the same make targets a designer runs.
-proc main_job {} {
-    global top mainbuild
-    file delete -force $mainbuild
-    file mkdir $mainbuild
+# The reference flows: the same make targets a designer runs, into one
+# run folder (each block its own subfolder). main: the latch, whole flow.
+# cmp: the comparator, whole flow in its short form (the benches' short
+# form, a 4-run Monte Carlo on each view; make signoff runs the full one).
+set refs [dict create \
+    main {latch {} "reference flow (make signoff, latch, both kits)"} \
+    cmp  {comparator {FORM=short MCRUNS=4} "reference flow (comparator, short form, both kits)"}]
+proc ref_job {ref} {
+    global top mainbuild refs
+    lassign [dict get $refs $ref] block vars
     # Both kits, one after the other (each spreads its ngspice runs over 2).
     set cmd {}
     foreach kit [kits] {
-        lappend cmd "make -C '$top' --no-print-directory BUILD='$mainbuild' KIT=$kit JOBS=2 signoff"
+        lappend cmd "make -C '$top' --no-print-directory BUILD='$mainbuild' KIT=$kit BLOCK=$block JOBS=2 $vars signoff"
     }
-    list $mainbuild flow.log sh -c [join $cmd " && "]
+    list $mainbuild $ref.log sh -c [join $cmd " && "]
 }
-
 set running [dict create]
 set results [dict create]
-set maindone 0
-set mainok 0
+set refdone [dict create]
 proc start {name cmdspec} {
     global running
     lassign $cmdspec dir log
@@ -50,13 +54,13 @@ proc start {name cmdspec} {
     flow::spawn $dir $log [lrange $cmdspec 2 end] [list reap $name [file join $dir $log]]
 }
 proc reap {name logf ok} {
-    global running results maindone mainok
+    global running results refdone refs
     set secs [expr {[clock seconds] - [dict get $running $name]}]
     dict unset running $name
     set log [expr {[file exists $logf] ? [string trimright [flow::slurp $logf]] : ""}]
-    if {$name eq "main"} {
-        set maindone 1; set mainok $ok
-        puts [format "%-5s %-34s %4ds  %s" [expr {$ok ? "ok" : "FAIL"}] "reference flow (make signoff, both kits)" $secs $logf]
+    if {[dict exists $refs $name]} {
+        dict set refdone $name $ok
+        puts [format "%-5s %-34s %4ds  %s" [expr {$ok ? "ok" : "FAIL"}] [lindex [dict get $refs $name] 2] $secs $logf]
         if {!$ok} { puts [string range $log end-2000 end] }
     } else {
         set last [lindex [split $log \n] end]
@@ -68,19 +72,33 @@ proc reap {name logf ok} {
     incr ::tick
 }
 
-set needmain [expr {[llength [lsearch -all -index 1 $queue main]] > 0}]
-if {$needmain} { start main [main_job] }
+# The reference flows the selected tests need start first, in one
+# emptied run folder.
+set needed {}
+foreach item $queue { foreach r [lindex $item 1] { if {$r ni $needed} { lappend needed $r } } }
+if {[llength $needed]} {
+    file delete -force $mainbuild
+    file mkdir $mainbuild
+    foreach r $needed {
+        if {![dict exists $refs $r]} { error "a test needs an unknown reference flow $r" }
+        start $r [ref_job $r]
+    }
+}
 while {[llength $queue] || [dict size $running]} {
     set progressed 1
     while {$progressed && [dict size $running] < $opt(-jobs)} {
         set progressed 0
         foreach item $queue {
             lassign $item name needs f
-            if {$needs eq "main" && !$maindone} continue
+            set waiting 0; set broken 0
+            foreach r $needs {
+                if {![dict exists $refdone $r]} { set waiting 1 } elseif {![dict get $refdone $r]} { set broken 1 }
+            }
+            if {$waiting} continue
             set queue [lsearch -all -inline -not -exact $queue $item]
-            if {$needs eq "main" && !$mainok} {
+            if {$broken} {
                 dict set results $name fail
-                puts [format "%-5s %-34s %4ds  %s" FAIL $name 0 "the reference flow failed"]
+                puts [format "%-5s %-34s %4ds  %s" FAIL $name 0 "a reference flow it needs failed"]
             } else {
                 # Each test starts from an empty run folder (a second run
                 # of make test must not see the first one's files).
@@ -96,6 +114,6 @@ while {[llength $queue] || [dict size $running]} {
 
 set passed 0; set failed 0
 dict for {n r} $results { if {$r eq "pass"} { incr passed } else { incr failed } }
-if {$needmain && !$mainok} { incr failed }
+dict for {r ok} $refdone { if {!$ok} { incr failed } }
 puts "$passed passed, $failed failed"
 exit [expr {$failed ? 1 : 0}]

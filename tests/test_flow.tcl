@@ -2,7 +2,7 @@
 # extracted, all corners, MC), the brief's ADC rows on the unmet list, seeds
 # repeatable, and the committed datasheets made from these very figures.
 
-test flow_spec_check -needs main {
+test flow_spec_check -needs {main cmp} {
     set rc [catch {exec tclsh [file join $t::top flow check.tcl] -build $::mainbuild} out]
     puts $out
     expect {$rc == 0} "the spec check to pass:\n$out"
@@ -57,4 +57,26 @@ test run_folder_emptied {
     flow::spit [file join $root run_folder_probe left_over.txt] "from an earlier run\n"
     set rc [catch {exec tclsh [file join $t::top tests run.tcl] -only run_folder_probe -jobs 1 -root $root} out]
     expect {$rc == 0 && [regexp {(?n)^1 passed, 0 failed$} $out]} "the probe ran in an emptied folder:\n$out"
+}
+
+# Every committed datasheet names the design sources its figures were made
+# from (schematics, layout scripts, the block's bench, kit adapter, corner
+# table) with their md5: a datasheet made from other sources than the
+# files as they are is refused (re-run make datasheet).
+foreach block {latch comparator} {
+    foreach kit [kits] {
+        test datasheet_sources_current_${block}_$kit [string map [list @KIT@ $kit @BLOCK@ $block] {
+            set md [flow::slurp [file join $t::top reports @BLOCK@-@KIT@.md]]
+            set src [regexp -all -inline -line {^<!-- source (\S+) ([0-9a-f]{32}) -->$} $md]
+            set rels {}
+            foreach {- rel sum} $src {
+                lappend rels $rel
+                expect {[flow::md5 [file join $t::top $rel]] eq $sum} "reports/@BLOCK@-@KIT@.md made from another $rel than the one committed: re-run make datasheet KIT=@KIT@ BLOCK=@BLOCK@"
+            }
+            foreach want [list xschem/@KIT@/@BLOCK@.sch layout/@KIT@/@BLOCK@.tcl kits/@KIT@.tcl spec/corners.tcl] {
+                expect {$want in $rels} "the datasheet names its source $want (has: $rels)"
+            }
+            expect {[llength [lsearch -all $rels benches/@BLOCK@/*]] > 0} "the datasheet names its bench files"
+        }]
+    }
 }

@@ -9,6 +9,9 @@
 # sweep (every code's trip point, trip.cir). The Monte Carlo (mode ramp, gating): per sample the
 # offset by a staircase and the foreground trim search; mode bisect: the
 # offset by bisection (the cross-check). Input levels and offsets in LSB.
+# Every deck solves with KLU (.options klu): the same figures as the
+# default solver on the schematic, 2.4 times faster on the R+C extraction
+# (the short trim sweep at tt: 162 s -> 67 s).
 
 namespace eval bench {
     variable here [file dirname [file normalize [info script]]]
@@ -341,6 +344,7 @@ proc bench::mc_extra {logs mode runs} {
     set ss 0.0; foreach v $offs { set ss [expr {$ss + ($v-$m)**2}] }
     set sigma [expr {$n > 1 ? sqrt($ss/($n-1)) : 0.0}]
     set codelist [lmap s [lsort -integer [dict keys $codes]] { dict get $codes $s }]
-    dict create offset_trimmed $worst trim_codes_used $codelist trim_reach_mc $reach \
+    set reslist [lmap s [lsort -integer [dict keys $res]] { dict get $res $s }]
+    dict create offset_trimmed $worst trim_codes_used $codelist trim_residuals $reslist trim_reach_mc $reach \
         trim_cover [expr {[isnum $reach] && $sigma > 0 ? $reach/(3*$sigma) : "fail"}]
 }

@@ -20,7 +20,7 @@
 * steps' own capacitive division falls outside those windows.
 @MODELS@
 .include @DUT@
-.options num_threads=1 noopiter
+.options num_threads=1 noopiter klu
 .temp @TEMP@
 .param vdd=@VDD@ vcm=@VCM@ vid=@VIDV@ tclk=@TCLK@ trf=@TRF@
 Vdd vdd 0 {vdd}

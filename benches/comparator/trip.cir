@@ -7,7 +7,7 @@
 * @TREADB@ s before the end of its evaluation.
 @MODELS@
 .include @DUT@
-.options num_threads=1 noopiter
+.options num_threads=1 noopiter klu
 .temp @TEMP@
 Vdd vdd 0 @VDD@
 Vss vss 0 0

@@ -1,8 +1,8 @@
-# The comparator (issue 8), schematic view, both kits: every PVT row met at
-# the three corners with the benches' short form (trim codes -4..4), a short
-# fixed-seed Monte Carlo (4 samples: the trim search's residual on each, the
-# offsets inside the trim's reach; sigma and the cover over three sigma
-# are judged on make mc30's 30 runs), the planted faults (an input device halved, a memory
+# The comparator (issue 8), both kits: every PVT row met at the three
+# corners on the schematic and the extraction with the benches' short form
+# (trim codes -4..4, the reference flow "cmp"), a short fixed-seed Monte
+# Carlo (4 samples a view: the trim search's residual on each, the offsets
+# inside the trim's reach), the planted faults (an input device halved, a memory
 # switch removed, two trim bits swapped), the gate edges of the figures the
 # bench derives, and the independent checks (offset by ramp against
 # bisection, noise from .noise against the hand formula from gm, decision
@@ -69,21 +69,21 @@ proc cmp_tcl {script args} { exec tclsh [file join $t::top flow $script] {*}$arg
 foreach kit [kits] {
     set K [list @KIT@ $kit]
 
-    # Every PVT row on the schematic at the three corners (short form);
-    # the independent checks read the same runs.
-    test comparator_pvt_$kit [string map $K {
-        cmp_tcl netlist.tcl -kit @KIT@ -block comparator -build $::rundir
-        cmp_tcl sim.tcl -kit @KIT@ -block comparator -build $::rundir -view sch -jobs 1 -form short
-        cmp_use @KIT@ $::rundir
+    # Every PVT row on both views at the three corners (the reference
+    # flow's short form); the independent checks read the same runs.
+    test comparator_pvt_$kit -needs cmp [string map $K {
+        cmp_use @KIT@ $::mainbuild
+        foreach view {sch pex} {
         foreach c [spec::pvt_corners @KIT@] {
-            set r [cmp_results $::rundir @KIT@ sim sch $c]
+            set r [cmp_results $::mainbuild @KIT@ sim $view $c]
+            expect {[dict get $r form] eq "short"} "the reference flow's short form: $r"
             foreach row {cmp_tdec cmp_sense cmp_noise cmp_power cmp_recovery cmp_kickback cmp_trim_step_min cmp_trim_step_max} {
                 set fig [spec::get $row -figure]
-                expect {[spec::judge $row [dict get $r $fig]] eq "pass"} "$row at $c: $fig = [dict get $r $fig]"
+                expect {[spec::judge $row [dict get $r $fig]] eq "pass"} "$row at $view $c: $fig = [dict get $r $fig]"
             }
-            set dir [file join $::rundir @KIT@ comparator sim sch $c]
+            set dir [file join $::mainbuild @KIT@ comparator sim $view $c]
             set rows [bench::wave $dir]
-            expect {[llength $rows] > 100} "$c waveform written"
+            expect {[llength $rows] > 100} "$view $c waveform written"
             set T [bench::c tclk]; set vdd [flow::corner_value $c vdd]; set vh [expr {$vdd/2}]
             # Decision time: clock 50 % to the later of dout and doutb through
             # 50 %, read from the waveform, against meas (periods 2 and 4).
@@ -92,45 +92,50 @@ foreach kit [kits] {
                 set ta [cross $rows [expr {$t0}] $vh [expr {$sgn eq "p" ? "rise" : "fall"}] 2]
                 set tb [cross $rows [expr {$t0}] $vh [expr {$sgn eq "p" ? "fall" : "rise"}] 3]
                 set tw [expr {max($ta,$tb) - $t0}]
-                expect {abs([dict get $r tdec_$sgn] - $tw) <= max(2e-12, 0.005*$tw)} "$c tdec_$sgn [dict get $r tdec_$sgn] vs waveform $tw"
+                expect {abs([dict get $r tdec_$sgn] - $tw) <= max(2e-12, 0.005*$tw)} "$view $c tdec_$sgn [dict get $r tdec_$sgn] vs waveform $tw"
             }
-            expect {abs([dict get $r tdec] - max([dict get $r tdec_p],[dict get $r tdec_n])) < 1e-15} "$c tdec is the worse polarity"
+            expect {abs([dict get $r tdec] - max([dict get $r tdec_p],[dict get $r tdec_n])) < 1e-15} "$view $c tdec is the worse polarity"
             # Energy of period 3 (supply and clock driver): the charge the
             # supply and the clock source delivered, integrated here from the
             # written currents, times VDD, against meas' power integral.
             set q [integ $rows [expr {3.5*$T}] [expr {4.5*$T}] 4]
             set qc [integ $rows [expr {3.5*$T}] [expr {4*$T + [bench::c trf]/2}] 5]
             set e [expr {-$vdd*($q + $qc)}]
-            expect {abs([dict get $r energy_p] - $e) <= 0.01*abs($e)} "$c energy [dict get $r energy_p] vs charge x VDD $e"
+            expect {abs([dict get $r energy_p] - $e) <= 0.01*abs($e)} "$view $c energy [dict get $r energy_p] vs charge x VDD $e"
             set pw [expr {[dict get $r pstatic_p] + [bench::c decisions]*[bench::c fs]*($e - [dict get $r pstatic_p]*$T)}]
-            expect {abs([dict get $r power_p] - $pw) <= 0.01*$pw} "$c power [dict get $r power_p] vs $pw from the charge"
+            expect {abs([dict get $r power_p] - $pw) <= 0.01*$pw} "$view $c power [dict get $r power_p] vs $pw from the charge"
+        }
         }
     }]
 
-    # Offset before trim, the trim search and the trim's reach: a short
-    # fixed-seed Monte Carlo (4 samples); the same samples by bisection.
-    test comparator_mc_$kit [string map $K {
-        cmp_tcl netlist.tcl -kit @KIT@ -block comparator -build $::rundir
-        cmp_tcl mc.tcl -kit @KIT@ -block comparator -build $::rundir -view sch -runs 4 -jobs 1
+    # Offset before trim, the trim search and the trim's reach: the
+    # reference flow's short fixed-seed Monte Carlo (4 samples a view);
+    # the schematic's samples again by bisection, here.
+    test comparator_mc_$kit -needs cmp [string map $K {
+        file mkdir [file join $::rundir @KIT@ comparator]
+        file copy [file join $::mainbuild @KIT@ comparator netlist] [file join $::rundir @KIT@ comparator netlist]
         cmp_tcl mc.tcl -kit @KIT@ -block comparator -build $::rundir -view sch -runs 4 -jobs 1 -mode bisect
         cmp_use @KIT@ $::rundir
-        set r [cmp_results $::rundir @KIT@ mc sch ramp n4]
-        # The residual after the trim search is judged sample by sample, so
-        # four samples are a fair short form of its row; sigma and the trim's
-        # cover over three sigma are not (four draws estimate a sigma to
-        # about +-40 %): their rows are judged on make mc30's 30 runs. Here
-        # every sample's offset must lie inside the trim's reach.
-        expect {[spec::judge cmp_offset_trimmed [dict get $r offset_trimmed]] eq "pass"} "offset after trim: [dict get $r offset_trimmed] ($r)"
-        expect {[dict get $r saturated] == 0} "no sample beyond the ramp: $r"
-        set reach [dict get $r trim_reach_mc]
-        dict for {s x} [flow::read_results [file join $::rundir @KIT@ comparator mc sch ramp n4 samples.tcl]] {
-            expect {abs($x) < $reach} "sample $s offset $x LSB inside the trim's reach $reach LSB"
+        foreach view {sch pex} {
+            set r [cmp_results $::mainbuild @KIT@ mc $view ramp n4]
+            # The residual after the trim search is judged sample by sample,
+            # so four samples are a fair short form of its row; sigma and the
+            # cover over three sigma are estimated to about +-40 % by four
+            # draws (make signoff judges them on 30). Here every sample's
+            # offset must lie inside the trim's reach too.
+            expect {[spec::judge cmp_offset_trimmed [dict get $r offset_trimmed]] eq "pass"} "$view offset after trim: [dict get $r offset_trimmed] ($r)"
+            expect {[dict get $r saturated] == 0} "$view: no sample beyond the ramp: $r"
+            set reach [dict get $r trim_reach_mc]
+            dict for {s x} [flow::read_results [file join $::mainbuild @KIT@ comparator mc $view ramp n4 samples.tcl]] {
+                expect {abs($x) < $reach} "$view sample $s offset $x LSB inside the trim's reach $reach LSB"
+            }
         }
         # Offset by ramp against offset by bisection, sample by sample: the
         # ramp's levels are 2*span/steps apart, so half of that plus 0.1 LSB.
-        set a [flow::read_results [file join $::rundir @KIT@ comparator mc sch ramp n4 samples.tcl]]
+        set a [flow::read_results [file join $::mainbuild @KIT@ comparator mc sch ramp n4 samples.tcl]]
         set b [flow::read_results [file join $::rundir @KIT@ comparator mc sch bisect n4 samples.tcl]]
         set tol [expr {[bench::c ramp_span]/double([bench::c ramp_steps]) + 0.1}]
+        expect {[dict size $a] == 4 && [dict size $b] == 4} "four samples each: $a / $b"
         dict for {s x} $a {
             expect {abs($x - [dict get $b $s]) <= $tol} "sample $s: ramp $x, bisection [dict get $b $s] (within $tol LSB)"
         }
@@ -289,4 +294,51 @@ proc integ {rows ta tb col} {
         set prev [list $t $v]
     }
     return $s
+}
+
+# ---- The comparator's layout (issue 8): gates and planted faults ----
+# The layout gates run in the comparator's reference flow (-needs cmp);
+# the faults plant with the layout's anchors (the patches of
+# tests/cases/ act on anchors, so they serve any block).
+proc cmp_make {build args} { make_ok $build BLOCK=comparator {*}$args }
+foreach kit [kits] {
+    set K [list @KIT@ $kit]
+
+    # Every gate of the schematic's transistors is drawn, found and
+    # enclosed; the extraction's devices carry the schematic's names.
+    test comparator_layout_$kit -needs cmp [string map $K {
+        set r [cmp_results $::mainbuild @KIT@ ring]
+        expect {[dict get $r gates] >= [dict get $r gates_schematic] && [dict get $r open_gates] == 0} "every gate enclosed, one a unit: $r"
+        set l [cmp_results $::mainbuild @KIT@ lvs]
+        expect {[dict get $l mismatches] == 0 && [dict get $l unique] == 1} "LVS clean: $l"
+        set d [cmp_results $::mainbuild @KIT@ drc]
+        expect {[dict get $d magic_errors] == 0 && [dict get $d klayout_errors] == 0} "DRC clean: $d"
+        foreach f [glob [file join $::mainbuild @KIT@ comparator pex * comparator.spice]] {
+            set names [lmap d [flow::devices $f] { dict get $d name }]
+            expect {[llength [lsearch -all -regexp $names {^X[0-9]+$}]] == 0} "every extracted transistor named after the schematic in $f"
+        }
+    }]
+
+    # A net opened in the layout -> LVS fails.
+    test fault_cmp_net_opened_$kit [string map $K {
+        cmp_make $::rundir KIT=@KIT@ PATCH=[file join $t::top tests cases latch_open_net.tcl] lvs
+        set r [cmp_results $::rundir @KIT@ lvs]
+        expect {[spec::judge cmp_lvs [dict get $r mismatches]] eq "miss"} "LVS to fail: $r"
+    }]
+
+    # A metal spacing cut -> both DRC decks fail.
+    test fault_cmp_spacing_cut_$kit [string map $K {
+        cmp_make $::rundir KIT=@KIT@ PATCH=[file join $t::top tests cases latch_spacing_cut.tcl] drc
+        set r [cmp_results $::rundir @KIT@ drc]
+        expect {[spec::judge cmp_drc_magic [dict get $r magic_errors]] eq "miss"} "Magic DRC to fail: $r"
+        expect {[spec::judge cmp_drc_klayout [dict get $r klayout_errors]] eq "miss"} "KLayout DRC to fail: $r"
+    }]
+
+    # The guard ring deleted -> the ring check fails, every gate still found.
+    test fault_cmp_ring_deleted_$kit [string map $K {
+        cmp_make $::rundir KIT=@KIT@ PATCH=[file join $t::top tests cases latch_ring_deleted.tcl] ring
+        set r [cmp_results $::rundir @KIT@ ring]
+        expect {[spec::judge cmp_ring [dict get $r open_gates]] eq "miss"} "ring check to fail: $r"
+        expect {[dict get $r gates] == [dict get $r gates_expected] && [dict get $r gates] > 100} "every gate found: $r"
+    }]
 }
