@@ -91,7 +91,7 @@ flow::main {
             error "drc: no $lay/$f (run the layout step)"
         }
     }
-    flow::inputs [list [file join $lay $block.mag] [file join $lay $block.gds]] [list [file join $lay results.tcl]]
+    flow::inputs [list {*}[glob -nocomplain -directory $lay *.mag] [file join $lay $block.gds]] [list [file join $lay results.tcl]]
     set m [drc::magic $dir $lay $block]
     set k [drc::klayout $dir $lay $block]
     flow::write_results [file join $dir results.tcl] [dict create magic_errors $m klayout_errors $k]

@@ -40,7 +40,9 @@ flow::main {
         if {![file exists $patch]} { error "no patch file $patch" }
     }
     set dir [flow::dir layout]
-    flow::inputs [list $script $patch]
+    # The block's script and every layout script of the kit it may source
+    # (the shared procs of cells.tcl, the latch's).
+    flow::inputs [list {*}[glob -directory [file dirname $script] *.tcl] $patch]
     # Magic loads an existing <block>.mag from its folder instead of making
     # a new cell: clear the outputs of an earlier run first.
     foreach f [list $block.mag $block.gds anchors.tcl results.tcl] { file delete -force [file join $dir $f] }

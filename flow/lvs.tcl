@@ -96,14 +96,17 @@ flow::main {
         }
     }
 
-    flow::inputs [list [file join $lay $block.mag] $sch] [list [file join $lay results.tcl] [file join [flow::dir netlist] results.tcl]]
+    flow::inputs [list {*}[glob -nocomplain -directory $lay *.mag] $sch] [list [file join $lay results.tcl] [file join [flow::dir netlist] results.tcl]]
     # A step that cannot finish leaves `fail`, never a count that passes.
     if {[catch {lvs::extract $dir $lay $block} laysp]} {
         flow::write_results [file join $dir results.tcl] [dict create mismatches fail unique 0]
         error $laysp
     }
+    # The kit's setup, then the adapter's own lines for it (kit::netgen_extra).
+    set setup [file join $dir setup.tcl]
+    flow::spit $setup "source [list [kit::get netgen_setup]]\n[kit::get netgen_extra]\n"
     flow::run $dir netgen.log netgen -batch lvs [list $laysp $block] [list $sch $block] \
-        [kit::get netgen_setup] report.txt -json
+        $setup report.txt -json
     set r [lvs::judge [file join $dir report.txt] [file join $dir report.json] $block]
     dict set r pin_diff [lvs::pin_diff [flow::subckt_pins $laysp $block] [flow::subckt_pins $sch $block]]
     set m [expr {(1 - [dict get $r unique]) + [dict get $r property_errors] + [dict get $r badnets] \

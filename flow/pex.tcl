@@ -148,6 +148,84 @@ proc pex::fix_substrate_caps {file cfile} {
     return $removed
 }
 
+# Magic extracts a poly resistor's body (SG13G2's rppd under its salicide
+# block) as a node of its own that only capacitors touch: the resistor's
+# two terminals carry the device, the body the capacitance of its area. A
+# node with nothing but capacitors leaves the operating point singular, so
+# each such body hands its capacitors to the resistor's two terminals, half
+# to each (the body of a uniform resistor sits on average half way between
+# them). The body's resistor comes from the extraction file's device line
+# (`device rsubckt <model> ... "<substrate>" "<body>" ... "<t1>" ... "<t2>" ...`;
+# Magic's generated names end in "#" there and not in the netlist).
+# Returns the number of bodies moved; a floating node that is no
+# resistor's body is an error.
+proc pex::fix_floating_bodies {file extfile} {
+    set lines [split [flow::slurp $file] \n]
+    set kinds [dict create]
+    set resistors {}
+    foreach line $lines {
+        set w [regexp -all -inline {\S+} $line]
+        if {![llength $w]} continue
+        switch -regexp -- [string index [lindex $w 0] 0] {
+            {[Cc]} { foreach n [lrange $w 1 2] { dict lappend kinds $n C } }
+            {[Rr]} { foreach n [lrange $w 1 2] { dict lappend kinds $n R } }
+            {[Xx]} {
+                set nets {}
+                foreach t [lrange $w 1 end] { if {[string match *=* $t]} break; lappend nets $t }
+                foreach n [lrange $nets 0 end-1] { dict lappend kinds $n X }
+                # A three-terminal device (r0 r1 substrate): a resistor.
+                if {[llength $nets] == 4} { lappend resistors [lrange $nets 0 1] }
+            }
+        }
+    }
+    set floating {}
+    dict for {n k} $kinds { if {[lsort -unique $k] eq "C"} { lappend floating $n } }
+    if {![llength $floating]} { return 0 }
+    set bodies [dict create]
+    foreach line [split [flow::slurp $extfile] \n] {
+        if {![string match "device rsubckt *" $line]} continue
+        set q [regexp -all -inline {"[^"]*"} $line]
+        if {[llength $q] < 4} continue
+        dict set bodies [string tolower [string trim [lindex $q 1] \"]] \
+            [lmap t [list [lindex $q 2] [lindex $q 3]] { string tolower [string trimright [string trim $t \"] #] }]
+    }
+    # Each floating node: the resistor line whose terminals are its body's.
+    set spread [dict create]
+    foreach f $floating {
+        set key [string tolower [pex::net $f]]
+        if {![dict exists $bodies $key]} { error "pex: node $f has nothing but capacitors and is no resistor's body" }
+        set want [lsort [dict get $bodies $key]]
+        set hit {}
+        foreach r $resistors {
+            if {[lsort [lmap n $r { string tolower [string trimright [pex::net $n] #] }]] eq $want} { set hit $r; break }
+        }
+        if {$hit eq ""} { error "pex: no resistor between [dict get $bodies $key] for the body $f" }
+        dict set spread $f [list [list [lindex $hit 0] 0.5] [list [lindex $hit 1] 0.5]]
+    }
+    set out {}
+    foreach line $lines {
+        # (Magic writes a capacitor of nothing as a bare 0.)
+        if {[regexp -nocase {^(C\S+)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)(f?)(.*)$} $line -> n a b v unit rest]
+            && ([dict exists $spread $a] || [dict exists $spread $b])} {
+            if {$unit eq ""} { set v [expr {$v*1e15}] }
+            set ea [expr {[dict exists $spread $a] ? [dict get $spread $a] : [list [list $a 1.0]]}]
+            set eb [expr {[dict exists $spread $b] ? [dict get $spread $b] : [list [list $b 1.0]]}]
+            set i 0
+            foreach pa $ea {
+                foreach pb $eb {
+                    lassign $pa na wa; lassign $pb nb wb
+                    if {$na eq $nb} continue
+                    lappend out [format "%s_%d %s %s %.6gf%s" $n [incr i] $na $nb [expr {$v*$wa*$wb}] $rest]
+                }
+            }
+            continue
+        }
+        lappend out $line
+    }
+    flow::spit $file [join $out \n]
+    return [llength $floating]
+}
+
 # A net as pexcheck compares it: extresist's ".tN"/".nN" sub-node
 # suffixes stripped; a net inside a subcell (the flattened extraction's
 # <instance>.<net>, the flattened schematic's the same) by its local name
@@ -301,7 +379,7 @@ flow::main {
     # Expected pins: the schematic's, when its netlist is there.
     set sch [file join [flow::opt build] $kit $block netlist ${block}_lvs.spice]
     set want [expr {[file exists $sch] ? [lsort [flow::subckt_pins $sch $block]] : ""}]
-    flow::inputs [list [file join $lay $block.mag] $sch] [list [file join $lay results.tcl] [file join [flow::dir netlist] results.tcl]]
+    flow::inputs [list {*}[glob -nocomplain -directory $lay *.mag] $sch] [list [file join $lay results.tcl] [file join [flow::dir netlist] results.tcl]]
     set res [dict create corners [pex::corners $kit]]
     set bad {}
     foreach rc [pex::corners $kit] {
@@ -314,6 +392,9 @@ flow::main {
         if {$want ne "" && [lsort $pins] ne $want} { lappend bad "$rc: pins {$pins}, schematic {$want}" }
         if {[dict get $n r] == 0 || [dict get $n c] == 0} { lappend bad "$rc: no parasitic R or C" }
         set fixed [pex::fix_substrate_caps $f [file join $dir ${block}_c.spice]]
+        set ext [file join $dir ${block}_flat.ext]
+        dict set res ${rc}_resistor_bodies [pex::fix_floating_bodies $f $ext]
+        pex::fix_floating_bodies [file join $dir ${block}_c.spice] $ext
         dict set res ${rc}_double_counted_fF [format %.3f [expr {$fixed*1e15}]]
         if {[file exists $sch]} { dict set res ${rc}_instances [pex::align $f $sch] }
         pex::canonical $f

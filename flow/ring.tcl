@@ -41,7 +41,7 @@ flow::main {
     # Subcells too: every .mag the layout step wrote (a hierarchical cell).
     foreach m [glob -nocomplain -directory $lay *.mag] { file copy -force $m [file join $dir [file tail $m]] }
     set schf [file join [flow::opt build] [flow::opt kit] $block netlist ${block}_lvs.spice]
-    flow::inputs [list [file join $lay $block.mag] $schf] [list [file join $lay results.tcl]]
+    flow::inputs [list {*}[glob -nocomplain -directory $lay *.mag] $schf] [list [file join $lay results.tcl]]
 
     set vars ""
     # The filler can be any paint type: the scratch cell holds nothing else.

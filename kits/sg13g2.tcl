@@ -125,6 +125,28 @@ dict set facts m1_space_um 0.18
 dict set facts m1_type metal1
 # KLayout layer colours for the datasheet picture (flow/layout_png.py -rd lyp=).
 dict set facts klayout_lyp [file join $tech klayout tech sg13g2.lyp]
+# netgen lines run after the kit's setup (flow/lvs.tcl writes both into
+# one setup file): Magic's ngspice(lvs) style writes an rppd resistor as
+# class $[res_rppd] with a value and $SUB, xschem as class rppd with another
+# value; the two are one device, compared by W and L alone, series pieces
+# adding their L (a resistor folded into two bars) and parallel ones their W.
+dict set facts netgen_extra {
+set rc {$[res_rppd]}
+foreach c {1 2} {
+    foreach dev [list rppd $rc] {
+        if {[lsearch -exact [cells list -all -circuit$c] $dev] < 0} continue
+        property "-circuit$c $dev" series enable
+        property "-circuit$c $dev" series {w critical}
+        property "-circuit$c $dev" series {l add}
+        property "-circuit$c $dev" parallel enable
+        property "-circuit$c $dev" parallel {l critical}
+        property "-circuit$c $dev" parallel {w add}
+        property "-circuit$c $dev" tolerance {l 0.01} {w 0.01}
+        property "-circuit$c $dev" delete value b m {$SUB}
+    }
+}
+if {[lsearch -exact [cells list -all -circuit1] $rc] >= 0} { equate classes "-circuit1 $rc" "-circuit2 rppd" }
+}
 # Magic extraction style for LVS: the (lvs) variant writes the MOSFETs as
 # M devices, as xschem's LVS netlist (CDL) has them.
 dict set facts magic_lvs_style ngspice(lvs)

@@ -133,6 +133,9 @@ dict set facts m1_space_um 0.14
 dict set facts m1_type metal1
 # KLayout layer colours for the datasheet picture (flow/layout_png.py -rd lyp=).
 dict set facts klayout_lyp [file join $tech klayout tech sky130A.lyp]
+# netgen lines run after the kit's setup (none needed: the kit's setup
+# knows every device the comparator uses under Magic's and xschem's names).
+dict set facts netgen_extra {}
 # Magic extraction style for LVS (Magic's default for the kit).
 dict set facts magic_lvs_style ngspice()
 

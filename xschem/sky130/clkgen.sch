@@ -73,10 +73,9 @@ C {lab_pin.sym} 280 -330 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 -300 0 0 {name=l14 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 280 -270 0 1 {name=l15 sig_type=std_logic lab=clkbuf}
 C {lab_pin.sym} 280 -300 0 1 {name=l16 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_xhigh_po.sym} -400 -80 0 0 {name=Rd
-W=0.35
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -400 -80 0 0 {name=Rd
 L=6
-model=res_xhigh_po
+model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} -420 -80 0 0 {name=l17 sig_type=std_logic lab=vss}

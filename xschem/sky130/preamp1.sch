@@ -140,46 +140,41 @@ C {lab_pin.sym} 500 -110 0 1 {name=l29 sig_type=std_logic lab=cm}
 C {lab_pin.sym} 460 -80 0 0 {name=l30 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 500 -50 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 -80 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} -400 140 0 0 {name=R1
-W=0.69
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} -400 140 0 0 {name=R1
 L=39
-model=res_xhigh_po
+model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} -420 140 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -400 110 0 1 {name=l34 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -400 170 0 1 {name=l35 sig_type=std_logic lab=cm}
-C {sky130_fd_pr/res_xhigh_po.sym} -180 140 0 0 {name=R2
-W=0.69
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} -180 140 0 0 {name=R2
 L=39
-model=res_xhigh_po
+model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} -200 140 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 110 0 1 {name=l37 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -180 170 0 1 {name=l38 sig_type=std_logic lab=cm}
-C {sky130_fd_pr/res_xhigh_po.sym} 40 140 0 0 {name=R3
-W=0.35
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 40 140 0 0 {name=R3
 L=3.6
-model=res_xhigh_po
+model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 20 140 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 40 110 0 1 {name=l40 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 40 170 0 1 {name=l41 sig_type=std_logic lab=outn}
-C {sky130_fd_pr/res_xhigh_po.sym} 260 140 0 0 {name=R6
-W=1.41
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 260 140 0 0 {name=R6
 L=20
-model=res_xhigh_po
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 240 140 0 0 {name=l42 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 260 110 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 170 0 1 {name=l44 sig_type=std_logic lab=outp}
-C {sky130_fd_pr/res_xhigh_po.sym} 480 140 0 0 {name=R7
-W=1.41
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 480 140 0 0 {name=R7
 L=20
-model=res_xhigh_po
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 460 140 0 0 {name=l45 sig_type=std_logic lab=vss}
