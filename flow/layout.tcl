@@ -29,6 +29,17 @@ proc layout::gds_clear_dates {file} {
     set f [open $file wb]; puts -nonewline $f $data; close $f
 }
 
+# A layout script and every script of its folder it names, recursively.
+proc layout::sources {script {seen {}}} {
+    lappend seen $script
+    set text [flow::slurp $script]
+    foreach f [glob -directory [file dirname $script] *.tcl] {
+        if {$f in $seen} continue
+        if {[string first [file tail $f] $text] >= 0} { set seen [layout::sources $f $seen] }
+    }
+    return $seen
+}
+
 flow::main {
     flow::setup $argv {patch {}}
     set kit [flow::opt kit]; set block [flow::opt block]
@@ -40,9 +51,9 @@ flow::main {
         if {![file exists $patch]} { error "no patch file $patch" }
     }
     set dir [flow::dir layout]
-    # The block's script and every layout script of the kit it may source
-    # (the shared procs of cells.tcl, the latch's).
-    flow::inputs [list {*}[glob -directory [file dirname $script] *.tcl] $patch]
+    # The block's script and the kit's layout scripts it names (sources),
+    # and theirs in turn: the shared procs of cells.tcl.
+    flow::inputs [list {*}[layout::sources $script] $patch]
     # Magic loads an existing <block>.mag from its folder instead of making
     # a new cell: clear the outputs of an earlier run first.
     foreach f [list $block.mag $block.gds anchors.tcl results.tcl] { file delete -force [file join $dir $f] }

@@ -104,6 +104,26 @@ foreach kit [kits] {
             expect {abs([dict get $r energy_p] - $e) <= 0.01*abs($e)} "$view $c energy [dict get $r energy_p] vs charge x VDD $e"
             set pw [expr {[dict get $r pstatic_p] + [bench::c decisions]*[bench::c fs]*($e - [dict get $r pstatic_p]*$T)}]
             expect {abs([dict get $r power_p] - $pw) <= 0.01*$pw} "$view $c power [dict get $r power_p] vs $pw from the charge"
+            # Kickback: the differential disturbance on the inputs behind the
+            # C-DAC's capacitance, (inp-inn)-(sp-sn) against its value at each
+            # rising edge, largest over the four decision cycles, read here
+            # from the waveform's columns.
+            set worst 0.0
+            foreach k {2 3 4 5} {
+                set ta [expr {($k+0.5)*$T - 20e-12}]; set tb [expr {($k+1.25)*$T - 20e-12}]
+                set e0 ""
+                foreach row $rows {
+                    set t [lindex $row 0]
+                    if {$t < $ta} continue
+                    if {$t > $tb} break
+                    lassign [lrange $row 7 10] vp vn sp sn
+                    set ev [expr {($vp - $vn) - ($sp - $sn)}]
+                    if {$e0 eq ""} { set e0 $ev }
+                    set worst [expr {max($worst, abs($ev - $e0))}]
+                }
+            }
+            set kw [expr {$worst/[bench::c lsb]}]
+            expect {abs([dict get $r kick] - $kw) <= max(2e-3, 0.05*$kw)} "$view $c kickback [dict get $r kick] LSB vs waveform $kw LSB"
         }
         }
     }]

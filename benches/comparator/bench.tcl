@@ -9,9 +9,10 @@
 # sweep (every code's trip point, trip.cir). The Monte Carlo (mode ramp, gating): per sample the
 # offset by a staircase and the foreground trim search; mode bisect: the
 # offset by bisection (the cross-check). Input levels and offsets in LSB.
-# Every deck solves with KLU (.options klu): the same figures as the
-# default solver on the schematic, 2.4 times faster on the R+C extraction
-# (the short trim sweep at tt: 162 s -> 67 s).
+# The transient decks take the kit's solver option (kit::transient_solver:
+# KLU on SKY130, 2.4 times faster on the R+C extraction with the same
+# figures; none on SG13G2, where KLU stalls a decision of the extraction).
+# ngspice 45 has no .noise under KLU: noise.cir keeps the default solver.
 
 namespace eval bench {
     variable here [file dirname [file normalize [info script]]]
@@ -47,7 +48,7 @@ proc bench::common {view corner} {
         INST [flow::instance Xdut $dut] TEMP [flow::corner_value $corner temp] \
         VDD $vdd VDDV $vdd VCM [c vcm] IBIAS [c ibias] CLOAD [c cload] TRF [c trf] \
         TSTEP [c tstep] TMAX [c tmax] TMAXL [c tmax_long] TRIMS [join $trims \n] VH [num [expr {$vdd/2}]] \
-        VIDV [num [expr {[c vid]*[c lsb]}]] TCLK [c tclk]
+        VIDV [num [expr {[c vid]*[c lsb]}]] TCLK [c tclk] SOLVER [kit::get transient_solver]
 }
 
 # ---- decide: decision time, sense, gain at the decision, power ----
@@ -70,14 +71,15 @@ proc bench::decide_fields {view corner dir} {
     return $f
 }
 
-# The decide bench's waveform (wrdata): rows of time clk dout doutb i(vdd) i(vclk) lclk.
+# The decide bench's waveform (wrdata): rows of time clk dout doutb i(vdd)
+# i(vclk) lclk inp inn sp sn.
 proc bench::wave {dir} {
     set f [file join $dir wave.txt]
     if {![file exists $f]} { return {} }
     set rows {}
     set ch [open $f]
     gets $ch
-    while {[gets $ch line] >= 0} { if {[llength $line] == 7} { lappend rows $line } }
+    while {[gets $ch line] >= 0} { if {[llength $line] == 11} { lappend rows $line } }
     close $ch
     return $rows
 }

@@ -20,7 +20,7 @@
 * steps' own capacitive division falls outside those windows.
 @MODELS@
 .include @DUT@
-.options num_threads=1 noopiter klu
+.options num_threads=1 noopiter @SOLVER@
 .temp @TEMP@
 .param vdd=@VDD@ vcm=@VCM@ vid=@VIDV@ tclk=@TCLK@ trf=@TRF@
 Vdd vdd 0 {vdd}
@@ -69,7 +69,7 @@ meas tran pstat_p avg pvdd from=@Q3A@ to=@Q3B@
 meas tran pstat_n avg pvdd from=@Q5A@ to=@Q5B@
 set wr_singlescale
 set wr_vecnames
-wrdata @WAVE@ v(clk) v(dout) v(doutb) i(vdd) i(vclk) v(@LCLK@)
+wrdata @WAVE@ v(clk) v(dout) v(doutb) i(vdd) i(vclk) v(@LCLK@) v(inp) v(inn) v(sp) v(sn)
 destroy all
 .endc
 .end

@@ -8,7 +8,7 @@
 * above it). The noise spectrum is written for the independent check.
 @MODELS@
 .include @DUT@
-.options num_threads=1 klu
+.options num_threads=1
 .temp @TEMP@
 Vdd vdd 0 @VDD@
 Vss vss 0 0

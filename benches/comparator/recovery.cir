@@ -8,7 +8,7 @@
 * preamplifier's memory switches are for.
 @MODELS@
 .include @DUT@
-.options num_threads=1 noopiter klu
+.options num_threads=1 noopiter @SOLVER@
 .temp @TEMP@
 .param vdd=@VDD@ vcm=@VCM@ vid=@VIDV@ tclk=@TCLK@ trf=@TRF@ tl=@TLAND@
 Vdd vdd 0 {vdd}

@@ -7,7 +7,7 @@
 * @TREADB@ s before the end of its evaluation.
 @MODELS@
 .include @DUT@
-.options num_threads=1 noopiter klu
+.options num_threads=1 noopiter @SOLVER@
 .temp @TEMP@
 Vdd vdd 0 @VDD@
 Vss vss 0 0

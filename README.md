@@ -15,7 +15,8 @@ benches over corners and mismatch, Magic layout, DRC (Magic and KLayout),
 LVS (netgen), guard-ring check, R+C extraction, re-simulation against the
 spec table, datasheet. The first block on that path is the comparator
 latch, signed off on both kits (`reports/latch-sky130.md`,
-`reports/latch-sg13g2.md`).
+`reports/latch-sg13g2.md`); the second the whole comparator (issue 8:
+`reports/comparator-sky130.md`, `reports/comparator-sg13g2.md`).
 
 ## Two commands
 
@@ -27,14 +28,19 @@ On a fresh machine of this kind (the EDA tools and kits come with it):
 
 `make test` spreads its runs over all cores (one run folder a test under
 `build/test/`, emptied before each run, one thread an ngspice run, fixed
-seeds); its reference flow runs `make signoff` on both kits. CI (`.ci/run`)
+seeds); its two reference flows run `make signoff` on both kits: the
+latch's whole (`main`), and the comparator's in its short form
+(`cmp`: `FORM=short MCRUNS=4`, see below). CI (`.ci/run`)
 installs what it needs (gnuplot-nox, tcllib when absent), names a missing
 tool or kit, prints the unmet list and runs `make test`.
 
 ## Per-step targets
 
-`make KIT=sky130|sg13g2 BLOCK=latch <target>`; an unknown kit
-(`make KIT=nokit drc`) stops with `nokit`.
+`make KIT=sky130|sg13g2 BLOCK=latch|comparator <target>`; an unknown kit
+(`make KIT=nokit drc`) stops with `nokit`. `FORM=short` runs a bench's
+short form (the comparator's trim sweep over codes -4..4 instead of
+-15..15); `MCRUNS=` sets the gating Monte Carlo's runs (30; the check
+judges the 30-run result, or the one shorter run a run folder holds).
 
 | target | what it does | writes under build/<kit>/<block>/ |
 |---|---|---|
@@ -47,8 +53,8 @@ tool or kit, prints the unmet list and runs `make test`.
 | lvs | Magic extraction against the xschem netlist in netgen | lvs/ |
 | ring | closed tap ring around every gate (Magic layer check) | ring/ |
 | pex | flattened R+C extraction at each RC corner, then its sanity gate (`flow/pexcheck.tcl`: each signal net's capacitance against the C-only extraction, and the nets' wiring against the devices' own capacitance) | pex/<rc>/, pexcheck/ |
-| postsim | the PVT bench and the 30-run MC on the extracted netlists | sim/pex, mc/pex |
-| datasheet | `reports/<block>-<kit>.md` and its layout PNG | |
+| postsim | the PVT bench and the 30-run MC (`MCRUNS`) on the extracted netlists | sim/pex, mc/pex |
+| datasheet | (after signoff and hand) `reports/<block>-<kit>.md`, its plots and layout PNG; it names the design sources it was made from, with their md5 | |
 | check | every spec row against what was measured; refuses a stale result; prints the unmet list | |
 | beh | (BLOCK=adc) the behavioural converter's coherent FFT: SAR logic `rtl/sar.v` in Icarus through d_cosim, ideal track/hold, B-source DAC and comparator from a parameter file (`PARAMS=`, default the hand analysis's `hand/beh.tcl`); SNDR, SFDR, ENOB and a four-parameter sine fit, beside the spec rows. `FORM=short` (N = 256) for CI, full (N = 1024) by default; `DECK=` a replacement netlist template | beh/<form>/ |
 | beh (issue 7) | the stretch rows' forms: `FORM=under` (N = 1024; `under_short` 256): a coherent input fs + J fs/N with J nearest N/10 (6.8787 MHz, the nearest to 6.875 MHz) aliasing to about 625 kHz, key `sndr_under`; `FORM=slow` (1024; `slow_short` 128): the 160 kS/s mode, frame 6.25 us with the same bit cycle, key `sndr_slow`. `CAL=1`: the same conversions again with the calibrated correction (`cal::run`), keys `sndr_cal`, `sndr_under_cal`, `sndr_slow_cal` | beh/<form>/ |
@@ -72,7 +78,7 @@ layout): the last two plant faults.
 | hand/ | hand analysis in Tcl |
 | xschem/<kit>/ | schematics, one hierarchy per kit |
 | layout/<kit>/ | Magic Tcl that draws each cell |
-| benches/<block>/ | ngspice benches and their conditions, shared by the kits |
+| benches/<block>/ | ngspice benches and their conditions, shared by the kits; `datasheet.tcl` the block's own datasheet sections |
 | rtl/ | Verilog of the SAR logic (`sar.v`, synthesizable) and its simulation-only logging wrapper |
 | flow/ | sign-off scripts: netlist, sim, mc, layout, drc, lvs, ring, pex, check, datasheet |
 | constraints/ | timing constraints (`sar.sdc`: the SAR logic's clock and I/O delays from the time budget) |
@@ -147,6 +153,59 @@ at the extreme corners and on the extraction, the major-carry codes only
 the full FFT (N = 1024), the 300-run Monte Carlo and the undersampling and
 160 kS/s stretch rows by make, not CI.
 
+## The comparator (issue 8: `make BLOCK=comparator KIT=<kit> datasheet`)
+
+Three preamplifier stages, each a differential pair with resistive loads
+and resistive common-mode feedback (res_xhigh_po / rppd) and a reset
+switch that shorts its outputs while the clock is low (no decision
+remembers the one before); the signed-off latch; an SR latch that holds
+full-swing levels for the SAR logic through the next reset; a 5-bit
+capacitive trim on the latch's output nodes, sign and magnitude (t4 the
+sign, t3..t0 the magnitude, MOS capacitors of 1, 2, 4, 8 units on either
+side, 1 LSB a step by design); a clock generator that makes the
+preamplifiers' reset phases and the latch clock, delayed by an RC so that
+the preamplifier settles first. One xschem tree and one layout script a
+kit (`layout/<kit>/comparator.tcl` on the procs of `layout/<kit>/cells.tcl`:
+devices, mirrored rows, resistor rows with dummies, channels of tracks,
+risers, the ring, pins), shared benches (`benches/comparator/`), the hand
+analysis `hand/comparator.tcl` (`make hand BLOCK=comparator`: gain, band,
+noise and offset per stage, trim step, power).
+
+Rows (`spec/rows.tcl`, block comparator), on the schematic and the R+C
+extraction at the three corners: decision time at +-0.5 LSB including the
+preamplifier's settling (<= 3.46 ns, 37.5 % of the bit cycle), sense
+(both polarities, steady state), input-referred noise (.noise of the
+chain plus the latch's share over the gain at the decision), overdrive
+recovery, kickback on inputs behind the C-DAC's capacitance, power at
+6.25 MS/s with 13 decisions, trim steps within 0.5..1.5 of the nominal;
+on the 30-run Monte Carlo: offset sigma before trim, the trim's reach over
+three sigma, and the largest residual after the foreground trim search
+(the Tcl driver does what the SAR's trim mode will do: inputs shorted, a
+binary search over the codes for the sign change, then the nearer of the
+two codes), within +-0.5 LSB. Sign-off gates as rows too (DRC both decks,
+LVS, ring, extraction sanity).
+
+What CI runs and what make runs: `make test`'s `cmp` reference flow is the
+comparator's whole flow in its short form (trim codes -4..4, a 4-run
+Monte Carlo a view): every row is judged on it, at the three corners on
+both views. `make signoff BLOCK=comparator` runs the full forms (trim
+codes -15..15, 30 runs), from which the committed datasheets are made; each
+datasheet names the design sources (schematics, layout scripts, bench,
+kit adapter, corner table) with their md5, and a test refuses it when
+one of them has changed since.
+
+Extraction of a hierarchical block (`flow/pex.tcl`): the schematic's
+devices are flattened with their instance paths; the layout's instances
+are matched to the schematic's by the devices under them; every extracted
+transistor must have its schematic unit's W (a device of m units is m
+gates of that W: a single gate of the summed W falls in another bin of
+the models and simulates differently), so Magic's merging of parallel
+devices is off (`ext2spice merge none`). Magic leaves a poly resistor's
+body a node with nothing but capacitors (SG13G2's rppd): its capacitance
+goes half to each terminal, or the operating point is singular. The
+comparator decks solve with KLU (2.4 times faster on the extraction, the
+same figures).
+
 ## Notes on the kits and tools
 
 What differs between the two kits (all of it in `kits/<kit>.tcl`):
@@ -189,3 +248,13 @@ NMOS 0.64 -> 0.5 um) rather than the limit.
 - The guard-ring check accepts a ring of p-tap only (n-tap laid in it is a
   break), eroded by just under the minimum tap width so that two pieces
   meeting at a corner, or a neck narrower than the minimum, open it.
+  The gates it must find are the transistors Magic extracts from the same
+  flat layout (a device may be drawn as several units); LVS holds those to
+  the schematic.
+- SKY130's drawn xhigh_po resistor extracts only under the kit's
+  fixed-width names (res_xhigh_po_0p35, _0p69, _1p41): the schematics use
+  those symbols, and the model lines include the kit's wrappers of them.
+- SG13G2: Magic's ngspice(lvs) style writes rppd as class `$[res_rppd]`
+  with a value and `$SUB`, xschem as `rppd` with another value: the kit
+  adapter's `netgen_extra` lines (run after the kit's netgen setup) make
+  them one class compared by W and L, series pieces adding L.
