@@ -24,9 +24,10 @@ BUILD ?= build
 SCH   ?=
 PATCH ?=
 RUNS  ?= 300
-# The gating Monte Carlo's runs (mc30, postsim): 30; CI's short form of the
-# comparator runs fewer (tests/run.tcl), judged the same way.
+# The gating Monte Carlo's runs (mc30; postsim MCRUNS_PEX): 30; CI's short
+# form of the comparator runs fewer (tests/run.tcl), judged the same way.
 MCRUNS ?= 30
+MCRUNS_PEX ?= $(MCRUNS)
 JOBS  ?= $(shell nproc)
 TCLSH ?= tclsh
 FORM  ?= full
@@ -68,7 +69,7 @@ pex: layout
 	$(TCLSH) flow/pexcheck.tcl $(F)
 postsim: pex
 	$(TCLSH) flow/sim.tcl $(F) -view pex -jobs $(JOBS) -form $(FORM)
-	$(TCLSH) flow/mc.tcl $(F) -view pex -runs $(MCRUNS) -jobs $(JOBS)
+	$(TCLSH) flow/mc.tcl $(F) -view pex -runs $(MCRUNS_PEX) -jobs $(JOBS)
 signoff: sim mc30 drc lvs ring postsim
 datasheet: signoff hand
 	$(TCLSH) flow/datasheet.tcl $(F)

@@ -6,7 +6,11 @@
 # off. Stretch rows are printed and gate nothing. Exit 1 on any failure.
 
 source [file join [file dirname [info script]] lib.tcl]
-namespace eval check { variable stale {} }
+namespace eval check {
+    variable stale {}
+    # Where the committed datasheets are (check::datasheet_point).
+    variable reports [file join $flow::top reports]
+}
 
 # One record a (row kit view corner): the value and its judgement; a value
 # never written is "none" (not measured).
@@ -19,6 +23,14 @@ proc check::points {build row kit} {
         set fig [spec::get $row -figure]
         set v [expr {[dict exists $r $fig] ? [dict get $r $fig] : "none"}]
         set j [expr {$v eq "none" ? "none" : [spec::judge $row $v]}]
+        set runs [spec::get $row -minruns]
+        if {$runs ne "" && (![dict exists $r runs] || [dict get $r runs] < $runs)} {
+            lassign [check::datasheet_point $row $kit $view $corner] v why
+            set j [expr {$v eq "none" ? "none" : [spec::judge $row $v]}]
+            if {$v eq "stale"} { variable stale; dict set stale $file $why; set j miss }
+            lappend out [list $view $corner $v $j]
+            continue
+        }
         # A figure made from files that have changed since is not judged.
         if {$v ne "none"} {
             set why [flow::stale $file]
@@ -31,6 +43,29 @@ proc check::points {build row kit} {
         lappend out [list $view $corner $v $j]
     }
     return $out
+}
+
+# A spread over Monte Carlo samples (a row with -minruns N) is judged only
+# on N runs or more. A run folder that holds a shorter Monte Carlo (CI's
+# short form) is judged on the committed datasheet's figure for the point
+# instead, when the datasheet names its design sources and none has
+# changed since; else "stale" (a miss) or "none". Returns {value why}.
+proc check::datasheet_point {row kit view corner} {
+    set md [file join $check::reports [spec::get $row -block]-$kit.md]
+    if {![file exists $md]} { return [list none "no datasheet $md"] }
+    set text [flow::slurp $md]
+    set src [regexp -all -inline -line {^<!-- source (\S+) ([0-9a-f]{32}) -->$} $text]
+    if {![llength $src]} { return [list stale "$md names no design sources"] }
+    foreach {- rel sum} $src {
+        if {[flow::md5 [file join $flow::top $rel]] ne $sum} { return [list stale "$rel changed since $md was made"] }
+    }
+    if {![regexp -line "^\\| $row \\|\[^|\]*\\|(.*)\\|\[^|\]*\\|\\s*$" $text -> cells]} { return [list none "$row not in $md"] }
+    set cells [split $cells |]
+    set i [lsearch -exact [flow::row_points $row $kit] [list $view $corner]]
+    set cell [string trim [lindex $cells $i]]
+    if {![string is double -strict $cell]} { return [list none "$md: $row $view $corner is '$cell'"] }
+    set scale [dict get $spec::units [spec::get $row -unit]]
+    list [expr {$cell * $scale}] "from $md"
 }
 
 # met, missed or unmeasured, over all points of a row.

@@ -26,7 +26,7 @@ unset adc
 set blk {-kits {sky130 sg13g2} -corners pvt -views {sch pex} -source {issue 6: hand/adc.tcl}}
 spec::row cmp_noise          {*}$blk -block comparator -figure noise -bench noise -max 0.43 -unit LSB \
     -note "comparator input-referred noise sigma a decision: a quarter of the noise the 64 dB design SNDR leaves after quantisation"
-spec::row cmp_offset_sigma   {*}$blk -block comparator -figure offset_sigma -bench offset -corners mc -max 5 -unit LSB \
+spec::row cmp_offset_sigma   {*}$blk -block comparator -figure offset_sigma -bench offset -corners mc -max 5 -unit LSB -minruns 30 \
     -note "comparator offset sigma before trim: +-3 sigma inside the 5-bit trim's +-15 LSB"
 spec::row cmp_offset_trimmed {*}$blk -block comparator -figure offset_trimmed -bench trim -corners mc -min -0.5 -max 0.5 -unit LSB \
     -note "largest |offset| after the trim search over the Monte Carlo: half a 1-LSB trim step"
@@ -67,7 +67,7 @@ spec::row cmp_trim_step_min {*}$cmp -figure trim_step_min -bench trim -corners p
     -note "smallest trip-point step between adjacent trim codes -15..15 over the nominal 1 LSB (a step <= 0, non-monotonic, fails)"
 spec::row cmp_trim_step_max {*}$cmp -figure trim_step_max -bench trim -corners pvt -max 1.5 -unit ratio \
     -note "largest trip-point step between adjacent trim codes -15..15 over the nominal 1 LSB"
-spec::row cmp_trim_cover  {*}$cmp -figure trim_cover -bench trim -corners mc -min 1 -unit ratio \
+spec::row cmp_trim_cover  {*}$cmp -figure trim_cover -bench trim -corners mc -min 1 -unit ratio -minruns 30 \
     -note "the trim's reach (the smaller of trip(+15)-trip(0) and trip(0)-trip(-15), Monte Carlo sample 0) over three sigma of the 30 offsets before trim"
 unset cmp
 

@@ -1,6 +1,6 @@
 # The comparator (issue 8), both kits: every PVT row met at the three
 # corners on the schematic and the extraction with the benches' short form
-# (trim codes -4..4, the reference flow "cmp"), a short fixed-seed Monte
+# (trim codes -2..2, the reference flow "cmp"), a short fixed-seed Monte
 # Carlo (4 samples a view: the trim search's residual on each, the offsets
 # inside the trim's reach), the planted faults (an input device halved, a memory
 # switch removed, two trim bits swapped), the gate edges of the figures the
@@ -361,4 +361,42 @@ foreach kit [kits] {
         expect {[spec::judge cmp_ring [dict get $r open_gates]] eq "miss"} "ring check to fail: $r"
         expect {[dict get $r gates] == [dict get $r gates_expected] && [dict get $r gates] > 100} "every gate found: $r"
     }]
+}
+
+# The spread rows (-minruns 30: offset sigma, the trim's cover) of a run
+# folder with a shorter Monte Carlo are judged on the committed datasheet's
+# figures, only while the datasheet's design sources are unchanged: a
+# datasheet figure past the limit fails, one inside passes, a changed
+# source makes it stale (a miss), a missing datasheet or row unmeasured.
+test comparator_spread_rows_from_datasheet {
+    source [file join $t::top flow check.tcl]
+    cmp_use sky130 $::rundir
+    set check::reports [file join $::rundir reports]
+    file mkdir $check::reports
+    set f [flow::results_file $::rundir sky130 cmp_offset_sigma sch mc]
+    set f [file join [file dirname [file dirname $f]] n4 results.tcl]
+    file mkdir [file dirname $f]
+    flow::write_results $f [dict create offset_sigma 1.0 runs 4 trim_cover 9.0]
+    set src [file join $t::top spec corners.tcl]
+    set sum [flow::md5 $src]
+    foreach {sigma cover srcsum want} [list 4.999 1.001 $sum {pass pass} 5.001 0.999 $sum {miss miss} 1 2 [string repeat 0 32] {miss miss}] {
+        flow::spit [file join $check::reports comparator-sky130.md] [join [list \
+            "| cmp_offset_sigma | <= 5 LSB | $sigma | $sigma | x |" \
+            "| cmp_trim_cover | >= 1 ratio | $cover | $cover | x |" \
+            "<!-- source spec/corners.tcl $srcsum -->"] \n]
+        foreach row {cmp_offset_sigma cmp_trim_cover} w $want {
+            set js [lmap p [check::points $::rundir $row sky130] { lindex $p 3 }]
+            expect {$js eq [list $w $w]} "$row from the datasheet ($sigma, $cover, source $srcsum): $js, want $w"
+        }
+    }
+    file delete [file join $check::reports comparator-sky130.md]
+    set js [lmap p [check::points $::rundir cmp_offset_sigma sky130] { lindex $p 3 }]
+    expect {$js eq {none none}} "no datasheet: unmeasured, $js"
+    # With 30 runs the run folder's own figure is judged.
+    set f30 [file join [file dirname [file dirname $f]] n30 results.tcl]
+    file mkdir [file dirname $f30]
+    flow::inputs {}
+    flow::write_results $f30 [dict create offset_sigma 5.5 runs 30]
+    set js [lmap p [check::points $::rundir cmp_offset_sigma sky130] { lindex $p 3 }]
+    expect {[lindex $js 0] eq "miss"} "a 30-run figure past the limit fails: $js"
 }

@@ -80,3 +80,18 @@ foreach block {latch comparator} {
         }]
     }
 }
+
+# The committed comparator datasheets (the full forms: trim codes -15..15,
+# the 30-run Monte Carlo, made by make datasheet) show every comparator row
+# met on both views at every corner: CI's short form cannot estimate a
+# spread over 30 runs, so it holds the full form's verdicts, made from the
+# current sources (datasheet_sources_current_*), to the table.
+foreach kit [kits] {
+    test datasheet_comparator_rows_met_$kit [string map [list @KIT@ $kit] {
+        set md [flow::slurp [file join $t::top reports comparator-@KIT@.md]]
+        foreach row [spec::rows [list -block comparator -kits @KIT@]] {
+            if {[spec::get $row -kind] ne "binding" || [spec::get $row -corners] eq "none"} continue
+            expect {[regexp "(?n)^\\| $row \\|.*\\| PASS +$row +@KIT@ +met " $md]} "$row met in reports/comparator-@KIT@.md"
+        }
+    }]
+}

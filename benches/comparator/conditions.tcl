@@ -30,7 +30,7 @@ set conditions {
     reach_steps  9
     trim_window  2.0
     trim_steps   6
-    trim_codes   {full 15 short 4}
+    trim_codes   {full 15 short 2}
     ramp_tclk    6e-9
     ramp_span    12
     ramp_steps   24

@@ -38,7 +38,7 @@ tool or kit, prints the unmet list and runs `make test`.
 
 `make KIT=sky130|sg13g2 BLOCK=latch|comparator <target>`; an unknown kit
 (`make KIT=nokit drc`) stops with `nokit`. `FORM=short` runs a bench's
-short form (the comparator's trim sweep over codes -4..4 instead of
+short form (the comparator's trim sweep over codes -2..2 instead of
 -15..15); `MCRUNS=` sets the gating Monte Carlo's runs (30; the check
 judges the 30-run result, or the one shorter run a run folder holds).
 
@@ -186,7 +186,7 @@ two codes), within +-0.5 LSB. Sign-off gates as rows too (DRC both decks,
 LVS, ring, extraction sanity).
 
 What CI runs and what make runs: `make test`'s `cmp` reference flow is the
-comparator's whole flow in its short form (trim codes -4..4, a 4-run
+comparator's whole flow in its short form (trim codes -2..2, a 4-run
 Monte Carlo a view): every row is judged on it, at the three corners on
 both views. `make signoff BLOCK=comparator` runs the full forms (trim
 codes -15..15, 30 runs), from which the committed datasheets are made; each
