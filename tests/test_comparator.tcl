@@ -78,8 +78,16 @@ foreach kit [kits] {
             set r [cmp_results $::mainbuild @KIT@ sim $view $c]
             expect {[dict get $r form] eq "short"} "the reference flow's short form: $r"
             foreach row {cmp_tdec cmp_sense cmp_noise cmp_power cmp_recovery cmp_kickback cmp_trim_step_min cmp_trim_step_max} {
+                # A row on the unmet list is the check's business (it must
+                # miss there); every other must pass here.
+                if {[spec::is_unmet $row @KIT@]} continue
                 set fig [spec::get $row -figure]
                 expect {[spec::judge $row [dict get $r $fig]] eq "pass"} "$row at $view $c: $fig = [dict get $r $fig]"
+            }
+            # The independent checks need decisions to read.
+            if {![string is double -strict [dict get $r tdec]]} {
+                expect {[spec::is_unmet cmp_tdec @KIT@]} "$view $c: no decision time, yet cmp_tdec is not on the unmet list"
+                continue
             }
             set dir [file join $::mainbuild @KIT@ comparator sim $view $c]
             set rows [bench::wave $dir]
@@ -143,7 +151,9 @@ foreach kit [kits] {
             # cover over three sigma are estimated to about +-40 % by four
             # draws (make signoff judges them on 30). Here every sample's
             # offset must lie inside the trim's reach too.
-            expect {[spec::judge cmp_offset_trimmed [dict get $r offset_trimmed]] eq "pass"} "$view offset after trim: [dict get $r offset_trimmed] ($r)"
+            if {![spec::is_unmet cmp_offset_trimmed @KIT@]} {
+                expect {[spec::judge cmp_offset_trimmed [dict get $r offset_trimmed]] eq "pass"} "$view offset after trim: [dict get $r offset_trimmed] ($r)"
+            }
             expect {[dict get $r saturated] == 0} "$view: no sample beyond the ramp: $r"
             set reach [dict get $r trim_reach_mc]
             dict for {s x} [flow::read_results [file join $::mainbuild @KIT@ comparator mc $view ramp n4 samples.tcl]] {

@@ -47,6 +47,10 @@ namespace eval cells {
     variable TP 0.41
     # Band geometry, set by cells::band_geometry.
     variable geo
+    # Stub reach: net -> track indices its stubs run to (no via there)
+    # besides its own, so the two sides of a differential pair have stubs
+    # of one length (the caller sets it before drawing a cell).
+    variable reach {}
 }
 
 proc cells::init {} {
@@ -538,6 +542,8 @@ proc cells::draw_rows {placed nettrack} {
         set wmax 0.0
         foreach e $els { if {[dict get $e kind] eq "g"} { set wmax [expr {max($wmax, [dict get $e w])}] } }
         set e2 [expr {[h] + [r Cnt.c]}]
+        # The n-tap at least Act.d in area (a narrow PMOS's tap is short).
+        set wmax [expr {max($wmax, [gup [expr {0.122 / (2.0*$e2) + 0.01}]])}]
         set x1 [g [expr {[X [tcl::mathfunc::min {*}$cols]] - $e2 - [r NW.c]}]]
         set x2 [g [expr {[X [tcl::mathfunc::max {*}$cols]] + $e2 + [r NW.c]}]]
         paint_um nwell $x1 [g [expr {[G yN] - $wmax - [r NW.c]}]] $x2 [g [expr {[G yN] + [r NW.c]}]]
@@ -627,7 +633,10 @@ proc cells::stub {col y0 net N nettrack} {
     set x [X $col]; set h [h]
     set ys [lmap i $tl { track_y $i }]
     set v [expr {[via]/2.0 + [r V1.c1] - [r M2.c]}]
-    set far [expr {$N ? [tcl::mathfunc::max {*}$ys] + $v : [tcl::mathfunc::min {*}$ys] - $v}]
+    variable reach
+    set ry $ys
+    if {[dict exists $reach $net]} { lappend ry {*}[lmap i [dict get $reach $net] { track_y $i }] }
+    set far [expr {$N ? [tcl::mathfunc::max {*}$ry] + $v : [tcl::mathfunc::min {*}$ry] - $v}]
     set b [list [g [expr {$x-$h}]] [g [expr {min($y0,$far)}]] [g [expr {$x+$h}]] [g [expr {max($y0,$far)}]]]
     paint_um m1 {*}$b
     foreach y $ys { via1_at $x $y }

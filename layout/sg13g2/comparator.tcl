@@ -14,7 +14,7 @@
 # routing channel, PMOS row, vdd rail), the cells of a band side by side
 # on the band's common geometry (rails, wells and tracks line up):
 #   band A (bottom)  MMB | preamp1 | preamp2 | preamp3 | clkgen
-#   band B (top)             trim | srlatch | latch
+#   band B (top)             trim | latch | srlatch
 # Band B is right-aligned on band A, the latch over preamp3's outputs and
 # the clock generator. The nets between the bands (o3p, o3n, lclk to the
 # latch) climb on metal3 trunks; both bands' vdd rails meet in metal2
@@ -68,6 +68,23 @@ namespace eval layout {
     # Differential nets: both tracks of a pair span the same columns (equal
     # length, side by side where the left-edge packing allows).
     variable gpairs {{inp inn} {o1p o1n} {o2p o2n} {o3p o3n} {lp ln}}
+    # Global track order of each band, bottom (N row) to top (P row): an
+    # entry is the nets sharing one track (spans apart) or `vdd`, a shield
+    # track (metal2 on vdd over the band's global span, joined to every vdd
+    # stub that crosses it), or `_`, a track left empty (a signal track
+    # keeps one pitch of air to each shield: a third of the capacitance). Each side of a differential pair runs between
+    # two shields (or a shield and a static net), so both sides see the
+    # same wiring capacitance and no clock couples into one side only; the
+    # two sides do not face each other (no Miller coupling between them).
+    # The clocks run above the pairs behind a shield; a shield on top
+    # separates the cells' own tracks (above) from the globals. A name that
+    # is no global net places a cell's own net of that name (the latch's
+    # xp, tail, xn between lp and ln (each beside its own side), right above the N row: every terminal
+    # of the latch nodes is in the N row, so their stubs stay short).
+    variable gorder {
+        A {{ibias clk lclk} vdd _ _ {o1p o3p} _ _ {inp o2p} _ _ vdd _ _ {inn o2n} _ _ {o1n o3n} _ _ vdd {clkb} {clkbuf} vdd}
+        B {vdd _ _ {lp} _ {xp} {tail} {xn} _ {ln} _ _ vdd {trim4 dout} {trim3 doutb} {trim2} {trim1} {trim0} vdd _ {o3p} _ vdd _ {o3n} _ vdd {lclk} vdd}
+    }
     # Band A (bottom): the top cell's MMB, the preamplifiers, the clock
     # generator; band B (above): the trim, the SR latch and the latch (over
     # preamp3's outputs and the clock generator). Each entry: cell,
@@ -81,8 +98,8 @@ namespace eval layout {
     }
     variable bandB {
         trim    XT {vdd vdd vss vss t0 trim0 t1 trim1 t2 trim2 t3 trim3 t4 trim4 outp lp outn ln}
-        srlatch XS {vdd vdd vss vss sn ln rn lp dout dout doutb doutb}
         latch   XL {vdd vdd vss vss clk lclk inp o3p inn o3n outp lp outn ln}
+        srlatch XS {vdd vdd vss vss sn ln rn lp dout dout doutb doutb}
     }
 }
 
@@ -92,16 +109,22 @@ namespace eval layout {
 # used; a strip is {s {c net} {g device gate-net W L} {c net} ...}.
 
 proc layout::spec_clkgen {} {
+    # The first columns empty: the metal3 trunks of o3p and o3n climb
+    # there, away from the clock stubs.
     dict create ports {vdd vss clk clkb clkbuf lclk} N {
-        {s {c clkb} {g MI1n clk 0.5 0.13} {c vss} {g MI2n clkb 0.5 0.13} {c clkbuf}}
+        {gap 14}
+        {s {c clkb} {g MI1n clk 1 0.13} {c vss} {g MI1n clk 1 0.13} {c clkb}}
+        {s {c clkbuf} {g MI2n clkb 1 0.13} {c vss} {g MI2n clkb 1 0.13} {c clkbuf}}
         {r RRd clkb rc 14 0.5 1}
         {s {c vss} {g MCd rc 4 1.7} {c vss}}
-        {s {c dclk} {g MI3n rc 0.3 0.26} {c vss} {g MI4n lclkb 0.6 0.13} {c lclk}}
+        {s {c dclk} {g MI3n rc 0.3 0.26} {c vss} {g MI4n lclkb 1 0.13} {c lclk}}
         {s {c lclkb} {g MN1na clkbuf 0.5 0.13} {c N1x} {g MN1nb dclk 0.5 0.13} {c vss}}
     } P {
-        {s {c clkb} {g MI1p clk 1 0.13} {c vdd} {g MI2p clkb 1 0.13} {c clkbuf}}
+        {gap 14}
+        {s {c clkb} {g MI1p clk 2 0.13} {c vdd} {g MI1p clk 2 0.13} {c clkb}}
+        {s {c clkbuf} {g MI2p clkb 2 0.13} {c vdd} {g MI2p clkb 2 0.13} {c clkbuf}}
         {gap 6}
-        {s {c dclk} {g MI3p rc 0.6 0.26} {c vdd} {g MI4p lclkb 1.2 0.13} {c lclk}}
+        {s {c dclk} {g MI3p rc 0.6 0.26} {c vdd} {g MI4p lclkb 2 0.13} {c lclk}}
         {s {c lclkb} {g MN1pa clkbuf 1 0.13} {c vdd} {g MN1pb dclk 1 0.13} {c lclkb}}
     }
 }
@@ -118,7 +141,7 @@ proc layout::spec_clkgen {} {
 # gate of its full W (the extraction's devices keep the schematic's W: the
 # models are binned by W), so the pair and the loads are mirror-symmetric,
 # not interdigitated; the tail's units are stacked either side.
-proc layout::spec_preamp {r1 r3 r6 wp lp w0 nf0 wl deg} {
+proc layout::spec_preamp {r1 r3 r6 wp lp w0 nf0 wl deg {pgap 4}} {
     set bar [expr {max($r1, $r3, $r6)/2.0}]
     set N [list [list d $bar 0.5 0 vdd] \
         [list rf R6 vdd outp $r6 0.5] [list rf R1 cm outp $r1 0.5] [list rf R3 outp outn $r3 0.5] \
@@ -131,11 +154,14 @@ proc layout::spec_preamp {r1 r3 r6 wp lp w0 nf0 wl deg} {
     # The group on the cell's axis (layout::place_block centres it): the
     # tail M0 (m units of w0, one gate each) in two stacks of m/2 either
     # side, tap columns between, the input pair in the middle.
+    # The two halves of the pair apart by pgap columns (4: the group's axis
+    # falls on an odd column, where the P row's reset switch M7 centres
+    # exactly, so its stubs face the N row's mirrored stubs alike).
     if {$deg} {
         # Sources apart (sa, sb): [outn M1 sa] [sb M2 outp] mirrored.
-        set pair [list [list s {c outn} [list g M1 inp $wp $lp] {c sa}] {gap 2} [list s {c sb} [list g M2 inn $wp $lp] {c outp}]]
+        set pair [list [list s {c outn} [list g M1 inp $wp $lp] {c sa}] [list gap $pgap] [list s {c sb} [list g M2 inn $wp $lp] {c outp}]]
     } else {
-        set pair [list [list s {c outn} [list g M1 inp $wp $lp] {c tail} [list g M2 inn $wp $lp] {c outp}]]
+        set pair [list [list s {c outn} [list g M1 inp $wp $lp] {c tail}] [list gap $pgap] [list s {c tail} [list g M2 inn $wp $lp] {c outp}]]
     }
     set t0 [list s [list rows [expr {$nf0/2}]] {c vss} [list g M0 nb $w0 1] {c tail}]
     set t1 [cells::mirror_strip $t0]
@@ -146,7 +172,11 @@ proc layout::spec_preamp {r1 r3 r6 wp lp w0 nf0 wl deg} {
     lappend N [concat pair [list $l3 $t0 tap] $pair [list tap $t1 $l4]]
     lappend N {s {c outp} {g M6 clkb 1 0.13} {c outn}}
     set P [list {feed vdd} {axis {s {c outp} {g M7 clk 2 0.13} {c outn}}}]
-    dict create ports {vdd vss nb clk clkb inp inn outp outn} N $N P $P pairs {{outp outn} {sa sb}}
+    set d [dict create ports {vdd vss nb clk clkb inp inn outp outn} N $N P $P pairs {{outp outn} {sa sb}}]
+    # sa and sb each two pitches from a vdd shield (the band's top one
+    # below, the cell's own above), the tail between them.
+    if {$deg} { dict set d lorder {_ sa tail sb _ vdd cm} }
+    return $d
 }
 proc layout::spec_preamp1 {} { spec_preamp 85 60 60 48 1 2 26 24 0 }
 proc layout::spec_preamp2 {} { spec_preamp 85 80 60 4 0.5 2 8 8 1 }
@@ -155,28 +185,46 @@ proc layout::spec_preamp3 {} { spec_preamp 65 80 60 4 0.5 2 8 8 1 }
 # Latch: NMOS one strip symmetric about its tail [outn M3 xn M1 tail M2 xp
 # M4 outp], M0 beside; PMOS two mirrored islands.
 proc layout::spec_latch {} {
-    dict create ports {vdd vss clk inp inn outp outn} pairs {{xn xp} {outp outn}} N {
-        {pair {s {c outn} {g M3 outp 0.5 0.2} {c xn} {g M1 inp 1.4 0.7} {c tail} {g M2 inn 1.4 0.7} {c xp} {g M4 outn 0.5 0.2} {c outp}}}
+    # Every device in the N row, the PMOS in their own n-wells (pw) either
+    # side of the NMOS strip, mirrored about its axis: the latch nodes
+    # (outp, outn, xn, xp) have no terminal in the P row, their tracks run
+    # right above the N row and no stub of theirs crosses the channel.
+    # The tail switch M0 apart beside the group.
+    # The tail's stubs cross every latch node's track (reach), so the tail
+    # switch's stub at one side couples to both sides alike.
+    dict create ports {vdd vss clk inp inn outp outn} pairs {{xn xp} {outp outn}} reach {tail {outp outn}} N {
+        {pair {pw left {c vdd} {g M5 outp 0.4 0.13} {c outn} {g M7 clk 0.2 0.13} {c vdd} {g M9 clk 0.2 0.13} {c xn}}
+              {s {c outn} {g M3 outp 0.5 0.2} {c xn} {g M1 inp 1.4 0.7} {c tail} {g M2 inn 1.4 0.7} {c xp} {g M4 outn 0.5 0.2} {c outp}}
+              {pw right {c xp} {g M10 clk 0.2 0.13} {c vdd} {g M8 clk 0.2 0.13} {c outp} {g M6 outn 0.4 0.13} {c vdd}}}
+        {gap 10}
         {s {c tail} {g M0 clk 0.3 0.13} {c vss}}
     } P {
-        {mirror {s {c xn} {g M9 clk 0.2 0.13} {c vdd} {g M7 clk 0.2 0.13} {c outn} {g M5 outp 0.4 0.13} {c vdd}}
-                {s {c vdd} {g M6 outn 0.4 0.13} {c outp} {g M8 clk 0.2 0.13} {c vdd} {g M10 clk 0.2 0.13} {c xp}}}
     }
 }
 
 # SR latch: the sn half left, its mirror (rn) right.
 proc layout::spec_srlatch {} {
-    dict create ports {vdd vss sn rn dout doutb} pairs {{snb rnb} {snbb rnbb} {q qb} {dout doutb}} N {
-        {s {c snb} {g MICn sn 0.3 0.13} {c vss} {g MIEn snb 0.4 0.13} {c snbb}}
-        {s {c q} {g MNAna snbb 0.4 0.13} {c NAx} {g MNAnb qb 0.4 0.13} {c vss} {g MIAn qb 0.5 0.13} {c dout}}
-        {s {c doutb} {g MIBn q 0.5 0.13} {c vss} {g MNBnb q 0.4 0.13} {c NBx} {g MNBna rnbb 0.4 0.13} {c qb}}
-        {s {c rnbb} {g MIFn rnb 0.4 0.13} {c vss} {g MIDn rn 0.3 0.13} {c rnb}}
+    # The input inverters (sn, rn: the latch nodes) together at the left
+    # end, mirrored about their shared vss contact, their PMOS in n-wells
+    # of their own either side: the latch nodes reach only these columns.
+    # Its own tracks in mirror order between two vdd shields (the band's
+    # top one below, its own above): the sn half and the rn half see the
+    # same neighbours.
+    dict create ports {vdd vss sn rn dout doutb} pairs {{snb rnb} {snbb rnbb} {q qb} {dout doutb}} lorder {_ snb snbb q _ qb rnbb rnb _ vdd} N {
+        {pw left {c vdd} {g MICp sn 0.6 0.13} {c snb}}
+        {s {c snb} {g MICn sn 0.3 0.13} {c vss} {g MIDn rn 0.3 0.13} {c rnb}}
+        {pw right {c rnb} {g MIDp rn 0.6 0.13} {c vdd}}
+        {tap}
+        {s {c snbb} {g MIEn snb 1 0.13} {c vss} {g MIFn rnb 1 0.13} {c rnbb}}
+        {s {c q} {g MNAna snbb 1 0.13} {c NAx} {g MNAnb qb 1 0.13} {c vss} {g MIAn qb 1 0.13} {c dout}}
+        {s {c doutb} {g MIBn q 1 0.13} {c vss} {g MNBnb q 1 0.13} {c NBx} {g MNBna rnbb 1 0.13} {c qb}}
     } P {
-        {s {c snb} {g MICp sn 0.3 0.13} {c vdd} {g MIEp snb 0.5 0.13} {c snbb}}
-        {s {c q} {g MNApa snbb 0.5 0.13} {c vdd} {g MNApb qb 0.5 0.13} {c q}}
-        {s {c dout} {g MIAp qb 1 0.13} {c vdd} {g MIBp q 1 0.13} {c doutb}}
-        {s {c qb} {g MNBpb q 0.5 0.13} {c vdd} {g MNBpa rnbb 0.5 0.13} {c qb}}
-        {s {c rnbb} {g MIFp rnb 0.5 0.13} {c vdd} {g MIDp rn 0.3 0.13} {c rnb}}
+        {feed vdd}
+        {s {c snbb} {g MIEp snb 1.5 0.13} {c vdd} {g MIFp rnb 1.5 0.13} {c rnbb}}
+        {s {c q} {g MNApa snbb 1 0.13} {c vdd} {g MNApb qb 1 0.13} {c q}}
+        {s {c dout} {g MIAp qb 2 0.13} {c vdd} {g MIBp q 2 0.13} {c doutb}}
+        {s {c qb} {g MNBpb q 1 0.13} {c vdd} {g MNBpa rnbb 1 0.13} {c qb}}
+        {feed vdd}
     }
 }
 
@@ -197,28 +245,41 @@ proc layout::trim_slice {s i} {
     # unit: [cp | C | cp | C ... cp | D | vss | D | cp ...].
     set n1 [list s [list c $epb] [list g MN$s${i}na $ti 0.4 0.13] [list c $x] [list g MN$s${i}nb $tx 0.4 0.13] \
                 [list c vss] [list g ME$s${i}n $epb 0.4 0.13] [list c $ep]]
-    set n2 [list s [list rows $m] [list c $cp] [list g MC$s$i $out 0.34 0.13] [list c $cp] [list g MD$s${i}n $ep 0.3 0.13] [list c vss]]
+    set n2 [list s [list rows $m] [list c $cp] [list g MC$s$i $out 0.34 0.13] [list c $cp]]
+    set n3 [list s [list rows $m] [list c $cp] [list g MD$s${i}n $ep 0.3 0.13] [list c vss]]
     set p1 [list s [list c $epb] [list g MN$s${i}pa $ti 0.5 0.13] [list c vdd] [list g MN$s${i}pb $tx 0.5 0.13] [list c $epb]]
     set p2 [list s [list c $ep] [list g ME$s${i}p $epb 0.5 0.13] [list c vdd]]
     set p3 [list s [list rows $m] [list c vdd] [list g MD$s${i}p $ep 0.3 0.13] [list c $cp]]
     if {$s eq "n"} {
-        return [list [list [cells::mirror_strip $n2] [cells::mirror_strip $n1]] [list [cells::mirror_strip $p3] [cells::mirror_strip $p2] [cells::mirror_strip $p1]]]
+        return [list [list [cells::mirror_strip $n2] [cells::mirror_strip $n3] [cells::mirror_strip $n1]] [list [cells::mirror_strip $p3] [cells::mirror_strip $p2] [cells::mirror_strip $p1]]]
     }
-    return [list [list $n1 $n2] [list $p1 $p2 $p3]]
+    return [list [list $n1 $n3 $n2] [list $p1 $p2 $p3]]
 }
 proc layout::spec_trim {} {
-    set N {}; set P {}
+    # The logic of every slice first (p side bits 3..0, the t4 inverter,
+    # the n side bits 0..3), then the capacitors and their drivers (p side
+    # 3..0 | n side 0..3, mirrored) at the cell's right end, next to the SR
+    # latch and the latch: the latch nodes' tracks (lp, ln) only span the
+    # capacitors, not the whole cell.
+    set Nl {}; set Pl {}; set Nc {}; set Pc {}
     foreach i {3 2 1 0} {
         lassign [trim_slice p $i] n p
-        lappend N {*}$n; lappend P {*}$p
+        lappend Nl [lindex $n 0] [lindex $n 1]; lappend Nc [lindex $n 2]
+        lappend Pl {*}$p
     }
-    lappend N {s {c t4b} {g MISn t4 0.4 0.13} {c vss}}
-    lappend P {s {c t4b} {g MISp t4 0.5 0.13} {c vdd}}
+    lappend Nl {s {c t4b} {g MISn t4 0.4 0.13} {c vss}}
+    lappend Pl {s {c t4b} {g MISp t4 0.5 0.13} {c vdd}}
     foreach i {0 1 2 3} {
         lassign [trim_slice n $i] n p
-        lappend N {*}$n; lappend P {*}$p
+        lappend Nc [lindex $n 0]; lappend Nl [lindex $n 1] [lindex $n 2]
+        lappend Pl {*}$p
     }
-    dict create ports {vdd vss t0 t1 t2 t3 t4 outp outn} N $N P $P
+    # vdd down to the band's shield tracks at both ends. The capacitors
+    # alone at the right end (their drivers with the logic): the latch
+    # nodes' tracks span only the capacitor strips.
+    set N [concat $Nl $Nc]
+    set P [concat [list {feed vdd}] $Pl [list {feed vdd}]]
+    dict create ports {vdd vss t0 t1 t2 t3 t4 outp outn} N $N P $P pairs {{outp outn}}
 }
 
 # The top cell's own devices: the bias diode MMB.
@@ -357,13 +418,32 @@ proc layout::pair_union {var pairs} {
         dict set span $a $u; dict set span $b $u
     }
 }
-proc layout::tracks_band {blocks span} {
-    variable gpairs
+proc layout::tracks_band {blocks span band} {
+    variable gpairs; variable gorder
     pair_union span $gpairs
-    set iv {}
-    dict for {n ac} $span { lappend iv [list $n {*}$ac] }
-    set gtrack [cells::left_edge $iv 0]
-    set ng [expr {[dict size $gtrack] ? [llength [lsort -unique [dict values $gtrack]]] : 0}]
+    # The global tracks in the band's order (shields on vdd); the shields
+    # span every global net of the band.
+    set gtrack [dict create]; set shields {}
+    set order [dict get $gorder $band]
+    set lo {}; set hi {}
+    dict for {n ac} $span { lappend lo [lindex $ac 0]; lappend hi [lindex $ac 1] }
+    set vspan [list [tcl::mathfunc::min {*}$lo] [tcl::mathfunc::max {*}$hi]]
+    set i 0
+    set lplace [dict create]
+    foreach entry $order {
+        if {$entry eq "vdd"} { lappend shields $i; incr i; continue }
+        if {$entry eq "_"} { incr i; continue }
+        set iv {}
+        foreach n $entry { if {[dict exists $span $n]} { lappend iv [list $n {*}[dict get $span $n]] } else { dict set lplace $n $i } }
+        set iv [lsort -integer -index 1 $iv]
+        for {set j 1} {$j < [llength $iv]} {incr j} {
+            if {[lindex $iv $j 1] < [lindex $iv [expr {$j-1}] 2] + 3} { error "layout: nets [lindex $iv [expr {$j-1}] 0] and [lindex $iv $j 0] overlap on one track" }
+        }
+        foreach e $iv { dict set gtrack [lindex $e 0] $i }
+        incr i
+    }
+    dict for {n ac} $span { if {![dict exists $gtrack $n]} { error "layout: global net $n of band $band has no place in the track order" } }
+    set ng $i
     set nl 0
     set out {}
     foreach b $blocks {
@@ -371,7 +451,7 @@ proc layout::tracks_band {blocks span} {
         foreach t [dict get $b terms] {
             lassign $t net col side what
             if {[dict get $b cell] eq "top" || [dict exists $b glob $net]} continue
-            if {$net eq "vss" || ($net eq "vdd" && $what ne "feed" && $side eq "P")} continue
+            if {$net in {vss vdd}} continue
             dict incr cnt $net
             span_add sp $net $col
         }
@@ -379,8 +459,31 @@ proc layout::tracks_band {blocks span} {
         set iv {}
         dict for {n c} $cnt { if {$c >= 2} { lappend iv [list $n {*}[dict get $sp $n]] } }
         dict set b lspan $sp
-        set lt [cells::left_edge $iv $ng]
-        if {[dict size $lt]} { set nl [expr {max($nl, [llength [lsort -unique [dict values $lt]]])}] }
+        # A cell's own order of its first tracks (lorder: nets or `_`,
+        # e.g. a pair either side of its common node), the rest packed.
+        set lt [dict create]
+        set lvdd {}
+        set base $ng
+        # Own nets placed by the band's order.
+        dict for {n c} $cnt {
+            if {$c >= 2 && [dict exists $lplace $n] && [dict get $b cell] ne "top"} { dict set lt $n [dict get $lplace $n] }
+        }
+        set iv [lmap e $iv { if {[dict exists $lt [lindex $e 0]]} continue; set e }]
+        if {[dict exists $b spec lorder]} {
+            foreach e [dict get $b spec lorder] {
+                if {$e eq "vdd"} { lappend lvdd $base } elseif {$e ne "_"} {
+                    if {![dict exists $cnt $e] || [dict get $cnt $e] < 2} { error "layout: lorder net $e has no track" }
+                    dict set lt $e $base
+                }
+                incr base
+            }
+            set iv [lmap e $iv { if {[dict exists $lt [lindex $e 0]]} continue; set e }]
+        }
+        set lt [dict merge $lt [cells::left_edge $iv $base]]
+        if {[dict size $lt]} { set nl [expr {max($nl, [tcl::mathfunc::max {*}[dict values $lt]] + 1 - $ng)}] }
+        foreach n [dict keys $lplace] {
+            if {[dict exists $cnt $n] && [dict get $cnt $n] >= 2 && ![dict exists $lt $n]} { error "layout: $n not placed" }
+        }
         set nt [dict create]
         dict for {n i} $lt { dict set nt $n [list $i] }
         if {[dict get $b cell] eq "top"} {
@@ -388,10 +491,13 @@ proc layout::tracks_band {blocks span} {
         } else {
             dict for {p gn} [dict get $b glob] { if {[dict exists $gtrack $gn]} { dict set nt $p [list [dict get $gtrack $gn]] } }
         }
+        # vdd terminals of the channel (feeds, resistor heads, n-taps of
+        # the N row) reach every shield.
+        dict set nt vdd [concat $shields $lvdd]
         dict set b nettrack $nt
         lappend out $b
     }
-    return [dict create blocks $out gtrack $gtrack gspan $span ntracks [expr {$ng + $nl}]]
+    return [dict create blocks $out gtrack $gtrack gspan $span ntracks [expr {$ng + $nl}] shields $shields vspan $vspan]
 }
 
 # Plan both bands. A net in both (lclk, o3p and o3n to the latch) gets a
@@ -414,7 +520,13 @@ proc layout::plan {} {
         lassign [dict get $sa $net] a1 a2
         lassign [dict get $sb $net] b1 b2
         set lo [expr {max($a1,$b1)}]; set hi [expr {min($a2,$b2)}]
-        if {$lo <= $hi} { set c [expr {($lo + $hi)/2}] } elseif {$a2 < $b1} { set c $a2 } else { set c $a1 }
+        # o3p, o3n: four columns past preamp3's last terminal, in the clock
+        # generator's empty first columns, clear of its clock stubs (band
+        # B's tracks run on to them); other nets in the spans' overlap, or
+        # at band A's end of the net.
+        if {$net in {o3p o3n}} {
+            set c [expr {$a2 + 4}]
+        } elseif {$lo <= $hi} { set c [expr {($lo + $hi)/2}] } elseif {$a2 < $b1} { set c [expr {$a2 + 4}] } else { set c $a1 }
         # Trunks keep three columns apart.
         while {[lsearch -exact $used $c] >= 0 || [lsearch -exact $used [expr {$c-1}]] >= 0 || [lsearch -exact $used [expr {$c+1}]] >= 0
                || [lsearch -exact $used [expr {$c-2}]] >= 0 || [lsearch -exact $used [expr {$c+2}]] >= 0} { incr c 3 }
@@ -423,7 +535,7 @@ proc layout::plan {} {
         span_add sa $net $c
         span_add sb $net $c
     }
-    return [dict create A [tracks_band $ba $sa] B [tracks_band $bb $sb] trunks $trunks]
+    return [dict create A [tracks_band $ba $sa A] B [tracks_band $bb $sb B] trunks $trunks]
 }
 
 # ---- drawing ----------------------------------------------------------------
@@ -431,7 +543,37 @@ proc layout::plan {} {
 # Draw one block's devices, stubs, its stretch of every track, its rails;
 # returns the stub boxes by net.
 proc layout::draw_block {b} {
+    variable gpairs
+    # The two sides of every pair (global, by this cell's port names, and
+    # the cell's own) reach both tracks: stubs of one length.
+    set nt [dict get $b nettrack]
+    set prs {}
+    set inv [dict create]
+    dict for {p gn} [dict get $b glob] { dict set inv $gn $p }
+    foreach pr $gpairs {
+        lassign $pr a c
+        if {[dict exists $inv $a] && [dict exists $inv $c]} { lappend prs [list [dict get $inv $a] [dict get $inv $c]] }
+    }
+    if {[dict exists $b spec pairs]} { lappend prs {*}[dict get $b spec pairs] }
+    set cells::reach [dict create]
+    # A net whose stubs run past given nets' tracks (spec reach), so they
+    # cross both sides of a pair alike.
+    if {[dict exists $b spec reach]} {
+        dict for {n others} [dict get $b spec reach] {
+            set l {}
+            foreach o $others { if {[dict exists $nt $o]} { lappend l {*}[dict get $nt $o] } }
+            dict set cells::reach $n $l
+        }
+    }
+    foreach pr $prs {
+        lassign $pr a c
+        if {[dict exists $nt $a] && [dict exists $nt $c]} {
+            dict set cells::reach $a [dict get $nt $c]
+            dict set cells::reach $c [dict get $nt $a]
+        }
+    }
     set stubs [cells::draw_rows [dict get $b placed] [dict get $b nettrack]]
+    set cells::reach [dict create]
     # Track stretches over this block's own terminals.
     set cols [dict create]
     foreach t [dict get $b terms] {
@@ -500,6 +642,11 @@ proc layout::global_tracks {band} {
     dict for {net span} [dict get $band gspan] {
         lassign $span a c
         dict set out $net [cells::track [cells::track_y [dict get $band gtrack $net]] [cells::X $a] [cells::X $c]]
+    }
+    # The vdd shields over the band's global span.
+    lassign [dict get $band vspan] a c
+    foreach i [dict get $band shields] {
+        cells::track [cells::track_y $i] [cells::X $a] [cells::X $c]
     }
     return $out
 }

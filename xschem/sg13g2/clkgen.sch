@@ -10,10 +10,10 @@ the RC Rd*Cd and two inverters): it rises a set time after the memory switches o
 preamplifier settles first, and falls with clk. Rd is the preamplifier's resistor type, so the
 delay tracks the stages' RC.} -560 -700 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -300 0 0 {name=I1n
-w=0.5u
+w=1u
 l=0.13u
 ng=1
-m=1
+m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -22,10 +22,10 @@ C {lab_pin.sym} -420 -300 0 0 {name=l2 sig_type=std_logic lab=clk}
 C {lab_pin.sym} -380 -270 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -380 -300 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -180 -300 0 0 {name=I1p
-w=1u
+w=2u
 l=0.13u
 ng=1
-m=1
+m=2
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -34,10 +34,10 @@ C {lab_pin.sym} -200 -300 0 0 {name=l6 sig_type=std_logic lab=clk}
 C {lab_pin.sym} -160 -270 0 1 {name=l7 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} -160 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 -300 0 0 {name=I2n
-w=0.5u
+w=1u
 l=0.13u
 ng=1
-m=1
+m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -46,10 +46,10 @@ C {lab_pin.sym} 20 -300 0 0 {name=l10 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 60 -270 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 60 -300 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -300 0 0 {name=I2p
-w=1u
+w=2u
 l=0.13u
 ng=1
-m=1
+m=2
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -154,7 +154,7 @@ C {lab_pin.sym} 240 140 0 0 {name=l44 sig_type=std_logic lab=dclk}
 C {lab_pin.sym} 280 170 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 140 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 140 0 0 {name=I4n
-w=0.6u
+w=1u
 l=0.13u
 ng=1
 m=1
@@ -166,7 +166,7 @@ C {lab_pin.sym} 460 140 0 0 {name=l48 sig_type=std_logic lab=lclkb}
 C {lab_pin.sym} 500 170 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 140 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 140 0 0 {name=I4p
-w=1.2u
+w=2u
 l=0.13u
 ng=1
 m=1

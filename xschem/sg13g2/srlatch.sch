@@ -21,7 +21,7 @@ C {lab_pin.sym} -420 -300 0 0 {name=l2 sig_type=std_logic lab=sn}
 C {lab_pin.sym} -380 -270 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -380 -300 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -180 -300 0 0 {name=ICp
-w=0.3u
+w=0.6u
 l=0.13u
 ng=1
 m=1
@@ -45,7 +45,7 @@ C {lab_pin.sym} 20 -300 0 0 {name=l10 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 60 -270 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 60 -300 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -300 0 0 {name=IDp
-w=0.3u
+w=0.6u
 l=0.13u
 ng=1
 m=1
@@ -57,7 +57,7 @@ C {lab_pin.sym} 240 -300 0 0 {name=l14 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 280 -270 0 1 {name=l15 sig_type=std_logic lab=rnb}
 C {lab_pin.sym} 280 -300 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 -300 0 0 {name=IEn
-w=0.4u
+w=1u
 l=0.13u
 ng=1
 m=1
@@ -69,7 +69,7 @@ C {lab_pin.sym} 460 -300 0 0 {name=l18 sig_type=std_logic lab=snb}
 C {lab_pin.sym} 500 -270 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 -300 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=IEp
-w=0.5u
+w=1.5u
 l=0.13u
 ng=1
 m=1
@@ -81,7 +81,7 @@ C {lab_pin.sym} 680 -300 0 0 {name=l22 sig_type=std_logic lab=snb}
 C {lab_pin.sym} 720 -270 0 1 {name=l23 sig_type=std_logic lab=snbb}
 C {lab_pin.sym} 720 -300 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 -300 0 0 {name=IFn
-w=0.4u
+w=1u
 l=0.13u
 ng=1
 m=1
@@ -93,7 +93,7 @@ C {lab_pin.sym} 900 -300 0 0 {name=l26 sig_type=std_logic lab=rnb}
 C {lab_pin.sym} 940 -270 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 -300 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -300 0 0 {name=IFp
-w=0.5u
+w=1.5u
 l=0.13u
 ng=1
 m=1
@@ -105,7 +105,7 @@ C {lab_pin.sym} 1120 -300 0 0 {name=l30 sig_type=std_logic lab=rnb}
 C {lab_pin.sym} 1160 -270 0 1 {name=l31 sig_type=std_logic lab=rnbb}
 C {lab_pin.sym} 1160 -300 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -80 0 0 {name=NApa
-w=0.5u
+w=1u
 l=0.13u
 ng=1
 m=1
@@ -117,7 +117,7 @@ C {lab_pin.sym} -420 -80 0 0 {name=l34 sig_type=std_logic lab=snbb}
 C {lab_pin.sym} -380 -50 0 1 {name=l35 sig_type=std_logic lab=q}
 C {lab_pin.sym} -380 -80 0 1 {name=l36 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -180 -80 0 0 {name=NApb
-w=0.5u
+w=1u
 l=0.13u
 ng=1
 m=1
@@ -129,7 +129,7 @@ C {lab_pin.sym} -200 -80 0 0 {name=l38 sig_type=std_logic lab=qb}
 C {lab_pin.sym} -160 -50 0 1 {name=l39 sig_type=std_logic lab=q}
 C {lab_pin.sym} -160 -80 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 -80 0 0 {name=NAna
-w=0.4u
+w=1u
 l=0.13u
 ng=1
 m=1
@@ -141,7 +141,7 @@ C {lab_pin.sym} 20 -80 0 0 {name=l42 sig_type=std_logic lab=snbb}
 C {lab_pin.sym} 60 -50 0 1 {name=l43 sig_type=std_logic lab=NAx}
 C {lab_pin.sym} 60 -80 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 -80 0 0 {name=NAnb
-w=0.4u
+w=1u
 l=0.13u
 ng=1
 m=1
@@ -153,7 +153,7 @@ C {lab_pin.sym} 240 -80 0 0 {name=l46 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 280 -50 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 -80 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 -80 0 0 {name=NBpa
-w=0.5u
+w=1u
 l=0.13u
 ng=1
 m=1
@@ -165,7 +165,7 @@ C {lab_pin.sym} 460 -80 0 0 {name=l50 sig_type=std_logic lab=rnbb}
 C {lab_pin.sym} 500 -50 0 1 {name=l51 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 500 -80 0 1 {name=l52 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -80 0 0 {name=NBpb
-w=0.5u
+w=1u
 l=0.13u
 ng=1
 m=1
@@ -177,7 +177,7 @@ C {lab_pin.sym} 680 -80 0 0 {name=l54 sig_type=std_logic lab=q}
 C {lab_pin.sym} 720 -50 0 1 {name=l55 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 720 -80 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 -80 0 0 {name=NBna
-w=0.4u
+w=1u
 l=0.13u
 ng=1
 m=1
@@ -189,7 +189,7 @@ C {lab_pin.sym} 900 -80 0 0 {name=l58 sig_type=std_logic lab=rnbb}
 C {lab_pin.sym} 940 -50 0 1 {name=l59 sig_type=std_logic lab=NBx}
 C {lab_pin.sym} 940 -80 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -80 0 0 {name=NBnb
-w=0.4u
+w=1u
 l=0.13u
 ng=1
 m=1
@@ -201,7 +201,7 @@ C {lab_pin.sym} 1120 -80 0 0 {name=l62 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1160 -50 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 -80 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 140 0 0 {name=IAn
-w=0.5u
+w=1u
 l=0.13u
 ng=1
 m=1
@@ -213,7 +213,7 @@ C {lab_pin.sym} -420 140 0 0 {name=l66 sig_type=std_logic lab=qb}
 C {lab_pin.sym} -380 170 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -380 140 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -180 140 0 0 {name=IAp
-w=1u
+w=2u
 l=0.13u
 ng=1
 m=1
@@ -225,7 +225,7 @@ C {lab_pin.sym} -200 140 0 0 {name=l70 sig_type=std_logic lab=qb}
 C {lab_pin.sym} -160 170 0 1 {name=l71 sig_type=std_logic lab=dout}
 C {lab_pin.sym} -160 140 0 1 {name=l72 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 140 0 0 {name=IBn
-w=0.5u
+w=1u
 l=0.13u
 ng=1
 m=1
@@ -237,7 +237,7 @@ C {lab_pin.sym} 20 140 0 0 {name=l74 sig_type=std_logic lab=q}
 C {lab_pin.sym} 60 170 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 60 140 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 140 0 0 {name=IBp
-w=1u
+w=2u
 l=0.13u
 ng=1
 m=1
