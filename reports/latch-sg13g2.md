@@ -65,22 +65,35 @@ Bench `benches/latch/offset.cir` with `offset_ramp.ctl`: a slow differential ram
 
 ## Devices
 
-| device | model | W (um) | L (um) | D | G | S | B |
-|---|---|---|---|---|---|---|---|
-| M9 | sg13_lv_pmos | 0.2 | 0.13 | xn | clk | vdd | vdd |
-| M7 | sg13_lv_pmos | 0.2 | 0.13 | outn | clk | vdd | vdd |
-| M5 | sg13_lv_pmos | 0.4 | 0.13 | outn | outp | vdd | vdd |
-| M6 | sg13_lv_pmos | 0.4 | 0.13 | outp | outn | vdd | vdd |
-| M8 | sg13_lv_pmos | 0.2 | 0.13 | outp | clk | vdd | vdd |
-| M10 | sg13_lv_pmos | 0.2 | 0.13 | xp | clk | vdd | vdd |
-| M3 | sg13_lv_nmos | 0.5 | 0.2 | outn | outp | xn | vss |
-| M4 | sg13_lv_nmos | 0.5 | 0.2 | outp | outn | xp | vss |
-| M1 | sg13_lv_nmos | 1.4 | 0.7 | xn | inp | tail | vss |
-| M2 | sg13_lv_nmos | 1.4 | 0.7 | xp | inn | tail | vss |
-| M0 | sg13_lv_nmos | 0.3 | 0.13 | tail | clk | vss | vss |
+| device | model | W (um) | L (um) | m | D | G | S | B |
+|---|---|---|---|---|---|---|---|---|
+| M9 | sg13_lv_pmos | 0.2 | 0.13 | 1 | xn | clk | vdd | vdd |
+| M7 | sg13_lv_pmos | 0.2 | 0.13 | 1 | outn | clk | vdd | vdd |
+| M5 | sg13_lv_pmos | 0.4 | 0.13 | 1 | outn | outp | vdd | vdd |
+| M6 | sg13_lv_pmos | 0.4 | 0.13 | 1 | outp | outn | vdd | vdd |
+| M8 | sg13_lv_pmos | 0.2 | 0.13 | 1 | outp | clk | vdd | vdd |
+| M10 | sg13_lv_pmos | 0.2 | 0.13 | 1 | xp | clk | vdd | vdd |
+| M3 | sg13_lv_nmos | 0.5 | 0.2 | 1 | outn | outp | xn | vss |
+| M4 | sg13_lv_nmos | 0.5 | 0.2 | 1 | outp | outn | xp | vss |
+| M1 | sg13_lv_nmos | 1.4 | 0.7 | 1 | xn | inp | tail | vss |
+| M2 | sg13_lv_nmos | 1.4 | 0.7 | 1 | xp | inn | tail | vss |
+| M0 | sg13_lv_nmos | 0.3 | 0.13 | 1 | tail | clk | vss | vss |
 
 ## Layout
 
 Cell 5.320 x 7.270 um (38.68 um2), drawn by `layout/sg13g2/latch.tcl`.
 
 ![layout](latch-sg13g2-layout.png)
+
+<!-- source benches/latch/bench.tcl a8f09628c6c4703751e4e233d8a985c0 -->
+<!-- source benches/latch/conditions.tcl 7f21403af7d62f5da98ecf7102487b3f -->
+<!-- source benches/latch/decide.cir 8e2b1ab849d47840843fef8eac6f42a8 -->
+<!-- source benches/latch/offset.cir 90369264453138fd412d37b200f26d22 -->
+<!-- source benches/latch/offset_bisect.ctl 644db8e6876bd788fce55b8d0f45ee62 -->
+<!-- source benches/latch/offset_ramp.ctl 6a7bb2fc7be69e1a67c4f8541b1bb573 -->
+<!-- source benches/latch/xsens.cir b63e0f37a2ce21da802aa52f335f4975 -->
+<!-- source benches/latch/xsens.ctl da6586b912d5ab150ea5248f31a73abe -->
+<!-- source kits/sg13g2.tcl 5c08e1fd7a8ab4c6766d721fbf124c84 -->
+<!-- source layout/sg13g2/latch.tcl 83984029df2b7ebbf2a3abccfc03757d -->
+<!-- source spec/corners.tcl 9c59a359bbc86759a949416d475e66d9 -->
+<!-- source xschem/sg13g2/latch.sch 9e7dac4f8e00532e91cfd757776bdcac -->

@@ -65,22 +65,35 @@ Bench `benches/latch/offset.cir` with `offset_ramp.ctl`: a slow differential ram
 
 ## Devices
 
-| device | model | W (um) | L (um) | D | G | S | B |
-|---|---|---|---|---|---|---|---|
-| M9 | pfet_01v8 | 0.42 | 0.15 | xn | clk | vdd | vdd |
-| M7 | pfet_01v8 | 0.42 | 0.15 | outn | clk | vdd | vdd |
-| M5 | pfet_01v8 | 0.42 | 0.15 | outn | outp | vdd | vdd |
-| M6 | pfet_01v8 | 0.42 | 0.15 | outp | outn | vdd | vdd |
-| M8 | pfet_01v8 | 0.42 | 0.15 | outp | clk | vdd | vdd |
-| M10 | pfet_01v8 | 0.42 | 0.15 | xp | clk | vdd | vdd |
-| M3 | nfet_01v8 | 0.5 | 0.2 | outn | outp | xn | vss |
-| M4 | nfet_01v8 | 0.5 | 0.2 | outp | outn | xp | vss |
-| M1 | nfet_01v8 | 1.5 | 0.6 | xn | inp | tail | vss |
-| M2 | nfet_01v8 | 1.5 | 0.6 | xp | inn | tail | vss |
-| M0 | nfet_01v8 | 0.8 | 0.15 | tail | clk | vss | vss |
+| device | model | W (um) | L (um) | m | D | G | S | B |
+|---|---|---|---|---|---|---|---|---|
+| M9 | pfet_01v8 | 0.42 | 0.15 | 1 | xn | clk | vdd | vdd |
+| M7 | pfet_01v8 | 0.42 | 0.15 | 1 | outn | clk | vdd | vdd |
+| M5 | pfet_01v8 | 0.42 | 0.15 | 1 | outn | outp | vdd | vdd |
+| M6 | pfet_01v8 | 0.42 | 0.15 | 1 | outp | outn | vdd | vdd |
+| M8 | pfet_01v8 | 0.42 | 0.15 | 1 | outp | clk | vdd | vdd |
+| M10 | pfet_01v8 | 0.42 | 0.15 | 1 | xp | clk | vdd | vdd |
+| M3 | nfet_01v8 | 0.5 | 0.2 | 1 | outn | outp | xn | vss |
+| M4 | nfet_01v8 | 0.5 | 0.2 | 1 | outp | outn | xp | vss |
+| M1 | nfet_01v8 | 1.5 | 0.6 | 1 | xn | inp | tail | vss |
+| M2 | nfet_01v8 | 1.5 | 0.6 | 1 | xp | inn | tail | vss |
+| M0 | nfet_01v8 | 0.8 | 0.15 | 1 | tail | clk | vss | vss |
 
 ## Layout
 
 Cell 3.310 x 9.200 um (30.45 um2), drawn by `layout/sky130/latch.tcl`.
 
 ![layout](latch-sky130-layout.png)
+
+<!-- source benches/latch/bench.tcl a8f09628c6c4703751e4e233d8a985c0 -->
+<!-- source benches/latch/conditions.tcl 7f21403af7d62f5da98ecf7102487b3f -->
+<!-- source benches/latch/decide.cir 8e2b1ab849d47840843fef8eac6f42a8 -->
+<!-- source benches/latch/offset.cir 90369264453138fd412d37b200f26d22 -->
+<!-- source benches/latch/offset_bisect.ctl 644db8e6876bd788fce55b8d0f45ee62 -->
+<!-- source benches/latch/offset_ramp.ctl 6a7bb2fc7be69e1a67c4f8541b1bb573 -->
+<!-- source benches/latch/xsens.cir b63e0f37a2ce21da802aa52f335f4975 -->
+<!-- source benches/latch/xsens.ctl da6586b912d5ab150ea5248f31a73abe -->
+<!-- source kits/sky130.tcl 177c9a9612a03ff45f7cf32c2cdaf58f -->
+<!-- source layout/sky130/latch.tcl 56551d24eece7288d9a9e385d1e2c20b -->
+<!-- source spec/corners.tcl 9c59a359bbc86759a949416d475e66d9 -->
+<!-- source xschem/sky130/latch.sch 0ca0eccb822092e3fd3fc9a5702ff055 -->
