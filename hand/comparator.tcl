@@ -252,8 +252,12 @@ proc hand::comparator_table {} {
     # Vov = Vcm(o3) - Vth, C its output node (its own drains and the
     # comparator's load on it), |Vtp| the PMOS threshold.
     # Thresholds: the gate voltage at 0.1 uA a square (probe).
-    lassign [cmp::wl [cmp::dev $subs latch XM1]] lw ll
-    lassign [cmp::wl [cmp::dev $subs latch XM5]] pw pl
+    # The comparator's latch cell: whatever its instance XL is (the signed-
+    # off latch, or a cell sized for the comparator's load).
+    set lcell [string tolower [lindex [cmp::dev $subs comparator XL] 1]]
+    if {$lcell eq "" || ![dict exists $subs $lcell]} { error "hand: no latch instance XL in the comparator" }
+    lassign [cmp::wl [cmp::dev $subs $lcell XM1]] lw ll
+    lassign [cmp::wl [cmp::dev $subs $lcell XM5]] pw pl
     lassign [cmp::gm n $lw $ll 1 [expr {1e-7*$lw/$ll}] 0.4] - vtn
     lassign [cmp::gm p $pw $pl 1 [expr {1e-7*$pw/$pl}] 0.5] - vgp
     set vtp [expr {$vdd - $vgp}]
