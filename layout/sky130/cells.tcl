@@ -47,6 +47,19 @@ namespace eval cells {
     # risers keep this far from any other net's (not just met3.2's 0.3), so
     # that what they couple to is small beside their own capacitance.
     variable riser_clear 1.5
+    # Clock (switching) nets kept away from the quiet differential nets:
+    # no clock track on the two tracks either side of a quiet net's track
+    # where their spans overlap, and clock risers at least noisy_clear from
+    # quiet risers (a clock edge coupled into one side of a pair is an
+    # offset). Set by the caller before cells::build (net lists).
+    variable noisy {}
+    variable quiet {}
+    variable noisy_clear 5.0
+    variable noisy_tracks 2
+    # The latch's regenerating nodes: no other net's track on the two
+    # tracks either side of theirs (each sees only its partner and the
+    # same surroundings as the other).
+    variable alone {}
     variable terms {}     ;# terminal records: net x y row dir
 }
 
@@ -447,7 +460,7 @@ proc cells::place_risers {wide pairs {extra {}}} {
         if {![dict exists $need $net]} continue
         lassign [dict get $need $net] - w c1 c2
         set k 0
-        foreach x $xl { dict set out $net@[incr k] [riser_near $x $c1 $c2 $w] }
+        foreach x $xl { dict set out $net@[incr k] [riser_near $x $c1 $c2 $w $net] }
     }
     # Wide nets, then the rest (widest channel range first).
     set order {}
@@ -459,7 +472,7 @@ proc cells::place_risers {wide pairs {extra {}}} {
     foreach o [lsort -integer -decreasing -index 1 $order] {
         set net [lindex $o 0]
         lassign [dict get $need $net] xm w c1 c2
-        dict set out $net [riser_near $xm $c1 $c2 $w]
+        dict set out $net [riser_near $xm $c1 $c2 $w $net]
     }
     return $out
 }
@@ -488,8 +501,8 @@ proc cells::place_pair {a b w c1 c2 clear} {
         }
         foreach cb [lsort -real -index 0 $combos] {
             lassign $cb - xa xb
-            if {[riser_free $xa $w $c1 $c2 $clear] && [riser_free $xb $w $c1 $c2 $clear]} {
-                riser_take $xa $w $c1 $c2 $clear; riser_take $xb $w $c1 $c2 $clear
+            if {[riser_free $xa $w $c1 $c2 $clear $a] && [riser_free $xb $w $c1 $c2 $clear $b]} {
+                riser_take $xa $w $c1 $c2 $clear $a; riser_take $xb $w $c1 $c2 $clear $b
                 return [list $xa $xb]
             }
         }
@@ -524,20 +537,42 @@ proc cells::span_hi {spans} { tcl::mathfunc::max {*}[lmap {c ab} $spans {lindex 
 # Is x free for a riser of width w over channels c1..c2?
 # clear: the gap this riser wants (the larger of the two risers' wants
 # applies).
-proc cells::riser_free {x w c1 c2 {clear {}}} {
-    variable placed_risers; variable riser_gap
+proc cells::riser_free {x w c1 c2 {clear {}} {net {}}} {
+    variable placed_risers; variable riser_gap; variable noisy_clear
     if {$clear eq ""} { set clear $riser_gap }
     foreach u $placed_risers {
-        lassign $u ux uw uc1 uc2 ucl
+        lassign $u ux uw uc1 uc2 ucl unet
         if {$c2 < $uc1 || $c1 > $uc2} continue
-        if {abs($x - $ux) < ($w + $uw)/2.0 + max($clear, $ucl) - 1e-6} { return 0 }
+        set cl [expr {max($clear, $ucl)}]
+        if {[clash $net $unet]} { set cl [expr {max($cl, $noisy_clear)}] }
+        if {abs($x - $ux) < ($w + $uw)/2.0 + $cl - 1e-6} { return 0 }
+    }
+    # A clock riser does not run over a quiet net's device in the rows it
+    # crosses (channel c lies between rows c-1 and c): 1 um clear of each
+    # of its contact columns and gates, whose straps run the device's
+    # height under the riser.
+    variable noisy; variable quiet; variable terms
+    if {[lindex [split $net @] 0] in $noisy} {
+        foreach t $terms {
+            if {[dict get $t net] ni $quiet} continue
+            set r [dict get $t row]
+            if {$r < $c1 || $r >= $c2} continue
+            if {abs($x - [dict get $t x]) < $w/2.0 + 1.0} { return 0 }
+        }
     }
     return 1
 }
-proc cells::riser_take {x w c1 c2 {clear {}}} {
+proc cells::riser_take {x w c1 c2 {clear {}} {net {}}} {
     variable placed_risers; variable riser_gap
     if {$clear eq ""} { set clear $riser_gap }
-    lappend placed_risers [list $x $w $c1 $c2 $clear]
+    lappend placed_risers [list $x $w $c1 $c2 $clear $net]
+}
+# Do two nets (track keys or riser keys) form a clock / quiet pair?
+proc cells::clash {a b} {
+    variable noisy; variable quiet
+    set a [lindex [split [lindex [split $a |] 0] @] 0]
+    set b [lindex [split [lindex [split $b |] 0] @] 0]
+    expr {($a in $noisy && $b in $quiet) || ($a in $quiet && $b in $noisy)}
 }
 
 # Track assignment in one channel: nets with their x extent (stubs and
@@ -582,6 +617,8 @@ proc cells::assign_tracks {stubs risers ch} {
         }
     }
     set placed [dict create]
+    variable noisy_tracks
+    set bytrack [dict create]   ;# track -> list of {a b net} placed on it
     set track 0
     set left [dict keys $span]
     while {[llength $left]} {
@@ -606,18 +643,43 @@ proc cells::assign_tracks {stubs risers ch} {
         foreach r [concat $first $ready] {
             set net [lindex $r 0]
             if {[dict exists $placed $net] || ![track_fits $busy {*}[dict get $readyd $net]]} continue
+            if {![track_quiet $bytrack $track $net {*}[dict get $readyd $net]]} continue
             dict set placed $net $track
             lappend busy [dict get $readyd $net]
+            dict lappend bytrack $track [list {*}[dict get $readyd $net] $net]
             set p [partner $net]
-            if {[dict exists $readyd $p] && ![dict exists $placed $p] && [track_fits $busy {*}[dict get $readyd $p]]} {
+            if {[dict exists $readyd $p] && ![dict exists $placed $p] && [track_fits $busy {*}[dict get $readyd $p]]
+                && [track_quiet $bytrack $track $p {*}[dict get $readyd $p]]} {
                 dict set placed $p $track
                 lappend busy [dict get $readyd $p]
+                dict lappend bytrack $track [list {*}[dict get $readyd $p] $p]
             }
         }
         set left [lmap n $left {expr {[dict exists $placed $n] ? [continue] : $n}}]
         incr track
     }
     return [list $placed $track $span]
+}
+# May net (span a..b) go on track k: no clock / quiet clash with a net on
+# the noisy_tracks tracks below it whose span overlaps (1 um to spare)?
+# (Tracks fill bottom up, so the tracks above are still empty.)
+proc cells::track_quiet {bytrack k net a b} {
+    variable noisy_tracks
+    for {set j [expr {$k - $noisy_tracks}]} {$j < $k} {incr j} {
+        if {![dict exists $bytrack $j]} continue
+        foreach u [dict get $bytrack $j] {
+            lassign $u ua ub unet
+            if {$b + 1.0 < $ua || $a - 1.0 > $ub} continue
+            if {[clash $net $unet] || [apart $net $unet]} { return 0 }
+        }
+    }
+    return 1
+}
+proc cells::apart {a b} {
+    variable alone
+    set a [lindex [split $a |] 0]; set b [lindex [split $b |] 0]
+    if {$a eq $b} { return 0 }
+    expr {$a in $alone || $b in $alone}
 }
 # Does an interval a..b fit on a track beside the intervals taken (each
 # padded by 0.3 um, tracks of different nets 0.2 um apart)?
@@ -729,7 +791,7 @@ proc cells::channel_tracks {dry risersvar c} {
             if {![dict exists $risers $net]} {
                 set xs [lmap s $stubs {expr {[dict get $s net] eq $net ? [dict get $s x] : [continue]}}]
                 set xm [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
-                dict set risers $net [riser_near $xm $c $c]
+                dict set risers $net [riser_near $xm $c $c {} $net]
             }
         }
         if {[dict size $split] == $n0} { error "cells: channel $c: constraint cycle not broken among [lindex $res 1]" }
@@ -745,14 +807,14 @@ proc cells::term_key {t} {
 }
 # A riser (default: the minimum width) over channels c1..c2 at the free x
 # nearest xm; returns {x w c1 c2}.
-proc cells::riser_near {xm c1 c2 {w {}}} {
+proc cells::riser_near {xm c1 c2 {w {}} {net {}}} {
     variable riser_w
     if {$w eq ""} { set w $riser_w }
     for {set k 0} {$k < 8000} {incr k} {
         set x [g [expr {$xm + ($k % 2 ? -1 : 1) * (($k+1)/2) * 0.05}]]
-        if {[riser_free $x $w $c1 $c2]} break
+        if {[riser_free $x $w $c1 $c2 {} $net]} break
     }
-    riser_take $x $w $c1 $c2
+    riser_take $x $w $c1 $c2 {} $net
     list $x $w $c1 $c2
 }
 

@@ -77,13 +77,13 @@ proc layout::preamp {pfx inp inn outp outn sz} {
     set m5 [list mos $pfx.M5 n 4 1 $cm ibias vss]
     set left [expr {$mb ? [list mos MB n 4 1 vss ibias ibias] : [list gap [cells::mos_width 1]]}]
     set n [list {tap} $left [list mos $pfx.M0 n 4 1 vss ibias $t $h] \
-               [list mos $pfx.M1 n $w1 $l1 $sa $inp $outn] {tap} \
+               [list mos $pfx.M1 n $w1 $l1 $sa $inp $outn $m1] {tap} \
                [list mos $pfx.M6 n 1 0.15 $outn clkb $outp] {tap} \
-               [list mos $pfx.M2 n $w1 $l1 $outp $inn $sb] \
+               [list mos $pfx.M2 n $w1 $l1 {*}[expr {$m1 % 2 ? [list $outp $inn $sb] : [list $sb $inn $outp]}] $m1] \
                [list mos $pfx.M0 n 4 1 vss ibias $t $h] $m5 {tap}]
-    set p [list {tap} [list mos $pfx.M3 p $w3 1 vdd $cm $outn] \
+    set p [list {tap} [list mos $pfx.M3 p $w3 1 vdd $cm $outn $m3] \
                [list mos $pfx.M7 p 2 0.15 $outn clkbuf $outp] \
-               [list mos $pfx.M4 p $w3 1 $outp $cm vdd] {tap}]
+               [list mos $pfx.M4 p $w3 1 {*}[expr {$m3 % 2 ? [list $outp $cm vdd] : [list vdd $cm $outp]}] $m3] {tap}]
     # Resistors: loads R7/R6 outside, common-mode R2/R1, R3 on the axis;
     # R5/R4 (tail degeneration) between when present. Bottom terminals face
     # the outputs' channel.
@@ -103,15 +103,24 @@ proc layout::preamp {pfx inp inn outp outn sz} {
 
 # The StrongARM latch (outp = lp, outn = ln), mirror-symmetric but for its
 # one-finger tail M0 on the axis.
+# The SR latch's input inverters (IC: gate ln, ID: gate lp) stand at the
+# latch's two ends, each on its own node's side: lp and ln then end at the
+# latch and its trim capacitors instead of running 40 um to the SR latch
+# (their wiring, 2.4 times the devices' capacitance, with lp and ln side by
+# side along it, slowed the regeneration about threefold).
 proc layout::latch {} {
-    set n [list {tap} {mos l.M3 n 0.5 0.2 ln lp l.xn} {mos l.M1 n 1.5 0.6 l.xn o3p l.tail} \
+    set n [list {tap} {mos s.ICn n 1.0 0.15 vss ln s.snb} \
+               {mos l.M3 n 0.5 0.2 ln lp l.xn} {mos l.M1 n 1.5 0.6 l.xn o3p l.tail} \
                {mos l.M0 n 0.8 0.15 l.tail lclk vss} \
-               {mos l.M2 n 1.5 0.6 l.tail o3n l.xp} {mos l.M4 n 0.5 0.2 l.xp ln lp} {tap}]
+               {mos l.M2 n 1.5 0.6 l.tail o3n l.xp} {mos l.M4 n 0.5 0.2 l.xp ln lp} \
+               {mos s.IDn n 1.0 0.15 s.rnb lp vss} {tap}]
     # p row over the n row: M5/M6 over M3/M4 (the same gate nets), the clk
     # devices over the input pair and the tail.
-    set p [list {tap} {mos l.M5 p 0.42 0.15 vdd lp ln} {mos l.M9 p 0.42 0.15 vdd lclk l.xn} \
+    set p [list {tap} {mos s.ICp p 1.26 0.15 vdd ln s.snb} \
+               {mos l.M5 p 0.42 0.15 vdd lp ln} {mos l.M9 p 0.42 0.15 vdd lclk l.xn} \
                {mos l.M7 p 0.42 0.15 vdd lclk ln} {mos l.M8 p 0.42 0.15 lp lclk vdd} \
-               {mos l.M10 p 0.42 0.15 l.xp lclk vdd} {mos l.M6 p 0.42 0.15 lp ln vdd} {tap}]
+               {mos l.M10 p 0.42 0.15 l.xp lclk vdd} {mos l.M6 p 0.42 0.15 lp ln vdd} \
+               {mos s.IDp p 1.26 0.15 s.rnb lp vdd} {tap}]
     return [list $n $p]
 }
 
@@ -143,21 +152,20 @@ proc layout::trim_half {s} {
 }
 
 # The SR latch (sn = ln, rn = lp): set side left, reset side right; with
-# the trim's t4 inverter (IS) at its outer end.
+# the trim's t4 inverter (IS) at its outer end. Its input inverters IC/ID
+# stand at the latch (layout::latch).
 proc layout::srlatch {} {
     set n [list {tap} {mos t.ISn n 0.64 0.15 vss trim4 t.t4b} \
-               {mos s.IAn n 0.84 0.15 dout s.qb vss} {mos s.NAnb n 0.64 0.15 vss s.qb s.NAx} \
-               {mos s.NAna n 0.64 0.15 s.NAx s.snbb s.q} {mos s.IEn n 0.64 0.15 s.snbb s.snb vss} \
-               {mos s.ICn n 0.42 0.15 vss ln s.snb} \
-               {mos s.IDn n 0.42 0.15 s.rnb lp vss} {mos s.IFn n 0.64 0.15 vss s.rnb s.rnbb} \
-               {mos s.NBna n 0.64 0.15 s.qb s.rnbb s.NBx} {mos s.NBnb n 0.64 0.15 s.NBx s.q vss} \
-               {mos s.IBn n 0.84 0.15 vss s.q doutb} {tap}]
+               {mos s.IAn n 1.5 0.15 dout s.qb vss} {mos s.NAnb n 1.5 0.15 vss s.qb s.NAx} \
+               {mos s.NAna n 1.5 0.15 s.NAx s.snbb s.q} {mos s.IEn n 1.5 0.15 s.snbb s.snb vss} \
+               {mos s.IFn n 1.5 0.15 vss s.rnb s.rnbb} \
+               {mos s.NBna n 1.5 0.15 s.qb s.rnbb s.NBx} {mos s.NBnb n 1.5 0.15 s.NBx s.q vss} \
+               {mos s.IBn n 1.5 0.15 vss s.q doutb} {tap}]
     set p [list {tap} {mos t.ISp p 0.84 0.15 vdd trim4 t.t4b} \
-               {mos s.IAp p 1.68 0.15 dout s.qb vdd} {mos s.NApb p 0.84 0.15 vdd s.qb s.q} \
-               {mos s.NApa p 0.84 0.15 s.q s.snbb vdd} {mos s.IEp p 0.84 0.15 s.snbb s.snb vdd} \
-               {mos s.ICp p 0.42 0.15 vdd ln s.snb} \
-               {mos s.IDp p 0.42 0.15 s.rnb lp vdd} {mos s.IFp p 0.84 0.15 vdd s.rnb s.rnbb} \
-               {mos s.NBpa p 0.84 0.15 s.qb s.rnbb vdd} {mos s.NBpb p 0.84 0.15 vdd s.q s.qb} \
+               {mos s.IAp p 1.68 0.15 dout s.qb vdd} {mos s.NApb p 1.68 0.15 vdd s.qb s.q} \
+               {mos s.NApa p 1.68 0.15 s.q s.snbb vdd} {mos s.IEp p 1.68 0.15 s.snbb s.snb vdd} \
+               {mos s.IFp p 1.68 0.15 vdd s.rnb s.rnbb} \
+               {mos s.NBpa p 1.68 0.15 s.qb s.rnbb vdd} {mos s.NBpb p 1.68 0.15 vdd s.q s.qb} \
                {mos s.IBp p 1.68 0.15 vdd s.q doutb} {tap}]
     return [list $n $p]
 }
@@ -166,14 +174,14 @@ proc layout::srlatch {} {
 # capacitor Cd) and inverter I3 make dclk; N1 (NAND of clkbuf, dclk) and I4
 # make the latch clock lclk.
 proc layout::clkgen {} {
-    set n [list {tap} {mos c.I1n n 0.84 0.15 vss clk clkb} {mos c.I2n n 0.84 0.15 clkbuf clkb vss} \
-               {mos c.Cd n 2 1 vss c.rc vss} {mos c.I3n n 0.42 0.3 vss c.rc c.dclk} \
+    set n [list {tap} {mos c.I1n n 0.84 0.15 vss clk clkb 3} {mos c.I2n n 0.84 0.15 clkbuf clkb vss 3} \
+               {mos c.Cd n 3.2 1 vss c.rc vss} {mos c.I3n n 0.64 0.15 vss c.rc c.dclk} \
                {mos c.N1na n 0.84 0.15 c.lclkb clkbuf c.N1x} {mos c.N1nb n 0.84 0.15 c.N1x c.dclk vss} \
-               {mos c.I4n n 1 0.15 vss c.lclkb lclk} {tap}]
-    set p [list {tap} {mos c.I1p p 1.68 0.15 vdd clk clkb} {mos c.I2p p 1.68 0.15 clkbuf clkb vdd} \
-               [list gap [cells::mos_width 1]] {mos c.I3p p 0.84 0.3 vdd c.rc c.dclk} \
+               {mos c.I4n n 1 0.15 vss c.lclkb lclk 2} {tap}]
+    set p [list {tap} {mos c.I1p p 1.68 0.15 vdd clk clkb 3} {mos c.I2p p 1.68 0.15 clkbuf clkb vdd 3} \
+               [list gap [cells::mos_width 1]] {mos c.I3p p 1.26 0.15 vdd c.rc c.dclk} \
                {mos c.N1pa p 1.68 0.15 c.lclkb clkbuf vdd} {mos c.N1pb p 1.68 0.15 vdd c.dclk c.lclkb} \
-               {mos c.I4p p 2 0.15 vdd c.lclkb lclk} {tap}]
+               {mos c.I4p p 2 0.15 vdd c.lclkb lclk 2} {tap}]
     set r [list {dummy 0.35 6} {res c.Rd 0.35 6 clkb c.rc} {dummy 0.35 6}]
     return [list $n $p $r]
 }
@@ -215,14 +223,17 @@ proc layout::draw {} {
     set lower [list [list $sn $sp] [list $tpn $tpp] [list [mirror $ln] [mirror $lp]] [list [mirror $tnn] [mirror $tnp]]]
     set lx [pack $lower {n p} 1.0]
     # Upper band: clkgen | preamp1 | preamp2 | preamp3.
-    set p1 [preamp p1 inp inn o1p o1n {w1 40 l1 1 m0 16 w3 40 lr 39 l3 3.6 deg 0 mb 1}]
+    # preamp1's pair and loads are 8 units of 5 um (40 um each): rows 10 um
+    # tall instead of 41, so every net that crosses the upper band (the
+    # stage outputs, the clocks, the bias) rides a riser a quarter as long.
+    set p1 [preamp p1 inp inn o1p o1n {w1 5 m1 8 l1 1 m0 16 w3 5 m3 8 lr 39 l3 3.6 deg 0 mb 1}]
     # A stage drawn as preamp draws it has inp on the left and outp on the
     # right (M1: gate inp, drain outn). The stages alternate: preamp2 is
     # drawn mirrored, so each stage's outp side feeds the next stage's inp
     # side (o1p right, o2p left, o3p right) and no pair crosses itself.
-    set p2 [preamp p2 o1p o1n o2p o2n {w1 8 l1 0.5 m0 8 w3 10 lr 48 l3 11 deg 1 mb 0}]
+    set p2 [preamp p2 o1p o1n o2p o2n {w1 8 m1 1 l1 0.5 m0 8 w3 10 m3 1 lr 48 l3 11 deg 1 mb 0}]
     set p2 [lmap rowitems $p2 { mirror $rowitems }]
-    set p3 [preamp p3 o2p o2n o3p o3n {w1 8 l1 0.5 m0 8 w3 10 lr 34 l3 11 deg 1 mb 0}]
+    set p3 [preamp p3 o2p o2n o3p o3n {w1 8 m1 1 l1 0.5 m0 8 w3 10 m3 1 lr 34 l3 11 deg 1 mb 0}]
     set upper [list [clkgen] $p1 $p2 $p3]
     set ux [pack $upper {n p r} 1.5]
     set rows {}
@@ -247,6 +258,21 @@ proc layout::draw {} {
     # Supply risers at each block of the upper band (the preamplifiers'
     # bias currents), besides the main ones: their current then runs only
     # a short way along a 0.28 um track.
+    # Clock nets apart from the quiet analog nets (tracks and risers): an
+    # edge coupled more into one side of a pair than the other is an offset
+    # (the extraction showed clkb, clkbuf and lclk tracks beside o1p/o1n
+    # and o2p/o2n, tens of mV of differential kick at each clock edge).
+    # The bias line ibias (about 1.2 pF of tail gates behind the 10 uA
+    # diode: a kick recovers over ~10 ns) and the stages' common-mode
+    # nodes cm (the CMFB loop) are quiet too: 9 fF from clkb to ibias and
+    # 3 fF from clkbuf to p2.cm moved the output common modes by 0.2 V.
+    set cells::noisy {clk clkb clkbuf lclk c.rc c.dclk c.lclkb c.N1x s.snb s.rnb
+        trim0 trim1 trim2 trim3 trim4 t.t4b}
+    set cells::quiet {inp inn o1p o1n o2p o2n o3p o3n lp ln l.xn l.xp p2.sa p2.sb p3.sa p3.sb
+        ibias p1.cm p2.cm p3.cm p1.tail p2.tail p3.tail}
+    # lp/ln: 1.7 fF from o3n's track beside ln (a latch offset of
+    # millivolts); their tracks keep every other net two tracks away.
+    set cells::alone {lp ln}
     set info [cells::build $rows {vdd 3 vss 3} $pairs [dict create vdd $ux vss $ux]]
     set anchors [dict create]
     pins $info

@@ -13,7 +13,7 @@ C {sky130_fd_pr/nfet_01v8.sym} -400 -300 0 0 {name=I1n
 W=0.84
 L=0.15
 nf=1
-mult=1
+mult=3
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -29,7 +29,7 @@ C {sky130_fd_pr/pfet_01v8.sym} -180 -300 0 0 {name=I1p
 W=1.68
 L=0.15
 nf=1
-mult=1
+mult=3
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -45,7 +45,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 40 -300 0 0 {name=I2n
 W=0.84
 L=0.15
 nf=1
-mult=1
+mult=3
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -61,7 +61,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 260 -300 0 0 {name=I2p
 W=1.68
 L=0.15
 nf=1
-mult=1
+mult=3
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -82,7 +82,7 @@ C {lab_pin.sym} -420 -80 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -400 -110 0 1 {name=l18 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} -400 -50 0 1 {name=l19 sig_type=std_logic lab=rc}
 C {sky130_fd_pr/nfet_01v8.sym} -180 -80 0 0 {name=Cd
-W=2
+W=3.2
 L=1
 nf=1
 mult=1
@@ -98,8 +98,8 @@ C {lab_pin.sym} -200 -80 0 0 {name=l21 sig_type=std_logic lab=rc}
 C {lab_pin.sym} -160 -50 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -160 -80 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 40 -80 0 0 {name=I3n
-W=0.42
-L=0.3
+W=0.64
+L=0.15
 nf=1
 mult=1
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -114,8 +114,8 @@ C {lab_pin.sym} 20 -80 0 0 {name=l25 sig_type=std_logic lab=rc}
 C {lab_pin.sym} 60 -50 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 60 -80 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 260 -80 0 0 {name=I3p
-W=0.84
-L=0.3
+W=1.26
+L=0.15
 nf=1
 mult=1
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -197,7 +197,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 480 140 0 0 {name=I4n
 W=1
 L=0.15
 nf=1
-mult=1
+mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -213,7 +213,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 700 140 0 0 {name=I4p
 W=2
 L=0.15
 nf=1
-mult=1
+mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0

@@ -13,10 +13,10 @@ R6/R7 to vdd damp the common-mode loop;
 the memory switch M6/M7 (transmission gate) shorts the outputs while clk is low (reset).
 inp > inn drives outp above outn.} -560 -700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -300 0 0 {name=M1
-W=40
+W=5
 L=1
 nf=1
-mult=1
+mult=8
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -29,10 +29,10 @@ C {lab_pin.sym} -420 -300 0 0 {name=l2 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -380 -270 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -380 -300 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -180 -300 0 0 {name=M2
-W=40
+W=5
 L=1
 nf=1
-mult=1
+mult=8
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -93,10 +93,10 @@ C {lab_pin.sym} -200 -80 0 0 {name=l18 sig_type=std_logic lab=clk}
 C {lab_pin.sym} -160 -50 0 1 {name=l19 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -160 -80 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 40 -80 0 0 {name=M3
-W=40
+W=5
 L=1
 nf=1
-mult=1
+mult=8
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -109,10 +109,10 @@ C {lab_pin.sym} 20 -80 0 0 {name=l22 sig_type=std_logic lab=cm}
 C {lab_pin.sym} 60 -50 0 1 {name=l23 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 60 -80 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 260 -80 0 0 {name=M4
-W=40
+W=5
 L=1
 nf=1
-mult=1
+mult=8
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0

@@ -9,7 +9,7 @@ load on both nodes whatever the last decision), then the cross-coupled NAND2 (se
 latch outn low, reset by rn = latch outp low; both high while the latch resets, so the
 result is held through the next reset), then output inverters. inp > inn gives dout high.} -560 -700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -300 0 0 {name=ICn
-W=0.42
+W=1.0
 L=0.15
 nf=1
 mult=1
@@ -25,7 +25,7 @@ C {lab_pin.sym} -420 -300 0 0 {name=l2 sig_type=std_logic lab=sn}
 C {lab_pin.sym} -380 -270 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -380 -300 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -180 -300 0 0 {name=ICp
-W=0.42
+W=1.26
 L=0.15
 nf=1
 mult=1
@@ -41,7 +41,7 @@ C {lab_pin.sym} -200 -300 0 0 {name=l6 sig_type=std_logic lab=sn}
 C {lab_pin.sym} -160 -270 0 1 {name=l7 sig_type=std_logic lab=snb}
 C {lab_pin.sym} -160 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 40 -300 0 0 {name=IDn
-W=0.42
+W=1.0
 L=0.15
 nf=1
 mult=1
@@ -57,7 +57,7 @@ C {lab_pin.sym} 20 -300 0 0 {name=l10 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 60 -270 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 60 -300 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 260 -300 0 0 {name=IDp
-W=0.42
+W=1.26
 L=0.15
 nf=1
 mult=1
@@ -73,7 +73,7 @@ C {lab_pin.sym} 240 -300 0 0 {name=l14 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 280 -270 0 1 {name=l15 sig_type=std_logic lab=rnb}
 C {lab_pin.sym} 280 -300 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -300 0 0 {name=IEn
-W=0.64
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -89,7 +89,7 @@ C {lab_pin.sym} 460 -300 0 0 {name=l18 sig_type=std_logic lab=snb}
 C {lab_pin.sym} 500 -270 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 -300 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=IEp
-W=0.84
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -105,7 +105,7 @@ C {lab_pin.sym} 680 -300 0 0 {name=l22 sig_type=std_logic lab=snb}
 C {lab_pin.sym} 720 -270 0 1 {name=l23 sig_type=std_logic lab=snbb}
 C {lab_pin.sym} 720 -300 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 920 -300 0 0 {name=IFn
-W=0.64
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -121,7 +121,7 @@ C {lab_pin.sym} 900 -300 0 0 {name=l26 sig_type=std_logic lab=rnb}
 C {lab_pin.sym} 940 -270 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 -300 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 -300 0 0 {name=IFp
-W=0.84
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -137,7 +137,7 @@ C {lab_pin.sym} 1120 -300 0 0 {name=l30 sig_type=std_logic lab=rnb}
 C {lab_pin.sym} 1160 -270 0 1 {name=l31 sig_type=std_logic lab=rnbb}
 C {lab_pin.sym} 1160 -300 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -80 0 0 {name=NApa
-W=0.84
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -153,7 +153,7 @@ C {lab_pin.sym} -420 -80 0 0 {name=l34 sig_type=std_logic lab=snbb}
 C {lab_pin.sym} -380 -50 0 1 {name=l35 sig_type=std_logic lab=q}
 C {lab_pin.sym} -380 -80 0 1 {name=l36 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} -180 -80 0 0 {name=NApb
-W=0.84
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -169,7 +169,7 @@ C {lab_pin.sym} -200 -80 0 0 {name=l38 sig_type=std_logic lab=qb}
 C {lab_pin.sym} -160 -50 0 1 {name=l39 sig_type=std_logic lab=q}
 C {lab_pin.sym} -160 -80 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 40 -80 0 0 {name=NAna
-W=0.64
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -185,7 +185,7 @@ C {lab_pin.sym} 20 -80 0 0 {name=l42 sig_type=std_logic lab=snbb}
 C {lab_pin.sym} 60 -50 0 1 {name=l43 sig_type=std_logic lab=NAx}
 C {lab_pin.sym} 60 -80 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 260 -80 0 0 {name=NAnb
-W=0.64
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -201,7 +201,7 @@ C {lab_pin.sym} 240 -80 0 0 {name=l46 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 280 -50 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 -80 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 480 -80 0 0 {name=NBpa
-W=0.84
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -217,7 +217,7 @@ C {lab_pin.sym} 460 -80 0 0 {name=l50 sig_type=std_logic lab=rnbb}
 C {lab_pin.sym} 500 -50 0 1 {name=l51 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 500 -80 0 1 {name=l52 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -80 0 0 {name=NBpb
-W=0.84
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -233,7 +233,7 @@ C {lab_pin.sym} 680 -80 0 0 {name=l54 sig_type=std_logic lab=q}
 C {lab_pin.sym} 720 -50 0 1 {name=l55 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 720 -80 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 920 -80 0 0 {name=NBna
-W=0.64
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -249,7 +249,7 @@ C {lab_pin.sym} 900 -80 0 0 {name=l58 sig_type=std_logic lab=rnbb}
 C {lab_pin.sym} 940 -50 0 1 {name=l59 sig_type=std_logic lab=NBx}
 C {lab_pin.sym} 940 -80 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 -80 0 0 {name=NBnb
-W=0.64
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -265,7 +265,7 @@ C {lab_pin.sym} 1120 -80 0 0 {name=l62 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1160 -50 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 -80 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -400 140 0 0 {name=IAn
-W=0.84
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -297,7 +297,7 @@ C {lab_pin.sym} -200 140 0 0 {name=l70 sig_type=std_logic lab=qb}
 C {lab_pin.sym} -160 170 0 1 {name=l71 sig_type=std_logic lab=dout}
 C {lab_pin.sym} -160 140 0 1 {name=l72 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 40 140 0 0 {name=IBn
-W=0.84
+W=1.5
 L=0.15
 nf=1
 mult=1
