@@ -147,10 +147,12 @@ foreach c {1 2} {
 }
 if {[lsearch -exact [cells list -all -circuit1] $rc] >= 0} { equate classes "-circuit1 $rc" "-circuit2 rppd" }
 }
-# ngspice's solver option for long transients: none. With KLU a single
-# decision of the comparator's R+C extraction (trip bench, 4.8 ns) did not
-# finish in 90 s; the default solver takes 5 s.
-dict set facts transient_solver {}
+# ngspice's solver option for long transients of large netlists: KLU. It
+# gives the comparator's figures unchanged and runs a decision of its R+C
+# extraction 2 to 4 times faster (short trim sweep at typ 75 s -> 36 s),
+# as long as the inputs are plain voltage sources: driven by controlled
+# sources (B or E), a decision stalled (more than 90 s against 5 s).
+dict set facts transient_solver klu
 # Magic extraction style for LVS: the (lvs) variant writes the MOSFETs as
 # M devices, as xschem's LVS netlist (CDL) has them.
 dict set facts magic_lvs_style ngspice(lvs)

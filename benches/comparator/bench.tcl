@@ -10,8 +10,8 @@
 # offset by a staircase and the foreground trim search; mode bisect: the
 # offset by bisection (the cross-check). Input levels and offsets in LSB.
 # The transient decks take the kit's solver option (kit::transient_solver:
-# KLU on SKY130, 2.4 times faster on the R+C extraction with the same
-# figures; none on SG13G2, where KLU stalls a decision of the extraction).
+# KLU, 2 to 4 times faster on the R+C extraction with the same figures;
+# the inputs stay plain voltage sources, under which it does not stall).
 # ngspice 45 has no .noise under KLU: noise.cir keeps the default solver.
 
 namespace eval bench {
@@ -131,8 +131,7 @@ proc bench::trip_fields {view corner dir {ramp 0}} {
     set thigh [expr {$tper/2 - [c trf]}]
     dict set f T0 [num $t0]; dict set f TPER [num $tper]; dict set f THIGH [num $thigh]
     dict set f TREADB 1e-10
-    dict set f RAMP "0 0"
-    set d [dict create tstop [num [expr {$t0 + $tper/2}]] tread [num [expr {$t0 + $tper/2 - 100e-12}]]]
+    set d [dict create vcm [c vcm] tstop [num [expr {$t0 + $tper/2}]] tread [num [expr {$t0 + $tper/2 - 100e-12}]]]
     if {$ramp} {
         # Level k over +-span, applied from the middle of the reset before
         # rising edge k; decision k read at the end of its evaluation.
@@ -150,8 +149,7 @@ proc bench::trip_fields {view corner dir {ramp 0}} {
             }
             lappend reads [num [expr {$t0 + $k*$tper + $tper/2 - 100e-12}]]
         }
-        dict set f RAMP [join $pwl " "]
-        set d [dict merge $d [dict create ramp_levels $levels ramp_reads $reads \
+        set d [dict merge $d [dict create ramp_pwl $pwl ramp_levels $levels ramp_reads $reads \
                                  ramp_tstop [num [expr {$t0 + $n*$tper}]]]]
     }
     list $f $d

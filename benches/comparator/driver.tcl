@@ -60,10 +60,20 @@ proc set_code {code} {
     }
 }
 set ndec 0
+# The inputs: Vcm +- v/2 for a differential PWL {t v t v ...} (volts).
+proc set_inputs {pwl} {
+    set p {}; set n {}
+    foreach {t v} $pwl {
+        lappend p $t [expr {[D vcm] + $v/2.0}]
+        lappend n $t [expr {[D vcm] - $v/2.0}]
+    }
+    sp "alter @vp\[pwl\] = \[ [join $p] \]" 1
+    sp "alter @vn\[pwl\] = \[ [join $n] \]" 1
+}
 # Decide at a differential input x (LSB) with the code set: 1 if dout wins.
 proc decide {x} {
     incr ::ndec
-    sp "alter va dc = [expr {$x * $::lsb}]" 1
+    set_inputs [list 0 [expr {$x * $::lsb}]]
     set out [sp "tran [D tstep] [D tstop] 0 [D tmax]" 1]
     set r [sp "meas tran vdp find v(dout) at=[D tread]" 1]
     set s [sp "meas tran vdn find v(doutb) at=[D tread]" 1]
@@ -113,8 +123,7 @@ proc redraw {s} {
 # span's end (saturated).
 proc ramp_offset {} {
     set_code 0
-    sp "alter va dc = 0" 1
-    sp "alter von dc = 1" 1
+    set_inputs [D ramp_pwl]
     sp "tran [D tstep] [D ramp_tstop] 0 [D tmax]" 1
     set levels [D ramp_levels]
     set first -1
@@ -127,7 +136,7 @@ proc ramp_offset {} {
         incr k
     }
     sp "destroy all" 1
-    sp "alter von dc = 0" 1
+    set_inputs {0 0}
     incr ::ndec [llength $levels]
     if {$first == 0} { return [expr {-[D ramp_span]}] }
     if {$first < 0} { return [D ramp_span] }
