@@ -203,8 +203,11 @@ the models and simulates differently), so Magic's merging of parallel
 devices is off (`ext2spice merge none`). Magic leaves a poly resistor's
 body a node with nothing but capacitors (SG13G2's rppd): its capacitance
 goes half to each terminal, or the operating point is singular. The
-comparator decks solve with KLU (2.4 times faster on the extraction, the
-same figures).
+comparator's transient decks solve with KLU (the kit's
+`transient_solver`: 2 to 4 times faster on the extraction, the same
+figures), their inputs plain voltage sources (driven by controlled
+sources, a decision of SG13G2's extraction stalled under KLU); `.noise`
+keeps the default solver (ngspice 45 has none under KLU).
 
 ## Notes on the kits and tools
 
