@@ -24,7 +24,8 @@ proc check::points {build row kit} {
         set v [expr {[dict exists $r $fig] ? [dict get $r $fig] : "none"}]
         set j [expr {$v eq "none" ? "none" : [spec::judge $row $v]}]
         set runs [spec::get $row -minruns]
-        if {$runs ne "" && (![dict exists $r runs] || [dict get $r runs] < $runs)} {
+        set short [expr {[spec::get $row -fullform] ne "" && [dict exists $r form] && [dict get $r form] ne "full"}]
+        if {$short || ($runs ne "" && (![dict exists $r runs] || [dict get $r runs] < $runs))} {
             lassign [check::datasheet_point $row $kit $view $corner] v why
             set j [expr {$v eq "none" ? "none" : [spec::judge $row $v]}]
             if {$v eq "stale"} { variable stale; dict set stale $file $why; set j miss }
@@ -46,9 +47,10 @@ proc check::points {build row kit} {
 }
 
 # A spread over Monte Carlo samples (a row with -minruns N) is judged only
-# on N runs or more. A run folder that holds a shorter Monte Carlo (CI's
-# short form) is judged on the committed datasheet's figure for the point
-# instead, when the datasheet names its design sources and none has
+# on N runs or more, a figure over a bench's whole sweep (-fullform 1) only
+# on its full form. A run folder that holds a shorter Monte Carlo or the
+# short form (CI's) is judged on the committed datasheet's figure for the
+# point instead, when the datasheet names its design sources and none has
 # changed since; else "stale" (a miss) or "none". Returns {value why}.
 proc check::datasheet_point {row kit view corner} {
     set md [file join $check::reports [spec::get $row -block]-$kit.md]

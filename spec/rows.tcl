@@ -28,7 +28,7 @@ spec::row cmp_noise          {*}$blk -block comparator -figure noise -bench nois
     -note "comparator input-referred noise sigma a decision: a quarter of the noise the 64 dB design SNDR leaves after quantisation"
 spec::row cmp_offset_sigma   {*}$blk -block comparator -figure offset_sigma -bench offset -corners mc -max 5 -unit LSB -minruns 30 \
     -note "comparator offset sigma before trim: +-3 sigma inside the 5-bit trim's +-15 LSB"
-spec::row cmp_offset_trimmed {*}$blk -block comparator -figure offset_trimmed -bench trim -corners mc -min -0.5 -max 0.5 -unit LSB \
+spec::row cmp_offset_trimmed {*}$blk -block comparator -figure offset_trimmed -bench trim -corners mc -min -0.5 -max 0.5 -unit LSB -minruns 30 \
     -note "largest |offset| after the trim search over the Monte Carlo: half a 1-LSB trim step"
 spec::row cmp_tdec           {*}$blk -block comparator -figure tdec -bench decide -max 3.46e-9 -unit ns \
     -note "preamplifier settling and latch decision at 0.5 LSB: 37.5 % of a 9.23 ns bit cycle (13 decisions after 40 ns of tracking)" \
@@ -63,9 +63,9 @@ spec::row cmp_recovery    {*}$cmp -figure recovery -bench recovery -corners pvt 
     -note "sense of a decision at 0.5 LSB right after a full-scale input of the other sign, the small input landing 0.7 ns before the rising edge, worse of both signs"
 spec::row cmp_kickback    {*}$cmp -figure kick -bench kick -corners pvt -max 0.1 -unit LSB \
     -note "differential disturbance on inputs driven through the C-DAC's top-plate capacitance, within each decision cycle: a fifth of the 0.5 LSB the trimmed offset may leave"
-spec::row cmp_trim_step_min {*}$cmp -figure trim_step_min -bench trim -corners pvt -min 0.5 -unit ratio \
+spec::row cmp_trim_step_min {*}$cmp -figure trim_step_min -bench trim -corners pvt -min 0.5 -unit ratio -fullform 1 \
     -note "smallest trip-point step between adjacent trim codes -15..15 over the nominal 1 LSB (a step <= 0, non-monotonic, fails)"
-spec::row cmp_trim_step_max {*}$cmp -figure trim_step_max -bench trim -corners pvt -max 1.5 -unit ratio \
+spec::row cmp_trim_step_max {*}$cmp -figure trim_step_max -bench trim -corners pvt -max 1.5 -unit ratio -fullform 1 \
     -note "largest trip-point step between adjacent trim codes -15..15 over the nominal 1 LSB"
 spec::row cmp_trim_cover  {*}$cmp -figure trim_cover -bench trim -corners mc -min 1 -unit ratio -minruns 30 \
     -note "the trim's reach (the smaller of trip(+15)-trip(0) and trip(0)-trip(-15), Monte Carlo sample 0) over three sigma of the 30 offsets before trim"

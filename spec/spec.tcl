@@ -18,7 +18,7 @@ namespace eval spec {
 proc spec::row {name args} {
     variable rows
     set r [dict merge {-kits {} -block {} -figure {} -bench {} -corners {} -views {sch pex}
-                       -min {} -max {} -unit {} -given {} -why {} -kind binding -source {} -note {} -minruns {}} $args]
+                       -min {} -max {} -unit {} -given {} -why {} -kind binding -source {} -note {} -minruns {} -fullform {}} $args]
     foreach k {-kits -block -figure -bench -unit -source} {
         if {[dict get $r $k] eq ""} { error "spec row $name lacks $k" }
     }

@@ -402,6 +402,18 @@ test comparator_spread_rows_from_datasheet {
     file delete [file join $check::reports comparator-sky130.md]
     set js [lmap p [check::points $::rundir cmp_offset_sigma sky130] { lindex $p 3 }]
     expect {$js eq {none none}} "no datasheet: unmeasured, $js"
+    # A figure over the whole trim sweep (-fullform) of a short-form run
+    # folder: the datasheet's, the same way.
+    foreach c {tt ss} {
+        set fp [flow::results_file $::rundir sky130 cmp_trim_step_min sch $c]
+        file mkdir [file dirname $fp]
+        flow::write_results $fp [dict create form short trim_step_min 0.9]
+    }
+    flow::spit [file join $check::reports comparator-sky130.md] [join [list \
+        "| cmp_trim_step_min | >= 0.5 ratio | 0.49 | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 | x |" "<!-- source spec/corners.tcl $sum -->"] \n]
+    set js [lmap p [check::points $::rundir cmp_trim_step_min sky130] { lindex $p 3 }]
+    expect {[lindex $js 0] eq "miss" && [lindex $js 1] eq "pass"} "short-form trim steps judged on the datasheet's full sweep: $js"
+    file delete [file join $check::reports comparator-sky130.md]
     # With 30 runs the run folder's own figure is judged.
     set f30 [file join [file dirname [file dirname $f]] n30 results.tcl]
     file mkdir [file dirname $f30]
