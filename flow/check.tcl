@@ -64,7 +64,8 @@ proc check::datasheet_point {row kit view corner} {
     if {![regexp -line "^\\| $row \\|\[^|\]*\\|(.*)\\|\[^|\]*\\|\\s*$" $text -> cells]} { return [list none "$row not in $md"] }
     set cells [split $cells |]
     set i [lsearch -exact [flow::row_points $row $kit] [list $view $corner]]
-    set cell [string trim [lindex $cells $i]]
+    # A cell is the figure, with " **miss**" after it when it misses.
+    set cell [lindex [string trim [lindex $cells $i]] 0]
     if {![string is double -strict $cell]} { return [list none "$md: $row $view $corner is '$cell'"] }
     set scale [dict get $spec::units [spec::get $row -unit]]
     list [expr {$cell * $scale}] "from $md"
