@@ -1,11 +1,12 @@
-# layout/sg13g2/comparator.tcl -- the comparator (three preamplifiers, the
-# latch, the 5-bit capacitive trim, the SR latch and the clock generator)
+# layout/sg13g2/comparator.tcl -- the comparator (three preamplifiers, its
+# latch clatch, the 5-bit capacitive trim, the SR latch and the clock
+# generator)
 # drawn in Magic for IHP SG13G2. Sourced by flow/layout.tcl inside a Magic
 # session (kit loaded); layout::draw draws into the edit cell `comparator`
 # and returns the anchors (microns).
 #
 # Hierarchy: one cell per schematic subcircuit (clkgen, preamp1, preamp2,
-# preamp3, latch, srlatch, trim; each saved beside comparator.mag, the
+# preamp3, clatch, srlatch, trim; each saved beside comparator.mag, the
 # instances named as the schematic's) in the top cell, which holds the
 # bias diode MMB, the tracks between the cells, the metal3 trunks between
 # the two bands, the vdd straps, the pins and one p-tap guard ring (vss)
@@ -14,7 +15,7 @@
 # routing channel, PMOS row, vdd rail), the cells of a band side by side
 # on the band's common geometry (rails, wells and tracks line up):
 #   band A (bottom)  MMB | preamp1 | preamp2 | preamp3 | clkgen
-#   band B (top)             trim | latch | srlatch
+#   band B (top)             trim | clatch | srlatch
 # Band B is right-aligned on band A, the latch over preamp3's outputs and
 # the clock generator. The nets between the bands (o3p, o3n, lclk to the
 # latch) climb on metal3 trunks; both bands' vdd rails meet in metal2
@@ -46,12 +47,18 @@
 #            their own row [dummy R4 R5 dummy]. Dummies are poly bars of
 #            the same outline without the resistor marker, tied to vdd (an rppd dummy
 #            would be an extra device for LVS)
-#   latch    NMOS one strip M3 M1 | tail | M2 M4 on its axis, PMOS two
-#            islands mirrored about it (M9 M7 M5 | M6 M8 M10)
+#   clatch   the comparator's own StrongARM latch (sized for its real
+#            load; the signed-off `latch` block is not used here): every
+#            device in the N row, the NMOS strip M3 M1 | tail | M2 M4 on
+#            the axis, the PMOS in mirrored n-wells either side, the tail
+#            switch M0's two units at the two ends; ln's track runs
+#            ln_extra um past its end to even the two latch nodes' loads
+#            (the extraction had lp 0.4-0.6 fF heavier)
 #   trim     the slices for outp (bit 3..0) and outn (bit 0..3) mirror
 #            images of each other about the t4 inverter, so the
 #            capacitors on lp and ln hang symmetrically
-#   srlatch  the sn half and the rn half mirrored
+#   srlatch  a cross-coupled NOR pair behind one inverter on each latch
+#            node, the sn half and the rn half mirrored
 # Routing: every terminal reaches its net's track in the channel by a
 # straight metal1 stub (NMOS on even columns, PMOS on odd ones: the stubs
 # never meet); tracks packed by the left-edge algorithm, the differential
@@ -61,6 +68,9 @@ source [file join [file dirname [info script]] cells.tcl]
 
 namespace eval layout {
     variable anchors
+    # Length (um) by which ln's track runs on past its left end: the latch
+    # nodes' capacitance balance (see layout::draw).
+    variable ln_extra 12.0
     # Order of the schematic's pins (port indices of the top cell).
     variable pins {vdd vss ibias clk inp inn trim0 trim1 trim2 trim3 trim4 dout doutb}
     # Top nets labelled by name for the benches.
@@ -98,7 +108,7 @@ namespace eval layout {
     }
     variable bandB {
         trim    XT {vdd vdd vss vss t0 trim0 t1 trim1 t2 trim2 t3 trim3 t4 trim4 outp lp outn ln}
-        latch   XL {vdd vdd vss vss clk lclk inp o3p inn o3n outp lp outn ln}
+        clatch  XL {vdd vdd vss vss clk lclk inp o3p inn o3n outp lp outn ln}
         srlatch XS {vdd vdd vss vss sn ln rn lp dout dout doutb doutb}
     }
 }
@@ -113,19 +123,19 @@ proc layout::spec_clkgen {} {
     # there, away from the clock stubs.
     dict create ports {vdd vss clk clkb clkbuf lclk} N {
         {gap 14}
-        {s {c clkb} {g MI1n clk 1 0.13} {c vss} {g MI1n clk 1 0.13} {c clkb}}
-        {s {c clkbuf} {g MI2n clkb 1 0.13} {c vss} {g MI2n clkb 1 0.13} {c clkbuf}}
+        {s {c clkb} {g MI1n clk 1 0.13} {c vss} {g MI1n clk 1 0.13} {c clkb} {g MI1n clk 1 0.13} {c vss} {g MI1n clk 1 0.13} {c clkb} {g MI1n clk 1 0.13} {c vss}}
+        {s {c clkbuf} {g MI2n clkb 1 0.13} {c vss} {g MI2n clkb 1 0.13} {c clkbuf} {g MI2n clkb 1 0.13} {c vss} {g MI2n clkb 1 0.13} {c clkbuf} {g MI2n clkb 1 0.13} {c vss} {g MI2n clkb 1 0.13} {c clkbuf}}
         {r RRd clkb rc 14 0.5 1}
         {s {c vss} {g MCd rc 4 1.7} {c vss}}
-        {s {c dclk} {g MI3n rc 0.3 0.26} {c vss} {g MI4n lclkb 1 0.13} {c lclk}}
-        {s {c lclkb} {g MN1na clkbuf 0.5 0.13} {c N1x} {g MN1nb dclk 0.5 0.13} {c vss}}
+        {s {c dclk} {g MI3n rc 0.6 0.26} {c vss} {g MI4n lclkb 1 0.13} {c lclk} {g MI4n lclkb 1 0.13} {c vss} {g MI4n lclkb 1 0.13} {c lclk}}
+        {s {c lclkb} {g MN1na clkbuf 1 0.13} {c N1x} {g MN1nb dclk 1 0.13} {c vss}}
     } P {
         {gap 14}
-        {s {c clkb} {g MI1p clk 2 0.13} {c vdd} {g MI1p clk 2 0.13} {c clkb}}
-        {s {c clkbuf} {g MI2p clkb 2 0.13} {c vdd} {g MI2p clkb 2 0.13} {c clkbuf}}
+        {s {c clkb} {g MI1p clk 2 0.13} {c vdd} {g MI1p clk 2 0.13} {c clkb} {g MI1p clk 2 0.13} {c vdd} {g MI1p clk 2 0.13} {c clkb} {g MI1p clk 2 0.13} {c vdd}}
+        {s {c clkbuf} {g MI2p clkb 2 0.13} {c vdd} {g MI2p clkb 2 0.13} {c clkbuf} {g MI2p clkb 2 0.13} {c vdd} {g MI2p clkb 2 0.13} {c clkbuf} {g MI2p clkb 2 0.13} {c vdd} {g MI2p clkb 2 0.13} {c clkbuf}}
         {gap 6}
-        {s {c dclk} {g MI3p rc 0.6 0.26} {c vdd} {g MI4p lclkb 2 0.13} {c lclk}}
-        {s {c lclkb} {g MN1pa clkbuf 1 0.13} {c vdd} {g MN1pb dclk 1 0.13} {c lclkb}}
+        {s {c dclk} {g MI3p rc 1.2 0.26} {c vdd} {g MI4p lclkb 2 0.13} {c lclk} {g MI4p lclkb 2 0.13} {c vdd} {g MI4p lclkb 2 0.13} {c lclk}}
+        {s {c lclkb} {g MN1pa clkbuf 2 0.13} {c vdd} {g MN1pb dclk 2 0.13} {c lclkb}}
     }
 }
 
@@ -141,7 +151,7 @@ proc layout::spec_clkgen {} {
 # gate of its full W (the extraction's devices keep the schematic's W: the
 # models are binned by W), so the pair and the loads are mirror-symmetric,
 # not interdigitated; the tail's units are stacked either side.
-proc layout::spec_preamp {r1 r3 r6 wp lp w0 nf0 wl deg {pgap 4}} {
+proc layout::spec_preamp {r1 r3 r6 wp lp w0 nf0 wl deg {pgap 4} {w6 1} {w7 2}} {
     set bar [expr {max($r1, $r3, $r6)/2.0}]
     set N [list [list d $bar 0.5 0 vdd] \
         [list rf R6 vdd outp $r6 0.5] [list rf R1 cm outp $r1 0.5] [list rf R3 outp outn $r3 0.5] \
@@ -170,8 +180,8 @@ proc layout::spec_preamp {r1 r3 r6 wp lp w0 nf0 wl deg {pgap 4}} {
     set l3 [list pw left {c outn} [list g M3 cm $wl 1] {c vdd}]
     set l4 [list pw right {c vdd} [list g M4 cm $wl 1] {c outp}]
     lappend N [concat pair [list $l3 $t0 tap] $pair [list tap $t1 $l4]]
-    lappend N {s {c outp} {g M6 clkb 1 0.13} {c outn}}
-    set P [list {feed vdd} {axis {s {c outp} {g M7 clk 2 0.13} {c outn}}}]
+    lappend N [list s {c outp} [list g M6 clkb $w6 0.13] {c outn}]
+    set P [list {feed vdd} [list axis [list s {c outp} [list g M7 clk $w7 0.13] {c outn}]]]
     set d [dict create ports {vdd vss nb clk clkb inp inn outp outn} N $N P $P pairs {{outp outn} {sa sb}}]
     # sa and sb each two pitches from a vdd shield (the band's top one
     # below, the cell's own above), the tail between them.
@@ -182,22 +192,26 @@ proc layout::spec_preamp1 {} { spec_preamp 85 60 60 48 1 2 26 24 0 }
 proc layout::spec_preamp2 {} { spec_preamp 85 80 60 4 0.5 2 8 8 1 }
 proc layout::spec_preamp3 {} { spec_preamp 65 80 60 4 0.5 2 8 8 1 }
 
-# Latch: NMOS one strip symmetric about its tail [outn M3 xn M1 tail M2 xp
-# M4 outp], M0 beside; PMOS two mirrored islands.
-proc layout::spec_latch {} {
+# The comparator's own latch (clatch, the StrongARM latch sized for its
+# load): NMOS one strip symmetric about its tail [outn M3 xn M1 tail M2 xp
+# M4 outp], the tail switch's two units at the group's ends; PMOS two
+# mirrored islands.
+proc layout::spec_clatch {} {
     # Every device in the N row, the PMOS in their own n-wells (pw) either
     # side of the NMOS strip, mirrored about its axis: the latch nodes
     # (outp, outn, xn, xp) have no terminal in the P row, their tracks run
     # right above the N row and no stub of theirs crosses the channel.
-    # The tail switch M0 apart beside the group.
-    # The tail's stubs cross every latch node's track (reach), so the tail
-    # switch's stub at one side couples to both sides alike.
+    # The tail switch M0 in two units (m = 2), one at either end of the
+    # group, mirrored: its clock (lclk) stubs and the tail's stubs sit
+    # symmetrically about the axis, so the clock edge couples to both
+    # sides (outp/outn, and the inputs o3p/o3n) alike.
+    # The tail's stubs cross every latch node's track (reach).
     dict create ports {vdd vss clk inp inn outp outn} pairs {{xn xp} {outp outn}} reach {tail {outp outn}} N {
-        {pair {pw left {c vdd} {g M5 outp 0.4 0.13} {c outn} {g M7 clk 0.2 0.13} {c vdd} {g M9 clk 0.2 0.13} {c xn}}
-              {s {c outn} {g M3 outp 0.5 0.2} {c xn} {g M1 inp 1.4 0.7} {c tail} {g M2 inn 1.4 0.7} {c xp} {g M4 outn 0.5 0.2} {c outp}}
-              {pw right {c xp} {g M10 clk 0.2 0.13} {c vdd} {g M8 clk 0.2 0.13} {c outp} {g M6 outn 0.4 0.13} {c vdd}}}
-        {gap 10}
-        {s {c tail} {g M0 clk 0.3 0.13} {c vss}}
+        {pair {s {c vss} {g M0 clk 3 0.13} {c tail}}
+              {pw left {c vdd} {g M5 outp 4.5 0.13} {c outn} {g M7 clk 0.6 0.13} {c vdd} {g M9 clk 0.4 0.13} {c xn}}
+              {s {c outn} {g M3 outp 4.5 0.13} {c xn} {g M1 inp 6 0.13} {c tail} {g M2 inn 6 0.13} {c xp} {g M4 outn 4.5 0.13} {c outp}}
+              {pw right {c xp} {g M10 clk 0.4 0.13} {c vdd} {g M8 clk 0.6 0.13} {c outp} {g M6 outn 4.5 0.13} {c vdd}}
+              {s {c tail} {g M0 clk 3 0.13} {c vss}}}
     } P {
     }
 }
@@ -207,23 +221,23 @@ proc layout::spec_srlatch {} {
     # The input inverters (sn, rn: the latch nodes) together at the left
     # end, mirrored about their shared vss contact, their PMOS in n-wells
     # of their own either side: the latch nodes reach only these columns.
+    # Then the cross-coupled NOR2 pair (outputs dout and doutb): NMOS
+    # [doutb NAna vss NAnb doutb] [dout NBnb vss NBna dout] mirrored, the
+    # series PMOS [vdd NApa NAx NApb doutb] [dout NBpb NBx NBpa vdd] mirrored.
     # Its own tracks in mirror order between two vdd shields (the band's
     # top one below, its own above): the sn half and the rn half see the
     # same neighbours.
-    dict create ports {vdd vss sn rn dout doutb} pairs {{snb rnb} {snbb rnbb} {q qb} {dout doutb}} lorder {_ snb snbb q _ qb rnbb rnb _ vdd} N {
-        {pw left {c vdd} {g MICp sn 0.6 0.13} {c snb}}
+    dict create ports {vdd vss sn rn dout doutb} pairs {{snb rnb} {dout doutb}} lorder {_ snb _ rnb _ vdd} N {
+        {pw left {c vdd} {g MICp sn 1.6 0.13} {c snb}}
         {s {c snb} {g MICn sn 0.3 0.13} {c vss} {g MIDn rn 0.3 0.13} {c rnb}}
-        {pw right {c rnb} {g MIDp rn 0.6 0.13} {c vdd}}
+        {pw right {c rnb} {g MIDp rn 1.6 0.13} {c vdd}}
         {tap}
-        {s {c snbb} {g MIEn snb 1 0.13} {c vss} {g MIFn rnb 1 0.13} {c rnbb}}
-        {s {c q} {g MNAna snbb 1 0.13} {c NAx} {g MNAnb qb 1 0.13} {c vss} {g MIAn qb 1 0.13} {c dout}}
-        {s {c doutb} {g MIBn q 1 0.13} {c vss} {g MNBnb q 1 0.13} {c NBx} {g MNBna rnbb 1 0.13} {c qb}}
+        {s {c doutb} {g MNAna snb 1 0.13} {c vss} {g MNAnb dout 1 0.13} {c doutb}}
+        {s {c dout} {g MNBnb doutb 1 0.13} {c vss} {g MNBna rnb 1 0.13} {c dout}}
     } P {
         {feed vdd}
-        {s {c snbb} {g MIEp snb 1.5 0.13} {c vdd} {g MIFp rnb 1.5 0.13} {c rnbb}}
-        {s {c q} {g MNApa snbb 1 0.13} {c vdd} {g MNApb qb 1 0.13} {c q}}
-        {s {c dout} {g MIAp qb 2 0.13} {c vdd} {g MIBp q 2 0.13} {c doutb}}
-        {s {c qb} {g MNBpb q 1 0.13} {c vdd} {g MNBpa rnbb 1 0.13} {c qb}}
+        {s {c vdd} {g MNApa snb 3 0.13} {c NAx} {g MNApb dout 3 0.13} {c doutb}}
+        {s {c dout} {g MNBpb doutb 3 0.13} {c NBx} {g MNBpa rnb 3 0.13} {c vdd}}
         {feed vdd}
     }
 }
@@ -245,7 +259,7 @@ proc layout::trim_slice {s i} {
     # unit: [cp | C | cp | C ... cp | D | vss | D | cp ...].
     set n1 [list s [list c $epb] [list g MN$s${i}na $ti 0.4 0.13] [list c $x] [list g MN$s${i}nb $tx 0.4 0.13] \
                 [list c vss] [list g ME$s${i}n $epb 0.4 0.13] [list c $ep]]
-    set n2 [list s [list rows $m] [list c $cp] [list g MC$s$i $out 0.34 0.13] [list c $cp]]
+    set n2 [list s [list rows $m] [list c $cp] [list g MC$s$i $out 0.45 0.3] [list c $cp]]
     set n3 [list s [list rows $m] [list c $cp] [list g MD$s${i}n $ep 0.3 0.13] [list c vss]]
     set p1 [list s [list c $epb] [list g MN$s${i}pa $ti 0.5 0.13] [list c vdd] [list g MN$s${i}pb $tx 0.5 0.13] [list c $epb]]
     set p2 [list s [list c $ep] [list g ME$s${i}p $epb 0.5 0.13] [list c vdd]]
@@ -728,6 +742,16 @@ proc layout::draw {} {
     foreach band {A B} {
         set cells::geo $geo($band)
         dict set gtracks $band [global_tracks [dict get $P $band]]
+    }
+    # Capacitance balance of the latch nodes: the extraction finds lp
+    # heavier than ln by the offset of about 2.7 trim units at every corner
+    # (lp's wiring runs nearer the band's vdd: about 0.55 fF more to vdd);
+    # ln's track runs on past its left end (over the trim's logic, no
+    # terminal of its own there) by ln_extra um to even the two out.
+    variable ln_extra
+    if {$ln_extra > 0} {
+        lassign [dict get $gtracks B ln] a y1 b y2
+        cells::paint_um m2 [cells::g [expr {$a - $ln_extra}]] $y1 $a $y2
     }
     dict for {net c} [dict get $P trunks] {
         set cells::geo $geo(A); set ya [cells::track_y [dict get $P A gtrack $net]]

@@ -13,7 +13,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -400 -300 0 0 {name=I1n
 w=1u
 l=0.13u
 ng=1
-m=2
+m=5
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -25,7 +25,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -180 -300 0 0 {name=I1p
 w=2u
 l=0.13u
 ng=1
-m=2
+m=5
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -37,7 +37,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 40 -300 0 0 {name=I2n
 w=1u
 l=0.13u
 ng=1
-m=2
+m=6
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -49,7 +49,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 260 -300 0 0 {name=I2p
 w=2u
 l=0.13u
 ng=1
-m=2
+m=6
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -82,7 +82,7 @@ C {lab_pin.sym} -200 -80 0 0 {name=l20 sig_type=std_logic lab=rc}
 C {lab_pin.sym} -160 -50 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -160 -80 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 -80 0 0 {name=I3n
-w=0.3u
+w=0.6u
 l=0.26u
 ng=1
 m=1
@@ -94,7 +94,7 @@ C {lab_pin.sym} 20 -80 0 0 {name=l24 sig_type=std_logic lab=rc}
 C {lab_pin.sym} 60 -50 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 60 -80 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -80 0 0 {name=I3p
-w=0.6u
+w=1.2u
 l=0.26u
 ng=1
 m=1
@@ -106,7 +106,7 @@ C {lab_pin.sym} 240 -80 0 0 {name=l28 sig_type=std_logic lab=rc}
 C {lab_pin.sym} 280 -50 0 1 {name=l29 sig_type=std_logic lab=dclk}
 C {lab_pin.sym} 280 -80 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 140 0 0 {name=N1pa
-w=1u
+w=2u
 l=0.13u
 ng=1
 m=1
@@ -118,7 +118,7 @@ C {lab_pin.sym} -420 140 0 0 {name=l32 sig_type=std_logic lab=clkbuf}
 C {lab_pin.sym} -380 170 0 1 {name=l33 sig_type=std_logic lab=lclkb}
 C {lab_pin.sym} -380 140 0 1 {name=l34 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -180 140 0 0 {name=N1pb
-w=1u
+w=2u
 l=0.13u
 ng=1
 m=1
@@ -130,7 +130,7 @@ C {lab_pin.sym} -200 140 0 0 {name=l36 sig_type=std_logic lab=dclk}
 C {lab_pin.sym} -160 170 0 1 {name=l37 sig_type=std_logic lab=lclkb}
 C {lab_pin.sym} -160 140 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 140 0 0 {name=N1na
-w=0.5u
+w=1u
 l=0.13u
 ng=1
 m=1
@@ -142,7 +142,7 @@ C {lab_pin.sym} 20 140 0 0 {name=l40 sig_type=std_logic lab=clkbuf}
 C {lab_pin.sym} 60 170 0 1 {name=l41 sig_type=std_logic lab=N1x}
 C {lab_pin.sym} 60 140 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 140 0 0 {name=N1nb
-w=0.5u
+w=1u
 l=0.13u
 ng=1
 m=1
@@ -157,7 +157,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 480 140 0 0 {name=I4n
 w=1u
 l=0.13u
 ng=1
-m=1
+m=3
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -169,7 +169,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 700 140 0 0 {name=I4p
 w=2u
 l=0.13u
 ng=1
-m=1
+m=3
 model=sg13_lv_pmos
 spiceprefix=X
 }

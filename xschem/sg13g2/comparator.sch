@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {disar-rc comparator: bias diode MB (the ibias pin takes the bias current), three
-preamplifier stages X1-X3 with memory switches, the StrongARM latch XL (latch.sch), the
+preamplifier stages X1-X3 with memory switches, the StrongARM latch XL (clatch.sch, the comparator's own), the
 5-bit capacitive trim XT on the latch nodes, the output SR latch XS and the clock generator
 XC. clk high = evaluate. inp > inn gives dout high. trim4 is the trim's sign,
 trim3..trim0 its magnitude.} -560 -700 0 0 0.4 0.4 {}
@@ -58,7 +58,7 @@ C {lab_pin.sym} -500 1280 0 0 {name=l34 sig_type=std_logic lab=o2p}
 C {lab_pin.sym} -500 1300 0 0 {name=l35 sig_type=std_logic lab=o2n}
 C {lab_pin.sym} -300 1180 0 1 {name=l36 sig_type=std_logic lab=o3p}
 C {lab_pin.sym} -300 1200 0 1 {name=l37 sig_type=std_logic lab=o3n}
-C {latch.sym} -400 1680 0 0 {name=XL}
+C {clatch.sym} -400 1680 0 0 {name=XL}
 C {lab_pin.sym} -500 1640 0 0 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -500 1660 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -500 1680 0 0 {name=l40 sig_type=std_logic lab=lclk}

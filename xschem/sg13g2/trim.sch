@@ -131,8 +131,8 @@ C {lab_pin.sym} 1120 -80 0 0 {name=l38 sig_type=std_logic lab=ep0}
 C {lab_pin.sym} 1160 -50 0 1 {name=l39 sig_type=std_logic lab=cp0}
 C {lab_pin.sym} 1160 -80 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 140 0 0 {name=Cp0
-w=0.34u
-l=0.13u
+w=0.45u
+l=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -239,8 +239,8 @@ C {lab_pin.sym} -420 360 0 0 {name=l74 sig_type=std_logic lab=en0}
 C {lab_pin.sym} -380 390 0 1 {name=l75 sig_type=std_logic lab=cn0}
 C {lab_pin.sym} -380 360 0 1 {name=l76 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -180 360 0 0 {name=Cn0
-w=0.34u
-l=0.13u
+w=0.45u
+l=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -347,8 +347,8 @@ C {lab_pin.sym} 1120 580 0 0 {name=l110 sig_type=std_logic lab=ep1}
 C {lab_pin.sym} 1160 610 0 1 {name=l111 sig_type=std_logic lab=cp1}
 C {lab_pin.sym} 1160 580 0 1 {name=l112 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 800 0 0 {name=Cp1
-w=0.34u
-l=0.13u
+w=0.45u
+l=0.3u
 ng=1
 m=2
 model=sg13_lv_nmos
@@ -455,8 +455,8 @@ C {lab_pin.sym} -420 1020 0 0 {name=l146 sig_type=std_logic lab=en1}
 C {lab_pin.sym} -380 1050 0 1 {name=l147 sig_type=std_logic lab=cn1}
 C {lab_pin.sym} -380 1020 0 1 {name=l148 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -180 1020 0 0 {name=Cn1
-w=0.34u
-l=0.13u
+w=0.45u
+l=0.3u
 ng=1
 m=2
 model=sg13_lv_nmos
@@ -563,8 +563,8 @@ C {lab_pin.sym} 1120 1240 0 0 {name=l182 sig_type=std_logic lab=ep2}
 C {lab_pin.sym} 1160 1270 0 1 {name=l183 sig_type=std_logic lab=cp2}
 C {lab_pin.sym} 1160 1240 0 1 {name=l184 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 1460 0 0 {name=Cp2
-w=0.34u
-l=0.13u
+w=0.45u
+l=0.3u
 ng=1
 m=4
 model=sg13_lv_nmos
@@ -671,8 +671,8 @@ C {lab_pin.sym} -420 1680 0 0 {name=l218 sig_type=std_logic lab=en2}
 C {lab_pin.sym} -380 1710 0 1 {name=l219 sig_type=std_logic lab=cn2}
 C {lab_pin.sym} -380 1680 0 1 {name=l220 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -180 1680 0 0 {name=Cn2
-w=0.34u
-l=0.13u
+w=0.45u
+l=0.3u
 ng=1
 m=4
 model=sg13_lv_nmos
@@ -779,8 +779,8 @@ C {lab_pin.sym} 1120 1900 0 0 {name=l254 sig_type=std_logic lab=ep3}
 C {lab_pin.sym} 1160 1930 0 1 {name=l255 sig_type=std_logic lab=cp3}
 C {lab_pin.sym} 1160 1900 0 1 {name=l256 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 2120 0 0 {name=Cp3
-w=0.34u
-l=0.13u
+w=0.45u
+l=0.3u
 ng=1
 m=8
 model=sg13_lv_nmos
@@ -887,8 +887,8 @@ C {lab_pin.sym} -420 2340 0 0 {name=l290 sig_type=std_logic lab=en3}
 C {lab_pin.sym} -380 2370 0 1 {name=l291 sig_type=std_logic lab=cn3}
 C {lab_pin.sym} -380 2340 0 1 {name=l292 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -180 2340 0 0 {name=Cn3
-w=0.34u
-l=0.13u
+w=0.45u
+l=0.3u
 ng=1
 m=8
 model=sg13_lv_nmos
