@@ -60,6 +60,18 @@ namespace eval cells {
     # tracks either side of theirs (each sees only its partner and the
     # same surroundings as the other).
     variable alone {}
+    # Differential pairs whose tracks share one span in every channel (the
+    # union of the two): a stub of another net between the two tracks' ends
+    # would otherwise cross one track of the pair and not the other.
+    variable union {}
+    # Mirror axis of a differential pair's risers (first net of the pair ->
+    # x): the two risers placed mirror-symmetric about it (before the
+    # balance of track lengths), as the pair's devices are.
+    variable riser_axis {}
+    # Track extensions that balance a differential pair's wiring
+    # capacitance where its surroundings are not mirror images ({net
+    # channel} -> um; > 0 extends the track's right end, < 0 its left end).
+    variable track_extend {}
     variable terms {}     ;# terminal records: net x y row dir
 }
 
@@ -482,7 +494,7 @@ proc cells::place_risers {wide pairs {extra {}}} {
 # of the track spans, each stretched to reach its riser), then the
 # shortest. Returns {xa xb}.
 proc cells::place_pair {a b w c1 c2 clear} {
-    variable riser_gap
+    variable riser_gap; variable riser_axis
     set sa [stub_spans $a]; set sb [stub_spans $b]
     foreach more {8 20 50} {
         set lo [expr {floor(min([span_lo $sa], [span_lo $sb])) - $more}]
@@ -496,7 +508,11 @@ proc cells::place_pair {a b w c1 c2 clear} {
         foreach xa $cands ya $la {
             foreach xb $cands yb $lb {
                 if {abs($xa - $xb) < $w + $riser_gap} continue
-                lappend combos [list [expr {abs($ya - $yb) + 0.1*($ya + $yb)}] $xa $xb]
+                set cost [expr {abs($ya - $yb) + 0.1*($ya + $yb)}]
+                if {[dict exists $riser_axis $a]} {
+                    set cost [expr {$cost + 10.0*abs($xa + $xb - 2.0*[dict get $riser_axis $a])}]
+                }
+                lappend combos [list $cost $xa $xb]
             }
         }
         foreach cb [lsort -real -index 0 $combos] {
@@ -602,6 +618,25 @@ proc cells::assign_tracks {stubs risers ch} {
             dict set span $net [list [expr {min($a,$rx-$rw/2.0)}] [expr {max($b,$rx+$rw/2.0)}]]
         }
     }
+    variable union
+    foreach pr $union {
+        lassign $pr pa pb
+        foreach sfx {{} |below |above} {
+            if {![dict exists $span $pa$sfx] || ![dict exists $span $pb$sfx]} continue
+            lassign [dict get $span $pa$sfx] a1 b1
+            lassign [dict get $span $pb$sfx] a2 b2
+            set u [list [expr {min($a1,$a2)}] [expr {max($b1,$b2)}]]
+            dict set span $pa$sfx $u; dict set span $pb$sfx $u
+        }
+    }
+    variable track_extend
+    dict for {key um} $track_extend {
+        lassign $key net c
+        if {$c != $ch || ![dict exists $span $net]} continue
+        lassign [dict get $span $net] a b
+        if {$um > 0} { set b [expr {$b + $um}] } else { set a [expr {$a + $um}] }
+        dict set span $net [list $a $b]
+    }
     # Vertical constraints: below-stub net must be under above-stub net.
     set below [dict create]     ;# net -> nets that must be lower
     dict for {net sp} $span { dict set below $net {} }
@@ -644,6 +679,13 @@ proc cells::assign_tracks {stubs risers ch} {
             set net [lindex $r 0]
             if {[dict exists $placed $net] || ![track_fits $busy {*}[dict get $readyd $net]]} continue
             if {![track_quiet $bytrack $track $net {*}[dict get $readyd $net]]} continue
+            # A pair whose two spans fit on one track goes on one track
+            # together (mirror images see the same neighbours), or waits.
+            set p [partner $net]
+            if {[dict exists $readyd $p] && ![dict exists $placed $p]
+                && [track_fits [list [dict get $readyd $net]] {*}[dict get $readyd $p]]
+                && !([track_fits $busy {*}[dict get $readyd $p]]
+                     && [track_quiet $bytrack $track $p {*}[dict get $readyd $p]])} continue
             dict set placed $net $track
             lappend busy [dict get $readyd $net]
             dict lappend bytrack $track [list {*}[dict get $readyd $net] $net]

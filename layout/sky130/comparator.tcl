@@ -8,7 +8,7 @@
 # each two rows and above and below them all):
 #   guard ring, bottom side (p-tap, vss; joined to the vss track above it)
 #   N1, P1   lower band: srlatch (+ the trim's t4 inverter) | trim, lp side
-#            | latch | trim, ln side. The trim's halves are mirror images
+#            | latch (clatch) | trim, ln side. The trim's halves are mirror images
 #            about the latch's axis, each bit's MOS capacitor (m fingers)
 #            next to the latch, the bit's logic outside; every p device
 #            stands over the n device with the same gate net.
@@ -101,26 +101,29 @@ proc layout::preamp {pfx inp inn outp outn sz} {
     return [list $n $p $r]
 }
 
-# The StrongARM latch (outp = lp, outn = ln), mirror-symmetric but for its
-# one-finger tail M0 on the axis.
+# The comparator's own StrongARM latch clatch (outp = lp, outn = ln),
+# mirror-symmetric about its axis (the two halves of the tail M0).
 # The SR latch's input inverters (IC: gate ln, ID: gate lp) stand at the
 # latch's two ends, each on its own node's side: lp and ln then end at the
 # latch and its trim capacitors instead of running 40 um to the SR latch
 # (their wiring, 2.4 times the devices' capacitance, with lp and ln side by
 # side along it, slowed the regeneration about threefold).
 proc layout::latch {} {
-    set n [list {tap} {mos s.ICn n 1.0 0.15 vss ln s.snb} \
-               {mos l.M3 n 0.5 0.2 ln lp l.xn} {mos l.M1 n 1.5 0.6 l.xn o3p l.tail} \
-               {mos l.M0 n 0.8 0.15 l.tail lclk vss} \
-               {mos l.M2 n 1.5 0.6 l.tail o3n l.xp} {mos l.M4 n 0.5 0.2 l.xp ln lp} \
-               {mos s.IDn n 1.0 0.15 s.rnb lp vss} {tap}]
+    # Odd finger counts (the gate contact on the middle finger, so a device
+    # and its mirror partner are mirror images), the tail M0 in two
+    # one-finger halves either side of the axis.
+    set n [list {tap} {mos s.ICn n 1.5 0.15 vss ln s.snb} \
+               {mos l.M3 n 1 0.15 ln lp l.xn 3} {mos l.M1 n 1 0.3 l.xn o3p l.tail 3} \
+               {mos l.M0 n 1.5 0.15 l.tail lclk vss} {mos l.M0 n 1.5 0.15 vss lclk l.tail} \
+               {mos l.M2 n 1 0.3 l.tail o3n l.xp 3} {mos l.M4 n 1 0.15 l.xp ln lp 3} \
+               {mos s.IDn n 1.5 0.15 s.rnb lp vss} {tap}]
     # p row over the n row: M5/M6 over M3/M4 (the same gate nets), the clk
     # devices over the input pair and the tail.
-    set p [list {tap} {mos s.ICp p 1.26 0.15 vdd ln s.snb} \
-               {mos l.M5 p 0.42 0.15 vdd lp ln} {mos l.M9 p 0.42 0.15 vdd lclk l.xn} \
-               {mos l.M7 p 0.42 0.15 vdd lclk ln} {mos l.M8 p 0.42 0.15 lp lclk vdd} \
-               {mos l.M10 p 0.42 0.15 l.xp lclk vdd} {mos l.M6 p 0.42 0.15 lp ln vdd} \
-               {mos s.IDp p 1.26 0.15 s.rnb lp vdd} {tap}]
+    set p [list {tap} {mos s.ICp p 1.68 0.15 vdd ln s.snb} \
+               {mos l.M5 p 0.84 0.15 vdd lp ln 3} {mos l.M9 p 0.42 0.15 vdd lclk l.xn} \
+               {mos l.M7 p 0.84 0.15 vdd lclk ln} {mos l.M8 p 0.84 0.15 lp lclk vdd} \
+               {mos l.M10 p 0.42 0.15 l.xp lclk vdd} {mos l.M6 p 0.84 0.15 lp ln vdd 3} \
+               {mos s.IDp p 1.68 0.15 s.rnb lp vdd} {tap}]
     return [list $n $p]
 }
 
@@ -142,8 +145,8 @@ proc layout::trim_half {s} {
                   [list mos t.${N}pb p 0.84 0.15 $eb $sel vdd] \
                   [list mos t.E$s${i}p p 0.84 0.15 vdd $eb $e] \
                   [list mos t.D$s${i}p p 0.42 0.15 vdd $e $c $m]
-        lappend caps [list mos t.C$s$i n 0.42 0.15 $c $out $c $m]
-        lappend pgap [list gap [cells::mos_width 0.15 $m]]
+        lappend caps [list mos t.C$s$i n 0.42 0.35 $c $out $c $m]
+        lappend pgap [list gap [cells::mos_width 0.35 $m]]
         # A tap column after bit 2 as well: no diffusion over 15 um from a
         # tap (LU.2, LU.3).
         if {$i == 2} { lappend n {tap}; lappend p {tap} }
@@ -175,7 +178,7 @@ proc layout::srlatch {} {
 # make the latch clock lclk.
 proc layout::clkgen {} {
     set n [list {tap} {mos c.I1n n 0.84 0.15 vss clk clkb 3} {mos c.I2n n 0.84 0.15 clkbuf clkb vss 3} \
-               {mos c.Cd n 3.2 1 vss c.rc vss} {mos c.I3n n 0.64 0.15 vss c.rc c.dclk} \
+               {mos c.Cd n 2.6 1 vss c.rc vss} {mos c.I3n n 0.64 0.15 vss c.rc c.dclk} \
                {mos c.N1na n 0.84 0.15 c.lclkb clkbuf c.N1x} {mos c.N1nb n 0.84 0.15 c.N1x c.dclk vss} \
                {mos c.I4n n 1 0.15 vss c.lclkb lclk 2} {tap}]
     set p [list {tap} {mos c.I1p p 1.68 0.15 vdd clk clkb 3} {mos c.I2p p 1.68 0.15 clkbuf clkb vdd 3} \
@@ -273,6 +276,25 @@ proc layout::draw {} {
     # lp/ln: 1.7 fF from o3n's track beside ln (a latch offset of
     # millivolts); their tracks keep every other net two tracks away.
     set cells::alone {lp ln}
+    # o3p/o3n: one span, so that the latch clock's stubs (M0, M7-M10)
+    # cross both tracks alike (0.5 fF more from lclk to o3n than to o3p
+    # kicked o3 by 7-9 mV at each latch clock edge).
+    set cells::union {{o3p o3n}}
+    # The latch's pairs' risers (o3p/o3n, lp/ln, xn/xp) mirror-symmetric
+    # about its axis: o3p/o3n then rise above the latch's input gates, their
+    # long horizontal run lies in the upper band's channels, away from the
+    # latch's switching nets (lclk, lp/ln, xn/xp), and every stub and track
+    # of the latch has its mirror image.
+    set ax [lindex $lx 2]
+    set cells::riser_axis [dict create o3p $ax lp $ax l.xn $ax]
+    # The latch's surroundings are not mirror images (the clock generator
+    # and preamp1's bias and common-mode tracks pass by its xp/lp side):
+    # the extraction gave xp 0.7 fF and lp 0.6 fF more than their partners
+    # and a systematic latch offset of -1.6 LSB (tt), -1.9 LSB (ff); xn's
+    # and ln's tracks in channel 0 are extended to balance them (offset
+    # -0.24 LSB tt, -0.11 LSB ff). Any change of the lower band re-routes
+    # the channels: measure the offset again (trim_trip0) after it.
+    set cells::track_extend [dict create {l.xn 0} 9.5 {ln 0} 1.5]
     set info [cells::build $rows {vdd 3 vss 3} $pairs [dict create vdd $ux vss $ux]]
     set anchors [dict create]
     pins $info

@@ -82,7 +82,7 @@ C {lab_pin.sym} -420 -80 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -400 -110 0 1 {name=l18 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} -400 -50 0 1 {name=l19 sig_type=std_logic lab=rc}
 C {sky130_fd_pr/nfet_01v8.sym} -180 -80 0 0 {name=Cd
-W=3.2
+W=2.6
 L=1
 nf=1
 mult=1

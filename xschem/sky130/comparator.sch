@@ -62,7 +62,7 @@ C {lab_pin.sym} -500 1280 0 0 {name=l34 sig_type=std_logic lab=o2p}
 C {lab_pin.sym} -500 1300 0 0 {name=l35 sig_type=std_logic lab=o2n}
 C {lab_pin.sym} -300 1180 0 1 {name=l36 sig_type=std_logic lab=o3p}
 C {lab_pin.sym} -300 1200 0 1 {name=l37 sig_type=std_logic lab=o3n}
-C {latch.sym} -400 1680 0 0 {name=XL}
+C {clatch.sym} -400 1680 0 0 {name=XL}
 C {lab_pin.sym} -500 1640 0 0 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -500 1660 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -500 1680 0 0 {name=l40 sig_type=std_logic lab=lclk}

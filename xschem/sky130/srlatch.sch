@@ -9,7 +9,7 @@ load on both nodes whatever the last decision), then the cross-coupled NAND2 (se
 latch outn low, reset by rn = latch outp low; both high while the latch resets, so the
 result is held through the next reset), then output inverters. inp > inn gives dout high.} -560 -700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -300 0 0 {name=ICn
-W=1.0
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -25,7 +25,7 @@ C {lab_pin.sym} -420 -300 0 0 {name=l2 sig_type=std_logic lab=sn}
 C {lab_pin.sym} -380 -270 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -380 -300 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -180 -300 0 0 {name=ICp
-W=1.26
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -41,7 +41,7 @@ C {lab_pin.sym} -200 -300 0 0 {name=l6 sig_type=std_logic lab=sn}
 C {lab_pin.sym} -160 -270 0 1 {name=l7 sig_type=std_logic lab=snb}
 C {lab_pin.sym} -160 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 40 -300 0 0 {name=IDn
-W=1.0
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -57,7 +57,7 @@ C {lab_pin.sym} 20 -300 0 0 {name=l10 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 60 -270 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 60 -300 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 260 -300 0 0 {name=IDp
-W=1.26
+W=1.68
 L=0.15
 nf=1
 mult=1

@@ -172,7 +172,7 @@ C {lab_pin.sym} 1160 -50 0 1 {name=l39 sig_type=std_logic lab=cp0}
 C {lab_pin.sym} 1160 -80 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -400 140 0 0 {name=Cp0
 W=0.42
-L=0.15
+L=0.35
 nf=1
 mult=1
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -316,7 +316,7 @@ C {lab_pin.sym} -380 390 0 1 {name=l75 sig_type=std_logic lab=cn0}
 C {lab_pin.sym} -380 360 0 1 {name=l76 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -180 360 0 0 {name=Cn0
 W=0.42
-L=0.15
+L=0.35
 nf=1
 mult=1
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -460,7 +460,7 @@ C {lab_pin.sym} 1160 610 0 1 {name=l111 sig_type=std_logic lab=cp1}
 C {lab_pin.sym} 1160 580 0 1 {name=l112 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -400 800 0 0 {name=Cp1
 W=0.42
-L=0.15
+L=0.35
 nf=1
 mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -604,7 +604,7 @@ C {lab_pin.sym} -380 1050 0 1 {name=l147 sig_type=std_logic lab=cn1}
 C {lab_pin.sym} -380 1020 0 1 {name=l148 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -180 1020 0 0 {name=Cn1
 W=0.42
-L=0.15
+L=0.35
 nf=1
 mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -748,7 +748,7 @@ C {lab_pin.sym} 1160 1270 0 1 {name=l183 sig_type=std_logic lab=cp2}
 C {lab_pin.sym} 1160 1240 0 1 {name=l184 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -400 1460 0 0 {name=Cp2
 W=0.42
-L=0.15
+L=0.35
 nf=1
 mult=4
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -892,7 +892,7 @@ C {lab_pin.sym} -380 1710 0 1 {name=l219 sig_type=std_logic lab=cn2}
 C {lab_pin.sym} -380 1680 0 1 {name=l220 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -180 1680 0 0 {name=Cn2
 W=0.42
-L=0.15
+L=0.35
 nf=1
 mult=4
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -1036,7 +1036,7 @@ C {lab_pin.sym} 1160 1930 0 1 {name=l255 sig_type=std_logic lab=cp3}
 C {lab_pin.sym} 1160 1900 0 1 {name=l256 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -400 2120 0 0 {name=Cp3
 W=0.42
-L=0.15
+L=0.35
 nf=1
 mult=8
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -1180,7 +1180,7 @@ C {lab_pin.sym} -380 2370 0 1 {name=l291 sig_type=std_logic lab=cn3}
 C {lab_pin.sym} -380 2340 0 1 {name=l292 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -180 2340 0 0 {name=Cn3
 W=0.42
-L=0.15
+L=0.35
 nf=1
 mult=8
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"

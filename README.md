@@ -158,7 +158,10 @@ the full FFT (N = 1024), the 300-run Monte Carlo and the undersampling and
 Three preamplifier stages, each a differential pair with resistive loads
 and resistive common-mode feedback (res_xhigh_po / rppd) and a reset
 switch that shorts its outputs while the clock is low (no decision
-remembers the one before); the signed-off latch; an SR latch that holds
+remembers the one before); a StrongARM latch of its own, `clatch` (the
+signed-off `latch` block's topology sized for the comparator's load: the
+extracted latch nodes carry 25-30 fF, the latch was sized for 5 fF and
+decided 3-4 times slower there); an SR latch that holds
 full-swing levels for the SAR logic through the next reset; a 5-bit
 capacitive trim on the latch's output nodes, sign and magnitude (t4 the
 sign, t3..t0 the magnitude, MOS capacitors of 1, 2, 4, 8 units on either
