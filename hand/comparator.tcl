@@ -246,7 +246,7 @@ proc hand::comparator_table {} {
     set geff [expr {$a0*$settle}]
     set sig2 [expr {$sig2 + ($slatch/$geff)**2}]
     apply $add cmp_offset_sigma [expr {sqrt($sig2)/$lsb}] [cmp::fmt [expr {sqrt($sig2)/$lsb}] LSB] \
-        [format "stages above plus the latch's %s (its Monte Carlo) over the gain at the decision %.3g (settled %.0f %% 1.2 ns after release); resistors' mismatch (%.2f %% um, probe) left to the Monte Carlo" \
+        [format "stages above plus the latch's %s (the latch block's Monte Carlo, or its 8 mV) over the gain at the decision %.3g (settled %.0f %% 1.2 ns after release); resistors' mismatch (%.2f %% um, probe) left to the Monte Carlo" \
              [cmp::fmt $slatch mV] $geff [expr {100*$settle}] $rmm]
     # Latch noise: integration-phase estimate 2 kT gamma Vov / (C |Vtp|),
     # Vov = Vcm(o3) - Vth, C its output node (its own drains and the

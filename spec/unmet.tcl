@@ -6,12 +6,17 @@ foreach kit {sky130 sg13g2} {
     foreach row {adc_rate adc_missing adc_dnl adc_sndr adc_offset adc_kickback adc_power} {
         spec::unmet $row $kit "the ADC is not built yet: its behavioural view runs (make BLOCK=adc beh), the transistor blocks follow"
     }
-    foreach row {cmp_noise cmp_offset_sigma cmp_offset_trimmed cmp_tdec cmp_power
-                 cmp_sense cmp_recovery cmp_kickback cmp_trim_step_min cmp_trim_step_max cmp_trim_cover
-                 cmp_drc_magic cmp_drc_klayout cmp_lvs cmp_pex_match cmp_pex_floor cmp_ring} {
-        spec::unmet $row $kit "the comparator is met on the schematic (issue 8); its layout and extraction (pex view) are not done yet"
-    }
     foreach row {dac_settle dac_power rdac_power logic_power pch_residual sample_hd sample_power} {
         spec::unmet $row $kit "block budget from milestone one; its block is not built yet"
     }
 }
+
+# The comparator (issue 8): laid out, clean in DRC, LVS and the ring check
+# on both kits; these rows are not met yet after extraction (or, where
+# said, on the schematic). Figures: reports/comparator-<kit>.md.
+set trim_why "one trim unit cannot hold every step within 0.5..1.5 over the corners, the codes and both views: the step follows the latch input pair's overdrive (largest at the fast corner) and shrinks by about a quarter toward codes +-15, and the extraction's wiring on lp/ln cuts it further; it needs a trim whose step does not follow the corner"
+spec::unmet cmp_trim_step_min  sg13g2 "$trim_why (wcs: 0.48 on the schematic, 0.42 extracted)"
+spec::unmet cmp_trim_step_max  sg13g2 "$trim_why (bcs: 1.52 on the schematic)"
+spec::unmet cmp_offset_trimmed sg13g2 "the trim step reaches 1.14 LSB at typ on the schematic: the largest residual after the search over 30 samples is 0.55 LSB (extraction 0.43); a step nearer 0.8 LSB, see cmp_trim_step_min"
+spec::unmet cmp_recovery       sg13g2 "extracted, at wcs and bcs the decision after a full-scale input of the other sign follows the old one: preamp1's reset leaves about 1.6 mV on o1 at wcs, and at bcs the vss rail's IR drop across the latch offsets code 0 by -0.48 LSB; larger reset switches cost gain (noise past 0.43 LSB)"
+unset trim_why

@@ -91,7 +91,7 @@ foreach kit [kits] {
         set md [flow::slurp [file join $t::top reports comparator-@KIT@.md]]
         foreach row [spec::rows [list -block comparator -kits @KIT@]] {
             if {[spec::get $row -kind] ne "binding" || [spec::get $row -corners] eq "none" || [spec::is_unmet $row @KIT@]} continue
-            expect {[regexp "(?n)^\\| $row \\|.*\\| PASS +$row +@KIT@ +met " $md]} "$row met in reports/comparator-@KIT@.md"
+            expect {[regexp "(?n)^\\| $row \\|.*\\| PASS \\|$" $md]} "$row met in reports/comparator-@KIT@.md"
         }
     }]
 }
