@@ -151,9 +151,10 @@ foreach kit [kits] {
             # cover over three sigma are estimated to about +-40 % by four
             # draws (make signoff judges them on 30). Here every sample's
             # offset must lie inside the trim's reach too.
-            if {![spec::is_unmet cmp_offset_trimmed @KIT@]} {
-                expect {[spec::judge cmp_offset_trimmed [dict get $r offset_trimmed]] eq "pass"} "$view offset after trim: [dict get $r offset_trimmed] ($r)"
-            }
+            # A kit whose residual row is on the unmet list: the check
+            # judges it (it must miss there), these need a working trim.
+            if {[spec::is_unmet cmp_offset_trimmed @KIT@]} continue
+            expect {[spec::judge cmp_offset_trimmed [dict get $r offset_trimmed]] eq "pass"} "$view offset after trim: [dict get $r offset_trimmed] ($r)"
             expect {[dict get $r saturated] == 0} "$view: no sample beyond the ramp: $r"
             set reach [dict get $r trim_reach_mc]
             dict for {s x} [flow::read_results [file join $::mainbuild @KIT@ comparator mc $view ramp n4 samples.tcl]] {
@@ -273,6 +274,8 @@ test comparator_edges {
     source [file join $t::top flow check.tcl]
     cmp_use sky130 $::rundir
     set row cmp_kickback
+    # The row on the unmet list, whether or not it stands there now.
+    spec::unmet $row sky130 "planted by comparator_edges"
     flow::inputs {}
     foreach p [flow::row_points $row sky130] {
         lassign $p view corner
