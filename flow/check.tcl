@@ -61,7 +61,9 @@ proc check::datasheet_point {row kit view corner} {
     foreach {- rel sum} $src {
         if {[flow::md5 [file join $flow::top $rel]] ne $sum} { return [list stale "$rel changed since $md was made"] }
     }
-    if {![regexp -line "^\\| $row \\|\[^|\]*\\|(.*)\\|\[^|\]*\\|\\s*$" $text -> cells]} { return [list none "$row not in $md"] }
+    # The row's line of a figure table: it ends with the check's verdict
+    # (the hand-analysis table has a line of the same row, without one).
+    if {![regexp -line "^\\| $row \\|\[^|\]*\\|(.*)\\| (?:PASS|FAIL|UNMET|STRETCH) \\|\\s*$" $text -> cells]} { return [list none "$row not in $md"] }
     set cells [split $cells |]
     set i [lsearch -exact [flow::row_points $row $kit] [list $view $corner]]
     # A cell is the figure, with " **miss**" after it when it misses.

@@ -162,10 +162,14 @@ foreach kit [kits] {
             }
         }
         # Offset by ramp against offset by bisection, sample by sample: the
-        # ramp's levels are 2*span/steps apart, so half of that plus 0.1 LSB.
+        # ramp's levels are 2*span/steps apart, so half of that, plus 0.25
+        # LSB: the ramp comes from one side, a run of decisions of one sign
+        # before the first of the other, and the comparator keeps a little
+        # memory of them (0.11 LSB past the quantisation measured on
+        # SKY130's sample 1); a factor of 2 or a sign still falls far out.
         set a [flow::read_results [file join $::mainbuild @KIT@ comparator mc sch ramp n4 samples.tcl]]
         set b [flow::read_results [file join $::rundir @KIT@ comparator mc sch bisect n4 samples.tcl]]
-        set tol [expr {[bench::c ramp_span]/double([bench::c ramp_steps]) + 0.1}]
+        set tol [expr {[bench::c ramp_span]/double([bench::c ramp_steps]) + 0.25}]
         expect {[dict size $a] == 4 && [dict size $b] == 4} "four samples each: $a / $b"
         dict for {s x} $a {
             expect {abs($x - [dict get $b $s]) <= $tol} "sample $s: ramp $x, bisection [dict get $b $s] (within $tol LSB)"
@@ -340,6 +344,7 @@ foreach kit [kits] {
     # Every gate of the schematic's transistors is drawn, found and
     # enclosed; the extraction's devices carry the schematic's names.
     test comparator_layout_$kit -needs cmp [string map $K {
+        cmp_use @KIT@ $::mainbuild
         set r [cmp_results $::mainbuild @KIT@ ring]
         expect {[dict get $r gates] >= [dict get $r gates_schematic] && [dict get $r open_gates] == 0} "every gate enclosed, one a unit: $r"
         set l [cmp_results $::mainbuild @KIT@ lvs]
