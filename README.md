@@ -190,12 +190,15 @@ LVS, ring, extraction sanity).
 
 What CI runs and what make runs: `make test`'s `cmp` reference flow is the
 comparator's whole flow in its short form (trim codes -2..2, a 4-run
-Monte Carlo a view): every row is judged on it, at the three corners on
-both views. `make signoff BLOCK=comparator` runs the full forms (trim
-codes -15..15, 30 runs), from which the committed datasheets are made; each
-datasheet names the design sources (schematics, layout scripts, bench,
-kit adapter, corner table) with their md5, and a test refuses it when
-one of them has changed since.
+Monte Carlo a view), and the check judges every row at the three corners
+on both views: on CI's own runs, except the rows whose figure spans a
+whole sweep or 30 runs (`-fullform`: the trim steps; `-minruns 30`: offset
+sigma, residual after trim, the trim's cover), which a short form cannot
+give: those are judged on the committed datasheet's figures. `make
+signoff BLOCK=comparator` runs the full forms (trim codes -15..15, 30
+runs), from which the datasheets are made; each names the design sources
+(schematics, layout scripts, bench, kit adapter, corner table) with their
+md5, and the check and a test refuse it when one of them has changed.
 
 Extraction of a hierarchical block (`flow/pex.tcl`): the schematic's
 devices are flattened with their instance paths; the layout's instances
