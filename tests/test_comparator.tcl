@@ -399,8 +399,9 @@ test comparator_spread_rows_from_datasheet {
     set sum [flow::md5 $src]
     foreach {sigma cover srcsum want} [list 4.999 1.001 $sum {pass pass} 5.001 0.999 $sum {miss miss} 1 2 [string repeat 0 32] {miss miss}] {
         flow::spit [file join $check::reports comparator-sky130.md] [join [list \
-            "| cmp_offset_sigma | <= 5 LSB | $sigma | $sigma | x |" \
-            "| cmp_trim_cover | >= 1 ratio | $cover | $cover | x |" \
+            "| cmp_offset_sigma | 9.9 LSB | <= 5 LSB | a hand-analysis line of the same row, no verdict |" \
+            "| cmp_offset_sigma | <= 5 LSB | $sigma | $sigma | PASS |" \
+            "| cmp_trim_cover | >= 1 ratio | $cover | $cover | PASS |" \
             "<!-- source spec/corners.tcl $srcsum -->"] \n]
         foreach row {cmp_offset_sigma cmp_trim_cover} w $want {
             set js [lmap p [check::points $::rundir $row sky130] { lindex $p 3 }]
@@ -418,7 +419,7 @@ test comparator_spread_rows_from_datasheet {
         flow::write_results $fp [dict create form short trim_step_min 0.9]
     }
     flow::spit [file join $check::reports comparator-sky130.md] [join [list \
-        "| cmp_trim_step_min | >= 0.5 ratio | 0.49 | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 | x |" "<!-- source spec/corners.tcl $sum -->"] \n]
+        "| cmp_trim_step_min | >= 0.5 ratio | 0.49 | 0.8 | 0.8 | 0.8 | 0.8 | 0.8 | UNMET |" "<!-- source spec/corners.tcl $sum -->"] \n]
     set js [lmap p [check::points $::rundir cmp_trim_step_min sky130] { lindex $p 3 }]
     expect {[lindex $js 0] eq "miss" && [lindex $js 1] eq "pass"} "short-form trim steps judged on the datasheet's full sweep: $js"
     file delete [file join $check::reports comparator-sky130.md]
