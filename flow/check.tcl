@@ -52,13 +52,20 @@ proc check::points {build row kit} {
 # short form (CI's) is judged on the committed datasheet's figure for the
 # point instead, when the datasheet names its design sources and none has
 # changed since; else "stale" (a miss) or "none". Returns {value why}.
+# The design sources a datasheet names: a dict relative path -> md5 as
+# recorded (flow/datasheet.tcl writes them as <!-- source path md5 -->).
+proc check::datasheet_sources {text} {
+    set out [dict create]
+    foreach {- rel sum} [regexp -all -inline -line {^<!-- source (\S+) ([0-9a-f]{32}) -->$} $text] { dict set out $rel $sum }
+    return $out
+}
 proc check::datasheet_point {row kit view corner} {
     set md [file join $check::reports [spec::get $row -block]-$kit.md]
     if {![file exists $md]} { return [list none "no datasheet $md"] }
     set text [flow::slurp $md]
-    set src [regexp -all -inline -line {^<!-- source (\S+) ([0-9a-f]{32}) -->$} $text]
-    if {![llength $src]} { return [list stale "$md names no design sources"] }
-    foreach {- rel sum} $src {
+    set src [check::datasheet_sources $text]
+    if {![dict size $src]} { return [list stale "$md names no design sources"] }
+    dict for {rel sum} $src {
         if {[flow::md5 [file join $flow::top $rel]] ne $sum} { return [list stale "$rel changed since $md was made"] }
     }
     # The row's line of a figure table: it ends with the check's verdict

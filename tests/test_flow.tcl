@@ -66,11 +66,10 @@ test run_folder_emptied {
 foreach block {latch comparator} {
     foreach kit [kits] {
         test datasheet_sources_current_${block}_$kit [string map [list @KIT@ $kit @BLOCK@ $block] {
-            set md [flow::slurp [file join $t::top reports @BLOCK@-@KIT@.md]]
-            set src [regexp -all -inline -line {^<!-- source (\S+) ([0-9a-f]{32}) -->$} $md]
-            set rels {}
-            foreach {- rel sum} $src {
-                lappend rels $rel
+            source [file join $t::top flow check.tcl]
+            set src [check::datasheet_sources [flow::slurp [file join $t::top reports @BLOCK@-@KIT@.md]]]
+            set rels [dict keys $src]
+            dict for {rel sum} $src {
                 expect {[flow::md5 [file join $t::top $rel]] eq $sum} "reports/@BLOCK@-@KIT@.md made from another $rel than the one committed: re-run make datasheet KIT=@KIT@ BLOCK=@BLOCK@"
             }
             foreach want [list xschem/@KIT@/@BLOCK@.sch layout/@KIT@/@BLOCK@.tcl kits/@KIT@.tcl spec/corners.tcl] {
