@@ -31,7 +31,7 @@ spec::row cmp_offset_sigma   {*}$blk -block comparator -figure offset_sigma -ben
 spec::row cmp_offset_trimmed {*}$blk -block comparator -figure offset_trimmed -bench trim -corners mc -min -0.5 -max 0.5 -unit LSB -minruns 30 \
     -note "largest |offset| after the trim search over the Monte Carlo: half a 1-LSB trim step"
 spec::row cmp_tdec           {*}$blk -block comparator -figure tdec -bench decide -max 3.46e-9 -unit ns \
-    -note "preamplifier settling and latch decision at 0.5 LSB: 37.5 % of a 9.23 ns bit cycle (13 decisions after 40 ns of tracking)" \
+    -note "preamplifier settling and latch decision at 0.5 LSB from the trip point (trim code 0): 37.5 % of a 9.23 ns bit cycle (13 decisions after 40 ns of tracking)" \
     -given {-max 4.15e-9} \
     -why "make synth: the SAR logic mapped to sky130_fd_sc_hd needs 22 % of the bit cycle at the slow Liberty (0.84 ns clock-to-output of the DAC control flops plus 0.185 ns clock uncertainty on each side of the edge), not the 10 % milestone one first gave it; the logic share became 25 % (static timing then passes at typical, slow and fast on both kits), and the comparator and the DAC each gave 7.5 points: 45 % -> 37.5 % of 9.23 ns."
 spec::row cmp_power          {*}$blk -block comparator -figure power -bench power -max 0.9e-3 -unit mW \
@@ -58,9 +58,9 @@ unset blk
 # offset before and after trim, decision time, power) gate it too.
 set cmp {-kits {sky130 sg13g2} -block comparator -views {sch pex} -source {issue 8}}
 spec::row cmp_sense       {*}$cmp -figure sense -bench decide -corners pvt -min 0.9 -unit VDD \
-    -note "(dout-doutb)*sign(inp-inn)/VDD at +-0.5 LSB at the end of evaluation and at the end of the following reset (held for the SAR logic), worse of both polarities"
+    -note "(dout-doutb)*sign(inp-inn-trip)/VDD at 0.5 LSB either side of the trip point at trim code 0 (the trip bench's, same view and corner; the offset itself is gated by the offset rows and the trim's cover), at the end of evaluation and at the end of the following reset (held for the SAR logic), worse of both polarities"
 spec::row cmp_recovery    {*}$cmp -figure recovery -bench recovery -corners pvt -min 0.9 -unit VDD \
-    -note "sense of a decision at 0.5 LSB right after a full-scale input of the other sign, the small input landing 0.7 ns before the rising edge, worse of both signs"
+    -note "sense of a decision at 0.5 LSB from the trip point (code 0) right after a full-scale input of the other sign, the small input landing 0.7 ns before the rising edge, worse of both signs: the memory a full-scale decision leaves, apart from the offset"
 spec::row cmp_kickback    {*}$cmp -figure kick -bench kick -corners pvt -max 0.1 -unit LSB \
     -note "differential disturbance on inputs driven through the C-DAC's top-plate capacitance, within each decision cycle: a fifth of the 0.5 LSB the trimmed offset may leave"
 spec::row cmp_trim_step_min {*}$cmp -figure trim_step_min -bench trim -corners pvt -min 0.5 -unit ratio -fullform 1 \
@@ -68,7 +68,7 @@ spec::row cmp_trim_step_min {*}$cmp -figure trim_step_min -bench trim -corners p
 spec::row cmp_trim_step_max {*}$cmp -figure trim_step_max -bench trim -corners pvt -max 1.5 -unit ratio -fullform 1 \
     -note "largest trip-point step between adjacent trim codes -15..15 over the nominal 1 LSB"
 spec::row cmp_trim_cover  {*}$cmp -figure trim_cover -bench trim -corners mc -min 1 -unit ratio -minruns 30 \
-    -note "the trim's reach (the smaller of trip(+15)-trip(0) and trip(0)-trip(-15), Monte Carlo sample 0) over three sigma of the 30 offsets before trim"
+    -note "the trim's reach (trip(0)-trip(-15) less the offsets' mean, trip(+15)-trip(0) plus it, the smaller; Monte Carlo sample 0) over three sigma of the 30 offsets before trim: it covers mean +- 3 sigma"
 unset cmp
 
 # Sign-off gates of the comparator's layout (issue 8), as for the latch.

@@ -241,6 +241,8 @@ proc bench::pvt_figures {dir corner} {
     set lsb [c lsb]; set T [c tclk]
     set f [dict create form [form]]
     if {![regexp {(?n)^DRIVER-DONE$} $log]} { dict set f driver fail }
+    # The code-0 trip point the decide and recovery inputs were centred on.
+    if {[regexp -line {^VOS\s+(\S+)} $log -> v]} { dict set f vos $v }
     if {"decide" in $parts} {
         set tp [worst max [list [get $m tdp_r] [get $m tdp_f]] positive]
         set tn [worst max [list [get $m tdn_f] [get $m tdn_r]] positive]
@@ -248,11 +250,13 @@ proc bench::pvt_figures {dir corner} {
         dict set f tdec [worst max [list $tp $tn] positive]
         dict set f sense [worst min [list [scaled [get $m vd_p] [expr {1.0/$vdd}]] [scaled [get $m vd_ph] [expr {1.0/$vdd}]] \
                                           [scaled [get $m vd_n] [expr {-1.0/$vdd}]] [scaled [get $m vd_nh] [expr {-1.0/$vdd}]]]]
-        # Gain at the decision: o3p-o3n over the input at the pins (after
-        # the C-DAC capacitance's division), the worse polarity.
-        set gp [expr {[isnum [get $m g3_p]] && [isnum [get $m vi_p]] && [get $m vi_p] != 0 ? [get $m g3_p]/[get $m vi_p] : "fail"}]
-        set gn [expr {[isnum [get $m g3_n]] && [isnum [get $m vi_n]] && [get $m vi_n] != 0 ? [get $m g3_n]/[get $m vi_n] : "fail"}]
-        dict set f gain_dec [worst min [list $gp $gn] positive]
+        # Gain at the decision: the change of o3p-o3n between the two
+        # polarities over the change of the input at the pins (after the
+        # C-DAC capacitance's division), each read when the latch clock
+        # crosses 50 %. A difference, so the offsets (the preamplifier's,
+        # and the trip point the inputs are centred on) drop out of it.
+        set dg [delta [get $m g3_n] [get $m g3_p]]; set dv [delta [get $m vi_n] [get $m vi_p]]
+        dict set f gain_dec [expr {[isnum $dg] && [isnum $dv] && $dv != 0 && $dg/$dv > 0 ? $dg/$dv : "fail"}]
         # Power: static all the time plus 13 decisions' dynamic energy
         # (a period's supply and clock energy less its static share) at fs.
         foreach s {p n} {
@@ -324,7 +328,10 @@ proc bench::mc_saturated {values} {
 }
 # From the ramp runs: the residual after the trim search (the sample's
 # residual of largest magnitude, signed), the codes chosen, and the trim's
-# reach on sample 0 over three sigma of the offsets.
+# cover: how far the codes move sample 0's trip point down (t0 - t(-n))
+# and up (t(+n) - t0), less the offsets' mean on the side it pushes
+# against, over three sigma: the trim must reach mean +- 3 sigma, the
+# systematic offset included.
 proc bench::mc_extra {logs mode runs} {
     if {$mode ne "ramp"} { return {} }
     set res {}; set codes {}; set offs {}; set reach fail
@@ -333,7 +340,8 @@ proc bench::mc_extra {logs mode runs} {
             dict set res $s $r; dict set codes $s $c; lappend offs $x
         }
         if {[regexp -line {^REACH\s+0\s+(\S+)\s+(\S+)\s+(\S+)} $log -> tl t0 th]} {
-            set reach [expr {min($t0 - $tl, $th - $t0)}]
+            set down [expr {$t0 - $tl}]; set up [expr {$th - $t0}]
+            set reach [expr {min($down, $up)}]
         }
     }
     if {[dict size $res] != $runs} { return [dict create offset_trimmed fail trim_cover fail] }
@@ -345,6 +353,10 @@ proc bench::mc_extra {logs mode runs} {
     set sigma [expr {$n > 1 ? sqrt($ss/($n-1)) : 0.0}]
     set codelist [lmap s [lsort -integer [dict keys $codes]] { dict get $codes $s }]
     set reslist [lmap s [lsort -integer [dict keys $res]] { dict get $res $s }]
+    set cover fail
+    if {[isnum $reach] && $sigma > 0} {
+        set cover [expr {min($down - $m, $up + $m)/(3*$sigma)}]
+    }
     dict create offset_trimmed $worst trim_codes_used $codelist trim_residuals $reslist trim_reach_mc $reach \
-        trim_cover [expr {[isnum $reach] && $sigma > 0 ? $reach/(3*$sigma) : "fail"}]
+        trim_cover $cover
 }

@@ -1,7 +1,10 @@
 * comparator decision bench -- @TITLE@
 * Six clock periods (rising edges at T/2 + kT, falling at T + kT), the
 * input changed during reset a quarter period after the falling edge:
-* period 0 +0.5 LSB and 1 -0.5 LSB warm the circuit up; period 2 (+) and
+* period 0 +0.5 LSB and 1 -0.5 LSB warm the circuit up (every input level
+* here is an overdrive about the comparator's trip point at trim code 0,
+* vos, which the driver measures first: the offset is the offset rows'
+* business, this deck times decisions at 0.5 LSB from the trip point); period 2 (+) and
 * period 4 (-) each follow a decision of the other sign: the decision time
 * (clock 50 % to the later of dout and doutb through 50 %, so the SR latch
 * and its output inverters are in it) and the output swing at the end of
@@ -23,14 +26,17 @@
 .options num_threads=1 noopiter @SOLVER@
 .temp @TEMP@
 .param vdd=@VDD@ vcm=@VCM@ vid=@VIDV@ tclk=@TCLK@ trf=@TRF@
+* The trip point at trim code 0 (V, differential): the driver sets it
+* from the trip bench before it runs this deck (see driver.tcl).
+.param vos=0
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ib vdd ibias dc @IBIAS@
 Vclk clk 0 pulse(0 {vdd} {tclk/2} {trf} {trf} {tclk/2-trf} {tclk})
-Vsp sp 0 pwl(0 {vcm+vid/2} {1.25*tclk} {vcm+vid/2} {1.25*tclk+trf} {vcm-vid/2}
-+ {2.25*tclk} {vcm-vid/2} {2.25*tclk+trf} {vcm+vid/2} {4.25*tclk} {vcm+vid/2} {4.25*tclk+trf} {vcm-vid/2})
-Vsn sn 0 pwl(0 {vcm-vid/2} {1.25*tclk} {vcm-vid/2} {1.25*tclk+trf} {vcm+vid/2}
-+ {2.25*tclk} {vcm+vid/2} {2.25*tclk+trf} {vcm-vid/2} {4.25*tclk} {vcm-vid/2} {4.25*tclk+trf} {vcm+vid/2})
+Vsp sp 0 pwl(0 {vcm+(vos+vid)/2} {1.25*tclk} {vcm+(vos+vid)/2} {1.25*tclk+trf} {vcm+(vos-vid)/2}
++ {2.25*tclk} {vcm+(vos-vid)/2} {2.25*tclk+trf} {vcm+(vos+vid)/2} {4.25*tclk} {vcm+(vos+vid)/2} {4.25*tclk+trf} {vcm+(vos-vid)/2})
+Vsn sn 0 pwl(0 {vcm-(vos+vid)/2} {1.25*tclk} {vcm-(vos+vid)/2} {1.25*tclk+trf} {vcm-(vos-vid)/2}
++ {2.25*tclk} {vcm-(vos-vid)/2} {2.25*tclk+trf} {vcm-(vos+vid)/2} {4.25*tclk} {vcm-(vos+vid)/2} {4.25*tclk+trf} {vcm-(vos-vid)/2})
 Csp sp inp @CSRC@
 Rsp sp inp @RSRC@
 Csn sn inn @CSRC@

@@ -12,7 +12,9 @@
 #          code whose trip point lies nearest zero), and on sample 0 the
 #          trim's reach;
 #   bisect per mismatch sample: the offset by bisection (cross-check).
-# Lines printed: TRIM code trip, SAMPLE s offset [code residual],
+# In pvt mode the trim sweep runs first; decide and recovery then take its
+# code-0 trip point as the centre of their inputs (VOS, see with_vos).
+# Lines printed: TRIM code trip, VOS trip, SAMPLE s offset [code residual],
 # REACH s trip(-n) trip(0) trip(+n), all trip points and offsets in LSB.
 # Sample i uses seed (seed + i).
 
@@ -93,12 +95,29 @@ proc trip {lo hi steps} {
 }
 
 # ---- the trim sweep (PVT) ----
-proc trim_sweep {} {
+# The trip point (LSB) at code 0, the trip circuit loaded.
+proc trip0 {} {
     sp "source [D circuit]" 1
-    set n [D codes]
     set_code 0
     set t0 [trip [expr {-[D trip_span]}] [D trip_span] [D trip_steps]]
     puts [format "TRIM 0 %.5f" $t0]
+    return $t0
+}
+# A copy of a deck with its trip-point parameter (.param vos=0) set to t0
+# LSB: the decisions it times are then 0.5 LSB either side of the trip point.
+proc with_vos {cir t0} {
+    set f [open $cir]; set text [read $f]; close $f
+    set v [format %.6e [expr {$t0 * $::lsb}]]
+    if {[regsub -line {^\.param vos=0$} $text ".param vos=$v" text] != 1} { error "driver: no '.param vos=0' line in $cir" }
+    set out [file rootname $cir].vos.cir
+    set f [open $out w]; puts -nonewline $f $text; close $f
+    puts [format "VOS %.5f" $t0]
+    return $out
+}
+# Every code's trip point; returns the code-0 one.
+proc trim_sweep {} {
+    set t0 [trip0]
+    set n [D codes]
     set w [D trim_window]
     foreach dir {1 -1} {
         set prev $t0
@@ -110,6 +129,7 @@ proc trim_sweep {} {
             set prev $t
         }
     }
+    return $t0
 }
 
 # ---- Monte Carlo ----
@@ -177,8 +197,19 @@ proc trim_search {} {
 sp "set noaskquit" 1
 switch -- [D mode] {
     pvt {
+        # The trim sweep first: its code-0 trip point is the centre of the
+        # decide and recovery decks' inputs (their vos); without the sweep
+        # that trip point is measured alone.
+        set t0 ""
+        if {"trim" in [D parts]} { set t0 [trim_sweep] }
         foreach part [D parts] {
-            if {$part eq "trim"} { trim_sweep } else { sp "source [dict get [D files] $part]" }
+            if {$part eq "trim"} continue
+            set cir [dict get [D files] $part]
+            if {$part in {decide recovery}} {
+                if {$t0 eq ""} { set t0 [trip0] }
+                set cir [with_vos $cir $t0]
+            }
+            sp "source $cir"
         }
     }
     ramp - bisect {

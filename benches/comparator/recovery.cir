@@ -11,14 +11,17 @@
 .options num_threads=1 noopiter @SOLVER@
 .temp @TEMP@
 .param vdd=@VDD@ vcm=@VCM@ vid=@VIDV@ tclk=@TCLK@ trf=@TRF@ tl=@TLAND@
+* The trip point at trim code 0 (V, differential), set by the driver:
+* the small inputs are 0.5 LSB either side of it.
+.param vos=0
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ib vdd ibias dc @IBIAS@
 Vclk clk 0 pulse(0 {vdd} {tclk/2} {trf} {trf} {tclk/2-trf} {tclk})
-Vp inp 0 pwl(0 {2*vcm} {1.5*tclk-tl} {2*vcm} {1.5*tclk-tl+trf} {vcm-vid/2}
-+ {2.5*tclk-tl} {vcm-vid/2} {2.5*tclk-tl+trf} 0 {3.5*tclk-tl} 0 {3.5*tclk-tl+trf} {vcm+vid/2})
-Vn inn 0 pwl(0 0 {1.5*tclk-tl} 0 {1.5*tclk-tl+trf} {vcm+vid/2}
-+ {2.5*tclk-tl} {vcm+vid/2} {2.5*tclk-tl+trf} {2*vcm} {3.5*tclk-tl} {2*vcm} {3.5*tclk-tl+trf} {vcm-vid/2})
+Vp inp 0 pwl(0 {2*vcm} {1.5*tclk-tl} {2*vcm} {1.5*tclk-tl+trf} {vcm+(vos-vid)/2}
++ {2.5*tclk-tl} {vcm+(vos-vid)/2} {2.5*tclk-tl+trf} 0 {3.5*tclk-tl} 0 {3.5*tclk-tl+trf} {vcm+(vos+vid)/2})
+Vn inn 0 pwl(0 0 {1.5*tclk-tl} 0 {1.5*tclk-tl+trf} {vcm-(vos-vid)/2}
++ {2.5*tclk-tl} {vcm-(vos-vid)/2} {2.5*tclk-tl+trf} {2*vcm} {3.5*tclk-tl} {2*vcm} {3.5*tclk-tl+trf} {vcm-(vos+vid)/2})
 @TRIMS@
 @INST@
 Cl1 dout 0 @CLOAD@
