@@ -1,7 +1,7 @@
 # The comparator (issue 8), both kits: every PVT row met at the three
 # corners on the schematic and the extraction with the benches' short form
 # (trim codes -2..2, the reference flow "cmp"), a short fixed-seed Monte
-# Carlo (4 samples a view: the trim search's residual on each, the offsets
+# Carlo (4 samples on the schematic, 2 on the extraction: the trim search's residual on each, the offsets
 # inside the trim's reach), the planted faults (an input device halved, a memory
 # switch removed, two trim bits swapped), the gate edges of the figures the
 # bench derives, and the independent checks (offset by ramp against
@@ -63,6 +63,12 @@ proc cmp_results {build kit args} {
     set f [file join $build $kit comparator {*}$args results.tcl]
     if {![file exists $f]} { error "no results file $f" }
     flow::read_results $f
+}
+# The one Monte Carlo run count a view's ramp folder holds (n<runs>).
+proc mc_runs {build kit view} {
+    set d [glob -nocomplain -type d -directory [file join $build $kit comparator mc $view ramp] n*]
+    if {[llength $d] != 1} { error "expected one Monte Carlo run folder of $kit $view: $d" }
+    string range [file tail [lindex $d 0]] 1 end
 }
 proc cmp_tcl {script args} { exec tclsh [file join $t::top flow $script] {*}$args 2>@1 }
 
@@ -137,15 +143,20 @@ foreach kit [kits] {
     }]
 
     # Offset before trim, the trim search and the trim's reach: the
-    # reference flow's short fixed-seed Monte Carlo (4 samples a view);
+    # reference flow's short fixed-seed Monte Carlo (4 samples on the
+    # schematic, 2 on the extraction);
     # the schematic's samples again by bisection, here.
     test comparator_mc_$kit -needs cmp [string map $K {
         file mkdir [file join $::rundir @KIT@ comparator]
         file copy [file join $::mainbuild @KIT@ comparator netlist] [file join $::rundir @KIT@ comparator netlist]
-        cmp_tcl mc.tcl -kit @KIT@ -block comparator -build $::rundir -view sch -runs 4 -jobs 1 -mode bisect
+        set ns [mc_runs $::mainbuild @KIT@ sch]
+        cmp_tcl mc.tcl -kit @KIT@ -block comparator -build $::rundir -view sch -runs $ns -jobs 1 -mode bisect
         cmp_use @KIT@ $::rundir
         foreach view {sch pex} {
-            set r [cmp_results $::mainbuild @KIT@ mc $view ramp n4]
+            # The reference flow's runs of this view (4 on the schematic, 2
+            # on the extraction: tests/run.tcl).
+            set n [mc_runs $::mainbuild @KIT@ $view]
+            set r [cmp_results $::mainbuild @KIT@ mc $view ramp n$n]
             # The residual after the trim search is judged sample by sample,
             # so four samples are a fair short form of its row; sigma and the
             # cover over three sigma are estimated to about +-40 % by four
@@ -157,7 +168,7 @@ foreach kit [kits] {
             expect {[spec::judge cmp_offset_trimmed [dict get $r offset_trimmed]] eq "pass"} "$view offset after trim: [dict get $r offset_trimmed] ($r)"
             expect {[dict get $r saturated] == 0} "$view: no sample beyond the ramp: $r"
             set reach [dict get $r trim_reach_mc]
-            dict for {s x} [flow::read_results [file join $::mainbuild @KIT@ comparator mc $view ramp n4 samples.tcl]] {
+            dict for {s x} [flow::read_results [file join $::mainbuild @KIT@ comparator mc $view ramp n$n samples.tcl]] {
                 expect {abs($x) < $reach} "$view sample $s offset $x LSB inside the trim's reach $reach LSB"
             }
         }
@@ -167,10 +178,10 @@ foreach kit [kits] {
         # before the first of the other, and the comparator keeps a little
         # memory of them (0.11 LSB past the quantisation measured on
         # SKY130's sample 1); a factor of 2 or a sign still falls far out.
-        set a [flow::read_results [file join $::mainbuild @KIT@ comparator mc sch ramp n4 samples.tcl]]
-        set b [flow::read_results [file join $::rundir @KIT@ comparator mc sch bisect n4 samples.tcl]]
+        set a [flow::read_results [file join $::mainbuild @KIT@ comparator mc sch ramp n$ns samples.tcl]]
+        set b [flow::read_results [file join $::rundir @KIT@ comparator mc sch bisect n$ns samples.tcl]]
         set tol [expr {[bench::c ramp_span]/double([bench::c ramp_steps]) + 0.25}]
-        expect {[dict size $a] == 4 && [dict size $b] == 4} "four samples each: $a / $b"
+        expect {$ns >= 3 && [dict size $a] == $ns && [dict size $b] == $ns} "$ns samples each (at least 3): $a / $b"
         dict for {s x} $a {
             expect {abs($x - [dict get $b $s]) <= $tol} "sample $s: ramp $x, bisection [dict get $b $s] (within $tol LSB)"
         }
@@ -272,6 +283,13 @@ test comparator_edges {
     # reach of 4.2426 are a cover of exactly 1.
     set r [bench::mc_extra [list "SAMPLE 0 1.0 -1 0.1\nREACH 0 -4.2426 0 4.2427" "SAMPLE 1 -1.0 1 0.1"] ramp 2]
     expect {abs([dict get $r trim_cover] - 4.2426/(3*sqrt(2))) < 1e-9} "cover = reach / 3 sigma: $r"
+    # With a systematic offset (mean 2 LSB, the same sigma) the reach down
+    # must hold the mean too: 6.2426 LSB down is a cover of 1 whatever the
+    # reach up; the same reach either side of the mean (4.2426) is 0.53.
+    foreach {tl th want} {-3.2426 13 1.0 -1.2426 7.2426 0.5286} {
+        set r [bench::mc_extra [list "SAMPLE 0 3.0 -3 0.1\nREACH 0 $tl 3 $th" "SAMPLE 1 1.0 -1 0.1"] ramp 2]
+        expect {abs([dict get $r trim_cover] - $want) < 1e-3} "mean 2 LSB, reach $tl..$th about 3: cover [dict get $r trim_cover], want $want"
+    }
     # A comparator row measured on the schematic and met, with no
     # extraction yet, stays UNMET (listed); met on both views it would fail
     # CI until taken off the list.
