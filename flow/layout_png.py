@@ -1,6 +1,6 @@
-# flow/layout_png.py -- a small picture of a cell for the datasheet.
+# flow/layout_png.py -- a picture of a cell for the datasheet.
 #   klayout -zz -r flow/layout_png.py -rd gds=x.gds -rd png=x.png -rd cell=latch
-# Optional: -rd width=600 -rd height=400, -rd lyp=<layer properties file>
+# Optional: -rd width=900 -rd height=600, -rd lyp=<layer properties file>
 # (colours; without one KLayout assigns its own), -rd rotate=auto|0|90.
 # A cell much taller than the picture is turned by 90 degrees (rotate=auto)
 # so it fills a landscape image; the script prints what it did.
@@ -19,8 +19,8 @@ cell = var("cell")
 if not gds or not png or not cell:
     sys.stderr.write("layout_png: need -rd gds=... -rd png=... -rd cell=...\n")
     sys.exit(1)
-width = int(var("width", 600))
-height = int(var("height", 400))
+width = int(var("width", 900))
+height = int(var("height", 600))
 lyp = var("lyp")
 rotate = var("rotate", "auto")
 
@@ -44,7 +44,8 @@ if turn:
 view = pya.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
+# Net labels off: on a routed cell they pile up over the devices.
+view.set_config("text-visible", "false")
 index = view.show_layout(layout, False)
 view.active_cellview_index = index
 view.select_cell(top.cell_index(), index)

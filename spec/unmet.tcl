@@ -14,19 +14,13 @@ foreach kit {sky130 sg13g2} {
 # The comparator (issue 8): laid out, clean in DRC, LVS and the ring check
 # on both kits; these rows are not met yet after extraction (or, where
 # said, on the schematic). Figures: reports/comparator-<kit>.md.
-set trim_why "one trim unit cannot hold every step within 0.5..1.5 over the corners, the codes and both views: the step follows the latch input pair's overdrive (largest at the fast corner) and shrinks by about a quarter toward codes +-15, and the extraction's wiring on lp/ln cuts it further; it needs a trim whose step does not follow the corner"
-spec::unmet cmp_trim_step_min  sg13g2 "$trim_why (wcs: 0.48 on the schematic, 0.42 extracted)"
-spec::unmet cmp_trim_step_max  sg13g2 "$trim_why (bcs: 1.52 on the schematic)"
-spec::unmet cmp_offset_trimmed sg13g2 "the trim step reaches 1.14 LSB at typ on the schematic: the largest residual after the search over 30 samples is 0.55 LSB (extraction 0.43); a step nearer 0.8 LSB, see cmp_trim_step_min"
-spec::unmet cmp_recovery       sg13g2 "extracted, at wcs and bcs the decision after a full-scale input of the other sign follows the old one: preamp1's reset leaves about 1.6 mV on o1 at wcs, and at bcs the vss rail's IR drop across the latch offsets code 0 by -0.48 LSB; larger reset switches cost gain (noise past 0.43 LSB)"
-set pex_slow "the extraction decides late: the latch clock comes 2.0 ns after clk at tt (2.8-3.0 ns at ss) and the latch and SR latch need 1.5 ns more with 15 fF of wiring on each latch node, so tt takes 3.59 ns and ss does not decide inside its 4.6 ns evaluation"
-spec::unmet cmp_tdec           sky130 "$pex_slow"
-spec::unmet cmp_sense          sky130 "$pex_slow (ss)"
-spec::unmet cmp_recovery       sky130 "$pex_slow (ss)"
-spec::unmet cmp_trim_step_min  sky130 "$trim_why (extracted: 0.39 at tt, 0.45 at ff, none at ss)"
-spec::unmet cmp_trim_step_max  sky130 "$trim_why (extracted ss: no decision)"
-set pex_mc "the 30-run Monte Carlo on the extraction decides too late for the ramp's 6 ns clock (about 2.9 ns of evaluation against 3.5 ns at tt): its samples saturate"
-spec::unmet cmp_offset_sigma   sky130 "$pex_mc (schematic 3.3 LSB)"
-spec::unmet cmp_offset_trimmed sky130 "$pex_mc; on the schematic the trim step up to 1.2 LSB leaves a worst residual of 0.54 LSB over 30 samples"
-spec::unmet cmp_trim_cover     sky130 "$pex_mc (schematic 1.53)"
-unset trim_why pex_slow pex_mc
+set trim_why "one trim unit cannot hold every step within 0.5..1.5 over the corners, the codes and both views: the step follows the latch input pair's overdrive (largest at the fast corner, smallest at the slow one) and shrinks by about a quarter toward codes +-15, and the extraction's wiring on lp/ln cuts it further; a larger unit would push the typical corner's steps past 1 LSB, and the search's residual past 0.5 LSB. It needs a trim whose step does not follow the corner"
+spec::unmet cmp_trim_step_min  sg13g2 "$trim_why (wcs: 0.45 on the schematic, 0.36 extracted; typ reaches 0.98 on the schematic)"
+set pex_ss "extracted at ss (1.62 V, 85 C) the latch clock comes 2.0 ns after clk and the latch and the SR latch need 2.2 ns more (lp/ln carry 18 fF of wiring beside 55 fF of devices): 4.2 ns against 3.46"
+spec::unmet cmp_tdec           sky130 "$pex_ss"
+spec::unmet cmp_recovery       sky130 "extracted at ss: after a full-scale input the first stage's common mode sits 0.18 V off its steady value when the latch fires (its common-mode loop, the load gates' 1 pF, has not settled in 0.7 ns), and stages 2 and 3 turn that into a few mV of difference (tt and ff recover)"
+spec::unmet cmp_trim_step_min  sky130 "$trim_why (0.48 on the schematic at tt and ff toward codes +-15, 0.42 extracted at tt; extracted at ff and ss the steps of positive codes alternate between 0.02 and 1.6: the trip points of those codes move with the decision's history)"
+spec::unmet cmp_trim_step_max  sky130 "$trim_why (extracted ff 1.64, ss 1.67: see cmp_trim_step_min)"
+spec::unmet cmp_trim_cover     sky130 "the extraction's steps at tt are three quarters of the schematic's (0.42 to 0.64 LSB) and its offsets spread wider (sigma 3.85 LSB, mean 1.5 LSB): the trim reaches 0.59 of mean + 3 sigma there, 0.99 on the schematic; a larger unit would push the schematic's steps at tt past 1 LSB, where the search's residual (0.48 LSB now) passes 0.5"
+spec::unmet cmp_offset_trimmed sky130 "extracted, three of the 30 samples lie beyond the trim's reach (they end at code -15): worst residual 1.87 LSB; the schematic's worst is 0.48 (see cmp_trim_cover)"
+unset trim_why pex_ss

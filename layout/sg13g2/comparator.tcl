@@ -147,7 +147,8 @@ proc layout::spec_clkgen {} {
 # units, load M4, mirror-symmetric; the reset switch M6. P row: a vdd
 # feed (R6/R7 and the loads' sources), M7.
 # Arguments: R1, R3, R6 lengths; pair W, L; tail unit W and units (m);
-# load W; degenerated (R4/R5, split sources). A device of one unit is one
+# load W; degenerated (R4/R5, split sources); pair gap; reset switch W
+# (M6 NMOS, M7 PMOS: preamp1's NMOS 3 um, see its schematic). A device of one unit is one
 # gate of its full W (the extraction's devices keep the schematic's W: the
 # models are binned by W), so the pair and the loads are mirror-symmetric,
 # not interdigitated; the tail's units are stacked either side.
@@ -188,7 +189,7 @@ proc layout::spec_preamp {r1 r3 r6 wp lp w0 nf0 wl deg {pgap 4} {w6 1} {w7 2}} {
     if {$deg} { dict set d lorder {_ sa tail sb _ vdd cm} }
     return $d
 }
-proc layout::spec_preamp1 {} { spec_preamp 85 60 60 48 1 2 26 24 0 }
+proc layout::spec_preamp1 {} { spec_preamp 85 60 60 48 1 2 26 24 0 4 3 2 }
 proc layout::spec_preamp2 {} { spec_preamp 85 80 60 4 0.5 2 8 8 1 }
 proc layout::spec_preamp3 {} { spec_preamp 65 80 60 4 0.5 2 8 8 1 }
 
@@ -259,7 +260,7 @@ proc layout::trim_slice {s i} {
     # unit: [cp | C | cp | C ... cp | D | vss | D | cp ...].
     set n1 [list s [list c $epb] [list g MN$s${i}na $ti 0.4 0.13] [list c $x] [list g MN$s${i}nb $tx 0.4 0.13] \
                 [list c vss] [list g ME$s${i}n $epb 0.4 0.13] [list c $ep]]
-    set n2 [list s [list rows $m] [list c $cp] [list g MC$s$i $out 0.45 0.3] [list c $cp]]
+    set n2 [list s [list rows $m] [list c $cp] [list g MC$s$i $out 0.45 0.26] [list c $cp]]
     set n3 [list s [list rows $m] [list c $cp] [list g MD$s${i}n $ep 0.3 0.13] [list c vss]]
     set p1 [list s [list c $epb] [list g MN$s${i}pa $ti 0.5 0.13] [list c vdd] [list g MN$s${i}pb $tx 0.5 0.13] [list c $epb]]
     set p2 [list s [list c $ep] [list g ME$s${i}p $epb 0.5 0.13] [list c vdd]]

@@ -12,7 +12,7 @@
 #            about the latch's axis, each bit's MOS capacitor (m fingers)
 #            next to the latch, the bit's logic outside; every p device
 #            stands over the n device with the same gate net.
-#   N2, P2, R2   upper band: clkgen | preamp1 | preamp2 | preamp3. Each
+#   N2, P2, R2   upper band: preamp1 | preamp2 | preamp3 | clkgen. Each
 #            preamplifier mirror-symmetric about its own axis: the reset
 #            switch M6 on the axis between the input pair M1/M2, the tail
 #            M0 (m fingers) and M5 outside; the loads M3/M4 either side of
@@ -20,6 +20,9 @@
 #            the common-mode pair R1/R2 (folded in two) and the loads R6/R7
 #            mirrored, a poly dummy of the loads' size at each end.
 #   guard ring, top side
+# The lower band is moved sideways so that the latch stands under preamp3
+# (o3p/o3n drop straight into the latch, 22 fF of wiring each against 39
+# with the latch in the middle) and the latch clock comes from beside it.
 # The stages alternate in orientation (preamp2 and the latch mirrored), so
 # each stage's outp side feeds the next stage's inp side. Differential
 # pairs get risers placed together at equal track lengths, clear of other
@@ -74,15 +77,19 @@ proc layout::preamp {pfx inp inn outp outn sz} {
     # Tap columns either side of M6 too: the middle of a wide preamplifier
     # is otherwise over 15 um from a tap (LU.2).
     set h [expr {$m0/2}]
-    set m5 [list mos $pfx.M5 n 4 1 $cm ibias vss]
-    set left [expr {$mb ? [list mos MB n 4 1 vss ibias ibias] : [list gap [cells::mos_width 1]]}]
-    set n [list {tap} $left [list mos $pfx.M0 n 4 1 vss ibias $t $h] \
+    set m5 [list mos $pfx.M5 n 4 1 $cm ibias vss $mm5]
+    set left [expr {$mb ? [list mos MB n 4 1 vss ibias ibias] : [list gap [cells::mos_width 1 $mm5]]}]
+    # MB is one finger: a gap makes up M5's further fingers.
+    if {$mb && $mm5 > 1} {
+        set left [list $left [list gap [cells::g [expr {[cells::mos_width 1 $mm5] - [cells::mos_width 1] - [cells::item_gap n]}]]]]
+    } else { set left [list $left] }
+    set n [list {tap} {*}$left [list mos $pfx.M0 n 4 1 vss ibias $t $h] \
                [list mos $pfx.M1 n $w1 $l1 $sa $inp $outn $m1] {tap} \
-               [list mos $pfx.M6 n 1 0.15 $outn clkb $outp] {tap} \
+               [list mos $pfx.M6 n 1 0.15 $outn clkb $outp $ms] {tap} \
                [list mos $pfx.M2 n $w1 $l1 {*}[expr {$m1 % 2 ? [list $outp $inn $sb] : [list $sb $inn $outp]}] $m1] \
                [list mos $pfx.M0 n 4 1 vss ibias $t $h] $m5 {tap}]
     set p [list {tap} [list mos $pfx.M3 p $w3 1 vdd $cm $outn $m3] \
-               [list mos $pfx.M7 p 2 0.15 $outn clkbuf $outp] \
+               [list mos $pfx.M7 p 2 0.15 $outn clkbuf $outp $ms] \
                [list mos $pfx.M4 p $w3 1 {*}[expr {$m3 % 2 ? [list $outp $cm vdd] : [list vdd $cm $outp]}] $m3] {tap}]
     # Resistors: loads R7/R6 outside, common-mode R2/R1, R3 on the axis;
     # R5/R4 (tail degeneration) between when present. Bottom terminals face
@@ -92,8 +99,8 @@ proc layout::preamp {pfx inp inn outp outn sz} {
     set left [list [list dummy 1.41 20] [list res $pfx.R7 1.41 20 $outn vdd] [list res $pfx.R2 0.69 $lr $outn $cm 2]]
     set right [list [list res $pfx.R1 0.69 $lr $cm $outp 2] [list res $pfx.R6 1.41 20 $outp vdd] [list dummy 1.41 20]]
     if {$deg} {
-        lappend left [list res $pfx.R5 1.41 5.9 $sb $t]
-        set right [linsert $right 0 [list res $pfx.R4 1.41 5.9 $sa $t]]
+        lappend left [list res $pfx.R5 1.41 $ld $sb $t]
+        set right [linsert $right 0 [list res $pfx.R4 1.41 $ld $sa $t]]
     }
     # R3 (outn to outp) on the axis, folded in two so that both its ends
     # face the outputs' channel: outn's half on the left, outp's on the right.
@@ -112,18 +119,18 @@ proc layout::latch {} {
     # Odd finger counts (the gate contact on the middle finger, so a device
     # and its mirror partner are mirror images), the tail M0 in two
     # one-finger halves either side of the axis.
-    set n [list {tap} {mos s.ICn n 1.5 0.15 vss ln s.snb} \
-               {mos l.M3 n 1 0.15 ln lp l.xn 3} {mos l.M1 n 1 0.3 l.xn o3p l.tail 3} \
-               {mos l.M0 n 1.5 0.15 l.tail lclk vss} {mos l.M0 n 1.5 0.15 vss lclk l.tail} \
-               {mos l.M2 n 1 0.3 l.tail o3n l.xp 3} {mos l.M4 n 1 0.15 l.xp ln lp 3} \
-               {mos s.IDn n 1.5 0.15 s.rnb lp vss} {tap}]
+    set n [list {tap} {mos s.ICn n 1.5 0.15 vss ln s.snb 2} \
+               {mos l.M3 n 1 0.15 ln lp l.xn 3} {mos l.M1 n 1 0.15 l.xn o3p l.tail 3} \
+               {mos l.M0 n 1.5 0.15 vss lclk l.tail 2} {mos l.M0 n 1.5 0.15 vss lclk l.tail 2} \
+               {mos l.M2 n 1 0.15 l.tail o3n l.xp 3} {mos l.M4 n 1 0.15 l.xp ln lp 3} \
+               {mos s.IDn n 1.5 0.15 vss lp s.rnb 2} {tap}]
     # p row over the n row: M5/M6 over M3/M4 (the same gate nets), the clk
     # devices over the input pair and the tail.
-    set p [list {tap} {mos s.ICp p 1.68 0.15 vdd ln s.snb} \
+    set p [list {tap} {mos s.ICp p 1.68 0.15 vdd ln s.snb 2} \
                {mos l.M5 p 0.84 0.15 vdd lp ln 3} {mos l.M9 p 0.42 0.15 vdd lclk l.xn} \
                {mos l.M7 p 0.84 0.15 vdd lclk ln} {mos l.M8 p 0.84 0.15 lp lclk vdd} \
                {mos l.M10 p 0.42 0.15 l.xp lclk vdd} {mos l.M6 p 0.84 0.15 lp ln vdd 3} \
-               {mos s.IDp p 1.68 0.15 s.rnb lp vdd} {tap}]
+               {mos s.IDp p 1.68 0.15 vdd lp s.rnb 2} {tap}]
     return [list $n $p]
 }
 
@@ -145,7 +152,7 @@ proc layout::trim_half {s} {
                   [list mos t.${N}pb p 0.84 0.15 $eb $sel vdd] \
                   [list mos t.E$s${i}p p 0.84 0.15 vdd $eb $e] \
                   [list mos t.D$s${i}p p 0.42 0.15 vdd $e $c $m]
-        lappend caps [list mos t.C$s$i n 0.42 0.35 $c $out $c $m]
+        lappend caps [list mos t.C$s$i n 0.8 0.35 $c $out $c $m]
         lappend pgap [list gap [cells::mos_width 0.35 $m]]
         # A tap column after bit 2 as well: no diffusion over 15 um from a
         # tap (LU.2, LU.3).
@@ -178,14 +185,14 @@ proc layout::srlatch {} {
 # make the latch clock lclk.
 proc layout::clkgen {} {
     set n [list {tap} {mos c.I1n n 0.84 0.15 vss clk clkb 3} {mos c.I2n n 0.84 0.15 clkbuf clkb vss 3} \
-               {mos c.Cd n 2.6 1 vss c.rc vss} {mos c.I3n n 0.64 0.15 vss c.rc c.dclk} \
-               {mos c.N1na n 0.84 0.15 c.lclkb clkbuf c.N1x} {mos c.N1nb n 0.84 0.15 c.N1x c.dclk vss} \
-               {mos c.I4n n 1 0.15 vss c.lclkb lclk 2} {tap}]
+               {mos c.Cd n 2.6 1 vss c.rc vss} {mos c.I3n n 0.64 0.15 vss c.rc c.dclk 2} \
+               {mos c.N1na n 0.84 0.15 c.lclkb clkbuf c.N1x 2} {mos c.N1nb n 0.84 0.15 vss c.dclk c.N1x 2} \
+               {mos c.I4n n 1 0.15 vss c.lclkb lclk 4} {tap}]
     set p [list {tap} {mos c.I1p p 1.68 0.15 vdd clk clkb 3} {mos c.I2p p 1.68 0.15 clkbuf clkb vdd 3} \
-               [list gap [cells::mos_width 1]] {mos c.I3p p 1.26 0.15 vdd c.rc c.dclk} \
+               [list gap [cells::mos_width 1]] {mos c.I3p p 1.26 0.15 vdd c.rc c.dclk 2} \
                {mos c.N1pa p 1.68 0.15 c.lclkb clkbuf vdd} {mos c.N1pb p 1.68 0.15 vdd c.dclk c.lclkb} \
-               {mos c.I4p p 2 0.15 vdd c.lclkb lclk 2} {tap}]
-    set r [list {dummy 0.35 6} {res c.Rd 0.35 6 clkb c.rc} {dummy 0.35 6}]
+               {mos c.I4p p 2 0.15 vdd c.lclkb lclk 4} {tap}]
+    set r [list {dummy 0.35 4} {res c.Rd 0.35 4 clkb c.rc} {dummy 0.35 4}]
     return [list $n $p $r]
 }
 
@@ -225,20 +232,25 @@ proc layout::draw {} {
     # its output lp on the left, beside the lp capacitor bank.
     set lower [list [list $sn $sp] [list $tpn $tpp] [list [mirror $ln] [mirror $lp]] [list [mirror $tnn] [mirror $tnp]]]
     set lx [pack $lower {n p} 1.0]
-    # Upper band: clkgen | preamp1 | preamp2 | preamp3.
+    # Upper band: preamp1 | preamp2 | preamp3 | clkgen.
     # preamp1's pair and loads are 8 units of 5 um (40 um each): rows 10 um
     # tall instead of 41, so every net that crosses the upper band (the
     # stage outputs, the clocks, the bias) rides a riser a quarter as long.
-    set p1 [preamp p1 inp inn o1p o1n {w1 5 m1 8 l1 1 m0 16 w3 5 m3 8 lr 39 l3 3.6 deg 0 mb 1}]
+    set p1 [preamp p1 inp inn o1p o1n {w1 5 m1 8 l1 1 m0 16 w3 5 m3 8 lr 7 l3 5.2 deg 0 mb 1 ms 3 ld 0 mm5 1}]
     # A stage drawn as preamp draws it has inp on the left and outp on the
     # right (M1: gate inp, drain outn). The stages alternate: preamp2 is
     # drawn mirrored, so each stage's outp side feeds the next stage's inp
     # side (o1p right, o2p left, o3p right) and no pair crosses itself.
-    set p2 [preamp p2 o1p o1n o2p o2n {w1 8 m1 1 l1 0.5 m0 8 w3 10 m3 1 lr 48 l3 11 deg 1 mb 0}]
+    set p2 [preamp p2 o1p o1n o2p o2n {w1 8 m1 1 l1 0.5 m0 8 w3 10 m3 1 lr 24 l3 11 deg 1 mb 0 ms 1 ld 2.0 mm5 2}]
     set p2 [lmap rowitems $p2 { mirror $rowitems }]
-    set p3 [preamp p3 o2p o2n o3p o3n {w1 8 m1 1 l1 0.5 m0 8 w3 10 m3 1 lr 34 l3 11 deg 1 mb 0}]
-    set upper [list [clkgen] $p1 $p2 $p3]
+    set p3 [preamp p3 o2p o2n o3p o3n {w1 8 m1 1 l1 0.5 m0 8 w3 10 m3 1 lr 17 l3 11 deg 1 mb 0 ms 1 ld 2.0 mm5 2}]
+    set upper [list $p1 $p2 $p3 [clkgen]]
     set ux [pack $upper {n p r} 1.5]
+    # The lower band moved so that the latch stands under preamp3: o3p/o3n
+    # then drop straight from preamp3's outputs to the latch's input gates,
+    # and the latch clock comes from the clock generator beside preamp3.
+    set dx [expr {[lindex $ux 2] - [lindex $lx 2]}]
+    set lx [lmap x $lx { cells::g [expr {$x + $dx}] }]
     set rows {}
     foreach {k dir band cxs} [list n down $lower $lx p up $lower $lx] {
         set i [expr {$k eq "n" ? 0 : 1}]
@@ -287,14 +299,17 @@ proc layout::draw {} {
     # of the latch has its mirror image.
     set ax [lindex $lx 2]
     set cells::riser_axis [dict create o3p $ax lp $ax l.xn $ax]
-    # The latch's surroundings are not mirror images (the clock generator
-    # and preamp1's bias and common-mode tracks pass by its xp/lp side):
-    # the extraction gave xp 0.7 fF and lp 0.6 fF more than their partners
-    # and a systematic latch offset of -1.6 LSB (tt), -1.9 LSB (ff); xn's
-    # and ln's tracks in channel 0 are extended to balance them (offset
-    # -0.24 LSB tt, -0.11 LSB ff). Any change of the lower band re-routes
-    # the channels: measure the offset again (trim_trip0) after it.
-    set cells::track_extend [dict create {l.xn 0} 9.5 {ln 0} 1.5]
+    # The surroundings of the latch and of the stages are not mirror images
+    # (the clock generator and the other stages' tracks pass by one side):
+    # without help the extraction gives lp, o1n, o2n and o3n 0.4 to 2 fF
+    # more wiring than their partners, a systematic offset of a few LSB
+    # that moves with the common modes, so that a decision after a
+    # full-scale one (overdrive recovery) misses. The lighter net's track is
+    # extended in channel 0 (lp) or 2 (the stages' outputs): every pair
+    # within 0.15 fF, code-0 trip point under 2 LSB. Any change of the
+    # bands, or of what the channels carry, re-routes them: compare the
+    # pairs' wiring (pexcheck) and the offset (trim_trip0) again after it.
+    set cells::track_extend [dict create {lp 0} 2.3 {o2p 2} 13 {o1p 2} 5 {o3p 2} 4]
     set info [cells::build $rows {vdd 3 vss 3} $pairs [dict create vdd $ux vss $ux]]
     set anchors [dict create]
     pins $info

@@ -10,7 +10,10 @@ PMOS loads M3/M4 whose gates sit at the midpoint cm of the equal resistors R1/R2
 the outputs (resistive common-mode feedback); M5 draws a mirrored current through R1/R2 that
 lifts the output common mode above the PMOS gate; R3 across the outputs sets the gain;
 R6/R7 to vdd damp the common-mode loop;
-the memory switch M6/M7 (transmission gate) shorts the outputs while clk is low (reset).
+the memory switch M6/M7 (transmission gate) shorts the outputs while clk is low (reset);
+its NMOS 3 um: after a full-scale input the whole tail current crosses it, at wcs
+(1.08 V) with the outputs near 0.4 V the NMOS carries it, and what it leaves on the
+outputs is the next decision's memory (a wider PMOS cost the gain at the decision).
 inp > inn drives outp above outn.} -560 -700 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -300 0 0 {name=M1
 w=48u
@@ -49,7 +52,7 @@ C {lab_pin.sym} 20 -300 0 0 {name=l10 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 60 -270 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 60 -300 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -80 0 0 {name=M6
-w=1u
+w=3u
 l=0.13u
 ng=1
 m=1

@@ -9,7 +9,9 @@ weights 8 4 2 1), t4 the sign. Each weight is a bank of NMOS gate capacitors on 
 (outp or outn) whose sources and drains its driver pulls low when the bit is on: t4 = 0 puts
 the capacitors on outn (the trip point moves up by the code), t4 = 1 on outp (down).
 Each enable is decoded by a NAND2 and an inverter; the driver is an inverter of the bank's
-multiplicity, so every unit capacitor sees the same source impedance whatever the code.} -560 -700 0 0 0.4 0.4 {}
+multiplicity, so every unit capacitor sees the same source impedance whatever the code.
+Unit 0.45/0.26 um: a step of 0.6 to 0.95 LSB at typ on both views, so the search's
+residual stays within half an LSB (0.45/0.3 gave steps to 1.14 LSB on the schematic).} -560 -700 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -300 0 0 {name=ISn
 w=0.4u
 l=0.13u
@@ -132,7 +134,7 @@ C {lab_pin.sym} 1160 -50 0 1 {name=l39 sig_type=std_logic lab=cp0}
 C {lab_pin.sym} 1160 -80 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 140 0 0 {name=Cp0
 w=0.45u
-l=0.3u
+l=0.26u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -240,7 +242,7 @@ C {lab_pin.sym} -380 390 0 1 {name=l75 sig_type=std_logic lab=cn0}
 C {lab_pin.sym} -380 360 0 1 {name=l76 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -180 360 0 0 {name=Cn0
 w=0.45u
-l=0.3u
+l=0.26u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -348,7 +350,7 @@ C {lab_pin.sym} 1160 610 0 1 {name=l111 sig_type=std_logic lab=cp1}
 C {lab_pin.sym} 1160 580 0 1 {name=l112 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 800 0 0 {name=Cp1
 w=0.45u
-l=0.3u
+l=0.26u
 ng=1
 m=2
 model=sg13_lv_nmos
@@ -456,7 +458,7 @@ C {lab_pin.sym} -380 1050 0 1 {name=l147 sig_type=std_logic lab=cn1}
 C {lab_pin.sym} -380 1020 0 1 {name=l148 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -180 1020 0 0 {name=Cn1
 w=0.45u
-l=0.3u
+l=0.26u
 ng=1
 m=2
 model=sg13_lv_nmos
@@ -564,7 +566,7 @@ C {lab_pin.sym} 1160 1270 0 1 {name=l183 sig_type=std_logic lab=cp2}
 C {lab_pin.sym} 1160 1240 0 1 {name=l184 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 1460 0 0 {name=Cp2
 w=0.45u
-l=0.3u
+l=0.26u
 ng=1
 m=4
 model=sg13_lv_nmos
@@ -672,7 +674,7 @@ C {lab_pin.sym} -380 1710 0 1 {name=l219 sig_type=std_logic lab=cn2}
 C {lab_pin.sym} -380 1680 0 1 {name=l220 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -180 1680 0 0 {name=Cn2
 w=0.45u
-l=0.3u
+l=0.26u
 ng=1
 m=4
 model=sg13_lv_nmos
@@ -780,7 +782,7 @@ C {lab_pin.sym} 1160 1930 0 1 {name=l255 sig_type=std_logic lab=cp3}
 C {lab_pin.sym} 1160 1900 0 1 {name=l256 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 2120 0 0 {name=Cp3
 w=0.45u
-l=0.3u
+l=0.26u
 ng=1
 m=8
 model=sg13_lv_nmos
@@ -888,7 +890,7 @@ C {lab_pin.sym} -380 2370 0 1 {name=l291 sig_type=std_logic lab=cn3}
 C {lab_pin.sym} -380 2340 0 1 {name=l292 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -180 2340 0 0 {name=Cn3
 w=0.45u
-l=0.3u
+l=0.26u
 ng=1
 m=8
 model=sg13_lv_nmos

@@ -7,8 +7,10 @@ E {}
 T {disar-rc comparator's own StrongARM latch (clatch): the latch's topology sized
 for the comparator's load (lp/ln about 30 fF of trim, SR latch and wiring against the
 signed-off latch's 5 fF): cross-coupled NMOS M3/M4 3 x 1/0.15 (was 0.5/0.2), PMOS M5/M6
-3 x 0.84/0.15 (was 0.42), input pair M1/M2 3 x 1/0.3 (was 1.5/0.6), tail M0 2 x 1.5/0.15
-(was 0.8), output reset M7/M8 0.84 (was 0.42). Odd finger counts: mirror-symmetric layout.
+3 x 0.84/0.15 (was 0.42), input pair M1/M2 3 x 1/0.15 (was 1.5/0.6), tail M0 4 x 1.5/0.15
+(was 0.8), output reset M7/M8 0.84 (was 0.42); the short pair and wide tail speed the
+integration at ss (the preamplifier's gain at the decision, about 6, divides the pair's
+offset). Odd finger counts for the pairs: mirror-symmetric layout.
 Clocked tail M0, input pair M1/M2, cross-coupled inverters M3-M6, reset PMOS M7-M10.
 inp > inn keeps outp high and pulls outn low.} -560 -480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -500 -300 0 0 {name=M9
@@ -141,7 +143,7 @@ C {lab_pin.sym} 120 -70 0 1 {name=l31 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 120 -100 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -200 100 0 0 {name=M1
 W=1
-L=0.3
+L=0.15
 nf=1
 mult=3
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -157,7 +159,7 @@ C {lab_pin.sym} -180 130 0 1 {name=l35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -180 100 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=M2
 W=1
-L=0.3
+L=0.15
 nf=1
 mult=3
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -175,7 +177,7 @@ C {sky130_fd_pr/nfet_01v8.sym} -50 300 0 0 {name=M0
 W=1.5
 L=0.15
 nf=1
-mult=2
+mult=4
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0

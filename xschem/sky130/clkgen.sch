@@ -8,7 +8,8 @@ T {disar-rc comparator clock generator: clkb and clkbuf drive the preamplifier m
 switches (closed while clk is low); the latch clock lclk = clk AND (clk delayed by
 the RC Rd*Cd and two inverters): it rises a set time after the memory switches open, so the
 preamplifier settles first, and falls with clk. Rd is the preamplifier's resistor type, so the
-delay tracks the stages' RC.} -560 -700 0 0 0.4 0.4 {}
+delay tracks the stages' RC. I3, the NAND N1 and I4 are sized for the
+extraction's wiring (the latch clock's edge sets the latch's start).} -560 -700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -300 0 0 {name=I1n
 W=0.84
 L=0.15
@@ -74,7 +75,7 @@ C {lab_pin.sym} 240 -300 0 0 {name=l14 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 280 -270 0 1 {name=l15 sig_type=std_logic lab=clkbuf}
 C {lab_pin.sym} 280 -300 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -400 -80 0 0 {name=Rd
-L=6
+L=4
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -101,7 +102,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 40 -80 0 0 {name=I3n
 W=0.64
 L=0.15
 nf=1
-mult=1
+mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -117,7 +118,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 260 -80 0 0 {name=I3p
 W=1.26
 L=0.15
 nf=1
-mult=1
+mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -165,7 +166,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 40 140 0 0 {name=N1na
 W=0.84
 L=0.15
 nf=1
-mult=1
+mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -181,7 +182,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 260 140 0 0 {name=N1nb
 W=0.84
 L=0.15
 nf=1
-mult=1
+mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -197,7 +198,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 480 140 0 0 {name=I4n
 W=1
 L=0.15
 nf=1
-mult=2
+mult=4
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -213,7 +214,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 700 140 0 0 {name=I4p
 W=2
 L=0.15
 nf=1
-mult=2
+mult=4
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0

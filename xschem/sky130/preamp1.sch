@@ -10,8 +10,10 @@ PMOS loads M3/M4 whose gates sit at the midpoint cm of the equal resistors R1/R2
 the outputs (resistive common-mode feedback); M5 draws a mirrored current through R1/R2 that
 lifts the output common mode above the PMOS gate; R3 across the outputs sets the gain;
 R6/R7 to vdd damp the common-mode loop;
-the memory switch M6/M7 (transmission gate) shorts the outputs while clk is low (reset).
-inp > inn drives outp above outn.} -560 -700 0 0 0.4 0.4 {}
+the memory switch M6/M7 (transmission gate, 3 fingers each: after a full-scale input the
+whole tail current crosses it, and what it leaves on the outputs is the next decision's
+memory) shorts the outputs while clk is low (reset). R1/R2 short (20 kOhm): the
+common-mode loop settles in nanoseconds, not tens. inp > inn drives outp above outn.} -560 -700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -300 0 0 {name=M1
 W=5
 L=1
@@ -64,7 +66,7 @@ C {sky130_fd_pr/nfet_01v8.sym} -400 -80 0 0 {name=M6
 W=1
 L=0.15
 nf=1
-mult=1
+mult=3
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -80,7 +82,7 @@ C {sky130_fd_pr/pfet_01v8.sym} -180 -80 0 0 {name=M7
 W=2
 L=0.15
 nf=1
-mult=1
+mult=3
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -141,7 +143,7 @@ C {lab_pin.sym} 460 -80 0 0 {name=l30 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 500 -50 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 -80 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} -400 140 0 0 {name=R1
-L=39
+L=7
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -149,7 +151,7 @@ C {lab_pin.sym} -420 140 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -400 110 0 1 {name=l34 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -400 170 0 1 {name=l35 sig_type=std_logic lab=cm}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} -180 140 0 0 {name=R2
-L=39
+L=7
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -157,7 +159,7 @@ C {lab_pin.sym} -200 140 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 110 0 1 {name=l37 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -180 170 0 1 {name=l38 sig_type=std_logic lab=cm}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 40 140 0 0 {name=R3
-L=3.6
+L=5.2
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}

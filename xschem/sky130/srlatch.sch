@@ -7,12 +7,13 @@ E {}
 T {disar-rc comparator output latch: each latch node drives two inverters (the same
 load on both nodes whatever the last decision), then the cross-coupled NAND2 (set by sn =
 latch outn low, reset by rn = latch outp low; both high while the latch resets, so the
-result is held through the next reset), then output inverters. inp > inn gives dout high.} -560 -700 0 0 0.4 0.4 {}
+result is held through the next reset), then output inverters. The input inverters (2 fingers) drive the tracks to the SR latch.
+inp > inn gives dout high.} -560 -700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -300 0 0 {name=ICn
 W=1.5
 L=0.15
 nf=1
-mult=1
+mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -28,7 +29,7 @@ C {sky130_fd_pr/pfet_01v8.sym} -180 -300 0 0 {name=ICp
 W=1.68
 L=0.15
 nf=1
-mult=1
+mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -44,7 +45,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 40 -300 0 0 {name=IDn
 W=1.5
 L=0.15
 nf=1
-mult=1
+mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -60,7 +61,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 260 -300 0 0 {name=IDp
 W=1.68
 L=0.15
 nf=1
-mult=1
+mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0

@@ -9,7 +9,9 @@ weights 8 4 2 1), t4 the sign. Each weight is a bank of NMOS gate capacitors on 
 (outp or outn) whose sources and drains its driver pulls low when the bit is on: t4 = 0 puts
 the capacitors on outn (the trip point moves up by the code), t4 = 1 on outp (down).
 Each enable is decoded by a NAND2 and an inverter; the driver is an inverter of the bank's
-multiplicity, so every unit capacitor sees the same source impedance whatever the code.} -560 -700 0 0 0.4 0.4 {}
+multiplicity, so every unit capacitor sees the same source impedance whatever the code.
+Unit 0.8/0.35 um: near 0.85 LSB a step at tt on the schematic (the search's residual
+stays within half an LSB), the reach over +-15 codes about three sigma of the offset.} -560 -700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -300 0 0 {name=ISn
 W=0.64
 L=0.15
@@ -171,7 +173,7 @@ C {lab_pin.sym} 1120 -80 0 0 {name=l38 sig_type=std_logic lab=ep0}
 C {lab_pin.sym} 1160 -50 0 1 {name=l39 sig_type=std_logic lab=cp0}
 C {lab_pin.sym} 1160 -80 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -400 140 0 0 {name=Cp0
-W=0.42
+W=0.8
 L=0.35
 nf=1
 mult=1
@@ -315,7 +317,7 @@ C {lab_pin.sym} -420 360 0 0 {name=l74 sig_type=std_logic lab=en0}
 C {lab_pin.sym} -380 390 0 1 {name=l75 sig_type=std_logic lab=cn0}
 C {lab_pin.sym} -380 360 0 1 {name=l76 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -180 360 0 0 {name=Cn0
-W=0.42
+W=0.8
 L=0.35
 nf=1
 mult=1
@@ -459,7 +461,7 @@ C {lab_pin.sym} 1120 580 0 0 {name=l110 sig_type=std_logic lab=ep1}
 C {lab_pin.sym} 1160 610 0 1 {name=l111 sig_type=std_logic lab=cp1}
 C {lab_pin.sym} 1160 580 0 1 {name=l112 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -400 800 0 0 {name=Cp1
-W=0.42
+W=0.8
 L=0.35
 nf=1
 mult=2
@@ -603,7 +605,7 @@ C {lab_pin.sym} -420 1020 0 0 {name=l146 sig_type=std_logic lab=en1}
 C {lab_pin.sym} -380 1050 0 1 {name=l147 sig_type=std_logic lab=cn1}
 C {lab_pin.sym} -380 1020 0 1 {name=l148 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -180 1020 0 0 {name=Cn1
-W=0.42
+W=0.8
 L=0.35
 nf=1
 mult=2
@@ -747,7 +749,7 @@ C {lab_pin.sym} 1120 1240 0 0 {name=l182 sig_type=std_logic lab=ep2}
 C {lab_pin.sym} 1160 1270 0 1 {name=l183 sig_type=std_logic lab=cp2}
 C {lab_pin.sym} 1160 1240 0 1 {name=l184 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -400 1460 0 0 {name=Cp2
-W=0.42
+W=0.8
 L=0.35
 nf=1
 mult=4
@@ -891,7 +893,7 @@ C {lab_pin.sym} -420 1680 0 0 {name=l218 sig_type=std_logic lab=en2}
 C {lab_pin.sym} -380 1710 0 1 {name=l219 sig_type=std_logic lab=cn2}
 C {lab_pin.sym} -380 1680 0 1 {name=l220 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -180 1680 0 0 {name=Cn2
-W=0.42
+W=0.8
 L=0.35
 nf=1
 mult=4
@@ -1035,7 +1037,7 @@ C {lab_pin.sym} 1120 1900 0 0 {name=l254 sig_type=std_logic lab=ep3}
 C {lab_pin.sym} 1160 1930 0 1 {name=l255 sig_type=std_logic lab=cp3}
 C {lab_pin.sym} 1160 1900 0 1 {name=l256 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -400 2120 0 0 {name=Cp3
-W=0.42
+W=0.8
 L=0.35
 nf=1
 mult=8
@@ -1179,7 +1181,7 @@ C {lab_pin.sym} -420 2340 0 0 {name=l290 sig_type=std_logic lab=en3}
 C {lab_pin.sym} -380 2370 0 1 {name=l291 sig_type=std_logic lab=cn3}
 C {lab_pin.sym} -380 2340 0 1 {name=l292 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -180 2340 0 0 {name=Cn3
-W=0.42
+W=0.8
 L=0.35
 nf=1
 mult=8

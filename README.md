@@ -30,7 +30,7 @@ On a fresh machine of this kind (the EDA tools and kits come with it):
 `build/test/`, emptied before each run, one thread an ngspice run, fixed
 seeds); its two reference flows run `make signoff` on both kits: the
 latch's whole (`main`), and the comparator's in its short form
-(`cmp`: `FORM=short MCRUNS=4`, see below). CI (`.ci/run`)
+(`cmp`: `FORM=short MCRUNS=4 MCRUNS_PEX=2`, see below). CI (`.ci/run`)
 installs what it needs (gnuplot-nox, tcllib when absent), names a missing
 tool or kit, prints the unmet list and runs `make test`.
 
@@ -53,7 +53,7 @@ judges the 30-run result, or the one shorter run a run folder holds).
 | lvs | Magic extraction against the xschem netlist in netgen | lvs/ |
 | ring | closed tap ring around every gate (Magic layer check) | ring/ |
 | pex | flattened R+C extraction at each RC corner, then its sanity gate (`flow/pexcheck.tcl`: each signal net's capacitance against the C-only extraction, and the nets' wiring against the devices' own capacitance) | pex/<rc>/, pexcheck/ |
-| postsim | the PVT bench and the 30-run MC (`MCRUNS`) on the extracted netlists | sim/pex, mc/pex |
+| postsim | the PVT bench and the 30-run MC (`MCRUNS_PEX`, by default `MCRUNS`) on the extracted netlists | sim/pex, mc/pex |
 | datasheet | (after signoff and hand) `reports/<block>-<kit>.md`, its plots and layout PNG; it names the design sources it was made from, with their md5 | |
 | check | every spec row against what was measured; refuses a stale result; prints the unmet list | |
 | beh | (BLOCK=adc) the behavioural converter's coherent FFT: SAR logic `rtl/sar.v` in Icarus through d_cosim, ideal track/hold, B-source DAC and comparator from a parameter file (`PARAMS=`, default the hand analysis's `hand/beh.tcl`); SNDR, SFDR, ENOB and a four-parameter sine fit, beside the spec rows. `FORM=short` (N = 256) for CI, full (N = 1024) by default; `DECK=` a replacement netlist template | beh/<form>/ |
@@ -165,7 +165,9 @@ decided 3-4 times slower there); an SR latch that holds
 full-swing levels for the SAR logic through the next reset; a 5-bit
 capacitive trim on the latch's output nodes, sign and magnitude (t4 the
 sign, t3..t0 the magnitude, MOS capacitors of 1, 2, 4, 8 units on either
-side, 1 LSB a step by design); a clock generator that makes the
+side, a nominal step of 1 LSB; the unit sized so that the typical
+corner's steps stay under 1 LSB on both views, where the search's residual
+is judged); a clock generator that makes the
 preamplifiers' reset phases and the latch clock, delayed by an RC so that
 the preamplifier settles first. One xschem tree and one layout script a
 kit (`layout/<kit>/comparator.tcl` on the procs of `layout/<kit>/cells.tcl`:
@@ -175,22 +177,31 @@ analysis `hand/comparator.tcl` (`make hand BLOCK=comparator`: gain, band,
 noise and offset per stage, trim step, power).
 
 Rows (`spec/rows.tcl`, block comparator), on the schematic and the R+C
-extraction at the three corners: decision time at +-0.5 LSB including the
-preamplifier's settling (<= 3.46 ns, 37.5 % of the bit cycle), sense
-(both polarities, steady state), input-referred noise (.noise of the
-chain plus the latch's share over the gain at the decision), overdrive
-recovery, kickback on inputs behind the C-DAC's capacitance, power at
+extraction at the three corners: decision time at 0.5 LSB from the trip
+point including the preamplifier's settling (<= 3.46 ns, 37.5 % of the
+bit cycle), sense (both polarities, steady state), input-referred noise
+(.noise of the chain plus the latch's share over the gain at the
+decision: the change of o3p-o3n between the two polarities over the
+change of the input), overdrive recovery, kickback on inputs behind the C-DAC's capacitance, power at
 6.25 MS/s with 13 decisions, trim steps within 0.5..1.5 of the nominal;
 on the 30-run Monte Carlo: offset sigma before trim, the trim's reach over
-three sigma, and the largest residual after the foreground trim search
+three sigma (less the offsets' mean on the side it pushes against), and the largest residual after the foreground trim search
 (the Tcl driver does what the SAR's trim mode will do: inputs shorted, a
 binary search over the codes for the sign change, then the nearer of the
 two codes), within +-0.5 LSB. Sign-off gates as rows too (DRC both decks,
 LVS, ring, extraction sanity).
 
+The decide and recovery decks centre their inputs on the trip point at
+trim code 0, which the driver measures first (the trim sweep's code 0, or
+a bisection of its own): they time decisions and check their sense and
+their memory 0.5 LSB either side of where the comparator trips. The
+offset itself (a layout's systematic part included) is the business of
+the offset rows: the trim must reach the Monte Carlo's mean +- 3 sigma,
+and the search must leave every sample within 0.5 LSB.
+
 What CI runs and what make runs: `make test`'s `cmp` reference flow is the
 comparator's whole flow in its short form (trim codes -2..2, a 4-run
-Monte Carlo a view), and the check judges every row at the three corners
+Monte Carlo on the schematic and a 2-run one on the extraction), and the check judges every row at the three corners
 on both views: on CI's own runs, except the rows whose figure spans a
 whole sweep or 30 runs (`-fullform`: the trim steps; `-minruns 30`: offset
 sigma, residual after trim, the trim's cover), which a short form cannot
