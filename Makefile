@@ -24,10 +24,14 @@ BUILD ?= build
 SCH   ?=
 PATCH ?=
 RUNS  ?= 300
-# The gating Monte Carlo's runs (mc30; postsim MCRUNS_PEX): 30; CI's short
-# form of the comparator runs fewer (tests/run.tcl), judged the same way.
+# The gating Monte Carlo's runs (mc30; postsim MCRUNS_PEX, 0 for none): 30;
+# CI's short form of the comparator runs fewer (tests/run.tcl). PEXCORNERS:
+# the corners postsim runs on the extraction (all unless given; "nominal"
+# the kit's first). What a run folder lacks, the check judges on the
+# committed datasheet while its design sources are unchanged.
 MCRUNS ?= 30
 MCRUNS_PEX ?= $(MCRUNS)
+PEXCORNERS ?=
 JOBS  ?= $(shell nproc)
 TCLSH ?= tclsh
 FORM  ?= full
@@ -68,8 +72,8 @@ pex: layout
 	$(TCLSH) flow/pex.tcl $(F)
 	$(TCLSH) flow/pexcheck.tcl $(F)
 postsim: pex
-	$(TCLSH) flow/sim.tcl $(F) -view pex -jobs $(JOBS) -form $(FORM)
-	$(TCLSH) flow/mc.tcl $(F) -view pex -runs $(MCRUNS_PEX) -jobs $(JOBS)
+	$(TCLSH) flow/sim.tcl $(F) -view pex -jobs $(JOBS) -form $(FORM) $(if $(PEXCORNERS),-corners "$(PEXCORNERS)")
+	$(if $(filter-out 0,$(MCRUNS_PEX)),$(TCLSH) flow/mc.tcl $(F) -view pex -runs $(MCRUNS_PEX) -jobs $(JOBS))
 signoff: sim mc30 drc lvs ring postsim
 datasheet: signoff hand
 	$(TCLSH) flow/datasheet.tcl $(F)

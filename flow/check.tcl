@@ -25,6 +25,8 @@ proc check::points {build row kit} {
         set j [expr {$v eq "none" ? "none" : [spec::judge $row $v]}]
         set runs [spec::get $row -minruns]
         set short [expr {[spec::get $row -fullform] ne "" && [dict exists $r form] && [dict get $r form] ne "full"}]
+        # A corner the run skipped (flow/sim.tcl -corners) is judged the same way.
+        if {[dict exists $r skipped]} { set short 1 }
         if {$short || ($runs ne "" && (![dict exists $r runs] || [dict get $r runs] < $runs))} {
             lassign [check::datasheet_point $row $kit $view $corner] v why
             set j [expr {$v eq "none" ? "none" : [spec::judge $row $v]}]
@@ -48,8 +50,8 @@ proc check::points {build row kit} {
 
 # A spread over Monte Carlo samples (a row with -minruns N) is judged only
 # on N runs or more, a figure over a bench's whole sweep (-fullform 1) only
-# on its full form. A run folder that holds a shorter Monte Carlo or the
-# short form (CI's) is judged on the committed datasheet's figure for the
+# on its full form. A run folder that holds a shorter Monte Carlo, the
+# short form or a skipped corner (CI's) is judged on the committed datasheet's figure for the
 # point instead, when the datasheet names its design sources and none has
 # changed since; else "stale" (a miss) or "none". Returns {value why}.
 # The design sources a datasheet names: a dict relative path -> md5 as

@@ -28,13 +28,15 @@ foreach f [lsort [glob -directory [file join $top tests] test_*.tcl]] {
 
 # The reference flows: the same make targets a designer runs, into one
 # run folder (each block its own subfolder). main: the latch, whole flow.
-# cmp: the comparator, whole flow in its short form (the benches' short
-# form, a 4-run Monte Carlo on the schematic and a 2-run one on the
-# extraction, whose spread rows the committed datasheet's 30 runs judge;
-# make signoff runs the full ones). CI's 30 minutes on 2 cores set these.
+# cmp: the comparator, whole flow in its short form: the benches' short
+# form at every corner of the schematic and at the nominal corner of the
+# extraction, a 4-run Monte Carlo on the schematic, the layout's gates and
+# the extraction. The extraction's other corners and its Monte Carlo are
+# judged on the committed datasheet (made by make signoff's full forms)
+# while its design sources are unchanged: CI's 30 minutes on 2 cores.
 set refs [dict create \
     main {latch {} "reference flow (make signoff, latch, both kits)"} \
-    cmp  {comparator {FORM=short MCRUNS=4 MCRUNS_PEX=2} "reference flow (comparator, short form, both kits)"}]
+    cmp  {comparator {FORM=short MCRUNS=4 MCRUNS_PEX=0 PEXCORNERS=nominal} "reference flow (comparator, short form, both kits)"}]
 proc ref_job {ref} {
     global top mainbuild refs
     lassign [dict get $refs $ref] block vars

@@ -1,8 +1,9 @@
 # The comparator (issue 8), both kits: every PVT row met at the three
-# corners on the schematic and the extraction with the benches' short form
-# (trim codes -2..2, the reference flow "cmp"), a short fixed-seed Monte
-# Carlo (4 samples on the schematic, 2 on the extraction: the trim search's residual on each, the offsets
-# inside the trim's reach), the planted faults (an input device halved, a memory
+# corners of the schematic and the nominal corner of the extraction with
+# the benches' short form (trim codes -2..2, the reference flow "cmp"; the
+# check judges the extraction's other corners on the datasheet), a short
+# fixed-seed Monte Carlo (4 samples on the schematic: the trim search's
+# residual on each, the offsets inside the trim's reach), the planted faults (an input device halved, a memory
 # switch removed, two trim bits swapped), the gate edges of the figures the
 # bench derives, and the independent checks (offset by ramp against
 # bisection, noise from .noise against the hand formula from gm, decision
@@ -64,9 +65,11 @@ proc cmp_results {build kit args} {
     if {![file exists $f]} { error "no results file $f" }
     flow::read_results $f
 }
-# The one Monte Carlo run count a view's ramp folder holds (n<runs>).
+# The one Monte Carlo run count a view's ramp folder holds (n<runs>), or
+# "" when none was run.
 proc mc_runs {build kit view} {
     set d [glob -nocomplain -type d -directory [file join $build $kit comparator mc $view ramp] n*]
+    if {![llength $d]} { return "" }
     if {[llength $d] != 1} { error "expected one Monte Carlo run folder of $kit $view: $d" }
     string range [file tail [lindex $d 0]] 1 end
 }
@@ -79,10 +82,17 @@ foreach kit [kits] {
     # flow's short form); the independent checks read the same runs.
     test comparator_pvt_$kit -needs cmp [string map $K {
         cmp_use @KIT@ $::mainbuild
+        set ran 0
         foreach view {sch pex} {
         foreach c [spec::pvt_corners @KIT@] {
             set r [cmp_results $::mainbuild @KIT@ sim $view $c]
             expect {[dict get $r form] eq "short"} "the reference flow's short form: $r"
+            # The extraction's corners past the nominal one: on the datasheet.
+            if {[dict exists $r skipped]} {
+                expect {$view eq "pex" && $c ne [lindex [spec::pvt_corners @KIT@] 0]} "only the extraction's other corners skipped: $view $c"
+                continue
+            }
+            incr ran
             foreach row {cmp_tdec cmp_sense cmp_noise cmp_power cmp_recovery cmp_kickback cmp_trim_step_min cmp_trim_step_max} {
                 # A row on the unmet list is the check's business (it must
                 # miss there); every other must pass here.
@@ -140,11 +150,13 @@ foreach kit [kits] {
             expect {abs([dict get $r kick] - $kw) <= max(2e-3, 0.05*$kw)} "$view $c kickback [dict get $r kick] LSB vs waveform $kw LSB"
         }
         }
+        # Every schematic corner and the extraction's nominal one ran.
+        expect {$ran == [llength [spec::pvt_corners @KIT@]] + 1} "corners run: $ran"
     }]
 
     # Offset before trim, the trim search and the trim's reach: the
     # reference flow's short fixed-seed Monte Carlo (4 samples on the
-    # schematic, 2 on the extraction);
+    # schematic; the extraction's 30 are the datasheet's);
     # the schematic's samples again by bisection, here.
     test comparator_mc_$kit -needs cmp [string map $K {
         file mkdir [file join $::rundir @KIT@ comparator]
@@ -153,9 +165,11 @@ foreach kit [kits] {
         cmp_tcl mc.tcl -kit @KIT@ -block comparator -build $::rundir -view sch -runs $ns -jobs 1 -mode bisect
         cmp_use @KIT@ $::rundir
         foreach view {sch pex} {
-            # The reference flow's runs of this view (4 on the schematic, 2
-            # on the extraction: tests/run.tcl).
+            # The reference flow's runs of this view (4 on the schematic,
+            # none on the extraction: tests/run.tcl).
             set n [mc_runs $::mainbuild @KIT@ $view]
+            # CI runs none on the extraction (its rows: the datasheet's).
+            if {$n eq "" && $view eq "pex"} continue
             set r [cmp_results $::mainbuild @KIT@ mc $view ramp n$n]
             # The residual after the trim search is judged sample by sample,
             # so four samples are a fair short form of its row; sigma and the

@@ -30,7 +30,7 @@ On a fresh machine of this kind (the EDA tools and kits come with it):
 `build/test/`, emptied before each run, one thread an ngspice run, fixed
 seeds); its two reference flows run `make signoff` on both kits: the
 latch's whole (`main`), and the comparator's in its short form
-(`cmp`: `FORM=short MCRUNS=4 MCRUNS_PEX=2`, see below). CI (`.ci/run`)
+(`cmp`: `FORM=short MCRUNS=4 MCRUNS_PEX=0 PEXCORNERS=nominal`, see below). CI (`.ci/run`)
 installs what it needs (gnuplot-nox, tcllib when absent), names a missing
 tool or kit, prints the unmet list and runs `make test`.
 
@@ -53,7 +53,7 @@ judges the 30-run result, or the one shorter run a run folder holds).
 | lvs | Magic extraction against the xschem netlist in netgen | lvs/ |
 | ring | closed tap ring around every gate (Magic layer check) | ring/ |
 | pex | flattened R+C extraction at each RC corner, then its sanity gate (`flow/pexcheck.tcl`: each signal net's capacitance against the C-only extraction, and the nets' wiring against the devices' own capacitance) | pex/<rc>/, pexcheck/ |
-| postsim | the PVT bench and the 30-run MC (`MCRUNS_PEX`, by default `MCRUNS`) on the extracted netlists | sim/pex, mc/pex |
+| postsim | the PVT bench and the 30-run MC (`MCRUNS_PEX`, by default `MCRUNS`; 0: none) on the extracted netlists; `PEXCORNERS=nominal` (or a list) runs only those corners, the others' results say they were skipped | sim/pex, mc/pex |
 | datasheet | (after signoff and hand) `reports/<block>-<kit>.md`, its plots and layout PNG; it names the design sources it was made from, with their md5 | |
 | check | every spec row against what was measured; refuses a stale result; prints the unmet list | |
 | beh | (BLOCK=adc) the behavioural converter's coherent FFT: SAR logic `rtl/sar.v` in Icarus through d_cosim, ideal track/hold, B-source DAC and comparator from a parameter file (`PARAMS=`, default the hand analysis's `hand/beh.tcl`); SNDR, SFDR, ENOB and a four-parameter sine fit, beside the spec rows. `FORM=short` (N = 256) for CI, full (N = 1024) by default; `DECK=` a replacement netlist template | beh/<form>/ |
@@ -201,11 +201,14 @@ and the search must leave every sample within 0.5 LSB.
 
 What CI runs and what make runs: `make test`'s `cmp` reference flow is the
 comparator's whole flow in its short form (trim codes -2..2, a 4-run
-Monte Carlo on the schematic and a 2-run one on the extraction), and the check judges every row at the three corners
-on both views: on CI's own runs, except the rows whose figure spans a
-whole sweep or 30 runs (`-fullform`: the trim steps; `-minruns 30`: offset
+Monte Carlo on the schematic; the extraction at its nominal corner only),
+and the check judges every row at the three corners on both views: on
+CI's own runs, except the extraction's other corners and its Monte Carlo,
+and the rows whose figure spans a whole sweep or 30 runs (`-fullform`: the trim steps; `-minruns 30`: offset
 sigma, residual after trim, the trim's cover), which a short form cannot
-give: those are judged on the committed datasheet's figures. `make
+give: those are judged on the committed datasheet's figures (the
+extraction's 3 corners, sweeps and 30 runs take longer than CI's 30
+minutes on 2 cores allow). `make
 signoff BLOCK=comparator` runs the full forms (trim codes -15..15, 30
 runs), from which the datasheets are made; each names the design sources
 (schematics, layout scripts, bench, kit adapter, corner table) with their
