@@ -455,6 +455,23 @@ test comparator_spread_rows_from_datasheet {
     set js [lmap p [check::points $::rundir cmp_trim_step_min sky130] { lindex $p 3 }]
     expect {[lindex $js 0] eq "miss" && [lindex $js 1] eq "pass"} "short-form trim steps judged on the datasheet's full sweep: $js"
     file delete [file join $check::reports comparator-sky130.md]
+    # A corner the run skipped (CI's extraction past the nominal corner):
+    # a row of one figure a point, cmp_tdec, takes the datasheet's figure
+    # for that point; just past the limit it misses, just inside it passes,
+    # the run's own corners are judged on the run's figures.
+    flow::inputs {}
+    foreach c {tt ss ff} {
+        set fp [flow::results_file $::rundir sky130 cmp_tdec pex $c]
+        file mkdir [file dirname $fp]
+        flow::write_results $fp [expr {$c eq "tt" ? [dict create form short tdec 2.0e-9] : [dict create form short skipped 1]}]
+    }
+    foreach {ss want} {3.459 pass 3.461 miss} {
+        flow::spit [file join $check::reports comparator-sky130.md] [join [list             "| cmp_tdec | <= 3.46 ns | 1 | 1 | 1 | 9 | $ss | 3.4 | UNMET |" "<!-- source spec/corners.tcl $sum -->"] \n]
+        set pts [check::points $::rundir cmp_tdec sky130]
+        set js [lmap p [lrange $pts 3 end] { lindex $p 3 }]
+        expect {$js eq [list pass $want pass]} "extraction tt from the run (2.0, not the datasheet's 9), ss $ss and ff 3.4 from the datasheet: $js"
+    }
+    file delete [file join $check::reports comparator-sky130.md]
     # With 30 runs the run folder's own figure is judged.
     set f30 [file join [file dirname [file dirname $f]] n30 results.tcl]
     file mkdir [file dirname $f30]
