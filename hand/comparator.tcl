@@ -271,13 +271,14 @@ proc hand::comparator_table {} {
         [format "stages %s and the latch's %s / %.3g" [cmp::fmt [expr {sqrt($totaln)/$lsb}] LSB] [cmp::fmt [bench::c latch_noise] mV] $geff]
     # Trim: a unit MOS gate capacitor's Cox W L over the latch node, the
     # latch's sensitivity taken from the bench's measured step is not used
-    # here: the design step is 1 LSB (nominal_step), the range 15 steps.
+    # here: the design step is 1 LSB (nominal_step), the range the codes'
+    # (offset binary, 31 steps).
     lassign [cmp::wl [cmp::dev $subs trim XCp0]] tw tl
     set cox [expr {3.9*8.854e-12/[kit::get tox]}]
     set cu [expr {$cox*$tw*$tl*1e-12}]
-    apply $add trim_unit $cu [cmp::fmt $cu fF] [format "unit gate capacitor %g/%g um (Cox W L); weights 1 2 4 8 on either side, sign and magnitude" $tw $tl]
+    apply $add trim_unit $cu [cmp::fmt $cu fF] [format "unit gate capacitor %g/%g um (Cox W L); offset binary, weights 1 2 4 8 16: bit k's 2^k units on one latch node or the other, a code step moves one unit across" $tw $tl]
     apply $add trim_step [bench::c nominal_step] "[bench::c nominal_step] LSB" \
-        "design step; range +-15 steps, residual <= half a step; the latch-node imbalance for one step is the gain at the decision times 1 LSB ([cmp::fmt [expr {$geff*$lsb}] mV])"
+        "design step; codes [join [dict get [bench::c trim_codes] full] ..], residual <= half a step; the latch-node imbalance for one step is the gain at the decision times 1 LSB ([cmp::fmt [expr {$geff*$lsb}] mV])"
     # Power: every static branch at VDD, plus 13 decisions' latch energy.
     set elatch 100e-15
     set p [expr {$vdd*$itot + [bench::c decisions]*[bench::c fs]*$elatch}]

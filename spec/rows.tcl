@@ -64,11 +64,11 @@ spec::row cmp_recovery    {*}$cmp -figure recovery -bench recovery -corners pvt 
 spec::row cmp_kickback    {*}$cmp -figure kick -bench kick -corners pvt -max 0.1 -unit LSB \
     -note "differential disturbance on inputs driven through the C-DAC's top-plate capacitance, within each decision cycle: a fifth of the 0.5 LSB the trimmed offset may leave"
 spec::row cmp_trim_step_min {*}$cmp -figure trim_step_min -bench trim -corners pvt -min 0.5 -unit ratio -fullform 1 \
-    -note "smallest trip-point step between adjacent trim codes -15..15 over the nominal 1 LSB (a step <= 0, non-monotonic, fails)"
+    -note "smallest trip-point step between adjacent trim codes -16..15 (the offset-binary word 0..31) over the nominal 1 LSB (a step <= 0, non-monotonic, fails)"
 spec::row cmp_trim_step_max {*}$cmp -figure trim_step_max -bench trim -corners pvt -max 1.5 -unit ratio -fullform 1 \
-    -note "largest trip-point step between adjacent trim codes -15..15 over the nominal 1 LSB"
+    -note "largest trip-point step between adjacent trim codes -16..15 (the offset-binary word 0..31) over the nominal 1 LSB"
 spec::row cmp_trim_cover  {*}$cmp -figure trim_cover -bench trim -corners mc -min 1 -unit ratio -minruns 30 \
-    -note "the trim's reach (trip(0)-trip(-15) less the offsets' mean, trip(+15)-trip(0) plus it, the smaller; Monte Carlo sample 0) over three sigma of the 30 offsets before trim: it covers mean +- 3 sigma"
+    -note "the trim's reach (trip(0)-trip(-16) less the offsets' mean, trip(15)-trip(0) plus it, the smaller; Monte Carlo sample 0) over three sigma of the 30 offsets before trim: it covers mean +- 3 sigma"
 unset cmp
 
 # Sign-off gates of the comparator's layout (issue 8), as for the latch.

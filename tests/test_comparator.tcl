@@ -277,12 +277,12 @@ test comparator_edges {
         for {set c 1} {$c <= $n} {incr c} { set v [expr {$v + [lindex $steps [expr {$n+$c-1}]]}]; dict set t $c $v }
         set v 0.0
         for {set c -1} {$c >= -$n} {incr c -1} { set v [expr {$v - [lindex $steps [expr {$n+$c}]]}]; dict set t $c $v }
-        set f [bench::trim_figures $t $n]
+        set f [bench::trim_figures $t [list -$n $n]]
         expect {[spec::judge cmp_trim_step_min [dict get $f trim_step_min]] eq $want_min} "steps $steps: min [dict get $f trim_step_min] -> $want_min"
         expect {[spec::judge cmp_trim_step_max [dict get $f trim_step_max]] eq $want_max} "steps $steps: max [dict get $f trim_step_max] -> $want_max"
     }
     set t [dict create -1 -1.0 0 0.0 1 1.0]
-    set f [bench::trim_figures $t 2]
+    set f [bench::trim_figures $t {-2 2}]
     expect {[spec::judge cmp_trim_step_min [dict get $f trim_step_min]] eq "miss"} "a missing code fails"
     # The residual the search keeps: a sample at 0.49 LSB passes, 0.51 fails,
     # whichever sign; a run with a sample missing fails.

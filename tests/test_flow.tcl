@@ -80,7 +80,7 @@ foreach block {latch comparator} {
     }
 }
 
-# The committed comparator datasheets (the full forms: trim codes -15..15,
+# The committed comparator datasheets (the full forms: trim codes -16..15,
 # the 30-run Monte Carlo, made by make datasheet) show every comparator row
 # met on both views at every corner: CI's short form cannot estimate a
 # spread over 30 runs, so it holds the full form's verdicts, made from the

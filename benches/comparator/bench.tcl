@@ -33,6 +33,15 @@ proc bench::c {key} {
 proc bench::template {name} { flow::slurp [file join $bench::here $name] }
 proc bench::form {} { expr {[dict exists $flow::opt form] ? [flow::opt form] : "full"} }
 
+# The trim pins' levels {trim0 .. trim4} (0 or 1) of a trim code: the
+# offset-binary word code + trim_mid (conditions.tcl). The driver maps
+# codes the same way, from the same trim_mid.
+proc bench::trim_bits {code} {
+    set w [expr {$code + [c trim_mid]}]
+    if {$w < 0 || $w > 31} { error "trim code $code outside the 5-bit word" }
+    lmap k {0 1 2 3 4} { expr {($w >> $k) & 1} }
+}
+
 # An internal net of the comparator as the bench's instance Xdut sees it.
 proc bench::node {net} { return xdut.$net }
 
@@ -43,7 +52,7 @@ proc bench::common {view corner} {
     set vdd [flow::corner_value $corner vdd]
     set dut [flow::dut $view $corner]
     set trims {}
-    foreach k {0 1 2 3 4} { lappend trims "Vt$k trim$k 0 dc 0" }
+    foreach k {0 1 2 3 4} b [trim_bits 0] { lappend trims "Vt$k trim$k 0 dc [expr {$b ? $vdd : 0}]" }
     dict create TITLE "$view $corner" MODELS [flow::corner_lines $corner] DUT $dut \
         INST [flow::instance Xdut $dut] TEMP [flow::corner_value $corner temp] \
         VDD $vdd VDDV $vdd VCM [c vcm] IBIAS [c ibias] CLOAD [c cload] TRF [c trf] \
@@ -159,7 +168,8 @@ proc bench::trip_fields {view corner dir {ramp 0}} {
 proc bench::driver_dict {corner} {
     dict create vdd [flow::corner_value $corner vdd] lsb [c lsb] tstep [c tstep] tmax [c tmax] \
         trip_span [c trip_span] trip_steps [c trip_steps] trim_window [c trim_window] \
-        trim_steps [c trim_steps] codes [dict get [c trim_codes] [form]] search_codes 15 \
+        trim_steps [c trim_steps] codes [dict get [c trim_codes] [form]] search_codes [dict get [c trim_codes] full] \
+        trim_mid [c trim_mid] \
         search_window [c search_window] search_steps [c search_steps] \
         bisect_span [c bisect_span] bisect_steps [c bisect_steps] ramp_span [c ramp_span] \
         seed [c mc_seed] redraw [kit::get mc_redraw] reach_steps [c reach_steps]
@@ -219,18 +229,20 @@ proc bench::trims {log} {
     foreach {- c v} [regexp -all -inline -line {^TRIM\s+(-?\d+)\s+(\S+)} $log] { dict set t $c $v }
     return $t
 }
-# Steps of the sweep in units of the nominal step: min, max, and the range
-# either side of code 0 (LSB). Codes missing give "fail".
-proc bench::trim_figures {t n} {
+# Steps of the sweep over codes lo..hi in units of the nominal step: min,
+# max, and the smaller of the ranges either side of code 0 (LSB). Codes
+# missing give "fail".
+proc bench::trim_figures {t codes} {
+    lassign $codes lo hi
     set steps {}
-    for {set c [expr {-$n}]} {$c < $n} {incr c} {
+    for {set c $lo} {$c < $hi} {incr c} {
         if {![dict exists $t $c] || ![dict exists $t [expr {$c+1}]]} { return [dict create trim_step_min fail trim_step_max fail trim_reach fail] }
         lappend steps [expr {([dict get $t [expr {$c+1}]] - [dict get $t $c]) / [c nominal_step]}]
     }
-    set lo [expr {[dict get $t 0] - [dict get $t [expr {-$n}]]}]
-    set hi [expr {[dict get $t $n] - [dict get $t 0]}]
+    set down [expr {[dict get $t 0] - [dict get $t $lo]}]
+    set up [expr {[dict get $t $hi] - [dict get $t 0]}]
     dict create trim_step_min [tcl::mathfunc::min {*}$steps] trim_step_max [tcl::mathfunc::max {*}$steps] \
-        trim_reach [expr {min($lo, $hi)}] trim_codes $n trim_trip0 [dict get $t 0] trim_steps $steps
+        trim_reach [expr {min($down, $up)}] trim_codes $codes trim_trip0 [dict get $t 0] trim_steps $steps
 }
 
 proc bench::pvt_figures {dir corner} {
@@ -328,8 +340,8 @@ proc bench::mc_saturated {values} {
 }
 # From the ramp runs: the residual after the trim search (the sample's
 # residual of largest magnitude, signed), the codes chosen, and the trim's
-# cover: how far the codes move sample 0's trip point down (t0 - t(-n))
-# and up (t(+n) - t0), less the offsets' mean on the side it pushes
+# cover: how far the codes move sample 0's trip point down (t0 - t(lo))
+# and up (t(hi) - t0), less the offsets' mean on the side it pushes
 # against, over three sigma: the trim must reach mean +- 3 sigma, the
 # systematic offset included.
 proc bench::mc_extra {logs mode runs} {

@@ -30,7 +30,8 @@ set conditions {
     reach_steps  9
     trim_window  2.0
     trim_steps   6
-    trim_codes   {full 15 short 2}
+    trim_codes   {full {-16 15} short {-2 2}}
+    trim_mid     16
     ramp_tclk    6e-9
     ramp_span    12
     ramp_steps   24
@@ -64,7 +65,12 @@ set conditions {
 # trim_*: each further code's trip point by bisection in a window of
 # trim_window LSB past the previous one (a step outside it reads as 0 or
 # the window: both fail the step rows); trim_codes: the codes swept,
-# -n..n, by form. ramp_*: the Monte Carlo's offset by a staircase of
+# lo..hi, by form. The trim is offset binary: the 5-bit word
+# trim4..trim0 = code + trim_mid (0..31) puts bit k's 2^k units on outn
+# when set and on outp when clear, so the codes run -16..15 about the
+# word 16 (10000, the reset word); each code step moves one unit from
+# outp to outn, and the latch nodes' total trim capacitance is the same
+# at every code. ramp_*: the Monte Carlo's offset by a staircase of
 # ramp_steps decisions over +-ramp_span LSB, one a clock period; bisect_*:
 # the same offset by bisection (cross-check). search_*: the trim search
 # measures the two codes either side of zero in a window of search_window

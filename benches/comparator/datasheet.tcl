@@ -48,7 +48,7 @@ proc ds::trim_plot {file} {
                 [expr {$view eq "sch" ? "lw 2" : "lw 2 dt 2"}]]
         }
     }
-    plot::lines $file "Trip point against trim code (sign and magnitude), [flow::opt kit]" \
+    plot::lines $file "Trip point against trim code (offset binary: word = code + [bench::c trim_mid]), [flow::opt kit]" \
         "trim code" "trip point (LSB)" $series
 }
 
@@ -118,7 +118,7 @@ proc ds::body {out name png} {
     set md {}
     lappend md "# Comparator on $kit -- datasheet" ""
     lappend md "Made by `make datasheet KIT=$kit BLOCK=$block` from the flow's result files; no figure here is typed by hand." ""
-    lappend md "The disar-rc SAR comparator: three preamplifier stages (each a differential pair with resistive loads, resistive common-mode feedback and a switch that shorts its outputs while the clock is low, so no decision remembers the one before), the StrongARM latch (`latch`, signed off on its own), an SR output latch that holds full-swing levels for the SAR logic through the next reset, and a 5-bit sign-and-magnitude capacitive trim on the latch's output nodes (t4 the sign, t3..t0 the magnitude, 1 LSB nominal step). Schematic: `xschem/$kit/$block.sch` and its cells; layout: `layout/$kit/$block.tcl`. 1 LSB = $lsb mV (12 bits over +-VDD differential)." ""
+    lappend md "The disar-rc SAR comparator: three preamplifier stages (each a differential pair with resistive loads, resistive common-mode feedback and a switch that shorts its outputs while the clock is low, so no decision remembers the one before), the StrongARM latch (`latch`, signed off on its own), an SR output latch that holds full-swing levels for the SAR logic through the next reset, and a 5-bit offset-binary capacitive trim on the latch's output nodes (the word trim4..trim0 = code + [bench::c trim_mid], codes [join [dict get [bench::c trim_codes] full] ..]; bit k puts 2^k units on ln when set and on lp when clear, so the nodes' total trim capacitance is the same at every code; [bench::c nominal_step] LSB nominal step). Schematic: `xschem/$kit/$block.sch` and its cells; layout: `layout/$kit/$block.tcl`. 1 LSB = $lsb mV (12 bits over +-VDD differential)." ""
     lappend md "## Hand analysis" ""
     lappend md {*}[ds::hand_table]
     lappend md "## Figures at each corner" ""

@@ -15,7 +15,8 @@
 # In pvt mode the trim sweep runs first; decide and recovery then take its
 # code-0 trip point as the centre of their inputs (VOS, see with_vos).
 # Lines printed: TRIM code trip, VOS trip, SAMPLE s offset [code residual],
-# REACH s trip(-n) trip(0) trip(+n), all trip points and offsets in LSB.
+# REACH s trip(lo) trip(0) trip(hi) (the ends of the codes), all trip
+# points and offsets in LSB.
 # Sample i uses seed (seed + i).
 
 set deck [lindex $argv 0]
@@ -52,13 +53,13 @@ proc value {lines name} {
 # ---- one decision ----
 set vdd [D vdd]
 set lsb [D lsb]
-# Trim code -15..15 (sign and magnitude: t4 the sign, t3..t0 |code|), or
-# an explicit list of 5 bits {t0 t1 t2 t3 t4}.
+# Trim code -16..15: the offset-binary word trim4..trim0 = code + trim_mid
+# (16: code 0 is the reset word 10000), as bench::trim_bits maps it.
 proc set_code {code} {
-    set m [expr {abs($code)}]
-    set bits [list [expr {$m & 1}] [expr {($m >> 1) & 1}] [expr {($m >> 2) & 1}] [expr {($m >> 3) & 1}] [expr {$code < 0}]]
-    foreach k {0 1 2 3 4} b $bits {
-        sp "alter vt$k dc = [expr {$b * $::vdd}]" 1
+    set w [expr {$code + [D trim_mid]}]
+    if {$w < 0 || $w > 31} { error "trim code $code outside the 5-bit word" }
+    foreach k {0 1 2 3 4} {
+        sp "alter vt$k dc = [expr {(($w >> $k) & 1) * $::vdd}]" 1
     }
 }
 set ndec 0
@@ -114,14 +115,14 @@ proc with_vos {cir t0} {
     puts [format "VOS %.5f" $t0]
     return $out
 }
-# Every code's trip point; returns the code-0 one.
+# Every code's trip point (codes lo..hi); returns the code-0 one.
 proc trim_sweep {} {
     set t0 [trip0]
-    set n [D codes]
+    lassign [D codes] lo hi
     set w [D trim_window]
-    foreach dir {1 -1} {
+    foreach dir {1 -1} end [list $hi $lo] {
         set prev $t0
-        for {set c $dir} {abs($c) <= $n} {incr c $dir} {
+        for {set c $dir} {$dir > 0 ? $c <= $end : $c >= $end} {incr c $dir} {
             set_code $c
             if {$dir > 0} { set t [trip $prev [expr {$prev + $w}] [D trim_steps]] } \
             else { set t [trip [expr {$prev - $w}] $prev [D trim_steps]] }
@@ -165,21 +166,18 @@ proc ramp_offset {} {
 # The SAR's trim mode: with the inputs shorted, find the code c where the
 # decision changes (trip(c) < 0 <= trip(c+1)) by binary search over the
 # codes; then measure the trip points of c and c+1 and keep the code whose
-# trip point is nearer zero. Codes stop at +-n: an offset beyond the
-# trim's reach keeps the end code and its (large) residual.
+# trip point is nearer zero. Codes stop at the ends of the word: an offset
+# beyond the trim's reach keeps the end code and its (large) residual.
 proc trim_search {} {
-    set n [D search_codes]
-    set_code $n
+    lassign [D search_codes] lo hi
+    set_code $hi
     if {[decide 0]} {
-        set c $n
-        return [list $c [trip -[D trip_span] 0 [D trip_steps]]]
+        return [list $hi [trip -[D trip_span] 0 [D trip_steps]]]
     }
-    set_code -$n
+    set_code $lo
     if {![decide 0]} {
-        set c -$n
-        return [list $c [trip 0 [D trip_span] [D trip_steps]]]
+        return [list $lo [trip 0 [D trip_span] [D trip_steps]]]
     }
-    set lo -$n; set hi $n
     while {$hi - $lo > 1} {
         set mid [expr {($lo + $hi) / 2}]
         set_code $mid
@@ -226,9 +224,9 @@ switch -- [D mode] {
             lassign [trim_search] code res
             puts [format "SAMPLE %d %.5f %d %.5f" $s $x $code $res]
             if {$s == 0} {
-                set n [D search_codes]
+                lassign [D search_codes] lo hi
                 set r {}
-                foreach c [list -$n 0 $n] {
+                foreach c [list $lo 0 $hi] {
                     set_code $c
                     lappend r [trip -[D trip_span] [D trip_span] [D reach_steps]]
                 }

@@ -39,7 +39,7 @@ tool or kit, prints the unmet list and runs `make test`.
 `make KIT=sky130|sg13g2 BLOCK=latch|comparator <target>`; an unknown kit
 (`make KIT=nokit drc`) stops with `nokit`. `FORM=short` runs a bench's
 short form (the comparator's trim sweep over codes -2..2 instead of
--15..15); `MCRUNS=` sets the gating Monte Carlo's runs (30; the check
+-16..15); `MCRUNS=` sets the gating Monte Carlo's runs (30; the check
 judges the 30-run result, or the one shorter run a run folder holds).
 
 | target | what it does | writes under build/<kit>/<block>/ |
@@ -163,11 +163,11 @@ signed-off `latch` block's topology sized for the comparator's load: the
 extracted latch nodes carry 25-30 fF, the latch was sized for 5 fF and
 decided 3-4 times slower there); an SR latch that holds
 full-swing levels for the SAR logic through the next reset; a 5-bit
-capacitive trim on the latch's output nodes, sign and magnitude (t4 the
-sign, t3..t0 the magnitude, MOS capacitors of 1, 2, 4, 8 units on either
-side, a nominal step of 1 LSB; the unit sized so that the typical
-corner's steps stay under 1 LSB on both views, where the search's residual
-is judged); a clock generator that makes the
+capacitive trim on the latch's output nodes, offset binary (the word
+trim4..trim0 = code + 16, codes -16..15: bit k puts MOS capacitors of
+2^k units on one latch node when set and on the other when clear, so a
+code step moves one unit across and the nodes' total trim capacitance,
+hence the step, does not change with the code; a nominal step of 1 LSB); a clock generator that makes the
 preamplifiers' reset phases and the latch clock, delayed by an RC so that
 the preamplifier settles first. One xschem tree and one layout script a
 kit (`layout/<kit>/comparator.tcl` on the procs of `layout/<kit>/cells.tcl`:
@@ -209,7 +209,7 @@ sigma, residual after trim, the trim's cover), which a short form cannot
 give: those are judged on the committed datasheet's figures (the
 extraction's 3 corners, sweeps and 30 runs take longer than CI's 30
 minutes on 2 cores allow). `make
-signoff BLOCK=comparator` runs the full forms (trim codes -15..15, 30
+signoff BLOCK=comparator` runs the full forms (trim codes -16..15, 30
 runs), from which the datasheets are made; each names the design sources
 (schematics, layout scripts, bench, kit adapter, corner table) with their
 md5, and the check and a test refuse it when one of them has changed.
