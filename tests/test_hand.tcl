@@ -1,9 +1,20 @@
 # Hand analysis: it runs on the schematic's sizes and prints every revised
-# limit beside the figure first given, with its reason.
+# limit beside the figure first given, with its reason. The reference flow
+# "main" runs it once a kit (make hand after make signoff, into the same
+# run folder: tests/run.tcl) and keeps its printed table as hand-<kit>.txt
+# there; these tests read that table and the files beside it.
 
-test hand_analysis_prints_revisions {
-    make_ok $::rundir netlist
-    set out [make_ok $::rundir hand]
+# The printed hand analysis of a kit's latch, from the reference flow.
+proc hand_printed {kit} {
+    set f [file join $::mainbuild hand-$kit.txt]
+    expect {[file exists $f]} "the reference flow's hand analysis $f"
+    set out [flow::slurp $f]
+    expect {[regexp "(?n)^$kit latch: hand analysis$" $out]} "a $kit latch hand analysis in $f:\n$out"
+    return $out
+}
+
+test hand_analysis_prints_revisions -needs main {
+    set out [hand_printed sky130]
     foreach row [spec::rows {-block latch}] {
         if {[spec::get $row -given] eq ""} continue
         expect {[string first "revised: $row [spec::given_text $row] -> [spec::limit_text $row]" $out] >= 0} "$row revision printed:\n$out"
@@ -13,9 +24,8 @@ test hand_analysis_prints_revisions {
 
 # The energy revision rests on the hand-analysis floor at ff taking most of
 # the 50 fJ first given: hold that claim to the printed estimate.
-test hand_energy_floor_backs_revision {
-    make_ok $::rundir netlist
-    set out [make_ok $::rundir hand]
+test hand_energy_floor_backs_revision -needs main {
+    set out [hand_printed sky130]
     expect {[regexp {(?n)^latch_energy\s+([0-9.]+) fJ .*\mff 1\.98 V} $out -> floor]} "an ff energy floor:\n$out"
     set given [expr {[dict get [spec::get latch_energy -given] -max]*1e15}]
     expect {$floor > 0.5*$given && $floor < $given} "floor $floor fJ is most of the $given fJ first given"
@@ -26,21 +36,19 @@ test hand_energy_floor_backs_revision {
 # (benches/latch/xsens.*), and every Pelgrom term carries the model's W/L
 # factor. Both kits.
 proc hand_offset_basis {kit} {
-    set k [list KIT=$kit]
-    make_ok $::rundir {*}$k netlist
-    set out [make_ok $::rundir {*}$k hand]
+    set out [hand_printed $kit]
     expect {[regexp {(?n)^latch_offset_sigma\s+\S+ mV.*$} $out line]} "an offset row on $kit:\n$out"
     return $line
 }
 
-test hand_cross_divider_measured {
+test hand_cross_divider_measured -needs main {
     foreach kit {sky130 sg13g2} {
         set line [hand_offset_basis $kit]
         expect {[regexp {cross NMOS [^;]*/ divider ([0-9.]+) measured} $line -> d3]} "an NMOS divider on $kit: $line"
         expect {$d3 > 3 && $d3 < 30} "NMOS divider $d3 on $kit between 3 and 30"
         expect {[regexp {cross PMOS [^;]*/ divider ([0-9.]+) measured} $line -> d5]} "a PMOS divider on $kit: $line"
         # The printed figure is the one the bench wrote.
-        set r [flow::read_results [file join $::rundir $kit latch hand xsens results.tcl]]
+        set r [flow::read_results [file join $::mainbuild $kit latch hand xsens results.tcl]]
         expect {abs([dict get $r divider_M3] - $d3) < 0.01 && abs([dict get $r divider_M5] - $d5) < 0.01} \
             "printed dividers $d3 $d5 as measured on $kit: $r"
         # Plus and minus source move the trip point opposite ways.
@@ -48,13 +56,13 @@ test hand_cross_divider_measured {
     }
 }
 
-test hand_avt_factor_applied {
+test hand_avt_factor_applied -needs main {
     foreach kit {sky130 sg13g2} {
         set line [hand_offset_basis $kit]
-        set flow::opt [dict create kit $kit block latch build $::rundir]
+        set flow::opt [dict create kit $kit block latch build $::mainbuild]
         kit::load $kit
         set sz [dict create]
-        foreach dev [flow::devices [file join $::rundir $kit latch netlist latch_lvs.spice]] {
+        foreach dev [flow::devices [file join $::mainbuild $kit latch netlist latch_lvs.spice]] {
             dict set sz [dict get $dev dev] [list [dict get $dev w] [dict get $dev l]]
         }
         set nsum 0.0

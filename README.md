@@ -29,8 +29,17 @@ On a fresh machine of this kind (the EDA tools and kits come with it):
 `make test` spreads its runs over all cores (one run folder a test under
 `build/test/`, emptied before each run, one thread an ngspice run, fixed
 seeds); its two reference flows run `make signoff` on both kits: the
-latch's whole (`main`), and the comparator's in its short form
-(`cmp`: `FORM=short MCRUNS=4 MCRUNS_PEX=0 PEXCORNERS=nominal`, see below). CI (`.ci/run`)
+latch's whole, then its hand analysis (`main`: `make signoff` and `make
+hand`, whose printed table the hand tests read), and the comparator's in
+its short form (`cmp`: `FORM=short MCRUNS=4 MCRUNS_PEX=0
+PEXCORNERS=nominal`, see below). Each core is one job slot (`JOBS=`, all
+cores by default; CI has 2): a reference flow holds one slot and runs its
+ngspice jobs one at a time in it (`JOBS=1`; from 8 slots up, a quarter of
+them), a test one. The longest jobs start first, by the durations measured
+in `tests/durations.tcl` (a reference flow counted with its longest
+dependent test); a test that needs no reference flow runs beside them.
+Each run writes the durations it measured to `build/test/durations.tcl`,
+in the same form, to refresh the table. CI (`.ci/run`)
 installs what it needs (gnuplot-nox, tcllib when absent), names a missing
 tool or kit, prints the unmet list and runs `make test`.
 
