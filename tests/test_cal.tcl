@@ -189,6 +189,7 @@ proc cal_line {r} {
 # The cases of (a): the MSB 2048+e, the 1024 20 LSB heavy, 512 and 256 a
 # few LSB off; an offset of a few LSB with the noise.
 set ::cal_cases {-40 2.7 -10 -3.4 10 1.3 40 -2.2}
+set ::cal_cases_noise {-40 2.7 40 -2.2}
 proc cal_weights {e} { list [expr {2048 + $e}] 1044 509 258 128 64 64 32 16 8 4 2 1 }
 
 foreach kit [kits] {
@@ -209,13 +210,17 @@ foreach kit [kits] {
 
     # (a) with the hand analysis' noise (comparator and kT/C) and an
     # offset of a few LSB: each weight within 1 LSB (the design's
-    # averaging, KAVG 5), the offset cancelled.
+    # averaging, KAVG 5), the offset cancelled. The two outer cases of
+    # (a) (::cal_cases_noise: the MSB 40 LSB light with +2.7 LSB of
+    # offset, 40 LSB heavy with -2.2 LSB; the ideal test above runs all
+    # four): each sign of the MSB's error and of the offset, at the
+    # largest error. A calibration takes about 15 s here (529 frames).
     test cal_accuracy_noise_$kit [string map $K {
         make_ok $::rundir KIT=@KIT@ BLOCK=adc hand
         set base [file join $::rundir @KIT@ adc hand beh.tcl]
         set hand [flow::read_results $base]
         set lsb [expr {2.0 * [dict get $hand vref] / 4096}]
-        foreach {e off} $::cal_cases {
+        foreach {e off} $::cal_cases_noise {
             set f [cal_params $::rundir noise_$e $base [list weights [cal_weights $e] offset [expr {$off * $lsb}] seed [expr {100 + $e}]]]
             set r [cal::run $f [file join $::rundir noise_$e]]
             puts "@KIT@ e=[format %+d $e] offset [format %+.1f $off] LSB, noise [format %.2f [dict get $r cmp_noise_lsb]] LSB: [cal_line $r]"

@@ -5,12 +5,22 @@
 foreach kit [kits] {
     set K [list @KIT@ $kit]
 
-    # a. One input device halved in width -> the offset row fails.
+    # a. One input device halved in width -> the offset row fails. The
+    # gating Monte Carlo (make mc30) in 4 runs (MCRUNS=4) of its 30: the
+    # halved device's systematic offset puts every sample near or past
+    # the ramp's span (60 mV; 29 and 30 of 30 in the 30-run form). Four
+    # draws of a latch that meets its rows (mean within +-2 mV, sigma up
+    # to 10 mV) could miss the mean row by themselves, so the mean of the
+    # four must also lie past the row's limit by three standard errors of
+    # four such draws (2 + 3*10/sqrt(4) = 17 mV): the fault, not the draws.
     test fault_a_input_device_halved_$kit [string map $K {
         set sch [schematic_w_scaled $::rundir @KIT@ M1 0.5]
-        make_ok $::rundir KIT=@KIT@ SCH=$sch mc30
-        set r [results $::rundir @KIT@ mc sch ramp n30]
+        make_ok $::rundir KIT=@KIT@ SCH=$sch MCRUNS=4 mc30
+        set r [results $::rundir @KIT@ mc sch ramp n4]
+        expect {[dict get $r runs] == 4} "4 runs: $r"
         expect {[spec::judge latch_offset_mean [dict get $r offset_mean]] eq "miss"} "offset mean row to fail: $r"
+        set far [expr {max(abs([spec::get latch_offset_mean -max]), abs([spec::get latch_offset_mean -min])) + 3*[spec::get latch_offset_sigma -max]/sqrt(4)}]
+        expect {abs([dict get $r offset_mean]) > $far} "offset mean [dict get $r offset_mean] past $far V, beyond what 4 draws of a latch meeting its rows give"
     }]
 
     # b. A net opened in the layout -> LVS fails.

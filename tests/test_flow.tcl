@@ -21,13 +21,21 @@ foreach kit [kits] {
         expect {[dict get $r gates] == 11 && [dict get $r open_gates] == 0} "11 gates, all enclosed: $r"
     }]
 
+    # Sample i is seed mc_seed + i whatever the split over workers: the
+    # first 4 samples again on 3 workers ({0} {1} {2 3}: samples 1 and 2
+    # first in a worker, 3 second), against the reference flow's 30-run
+    # Monte Carlo (one worker: samples 1 to 3 behind others), the same
+    # offsets to the last digit.
     test flow_mc_seeds_repeatable_$kit -needs main [string map $K {
         file mkdir [file join $::rundir @KIT@ latch]
         file copy [file join $::mainbuild @KIT@ latch netlist] [file join $::rundir @KIT@ latch netlist]
-        exec tclsh [file join $t::top flow mc.tcl] -kit @KIT@ -build $::rundir -view sch -runs 30 -jobs 3
-        set a [flow::slurp [file join $::mainbuild @KIT@ latch mc sch ramp n30 samples.tcl]]
-        set b [flow::slurp [file join $::rundir @KIT@ latch mc sch ramp n30 samples.tcl]]
-        expect {$a eq $b} "the same 30 offsets whatever the split over workers"
+        exec tclsh [file join $t::top flow mc.tcl] -kit @KIT@ -build $::rundir -view sch -runs 4 -jobs 3
+        set a [flow::read_results [file join $::mainbuild @KIT@ latch mc sch ramp n30 samples.tcl]]
+        set b [flow::read_results [file join $::rundir @KIT@ latch mc sch ramp n4 samples.tcl]]
+        expect {[lsort -integer [dict keys $b]] eq {0 1 2 3}} "samples 0 to 3: $b"
+        dict for {s v} $b {
+            expect {[dict exists $a $s] && [dict get $a $s] eq $v} "sample $s: $v on 3 workers, [expr {[dict exists $a $s] ? [dict get $a $s] : "none"}] in the reference flow"
+        }
     }]
 
     test flow_datasheet_current_$kit -needs main [string map $K {

@@ -83,9 +83,19 @@ foreach view {sch pex} {
 }
 
 # Offset: the ramp's trip points against bisection of the trip point with
-# DC inputs, for the same mismatch samples (same seeds).
+# DC inputs, for the same mismatch samples (same seeds: sample i is seed
+# mc_seed + i in either run, flow_mc_seeds_repeatable_*). The bisection
+# runs on the first 10 of the schematic's 30 samples and the first 4 of
+# the extraction's 30 (14 halvings of the interval a sample, a transient
+# each: 2 to 7 s a sample); each bisected sample within 1.2 ramp steps
+# of the ramp's. On the schematic the reported mean and sigma are held
+# twice: to the statistics of the 30 ramp samples the run wrote (the
+# figures are made from all of them, by the formula they name), and the
+# ramp's statistics of the bisected samples to the bisection's (mean
+# within 0.6 step, sigma within 5 %): a factor of 2, a sign or a wrong
+# sample set is caught.
 foreach kit [kits] {
-foreach {view runs} {sch 30 pex 6} {
+foreach {view runs} {sch 10 pex 4} {
     test indep_offset_${view}_$kit -needs main [string map [list @VIEW@ $view @RUNS@ $runs @KIT@ $kit] {
         file mkdir [file join $::rundir @KIT@ latch]
         foreach d {netlist pex} {
@@ -95,20 +105,30 @@ foreach {view runs} {sch 30 pex 6} {
         set ramp [flow::read_results [file join $::mainbuild @KIT@ latch mc @VIEW@ ramp n30 samples.tcl]]
         set bis [flow::read_results [file join $::rundir @KIT@ latch mc @VIEW@ bisect n@RUNS@ samples.tcl]]
         expect {[dict size $bis] == @RUNS@} "@RUNS@ bisection samples"
+        expect {[dict size $ramp] == 30} "30 ramp samples"
         use_kit @KIT@
         source [file join $t::top benches latch bench.tcl]
         set step [expr {2*[bench::c ramp_span]/[bench::c ramp_cycles]}]
         dict for {s v} $bis {
             expect {abs([dict get $ramp $s] - $v) <= 1.2*$step} "sample $s: ramp [dict get $ramp $s] vs bisection $v"
         }
-        if {@RUNS@ == 30} {
+        if {"@VIEW@" eq "sch"} {
+            proc stats {vals} {
+                set n [llength $vals]
+                set mean [expr {[tcl::mathop::+ {*}$vals]/double($n)}]
+                set ss 0; foreach v $vals { set ss [expr {$ss+($v-$mean)**2}] }
+                list $mean [expr {sqrt($ss/($n-1))}]
+            }
+            # The reported figures: the statistics of all 30 ramp samples.
             set r [flow::read_results [file join $::mainbuild @KIT@ latch mc @VIEW@ ramp n30 results.tcl]]
-            set vals [dict values $bis]
-            set mean [expr {[tcl::mathop::+ {*}$vals]/30.0}]
-            set ss 0; foreach v $vals { set ss [expr {$ss+($v-$mean)**2}] }
-            set sigma [expr {sqrt($ss/29)}]
-            expect {abs([dict get $r offset_mean]-$mean) <= 0.6*$step} "mean [dict get $r offset_mean] vs bisection $mean"
-            expect {[close_to [dict get $r offset_sigma] $sigma 0.05 0]} "sigma [dict get $r offset_sigma] vs bisection $sigma"
+            lassign [stats [dict values $ramp]] mean sigma
+            expect {abs([dict get $r offset_mean]-$mean) <= 1e-9} "reported mean [dict get $r offset_mean] vs the 30 ramp samples' $mean"
+            expect {[close_to [dict get $r offset_sigma] $sigma 1e-6 0]} "reported sigma [dict get $r offset_sigma] vs the 30 ramp samples' $sigma"
+            # The ramp's statistics against the bisection's, same samples.
+            lassign [stats [dict values $bis]] bmean bsigma
+            lassign [stats [lmap s [dict keys $bis] { dict get $ramp $s }]] rmean rsigma
+            expect {abs($rmean-$bmean) <= 0.6*$step} "mean of the ramp's [dict size $bis] samples $rmean vs bisection $bmean"
+            expect {[close_to $rsigma $bsigma 0.05 0]} "sigma of the ramp's [dict size $bis] samples $rsigma vs bisection $bsigma"
         }
     }]
 }

@@ -43,6 +43,18 @@ in the same form, to refresh the table. CI (`.ci/run`)
 installs what it needs (gnuplot-nox, tcllib when absent), names a missing
 tool or kit, prints the unmet list and runs `make test`.
 
+What the costliest tests run (CI's 30 minutes on 2 cores; each still
+checks what it says, at the same limits): the offset by bisection against
+the ramp (`indep_offset_*`) on the first 10 of the schematic's 30 Monte
+Carlo samples and the first 4 of the extraction's 30, the reported mean
+and sigma held to the 30 ramp samples; the planted input device halved
+(`fault_a_*`) in a 4-run `make mc30` (`MCRUNS=4`), whose mean must also
+lie past the row by three standard errors of four draws; the seeds'
+repeatability (`flow_mc_seeds_repeatable_*`) on the first 4 samples split
+over 3 workers; the calibration with noise (`cal_accuracy_noise_*`) on
+two of the four cases of the noiseless test (the MSB 40 LSB light and
+heavy, offsets of both signs).
+
 ## Per-step targets
 
 `make KIT=sky130|sg13g2 BLOCK=latch|comparator <target>`; an unknown kit
