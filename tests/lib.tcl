@@ -2,7 +2,8 @@
 #   test NAME ?-needs main? BODY
 # BODY runs in its own tclsh, in its own run folder ($::rundir); it passes
 # unless it raises an error (expect raises one with the reason).
-# -needs main: the test reads the reference flow run in $::mainbuild.
+# -needs main (cmp, beh): the test reads that reference flow's run in
+# $::mainbuild (tests/run.tcl).
 
 namespace eval t {
     variable tests {}
@@ -72,4 +73,18 @@ proc schematic_w_scaled {dir kit dev k} {
 proc use_kit {{kit sky130}} {
     set flow::opt [dict create kit $kit block latch build $::mainbuild]
     kit::load $kit
+}
+
+# The reference flow "beh"'s make beh FORM=form (short, under_short,
+# slow_short) on the kit's ideal parameter file: its results, checked to
+# be that run's.
+proc beh_ref {kit form} {
+    set f [file join $::mainbuild $kit adc beh $form results.tcl]
+    if {![file exists $f]} { error "no results file $f (the reference flow beh)" }
+    set r [flow::read_results $f]
+    set want [file normalize [file join $t::top tests cases adc_beh_ideal_$kit.tcl]]
+    if {[dict get $r params] ne $want} { error "$f was made from [dict get $r params], not $want" }
+    set why [flow::stale $f]
+    if {$why ne ""} { error "$f is stale: $why" }
+    return $r
 }

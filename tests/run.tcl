@@ -2,8 +2,9 @@
 # the machine's cores, one run folder a test under build/test/.
 #   tclsh tests/run.tcl [-jobs N] [-only glob] [-root folder]
 # The reference flows: job "main" (the latch's whole flow and its hand
-# analysis) and job "cmp" (the comparator's, short form); a test marked
-# -needs main (or cmp, or both) starts once they have ended.
+# analysis), job "cmp" (the comparator's, short form) and job "beh" (the
+# behavioural converter's short forms); a test marked -needs main (or
+# cmp, beh, or more) starts once they have ended.
 # -jobs N is the number of job slots (one core each): a reference flow
 # takes one slot and runs its ngspice jobs one at a time in it
 # (JOBS=1; N/4 slots and JOBS each from 8 slots up), a test takes one.
@@ -47,31 +48,48 @@ foreach f [lsort [glob -directory [file join $top tests] test_*.tcl]] {
 }
 
 # The reference flows: the same make targets a designer runs, into one
-# run folder (each block its own subfolder). main: the latch, whole flow,
-# then its hand analysis (make hand), whose printed table each kit's
-# hand-<kit>.txt in the run folder holds for the tests that read it.
+# run folder (each block its own subfolder), both kits one after the
+# other, each with its ngspice runs spread over the slots the flow holds.
+# main: the latch, whole flow, then its hand analysis (make hand), whose
+# printed table each kit's hand-<kit>.txt in the run folder holds for
+# the tests that read it.
 # cmp: the comparator, whole flow in its short form: the benches' short
 # form at every corner of the schematic and at the nominal corner of the
 # extraction, a 4-run Monte Carlo on the schematic, the layout's gates and
 # the extraction. The extraction's other corners and its Monte Carlo are
 # judged on the committed datasheet (made by make signoff's full forms)
 # while its design sources are unchanged: CI's 30 minutes on 2 cores.
+# beh: the behavioural converter's short forms (short, under_short,
+# slow_short, CAL=1 with the ideal calibration) on the kit's ideal
+# parameter file (tests/cases/adc_beh_ideal_<kit>.tcl), and the ADC's
+# hand analysis: the runs three tests read (the quantisation limit, the
+# stretch forms, the behavioural datasheet), made once.
 set refs [dict create \
-    main {latch {} "reference flow (make signoff, latch, both kits)" hand} \
-    cmp  {comparator {FORM=short MCRUNS=4 MCRUNS_PEX=0 PEXCORNERS=nominal} "reference flow (comparator, short form, both kits)" {}}]
-proc ref_job {ref} {
-    global top mainbuild refs refjobs
-    lassign [dict get $refs $ref] block vars - extra
-    # Both kits, one after the other, each with its ngspice runs spread
-    # over the slots the flow holds.
-    set cmd {}
-    foreach kit [kits] {
-        set mk "make -C '$top' --no-print-directory BUILD='$mainbuild' KIT=$kit BLOCK=$block JOBS=$refjobs"
-        lappend cmd "$mk $vars signoff"
-        if {$extra eq "hand"} {
-            lappend cmd "$mk hand > '[file join $mainbuild hand-$kit.txt]' 2>&1"
+    main "reference flow (make signoff, latch, both kits)" \
+    cmp  "reference flow (comparator, short form, both kits)" \
+    beh  "reference flow (behavioural short forms, both kits)"]
+proc ref_commands {ref kit} {
+    global top mainbuild refjobs
+    set mk "make -C '$top' --no-print-directory BUILD='$mainbuild' KIT=$kit JOBS=$refjobs"
+    switch -- $ref {
+        main {
+            list "$mk BLOCK=latch signoff" "$mk BLOCK=latch hand > '[file join $mainbuild hand-$kit.txt]' 2>&1"
+        }
+        cmp {
+            list "$mk BLOCK=comparator FORM=short MCRUNS=4 MCRUNS_PEX=0 PEXCORNERS=nominal signoff"
+        }
+        beh {
+            set v "BLOCK=adc PARAMS='[file join $top tests cases adc_beh_ideal_$kit.tcl]' CALMETHOD=ideal"
+            set cmds [list "$mk $v hand"]
+            foreach form {short under_short slow_short} { lappend cmds "$mk $v FORM=$form CAL=1 beh" }
+            set cmds
         }
     }
+}
+proc ref_job {ref} {
+    global mainbuild
+    set cmd {}
+    foreach kit [kits] { lappend cmd {*}[ref_commands $ref $kit] }
     list $mainbuild $ref.log sh -c [join $cmd " && "]
 }
 set running [dict create]
@@ -97,7 +115,7 @@ proc reap {name logf ok} {
     set log [expr {[file exists $logf] ? [string trimright [flow::slurp $logf]] : ""}]
     if {[dict exists $refs $name]} {
         dict set refdone $name $ok
-        puts [format "%-5s %-34s %4ds  %s" [expr {$ok ? "ok" : "FAIL"}] [lindex [dict get $refs $name] 2] $secs $logf]
+        puts [format "%-5s %-34s %4ds  %s" [expr {$ok ? "ok" : "FAIL"}] [dict get $refs $name] $secs $logf]
         if {!$ok} { puts [string range $log end-2000 end] }
     } else {
         set last [lindex [split $log \n] end]

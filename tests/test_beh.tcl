@@ -85,9 +85,12 @@ foreach kit [kits] {
     # compared with is an ideal 12-bit quantiser of the very same input
     # samples (-0.5 dBFS, N = 256, J = 127, the bench's phase), computed
     # beside the run (sndr_ideal); the textbook 6.02*12+1.76-0.5 = 73.5 dB
-    # is held too. FFT and sine fit agree on this clean record.
-    test beh_ideal_quantisation_$kit [string map $K {
-        set r [beh_run $::rundir @KIT@ PARAMS=[file join $t::top tests cases adc_beh_ideal_@KIT@.tcl]]
+    # is held too. FFT and sine fit agree on this clean record. The run:
+    # the reference flow "beh"'s make beh FORM=short on the ideal file
+    # (its CAL=1 adds the calibrated figures beside these, from the same
+    # conversions; behds_short_* reads it too).
+    test beh_ideal_quantisation_$kit -needs beh [string map $K {
+        set r [beh_ref @KIT@ short]
         puts [say $r {sndr sndr_ideal sndr_textbook sndr_fit sfdr enob n j fin codes_off_ideal secs_per_conv}]
         expect {[dict get $r n] == 256 && [dict get $r j] == 127} "N 256, J 127: $r"
         expect {abs([dict get $r sndr] - [dict get $r sndr_ideal]) < 0.5} "SNDR within 0.5 dB of the ideal quantiser's"

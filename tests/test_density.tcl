@@ -384,20 +384,20 @@ foreach kit [kits] {
     # The stretch rows' forms on the ideal converter (noise off): each
     # within 0.5 dB of an ideal quantiser of the same samples; the
     # undersampled input coherent above fs, aliasing to fs/10 within a bin;
-    # the low-rate mode's frame 6.25 us with the same bit cycle.
-    test beh_stretch_$kit [string map $K {
+    # the low-rate mode's frame 6.25 us with the same bit cycle. The runs:
+    # the reference flow "beh"'s make beh FORM=under_short and slow_short
+    # on the ideal file (with CAL=1, whose calibrated figures come beside
+    # these from the same conversions; behds_short_* reads them too).
+    test beh_stretch_$kit -needs beh [string map $K {
         dt_load @KIT@
-        set pf [file join $t::top tests cases adc_beh_ideal_@KIT@.tcl]
-        make_ok $::rundir BLOCK=adc KIT=@KIT@ FORM=under_short PARAMS=$pf beh
-        set u [flow::read_results [file join $::rundir @KIT@ adc beh under_short results.tcl]]
+        set u [beh_ref @KIT@ under_short]
         puts [dt_say $u {sndr_under sndr_ideal fin fin_alias j n}]
         set fs [dict get $u fs]
         expect {abs([dict get $u fin] - $fs * (1 + [dict get $u j] / double([dict get $u n]))) < 1e-3} "fin = fs + J fs/N"
         expect {[beh::gcd [dict get $u j] [dict get $u n]] == 1} "J coprime with N"
         expect {abs([dict get $u fin_alias] - $fs / 10) <= $fs / [dict get $u n]} "alias within a bin of fs/10"
         expect {abs([dict get $u sndr_under] - [dict get $u sndr_ideal]) < 0.5} "undersampled SNDR at the ideal quantiser's"
-        make_ok $::rundir BLOCK=adc KIT=@KIT@ FORM=slow_short PARAMS=$pf beh
-        set s [flow::read_results [file join $::rundir @KIT@ adc beh slow_short results.tcl]]
+        set s [beh_ref @KIT@ slow_short]
         puts [dt_say $s {sndr_slow sndr_ideal fs fin tbit tstrack}]
         expect {abs([dict get $s fs] - 160e3) < 1e-6 && abs([dict get $s tbit] - 120e-9 / 13) < 1e-15} "160 kS/s, the same bit cycle"
         expect {abs([dict get $s tstrack] + 13 * [dict get $s tbit] - 6.25e-6) < 1e-15} "frame 6.25 us"
@@ -407,13 +407,24 @@ foreach kit [kits] {
 
 # The behavioural datasheet from the short forms (ideal parameters, the
 # ideal calibration for speed): every converter row and stretch row in its
-# table with a verdict, the yield table, the carry table, both plots.
+# table with a verdict, the yield table, the carry table, both plots. The
+# hand analysis and the three make beh runs (FORM=short, under_short,
+# slow_short, CAL=1) are the reference flow "beh"'s (the same make
+# targets and variables), copied into this run folder; density, carry and
+# behmc run here.
 foreach kit [kits] {
-    test behds_short_$kit [string map [list @KIT@ $kit] {
+    test behds_short_$kit -needs beh [string map [list @KIT@ $kit] {
         set pf [file join $t::top tests cases adc_beh_ideal_@KIT@.tcl]
         set v [list BLOCK=adc KIT=@KIT@ PARAMS=$pf CALMETHOD=ideal]
-        make_ok $::rundir {*}$v hand
-        foreach form {short under_short slow_short} { make_ok $::rundir {*}$v FORM=$form CAL=1 beh }
+        foreach form {short under_short slow_short} {
+            set r [beh_ref @KIT@ $form]
+            expect {[dict get $r cal_method] eq "ideal" && [dict exists $r sndr_cal]} "the reference flow's $form run with CAL=1, the ideal calibration: $r"
+        }
+        file mkdir [file join $::rundir @KIT@ adc beh]
+        file copy [file join $::mainbuild @KIT@ adc hand] [file join $::rundir @KIT@ adc hand]
+        foreach form {short under_short slow_short} {
+            file copy [file join $::mainbuild @KIT@ adc beh $form] [file join $::rundir @KIT@ adc beh $form]
+        }
         make_ok $::rundir {*}$v FORM=short density
         make_ok $::rundir {*}$v FORM=short carry
         make_ok $::rundir {*}$v RUNS=2 behmc

@@ -28,11 +28,14 @@ On a fresh machine of this kind (the EDA tools and kits come with it):
 
 `make test` spreads its runs over all cores (one run folder a test under
 `build/test/`, emptied before each run, one thread an ngspice run, fixed
-seeds); its two reference flows run `make signoff` on both kits: the
-latch's whole, then its hand analysis (`main`: `make signoff` and `make
-hand`, whose printed table the hand tests read), and the comparator's in
-its short form (`cmp`: `FORM=short MCRUNS=4 MCRUNS_PEX=0
-PEXCORNERS=nominal`, see below). Each core is one job slot (`JOBS=`, all
+seeds); its reference flows run on both kits: the latch's whole, then its
+hand analysis (`main`: `make signoff` and `make hand`, whose printed table
+the hand tests read), the comparator's in its short form (`cmp`: `make
+signoff FORM=short MCRUNS=4 MCRUNS_PEX=0 PEXCORNERS=nominal`, see below),
+and the behavioural converter's short forms that three tests read (`beh`:
+`make BLOCK=adc hand`, then `make beh` with `FORM=short`, `under_short`
+and `slow_short`, `CAL=1 CALMETHOD=ideal` and the kit's ideal parameter
+file `tests/cases/adc_beh_ideal_<kit>.tcl`). Each core is one job slot (`JOBS=`, all
 cores by default; CI has 2): a reference flow holds one slot and runs its
 ngspice jobs one at a time in it (`JOBS=1`; from 8 slots up, a quarter of
 them), a test one. The longest jobs start first, by the durations measured
@@ -53,7 +56,10 @@ lie past the row by three standard errors of four draws; the seeds'
 repeatability (`flow_mc_seeds_repeatable_*`) on the first 4 samples split
 over 3 workers; the calibration with noise (`cal_accuracy_noise_*`) on
 two of the four cases of the noiseless test (the MSB 40 LSB light and
-heavy, offsets of both signs).
+heavy, offsets of both signs); the quantisation limit, the stretch forms
+and the behavioural datasheet (`beh_ideal_quantisation_*`,
+`beh_stretch_*`, `behds_short_*`) read the same `beh` runs instead of
+making each twice.
 
 ## Per-step targets
 
