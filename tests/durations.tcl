@@ -2,127 +2,132 @@
 # measured by tests/run.tcl -jobs 2 on 2026-12-18: the order of the
 # next runs (tests/run.tcl). A test missing here counts as $unknown seconds.
 set durations {
-    cmp                                       379
-    main                                      287
-    indep_offset_sch_sg13g2                    58
-    beh                                        54
-    cal_fault_swap_sky130                      43
-    cal_fault_swap_sg13g2                      41
-    density_planted_msb_sky130                 38
-    density_planted_msb_sg13g2                 37
+    cmp                                       380
+    main                                      291
+    indep_offset_sch_sg13g2                    56
+    beh                                        53
+    cal_fault_swap_sg13g2                      43
+    cal_fault_swap_sky130                      42
+    density_planted_msb_sky130                 36
+    density_planted_msb_sg13g2                 36
     cal_emulation_sg13g2                       31
     cal_emulation_sky130                       31
-    cal_accuracy_noise_sg13g2                  28
-    cal_accuracy_noise_sky130                  28
+    cal_accuracy_noise_sg13g2                  29
+    indep_offset_pex_sg13g2                    28
+    cal_accuracy_noise_sky130                  27
     indep_offset_sch_sky130                    22
-    fault_cmp_input_halved_sg13g2              21
-    density_cal_swap_sky130                    19
-    indep_offset_pex_sg13g2                    19
-    behds_short_sg13g2                         18
-    behds_short_sky130                         18
-    density_cal_swap_sg13g2                    18
+    fault_cmp_input_halved_sg13g2              20
+    carry_reference_sg13g2                     20
+    density_cal_swap_sg13g2                    19
+    carry_reference_sky130                     19
+    indep_offset_pex_sky130                    19
+    density_cal_swap_sky130                    18
     fault_cmp_spacing_cut_sg13g2               18
-    carry_reference_sg13g2                     17
-    carry_reference_sky130                     17
-    comparator_mc_sg13g2                       17
+    behds_short_sg13g2                         17
+    behds_short_sky130                         17
+    fault_cmp_input_halved_sky130              17
+    comparator_mc_sg13g2                       16
     beh_sar_every_code                         16
-    fault_cmp_input_halved_sky130              16
-    beh_noise_sum_sg13g2                       13
+    beh_noise_sum_sky130                       14
     comparator_mc_sky130                       13
     edge_drc_spacing_inside_sg13g2             13
-    edge_drc_spacing_past_sg13g2               13
-    fault_c_spacing_cut_sg13g2                 13
     synth_fault_sky130                         13
-    beh_noise_sum_sky130                       12
+    beh_noise_sum_sg13g2                       12
+    edge_drc_spacing_past_sg13g2               12
+    fault_c_spacing_cut_sg13g2                 12
     bittrue_noise_sg13g2                       12
     fault_cmp_trim_swapped_sg13g2              12
     flow_spec_check                            12
-    indep_offset_pex_sky130                    12
+    bittrue_noise_sky130                       12
+    cal_sar_logic                              12
+    fault_cmp_trim_swapped_sky130              12
+    fault_e_outputs_swapped_sg13g2             12
     beh_redundancy_sg13g2                      11
-    bittrue_noise_sky130                       11
-    cal_sar_logic                              11
-    fault_cmp_trim_swapped_sky130              11
-    fault_e_outputs_swapped_sg13g2             11
-    beh_redundancy_sky130                      10
+    beh_redundancy_sky130                      11
     cal_code_matches_dsp_sky130                10
     behmc_draws_sg13g2                          9
     cal_code_matches_dsp_sg13g2                 9
     density_edges_sg13g2                        9
     density_edges_sky130                        9
+    behmc_draws_sky130                          9
     beh_agrees_with_hand_sg13g2                 8
-    behmc_draws_sky130                          8
     fault_a_input_device_halved_sg13g2          8
     fault_cmp_spacing_cut_sky130                8
-    beh_agrees_with_hand_sky130                 7
+    beh_agrees_with_hand_sky130                 8
     density_msb_k_sky130                        7
     fault_cmp_memory_switch_sg13g2              7
-    fault_cmp_memory_switch_sky130              7
     synth_fault_sg13g2                          7
+    flow_mc_seeds_repeatable_sg13g2             7
     beh_fault_bit_swap_sg13g2                   6
     beh_fault_bit_swap_sky130                   6
     beh_offset_sense_sg13g2                     6
-    beh_offset_sense_sky130                     6
     density_msb_k_sg13g2                        6
     flow_datasheet_current_sg13g2               6
     flow_datasheet_current_sky130               6
-    flow_mc_seeds_repeatable_sg13g2             6
-    density_hist_vs_search_sg13g2               5
-    fault_c_spacing_cut_sky130                  5
+    density_hist_vs_search_sg13g2               6
+    fault_cmp_memory_switch_sky130              5
+    beh_offset_sense_sky130                     5
     fault_e_outputs_swapped_sky130              5
     synth_gatesim_sky130                        5
-    synth_sta_edge_sky130                       5
+    cal_accuracy_ideal_sky130                   5
+    fault_c_spacing_cut_sky130                  4
+    synth_sta_edge_sky130                       4
     cal_accuracy_ideal_sg13g2                   4
-    cal_accuracy_ideal_sky130                   4
     comparator_noise_hand_sg13g2                4
     density_hist_vs_search_sky130               4
-    edge_drc_spacing_inside_sky130              4
     edge_drc_spacing_past_sky130                4
     fault_a_input_device_halved_sky130          4
     fault_cmp_net_opened_sky130                 4
     fault_cmp_ring_deleted_sky130               4
     synth_gatesim_sg13g2                        4
+    edge_drc_spacing_inside_sky130              3
     flow_mc_seeds_repeatable_sky130             3
     synth_map_sky130                            3
     synth_sta_sky130                            3
     bittrue_matches_ngspice_sg13g2              2
     bittrue_matches_ngspice_sky130              2
-    comparator_noise_hand_sky130                2
     fault_cmp_net_opened_sg13g2                 2
-    fault_stale_lvs_refused_sky130              2
+    comparator_noise_hand_sky130                2
     synth_sta_edge_sg13g2                       2
     synth_sta_sg13g2                            2
-    comparator_pvt_sg13g2                       1
+    fault_cmp_ring_deleted_sg13g2               2
+    fault_stale_lvs_refused_sky130              1
     edge_lvs_width_inside_sg13g2                1
     edge_lvs_width_inside_sky130                1
     edge_lvs_width_past_sg13g2                  1
     edge_lvs_width_past_sky130                  1
-    edge_ring_neck_inside_sg13g2                1
     edge_ring_neck_inside_sky130                1
-    fault_b_net_opened_sg13g2                   1
     fault_b_net_opened_sky130                   1
-    fault_cmp_ring_deleted_sg13g2               1
     fault_d_ring_corner_sg13g2                  1
-    fault_d_ring_corner_sky130                  1
-    fault_d_ring_deleted_sky130                 1
     fault_d_ring_gap_sky130                     1
     fault_stale_lvs_refused_sg13g2              1
     hand_adc_prints_revision                    1
     hand_adc_table_sg13g2                       1
-    hand_avt_factor_applied                     1
     indep_times_pex_sg13g2                      1
     indep_times_pex_sky130                      1
     indep_times_sch_sg13g2                      1
     indep_times_sch_sky130                      1
     synth_map_sg13g2                            1
     synth_sdc_budget_sg13g2                     1
+    comparator_layout_sg13g2                    1
     synth_sdc_budget_sky130                     1
+    edge_ring_neck_past_sg13g2                  1
+    edge_ring_neck_past_sky130                  1
+    fault_d_ring_ntap_sg13g2                    1
+    fault_d_ring_ntap_sky130                    1
+    hand_adc_table_sky130                       1
+    comparator_pvt_sg13g2                       0
+    edge_ring_neck_inside_sg13g2                0
+    fault_b_net_opened_sg13g2                   0
+    fault_d_ring_corner_sky130                  0
+    fault_d_ring_deleted_sky130                 0
+    hand_avt_factor_applied                     0
     beh_dsp_known_spectrum                      0
     beh_ideal_quantisation_sg13g2               0
     beh_ideal_quantisation_sky130               0
     beh_stretch_sg13g2                          0
     beh_stretch_sky130                          0
     comparator_edges                            0
-    comparator_layout_sg13g2                    0
     comparator_layout_sky130                    0
     comparator_pvt_sky130                       0
     comparator_spread_rows_from_datasheet       0
@@ -131,23 +136,18 @@ set durations {
     datasheet_sources_current_comparator_sg13g2    0
     datasheet_sources_current_comparator_sky130    0
     datasheet_sources_current_latch_sg13g2      0
-    datasheet_sources_current_latch_sky130      0
     edge_every_row_both_sides                   0
-    edge_ring_neck_past_sg13g2                  0
-    edge_ring_neck_past_sky130                  0
+    datasheet_sources_current_latch_sky130      0
     edge_unmet_list_rules                       0
     fault_d_ring_deleted_sg13g2                 0
     fault_d_ring_gap_sg13g2                     0
-    fault_d_ring_ntap_sg13g2                    0
-    fault_d_ring_ntap_sky130                    0
     fault_pex_caps_halved_sg13g2                0
     fault_pex_caps_halved_sky130                0
     fault_pex_caps_removed_sg13g2               0
-    fault_pex_caps_removed_sky130               0
     fault_stale_unrecorded                      0
     flow_ring_finds_every_gate_sg13g2           0
     flow_ring_finds_every_gate_sky130           0
-    hand_adc_table_sky130                       0
+    fault_pex_caps_removed_sky130               0
     hand_analysis_prints_revisions              0
     hand_cross_divider_measured                 0
     hand_energy_floor_backs_revision            0

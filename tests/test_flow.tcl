@@ -24,8 +24,8 @@ foreach kit [kits] {
     # Sample i is seed mc_seed + i whatever the split over workers: the
     # first 4 samples again on 3 workers ({0} {1} {2 3}: samples 1 and 2
     # first in a worker, 3 second), against the reference flow's 30-run
-    # Monte Carlo (one worker: samples 1 to 3 behind others), the same
-    # offsets to the last digit.
+    # Monte Carlo (one worker in CI, two from 8 job slots up: samples 1 to
+    # 3 behind sample 0 in the first), the same offsets to the last digit.
     test flow_mc_seeds_repeatable_$kit -needs main [string map $K {
         file mkdir [file join $::rundir @KIT@ latch]
         file copy [file join $::mainbuild @KIT@ latch netlist] [file join $::rundir @KIT@ latch netlist]
