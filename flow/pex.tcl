@@ -157,9 +157,15 @@ proc pex::fix_substrate_caps {file cfile} {
 # them). The body's resistor comes from the extraction file's device line
 # (`device rsubckt <model> ... "<substrate>" "<body>" ... "<t1>" ... "<t2>" ...`;
 # Magic's generated names end in "#" there and not in the netlist).
+# A kit whose resistor model carries its body's capacitance to the
+# substrate (kit fact res_model_body_cap: SG13G2's rppd, the r3_cmc
+# model's ca and cp on both terminals) would count that capacitance twice:
+# the body's capacitors to the substrate are dropped there, its couplings
+# to other nets kept.
 # Returns the number of bodies moved; a floating node that is no
 # resistor's body is an error.
 proc pex::fix_floating_bodies {file extfile} {
+    set dropsub [expr {[dict exists $kit::facts res_model_body_cap] && [kit::get res_model_body_cap]}]
     set lines [split [flow::slurp $file] \n]
     set kinds [dict create]
     set resistors {}
@@ -181,13 +187,14 @@ proc pex::fix_floating_bodies {file extfile} {
     set floating {}
     dict for {n k} $kinds { if {[lsort -unique $k] eq "C"} { lappend floating $n } }
     if {![llength $floating]} { return 0 }
-    set bodies [dict create]
+    set bodies [dict create]; set subnet [dict create]; set bodysub [dict create]
     foreach line [split [flow::slurp $extfile] \n] {
         if {![string match "device rsubckt *" $line]} continue
         set q [regexp -all -inline {"[^"]*"} $line]
         if {[llength $q] < 4} continue
         dict set bodies [string tolower [string trim [lindex $q 1] \"]] \
             [lmap t [list [lindex $q 2] [lindex $q 3]] { string tolower [string trimright [string trim $t \"] #] }]
+        dict set subnet [string tolower [string trim [lindex $q 1] \"]] [string tolower [string trim [lindex $q 0] \"]]
     }
     # Each floating node: the resistor line whose terminals are its body's.
     set spread [dict create]
@@ -201,12 +208,15 @@ proc pex::fix_floating_bodies {file extfile} {
         }
         if {$hit eq ""} { error "pex: no resistor between [dict get $bodies $key] for the body $f" }
         dict set spread $f [list [list [lindex $hit 0] 0.5] [list [lindex $hit 1] 0.5]]
+        dict set bodysub $f [dict get $subnet $key]
     }
     set out {}
     foreach line $lines {
         # (Magic writes a capacitor of nothing as a bare 0.)
         if {[regexp -nocase {^(C\S+)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)(f?)(.*)$} $line -> n a b v unit rest]
             && ([dict exists $spread $a] || [dict exists $spread $b])} {
+            if {$dropsub && (([dict exists $bodysub $a] && [pex::net $b] eq [dict get $bodysub $a])
+                             || ([dict exists $bodysub $b] && [pex::net $a] eq [dict get $bodysub $b]))} continue
             if {$unit eq ""} { set v [expr {$v*1e15}] }
             set ea [expr {[dict exists $spread $a] ? [dict get $spread $a] : [list [list $a 1.0]]}]
             set eb [expr {[dict exists $spread $b] ? [dict get $spread $b] : [list [list $b 1.0]]}]

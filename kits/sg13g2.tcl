@@ -171,6 +171,11 @@ proc res_line {name a b sub w l} {
 }
 # The narrowest rppd the kit draws.
 dict set facts rhigh_w_um 0.5
+# The rppd model (r3_cmc in resistors_mod.lib) puts its body's capacitance
+# to the substrate on both terminals (ca per area, cp per perimeter, half
+# the body each): the extraction drops the body's own capacitors to the
+# substrate (flow/pex.tcl), or they are counted twice.
+dict set facts res_model_body_cap 1
 
 # ---- standard cells: synthesis, gate-level simulation, static timing ----
 # The digital library (sg13g2_stdcell) Yosys maps the SAR logic to.

@@ -51,14 +51,18 @@
 #            load; the signed-off `latch` block is not used here): every
 #            device in the N row, the NMOS strip M3 M1 | tail | M2 M4 on
 #            the axis, the PMOS in mirrored n-wells either side, the tail
-#            switch M0's two units at the two ends; ln's track runs
-#            ln_extra um past its end to even the two latch nodes' loads
-#            (the extraction had lp 0.4-0.6 fF heavier)
-#   trim     the slices for outp (bit 3..0) and outn (bit 0..3) mirror
-#            images of each other about the t4 inverter, so the
-#            capacitors on lp and ln hang symmetrically
-#   srlatch  a cross-coupled NOR pair behind one inverter on each latch
-#            node, the sn half and the rn half mirrored
+#            switch M0's two units next to them and the current cap M0b's
+#            halves (fingers, tail_rows deep) outermost; ln_extra (0 now:
+#            the extraction's lp and ln carry 21.3 and 21.5 fF) can run
+#            ln's track on past its end to even the two latch nodes' loads
+#   trim     offset binary: the inverters tb_i, then the drivers (outp's
+#            bits 4..0 | outn's 0..4) and the capacitors (outp's 4..0 |
+#            the centring pair Cf Cg | outn's 0..4) mirror images of each
+#            other, so the capacitors on lp and ln hang symmetrically and
+#            only the capacitors lie under the latch nodes' tracks
+#   srlatch  one inverter on each latch node, then each output's own
+#            drivers and a keeper pair, the sn half and the rn half
+#            mirrored
 # Routing: every terminal reaches its net's track in the channel by a
 # straight metal1 stub (NMOS on even columns, PMOS on odd ones: the stubs
 # never meet); tracks packed by the left-edge algorithm, the differential
@@ -70,7 +74,13 @@ namespace eval layout {
     variable anchors
     # Length (um) by which ln's track runs on past its left end: the latch
     # nodes' capacitance balance (see layout::draw).
-    variable ln_extra 12.0
+    variable ln_extra 0.0
+    # The trim's unit capacitor (W L, um): xschem/sg13g2/trim.sch's.
+    variable trim_unit {0.45 0.29}
+    # The latch tail's current cap M0b: units of 2/0.5 um (clatch.sch's m),
+    # drawn as fingers of tail_rows rows, half of them at either end.
+    variable tail_units 28
+    variable tail_rows 7
     # Order of the schematic's pins (port indices of the top cell).
     variable pins {vdd vss ibias clk inp inn trim0 trim1 trim2 trim3 trim4 dout doutb}
     # Top nets labelled by name for the benches.
@@ -92,8 +102,8 @@ namespace eval layout {
     # xp, tail, xn between lp and ln (each beside its own side), right above the N row: every terminal
     # of the latch nodes is in the N row, so their stubs stay short).
     variable gorder {
-        A {{ibias clk lclk} vdd _ _ {o1p o3p} _ _ {inp o2p} _ _ vdd _ _ {inn o2n} _ _ {o1n o3n} _ _ vdd {clkb} {clkbuf} vdd}
-        B {vdd _ _ {lp} _ {xp} {tail} {xn} _ {ln} _ _ vdd {trim4 dout} {trim3 doutb} {trim2} {trim1} {trim0} vdd _ {o3p} _ vdd _ {o3n} _ vdd {lclk} vdd}
+        A {{ibias clk lclk} vdd _ _ {o1p o3p} _ _ {inp o2p} _ _ vdd _ _ {inn o2n} _ _ {o1n o3n} _ _ vdd _ {clkb} _ _ {clkbuf} _ vdd}
+        B {vdd {ts} _ _ {lp} _ {xp} {tail} {xn} _ {ln} _ _ vdd {trim4 dout} {trim2} {trim1} {trim3 doutb} {trim0 ibias} vdd _ {o3p} _ vdd _ {o3n} _ vdd _ {lclk} _ vdd}
     }
     # Band A (bottom): the top cell's MMB, the preamplifiers, the clock
     # generator; band B (above): the trim, the SR latch and the latch (over
@@ -108,7 +118,7 @@ namespace eval layout {
     }
     variable bandB {
         trim    XT {vdd vdd vss vss t0 trim0 t1 trim1 t2 trim2 t3 trim3 t4 trim4 outp lp outn ln}
-        clatch  XL {vdd vdd vss vss clk lclk inp o3p inn o3n outp lp outn ln}
+        clatch  XL {vdd vdd vss vss clk lclk inp o3p inn o3n outp lp outn ln nb ibias}
         srlatch XS {vdd vdd vss vss sn ln rn lp dout dout doutb doutb}
     }
 }
@@ -125,7 +135,7 @@ proc layout::spec_clkgen {} {
         {gap 14}
         {s {c clkb} {g MI1n clk 1 0.13} {c vss} {g MI1n clk 1 0.13} {c clkb} {g MI1n clk 1 0.13} {c vss} {g MI1n clk 1 0.13} {c clkb} {g MI1n clk 1 0.13} {c vss}}
         {s {c clkbuf} {g MI2n clkb 1 0.13} {c vss} {g MI2n clkb 1 0.13} {c clkbuf} {g MI2n clkb 1 0.13} {c vss} {g MI2n clkb 1 0.13} {c clkbuf} {g MI2n clkb 1 0.13} {c vss} {g MI2n clkb 1 0.13} {c clkbuf}}
-        {r RRd clkb rc 14 0.5 1}
+        {r RRd clkb rc 12.5 0.5 1}
         {s {c vss} {g MCd rc 4 1.7} {c vss}}
         {s {c dclk} {g MI3n rc 0.6 0.26} {c vss} {g MI4n lclkb 1 0.13} {c lclk} {g MI4n lclkb 1 0.13} {c vss} {g MI4n lclkb 1 0.13} {c lclk}}
         {s {c lclkb} {g MN1na clkbuf 1 0.13} {c N1x} {g MN1nb dclk 1 0.13} {c vss}}
@@ -191,29 +201,39 @@ proc layout::spec_preamp {r1 r3 r6 wp lp w0 nf0 wl deg {pgap 4} {w6 1} {w7 2}} {
 }
 proc layout::spec_preamp1 {} { spec_preamp 85 60 60 48 1 2 26 24 0 4 3 2 }
 proc layout::spec_preamp2 {} { spec_preamp 85 80 60 4 0.5 2 8 8 1 }
-proc layout::spec_preamp3 {} { spec_preamp 65 80 60 4 0.5 2 8 8 1 }
+proc layout::spec_preamp3 {} { spec_preamp 72 80 60 4 0.5 2 8 8 1 }
 
 # The comparator's own latch (clatch, the StrongARM latch sized for its
 # load): NMOS one strip symmetric about its tail [outn M3 xn M1 tail M2 xp
 # M4 outp], the tail switch's two units at the group's ends; PMOS two
 # mirrored islands.
 proc layout::spec_clatch {} {
+    variable tail_units; variable tail_rows
     # Every device in the N row, the PMOS in their own n-wells (pw) either
     # side of the NMOS strip, mirrored about its axis: the latch nodes
     # (outp, outn, xn, xp) have no terminal in the P row, their tracks run
     # right above the N row and no stub of theirs crosses the channel.
-    # The tail switch M0 in two units (m = 2), one at either end of the
-    # group, mirrored: its clock (lclk) stubs and the tail's stubs sit
-    # symmetrically about the axis, so the clock edge couples to both
-    # sides (outp/outn, and the inputs o3p/o3n) alike.
+    # The tail: the clock switch M0 in two units (m = 2), one at either
+    # end of the group, each over its half of the current cap M0b (fingers
+    # of tail_rows rows, outermost), mirrored: the clock (lclk) stubs and
+    # the tail's stubs sit symmetrically about the axis, so the clock edge
+    # couples to both sides (outp/outn, and the inputs o3p/o3n) alike. A
+    # tap column between M0b and M0 on either side (the group is wider
+    # than the latch-up distance allows without one).
     # The tail's stubs cross every latch node's track (reach).
-    dict create ports {vdd vss clk inp inn outp outn} pairs {{xn xp} {outp outn}} reach {tail {outp outn}} N {
-        {pair {s {c vss} {g M0 clk 3 0.13} {c tail}}
-              {pw left {c vdd} {g M5 outp 4.5 0.13} {c outn} {g M7 clk 0.6 0.13} {c vdd} {g M9 clk 0.4 0.13} {c xn}}
-              {s {c outn} {g M3 outp 4.5 0.13} {c xn} {g M1 inp 6 0.13} {c tail} {g M2 inn 6 0.13} {c xp} {g M4 outn 4.5 0.13} {c outp}}
-              {pw right {c xp} {g M10 clk 0.4 0.13} {c vdd} {g M8 clk 0.6 0.13} {c outp} {g M6 outn 4.5 0.13} {c vdd}}
-              {s {c tail} {g M0 clk 3 0.13} {c vss}}}
-    } P {
+    set f [expr {$tail_units / 2 / $tail_rows}]
+    if {2 * $f * $tail_rows != $tail_units} { error "layout: tail_units $tail_units not in two halves of $tail_rows rows" }
+    # Its strip ends on ts next to M0 (contacts alternate vss and ts).
+    set c0 [expr {$f % 2 ? "vss" : "ts"}]
+    set c1 [expr {$f % 2 ? "ts" : "vss"}]
+    set cap [concat [list s [list rows $tail_rows] [list c $c0]] [cells::fingers M0b nb 2 0.5 $f $c0 $c1]]
+    set capr [cells::mirror_strip $cap]
+    dict create ports {vdd vss clk inp inn outp outn nb} pairs {{xn xp} {outp outn}} reach {tail {outp outn}} N [list \
+        [list pair $cap tap {s {c ts} {g M0 clk 6 0.13} {c tail}} \
+              {pw left {c vdd} {g M5 outp 4.5 0.13} {c outn} {g M7 clk 0.6 0.13} {c vdd} {g M9 clk 0.4 0.13} {c xn}} \
+              {s {c outn} {g M3 outp 4.5 0.13} {c xn} {g M1 inp 6 0.13} {c tail} {g M2 inn 6 0.13} {c xp} {g M4 outn 4.5 0.13} {c outp}} \
+              {pw right {c xp} {g M10 clk 0.4 0.13} {c vdd} {g M8 clk 0.6 0.13} {c outp} {g M6 outn 4.5 0.13} {c vdd}} \
+              {s {c tail} {g M0 clk 6 0.13} {c ts}} tap $capr]] P {
     }
 }
 
@@ -222,76 +242,93 @@ proc layout::spec_srlatch {} {
     # The input inverters (sn, rn: the latch nodes) together at the left
     # end, mirrored about their shared vss contact, their PMOS in n-wells
     # of their own either side: the latch nodes reach only these columns.
-    # Then the cross-coupled NOR2 pair (outputs dout and doutb): NMOS
-    # [doutb NAna vss NAnb doutb] [dout NBnb vss NBna dout] mirrored, the
-    # series PMOS [vdd NApa NAx NApb doutb] [dout NBpb NBx NBpa vdd] mirrored.
-    # Its own tracks in mirror order between two vdd shields (the band's
-    # top one below, its own above): the sn half and the rn half see the
-    # same neighbours.
-    dict create ports {vdd vss sn rn dout doutb} pairs {{snb rnb} {dout doutb}} lorder {_ snb _ rnb _ vdd} N {
-        {pw left {c vdd} {g MICp sn 1.6 0.13} {c snb}}
-        {s {c snb} {g MICn sn 0.3 0.13} {c vss} {g MIDn rn 0.3 0.13} {c rnb}}
-        {pw right {c rnb} {g MIDp rn 1.6 0.13} {c vdd}}
+    # Then, one strip each kind, doutb's half left and dout's right,
+    # mirrored: the second inverters [snbb JCn vss JDn rnbb], the
+    # pull-downs [doutb NAn vss NBn dout] (gates snb, rnb) and the keepers'
+    # NMOS [doutb KAn vss KBn dout]; in the P row the second inverters',
+    # the pull-ups' [doutb NAp vdd NBp dout] (gates rnbb, snbb) and the
+    # keepers' PMOS. Its own tracks in mirror order between two vdd
+    # shields (the band's top one below, its own above): the sn half and
+    # the rn half see the same neighbours.
+    dict create ports {vdd vss sn rn dout doutb} pairs {{snb rnb} {snbb rnbb} {dout doutb}} lorder {_ snb _ rnb _ vdd} N {
+        {pw left {c vdd} {g MICp sn 3.2 0.13} {c snb}}
+        {s {c snb} {g MICn sn 0.45 0.13} {c vss} {g MIDn rn 0.45 0.13} {c rnb}}
+        {pw right {c rnb} {g MIDp rn 3.2 0.13} {c vdd}}
         {tap}
-        {s {c doutb} {g MNAna snb 1 0.13} {c vss} {g MNAnb dout 1 0.13} {c doutb}}
-        {s {c dout} {g MNBnb doutb 1 0.13} {c vss} {g MNBna rnb 1 0.13} {c dout}}
+        {s {c snbb} {g MJCn snb 1.2 0.13} {c vss} {g MJDn rnb 1.2 0.13} {c rnbb}}
+        {s {c doutb} {g MNAn snb 4 0.13} {c vss} {g MNBn rnb 4 0.13} {c dout}}
+        {s {c doutb} {g MKAn dout 0.3 0.13} {c vss} {g MKBn doutb 0.3 0.13} {c dout}}
     } P {
         {feed vdd}
-        {s {c vdd} {g MNApa snb 3 0.13} {c NAx} {g MNApb dout 3 0.13} {c doutb}}
-        {s {c dout} {g MNBpb doutb 3 0.13} {c NBx} {g MNBpa rnb 3 0.13} {c vdd}}
+        {s {c snbb} {g MJCp snb 1.2 0.13} {c vdd} {g MJDp rnb 1.2 0.13} {c rnbb}}
+        {s {c doutb} {g MNAp rnbb 6 0.13} {c vdd} {g MNBp snbb 6 0.13} {c dout}}
+        {s {c doutb} {g MKAp dout 0.5 0.13} {c vdd} {g MKBp doutb 0.5 0.13} {c dout}}
         {feed vdd}
     }
 }
 
-# Trim: one slice a bit and side. Side p (cap on outp) takes t4, side n
-# (outn) t4b. NMOS [epb | NAND t_i, t4 | vss | E | ep] [cp | C | cp | D |
-# vss]; PMOS [epb | t_i | vdd | t4 | epb] [ep | E | vdd] [vdd | D | cp].
-# The capacitor C and the driver D of bit i have m = 2^i units: their
-# strips are stacked m rows deep, one gate a unit (the units of C side by
-# side with D's, the same for every bit). The n side's slices are the
-# mirror images (elements reversed).
+# Trim, offset binary: bit i is two banks of m = 2^i NMOS gate capacitors,
+# C on outp (side p, its driver D fed by tb_i = not t_i) and C on outn
+# (side n, its driver fed by t_i); a bank is on when its driver pulls its
+# sources and drains (cp_i, cn_i) low. One slice a bit and side: the
+# driver D (NMOS [cp | D | vss], PMOS [vdd | D | cp]) and the capacitor C
+# [cp | C | cp], each m units, a unit a gate, stacked up to 8 rows deep (bit
+# 4's 16 units two strips of 8). The n side's slices are the mirror images
+# (elements reversed). The unit (trim_unit) is the schematic's.
 proc layout::trim_slice {s i} {
+    variable trim_unit
+    lassign $trim_unit uw ul
     set m [expr {1 << $i}]
-    set ti t$i
-    set tx [expr {$s eq "p" ? "t4" : "t4b"}]
-    set epb e${s}b$i; set x N$s${i}x; set ep e$s$i; set cp c$s$i
+    # Up to 8 rows: bit 4's capacitor two strips like bit 3's (one strip of
+    # 16 rows made its units unlike the others': the extraction's step at
+    # the word 15 -> 16 carry came out 10 % short of its neighbours').
+    set r [expr {min($m, 8)}]
+    set rc $r
+    set gin [expr {$s eq "p" ? "tb$i" : "t$i"}]
+    set cp c$s$i
     set out [expr {$s eq "p" ? "outp" : "outn"}]
-    # The capacitor and the driver of bit i: m = 2^i units each, a finger a
-    # unit: [cp | C | cp | C ... cp | D | vss | D | cp ...].
-    set n1 [list s [list c $epb] [list g MN$s${i}na $ti 0.4 0.13] [list c $x] [list g MN$s${i}nb $tx 0.4 0.13] \
-                [list c vss] [list g ME$s${i}n $epb 0.4 0.13] [list c $ep]]
-    set n2 [list s [list rows $m] [list c $cp] [list g MC$s$i $out 0.45 0.26] [list c $cp]]
-    set n3 [list s [list rows $m] [list c $cp] [list g MD$s${i}n $ep 0.3 0.13] [list c vss]]
-    set p1 [list s [list c $epb] [list g MN$s${i}pa $ti 0.5 0.13] [list c vdd] [list g MN$s${i}pb $tx 0.5 0.13] [list c $epb]]
-    set p2 [list s [list c $ep] [list g ME$s${i}p $epb 0.5 0.13] [list c vdd]]
-    set p3 [list s [list rows $m] [list c vdd] [list g MD$s${i}p $ep 0.3 0.13] [list c $cp]]
-    if {$s eq "n"} {
-        return [list [list [cells::mirror_strip $n2] [cells::mirror_strip $n3] [cells::mirror_strip $n1]] [list [cells::mirror_strip $p3] [cells::mirror_strip $p2] [cells::mirror_strip $p1]]]
+    set nd {}; set pd {}; set cc {}
+    for {set k 0} {$k < $m / $r} {incr k} {
+        lappend nd [list s [list rows $r] [list c $cp] [list g MD$s${i}n $gin 0.3 0.13] [list c vss]]
+        lappend pd [list s [list rows $r] [list c vdd] [list g MD$s${i}p $gin 0.3 0.13] [list c $cp]]
     }
-    return [list [list $n1 $n3 $n2] [list $p1 $p2 $p3]]
+    for {set k 0} {$k < $m / $rc} {incr k} {
+        lappend cc [list s [list rows $rc] [list c $cp] [list g MC$s$i $out $uw $ul] [list c $cp]]
+    }
+    if {$s eq "n"} {
+        return [list [lmap x [lreverse $nd] { cells::mirror_strip $x }] [lmap x [lreverse $pd] { cells::mirror_strip $x }] \
+                     [lmap x [lreverse $cc] { cells::mirror_strip $x }]]
+    }
+    return [list $nd $pd $cc]
 }
 proc layout::spec_trim {} {
-    # The logic of every slice first (p side bits 3..0, the t4 inverter,
-    # the n side bits 0..3), then the capacitors and their drivers (p side
-    # 3..0 | n side 0..3, mirrored) at the cell's right end, next to the SR
-    # latch and the latch: the latch nodes' tracks (lp, ln) only span the
-    # capacitors, not the whole cell.
-    set Nl {}; set Pl {}; set Nc {}; set Pc {}
-    foreach i {3 2 1 0} {
-        lassign [trim_slice p $i] n p
-        lappend Nl [lindex $n 0] [lindex $n 1]; lappend Nc [lindex $n 2]
-        lappend Pl {*}$p
+    variable trim_unit
+    lassign $trim_unit uw ul
+    # The inverters tb_i = not t_i first, then the drivers (p side bits
+    # 4..0 | n side 0..4), then the capacitors (p side 4..0 | the centring
+    # pair | n side 0..4, mirrored) at the cell's right end, next to the
+    # latch: the latch nodes' tracks (lp, ln) span only the capacitors.
+    # The centring pair on the axis: Cf on outp (sources and drains on vss,
+    # always on), Cg on outn (on vdd, always off); code 0 (16 units on outn,
+    # 15 on outp) then loads both nodes alike.
+    set Nl {}; set Pl {}; set Nc {}
+    foreach i {4 3 2 1 0} {
+        lappend Nl [list s [list c tb$i] [list g ME${i}n t$i 0.4 0.13] {c vss}]
+        lappend Pl [list s [list c tb$i] [list g ME${i}p t$i 0.5 0.13] {c vdd}]
     }
-    lappend Nl {s {c t4b} {g MISn t4 0.4 0.13} {c vss}}
-    lappend Pl {s {c t4b} {g MISp t4 0.5 0.13} {c vdd}}
-    foreach i {0 1 2 3} {
-        lassign [trim_slice n $i] n p
-        lappend Nc [lindex $n 0]; lappend Nl [lindex $n 1] [lindex $n 2]
-        lappend Pl {*}$p
+    foreach i {4 3 2 1 0} {
+        lassign [trim_slice p $i] nd pd cc
+        lappend Nl {*}$nd; lappend Pl {*}$pd; lappend Nc {*}$cc
     }
-    # vdd down to the band's shield tracks at both ends. The capacitors
-    # alone at the right end (their drivers with the logic): the latch
-    # nodes' tracks span only the capacitor strips.
+    set Nn {}; set Pn {}; set Ncn {}
+    foreach i {4 3 2 1 0} {
+        lassign [trim_slice n $i] nd pd cc
+        set Nn [concat $nd $Nn]; set Pn [concat $pd $Pn]; set Ncn [concat $cc $Ncn]
+    }
+    lappend Nl {*}$Nn; lappend Pl {*}$Pn
+    lappend Nc [list s {c vss} [list g MCf outp $uw $ul] {c vss}] [list s {c vdd} [list g MCg outn $uw $ul] {c vdd}]
+    lappend Nc {*}$Ncn
+    # vdd down to the band's shield tracks at both ends.
     set N [concat $Nl $Nc]
     set P [concat [list {feed vdd}] $Pl [list {feed vdd}]]
     dict create ports {vdd vss t0 t1 t2 t3 t4 outp outn} N $N P $P pairs {{outp outn}}

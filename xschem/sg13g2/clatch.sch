@@ -5,8 +5,12 @@ V {}
 S {}
 E {}
 T {disar-rc comparator's own StrongARM latch (clatch): the latch's topology sized
-for the comparator's load (lp/ln about 30 fF with trim, SR latch and wiring):
-clocked tail M0, input pair M1/M2, cross-coupled inverters M3-M6, reset PMOS M7-M10.
+for the comparator's load (lp/ln about 60 fF with the offset-binary trim, SR latch and wiring):
+input pair M1/M2, cross-coupled inverters M3-M6, reset PMOS M7-M10, and a tail of two: the
+clock switch M0 over M0b, a mirror of the bias diode (nb) that caps the tail current. With
+the switch alone the pair's overdrive is o3's common mode less a threshold, and o3 follows
+VDD: the trim step grew 1.9x from wcs to bcs; a capped current sets the overdrive by itself.
+The switch is wide (2 x 6 um) so that the cap, not the switch, sets the current at wcs.
 inp > inn keeps outp high and pulls outn low.} -560 -480 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 -300 0 0 {name=M9
 w=0.4u
@@ -129,7 +133,7 @@ C {lab_pin.sym} 80 100 0 0 {name=l38 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 120 130 0 1 {name=l39 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 120 100 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -50 300 0 0 {name=M0
-w=3u
+w=6u
 l=0.13u
 ng=1
 m=2
@@ -138,12 +142,25 @@ spiceprefix=X
 }
 C {lab_pin.sym} -30 270 0 1 {name=l41 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -70 300 0 0 {name=l42 sig_type=std_logic lab=clk}
-C {lab_pin.sym} -30 330 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -30 330 0 1 {name=l43 sig_type=std_logic lab=ts}
 C {lab_pin.sym} -30 300 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -50 460 0 0 {name=M0b
+w=2u
+l=0.5u
+ng=1
+m=28
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -30 430 0 1 {name=l52 sig_type=std_logic lab=ts}
+C {lab_pin.sym} -70 460 0 0 {name=l53 sig_type=std_logic lab=nb}
+C {lab_pin.sym} -30 490 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -30 460 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {iopin.sym} -750 -300 0 0 {name=p45 lab=vdd}
 C {iopin.sym} -750 -240 0 0 {name=p46 lab=vss}
 C {ipin.sym} -750 -180 0 0 {name=p47 lab=clk}
 C {ipin.sym} -750 -120 0 0 {name=p48 lab=inp}
 C {ipin.sym} -750 -60 0 0 {name=p49 lab=inn}
+C {ipin.sym} -750 0 0 0 {name=p56 lab=nb}
 C {opin.sym} 700 0 0 0 {name=p50 lab=outp}
 C {opin.sym} 700 60 0 0 {name=p51 lab=outn}

@@ -8,7 +8,8 @@ T {disar-rc comparator clock generator: clkb and clkbuf drive the preamplifier m
 switches (closed while clk is low); the latch clock lclk = clk AND (clk delayed by
 the RC Rd*Cd and two inverters): it rises a set time after the memory switches open, so the
 preamplifier settles first, and falls with clk. Rd is the preamplifier's resistor type, so the
-delay tracks the stages' RC.} -560 -700 0 0 0.4 0.4 {}
+delay tracks the stages' RC. Its length (12.5 um) sets the preamplifier's gain at the decision, hence
+the noise row, against the decision time: both are tightest at wcs on the extraction.} -560 -700 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -300 0 0 {name=I1n
 w=1u
 l=0.13u
@@ -59,13 +60,13 @@ C {lab_pin.sym} 280 -270 0 1 {name=l15 sig_type=std_logic lab=clkbuf}
 C {lab_pin.sym} 280 -300 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} -400 -80 0 0 {name=Rd
 w=0.5e-6
-l=14e-6
+l=12.5e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=7420.0
+value=6640.0
 }
 C {lab_pin.sym} -400 -110 0 1 {name=l17 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} -400 -50 0 1 {name=l18 sig_type=std_logic lab=rc}

@@ -7,8 +7,8 @@ E {}
 T {disar-rc comparator: bias diode MB (the ibias pin takes the bias current), three
 preamplifier stages X1-X3 with memory switches, the StrongARM latch XL (clatch.sch, the comparator's own), the
 5-bit capacitive trim XT on the latch nodes, the output SR latch XS and the clock generator
-XC. clk high = evaluate. inp > inn gives dout high. trim4 is the trim's sign,
-trim3..trim0 its magnitude.} -560 -700 0 0 0.4 0.4 {}
+XC. clk high = evaluate. inp > inn gives dout high. trim4..trim0 is the offset-binary
+trim word (code + 16); the latch's tail current is capped by a mirror of MB.} -560 -700 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -300 0 0 {name=MB
 w=2u
 l=1u
@@ -64,6 +64,7 @@ C {lab_pin.sym} -500 1660 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -500 1680 0 0 {name=l40 sig_type=std_logic lab=lclk}
 C {lab_pin.sym} -500 1700 0 0 {name=l41 sig_type=std_logic lab=o3p}
 C {lab_pin.sym} -500 1720 0 0 {name=l42 sig_type=std_logic lab=o3n}
+C {lab_pin.sym} -500 1740 0 0 {name=l73 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -300 1640 0 1 {name=l43 sig_type=std_logic lab=lp}
 C {lab_pin.sym} -300 1660 0 1 {name=l44 sig_type=std_logic lab=ln}
 C {trim.sym} -400 2120 0 0 {name=XT}

@@ -4,14 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {disar-rc comparator output latch: each latch node drives one small inverter (the same
-load on both nodes whatever the last decision; the latch nodes see no state of the latch
-behind it), then the cross-coupled NOR2 pair whose outputs are dout and doutb (set by
-snb = not sn, sn = latch outn low; reset by rnb = not rn, rn = latch outp low; both low while
-the latch resets, so the result is held through the next reset). Two gate delays from a latch
-node to doutb, three to dout. inp > inn gives dout high.} -560 -700 0 0 0.4 0.4 {}
+T {disar-rc comparator output latch: each latch node drives one inverter and nothing else
+(snb = not sn, sn = latch outn; rnb = not rn, rn = latch outp; its threshold skewed low, under
+the dip both latch nodes take together before they part), so the latch nodes see the same load
+and no state of the latch behind it. Each output has its own drivers, so both move at once:
+rnb pulls dout down (NBn) and, through a second small inverter (rnbb), doutb up (NAp); snb
+the reverse. A weak pair of cross-coupled inverters (K) holds the result through the next
+reset, when every driver is off (rnb, snb low). inp > inn gives dout high. (The NOR latch
+before needed dout to fall before doutb could rise, the second of its two gate delays in
+series through two series PMOS: 0.3 ns of the extracted decision time at wcs.)} -560 -760 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -300 0 0 {name=ICn
-w=0.3u
+w=0.45u
 l=0.13u
 ng=1
 m=1
@@ -23,7 +26,7 @@ C {lab_pin.sym} -420 -300 0 0 {name=l2 sig_type=std_logic lab=sn}
 C {lab_pin.sym} -380 -270 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -380 -300 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -180 -300 0 0 {name=ICp
-w=1.6u
+w=3.2u
 l=0.13u
 ng=1
 m=1
@@ -35,7 +38,7 @@ C {lab_pin.sym} -200 -300 0 0 {name=l6 sig_type=std_logic lab=sn}
 C {lab_pin.sym} -160 -270 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -160 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 -300 0 0 {name=IDn
-w=0.3u
+w=0.45u
 l=0.13u
 ng=1
 m=1
@@ -47,7 +50,7 @@ C {lab_pin.sym} 20 -300 0 0 {name=l10 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 60 -270 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 60 -300 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -300 0 0 {name=IDp
-w=1.6u
+w=3.2u
 l=0.13u
 ng=1
 m=1
@@ -58,102 +61,150 @@ C {lab_pin.sym} 280 -330 0 1 {name=l13 sig_type=std_logic lab=rnb}
 C {lab_pin.sym} 240 -300 0 0 {name=l14 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 280 -270 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 -300 0 1 {name=l16 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 -300 0 0 {name=NAna
-w=1u
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 -300 0 0 {name=JCn
+w=1.2u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 -330 0 1 {name=l17 sig_type=std_logic lab=doutb}
+C {lab_pin.sym} 500 -330 0 1 {name=l17 sig_type=std_logic lab=snbb}
 C {lab_pin.sym} 460 -300 0 0 {name=l18 sig_type=std_logic lab=snb}
 C {lab_pin.sym} 500 -270 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 -300 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -300 0 0 {name=NAnb
-w=1u
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=JCp
+w=1.2u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 -330 0 1 {name=l21 sig_type=std_logic lab=snbb}
+C {lab_pin.sym} 680 -300 0 0 {name=l22 sig_type=std_logic lab=snb}
+C {lab_pin.sym} 720 -270 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 720 -300 0 1 {name=l24 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 -300 0 0 {name=JDn
+w=1.2u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 720 -330 0 1 {name=l21 sig_type=std_logic lab=doutb}
-C {lab_pin.sym} 680 -300 0 0 {name=l22 sig_type=std_logic lab=dout}
-C {lab_pin.sym} 720 -270 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 720 -300 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -80 0 0 {name=NApa
-w=3u
+C {lab_pin.sym} 940 -330 0 1 {name=l25 sig_type=std_logic lab=rnbb}
+C {lab_pin.sym} 900 -300 0 0 {name=l26 sig_type=std_logic lab=rnb}
+C {lab_pin.sym} 940 -270 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 940 -300 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -300 0 0 {name=JDp
+w=1.2u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -380 -110 0 1 {name=l25 sig_type=std_logic lab=NAx}
-C {lab_pin.sym} -420 -80 0 0 {name=l26 sig_type=std_logic lab=snb}
-C {lab_pin.sym} -380 -50 0 1 {name=l27 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -380 -80 0 1 {name=l28 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -180 -80 0 0 {name=NApb
-w=3u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} -160 -110 0 1 {name=l29 sig_type=std_logic lab=doutb}
-C {lab_pin.sym} -200 -80 0 0 {name=l30 sig_type=std_logic lab=dout}
-C {lab_pin.sym} -160 -50 0 1 {name=l31 sig_type=std_logic lab=NAx}
-C {lab_pin.sym} -160 -80 0 1 {name=l32 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 -80 0 0 {name=NBna
-w=1u
+C {lab_pin.sym} 1160 -330 0 1 {name=l29 sig_type=std_logic lab=rnbb}
+C {lab_pin.sym} 1120 -300 0 0 {name=l30 sig_type=std_logic lab=rnb}
+C {lab_pin.sym} 1160 -270 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1160 -300 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -80 0 0 {name=NAn
+w=4u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 60 -110 0 1 {name=l33 sig_type=std_logic lab=dout}
-C {lab_pin.sym} 20 -80 0 0 {name=l34 sig_type=std_logic lab=rnb}
-C {lab_pin.sym} 60 -50 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 60 -80 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 -80 0 0 {name=NBnb
-w=1u
+C {lab_pin.sym} -380 -110 0 1 {name=l33 sig_type=std_logic lab=doutb}
+C {lab_pin.sym} -420 -80 0 0 {name=l34 sig_type=std_logic lab=snb}
+C {lab_pin.sym} -380 -50 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 -80 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 -80 0 0 {name=NAp
+w=6u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -160 -110 0 1 {name=l37 sig_type=std_logic lab=doutb}
+C {lab_pin.sym} -200 -80 0 0 {name=l38 sig_type=std_logic lab=rnbb}
+C {lab_pin.sym} -160 -50 0 1 {name=l39 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -160 -80 0 1 {name=l40 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 -80 0 0 {name=NBn
+w=4u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 280 -110 0 1 {name=l37 sig_type=std_logic lab=dout}
-C {lab_pin.sym} 240 -80 0 0 {name=l38 sig_type=std_logic lab=doutb}
-C {lab_pin.sym} 280 -50 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 280 -80 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 -80 0 0 {name=NBpa
-w=3u
+C {lab_pin.sym} 60 -110 0 1 {name=l41 sig_type=std_logic lab=dout}
+C {lab_pin.sym} 20 -80 0 0 {name=l42 sig_type=std_logic lab=rnb}
+C {lab_pin.sym} 60 -50 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 60 -80 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -80 0 0 {name=NBp
+w=6u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 -110 0 1 {name=l41 sig_type=std_logic lab=NBx}
-C {lab_pin.sym} 460 -80 0 0 {name=l42 sig_type=std_logic lab=rnb}
-C {lab_pin.sym} 500 -50 0 1 {name=l43 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 -80 0 1 {name=l44 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -80 0 0 {name=NBpb
-w=3u
+C {lab_pin.sym} 280 -110 0 1 {name=l45 sig_type=std_logic lab=dout}
+C {lab_pin.sym} 240 -80 0 0 {name=l46 sig_type=std_logic lab=snbb}
+C {lab_pin.sym} 280 -50 0 1 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 -80 0 1 {name=l48 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 140 0 0 {name=KAn
+w=0.3u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -380 110 0 1 {name=l49 sig_type=std_logic lab=doutb}
+C {lab_pin.sym} -420 140 0 0 {name=l50 sig_type=std_logic lab=dout}
+C {lab_pin.sym} -380 170 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 140 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 140 0 0 {name=KAp
+w=0.5u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 720 -110 0 1 {name=l45 sig_type=std_logic lab=dout}
-C {lab_pin.sym} 680 -80 0 0 {name=l46 sig_type=std_logic lab=doutb}
-C {lab_pin.sym} 720 -50 0 1 {name=l47 sig_type=std_logic lab=NBx}
-C {lab_pin.sym} 720 -80 0 1 {name=l48 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -160 110 0 1 {name=l53 sig_type=std_logic lab=doutb}
+C {lab_pin.sym} -200 140 0 0 {name=l54 sig_type=std_logic lab=dout}
+C {lab_pin.sym} -160 170 0 1 {name=l55 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -160 140 0 1 {name=l56 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 140 0 0 {name=KBn
+w=0.3u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 60 110 0 1 {name=l57 sig_type=std_logic lab=dout}
+C {lab_pin.sym} 20 140 0 0 {name=l58 sig_type=std_logic lab=doutb}
+C {lab_pin.sym} 60 170 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 60 140 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 140 0 0 {name=KBp
+w=0.5u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 280 110 0 1 {name=l61 sig_type=std_logic lab=dout}
+C {lab_pin.sym} 240 140 0 0 {name=l62 sig_type=std_logic lab=doutb}
+C {lab_pin.sym} 280 170 0 1 {name=l63 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 140 0 1 {name=l64 sig_type=std_logic lab=vdd}
 C {iopin.sym} -900 -700 0 0 {name=p49 lab=vdd}
 C {iopin.sym} -900 -660 0 0 {name=p50 lab=vss}
 C {ipin.sym} -900 -620 0 0 {name=p51 lab=sn}
