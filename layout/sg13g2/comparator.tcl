@@ -76,11 +76,11 @@ namespace eval layout {
     # nodes' capacitance balance (see layout::draw).
     variable ln_extra 0.0
     # The trim's unit capacitor (W L, um): xschem/sg13g2/trim.sch's.
-    variable trim_unit {0.45 0.29}
+    variable trim_unit {0.45 0.32}
     # The latch tail's current cap M0b: units of 2/0.5 um (clatch.sch's m),
     # drawn as fingers of tail_rows rows, half of them at either end.
-    variable tail_units 28
-    variable tail_rows 7
+    variable tail_units 32
+    variable tail_rows 8
     # Order of the schematic's pins (port indices of the top cell).
     variable pins {vdd vss ibias clk inp inn trim0 trim1 trim2 trim3 trim4 dout doutb}
     # Top nets labelled by name for the benches.
@@ -102,7 +102,7 @@ namespace eval layout {
     # xp, tail, xn between lp and ln (each beside its own side), right above the N row: every terminal
     # of the latch nodes is in the N row, so their stubs stay short).
     variable gorder {
-        A {{ibias clk lclk} vdd _ _ {o1p o3p} _ _ {inp o2p} _ _ vdd _ _ {inn o2n} _ _ {o1n o3n} _ _ vdd _ {clkb} _ _ {clkbuf} _ vdd}
+        A {{clk lclk} {ibias} vdd _ _ {o1p o3p} _ _ {inp o2p} _ _ vdd _ _ {inn o2n} _ _ {o1n o3n} _ _ vdd _ {clkb} _ _ {clkbuf} _ vdd}
         B {vdd {ts} _ _ {lp} _ {xp} {tail} {xn} _ {ln} _ _ vdd {trim4 dout} {trim2} {trim1} {trim3 doutb} {trim0 ibias} vdd _ {o3p} _ vdd _ {o3n} _ vdd _ {lclk} _ vdd}
     }
     # Band A (bottom): the top cell's MMB, the preamplifiers, the clock
@@ -114,7 +114,7 @@ namespace eval layout {
         preamp1 X1 {vdd vdd vss vss nb ibias clk clkbuf clkb clkb inp inp inn inn outp o1p outn o1n}
         preamp2 X2 {vdd vdd vss vss nb ibias clk clkbuf clkb clkb inp o1p inn o1n outp o2p outn o2n}
         preamp3 X3 {vdd vdd vss vss nb ibias clk clkbuf clkb clkb inp o2p inn o2n outp o3p outn o3n}
-        clkgen  XC {vdd vdd vss vss clk clk clkb clkb clkbuf clkbuf lclk lclk}
+        clkgen  XC {vdd vdd vss vss clk clk clkb clkb clkbuf clkbuf lclk lclk nb ibias}
     }
     variable bandB {
         trim    XT {vdd vdd vss vss t0 trim0 t1 trim1 t2 trim2 t3 trim3 t4 trim4 outp lp outn ln}
@@ -131,11 +131,12 @@ namespace eval layout {
 proc layout::spec_clkgen {} {
     # The first columns empty: the metal3 trunks of o3p and o3n climb
     # there, away from the clock stubs.
-    dict create ports {vdd vss clk clkb clkbuf lclk} N {
+    dict create ports {vdd vss clk clkb clkbuf lclk nb} N {
         {gap 14}
         {s {c clkb} {g MI1n clk 1 0.13} {c vss} {g MI1n clk 1 0.13} {c clkb} {g MI1n clk 1 0.13} {c vss} {g MI1n clk 1 0.13} {c clkb} {g MI1n clk 1 0.13} {c vss}}
         {s {c clkbuf} {g MI2n clkb 1 0.13} {c vss} {g MI2n clkb 1 0.13} {c clkbuf} {g MI2n clkb 1 0.13} {c vss} {g MI2n clkb 1 0.13} {c clkbuf} {g MI2n clkb 1 0.13} {c vss} {g MI2n clkb 1 0.13} {c clkbuf}}
-        {r RRd clkb rc 12.5 0.5 1}
+        {s {c rc} {g MNs clkbuf 2 0.13} {c dx}}
+        {s {rows 3} {c dx} {g MNc nb 2 1} {c vss} {g MNc nb 2 1} {c dx} {g MNc nb 2 1} {c vss}}
         {s {c vss} {g MCd rc 4 1.7} {c vss}}
         {s {c dclk} {g MI3n rc 0.6 0.26} {c vss} {g MI4n lclkb 1 0.13} {c lclk} {g MI4n lclkb 1 0.13} {c vss} {g MI4n lclkb 1 0.13} {c lclk}}
         {s {c lclkb} {g MN1na clkbuf 1 0.13} {c N1x} {g MN1nb dclk 1 0.13} {c vss}}
@@ -143,7 +144,7 @@ proc layout::spec_clkgen {} {
         {gap 14}
         {s {c clkb} {g MI1p clk 2 0.13} {c vdd} {g MI1p clk 2 0.13} {c clkb} {g MI1p clk 2 0.13} {c vdd} {g MI1p clk 2 0.13} {c clkb} {g MI1p clk 2 0.13} {c vdd}}
         {s {c clkbuf} {g MI2p clkb 2 0.13} {c vdd} {g MI2p clkb 2 0.13} {c clkbuf} {g MI2p clkb 2 0.13} {c vdd} {g MI2p clkb 2 0.13} {c clkbuf} {g MI2p clkb 2 0.13} {c vdd} {g MI2p clkb 2 0.13} {c clkbuf}}
-        {gap 6}
+        {s {c vdd} {g MPc clkbuf 1 0.13} {c rc}}
         {s {c dclk} {g MI3p rc 1.2 0.26} {c vdd} {g MI4p lclkb 2 0.13} {c lclk} {g MI4p lclkb 2 0.13} {c vdd} {g MI4p lclkb 2 0.13} {c lclk}}
         {s {c lclkb} {g MN1pa clkbuf 2 0.13} {c vdd} {g MN1pb dclk 2 0.13} {c lclkb}}
     }

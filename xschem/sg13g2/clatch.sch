@@ -148,7 +148,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -50 460 0 0 {name=M0b
 w=2u
 l=0.5u
 ng=1
-m=28
+m=32
 model=sg13_lv_nmos
 spiceprefix=X
 }

@@ -5,11 +5,15 @@ V {}
 S {}
 E {}
 T {disar-rc comparator clock generator: clkb and clkbuf drive the preamplifier memory
-switches (closed while clk is low); the latch clock lclk = clk AND (clk delayed by
-the RC Rd*Cd and two inverters): it rises a set time after the memory switches open, so the
-preamplifier settles first, and falls with clk. Rd is the preamplifier's resistor type, so the
-delay tracks the stages' RC. Its length (12.5 um) sets the preamplifier's gain at the decision, hence
-the noise row, against the decision time: both are tightest at wcs on the extraction.} -560 -700 0 0 0.4 0.4 {}
+switches (closed while clk is low); the latch clock lclk = clk AND (clk delayed by a capped
+current into Cd and two inverters): it rises a set time after the memory switches open, so
+the preamplifier settles first, and falls with clk. The delay: clkbuf high lets Nc (9 x 2/1 um,
+a mirror of the bias diode on nb) discharge rc, precharged by Pc while clk is low, into the
+switching point of I3: Cd VDD/2 over a fixed current, longer at bcs than at wcs. The preamplifier
+is faster at bcs, so it reaches a higher gain by the decision there, and the trim step, the
+latch-side imbalance over that gain, comes out about the same at every corner (an RC delay,
+longest at wcs, left the typical corner's step 1.24x wcs's). Noise and decision time are both
+tightest at wcs: the current sets the delay there.} -560 -700 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -300 0 0 {name=I1n
 w=1u
 l=0.13u
@@ -58,18 +62,42 @@ C {lab_pin.sym} 280 -330 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 -300 0 0 {name=l14 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 280 -270 0 1 {name=l15 sig_type=std_logic lab=clkbuf}
 C {lab_pin.sym} 280 -300 0 1 {name=l16 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} -400 -80 0 0 {name=Rd
-w=0.5e-6
-l=12.5e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
+C {sg13g2_pr/sg13_lv_pmos.sym} -620 -300 0 0 {name=Pc
+w=1u
+l=0.13u
+ng=1
 m=1
-value=6640.0
+model=sg13_lv_pmos
+spiceprefix=X
 }
-C {lab_pin.sym} -400 -110 0 1 {name=l17 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} -400 -50 0 1 {name=l18 sig_type=std_logic lab=rc}
+C {lab_pin.sym} -600 -330 0 1 {name=l17 sig_type=std_logic lab=rc}
+C {lab_pin.sym} -640 -300 0 0 {name=l18 sig_type=std_logic lab=clkbuf}
+C {lab_pin.sym} -600 -270 0 1 {name=l61 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -600 -300 0 1 {name=l62 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -620 -80 0 0 {name=Ns
+w=2u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -600 -110 0 1 {name=l63 sig_type=std_logic lab=rc}
+C {lab_pin.sym} -640 -80 0 0 {name=l64 sig_type=std_logic lab=clkbuf}
+C {lab_pin.sym} -600 -50 0 1 {name=l65 sig_type=std_logic lab=dx}
+C {lab_pin.sym} -600 -80 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -620 140 0 0 {name=Nc
+w=2u
+l=1u
+ng=1
+m=9
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -600 110 0 1 {name=l67 sig_type=std_logic lab=dx}
+C {lab_pin.sym} -640 140 0 0 {name=l68 sig_type=std_logic lab=nb}
+C {lab_pin.sym} -600 170 0 1 {name=l69 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -600 140 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -180 -80 0 0 {name=Cd
 w=4u
 l=1.7u
@@ -184,3 +212,4 @@ C {ipin.sym} -900 -620 0 0 {name=p57 lab=clk}
 C {opin.sym} -900 -580 0 0 {name=p58 lab=clkb}
 C {opin.sym} -900 -540 0 0 {name=p59 lab=clkbuf}
 C {opin.sym} -900 -500 0 0 {name=p60 lab=lclk}
+C {ipin.sym} -900 -460 0 0 {name=p71 lab=nb}

@@ -28,6 +28,7 @@ C {lab_pin.sym} -500 -60 0 0 {name=l7 sig_type=std_logic lab=clk}
 C {lab_pin.sym} -300 -100 0 1 {name=l8 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} -300 -80 0 1 {name=l9 sig_type=std_logic lab=clkbuf}
 C {lab_pin.sym} -300 -60 0 1 {name=l10 sig_type=std_logic lab=lclk}
+C {lab_pin.sym} -500 -40 0 0 {name=l74 sig_type=std_logic lab=ibias}
 C {preamp1.sym} -400 360 0 0 {name=X1}
 C {lab_pin.sym} -500 300 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -500 320 0 0 {name=l12 sig_type=std_logic lab=vss}

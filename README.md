@@ -161,13 +161,16 @@ switch that shorts its outputs while the clock is low (no decision
 remembers the one before); a StrongARM latch of its own, `clatch` (the
 signed-off `latch` block's topology sized for the comparator's load: the
 extracted latch nodes carry 25-30 fF, the latch was sized for 5 fF and
-decided 3-4 times slower there); an SR latch that holds
+decided 3-4 times slower there; on SG13G2 its tail current capped by a
+mirror of the bias, so that the trim step follows the corner less); an SR latch that holds
 full-swing levels for the SAR logic through the next reset; a 5-bit
 capacitive trim on the latch's output nodes, offset binary (the word
 trim4..trim0 = code + 16, codes -16..15: bit k puts MOS capacitors of
 2^k units on one latch node when set and on the other when clear, so a
 code step moves one unit across and the nodes' total trim capacitance,
-hence the step, does not change with the code; a nominal step of 1 LSB); a clock generator that makes the
+hence the step, does not change with the code; a nominal step of 1 LSB;
+on SG13G2 a centring pair, one unit always on one node and one always
+off on the other, evens the two nodes at code 0); a clock generator that makes the
 preamplifiers' reset phases and the latch clock, delayed by an RC so that
 the preamplifier settles first. One xschem tree and one layout script a
 kit (`layout/<kit>/comparator.tcl` on the procs of `layout/<kit>/cells.tcl`:
@@ -221,8 +224,12 @@ transistor must have its schematic unit's W (a device of m units is m
 gates of that W: a single gate of the summed W falls in another bin of
 the models and simulates differently), so Magic's merging of parallel
 devices is off (`ext2spice merge none`). Magic leaves a poly resistor's
-body a node with nothing but capacitors (SG13G2's rppd): its capacitance
-goes half to each terminal, or the operating point is singular. The
+body a node with nothing but capacitors (SG13G2's rppd): its capacitors
+to other nets go half to each terminal, or the operating point is
+singular; its capacitors to the substrate are dropped where the kit's
+model already carries them (kit fact `res_model_body_cap`: SG13G2's rppd,
+whose model puts the body's area and perimeter capacitance on both
+terminals), or they count twice. The
 comparator's transient decks solve with KLU (the kit's
 `transient_solver`: 2 to 4 times faster on the extraction, the same
 figures), their inputs plain voltage sources (driven by controlled
