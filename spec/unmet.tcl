@@ -15,7 +15,6 @@ foreach kit {sky130 sg13g2} {
 # on both kits; these rows are not met yet after extraction (or, where
 # said, on the schematic). Figures: reports/comparator-<kit>.md.
 set trim_why "one trim unit cannot hold every step within 0.5..1.5 over the corners, the codes and both views: the step follows the latch input pair's overdrive (largest at the fast corner, smallest at the slow one) and shrinks by about a quarter toward codes +-15, and the extraction's wiring on lp/ln cuts it further; a larger unit would push the typical corner's steps past 1 LSB, and the search's residual past 0.5 LSB. It needs a trim whose step does not follow the corner"
-spec::unmet cmp_trim_step_min  sg13g2 "$trim_why (wcs: 0.45 on the schematic, 0.36 extracted; typ reaches 0.98 on the schematic)"
 set pex_ss "extracted at ss (1.62 V, 85 C) the latch clock comes 2.0 ns after clk and the latch and the SR latch need 2.2 ns more (lp/ln carry 18 fF of wiring beside 52 fF of devices): 4.2 ns against 3.46"
 spec::unmet cmp_tdec           sky130 "$pex_ss"
 spec::unmet cmp_recovery       sky130 "extracted at ss: after a full-scale input the first stage's common mode sits 0.18 V off its steady value when the latch fires (its common-mode loop, the load gates' 1 pF, has not settled in 0.7 ns), and stages 2 and 3 turn that into a few mV of difference (tt and ff recover)"

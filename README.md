@@ -171,8 +171,11 @@ code step moves one unit across and the nodes' total trim capacitance,
 hence the step, does not change with the code; a nominal step of 1 LSB;
 on SG13G2 a centring pair, one unit always on one node and one always
 off on the other, evens the two nodes at code 0); a clock generator that makes the
-preamplifiers' reset phases and the latch clock, delayed by an RC so that
-the preamplifier settles first. One xschem tree and one layout script a
+preamplifiers' reset phases and the latch clock, delayed so that the
+preamplifier settles first (SKY130: an RC; SG13G2: a current capped by a
+mirror of the bias into a capacitor, a delay longer at the fast corner,
+where the preamplifier reaches more gain by the decision, so that the trim
+step, the latch's imbalance over that gain, follows the corner less). One xschem tree and one layout script a
 kit (`layout/<kit>/comparator.tcl` on the procs of `layout/<kit>/cells.tcl`:
 devices, mirrored rows, resistor rows with dummies, channels of tracks,
 risers, the ring, pins), shared benches (`benches/comparator/`), the hand
