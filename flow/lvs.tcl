@@ -5,7 +5,8 @@
 # the kit's setup, text and JSON reports. netgen exits 0 on a mismatch, so the
 # reports are read:
 #   unique          1 when the final result is "Circuits match uniquely."
-#   property_errors device pairs with differing properties (W, L, ...)
+#   property_errors device pairs with differing properties (W, L, ...), in
+#                   the top cell and in every subcircuit netgen matched
 #   badnets, badelements   unmatched nets / devices in the JSON
 #   pin_diff        pins of the top .subckt present on one side only
 #   mismatches      (1 - unique) + the four counts: 0 only for a clean match
@@ -63,9 +64,15 @@ proc lvs::judge {txt json block} {
     if {[string match "Circuits match uniquely.*" [string trim $final]]} { dict set r unique 1 }
     set prop_text [regexp {Property errors were found\.} $text]
     set top {}
+    # A hierarchical block: each subcircuit that matched has its own entry,
+    # and its device pairs with differing properties are listed there only
+    # (the top's entry and the final verdict say nothing of them).
+    set subprops 0
     if {[file exists $json]} {
         foreach c [json::json2dict [flow::slurp $json]] {
-            if {[dict exists $c name] && [lindex [dict get $c name] 0] eq $block} { set top $c }
+            if {![dict exists $c name]} continue
+            if {[lindex [dict get $c name] 0] eq $block} { set top $c; continue }
+            if {[dict exists $c properties]} { incr subprops [llength [dict get $c properties]] }
         }
     }
     if {$top eq ""} {
@@ -77,6 +84,7 @@ proc lvs::judge {txt json block} {
             if {[dict exists $top $k]} { dict set r $k [llength [dict get $top $k]] }
         }
         if {[dict exists $top properties]} { dict set r property_errors [llength [dict get $top properties]] }
+        dict incr r property_errors $subprops
     }
     if {$prop_text && [dict get $r property_errors] == 0} { dict set r property_errors 1 }
     return $r

@@ -28,8 +28,8 @@
 # half the length in series, their bottom heads joined in metal1 (netgen
 # adds series lengths); the folding adds one pair of heads and contacts
 # (about 140 ohm, +0.3 to +0.45 %, the same on both resistors of a matched
-# pair) and halves the cell height. The clock generator's RRd stays one
-# bar (its RC sets the latch clock delay).
+# pair) and halves the cell height. The clock generator's delay is the
+# capped current of MNc (9 units, stacked) into MCd.
 #
 # Symmetry and matching:
 #   preamps each preamplifier's group is mirror-symmetric about the
@@ -76,11 +76,11 @@ namespace eval layout {
     # nodes' capacitance balance (see layout::draw).
     variable ln_extra 0.0
     # The trim's unit capacitor (W L, um): xschem/sg13g2/trim.sch's.
-    variable trim_unit {0.45 0.32}
+    variable trim_unit {0.45 0.3}
     # The latch tail's current cap M0b: units of 2/0.5 um (clatch.sch's m),
     # drawn as fingers of tail_rows rows, half of them at either end.
-    variable tail_units 32
-    variable tail_rows 8
+    variable tail_units 40
+    variable tail_rows 10
     # Order of the schematic's pins (port indices of the top cell).
     variable pins {vdd vss ibias clk inp inn trim0 trim1 trim2 trim3 trim4 dout doutb}
     # Top nets labelled by name for the benches.

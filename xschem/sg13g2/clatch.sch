@@ -7,10 +7,13 @@ E {}
 T {disar-rc comparator's own StrongARM latch (clatch): the latch's topology sized
 for the comparator's load (lp/ln about 60 fF with the offset-binary trim, SR latch and wiring):
 input pair M1/M2, cross-coupled inverters M3-M6, reset PMOS M7-M10, and a tail of two: the
-clock switch M0 over M0b, a mirror of the bias diode (nb) that caps the tail current. With
-the switch alone the pair's overdrive is o3's common mode less a threshold, and o3 follows
-VDD: the trim step grew 1.9x from wcs to bcs; a capped current sets the overdrive by itself.
-The switch is wide (2 x 6 um) so that the cap, not the switch, sets the current at wcs.
+clock switch M0 over M0b (40 units of 2/0.5 um on nb, a copy of the bias diode) that caps the
+tail current. With the switch alone the pair's overdrive is o3's common mode less a threshold,
+and o3 follows VDD: the trim step grew 1.9x from wcs to bcs. With the cap (and the clock
+generator's delay, which gives the preamplifier more gain where the latch is more sensitive)
+the step stays within 0.9x..1.1x of typ's over the corners. The switch is wide (2 x 6 um) so
+that the cap, not the switch, sets the current at wcs; the cap's short units keep the latch
+about as fast as the switch alone there.
 inp > inn keeps outp high and pulls outn low.} -560 -480 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 -300 0 0 {name=M9
 w=0.4u
@@ -148,7 +151,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -50 460 0 0 {name=M0b
 w=2u
 l=0.5u
 ng=1
-m=32
+m=40
 model=sg13_lv_nmos
 spiceprefix=X
 }

@@ -8,7 +8,8 @@ T {disar-rc comparator: bias diode MB (the ibias pin takes the bias current), th
 preamplifier stages X1-X3 with memory switches, the StrongARM latch XL (clatch.sch, the comparator's own), the
 5-bit capacitive trim XT on the latch nodes, the output SR latch XS and the clock generator
 XC. clk high = evaluate. inp > inn gives dout high. trim4..trim0 is the offset-binary
-trim word (code + 16); the latch's tail current is capped by a mirror of MB.} -560 -700 0 0 0.4 0.4 {}
+trim word (code + 16); the latch's tail current and the clock generator's delay are set by
+mirrors of MB.} -560 -700 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -300 0 0 {name=MB
 w=2u
 l=1u

@@ -17,7 +17,7 @@ decision after a full-scale one sees, lower than a settled decision's, turns tha
 into a memory the recovery bench catches).
 Drivers: an inverter of the bank's multiplicity on either side (outn's from t_k, outp's
 behind a small inverter), so every unit sees the same source impedance.
-Unit 0.45u/0.32u.} -560 -760 0 0 0.4 0.4 {}
+Unit 0.45u/0.3u.} -560 -760 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -300 0 0 {name=E0n
 w=0.4u
 l=0.13u
@@ -68,7 +68,7 @@ C {lab_pin.sym} -160 -50 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -160 -80 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 -80 0 0 {name=Cn0
 w=0.45u
-l=0.32u
+l=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -104,7 +104,7 @@ C {lab_pin.sym} -160 170 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -160 140 0 1 {name=l28 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 140 0 0 {name=Cp0
 w=0.45u
-l=0.32u
+l=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -164,7 +164,7 @@ C {lab_pin.sym} 940 -50 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 -80 0 1 {name=l48 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -80 0 0 {name=Cn1
 w=0.45u
-l=0.32u
+l=0.3u
 ng=1
 m=2
 model=sg13_lv_nmos
@@ -200,7 +200,7 @@ C {lab_pin.sym} 940 170 0 1 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 140 0 1 {name=l60 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 140 0 0 {name=Cp1
 w=0.45u
-l=0.32u
+l=0.3u
 ng=1
 m=2
 model=sg13_lv_nmos
@@ -260,7 +260,7 @@ C {lab_pin.sym} 2040 -50 0 1 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2040 -80 0 1 {name=l80 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -80 0 0 {name=Cn2
 w=0.45u
-l=0.32u
+l=0.3u
 ng=1
 m=4
 model=sg13_lv_nmos
@@ -296,7 +296,7 @@ C {lab_pin.sym} 2040 170 0 1 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2040 140 0 1 {name=l92 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 140 0 0 {name=Cp2
 w=0.45u
-l=0.32u
+l=0.3u
 ng=1
 m=4
 model=sg13_lv_nmos
@@ -356,7 +356,7 @@ C {lab_pin.sym} 3140 -50 0 1 {name=l111 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3140 -80 0 1 {name=l112 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3340 -80 0 0 {name=Cn3
 w=0.45u
-l=0.32u
+l=0.3u
 ng=1
 m=8
 model=sg13_lv_nmos
@@ -392,7 +392,7 @@ C {lab_pin.sym} 3140 170 0 1 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3140 140 0 1 {name=l124 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3340 140 0 0 {name=Cp3
 w=0.45u
-l=0.32u
+l=0.3u
 ng=1
 m=8
 model=sg13_lv_nmos
@@ -452,7 +452,7 @@ C {lab_pin.sym} 4240 -50 0 1 {name=l143 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4240 -80 0 1 {name=l144 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4440 -80 0 0 {name=Cn4
 w=0.45u
-l=0.32u
+l=0.3u
 ng=1
 m=16
 model=sg13_lv_nmos
@@ -488,7 +488,7 @@ C {lab_pin.sym} 4240 170 0 1 {name=l155 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4240 140 0 1 {name=l156 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4440 140 0 0 {name=Cp4
 w=0.45u
-l=0.32u
+l=0.3u
 ng=1
 m=16
 model=sg13_lv_nmos
@@ -500,7 +500,7 @@ C {lab_pin.sym} 4460 170 0 1 {name=l159 sig_type=std_logic lab=cp4}
 C {lab_pin.sym} 4460 140 0 1 {name=l160 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -80 0 0 {name=Cg
 w=0.45u
-l=0.32u
+l=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -512,7 +512,7 @@ C {lab_pin.sym} 5220 -50 0 1 {name=l163 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5220 -80 0 1 {name=l164 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5200 140 0 0 {name=Cf
 w=0.45u
-l=0.32u
+l=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
