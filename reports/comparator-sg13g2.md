@@ -18,12 +18,12 @@ The disar-rc SAR comparator: three preamplifier stages (each a differential pair
 | stage3_noise | 0.0754 LSB |  | 2*4kT(g/gm + Rs + g*gmp/Gm^2 + 1/(Gm*A)) = 18.8 nV/rtHz at its input, over 590 MHz, / 10.3 before it |
 | stage3_offset | 0.6772 LSB |  | pair 3.9 mV, loads 1.247 mV (Pelgrom, kit avt), / 10.3 before it |
 | preamp_gain | 15.3 |  | product of the three stages: 7.79 x 1.32 x 1.48 |
-| preamp_f3 | 218.6 MHz |  | the chain's -3 dB frequency (.ac at the operating point); three poles about 428.6 MHz each |
+| preamp_f3 | 218.6 MHz |  | the chain's -3 dB frequency (.ac at the operating point); three poles about 428.5 MHz each |
 | cmp_offset_sigma | 2.307 LSB | <= 5 LSB | stages above plus the latch's 8 mV (the latch block's Monte Carlo, or its 8 mV) over the gain at the decision 9.57 (settled 63 % 1.2 ns after release); resistors' mismatch (1.75 % um, probe) left to the Monte Carlo |
 | latch_noise_hand | 0.9112 mV |  | 2kT*gamma*Vov/(C*|Vtp|): Vov 0.49 V (latch input 0.87 V less Vth 0.38 V, probe), C 8 fF, |Vtp| 0.41 V (probe); the bench takes 1.2 mV |
 | cmp_noise | 0.2692 LSB | <= 0.43 LSB | stages 0.1634 LSB and the latch's 1.2 mV / 9.57 |
-| trim_unit | 2.22 fF |  | unit gate capacitor 0.45/0.32 um (Cox W L); offset binary, weights 1 2 4 8 16: bit k's 2^k units on one latch node or the other, a code step moves one unit across |
-| trim_step | 1.0 LSB |  | design step; codes -16..15, residual <= half a step; the latch-node imbalance for one step is the gain at the decision times 1 LSB (5.608 mV) |
+| trim_unit | 2.081 fF |  | unit gate capacitor 0.45/0.3 um (Cox W L); offset binary, weights 1 2 4 8 16: bit k's 2^k units on one latch node or the other, a code step moves one unit across |
+| trim_step | 1.0 LSB |  | design step; codes -16..15, residual <= half a step; the latch-node imbalance for one step is the gain at the decision times 1 LSB (5.607 mV) |
 | cmp_power | 0.5961 mW | <= 0.9 mW | VDD x (bias 10 uA + tails and sinks, total 490 uA; the damping resistors' share left to the bench) + 13 x 6.25 MS/s x 100 fJ (latch, trim and output latch, rounded up) |
 
 ## Figures at each corner
@@ -32,14 +32,14 @@ Bench `benches/comparator/` (driver.tcl runs the decks): decisions at +-0.5 LSB 
 
 | row | limit | sch typ | sch wcs | sch bcs | pex typ | pex wcs | pex bcs | verdict |
 |---|---|---|---|---|---|---|---|---|
-| cmp_noise | <= 0.43 LSB | 0.3305 | 0.4075 | 0.2521 | 0.3224 | 0.4045 | 0.2559 | PASS |
-| cmp_tdec | <= 3.46 ns (given <= 4.15 ns) | 1.494 | 2.063 | 1.275 | 2.229 | 3.305 | 1.753 | PASS |
-| cmp_power | <= 0.9 mW | 0.613 | 0.518 | 0.7103 | 0.6345 | 0.5393 | 0.7331 | PASS |
+| cmp_noise | <= 0.43 LSB | 0.3312 | 0.4083 | 0.2547 | 0.3226 | 0.4041 | 0.2499 | PASS |
+| cmp_tdec | <= 3.46 ns (given <= 4.15 ns) | 1.458 | 2.019 | 1.221 | 2.181 | 3.247 | 1.701 | PASS |
+| cmp_power | <= 0.9 mW | 0.6127 | 0.5178 | 0.7103 | 0.6344 | 0.5392 | 0.7337 | PASS |
 | cmp_sense | >= 0.9 VDD | 1 | 1 | 1 | 1 | 1 | 1 | PASS |
 | cmp_recovery | >= 0.9 VDD | 1 | 1 | 1 | 1 | 1 | 1 | PASS |
-| cmp_kickback | <= 0.1 LSB | 0.01571 | 0.009778 | 0.02351 | 0.02399 | 0.01452 | 0.03381 | PASS |
-| cmp_trim_step_min | >= 0.5 ratio | 0.8594 | 0.8281 | 0.7656 | 0.6719 | 0.6094 | 0.6406 | FAIL |
-| cmp_trim_step_max | <= 1.5 ratio | 0.9531 | 0.9219 | 0.8594 | 0.7344 | 0.6719 | 0.7344 | PASS |
+| cmp_kickback | <= 0.1 LSB | 0.01562 | 0.009748 | 0.02334 | 0.02387 | 0.01448 | 0.0342 | PASS |
+| cmp_trim_step_min | >= 0.5 ratio | 0.8594 | 0.7969 | 0.7969 | 0.7031 | 0.6094 | 0.7031 | PASS |
+| cmp_trim_step_max | <= 1.5 ratio | 0.9531 | 0.8906 | 0.8906 | 0.7656 | 0.6406 | 0.7656 | PASS |
 
 ![decisions at typ](comparator-sg13g2-decision.png)
 
@@ -51,14 +51,14 @@ Per sample (seed 4242 + i): the offset by a staircase of 24 decisions over +-12 
 
 | row | limit | sch mc | pex mc | verdict |
 |---|---|---|---|---|
-| cmp_offset_sigma | <= 5 LSB | 2.434 | 2.468 | PASS |
-| cmp_offset_trimmed | -0.5 .. 0.5 LSB | 0.4141 | -0.3359 | PASS |
-| cmp_trim_cover | >= 1 ratio | 1.981 | 1.495 | PASS |
+| cmp_offset_sigma | <= 5 LSB | 2.44 | 2.269 | PASS |
+| cmp_offset_trimmed | -0.5 .. 0.5 LSB | 0.4141 | -0.3672 | PASS |
+| cmp_trim_cover | >= 1 ratio | 1.993 | 1.641 | PASS |
 
 | view | runs | seed | offset mean | offset sigma | worst residual after trim | trim reach (sample 0) | reach / 3 sigma |
 |---|---|---|---|---|---|---|---|
-| sch | 30 | 4242 | -0.067 LSB | 2.434 LSB | 0.414 LSB | 14.531 LSB | 1.981 |
-| pex | 30 | 4242 | -0.333 LSB | 2.468 LSB | -0.336 LSB | 11.406 LSB | 1.495 |
+| sch | 30 | 4242 | -0.1 LSB | 2.44 LSB | 0.414 LSB | 14.688 LSB | 1.993 |
+| pex | 30 | 4242 | -0.233 LSB | 2.269 LSB | -0.367 LSB | 11.406 LSB | 1.641 |
 
 ![offsets](comparator-sg13g2-offset.png)
 
@@ -73,7 +73,7 @@ Per sample (seed 4242 + i): the offset by a staircase of 24 decisions over +-12 
 | Extraction sanity: R+C against C-only, worst signal net | 0.44 % | 5 % |
 | Extraction sanity: signal-net wiring over the devices' own capacitance | 0.17 | >= 0.05 ratio |
 | LVS, netgen against the xschem netlist | 0 differences (unique match 1, property errors 0, pins differing 0) | <= 0 count |
-| Guard ring, Magic layer check | 0 of 371 gates outside a closed tap ring | <= 0 count |
+| Guard ring, Magic layer check | 0 of 379 gates outside a closed tap ring | <= 0 count |
 
 ## Corners
 
@@ -140,49 +140,49 @@ Per sample (seed 4242 + i): the offset by a staircase of 24 decisions over +-12 
 | xl_M1 | sg13_lv_nmos | 6 | 0.13 | 1 | xl.xn | o3p | xl.tail | vss |
 | xl_M2 | sg13_lv_nmos | 6 | 0.13 | 1 | xl.xp | o3n | xl.tail | vss |
 | xl_M0 | sg13_lv_nmos | 6 | 0.13 | 2 | xl.tail | lclk | xl.ts | vss |
-| xl_M0b | sg13_lv_nmos | 2 | 0.5 | 32 | xl.ts | ibias | vss | vss |
+| xl_M0b | sg13_lv_nmos | 2 | 0.5 | 40 | xl.ts | ibias | vss | vss |
 | xt_E0n | sg13_lv_nmos | 0.4 | 0.13 | 1 | xt.tb0 | trim0 | vss | vss |
 | xt_E0p | sg13_lv_pmos | 0.5 | 0.13 | 1 | vdd | trim0 | xt.tb0 | vdd |
 | xt_Dn0n | sg13_lv_nmos | 0.3 | 0.13 | 1 | xt.cn0 | trim0 | vss | vss |
 | xt_Dn0p | sg13_lv_pmos | 0.3 | 0.13 | 1 | vdd | trim0 | xt.cn0 | vdd |
-| xt_Cn0 | sg13_lv_nmos | 0.45 | 0.32 | 1 | xt.cn0 | ln | xt.cn0 | vss |
+| xt_Cn0 | sg13_lv_nmos | 0.45 | 0.3 | 1 | xt.cn0 | ln | xt.cn0 | vss |
 | xt_Dp0n | sg13_lv_nmos | 0.3 | 0.13 | 1 | xt.cp0 | xt.tb0 | vss | vss |
 | xt_Dp0p | sg13_lv_pmos | 0.3 | 0.13 | 1 | vdd | xt.tb0 | xt.cp0 | vdd |
-| xt_Cp0 | sg13_lv_nmos | 0.45 | 0.32 | 1 | xt.cp0 | lp | xt.cp0 | vss |
+| xt_Cp0 | sg13_lv_nmos | 0.45 | 0.3 | 1 | xt.cp0 | lp | xt.cp0 | vss |
 | xt_E1n | sg13_lv_nmos | 0.4 | 0.13 | 1 | xt.tb1 | trim1 | vss | vss |
 | xt_E1p | sg13_lv_pmos | 0.5 | 0.13 | 1 | vdd | trim1 | xt.tb1 | vdd |
 | xt_Dn1n | sg13_lv_nmos | 0.3 | 0.13 | 2 | xt.cn1 | trim1 | vss | vss |
 | xt_Dn1p | sg13_lv_pmos | 0.3 | 0.13 | 2 | vdd | trim1 | xt.cn1 | vdd |
-| xt_Cn1 | sg13_lv_nmos | 0.45 | 0.32 | 2 | xt.cn1 | ln | xt.cn1 | vss |
+| xt_Cn1 | sg13_lv_nmos | 0.45 | 0.3 | 2 | xt.cn1 | ln | xt.cn1 | vss |
 | xt_Dp1n | sg13_lv_nmos | 0.3 | 0.13 | 2 | xt.cp1 | xt.tb1 | vss | vss |
 | xt_Dp1p | sg13_lv_pmos | 0.3 | 0.13 | 2 | vdd | xt.tb1 | xt.cp1 | vdd |
-| xt_Cp1 | sg13_lv_nmos | 0.45 | 0.32 | 2 | xt.cp1 | lp | xt.cp1 | vss |
+| xt_Cp1 | sg13_lv_nmos | 0.45 | 0.3 | 2 | xt.cp1 | lp | xt.cp1 | vss |
 | xt_E2n | sg13_lv_nmos | 0.4 | 0.13 | 1 | xt.tb2 | trim2 | vss | vss |
 | xt_E2p | sg13_lv_pmos | 0.5 | 0.13 | 1 | vdd | trim2 | xt.tb2 | vdd |
 | xt_Dn2n | sg13_lv_nmos | 0.3 | 0.13 | 4 | xt.cn2 | trim2 | vss | vss |
 | xt_Dn2p | sg13_lv_pmos | 0.3 | 0.13 | 4 | vdd | trim2 | xt.cn2 | vdd |
-| xt_Cn2 | sg13_lv_nmos | 0.45 | 0.32 | 4 | xt.cn2 | ln | xt.cn2 | vss |
+| xt_Cn2 | sg13_lv_nmos | 0.45 | 0.3 | 4 | xt.cn2 | ln | xt.cn2 | vss |
 | xt_Dp2n | sg13_lv_nmos | 0.3 | 0.13 | 4 | xt.cp2 | xt.tb2 | vss | vss |
 | xt_Dp2p | sg13_lv_pmos | 0.3 | 0.13 | 4 | vdd | xt.tb2 | xt.cp2 | vdd |
-| xt_Cp2 | sg13_lv_nmos | 0.45 | 0.32 | 4 | xt.cp2 | lp | xt.cp2 | vss |
+| xt_Cp2 | sg13_lv_nmos | 0.45 | 0.3 | 4 | xt.cp2 | lp | xt.cp2 | vss |
 | xt_E3n | sg13_lv_nmos | 0.4 | 0.13 | 1 | xt.tb3 | trim3 | vss | vss |
 | xt_E3p | sg13_lv_pmos | 0.5 | 0.13 | 1 | vdd | trim3 | xt.tb3 | vdd |
 | xt_Dn3n | sg13_lv_nmos | 0.3 | 0.13 | 8 | xt.cn3 | trim3 | vss | vss |
 | xt_Dn3p | sg13_lv_pmos | 0.3 | 0.13 | 8 | vdd | trim3 | xt.cn3 | vdd |
-| xt_Cn3 | sg13_lv_nmos | 0.45 | 0.32 | 8 | xt.cn3 | ln | xt.cn3 | vss |
+| xt_Cn3 | sg13_lv_nmos | 0.45 | 0.3 | 8 | xt.cn3 | ln | xt.cn3 | vss |
 | xt_Dp3n | sg13_lv_nmos | 0.3 | 0.13 | 8 | xt.cp3 | xt.tb3 | vss | vss |
 | xt_Dp3p | sg13_lv_pmos | 0.3 | 0.13 | 8 | vdd | xt.tb3 | xt.cp3 | vdd |
-| xt_Cp3 | sg13_lv_nmos | 0.45 | 0.32 | 8 | xt.cp3 | lp | xt.cp3 | vss |
+| xt_Cp3 | sg13_lv_nmos | 0.45 | 0.3 | 8 | xt.cp3 | lp | xt.cp3 | vss |
 | xt_E4n | sg13_lv_nmos | 0.4 | 0.13 | 1 | xt.tb4 | trim4 | vss | vss |
 | xt_E4p | sg13_lv_pmos | 0.5 | 0.13 | 1 | vdd | trim4 | xt.tb4 | vdd |
 | xt_Dn4n | sg13_lv_nmos | 0.3 | 0.13 | 16 | xt.cn4 | trim4 | vss | vss |
 | xt_Dn4p | sg13_lv_pmos | 0.3 | 0.13 | 16 | vdd | trim4 | xt.cn4 | vdd |
-| xt_Cn4 | sg13_lv_nmos | 0.45 | 0.32 | 16 | xt.cn4 | ln | xt.cn4 | vss |
+| xt_Cn4 | sg13_lv_nmos | 0.45 | 0.3 | 16 | xt.cn4 | ln | xt.cn4 | vss |
 | xt_Dp4n | sg13_lv_nmos | 0.3 | 0.13 | 16 | xt.cp4 | xt.tb4 | vss | vss |
 | xt_Dp4p | sg13_lv_pmos | 0.3 | 0.13 | 16 | vdd | xt.tb4 | xt.cp4 | vdd |
-| xt_Cp4 | sg13_lv_nmos | 0.45 | 0.32 | 16 | xt.cp4 | lp | xt.cp4 | vss |
-| xt_Cg | sg13_lv_nmos | 0.45 | 0.32 | 1 | vdd | ln | vdd | vss |
-| xt_Cf | sg13_lv_nmos | 0.45 | 0.32 | 1 | vss | lp | vss | vss |
+| xt_Cp4 | sg13_lv_nmos | 0.45 | 0.3 | 16 | xt.cp4 | lp | xt.cp4 | vss |
+| xt_Cg | sg13_lv_nmos | 0.45 | 0.3 | 1 | vdd | ln | vdd | vss |
+| xt_Cf | sg13_lv_nmos | 0.45 | 0.3 | 1 | vss | lp | vss | vss |
 | xs_ICn | sg13_lv_nmos | 0.45 | 0.13 | 1 | xs.snb | ln | vss | vss |
 | xs_ICp | sg13_lv_pmos | 3.2 | 0.13 | 1 | vdd | ln | xs.snb | vdd |
 | xs_IDn | sg13_lv_nmos | 0.45 | 0.13 | 1 | xs.rnb | lp | vss | vss |
@@ -202,7 +202,7 @@ Per sample (seed 4242 + i): the offset by a staircase of 24 decisions over +-12 
 
 ## Layout
 
-Cell 223.240 x 118.020 um (26346.78 um2), drawn by `layout/sg13g2/comparator.tcl`.
+Cell 223.240 x 122.440 um (27333.51 um2), drawn by `layout/sg13g2/comparator.tcl`.
 
 ![layout](comparator-sg13g2-layout.png)
 
@@ -215,13 +215,13 @@ Cell 223.240 x 118.020 um (26346.78 um2), drawn by `layout/sg13g2/comparator.tcl
 <!-- source benches/comparator/trip.cir af4121bc978b3de4ff4a8a0b6ced1e0c -->
 <!-- source kits/sg13g2.tcl a1d7d761dc4cc9c0f3ba5771a6a653f9 -->
 <!-- source layout/sg13g2/cells.tcl 1d21460c37829537b5ed8d19b8956f91 -->
-<!-- source layout/sg13g2/comparator.tcl 03b1d28f49ef45b2400569162835be5a -->
+<!-- source layout/sg13g2/comparator.tcl 71f318e619e9e9dfe35b2c84440078de -->
 <!-- source spec/corners.tcl 9c59a359bbc86759a949416d475e66d9 -->
-<!-- source xschem/sg13g2/clatch.sch 3667c43127080530252c88757cd9965a -->
+<!-- source xschem/sg13g2/clatch.sch 915e77d675259c1629155ae8f8490b15 -->
 <!-- source xschem/sg13g2/clatch.sym 8a30a643c0d0be2a1f506609087a7e3d -->
 <!-- source xschem/sg13g2/clkgen.sch b0b055d65537cd4a2dd3fffd54c046d6 -->
 <!-- source xschem/sg13g2/clkgen.sym 5fd42ae2aca940071d57a735befa8a01 -->
-<!-- source xschem/sg13g2/comparator.sch 412146bf58a229c53c766f15ea30d3e0 -->
+<!-- source xschem/sg13g2/comparator.sch 70c8029802e108129010f969d47ca7b9 -->
 <!-- source xschem/sg13g2/preamp1.sch 9d824857857d416d2fc4ac7d2c31b248 -->
 <!-- source xschem/sg13g2/preamp1.sym a142d3004f61166926f81947c5b53ea9 -->
 <!-- source xschem/sg13g2/preamp2.sch bb40cb30638c5cdffa6f893afd9c8b50 -->
@@ -230,5 +230,5 @@ Cell 223.240 x 118.020 um (26346.78 um2), drawn by `layout/sg13g2/comparator.tcl
 <!-- source xschem/sg13g2/preamp3.sym a142d3004f61166926f81947c5b53ea9 -->
 <!-- source xschem/sg13g2/srlatch.sch b1b086aee8060d7f263fe347f5a94ffd -->
 <!-- source xschem/sg13g2/srlatch.sym a38e1eb1938e9730ef17a9d5c94962bb -->
-<!-- source xschem/sg13g2/trim.sch 6ed71ac22ffaaae114cd4626821de55b -->
+<!-- source xschem/sg13g2/trim.sch 52e1f9c09ed56355186a187f62abde00 -->
 <!-- source xschem/sg13g2/trim.sym d582c5256857a13f3d913d12208f5bd2 -->
