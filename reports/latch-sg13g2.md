@@ -93,7 +93,7 @@ Cell 5.320 x 7.270 um (38.68 um2), drawn by `layout/sg13g2/latch.tcl`.
 <!-- source benches/latch/offset_ramp.ctl 6a7bb2fc7be69e1a67c4f8541b1bb573 -->
 <!-- source benches/latch/xsens.cir b63e0f37a2ce21da802aa52f335f4975 -->
 <!-- source benches/latch/xsens.ctl da6586b912d5ab150ea5248f31a73abe -->
-<!-- source kits/sg13g2.tcl 80cd32459c84df2548a787f2aa74e321 -->
+<!-- source kits/sg13g2.tcl a1d7d761dc4cc9c0f3ba5771a6a653f9 -->
 <!-- source layout/sg13g2/latch.tcl 83984029df2b7ebbf2a3abccfc03757d -->
 <!-- source spec/corners.tcl 9c59a359bbc86759a949416d475e66d9 -->
 <!-- source xschem/sg13g2/latch.sch 9e7dac4f8e00532e91cfd757776bdcac -->
