@@ -2,7 +2,7 @@
 
 Made by `make datasheet KIT=sg13g2 BLOCK=comparator` from the flow's result files; no figure here is typed by hand.
 
-The disar-rc SAR comparator: three preamplifier stages (each a differential pair with resistive loads, resistive common-mode feedback and a switch that shorts its outputs while the clock is low, so no decision remembers the one before), the StrongARM latch (`latch`, signed off on its own), an SR output latch that holds full-swing levels for the SAR logic through the next reset, and a 5-bit offset-binary capacitive trim on the latch's output nodes (the word trim4..trim0 = code + 16, codes -16..15; bit k puts 2^k units on ln when set and on lp when clear, so the nodes' total trim capacitance is the same at every code; 1.0 LSB nominal step). Schematic: `xschem/sg13g2/comparator.sch` and its cells; layout: `layout/sg13g2/comparator.tcl`. 1 LSB = 0.5859 mV (12 bits over +-VDD differential).
+The disar-rc SAR comparator: three preamplifier stages (each a differential pair with resistive loads, resistive common-mode feedback and a switch that shorts its outputs while the clock is low, so no decision remembers the one before), a StrongARM latch of its own (`clatch`: the signed-off `latch` block's topology sized for the comparator's load), an SR output latch that holds full-swing levels for the SAR logic through the next reset, and a 5-bit offset-binary capacitive trim on the latch's output nodes (the word trim4..trim0 = code + 16, codes -16..15; bit k puts 2^k units on ln when set and on lp when clear, so the nodes' total trim capacitance is the same at every code; 1.0 LSB nominal step). Schematic: `xschem/sg13g2/comparator.sch` and its cells; layout: `layout/sg13g2/comparator.tcl`. 1 LSB = 0.5859 mV (12 bits over +-VDD differential).
 
 ## Hand analysis
 
