@@ -396,7 +396,6 @@ foreach kit [kits] {
         expect {[spec::judge cmp_lvs [dict get $r mismatches]] eq "miss"} "LVS to fail: $r"
     }]
 
-    # A metal spacing cut -> both DRC decks fail.
     # A device size inside a subcircuit: one trim capacitor's W 5 % off in
     # the schematic. netgen matches the hierarchy cell by cell and lists
     # such a pair under that cell only, not under the top or in the final
@@ -408,6 +407,7 @@ foreach kit [kits] {
         expect {[spec::judge cmp_lvs [dict get $r mismatches]] eq "miss"} "LVS to fail on the width: $r"
     }]
 
+    # A metal spacing cut -> both DRC decks fail.
     test fault_cmp_spacing_cut_$kit [string map $K {
         cmp_make $::rundir KIT=@KIT@ PATCH=[file join $t::top tests cases latch_spacing_cut.tcl] drc
         set r [cmp_results $::rundir @KIT@ drc]
