@@ -4,14 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {disar-rc comparator's own StrongARM latch (clatch): the latch's topology sized
-for the comparator's load (lp/ln about 30 fF of trim, SR latch and wiring against the
-signed-off latch's 5 fF): cross-coupled NMOS M3/M4 3 x 1/0.15 (was 0.5/0.2), PMOS M5/M6
-3 x 0.84/0.15 (was 0.42), input pair M1/M2 3 x 1/0.15 (was 1.5/0.6), tail M0 4 x 1.5/0.15
-(was 0.8), output reset M7/M8 0.84 (was 0.42); the short pair and wide tail speed the
-integration at ss (the preamplifier's gain at the decision, about 6, divides the pair's
-offset). Odd finger counts for the pairs: mirror-symmetric layout.
-Clocked tail M0, input pair M1/M2, cross-coupled inverters M3-M6, reset PMOS M7-M10.
+T {disar-rc comparator's own StrongARM latch (clatch), SKY130: input pair M1/M2, cross-coupled
+inverters M3-M6, reset PMOS M7-M10, and a tail of two: the clock switch M0 over M0b (units of
+2/0.5 um on nb, a copy of the bias diode MB) that caps the tail current. With the switch alone
+the pair's overdrive is o3's common mode less a threshold, so the latch's sensitivity, and with
+it the trim step, follows the corner; the cap holds the current, and the clock generator's
+capped-current delay gives the preamplifier more gain where the latch is faster.
 inp > inn keeps outp high and pulls outn low.} -560 -480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -500 -300 0 0 {name=M9
 W=0.42
@@ -187,12 +185,29 @@ spiceprefix=X
 }
 C {lab_pin.sym} -30 270 0 1 {name=l41 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -70 300 0 0 {name=l42 sig_type=std_logic lab=clk}
-C {lab_pin.sym} -30 330 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -30 330 0 1 {name=l43 sig_type=std_logic lab=ts}
 C {lab_pin.sym} -30 300 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -50 460 0 0 {name=M0b
+W=2
+L=0.5
+nf=1
+mult=40
+ad="'W * 0.29'" pd="'2*(W + 0.29)'"
+as="'W * 0.29'" ps="'2*(W + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -30 430 0 1 {name=l52 sig_type=std_logic lab=ts}
+C {lab_pin.sym} -70 460 0 0 {name=l53 sig_type=std_logic lab=nb}
+C {lab_pin.sym} -30 490 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -30 460 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {iopin.sym} -750 -300 0 0 {name=p45 lab=vdd}
 C {iopin.sym} -750 -240 0 0 {name=p46 lab=vss}
 C {ipin.sym} -750 -180 0 0 {name=p47 lab=clk}
 C {ipin.sym} -750 -120 0 0 {name=p48 lab=inp}
 C {ipin.sym} -750 -60 0 0 {name=p49 lab=inn}
+C {ipin.sym} -750 0 0 0 {name=p56 lab=nb}
 C {opin.sym} 700 0 0 0 {name=p50 lab=outp}
 C {opin.sym} 700 60 0 0 {name=p51 lab=outn}

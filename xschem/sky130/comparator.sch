@@ -4,11 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {disar-rc comparator: bias diode MB (the ibias pin takes the bias current), three
-preamplifier stages X1-X3 with memory switches, the StrongARM latch XL (latch.sch), the
-5-bit capacitive trim XT on the latch nodes, the output SR latch XS and the clock generator
-XC. clk high = evaluate. inp > inn gives dout high. trim4 is the trim's sign,
-trim3..trim0 its magnitude.} -560 -700 0 0 0.4 0.4 {}
+T {disar-rc comparator, SKY130: bias diode MB (the ibias pin takes the bias current), three
+preamplifier stages X1-X3 with memory switches, the StrongARM latch XL (clatch.sch, the
+comparator's own), the 5-bit capacitive trim XT on the latch nodes, the output SR latch XS and
+the clock generator XC. clk high = evaluate. inp > inn gives dout high. trim4..trim0 is the
+offset-binary trim word (code + 16); the latch's tail current and the clock generator's delay
+are set by mirrors of MB (nb = ibias).} -560 -700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -300 0 0 {name=MB
 W=4
 L=1
@@ -32,6 +33,7 @@ C {lab_pin.sym} -500 -60 0 0 {name=l7 sig_type=std_logic lab=clk}
 C {lab_pin.sym} -300 -100 0 1 {name=l8 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} -300 -80 0 1 {name=l9 sig_type=std_logic lab=clkbuf}
 C {lab_pin.sym} -300 -60 0 1 {name=l10 sig_type=std_logic lab=lclk}
+C {lab_pin.sym} -500 -40 0 0 {name=l74 sig_type=std_logic lab=ibias}
 C {preamp1.sym} -400 360 0 0 {name=X1}
 C {lab_pin.sym} -500 300 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -500 320 0 0 {name=l12 sig_type=std_logic lab=vss}
@@ -68,6 +70,7 @@ C {lab_pin.sym} -500 1660 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -500 1680 0 0 {name=l40 sig_type=std_logic lab=lclk}
 C {lab_pin.sym} -500 1700 0 0 {name=l41 sig_type=std_logic lab=o3p}
 C {lab_pin.sym} -500 1720 0 0 {name=l42 sig_type=std_logic lab=o3n}
+C {lab_pin.sym} -500 1740 0 0 {name=l73 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -300 1640 0 1 {name=l43 sig_type=std_logic lab=lp}
 C {lab_pin.sym} -300 1660 0 1 {name=l44 sig_type=std_logic lab=ln}
 C {trim.sym} -400 2120 0 0 {name=XT}

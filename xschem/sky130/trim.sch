@@ -4,15 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {disar-rc comparator offset trim, offset binary: the word t4..t0 (0..31; the bench's
+T {disar-rc comparator offset trim, offset binary, SKY130: the word t4..t0 (0..31; the bench's
 code is the word less 16). Bit k is two banks of 2^k NMOS gate capacitors, one on outn and one
 on outp, whose sources and drains their drivers pull low to switch the bank on: t_k = 1 puts
 the outn bank on and the outp bank off, t_k = 0 the reverse. Each code step moves one unit
 from outp to outn (the trip point moves up), and the latch nodes carry the same total trim
-capacitance at every code, so the step does not shrink toward the ends of the range.
+capacitance at every code. The word 16 (code 0) has 16 units on outn and 15 on outp: the
+centring pair (Cf on outp, always on; Cg on outn, always off) evens the two nodes there, so
+code 0 adds no offset and the codes run -16..15 steps about it.
 Drivers: an inverter of the bank's multiplicity on either side (outn's from t_k, outp's
-behind a small inverter), so every unit sees the same source impedance.
-Unit 0.8/0.2.} -560 -700 0 0 0.4 0.4 {}
+behind the small inverter E), so every unit sees the same source impedance.} -560 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -300 0 0 {name=E0n
 W=0.64
 L=0.15
@@ -41,9 +42,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -160 -330 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -160 -330 0 1 {name=l5 sig_type=std_logic lab=tb0}
 C {lab_pin.sym} -200 -300 0 0 {name=l6 sig_type=std_logic lab=t0}
-C {lab_pin.sym} -160 -270 0 1 {name=l7 sig_type=std_logic lab=tb0}
+C {lab_pin.sym} -160 -270 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -160 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -80 0 0 {name=Dn0n
 W=0.42
@@ -73,9 +74,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -160 -110 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -160 -110 0 1 {name=l13 sig_type=std_logic lab=cn0}
 C {lab_pin.sym} -200 -80 0 0 {name=l14 sig_type=std_logic lab=t0}
-C {lab_pin.sym} -160 -50 0 1 {name=l15 sig_type=std_logic lab=cn0}
+C {lab_pin.sym} -160 -50 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -160 -80 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 40 -80 0 0 {name=Cn0
 W=0.8
@@ -121,9 +122,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -160 110 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -160 110 0 1 {name=l25 sig_type=std_logic lab=cp0}
 C {lab_pin.sym} -200 140 0 0 {name=l26 sig_type=std_logic lab=tb0}
-C {lab_pin.sym} -160 170 0 1 {name=l27 sig_type=std_logic lab=cp0}
+C {lab_pin.sym} -160 170 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -160 140 0 1 {name=l28 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 40 140 0 0 {name=Cp0
 W=0.8
@@ -169,9 +170,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 940 -330 0 1 {name=l37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 -330 0 1 {name=l37 sig_type=std_logic lab=tb1}
 C {lab_pin.sym} 900 -300 0 0 {name=l38 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 940 -270 0 1 {name=l39 sig_type=std_logic lab=tb1}
+C {lab_pin.sym} 940 -270 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 -300 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -80 0 0 {name=Dn1n
 W=0.42
@@ -201,9 +202,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 940 -110 0 1 {name=l45 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 -110 0 1 {name=l45 sig_type=std_logic lab=cn1}
 C {lab_pin.sym} 900 -80 0 0 {name=l46 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 940 -50 0 1 {name=l47 sig_type=std_logic lab=cn1}
+C {lab_pin.sym} 940 -50 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 -80 0 1 {name=l48 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 -80 0 0 {name=Cn1
 W=0.8
@@ -249,9 +250,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 940 110 0 1 {name=l57 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 110 0 1 {name=l57 sig_type=std_logic lab=cp1}
 C {lab_pin.sym} 900 140 0 0 {name=l58 sig_type=std_logic lab=tb1}
-C {lab_pin.sym} 940 170 0 1 {name=l59 sig_type=std_logic lab=cp1}
+C {lab_pin.sym} 940 170 0 1 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 140 0 1 {name=l60 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 140 0 0 {name=Cp1
 W=0.8
@@ -297,9 +298,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2040 -330 0 1 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2040 -330 0 1 {name=l69 sig_type=std_logic lab=tb2}
 C {lab_pin.sym} 2000 -300 0 0 {name=l70 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 2040 -270 0 1 {name=l71 sig_type=std_logic lab=tb2}
+C {lab_pin.sym} 2040 -270 0 1 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2040 -300 0 1 {name=l72 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -80 0 0 {name=Dn2n
 W=0.42
@@ -329,9 +330,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2040 -110 0 1 {name=l77 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2040 -110 0 1 {name=l77 sig_type=std_logic lab=cn2}
 C {lab_pin.sym} 2000 -80 0 0 {name=l78 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 2040 -50 0 1 {name=l79 sig_type=std_logic lab=cn2}
+C {lab_pin.sym} 2040 -50 0 1 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2040 -80 0 1 {name=l80 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 -80 0 0 {name=Cn2
 W=0.8
@@ -377,9 +378,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2040 110 0 1 {name=l89 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2040 110 0 1 {name=l89 sig_type=std_logic lab=cp2}
 C {lab_pin.sym} 2000 140 0 0 {name=l90 sig_type=std_logic lab=tb2}
-C {lab_pin.sym} 2040 170 0 1 {name=l91 sig_type=std_logic lab=cp2}
+C {lab_pin.sym} 2040 170 0 1 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2040 140 0 1 {name=l92 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 140 0 0 {name=Cp2
 W=0.8
@@ -425,9 +426,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3140 -330 0 1 {name=l101 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3140 -330 0 1 {name=l101 sig_type=std_logic lab=tb3}
 C {lab_pin.sym} 3100 -300 0 0 {name=l102 sig_type=std_logic lab=t3}
-C {lab_pin.sym} 3140 -270 0 1 {name=l103 sig_type=std_logic lab=tb3}
+C {lab_pin.sym} 3140 -270 0 1 {name=l103 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3140 -300 0 1 {name=l104 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 -80 0 0 {name=Dn3n
 W=0.42
@@ -457,9 +458,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3140 -110 0 1 {name=l109 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3140 -110 0 1 {name=l109 sig_type=std_logic lab=cn3}
 C {lab_pin.sym} 3100 -80 0 0 {name=l110 sig_type=std_logic lab=t3}
-C {lab_pin.sym} 3140 -50 0 1 {name=l111 sig_type=std_logic lab=cn3}
+C {lab_pin.sym} 3140 -50 0 1 {name=l111 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3140 -80 0 1 {name=l112 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3340 -80 0 0 {name=Cn3
 W=0.8
@@ -505,9 +506,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3140 110 0 1 {name=l121 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3140 110 0 1 {name=l121 sig_type=std_logic lab=cp3}
 C {lab_pin.sym} 3100 140 0 0 {name=l122 sig_type=std_logic lab=tb3}
-C {lab_pin.sym} 3140 170 0 1 {name=l123 sig_type=std_logic lab=cp3}
+C {lab_pin.sym} 3140 170 0 1 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3140 140 0 1 {name=l124 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3340 140 0 0 {name=Cp3
 W=0.8
@@ -553,9 +554,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 4240 -330 0 1 {name=l133 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4240 -330 0 1 {name=l133 sig_type=std_logic lab=tb4}
 C {lab_pin.sym} 4200 -300 0 0 {name=l134 sig_type=std_logic lab=t4}
-C {lab_pin.sym} 4240 -270 0 1 {name=l135 sig_type=std_logic lab=tb4}
+C {lab_pin.sym} 4240 -270 0 1 {name=l135 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4240 -300 0 1 {name=l136 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 -80 0 0 {name=Dn4n
 W=0.42
@@ -585,9 +586,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 4240 -110 0 1 {name=l141 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4240 -110 0 1 {name=l141 sig_type=std_logic lab=cn4}
 C {lab_pin.sym} 4200 -80 0 0 {name=l142 sig_type=std_logic lab=t4}
-C {lab_pin.sym} 4240 -50 0 1 {name=l143 sig_type=std_logic lab=cn4}
+C {lab_pin.sym} 4240 -50 0 1 {name=l143 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4240 -80 0 1 {name=l144 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4440 -80 0 0 {name=Cn4
 W=0.8
@@ -633,9 +634,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 4240 110 0 1 {name=l153 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4240 110 0 1 {name=l153 sig_type=std_logic lab=cp4}
 C {lab_pin.sym} 4200 140 0 0 {name=l154 sig_type=std_logic lab=tb4}
-C {lab_pin.sym} 4240 170 0 1 {name=l155 sig_type=std_logic lab=cp4}
+C {lab_pin.sym} 4240 170 0 1 {name=l155 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4240 140 0 1 {name=l156 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4440 140 0 0 {name=Cp4
 W=0.8
@@ -653,6 +654,38 @@ C {lab_pin.sym} 4460 110 0 1 {name=l157 sig_type=std_logic lab=cp4}
 C {lab_pin.sym} 4420 140 0 0 {name=l158 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 4460 170 0 1 {name=l159 sig_type=std_logic lab=cp4}
 C {lab_pin.sym} 4460 140 0 1 {name=l160 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 -80 0 0 {name=Cg
+W=0.8
+L=0.2
+nf=1
+mult=1
+ad="'W * 0.29'" pd="'2*(W + 0.29)'"
+as="'W * 0.29'" ps="'2*(W + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 5220 -110 0 1 {name=l161 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5180 -80 0 0 {name=l162 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 5220 -50 0 1 {name=l163 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5220 -80 0 1 {name=l164 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 140 0 0 {name=Cf
+W=0.8
+L=0.2
+nf=1
+mult=1
+ad="'W * 0.29'" pd="'2*(W + 0.29)'"
+as="'W * 0.29'" ps="'2*(W + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 5220 110 0 1 {name=l165 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5180 140 0 0 {name=l166 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 5220 170 0 1 {name=l167 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5220 140 0 1 {name=l168 sig_type=std_logic lab=vss}
 C {iopin.sym} -900 -700 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -900 -660 0 0 {name=p2 lab=vss}
 C {ipin.sym} -900 -620 0 0 {name=p3 lab=t0}
