@@ -39,12 +39,92 @@ source [file join [file dirname [info script]] cells.tcl]
 
 namespace eval layout {
     variable anchors
+    # ---- every device size, in one table --------------------------------
+    # LVS instance path (schematic cell . device; MB is the top cell's) ->
+    # {W L m} in um. The row procs below read nothing else: a new sizing
+    # is an edit of this table only. Nothing here is read from the
+    # schematic, so LVS still catches a schematic that differs from it.
+    # A resistor's W picks its res_xhigh_po model (0.35, 0.69, 1.41 um).
+    variable sizes {
+        MB          {4 1 1}
+        preamp1.M1  {5 1 8}      preamp1.M2  {5 1 8}      preamp1.M0  {4 1 16}
+        preamp1.M3  {5 1 8}      preamp1.M4  {5 1 8}      preamp1.M5  {4 1 1}
+        preamp1.M6  {1 0.15 3}   preamp1.M7  {2 0.15 3}
+        preamp1.R1  {0.69 7 1}   preamp1.R2  {0.69 7 1}   preamp1.R3  {0.35 5.2 1}
+        preamp1.R6  {1.41 20 1}  preamp1.R7  {1.41 20 1}
+        preamp2.M1  {8 0.5 1}    preamp2.M2  {8 0.5 1}    preamp2.M0  {4 1 8}
+        preamp2.M3  {10 1 1}     preamp2.M4  {10 1 1}     preamp2.M5  {4 1 2}
+        preamp2.M6  {1 0.15 1}   preamp2.M7  {2 0.15 1}
+        preamp2.R1  {0.69 24 1}  preamp2.R2  {0.69 24 1}  preamp2.R3  {0.35 11 1}
+        preamp2.R4  {1.41 2.0 1} preamp2.R5  {1.41 2.0 1}
+        preamp2.R6  {1.41 20 1}  preamp2.R7  {1.41 20 1}
+        preamp3.M1  {8 0.5 1}    preamp3.M2  {8 0.5 1}    preamp3.M0  {4 1 8}
+        preamp3.M3  {10 1 1}     preamp3.M4  {10 1 1}     preamp3.M5  {4 1 2}
+        preamp3.M6  {1 0.15 1}   preamp3.M7  {2 0.15 1}
+        preamp3.R1  {0.69 17 1}  preamp3.R2  {0.69 17 1}  preamp3.R3  {0.35 11 1}
+        preamp3.R4  {1.41 2.0 1} preamp3.R5  {1.41 2.0 1}
+        preamp3.R6  {1.41 20 1}  preamp3.R7  {1.41 20 1}
+        clatch.M0   {1.5 0.15 4} clatch.M0b  {2 0.5 40}
+        clatch.M1   {1 0.15 3}   clatch.M2   {1 0.15 3}
+        clatch.M3   {1 0.15 3}   clatch.M4   {1 0.15 3}
+        clatch.M5   {0.84 0.15 3} clatch.M6  {0.84 0.15 3}
+        clatch.M7   {0.84 0.15 1} clatch.M8  {0.84 0.15 1}
+        clatch.M9   {0.42 0.15 1} clatch.M10 {0.42 0.15 1}
+        trim.E0n {0.64 0.15 1} trim.E1n {0.64 0.15 1} trim.E2n {0.64 0.15 1} trim.E3n {0.64 0.15 1} trim.E4n {0.64 0.15 1}
+        trim.E0p {0.84 0.15 1} trim.E1p {0.84 0.15 1} trim.E2p {0.84 0.15 1} trim.E3p {0.84 0.15 1} trim.E4p {0.84 0.15 1}
+        trim.Dn0n {0.42 0.15 1} trim.Dn1n {0.42 0.15 2} trim.Dn2n {0.42 0.15 4} trim.Dn3n {0.42 0.15 8} trim.Dn4n {0.42 0.15 16}
+        trim.Dn0p {0.42 0.15 1} trim.Dn1p {0.42 0.15 2} trim.Dn2p {0.42 0.15 4} trim.Dn3p {0.42 0.15 8} trim.Dn4p {0.42 0.15 16}
+        trim.Dp0n {0.42 0.15 1} trim.Dp1n {0.42 0.15 2} trim.Dp2n {0.42 0.15 4} trim.Dp3n {0.42 0.15 8} trim.Dp4n {0.42 0.15 16}
+        trim.Dp0p {0.42 0.15 1} trim.Dp1p {0.42 0.15 2} trim.Dp2p {0.42 0.15 4} trim.Dp3p {0.42 0.15 8} trim.Dp4p {0.42 0.15 16}
+        trim.Cn0 {0.8 0.2 1} trim.Cn1 {0.8 0.2 2} trim.Cn2 {0.8 0.2 4} trim.Cn3 {0.8 0.2 8} trim.Cn4 {0.8 0.2 16}
+        trim.Cp0 {0.8 0.2 1} trim.Cp1 {0.8 0.2 2} trim.Cp2 {0.8 0.2 4} trim.Cp3 {0.8 0.2 8} trim.Cp4 {0.8 0.2 16}
+        trim.Cf  {0.8 0.2 1}     trim.Cg  {0.8 0.2 1}
+        srlatch.ICn {0.42 0.15 1} srlatch.ICp {3 0.15 1}
+        srlatch.IDn {0.42 0.15 1} srlatch.IDp {3 0.15 1}
+        srlatch.JCn {1 0.15 1}   srlatch.JCp {1.68 0.15 1}
+        srlatch.JDn {1 0.15 1}   srlatch.JDp {1.68 0.15 1}
+        srlatch.NAn {2 0.15 2}   srlatch.NAp {3 0.15 2}
+        srlatch.NBn {2 0.15 2}   srlatch.NBp {3 0.15 2}
+        srlatch.KAn {0.42 0.15 1} srlatch.KAp {0.55 0.15 1}
+        srlatch.KBn {0.42 0.15 1} srlatch.KBp {0.55 0.15 1}
+        clkgen.I1n  {0.84 0.15 3} clkgen.I1p {1.68 0.15 3}
+        clkgen.I2n  {0.84 0.15 3} clkgen.I2p {1.68 0.15 3}
+        clkgen.Pc   {0.84 0.15 1} clkgen.Ns  {1 0.15 1}
+        clkgen.Nc   {4 1 4}      clkgen.Cd   {2.6 1 1}
+        clkgen.I3n  {0.64 0.15 2} clkgen.I3p {1.26 0.15 2}
+        clkgen.N1na {0.84 0.15 2} clkgen.N1nb {0.84 0.15 2}
+        clkgen.N1pa {1.68 0.15 1} clkgen.N1pb {1.68 0.15 1}
+        clkgen.I4n  {1 0.15 4}   clkgen.I4p  {2 0.15 4}
+    }
+}
+
+# ---- size table access ------------------------------------------------------
+proc layout::size {key} {
+    variable sizes
+    if {![dict exists $sizes $key]} { error "layout: no size for $key" }
+    return [dict get $sizes $key]
+}
+proc layout::m_of {key} { lindex [size $key] 2 }
+# A MOS row item of a table device: {mos name kind W L left gate right nf};
+# nf (fingers drawn here, each of the table's W) defaults to its m.
+proc layout::dev {key name kind left gate right {nf {}}} {
+    lassign [size $key] w l m
+    if {$nf eq ""} { set nf $m }
+    list mos $name $kind $w $l $left $gate $right $nf
+}
+# The two halves of a finger count (the larger first).
+proc layout::halves {m} { list [expr {($m + 1)/2}] [expr {$m/2}] }
+# An empty column as wide as a table device drawn with nf fingers.
+proc layout::gap_of {key {nf {}}} {
+    lassign [size $key] w l m
+    if {$nf eq ""} { set nf $m }
+    list gap [cells::mos_width $l $nf]
 }
 
 # ---- the schematic cells as rows of items --------------------------------------
 # Row items (cells.tcl): {mos name kind W L left gate right ?m?}, {tap},
 # {res name W L bottom-net top-net ?segments?}, {dummy W L}, {gap width}.
-# Sizes as in the schematic; an m>1 line is drawn as m fingers of its W.
+# Sizes from layout::sizes; an m>1 line is drawn as m fingers of its W.
 
 # Mirror a half row: reverse the order, swap the columns of each MOS with
 # an odd finger count (one of an even count is its own mirror image).
@@ -59,16 +139,33 @@ proc layout::mirror {items} {
     }
     return $out
 }
+# The mirror image of a half row with its nets and names renamed (map:
+# old -> new, both ways given), for the other side of a symmetric group.
+proc layout::mirror_as {items map} {
+    set out {}
+    foreach it [mirror $items] {
+        if {[lindex $it 0] eq "mos"} {
+            foreach i {1 5 6 7} {
+                set v [lindex $it $i]
+                if {[dict exists $map $v]} { set it [lreplace $it $i $i [dict get $map $v]] }
+            }
+        }
+        lappend out $it
+    }
+    return $out
+}
 
-# A preamplifier (preamp1/2/3): prefix, input and output nets, sizes.
-# Left half carries outn (M1 drains outn), right half outp.
-proc layout::preamp {pfx inp inn outp outn sz} {
-    dict with sz {}
+# A preamplifier (preamp1/2/3): prefix, schematic cell, input and output
+# nets. Left half carries outn (M1 drains outn), right half outp.
+proc layout::preamp {pfx cell inp inn outp outn} {
+    set deg [dict exists $layout::sizes $cell.R4]
+    set mb [expr {$cell eq "preamp1"}]
     set t $pfx.tail; set cm $pfx.cm
     if {$deg} {
         # Degenerated pair (preamp2/3): sources sa/sb, tail resistors R4/R5.
         set sa $pfx.sa; set sb $pfx.sb
     } else { set sa $t; set sb $t }
+    set m1 [m_of $cell.M1]; set m3 [m_of $cell.M3]
     # n row: the reset switch M6 on the axis between the input pair (its
     # drains outn | outp face it); the tail M0's m fingers in two halves
     # either side of the pair (vss at their ends); outside them the
@@ -76,124 +173,160 @@ proc layout::preamp {pfx inp inn outp outn sz} {
     # (elsewhere an empty column of M5's width keeps the row symmetric).
     # Tap columns either side of M6 too: the middle of a wide preamplifier
     # is otherwise over 15 um from a tap (LU.2).
-    set h [expr {$m0/2}]
-    set m5 [list mos $pfx.M5 n 4 1 $cm ibias vss $mm5]
-    set left [expr {$mb ? [list mos MB n 4 1 vss ibias ibias] : [list gap [cells::mos_width 1 $mm5]]}]
-    # MB is one finger: a gap makes up M5's further fingers.
-    if {$mb && $mm5 > 1} {
-        set left [list $left [list gap [cells::g [expr {[cells::mos_width 1 $mm5] - [cells::mos_width 1] - [cells::item_gap n]}]]]]
-    } else { set left [list $left] }
-    set n [list {tap} {*}$left [list mos $pfx.M0 n 4 1 vss ibias $t $h] \
-               [list mos $pfx.M1 n $w1 $l1 $sa $inp $outn $m1] {tap} \
-               [list mos $pfx.M6 n 1 0.15 $outn clkb $outp $ms] {tap} \
-               [list mos $pfx.M2 n $w1 $l1 {*}[expr {$m1 % 2 ? [list $outp $inn $sb] : [list $sb $inn $outp]}] $m1] \
-               [list mos $pfx.M0 n 4 1 vss ibias $t $h] $m5 {tap}]
-    set p [list {tap} [list mos $pfx.M3 p $w3 1 vdd $cm $outn $m3] \
-               [list mos $pfx.M7 p 2 0.15 $outn clkbuf $outp $ms] \
-               [list mos $pfx.M4 p $w3 1 {*}[expr {$m3 % 2 ? [list $outp $cm vdd] : [list vdd $cm $outp]}] $m3] {tap}]
+    lassign [halves [m_of $cell.M0]] h0a h0b
+    set m5 [dev $cell.M5 $pfx.M5 n $cm ibias vss]
+    lassign [size $cell.M5] - l5 mm5
+    if {$mb} {
+        set left [list [dev MB MB n vss ibias ibias]]
+        # MB's fingers are fewer than M5's: a gap makes up the rest.
+        lassign [size MB] - lb mmb
+        set extra [expr {[cells::mos_width $l5 $mm5] - [cells::mos_width $lb $mmb] - [cells::item_gap n]}]
+        if {$extra > 0} { lappend left [list gap [cells::g $extra]] }
+    } else { set left [list [gap_of $cell.M5]] }
+    set n [list {tap} {*}$left [dev $cell.M0 $pfx.M0 n vss ibias $t $h0a] \
+               [dev $cell.M1 $pfx.M1 n $sa $inp $outn] {tap} \
+               [dev $cell.M6 $pfx.M6 n $outn clkb $outp] {tap} \
+               [dev $cell.M2 $pfx.M2 n {*}[expr {$m1 % 2 ? [list $outp $inn $sb] : [list $sb $inn $outp]}]] \
+               [dev $cell.M0 $pfx.M0 n vss ibias $t $h0b] $m5 {tap}]
+    set p [list {tap} [dev $cell.M3 $pfx.M3 p vdd $cm $outn] \
+               [dev $cell.M7 $pfx.M7 p $outn clkbuf $outp] \
+               [dev $cell.M4 $pfx.M4 p {*}[expr {$m3 % 2 ? [list $outp $cm vdd] : [list vdd $cm $outp]}]] {tap}]
     # Resistors: loads R7/R6 outside, common-mode R2/R1, R3 on the axis;
     # R5/R4 (tail degeneration) between when present. Bottom terminals face
-    # the outputs' channel.
-    # The common-mode resistors (34 to 48 um) are folded in two, so the
-    # row is as tall as the loads.
-    set left [list [list dummy 1.41 20] [list res $pfx.R7 1.41 20 $outn vdd] [list res $pfx.R2 0.69 $lr $outn $cm 2]]
-    set right [list [list res $pfx.R1 0.69 $lr $cm $outp 2] [list res $pfx.R6 1.41 20 $outp vdd] [list dummy 1.41 20]]
+    # the outputs' channel. The common-mode resistors are folded in two, so
+    # the row is as tall as the loads. A poly dummy of the loads' size at
+    # each end.
+    lassign [size $cell.R7] w7 l7; lassign [size $cell.R6] w6 l6
+    lassign [size $cell.R2] w2 l2; lassign [size $cell.R1] w1 l1
+    lassign [size $cell.R3] w3 l3
+    set left [list [list dummy $w7 $l7] [list res $pfx.R7 $w7 $l7 $outn vdd] [list res $pfx.R2 $w2 $l2 $outn $cm 2]]
+    set right [list [list res $pfx.R1 $w1 $l1 $cm $outp 2] [list res $pfx.R6 $w6 $l6 $outp vdd] [list dummy $w6 $l6]]
     if {$deg} {
-        lappend left [list res $pfx.R5 1.41 $ld $sb $t]
-        set right [linsert $right 0 [list res $pfx.R4 1.41 $ld $sa $t]]
+        lassign [size $cell.R5] w5 l5r; lassign [size $cell.R4] w4 l4r
+        lappend left [list res $pfx.R5 $w5 $l5r $sb $t]
+        set right [linsert $right 0 [list res $pfx.R4 $w4 $l4r $sa $t]]
     }
     # R3 (outn to outp) on the axis, folded in two so that both its ends
     # face the outputs' channel: outn's half on the left, outp's on the right.
-    set r [concat $left [list [list res $pfx.R3 0.35 $l3 $outn $outp 2]] $right]
+    set r [concat $left [list [list res $pfx.R3 $w3 $l3 $outn $outp 2]] $right]
     return [list $n $p $r]
 }
 
-# The comparator's own StrongARM latch clatch (outp = lp, outn = ln),
-# mirror-symmetric about its axis (the two halves of the tail M0).
-# The SR latch's input inverters (IC: gate ln, ID: gate lp) stand at the
-# latch's two ends, each on its own node's side: lp and ln then end at the
-# latch and its trim capacitors instead of running 40 um to the SR latch
-# (their wiring, 2.4 times the devices' capacitance, with lp and ln side by
-# side along it, slowed the regeneration about threefold).
+# The comparator's own StrongARM latch clatch (outp = lp, outn = ln) with
+# the SR latch's input inverters IC (gate ln -> snb) and ID (gate lp ->
+# rnb) at its two ends, each on its own node's side, mirror-symmetric
+# about its axis (the two halves of the clock switch M0). Drawn here with
+# the ln side on the left (layout::draw mirrors it). The current cap M0b
+# is in the row below (layout::tailcap): its 2 um units would make this row
+# twice as wide and push the trim capacitors away from lp and ln.
 proc layout::latch {} {
-    # Odd finger counts (the gate contact on the middle finger, so a device
-    # and its mirror partner are mirror images), the tail M0 in two
-    # one-finger halves either side of the axis.
-    set n [list {tap} {mos s.ICn n 1.5 0.15 vss ln s.snb 2} \
-               {mos l.M3 n 1 0.15 ln lp l.xn 3} {mos l.M1 n 1 0.15 l.xn o3p l.tail 3} \
-               {mos l.M0 n 1.5 0.15 vss lclk l.tail 2} {mos l.M0 n 1.5 0.15 vss lclk l.tail 2} \
-               {mos l.M2 n 1 0.15 l.tail o3n l.xp 3} {mos l.M4 n 1 0.15 l.xp ln lp 3} \
-               {mos s.IDn n 1.5 0.15 vss lp s.rnb 2} {tap}]
-    # p row over the n row: M5/M6 over M3/M4 (the same gate nets), the clk
-    # devices over the input pair and the tail.
-    set p [list {tap} {mos s.ICp p 1.68 0.15 vdd ln s.snb 2} \
-               {mos l.M5 p 0.84 0.15 vdd lp ln 3} {mos l.M9 p 0.42 0.15 vdd lclk l.xn} \
-               {mos l.M7 p 0.84 0.15 vdd lclk ln} {mos l.M8 p 0.84 0.15 lp lclk vdd} \
-               {mos l.M10 p 0.42 0.15 l.xp lclk vdd} {mos l.M6 p 0.84 0.15 lp ln vdd 3} \
-               {mos s.IDp p 1.68 0.15 vdd lp s.rnb 2} {tap}]
+    lassign [halves [m_of clatch.M0]] h0a h0b
+    # n row, ln side: IC, M3, M1, half of M0; the lp side its mirror image.
+    set nl [list {tap} [dev srlatch.ICn s.ICn n vss ln s.snb] \
+                [dev clatch.M3 l.M3 n ln lp l.xn] [dev clatch.M1 l.M1 n l.xn o3p l.tail] \
+                [dev clatch.M0 l.M0 n l.ts lclk l.tail $h0a]]
+    set map {ln lp lp ln l.xn l.xp l.xp l.xn o3p o3n o3n o3p s.snb s.rnb s.rnb s.snb
+             s.ICn s.IDn l.M3 l.M4 l.M1 l.M2 s.ICp s.IDp l.M5 l.M6 l.M9 l.M10 l.M7 l.M8}
+    set nr [mirror_as [lrange $nl 0 end-1] $map]
+    set n [concat $nl [mirror [list [dev clatch.M0 l.M0 n l.ts lclk l.tail $h0b]]] $nr]
+    # p row over the n row: M5/M6 over M3/M4 (the same gate nets), the
+    # clock devices M9/M7 | M8/M10 over the input pair and the tail.
+    set pl [list {tap} [dev srlatch.ICp s.ICp p vdd ln s.snb] \
+                [dev clatch.M5 l.M5 p vdd lp ln] [dev clatch.M9 l.M9 p vdd lclk l.xn] \
+                [dev clatch.M7 l.M7 p vdd lclk ln]]
+    set p [concat $pl [mirror_as $pl $map]]
     return [list $n $p]
 }
 
-# One side of the trim (s = p: lp side, t4; s = n: ln side, t4b), bits 3..0
-# from the outside in, then the capacitors C3..C0 next to the latch.
+# The latch tail's current cap M0b (gate nb = ibias, between ts and vss),
+# in two halves of fingers, each between tap columns (a half 16 um wide
+# is otherwise too far from a tap), either side of the SR latch under the
+# latch. Even finger counts end on vss at both ends.
+proc layout::tailcap {half} {
+    lassign [halves [m_of clatch.M0b]] ha hb
+    set nf [expr {$half eq "a" ? $ha : $hb}]
+    list {tap} [dev clatch.M0b l.M0b n vss ibias l.ts $nf] {tap}
+}
+
+# The SR latch without its input inverters (they are at the latch):
+# mirror-symmetric, the rn half (JD, NB, KB: dout) left, the sn half
+# (JC, NA, KA: doutb) right, under the latch's ID and IC ends. From the
+# axis out: the second inverters J (snb -> snbb, its output drives the
+# other half's pull-up, across the axis), the output drivers N, the
+# keepers K (gates on the other output).
+proc layout::srlatch {} {
+    set map {s.rnb s.snb s.snb s.rnb s.rnbb s.snbb s.snbb s.rnbb dout doutb doutb dout
+             s.JDn s.JCn s.NBn s.NAn s.KBn s.KAn s.JDp s.JCp s.NBp s.NAp s.KBp s.KAp}
+    set nl [list {tap} [dev srlatch.KBn s.KBn n vss doutb dout] [dev srlatch.NBn s.NBn n vss s.rnb dout] \
+                [dev srlatch.JDn s.JDn n vss s.rnb s.rnbb]]
+    set pl [list {tap} [dev srlatch.KBp s.KBp p vdd doutb dout] [dev srlatch.NBp s.NBp p vdd s.snbb dout] \
+                [dev srlatch.JDp s.JDp p vdd s.rnb s.rnbb]]
+    set n [concat $nl [list {tap}] [mirror_as $nl $map]]
+    set p [concat $pl [list {tap}] [mirror_as $pl $map]]
+    return [list $n $p]
+}
+
+# One side of the trim (s = p: lp side, drivers fed by tb_k; s = n: ln
+# side, fed by t_k), from the outside in: the drivers D_k (bit 4 first;
+# n row NMOS, p row PMOS over it), then the capacitor banks C_k (bit 4
+# outermost), and the centring device next to the latch (Cf on lp, s/d on
+# vss; Cg on ln, s/d on vdd). The p side has the inverters E_k (t_k ->
+# tb_k) at its outer end. Tap columns: no diffusion over 15 um from one.
 proc layout::trim_half {s} {
     set out [expr {$s eq "p" ? "lp" : "ln"}]
-    set sel [expr {$s eq "p" ? "trim4" : "t.t4b"}]
+    set S [string toupper $s]
     set n {tap}; set p {tap}; set caps {}; set pgap {}
-    foreach i {3 2 1 0} {
-        set m [expr {1 << $i}]
-        set N N$s$i; set e t.e$s$i; set eb t.e${s}b$i; set c t.c$s$i
-        set tin trim$i
-        lappend n [list mos t.${N}na n 0.64 0.15 $eb $tin t.${N}x] \
-                  [list mos t.${N}nb n 0.64 0.15 t.${N}x $sel vss] \
-                  [list mos t.E$s${i}n n 0.64 0.15 vss $eb $e] \
-                  [list mos t.D$s${i}n n 0.42 0.15 vss $e $c $m]
-        lappend p [list mos t.${N}pa p 0.84 0.15 vdd $tin $eb] \
-                  [list mos t.${N}pb p 0.84 0.15 $eb $sel vdd] \
-                  [list mos t.E$s${i}p p 0.84 0.15 vdd $eb $e] \
-                  [list mos t.D$s${i}p p 0.42 0.15 vdd $e $c $m]
-        lappend caps [list mos t.C$s$i n 0.8 0.35 $c $out $c $m]
-        lappend pgap [list gap [cells::mos_width 0.35 $m]]
-        # A tap column after bit 2 as well: no diffusion over 15 um from a
-        # tap (LU.2, LU.3).
-        if {$i == 2} { lappend n {tap}; lappend p {tap} }
+    if {$s eq "p"} {
+        foreach k {4 3 2 1 0} {
+            lappend n [dev trim.E${k}n t.E${k}n n vss trim$k t.tb$k]
+            lappend p [dev trim.E${k}p t.E${k}p p vdd trim$k t.tb$k]
+        }
+        lappend n {tap}; lappend p {tap}
+    }
+    set w 0.0
+    foreach k {4 3 2 1 0} {
+        set gin [expr {$s eq "p" ? "t.tb$k" : "trim$k"}]
+        set c t.c$s$k
+        set dn [dev trim.D$s${k}n t.D$s${k}n n vss $gin $c]
+        set dp [dev trim.D$s${k}p t.D$s${k}p p vdd $gin $c]
+        # A tap column before a driver that would end over 12 um from the
+        # last one.
+        set dw [cells::item_width $dn]
+        if {$w + $dw > 12.0} { lappend n {tap}; lappend p {tap}; set w 0.0 }
+        set w [expr {$w + $dw + 0.35}]
+        lappend n $dn; lappend p $dp
+        set cap [dev trim.C$s$k t.C$s$k n $c $out $c]
+        lappend caps $cap
+        lappend pgap [list gap [cells::item_width $cap]]
+    }
+    lappend n {tap}; lappend p {tap}
+    if {$s eq "p"} {
+        lappend caps [dev trim.Cf t.Cf n vss lp vss]
+        lappend pgap [gap_of trim.Cf]
+    } else {
+        lappend caps [dev trim.Cg t.Cg n vdd ln vdd]
+        lappend pgap [gap_of trim.Cg]
     }
     return [list [concat $n $caps] [concat $p $pgap]]
 }
 
-# The SR latch (sn = ln, rn = lp): set side left, reset side right; with
-# the trim's t4 inverter (IS) at its outer end. Its input inverters IC/ID
-# stand at the latch (layout::latch).
-proc layout::srlatch {} {
-    set n [list {tap} {mos t.ISn n 0.64 0.15 vss trim4 t.t4b} \
-               {mos s.IAn n 1.5 0.15 dout s.qb vss} {mos s.NAnb n 1.5 0.15 vss s.qb s.NAx} \
-               {mos s.NAna n 1.5 0.15 s.NAx s.snbb s.q} {mos s.IEn n 1.5 0.15 s.snbb s.snb vss} \
-               {mos s.IFn n 1.5 0.15 vss s.rnb s.rnbb} \
-               {mos s.NBna n 1.5 0.15 s.qb s.rnbb s.NBx} {mos s.NBnb n 1.5 0.15 s.NBx s.q vss} \
-               {mos s.IBn n 1.5 0.15 vss s.q doutb} {tap}]
-    set p [list {tap} {mos t.ISp p 0.84 0.15 vdd trim4 t.t4b} \
-               {mos s.IAp p 1.68 0.15 dout s.qb vdd} {mos s.NApb p 1.68 0.15 vdd s.qb s.q} \
-               {mos s.NApa p 1.68 0.15 s.q s.snbb vdd} {mos s.IEp p 1.68 0.15 s.snbb s.snb vdd} \
-               {mos s.IFp p 1.68 0.15 vdd s.rnb s.rnbb} \
-               {mos s.NBpa p 1.68 0.15 s.qb s.rnbb vdd} {mos s.NBpb p 1.68 0.15 vdd s.q s.qb} \
-               {mos s.IBp p 1.68 0.15 vdd s.q doutb} {tap}]
-    return [list $n $p]
-}
-
-# The clock generator: clk -> clkb -> clkbuf; the RC delay (Rd, the MOS
-# capacitor Cd) and inverter I3 make dclk; N1 (NAND of clkbuf, dclk) and I4
-# make the latch clock lclk.
+# The clock generator: clk -> I1 -> clkb -> I2 -> clkbuf; clkbuf low
+# precharges rc (Pc), high lets the capped current of Nc (gate nb) through
+# Ns discharge rc and Cd; I3 makes dclk, N1 (NAND of clkbuf, dclk) and I4
+# the latch clock lclk. I4 at the left end, nearest the latch; the bias
+# device Nc between tap columns away from the fast inverters.
 proc layout::clkgen {} {
-    set n [list {tap} {mos c.I1n n 0.84 0.15 vss clk clkb 3} {mos c.I2n n 0.84 0.15 clkbuf clkb vss 3} \
-               {mos c.Cd n 2.6 1 vss c.rc vss} {mos c.I3n n 0.64 0.15 vss c.rc c.dclk 2} \
-               {mos c.N1na n 0.84 0.15 c.lclkb clkbuf c.N1x 2} {mos c.N1nb n 0.84 0.15 vss c.dclk c.N1x 2} \
-               {mos c.I4n n 1 0.15 vss c.lclkb lclk 4} {tap}]
-    set p [list {tap} {mos c.I1p p 1.68 0.15 vdd clk clkb 3} {mos c.I2p p 1.68 0.15 clkbuf clkb vdd 3} \
-               [list gap [cells::mos_width 1]] {mos c.I3p p 1.26 0.15 vdd c.rc c.dclk 2} \
-               {mos c.N1pa p 1.68 0.15 c.lclkb clkbuf vdd} {mos c.N1pb p 1.68 0.15 vdd c.dclk c.lclkb} \
-               {mos c.I4p p 2 0.15 vdd c.lclkb lclk 4} {tap}]
-    set r [list {dummy 0.35 4} {res c.Rd 0.35 4 clkb c.rc} {dummy 0.35 4}]
-    return [list $n $p $r]
+    set n [list {tap} [dev clkgen.I4n c.I4n n vss c.lclkb lclk] \
+               [dev clkgen.N1na c.N1na n c.lclkb clkbuf c.N1x] [dev clkgen.N1nb c.N1nb n c.N1x c.dclk vss] \
+               [dev clkgen.I3n c.I3n n vss c.rc c.dclk] [dev clkgen.Cd c.Cd n vss c.rc vss] \
+               [dev clkgen.Ns c.Ns n c.rc clkbuf c.dx] [dev clkgen.Nc c.Nc n c.dx ibias vss] {tap} \
+               [dev clkgen.I2n c.I2n n clkbuf clkb vss] [dev clkgen.I1n c.I1n n vss clk clkb] {tap}]
+    set p [list {tap} [dev clkgen.I4p c.I4p p vdd c.lclkb lclk] \
+               [dev clkgen.N1pa c.N1pa p c.lclkb clkbuf vdd] [dev clkgen.N1pb c.N1pb p vdd c.dclk c.lclkb] \
+               [dev clkgen.I3p c.I3p p vdd c.rc c.dclk] [gap_of clkgen.Cd] \
+               [dev clkgen.Pc c.Pc p vdd clkbuf c.rc] [gap_of clkgen.Nc] {tap} \
+               [dev clkgen.I2p c.I2p p clkbuf clkb vdd] [dev clkgen.I1p c.I1p p vdd clk clkb] {tap}]
+    return [list $n $p]
 }
 
 # Pack blocks left to right (gap between blocks), centred on x = 0. blocks:
@@ -223,39 +356,44 @@ proc layout::draw {} {
     variable anchors
     cells::init
     units internal
-    # Lower band: srlatch | trim p | latch | trim n.
+    # Lower band (rows N1, P1): trim p | latch | trim n. The latch mirrored:
+    # its input o3p on the right (preamp3's outp side), its output lp on the
+    # left, beside the lp capacitor banks; each bank's mirror partner on ln
+    # stands as far right of the axis.
     lassign [trim_half p] tpn tpp
     lassign [trim_half n] tnn tnp
     lassign [latch] ln lp
-    lassign [srlatch] sn sp
-    # The latch mirrored: its input o3p on the right (preamp3's outp side),
-    # its output lp on the left, beside the lp capacitor bank.
-    set lower [list [list $sn $sp] [list $tpn $tpp] [list [mirror $ln] [mirror $lp]] [list [mirror $tnn] [mirror $tnp]]]
+    set lower [list [list $tpn $tpp] [list [mirror $ln] [mirror $lp]] [list [mirror $tnn] [mirror $tnp]]]
     set lx [pack $lower {n p} 1.0]
     # Upper band: preamp1 | preamp2 | preamp3 | clkgen.
-    # preamp1's pair and loads are 8 units of 5 um (40 um each): rows 10 um
-    # tall instead of 41, so every net that crosses the upper band (the
-    # stage outputs, the clocks, the bias) rides a riser a quarter as long.
-    set p1 [preamp p1 inp inn o1p o1n {w1 5 m1 8 l1 1 m0 16 w3 5 m3 8 lr 7 l3 5.2 deg 0 mb 1 ms 3 ld 0 mm5 1}]
     # A stage drawn as preamp draws it has inp on the left and outp on the
     # right (M1: gate inp, drain outn). The stages alternate: preamp2 is
     # drawn mirrored, so each stage's outp side feeds the next stage's inp
     # side (o1p right, o2p left, o3p right) and no pair crosses itself.
-    set p2 [preamp p2 o1p o1n o2p o2n {w1 8 m1 1 l1 0.5 m0 8 w3 10 m3 1 lr 24 l3 11 deg 1 mb 0 ms 1 ld 2.0 mm5 2}]
-    set p2 [lmap rowitems $p2 { mirror $rowitems }]
-    set p3 [preamp p3 o2p o2n o3p o3n {w1 8 m1 1 l1 0.5 m0 8 w3 10 m3 1 lr 17 l3 11 deg 1 mb 0 ms 1 ld 2.0 mm5 2}]
+    set p1 [preamp p1 preamp1 inp inn o1p o1n]
+    set p2 [lmap rowitems [preamp p2 preamp2 o1p o1n o2p o2n] { mirror $rowitems }]
+    set p3 [preamp p3 preamp3 o2p o2n o3p o3n]
     set upper [list $p1 $p2 $p3 [clkgen]]
     set ux [pack $upper {n p r} 1.5]
     # The lower band moved so that the latch stands under preamp3: o3p/o3n
     # then drop straight from preamp3's outputs to the latch's input gates,
     # and the latch clock comes from the clock generator beside preamp3.
-    set dx [expr {[lindex $ux 2] - [lindex $lx 2]}]
+    set dx [expr {[lindex $ux 2] - [lindex $lx 1]}]
     set lx [lmap x $lx { cells::g [expr {$x + $dx}] }]
-    set rows {}
-    foreach {k dir band cxs} [list n down $lower $lx p up $lower $lx] {
-        set i [expr {$k eq "n" ? 0 : 1}]
+    set ax [lindex $lx 1]
+    # Bottom band (rows N0, P0), under the latch: the SR latch on the
+    # latch's axis (snb and rnb drop from IC and ID at the latch's ends,
+    # mirror images), the tail's current cap M0b in two halves either side
+    # of it (ts rises to the clock switch M0 on the axis).
+    lassign [srlatch] sn sp
+    set ta [tailcap a]; set tb [tailcap b]
+    set ws [cells::group_width n $sn]
+    set xa [cells::g [expr {$ax - $ws/2.0 - 0.5 - [cells::group_width n $ta]/2.0}]]
+    set xb [cells::g [expr {$ax + $ws/2.0 + 0.5 + [cells::group_width n $tb]/2.0}]]
+    set rows [list [list n down [list $xa $ta $ax $sn $xb $tb]] [list p up [list $ax $sp]]]
+    foreach {k dir i} {n down 0 p up 1} {
         set groups {}
-        foreach b $band cx $cxs { lappend groups $cx [lindex $b $i] }
+        foreach b $lower cx $lx { lappend groups $cx [lindex $b $i] }
         lappend rows [list $k $dir $groups]
     }
     foreach {k dir i} {n down 0 p up 1 r down 2} {
@@ -266,51 +404,31 @@ proc layout::draw {} {
     # Differential pairs: risers placed together (equal track lengths) and
     # kept clear of other nets' risers, tracks side by side. The trim's
     # pairs are static levels: placed together, at the ordinary spacing.
-    set pairs {{o1p o1n} {o2p o2n} {o3p o3n} {lp ln} {l.xn l.xp} {p2.sa p2.sb} {p3.sa p3.sb}}
-    foreach i {0 1 2 3} {
-        foreach {a b} [list t.cp$i t.cn$i t.ep$i t.en$i t.epb$i t.enb$i] { lappend pairs [list $a $b 0.3] }
-    }
-    # Supply risers at each block of the upper band (the preamplifiers'
-    # bias currents), besides the main ones: their current then runs only
-    # a short way along a 0.28 um track.
+    set pairs {{o1p o1n} {o2p o2n} {o3p o3n} {lp ln} {l.xn l.xp} {s.snb s.rnb} {p2.sa p2.sb} {p3.sa p3.sb}}
+    foreach i {0 1 2 3 4} { lappend pairs [list t.cp$i t.cn$i 0.3] }
     # Clock nets apart from the quiet analog nets (tracks and risers): an
-    # edge coupled more into one side of a pair than the other is an offset
-    # (the extraction showed clkb, clkbuf and lclk tracks beside o1p/o1n
-    # and o2p/o2n, tens of mV of differential kick at each clock edge).
-    # The bias line ibias (about 1.2 pF of tail gates behind the 10 uA
-    # diode: a kick recovers over ~10 ns) and the stages' common-mode
-    # nodes cm (the CMFB loop) are quiet too: 9 fF from clkb to ibias and
-    # 3 fF from clkbuf to p2.cm moved the output common modes by 0.2 V.
-    set cells::noisy {clk clkb clkbuf lclk c.rc c.dclk c.lclkb c.N1x s.snb s.rnb
-        trim0 trim1 trim2 trim3 trim4 t.t4b}
+    # edge coupled more into one side of a pair than the other is an offset.
+    # The bias line ibias (the tail gates' 1 pF behind the 10 uA diode: a
+    # kick recovers over ~10 ns) and the stages' common-mode nodes cm (the
+    # CMFB loop) are quiet too. The SR latch's nodes and outputs switch at
+    # each decision: noisy.
+    set cells::noisy {clk clkb clkbuf lclk c.rc c.dclk c.lclkb c.N1x c.dx
+        s.snb s.rnb s.snbb s.rnbb dout doutb
+        trim0 trim1 trim2 trim3 trim4 t.tb0 t.tb1 t.tb2 t.tb3 t.tb4}
     set cells::quiet {inp inn o1p o1n o2p o2n o3p o3n lp ln l.xn l.xp p2.sa p2.sb p3.sa p3.sb
         ibias p1.cm p2.cm p3.cm p1.tail p2.tail p3.tail}
-    # lp/ln: 1.7 fF from o3n's track beside ln (a latch offset of
-    # millivolts); their tracks keep every other net two tracks away.
+    # lp/ln: their tracks keep every other net two tracks away.
     set cells::alone {lp ln}
-    # o3p/o3n: one span, so that the latch clock's stubs (M0, M7-M10)
-    # cross both tracks alike (0.5 fF more from lclk to o3n than to o3p
-    # kicked o3 by 7-9 mV at each latch clock edge).
+    # o3p/o3n: one span, so that the latch clock's stubs cross both tracks
+    # alike.
     set cells::union {{o3p o3n}}
-    # The latch's pairs' risers (o3p/o3n, lp/ln, xn/xp) mirror-symmetric
-    # about its axis: o3p/o3n then rise above the latch's input gates, their
-    # long horizontal run lies in the upper band's channels, away from the
-    # latch's switching nets (lclk, lp/ln, xn/xp), and every stub and track
-    # of the latch has its mirror image.
-    set ax [lindex $lx 2]
-    set cells::riser_axis [dict create o3p $ax lp $ax l.xn $ax]
-    # The surroundings of the latch and of the stages are not mirror images
-    # (the clock generator and the other stages' tracks pass by one side):
-    # without help the extraction gives lp, o1n, o2n and o3n 0.4 to 2 fF
-    # more wiring than their partners, a systematic offset of a few LSB
-    # that moves with the common modes, so that a decision after a
-    # full-scale one (overdrive recovery) misses. The lighter net's track is
-    # extended in channel 0 (lp) or 2 (the stages' outputs): every pair
-    # within 0.15 fF, code-0 trip point under 2 LSB. Any change of the
-    # bands, or of what the channels carry, re-routes them: compare the
-    # pairs' wiring (pexcheck) and the offset (trim_trip0) again after it.
-    set cells::track_extend [dict create {lp 0} 2.3 {o2p 2} 13 {o1p 2} 5 {o3p 2} 4]
-    set info [cells::build $rows {vdd 3 vss 3} $pairs [dict create vdd $ux vss $ux]]
+    # The latch's pairs' risers (o3p/o3n, lp/ln, xn/xp, snb/rnb)
+    # mirror-symmetric about its axis.
+    set cells::riser_axis [dict create o3p $ax lp $ax l.xn $ax s.snb $ax]
+    # Track extensions that even a pair's wiring where its surroundings are
+    # not mirror images (none yet).
+    set cells::track_extend [dict create]
+    set info [cells::build $rows {vdd 3 vss 3} $pairs [dict create vdd [concat $ux $ax] vss [concat $ux $ax]]]
     set anchors [dict create]
     pins $info
     # Fault anchors (microns, paint of this cell).
