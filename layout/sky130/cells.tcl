@@ -484,6 +484,13 @@ proc cells::place_risers {wide pairs {extra {}}} {
     foreach o [lsort -integer -decreasing -index 1 $order] {
         set net [lindex $o 0]
         lassign [dict get $need $net] xm w c1 c2
+        # A signal net's riser where its tracks are shortest (their summed
+        # length is least at an end of one of them), not at the middle of
+        # its terminals: a net with most terminals in one channel and a few
+        # far off in others (a driver's outputs beside its inputs, the
+        # loads far away) would otherwise run a track in each of the few
+        # all the way to the middle.
+        if {![dict exists $wide $net]} { set xm [best_riser_x $net $xm] }
         dict set out $net [riser_near $xm $c1 $c2 $w $net]
     }
     return $out
@@ -547,6 +554,22 @@ proc cells::track_length {spans x} {
         set l [expr {$l + max($b,$x) - min($a,$x)}]
     }
     return $l
+}
+# The x of least summed track length for a net's riser (the ends of its
+# channel spans are the candidates), the one nearest xm among equals.
+proc cells::best_riser_x {net xm} {
+    set sp [stub_spans $net]
+    set best {}
+    dict for {c ab} $sp {
+        foreach x $ab {
+            set cost [list [g [track_length $sp $x]] [expr {abs($x - $xm)}]]
+            if {$best eq "" || [lindex $cost 0] < [lindex $best 0]
+                || ([lindex $cost 0] == [lindex $best 0] && [lindex $cost 1] < [lindex $best 1])} {
+                set best [list {*}$cost $x]
+            }
+        }
+    }
+    return [lindex $best 2]
 }
 proc cells::span_lo {spans} { tcl::mathfunc::min {*}[lmap {c ab} $spans {lindex $ab 0}] }
 proc cells::span_hi {spans} { tcl::mathfunc::max {*}[lmap {c ab} $spans {lindex $ab 1}] }

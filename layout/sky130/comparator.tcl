@@ -313,19 +313,23 @@ proc layout::trim_half {s} {
 # The clock generator: clk -> I1 -> clkb -> I2 -> clkbuf; clkbuf low
 # precharges rc (Pc), high lets the capped current of Nc (gate nb) through
 # Ns discharge rc and Cd; I3 makes dclk, N1 (NAND of clkbuf, dclk) and I4
-# the latch clock lclk. I4 at the left end, nearest the latch; the bias
-# device Nc between tap columns away from the fast inverters.
+# the latch clock lclk. I1 and I2 at the left end (clkb and clkbuf run
+# left to the three preamplifiers' reset switches), the latch clock's
+# driver I4 next (the latch stands to the left, under preamp3), then the
+# NAND, and the delay node rc's devices side by side (I3's gate, Cd, Ns
+# and Pc's drains: its wiring adds to Cd and lengthens the delay), the
+# bias device Nc outermost.
 proc layout::clkgen {} {
-    set n [list {tap} [dev clkgen.I4n c.I4n n vss c.lclkb lclk] \
+    set n [list {tap} [dev clkgen.I1n c.I1n n vss clk clkb] [dev clkgen.I2n c.I2n n clkbuf clkb vss] \
+               [dev clkgen.I4n c.I4n n vss c.lclkb lclk] \
                [dev clkgen.N1na c.N1na n c.lclkb clkbuf c.N1x] [dev clkgen.N1nb c.N1nb n c.N1x c.dclk vss] \
-               [dev clkgen.I3n c.I3n n vss c.rc c.dclk] [dev clkgen.Cd c.Cd n vss c.rc vss] \
-               [dev clkgen.Ns c.Ns n c.rc clkbuf c.dx] [dev clkgen.Nc c.Nc n c.dx ibias vss] {tap} \
-               [dev clkgen.I2n c.I2n n clkbuf clkb vss] [dev clkgen.I1n c.I1n n vss clk clkb] {tap}]
-    set p [list {tap} [dev clkgen.I4p c.I4p p vdd c.lclkb lclk] \
+               [dev clkgen.I3n c.I3n n c.dclk c.rc vss] [dev clkgen.Cd c.Cd n vss c.rc vss] \
+               [dev clkgen.Ns c.Ns n c.rc clkbuf c.dx] [dev clkgen.Nc c.Nc n c.dx ibias vss] {tap}]
+    set p [list {tap} [dev clkgen.I1p c.I1p p vdd clk clkb] [dev clkgen.I2p c.I2p p clkbuf clkb vdd] \
+               [dev clkgen.I4p c.I4p p vdd c.lclkb lclk] \
                [dev clkgen.N1pa c.N1pa p c.lclkb clkbuf vdd] [dev clkgen.N1pb c.N1pb p vdd c.dclk c.lclkb] \
-               [dev clkgen.I3p c.I3p p vdd c.rc c.dclk] [gap_of clkgen.Cd] \
-               [dev clkgen.Pc c.Pc p vdd clkbuf c.rc] [gap_of clkgen.Nc] {tap} \
-               [dev clkgen.I2p c.I2p p clkbuf clkb vdd] [dev clkgen.I1p c.I1p p vdd clk clkb] {tap}]
+               [dev clkgen.I3p c.I3p p c.dclk c.rc vdd] [gap_of clkgen.Cd] \
+               [dev clkgen.Pc c.Pc p c.rc clkbuf vdd] [gap_of clkgen.Nc] {tap}]
     return [list $n $p]
 }
 
@@ -428,8 +432,21 @@ proc layout::draw {} {
     # Track extensions that even a pair's wiring where its surroundings are
     # not mirror images (none yet).
     set cells::track_extend [dict create]
-    set info [cells::build $rows {vdd 3 vss 3} $pairs [dict create vdd [concat $ux $ax] vss [concat $ux $ax]]]
+    # Supply risers at each preamplifier (their bias currents), besides the
+    # main ones: their current then runs only a short way along a 0.28 um
+    # track; the clock generator's at its right end, clear of the clocks'
+    # risers at its left.
+    set cg [lindex $upper 3 0]
+    set xs [lrange $ux 0 2]
+    lappend xs [cells::g [expr {[lindex $ux 3] + [cells::group_width n $cg]/2.0 - 2.0}]]
+    set info [cells::build $rows {vdd 3 vss 3} $pairs [dict create vdd $xs vss $xs]]
     set anchors [dict create]
+    if {[info exists ::env(LAYDBG)]} {
+        dict for {n tl} [dict get $info tracks] { puts "DBG track $n [lmap t $tl {list [lindex $t 3] [expr {[lindex $t 2]-[lindex $t 1]}]}]" }
+        dict for {n r} [dict get $info risers] { puts "DBG riser $n $r" }
+        puts "DBG chy [dict get $info chy]"
+        puts "DBG rowy [dict get $info rowy]"
+    }
     pins $info
     # Fault anchors (microns, paint of this cell).
     set ring [dict get $info ring]
