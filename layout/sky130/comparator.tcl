@@ -231,10 +231,22 @@ proc layout::latch {} {
     set n [concat $nl [mirror [list [dev clatch.M0 l.M0 n l.ts lclk l.tail $h0b]]] $nr]
     # p row over the n row: M5/M6 over M3/M4 (the same gate nets), the
     # clock devices M9/M7 | M8/M10 over the input pair and the tail.
+    # The middle of the narrower row (the n row's input pair and tail, the
+    # p row's clock devices) padded by a gap on the axis, so that IC, M3/M5
+    # and their mirror images stand column over column: their gate stubs
+    # then face the same net (lp or ln) across the channel, and the
+    # latch nodes' tracks need no second track there.
     set pl [list {tap} [dev srlatch.ICp s.ICp p vdd ln s.snb] \
                 [dev clatch.M5 l.M5 p vdd lp ln] [dev clatch.M9 l.M9 p vdd lclk l.xn] \
                 [dev clatch.M7 l.M7 p vdd lclk ln]]
-    set p [concat $pl [mirror_as $pl $map]]
+    set pmid [concat [lrange $pl 3 end] [mirror_as [lrange $pl 3 end] $map]]
+    set nmid [lrange $n 3 end-3]
+    set d [expr {[cells::group_width n $nmid] - [cells::group_width p $pmid] - [cells::item_gap n]}]
+    set p [concat $pl [expr {$d > 0 ? [list [list gap [cells::g $d]]] : {}}] [mirror_as $pl $map]]
+    if {$d < 0} {
+        set d [expr {-$d - 2*[cells::item_gap n]}]
+        set n [concat [lrange $n 0 4] [list [list gap [cells::g [expr {max(0.0, $d)}]]]] [lrange $n 5 end]]
+    }
     return [list $n $p]
 }
 
@@ -446,6 +458,8 @@ proc layout::draw {} {
         dict for {n r} [dict get $info risers] { puts "DBG riser $n $r" }
         puts "DBG chy [dict get $info chy]"
         puts "DBG rowy [dict get $info rowy]"
+        puts "DBG split [dict keys $cells::split]"
+        foreach t $cells::terms { if {[dict get $t net] in {lp ln o3p o3n lclk}} { puts "DBG term [dict get $t net] [dict get $t x] [cells::term_channel $t] [dict get $t dir]" } }
     }
     pins $info
     # Fault anchors (microns, paint of this cell).
