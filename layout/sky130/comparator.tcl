@@ -1,39 +1,64 @@
-# layout/sky130/comparator.tcl -- the comparator (three preamplifiers, the
-# StrongARM latch, the 5-bit trim, the SR latch and the clock generator)
-# drawn flat in Magic for SKY130 from the procs of cells.tcl (sourced by
-# flow/layout.tcl inside a Magic session, kit loaded; layout::draw paints the
-# edit cell `comparator` and returns the anchors dict).
+# layout/sky130/comparator.tcl -- the comparator (three preamplifiers, its
+# StrongARM latch clatch with the capped tail, the 5-bit offset-binary
+# trim, the SR latch and the clock generator) drawn flat in Magic for
+# SKY130 from the procs of cells.tcl (sourced by flow/layout.tcl inside a
+# Magic session, kit loaded; layout::draw paints the edit cell
+# `comparator` and returns the anchors dict).
+#
+# Sizes: every device's {W L m} is in the table layout::sizes below, keyed
+# by the LVS instance path (clatch.M0b, trim.Cp4, MB ...); the row procs
+# read only that table (never the schematic), so a new sizing is an edit
+# of the table and LVS still compares two independent descriptions.
 #
 # Floorplan, bottom to top (rows of cells.tcl, a routing channel between
 # each two rows and above and below them all):
 #   guard ring, bottom side (p-tap, vss; joined to the vss track above it)
-#   N1, P1   lower band: srlatch (+ the trim's t4 inverter) | trim, lp side
-#            | latch (clatch) | trim, ln side. The trim's halves are mirror images
-#            about the latch's axis, each bit's MOS capacitor (m fingers)
-#            next to the latch, the bit's logic outside; every p device
-#            stands over the n device with the same gate net.
-#   N2, P2, R2   upper band: preamp1 | preamp2 | preamp3 | clkgen. Each
+#   N0, P0   bottom band, under the latch: the SR latch on the latch's
+#            axis, mirror-symmetric (the rn half left, the sn half right;
+#            from the axis out the second inverters J, whose outputs cross
+#            to the other half's pull-up, the output drivers N, the
+#            keepers K), and the tail's current cap M0b in two halves of
+#            fingers either side of it (N0 only).
+#   N1, P1   lower band: trim, lp side | latch | trim, ln side. The latch
+#            mirror-symmetric about its axis (the clock switch M0's two
+#            halves), the SR latch's input inverters IC (gate ln) and ID
+#            (gate lp) at its ends, its p row padded on the axis so that
+#            IC, M3/M5 and their mirror images stand column over column.
+#            Each trim half from the outside in: (lp side only) the
+#            inverters E4..E0, the drivers D4..D0 (NMOS under PMOS), the
+#            capacitor banks C4..C0 (m fingers each, gate on lp or ln)
+#            and the centring device next to the latch (Cf on lp, s/d on
+#            vss; Cg on ln, s/d on vdd): the banks mirror images about the
+#            latch's axis and only they and the latch lie under lp/ln.
+#   N2, P2, R   upper band: preamp1 | preamp2 | preamp3 | clkgen. Each
 #            preamplifier mirror-symmetric about its own axis: the reset
 #            switch M6 on the axis between the input pair M1/M2, the tail
 #            M0 (m fingers) and M5 outside; the loads M3/M4 either side of
 #            the reset switch M7; the resistors in one row, R3 on the axis,
 #            the common-mode pair R1/R2 (folded in two) and the loads R6/R7
-#            mirrored, a poly dummy of the loads' size at each end.
+#            mirrored, a poly dummy of the loads' size at each end. The
+#            clock generator: I1 I2 (clkb, clkbuf run left to the
+#            preamplifiers) and I4 (lclk, to the latch) at its left end,
+#            then the NAND, the delay node's devices side by side (I3, Cd,
+#            Ns; Pc over Ns) and the bias device Nc.
 #   guard ring, top side
-# The lower band is moved sideways so that the latch stands under preamp3
-# (o3p/o3n drop straight into the latch, 22 fF of wiring each against 39
-# with the latch in the middle) and the latch clock comes from beside it.
-# The stages alternate in orientation (preamp2 and the latch mirrored), so
-# each stage's outp side feeds the next stage's inp side. Differential
-# pairs get risers placed together at equal track lengths, clear of other
-# nets' risers, and tracks side by side (cells::place_risers,
-# cells::assign_tracks): the extracted wiring capacitances of o1p/o1n,
-# o2p/o2n, o3p/o3n, lp/ln agree within a few per cent.
+# The lower and bottom bands stand under preamp3, their axis on its axis:
+# o3p/o3n drop straight into the latch, the latch clock comes from the
+# clock generator beside preamp3, snb/rnb drop from IC/ID to the SR latch
+# (12 fF of wiring each, against 37/29 with the SR latch at the end of the
+# trim), and ts from M0 to M0b. The stages alternate in orientation
+# (preamp2 and the latch mirrored), so each stage's outp side feeds the
+# next stage's inp side. Differential pairs get risers placed together
+# at equal track lengths, clear of other nets' risers, and tracks side by
+# side (cells::place_risers, cells::assign_tracks); other nets' risers
+# where their tracks are shortest. A few tracks are extended to even the
+# pairs (see cells::track_extend in layout::draw): extracted, o1, o2, o3,
+# lp/ln, xn/xp and sa/sb agree within 2 %.
 # Flat: one cell, so the pins and the net labels sit on paint of the top
 # cell. Pins (ports) on each pin net's met2 track; every other net is
 # labelled too: the top level's by name (o1p ... lclk), a schematic cell's
-# internal net as <cell prefix>.<its schematic name> (p1.tail, l.xn, t.ep0
-# ...), which flow/pex.tcl reads as that cell's net.
+# internal net as <cell prefix>.<its schematic name> (p1.tail, l.xn, l.ts,
+# t.cp0, s.snb, c.rc ...), which flow/pex.tcl reads as that cell's net.
 
 source [file join [file dirname [info script]] cells.tcl]
 
@@ -420,7 +445,7 @@ proc layout::draw {} {
     # Differential pairs: risers placed together (equal track lengths) and
     # kept clear of other nets' risers, tracks side by side. The trim's
     # pairs are static levels: placed together, at the ordinary spacing.
-    set pairs {{o1p o1n} {o2p o2n} {o3p o3n} {lp ln} {l.xn l.xp} {s.snb s.rnb} {p2.sa p2.sb} {p3.sa p3.sb}}
+    set pairs {{o1p o1n} {o2p o2n} {o3p o3n} {lp ln} {l.xn l.xp} {s.snb s.rnb} {s.snbb s.rnbb} {dout doutb} {p2.sa p2.sb} {p3.sa p3.sb}}
     foreach i {0 1 2 3 4} { lappend pairs [list t.cp$i t.cn$i 0.3] }
     # Clock nets apart from the quiet analog nets (tracks and risers): an
     # edge coupled more into one side of a pair than the other is an offset.
@@ -440,27 +465,30 @@ proc layout::draw {} {
     set cells::union {{o3p o3n}}
     # The latch's pairs' risers (o3p/o3n, lp/ln, xn/xp, snb/rnb)
     # mirror-symmetric about its axis.
-    set cells::riser_axis [dict create o3p $ax lp $ax l.xn $ax s.snb $ax]
-    # Track extensions that even a pair's wiring where its surroundings are
-    # not mirror images (none yet).
-    set cells::track_extend [dict create]
+    set cells::riser_axis [dict create o3p $ax lp $ax l.xn $ax s.snb $ax s.snbb $ax dout $ax]
+    # The surroundings of the latch and of the stages are not mirror images
+    # (the clock generator and the other stages' tracks pass by one side):
+    # without help the extraction gives one side of o1, o2, lp/ln and
+    # xn/xp 0.3 to 1.6 fF more wiring than the other (2 to 11 %), an offset
+    # that moves with the common modes. The lighter net's track is extended in one
+    # channel ({net channel} -> um, > 0 its right end, < 0 its left end):
+    # o1, o2, o3, lp/ln, xn/xp within about 1 %. lp's longer than 4.5 um
+    # reaches the trim drivers' stubs and re-packs the channel. Any change
+    # of the rows, or of what the channels carry, re-routes them: compare
+    # the pairs' wiring (pexcheck) again after it.
+    set cells::track_extend [dict create {lp 3} -4.5 {o1n 4} 1.3 {o2p 4} 3.8 {o3n 4} 1.7]
     # Supply risers at each preamplifier (their bias currents), besides the
     # main ones: their current then runs only a short way along a 0.28 um
     # track; the clock generator's at its right end, clear of the clocks'
     # risers at its left.
     set cg [lindex $upper 3 0]
-    set xs [lrange $ux 0 2]
+    # preamp3's beside its left end: its axis is taken by the latch's
+    # pairs' risers, and one pushed off it would land in the clock
+    # generator and drive the clocks' risers away from their devices.
+    set xs [list {*}[lrange $ux 0 1] [cells::g [expr {[lindex $ux 2] - 12.0}]]]
     lappend xs [cells::g [expr {[lindex $ux 3] + [cells::group_width n $cg]/2.0 - 2.0}]]
     set info [cells::build $rows {vdd 3 vss 3} $pairs [dict create vdd $xs vss $xs]]
     set anchors [dict create]
-    if {[info exists ::env(LAYDBG)]} {
-        dict for {n tl} [dict get $info tracks] { puts "DBG track $n [lmap t $tl {list [lindex $t 3] [expr {[lindex $t 2]-[lindex $t 1]}]}]" }
-        dict for {n r} [dict get $info risers] { puts "DBG riser $n $r" }
-        puts "DBG chy [dict get $info chy]"
-        puts "DBG rowy [dict get $info rowy]"
-        puts "DBG split [dict keys $cells::split]"
-        foreach t $cells::terms { if {[dict get $t net] in {lp ln o3p o3n lclk}} { puts "DBG term [dict get $t net] [dict get $t x] [cells::term_channel $t] [dict get $t dir]" } }
-    }
     pins $info
     # Fault anchors (microns, paint of this cell).
     set ring [dict get $info ring]
