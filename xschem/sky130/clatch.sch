@@ -143,7 +143,7 @@ C {sky130_fd_pr/nfet_01v8.sym} -200 100 0 0 {name=M1
 W=1
 L=0.15
 nf=1
-mult=3
+mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -159,7 +159,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=M2
 W=1
 L=0.15
 nf=1
-mult=3
+mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -175,7 +175,7 @@ C {sky130_fd_pr/nfet_01v8.sym} -50 300 0 0 {name=M0
 W=1.5
 L=0.15
 nf=1
-mult=4
+mult=8
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -191,7 +191,7 @@ C {sky130_fd_pr/nfet_01v8.sym} -50 460 0 0 {name=M0b
 W=2
 L=0.5
 nf=1
-mult=40
+mult=80
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0

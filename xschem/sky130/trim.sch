@@ -79,8 +79,8 @@ C {lab_pin.sym} -200 -80 0 0 {name=l14 sig_type=std_logic lab=t0}
 C {lab_pin.sym} -160 -50 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -160 -80 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 40 -80 0 0 {name=Cn0
-W=0.8
-L=0.2
+W=0.42
+L=0.5
 nf=1
 mult=1
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -127,8 +127,8 @@ C {lab_pin.sym} -200 140 0 0 {name=l26 sig_type=std_logic lab=tb0}
 C {lab_pin.sym} -160 170 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -160 140 0 1 {name=l28 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 40 140 0 0 {name=Cp0
-W=0.8
-L=0.2
+W=0.42
+L=0.5
 nf=1
 mult=1
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -207,8 +207,8 @@ C {lab_pin.sym} 900 -80 0 0 {name=l46 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 940 -50 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 -80 0 1 {name=l48 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 -80 0 0 {name=Cn1
-W=0.8
-L=0.2
+W=0.42
+L=0.5
 nf=1
 mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -255,8 +255,8 @@ C {lab_pin.sym} 900 140 0 0 {name=l58 sig_type=std_logic lab=tb1}
 C {lab_pin.sym} 940 170 0 1 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 140 0 1 {name=l60 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 140 0 0 {name=Cp1
-W=0.8
-L=0.2
+W=0.42
+L=0.5
 nf=1
 mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -335,8 +335,8 @@ C {lab_pin.sym} 2000 -80 0 0 {name=l78 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 2040 -50 0 1 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2040 -80 0 1 {name=l80 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 -80 0 0 {name=Cn2
-W=0.8
-L=0.2
+W=0.42
+L=0.5
 nf=1
 mult=4
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -383,8 +383,8 @@ C {lab_pin.sym} 2000 140 0 0 {name=l90 sig_type=std_logic lab=tb2}
 C {lab_pin.sym} 2040 170 0 1 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2040 140 0 1 {name=l92 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 140 0 0 {name=Cp2
-W=0.8
-L=0.2
+W=0.42
+L=0.5
 nf=1
 mult=4
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -463,8 +463,8 @@ C {lab_pin.sym} 3100 -80 0 0 {name=l110 sig_type=std_logic lab=t3}
 C {lab_pin.sym} 3140 -50 0 1 {name=l111 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3140 -80 0 1 {name=l112 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3340 -80 0 0 {name=Cn3
-W=0.8
-L=0.2
+W=0.42
+L=0.5
 nf=1
 mult=8
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -511,8 +511,8 @@ C {lab_pin.sym} 3100 140 0 0 {name=l122 sig_type=std_logic lab=tb3}
 C {lab_pin.sym} 3140 170 0 1 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3140 140 0 1 {name=l124 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3340 140 0 0 {name=Cp3
-W=0.8
-L=0.2
+W=0.42
+L=0.5
 nf=1
 mult=8
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -591,8 +591,8 @@ C {lab_pin.sym} 4200 -80 0 0 {name=l142 sig_type=std_logic lab=t4}
 C {lab_pin.sym} 4240 -50 0 1 {name=l143 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4240 -80 0 1 {name=l144 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4440 -80 0 0 {name=Cn4
-W=0.8
-L=0.2
+W=0.42
+L=0.5
 nf=1
 mult=16
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -639,8 +639,8 @@ C {lab_pin.sym} 4200 140 0 0 {name=l154 sig_type=std_logic lab=tb4}
 C {lab_pin.sym} 4240 170 0 1 {name=l155 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4240 140 0 1 {name=l156 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4440 140 0 0 {name=Cp4
-W=0.8
-L=0.2
+W=0.42
+L=0.5
 nf=1
 mult=16
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -655,8 +655,8 @@ C {lab_pin.sym} 4420 140 0 0 {name=l158 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 4460 170 0 1 {name=l159 sig_type=std_logic lab=cp4}
 C {lab_pin.sym} 4460 140 0 1 {name=l160 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 5200 -80 0 0 {name=Cg
-W=0.8
-L=0.2
+W=0.42
+L=0.5
 nf=1
 mult=1
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -671,8 +671,8 @@ C {lab_pin.sym} 5180 -80 0 0 {name=l162 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 5220 -50 0 1 {name=l163 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5220 -80 0 1 {name=l164 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 5200 140 0 0 {name=Cf
-W=0.8
-L=0.2
+W=0.42
+L=0.5
 nf=1
 mult=1
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
