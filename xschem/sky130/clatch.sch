@@ -140,7 +140,7 @@ C {lab_pin.sym} 80 -100 0 0 {name=l30 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 120 -70 0 1 {name=l31 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 120 -100 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -200 100 0 0 {name=M1
-W=1
+W=2
 L=0.15
 nf=1
 mult=2
@@ -156,7 +156,7 @@ C {lab_pin.sym} -220 100 0 0 {name=l34 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -180 130 0 1 {name=l35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -180 100 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=M2
-W=1
+W=2
 L=0.15
 nf=1
 mult=2
@@ -175,7 +175,7 @@ C {sky130_fd_pr/nfet_01v8.sym} -50 300 0 0 {name=M0
 W=1.5
 L=0.15
 nf=1
-mult=8
+mult=12
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -191,7 +191,7 @@ C {sky130_fd_pr/nfet_01v8.sym} -50 460 0 0 {name=M0b
 W=2
 L=0.5
 nf=1
-mult=80
+mult=160
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
