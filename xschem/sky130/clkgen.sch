@@ -93,7 +93,7 @@ C {lab_pin.sym} -600 -270 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -600 -300 0 1 {name=l62 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -620 -80 0 0 {name=Ns
 W=0.42
-L=1
+L=0.8
 nf=1
 mult=1
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -111,7 +111,7 @@ C {sky130_fd_pr/nfet_01v8.sym} -620 140 0 0 {name=Nc
 W=4
 L=1
 nf=1
-mult=8
+mult=6
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0

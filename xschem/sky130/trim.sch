@@ -80,7 +80,7 @@ C {lab_pin.sym} -160 -50 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -160 -80 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 40 -80 0 0 {name=Cn0
 W=0.42
-L=0.5
+L=0.6
 nf=1
 mult=1
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -128,7 +128,7 @@ C {lab_pin.sym} -160 170 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -160 140 0 1 {name=l28 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 40 140 0 0 {name=Cp0
 W=0.42
-L=0.5
+L=0.6
 nf=1
 mult=1
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -208,7 +208,7 @@ C {lab_pin.sym} 940 -50 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 -80 0 1 {name=l48 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 -80 0 0 {name=Cn1
 W=0.42
-L=0.5
+L=0.6
 nf=1
 mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -256,7 +256,7 @@ C {lab_pin.sym} 940 170 0 1 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 140 0 1 {name=l60 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 140 0 0 {name=Cp1
 W=0.42
-L=0.5
+L=0.6
 nf=1
 mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -336,7 +336,7 @@ C {lab_pin.sym} 2040 -50 0 1 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2040 -80 0 1 {name=l80 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 -80 0 0 {name=Cn2
 W=0.42
-L=0.5
+L=0.6
 nf=1
 mult=4
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -384,7 +384,7 @@ C {lab_pin.sym} 2040 170 0 1 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2040 140 0 1 {name=l92 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 140 0 0 {name=Cp2
 W=0.42
-L=0.5
+L=0.6
 nf=1
 mult=4
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -464,7 +464,7 @@ C {lab_pin.sym} 3140 -50 0 1 {name=l111 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3140 -80 0 1 {name=l112 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3340 -80 0 0 {name=Cn3
 W=0.42
-L=0.5
+L=0.6
 nf=1
 mult=8
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -512,7 +512,7 @@ C {lab_pin.sym} 3140 170 0 1 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3140 140 0 1 {name=l124 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3340 140 0 0 {name=Cp3
 W=0.42
-L=0.5
+L=0.6
 nf=1
 mult=8
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -592,7 +592,7 @@ C {lab_pin.sym} 4240 -50 0 1 {name=l143 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4240 -80 0 1 {name=l144 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4440 -80 0 0 {name=Cn4
 W=0.42
-L=0.5
+L=0.6
 nf=1
 mult=16
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -640,7 +640,7 @@ C {lab_pin.sym} 4240 170 0 1 {name=l155 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4240 140 0 1 {name=l156 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4440 140 0 0 {name=Cp4
 W=0.42
-L=0.5
+L=0.6
 nf=1
 mult=16
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -656,7 +656,7 @@ C {lab_pin.sym} 4460 170 0 1 {name=l159 sig_type=std_logic lab=cp4}
 C {lab_pin.sym} 4460 140 0 1 {name=l160 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 5200 -80 0 0 {name=Cg
 W=0.42
-L=0.5
+L=0.6
 nf=1
 mult=1
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -672,7 +672,7 @@ C {lab_pin.sym} 5220 -50 0 1 {name=l163 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5220 -80 0 1 {name=l164 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 5200 140 0 0 {name=Cf
 W=0.42
-L=0.5
+L=0.6
 nf=1
 mult=1
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
