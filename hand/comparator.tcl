@@ -146,6 +146,23 @@ proc hand::cmp::chain {netlist} {
     num [run chain $body [join $ctl \n]] CH
 }
 
+# The latch clock's delay after clk (netlist, nominal corner): clk's
+# rising edge at 50 % to lclk's at 50 %, inputs at the common mode.
+proc hand::cmp::lclk_delay {netlist} {
+    set c [nominal]
+    set vdd [flow::corner_value $c vdd]
+    set inst [flow::instance Xdut $netlist]
+    set tr [bench::c trf]; set T [bench::c tclk]
+    set body [join [list ".include $netlist" "Vdd vdd 0 $vdd" "Vss vss 0 0" "Ib vdd ibias dc [bench::c ibias]" \
+        "Vclk clk 0 pulse(0 $vdd [expr {$T/2}] $tr $tr [expr {$T/2-$tr}] $T)" "Vp inp 0 dc [bench::c vcm]" "Vn inn 0 dc [bench::c vcm]" \
+        {*}[lmap k {0 1 2 3 4} { format "Vt%d trim%d 0 dc %s" $k $k [expr {$k == 4 ? $vdd : 0}] }] $inst] \n]
+    set ctl [list "tran [bench::c tstep] [expr {2*$T}] 0 [bench::c tmax]" \
+        "meas tran td trig v(clk) val=[expr {$vdd/2}] rise=2 targ v(xdut.lclk) val=[expr {$vdd/2}] rise=2" "echo LD td \$&td"]
+    set d [num [run lclk $body [join $ctl \n]] LD]
+    if {![dict exists $d td]} { error "lclk delay probe: no result" }
+    dict get $d td
+}
+
 proc hand::cmp::fmt {v unit} {
     set scale [dict get {V 1 mV 1e-3 uV 1e-6 MHz 1e6 mS 1e-3 uA 1e-6 uW 1e-6 mW 1e-3 kOhm 1e3 fF 1e-15 ns 1e-9 LSB 1 {} 1} $unit]
     format "%.4g %s" [expr {$v/$scale}] $unit
@@ -238,16 +255,16 @@ proc hand::comparator_table {} {
     # estimate's order) and noise, over the gain at the decision.
     set lat [flow::read_results [file join [flow::opt build] $kit latch mc sch ramp n30 results.tcl]]
     set slatch [expr {[dict exists $lat offset_sigma] ? [dict get $lat offset_sigma] : 8e-3}]
-    # Settled fraction at the decision: the latch clock's delay over the
-    # chain's three poles, 1 - e^-x (1 + x + x^2/2).
-    set td [bench::c tclk]
-    set x [expr {1.2e-9 * 2*acos(-1)*$fp}]
+    # Settled fraction at the decision: the latch clock's delay (probe)
+    # over the chain's three poles, 1 - e^-x (1 + x + x^2/2).
+    set tdl [cmp::lclk_delay $netlist]
+    set x [expr {$tdl * 2*acos(-1)*$fp}]
     set settle [expr {1 - exp(-$x)*(1 + $x + $x*$x/2)}]
     set geff [expr {$a0*$settle}]
     set sig2 [expr {$sig2 + ($slatch/$geff)**2}]
     apply $add cmp_offset_sigma [expr {sqrt($sig2)/$lsb}] [cmp::fmt [expr {sqrt($sig2)/$lsb}] LSB] \
-        [format "stages above plus the latch's %s (the latch block's Monte Carlo, or its 8 mV) over the gain at the decision %.3g (settled %.0f %% 1.2 ns after release); resistors' mismatch (%.2f %% um, probe) left to the Monte Carlo" \
-             [cmp::fmt $slatch mV] $geff [expr {100*$settle}] $rmm]
+        [format "stages above plus the latch's %s (the latch block's Monte Carlo, or its 8 mV) over the gain at the decision %.3g (settled %.0f %% at the latch clock, %s after clk, probe); resistors' mismatch (%.2f %% um, probe) left to the Monte Carlo" \
+             [cmp::fmt $slatch mV] $geff [expr {100*$settle}] [cmp::fmt $tdl ns] $rmm]
     # Latch noise: integration-phase estimate 2 kT gamma Vov / (C |Vtp|),
     # Vov = Vcm(o3) - Vth, C its output node (its own drains and the
     # comparator's load on it), |Vtp| the PMOS threshold.

@@ -5,11 +5,16 @@ V {}
 S {}
 E {}
 T {disar-rc comparator's own StrongARM latch (clatch), SKY130: input pair M1/M2, cross-coupled
-inverters M3-M6, reset PMOS M7-M10, and a tail of two: the clock switch M0 over M0b (units of
-2/0.5 um on nb, a copy of the bias diode MB) that caps the tail current. With the switch alone
-the pair's overdrive is o3's common mode less a threshold, so the latch's sensitivity, and with
-it the trim step, follows the corner; the cap holds the current, and the clock generator's
-capped-current delay gives the preamplifier more gain where the latch is faster.
+inverters M3-M6, reset PMOS M7-M10, and a tail of two: the clock switch M0 (12 x 1.5/0.15 um)
+over M0b (160 units of 2/0.5 um on nb, a copy of the bias diode MB). Each latch node carries
+about 53 fF, 42 fF of it the trim's units (ac probe), so the integration phase, the nodes
+falling from VDD on the pair's current, sets most of the decision time. During a decision
+M0b's units run in triode (its drain about 50 mV): a source resistance that limits the tail
+current, and the current sets both the speed and the trim's effect (the pair's overdrive):
+with 80 units the trim step was 0.64..0.89 of nominal over tt, ss, ff and the decision at ss
+2.27 ns, with 160 units 0.83..0.98 and 2.18 ns (make sim FORM=short). The pair is 2 x 2/0.15 um:
+against 2 x 1/0.15 um (with M0 8, M0b 80 units) the decision at ss went from 2.66 to 2.22 ns
+and the trim step at ff from 0.75 to 0.89 of nominal.
 inp > inn keeps outp high and pulls outn low.} -560 -480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -500 -300 0 0 {name=M9
 W=0.42

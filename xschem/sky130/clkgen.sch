@@ -5,12 +5,18 @@ V {}
 S {}
 E {}
 T {disar-rc comparator clock generator, SKY130: clkb and clkbuf drive the preamplifier memory
-switches (closed while clk is low); the latch clock lclk = clk AND (clk delayed by a capped
+switches (closed while clk is low); the latch clock lclk = clk AND (clk delayed by a limited
 current into Cd and an inverter, then N1 and I4): it rises a set time after the memory
 switches open, so the preamplifier settles first, and falls with clk. The delay: clkbuf high
-lets Nc (a mirror of the bias diode on nb) discharge rc, precharged by Pc while clk is low,
-to the switching point of I3: Cd VDD/2 over a fixed current, about the same at every corner,
-so the faster corner's preamplifier reaches a higher gain by the decision, as its latch needs.} -560 -700 0 0 0.4 0.4 {}
+lets Ns and Nc in series discharge rc, precharged by Pc while clk is low, to the switching
+point of I3. Ns is a weak switch (0.42/0.8 um) and sets the current at ss and tt, so the delay
+follows the corner as the preamplifier's settling does (clk to lclk 1.08 ns ss, 0.72 ns tt,
+0.51 ns ff) and the gain at the decision stays about the same (5.1, 6.0, 6.0: make sim), and
+with it the trim step in LSB. Nc (6 units of 4/1 um on nb, a mirror of the bias diode: 60 uA
+at most) caps the current at ff, where with 8 units the gain at the decision fell to 4.5 and
+the trim step rose to 1.27 of nominal. With Nc alone setting the current (Ns 1/0.15 um) the
+delay was about the same at every corner and the gain at the decision spread 4.6x from ss to
+ff (5.1 to 23).} -560 -700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -300 0 0 {name=I1n
 W=0.84
 L=0.15

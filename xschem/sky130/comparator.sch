@@ -8,8 +8,8 @@ T {disar-rc comparator, SKY130: bias diode MB (the ibias pin takes the bias curr
 preamplifier stages X1-X3 with memory switches, the StrongARM latch XL (clatch.sch, the
 comparator's own), the 5-bit capacitive trim XT on the latch nodes, the output SR latch XS and
 the clock generator XC. clk high = evaluate. inp > inn gives dout high. trim4..trim0 is the
-offset-binary trim word (code + 16); the latch's tail current and the clock generator's delay
-are set by mirrors of MB (nb = ibias).} -560 -700 0 0 0.4 0.4 {}
+offset-binary trim word (code + 16); the latch's tail units (M0b) and the cap on the clock
+generator's delay current (Nc) are mirrors of MB on nb = ibias.} -560 -700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -300 0 0 {name=MB
 W=4
 L=1

@@ -13,7 +13,12 @@ capacitance at every code. The word 16 (code 0) has 16 units on outn and 15 on o
 centring pair (Cf on outp, always on; Cg on outn, always off) evens the two nodes there, so
 code 0 adds no offset and the codes run -16..15 steps about it.
 Drivers: an inverter of the bank's multiplicity on either side (outn's from t_k, outp's
-behind the small inverter E), so every unit sees the same source impedance.} -560 -760 0 0 0.4 0.4 {}
+behind the small inverter E), so every unit sees the same source impedance.
+Unit 0.42/0.6 um: about 2.1 fF on and 0.5 fF off, so a step moves about 1.6 fF on a 53 fF
+latch node (ac probe). A long, narrow unit puts less of its capacitance in the overlaps, which
+are the same on and off: 0.42/0.5 um against 0.8/0.2 um gave steps 1.5x larger at about the
+same decision time; 0.42/1.0 um only 1.3x larger again, and the decision at ss 0.5 ns longer
+(the trim's units are most of the latch node's capacitance).} -560 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -300 0 0 {name=E0n
 W=0.64
 L=0.15
