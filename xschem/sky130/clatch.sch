@@ -15,7 +15,7 @@ with 80 units the trim step was 0.64..0.89 of nominal over tt, ss, ff and the de
 2.27 ns, with 160 units 0.83..0.98 and 2.18 ns (make sim FORM=short). The pair is 2 x 2/0.15 um:
 against 2 x 1/0.15 um (with M0 8, M0b 80 units) the decision at ss went from 2.66 to 2.22 ns
 and the trim step at ff from 0.75 to 0.89 of nominal.
-inp > inn keeps outp high and pulls outn low.} -560 -480 0 0 0.4 0.4 {}
+inp > inn keeps outp high and pulls outn low.} -560 -800 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -500 -300 0 0 {name=M9
 W=0.42
 L=0.15

@@ -14,9 +14,9 @@ follows the corner as the preamplifier's settling does (clk to lclk 1.08 ns ss, 
 0.51 ns ff) and the gain at the decision stays about the same (5.1, 6.0, 6.0: make sim), and
 with it the trim step in LSB. Nc (6 units of 4/1 um on nb, a mirror of the bias diode: 60 uA
 at most) caps the current at ff, where with 8 units the gain at the decision fell to 4.5 and
-the trim step rose to 1.27 of nominal. With Nc alone setting the current (Ns 1/0.15 um) the
+the trim step rose to 1.27 of nominal. With Nc alone setting the current (Ns 1/0.15 um, Nc 2 units) the
 delay was about the same at every corner and the gain at the decision spread 4.6x from ss to
-ff (5.1 to 23).} -560 -700 0 0 0.4 0.4 {}
+ff (5.1 to 23).} -560 -800 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -300 0 0 {name=I1n
 W=0.84
 L=0.15
