@@ -13,12 +13,13 @@
 # Floorplan, bottom to top (rows of cells.tcl, a routing channel between
 # each two rows and above and below them all):
 #   guard ring, bottom side (p-tap, vss; joined to the vss track above it)
+#   T        the tail's current cap M0b alone, on the latch's axis: its
+#            160 fingers of 2/0.5 um in segments of 20 between tap columns.
 #   N0, P0   bottom band, under the latch: the SR latch on the latch's
 #            axis, mirror-symmetric (the rn half left, the sn half right;
 #            from the axis out the second inverters J, whose outputs cross
 #            to the other half's pull-up, the output drivers N, the
-#            keepers K), and the tail's current cap M0b in two halves of
-#            fingers either side of it (N0 only).
+#            keepers K).
 #   N1, P1   lower band: trim, lp side | latch | trim, ln side. The latch
 #            mirror-symmetric about its axis (the clock switch M0's two
 #            halves), the SR latch's input inverters IC (gate ln) and ID
@@ -26,8 +27,9 @@
 #            IC, M3/M5 and their mirror images stand column over column.
 #            Each trim half from the outside in: (lp side only) the
 #            inverters E4..E0, the drivers D4..D0 (NMOS under PMOS), the
-#            capacitor banks C4..C0 (m fingers each, gate on lp or ln)
-#            and the centring device next to the latch (Cf on lp, s/d on
+#            capacitor banks C4..C0 (m fingers each, gate on lp or ln;
+#            a tap column between C4 and C3) and the centring device next
+#            to the latch (Cf on lp, s/d on
 #            vss; Cg on ln, s/d on vdd): the banks mirror images about the
 #            latch's axis and only they and the latch lie under lp/ln.
 #   N2, P2, R   upper band: preamp1 | preamp2 | preamp3 | clkgen. Each
@@ -89,8 +91,8 @@ namespace eval layout {
         preamp3.R1  {0.69 17 1}  preamp3.R2  {0.69 17 1}  preamp3.R3  {0.35 11 1}
         preamp3.R4  {1.41 2.0 1} preamp3.R5  {1.41 2.0 1}
         preamp3.R6  {1.41 20 1}  preamp3.R7  {1.41 20 1}
-        clatch.M0   {1.5 0.15 4} clatch.M0b  {2 0.5 40}
-        clatch.M1   {1 0.15 3}   clatch.M2   {1 0.15 3}
+        clatch.M0   {1.5 0.15 12} clatch.M0b  {2 0.5 160}
+        clatch.M1   {2 0.15 2}   clatch.M2   {2 0.15 2}
         clatch.M3   {1 0.15 3}   clatch.M4   {1 0.15 3}
         clatch.M5   {0.84 0.15 3} clatch.M6  {0.84 0.15 3}
         clatch.M7   {0.84 0.15 1} clatch.M8  {0.84 0.15 1}
@@ -101,9 +103,9 @@ namespace eval layout {
         trim.Dn0p {0.42 0.15 1} trim.Dn1p {0.42 0.15 2} trim.Dn2p {0.42 0.15 4} trim.Dn3p {0.42 0.15 8} trim.Dn4p {0.42 0.15 16}
         trim.Dp0n {0.42 0.15 1} trim.Dp1n {0.42 0.15 2} trim.Dp2n {0.42 0.15 4} trim.Dp3n {0.42 0.15 8} trim.Dp4n {0.42 0.15 16}
         trim.Dp0p {0.42 0.15 1} trim.Dp1p {0.42 0.15 2} trim.Dp2p {0.42 0.15 4} trim.Dp3p {0.42 0.15 8} trim.Dp4p {0.42 0.15 16}
-        trim.Cn0 {0.8 0.2 1} trim.Cn1 {0.8 0.2 2} trim.Cn2 {0.8 0.2 4} trim.Cn3 {0.8 0.2 8} trim.Cn4 {0.8 0.2 16}
-        trim.Cp0 {0.8 0.2 1} trim.Cp1 {0.8 0.2 2} trim.Cp2 {0.8 0.2 4} trim.Cp3 {0.8 0.2 8} trim.Cp4 {0.8 0.2 16}
-        trim.Cf  {0.8 0.2 1}     trim.Cg  {0.8 0.2 1}
+        trim.Cn0 {0.42 0.6 1} trim.Cn1 {0.42 0.6 2} trim.Cn2 {0.42 0.6 4} trim.Cn3 {0.42 0.6 8} trim.Cn4 {0.42 0.6 16}
+        trim.Cp0 {0.42 0.6 1} trim.Cp1 {0.42 0.6 2} trim.Cp2 {0.42 0.6 4} trim.Cp3 {0.42 0.6 8} trim.Cp4 {0.42 0.6 16}
+        trim.Cf  {0.42 0.6 1}     trim.Cg  {0.42 0.6 1}
         srlatch.ICn {0.42 0.15 1} srlatch.ICp {3 0.15 1}
         srlatch.IDn {0.42 0.15 1} srlatch.IDp {3 0.15 1}
         srlatch.JCn {1 0.15 1}   srlatch.JCp {1.68 0.15 1}
@@ -114,8 +116,8 @@ namespace eval layout {
         srlatch.KBn {0.42 0.15 1} srlatch.KBp {0.55 0.15 1}
         clkgen.I1n  {0.84 0.15 3} clkgen.I1p {1.68 0.15 3}
         clkgen.I2n  {0.84 0.15 3} clkgen.I2p {1.68 0.15 3}
-        clkgen.Pc   {0.84 0.15 1} clkgen.Ns  {1 0.15 1}
-        clkgen.Nc   {4 1 4}      clkgen.Cd   {2.6 1 1}
+        clkgen.Pc   {0.84 0.15 1} clkgen.Ns  {0.42 0.8 1}
+        clkgen.Nc   {4 1 6}      clkgen.Cd   {2.6 1 1}
         clkgen.I3n  {0.64 0.15 2} clkgen.I3p {1.26 0.15 2}
         clkgen.N1na {0.84 0.15 2} clkgen.N1nb {0.84 0.15 2}
         clkgen.N1pa {1.68 0.15 1} clkgen.N1pb {1.68 0.15 1}
@@ -242,8 +244,9 @@ proc layout::preamp {pfx cell inp inn outp outn} {
 # rnb) at its two ends, each on its own node's side, mirror-symmetric
 # about its axis (the two halves of the clock switch M0). Drawn here with
 # the ln side on the left (layout::draw mirrors it). The current cap M0b
-# is in the row below (layout::tailcap): its 2 um units would make this row
-# twice as wide and push the trim capacitors away from lp and ln.
+# is in a row of its own under the SR latch (layout::tailcap): its 160
+# units of 2 um would make this row many times as wide and push the trim
+# capacitors away from lp and ln.
 proc layout::latch {} {
     lassign [halves [m_of clatch.M0]] h0a h0b
     # n row, ln side: IC, M3, M1, half of M0; the lp side its mirror image.
@@ -275,14 +278,19 @@ proc layout::latch {} {
     return [list $n $p]
 }
 
-# The latch tail's current cap M0b (gate nb = ibias, between ts and vss),
-# in two halves of fingers, each between tap columns (a half 16 um wide
-# is otherwise too far from a tap), either side of the SR latch under the
-# latch. Even finger counts end on vss at both ends.
-proc layout::tailcap {half} {
-    lassign [halves [m_of clatch.M0b]] ha hb
-    set nf [expr {$half eq "a" ? $ha : $hb}]
-    list {tap} [dev clatch.M0b l.M0b n vss ibias l.ts $nf] {tap}
+# The latch tail's current cap M0b (gate nb = ibias, between ts and vss):
+# a row of its own under the SR latch, its m fingers in segments of 20
+# between tap columns (a segment is then at most 8 um from a tap, LU.2).
+# Even segments end on vss at both ends, beside the taps.
+proc layout::tailcap {} {
+    set m [m_of clatch.M0b]
+    set row {{tap}}
+    while {$m > 0} {
+        set nf [expr {min(20, $m)}]
+        lappend row [dev clatch.M0b l.M0b n vss ibias l.ts $nf] {tap}
+        incr m -$nf
+    }
+    return $row
 }
 
 # The SR latch without its input inverters (they are at the latch):
@@ -335,6 +343,9 @@ proc layout::trim_half {s} {
         set cap [dev trim.C$s$k t.C$s$k n $c $out $c]
         lappend caps $cap
         lappend pgap [list gap [cells::item_width $cap]]
+        # A tap column after the largest bank: the banks of 0.6 um gates
+        # are 28 um long, over 15 um from the taps at their two ends.
+        if {$k == 4} { lappend caps {tap}; lappend pgap [list gap [cells::tap_width]] }
     }
     lappend n {tap}; lappend p {tap}
     if {$s eq "p"} {
@@ -424,14 +435,10 @@ proc layout::draw {} {
     set ax [lindex $lx 1]
     # Bottom band (rows N0, P0), under the latch: the SR latch on the
     # latch's axis (snb and rnb drop from IC and ID at the latch's ends,
-    # mirror images), the tail's current cap M0b in two halves either side
-    # of it (ts rises to the clock switch M0 on the axis).
+    # mirror images). Under it the row T of the tail's current cap M0b,
+    # also on the axis (ts rises to the clock switch M0 on the axis).
     lassign [srlatch] sn sp
-    set ta [tailcap a]; set tb [tailcap b]
-    set ws [cells::group_width n $sn]
-    set xa [cells::g [expr {$ax - $ws/2.0 - 0.5 - [cells::group_width n $ta]/2.0}]]
-    set xb [cells::g [expr {$ax + $ws/2.0 + 0.5 + [cells::group_width n $tb]/2.0}]]
-    set rows [list [list n down [list $xa $ta $ax $sn $xb $tb]] [list p up [list $ax $sp]]]
+    set rows [list [list n down [list $ax [tailcap]]] [list n down [list $ax $sn]] [list p up [list $ax $sp]]]
     foreach {k dir i} {n down 0 p up 1} {
         set groups {}
         foreach b $lower cx $lx { lappend groups $cx [lindex $b $i] }
@@ -476,7 +483,10 @@ proc layout::draw {} {
     # reaches the trim drivers' stubs and re-packs the channel. Any change
     # of the rows, or of what the channels carry, re-routes them: compare
     # the pairs' wiring (pexcheck) again after it.
-    set cells::track_extend [dict create {lp 3} -4.5 {o1n 4} 1.3 {o2p 4} 3.8 {o3n 4} 1.7]
+    # Channels: c lies under row c (T 0, N0 1, P0 2, N1 3, P1 4, N2 5 ...):
+    # 4 is the latch's middle channel, 5 the one between the lower band and
+    # the preamplifiers.
+    set cells::track_extend [dict create {lp 4} -4.5 {o1n 5} 1.3 {o2p 5} 3.8 {o3n 5} 1.7]
     # Supply risers at each preamplifier (their bias currents), besides the
     # main ones: their current then runs only a short way along a 0.28 um
     # track; the clock generator's at its right end, clear of the clocks'
