@@ -19,11 +19,11 @@ The disar-rc SAR comparator: three preamplifier stages (each a differential pair
 | stage3_offset | 0.6772 LSB |  | pair 3.9 mV, loads 1.247 mV (Pelgrom, kit avt), / 10.3 before it |
 | preamp_gain | 15.3 |  | product of the three stages: 7.79 x 1.32 x 1.48 |
 | preamp_f3 | 218.6 MHz |  | the chain's -3 dB frequency (.ac at the operating point); three poles about 428.5 MHz each |
-| cmp_offset_sigma | 2.307 LSB | <= 5 LSB | stages above plus the latch's 8 mV (the latch block's Monte Carlo, or its 8 mV) over the gain at the decision 9.57 (settled 63 % 1.2 ns after release); resistors' mismatch (1.75 % um, probe) left to the Monte Carlo |
+| cmp_offset_sigma | 2.694 LSB | <= 5 LSB | stages above plus the latch's 8 mV (the latch block's Monte Carlo, or its 8 mV) over the gain at the decision 6.85 (settled 45 % at the latch clock, 0.9172 ns after clk, probe); resistors' mismatch (1.75 % um, probe) left to the Monte Carlo |
 | latch_noise_hand | 0.9112 mV |  | 2kT*gamma*Vov/(C*|Vtp|): Vov 0.49 V (latch input 0.87 V less Vth 0.38 V, probe), C 8 fF, |Vtp| 0.41 V (probe); the bench takes 1.2 mV |
-| cmp_noise | 0.2692 LSB | <= 0.43 LSB | stages 0.1634 LSB and the latch's 1.2 mV / 9.57 |
+| cmp_noise | 0.3408 LSB | <= 0.43 LSB | stages 0.1634 LSB and the latch's 1.2 mV / 6.85 |
 | trim_unit | 2.081 fF |  | unit gate capacitor 0.45/0.3 um (Cox W L); offset binary, weights 1 2 4 8 16: bit k's 2^k units on one latch node or the other, a code step moves one unit across |
-| trim_step | 1.0 LSB |  | design step; codes -16..15, residual <= half a step; the latch-node imbalance for one step is the gain at the decision times 1 LSB (5.607 mV) |
+| trim_step | 1.0 LSB |  | design step; codes -16..15, residual <= half a step; the latch-node imbalance for one step is the gain at the decision times 1 LSB (4.013 mV) |
 | cmp_power | 0.5961 mW | <= 0.9 mW | VDD x (bias 10 uA + tails and sinks, total 490 uA; the damping resistors' share left to the bench) + 13 x 6.25 MS/s x 100 fJ (latch, trim and output latch, rounded up) |
 
 ## Figures at each corner
@@ -37,7 +37,7 @@ Bench `benches/comparator/` (driver.tcl runs the decks): decisions at +-0.5 LSB 
 | cmp_power | <= 0.9 mW | 0.6127 | 0.5178 | 0.7103 | 0.6344 | 0.5392 | 0.7337 | PASS |
 | cmp_sense | >= 0.9 VDD | 1 | 1 | 1 | 1 | 1 | 1 | PASS |
 | cmp_recovery | >= 0.9 VDD | 1 | 1 | 1 | 1 | 1 | 1 | PASS |
-| cmp_kickback | <= 0.1 LSB | 0.01562 | 0.009748 | 0.02334 | 0.02387 | 0.01448 | 0.0342 | PASS |
+| cmp_kickback | <= 0.1 LSB | 0.01562 | 0.009748 | 0.02334 | 0.02387 | 0.01448 | 0.03421 | PASS |
 | cmp_trim_step_min | >= 0.5 ratio | 0.8594 | 0.7969 | 0.7969 | 0.7031 | 0.6094 | 0.7031 | PASS |
 | cmp_trim_step_max | <= 1.5 ratio | 0.9531 | 0.8906 | 0.8906 | 0.7656 | 0.6406 | 0.7656 | PASS |
 
