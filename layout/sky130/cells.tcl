@@ -72,6 +72,22 @@ namespace eval cells {
     # capacitance where its surroundings are not mirror images ({net
     # channel} -> um; > 0 extends the track's right end, < 0 its left end).
     variable track_extend {}
+    # Order imposed on a channel's tracks ({net channel} -> nets that must
+    # lie on lower tracks), besides the order the facing stubs impose: a
+    # quiet net kept between a differential pair's tracks and a clock
+    # track above them, so that the clock couples into neither.
+    variable track_above {}
+    # Risers placed right after the pairs (and the power nets' extra
+    # risers), before the rest: a list of {net ?x?}, x the wanted place
+    # (default: where the net's tracks are shortest). A net whose riser
+    # would otherwise come late and land far from its devices, or one
+    # that would take a place another net needs, is put first here.
+    variable riser_first {}
+    # Quiet nets' risers kept clear of these nets' terminals in the rows
+    # they cross (net -> um, from the riser's edge): a riser of a pair that
+    # runs beside a clock's gate stub through a row couples that clock into
+    # one side of the pair.
+    variable stub_clear {}
     variable terms {}     ;# terminal records: net x y row dir
 }
 
@@ -474,6 +490,15 @@ proc cells::place_risers {wide pairs {extra {}}} {
         set k 0
         foreach x $xl { dict set out $net@[incr k] [riser_near $x $c1 $c2 $w $net] }
     }
+    # The nets named first (cells::riser_first), each at its wanted x.
+    variable riser_first
+    foreach it $riser_first {
+        lassign $it net x
+        if {![dict exists $need $net] || [dict exists $out $net]} continue
+        lassign [dict get $need $net] xm w c1 c2
+        if {$x eq ""} { set x [best_riser_x $net $xm] }
+        dict set out $net [riser_near $x $c1 $c2 $w $net]
+    }
     # Wide nets, then the rest (widest channel range first).
     set order {}
     dict for {net nd} $need {
@@ -599,6 +624,16 @@ proc cells::riser_free {x w c1 c2 {clear {}} {net {}}} {
             if {abs($x - [dict get $t x]) < $w/2.0 + 1.0} { return 0 }
         }
     }
+    variable stub_clear
+    if {[dict size $stub_clear] && [lindex [split $net @] 0] in $quiet} {
+        foreach t $terms {
+            set tn [dict get $t net]
+            if {![dict exists $stub_clear $tn]} continue
+            set r [dict get $t row]
+            if {$r < $c1 || $r >= $c2} continue
+            if {abs($x - [dict get $t x]) < $w/2.0 + [dict get $stub_clear $tn]} { return 0 }
+        }
+    }
     return 1
 }
 proc cells::riser_take {x w c1 c2 {clear {}} {net {}}} {
@@ -672,6 +707,15 @@ proc cells::assign_tracks {stubs risers ch} {
             if {abs([dict get $a x] - [dict get $b x]) < $lim} {
                 dict lappend below [dict get $b net] [dict get $a net]
             }
+        }
+    }
+    # Nets a caller wants above others in this channel (track_above).
+    variable track_above
+    dict for {key lower} $track_above {
+        lassign $key net c
+        if {$c != $ch || ![dict exists $below $net]} continue
+        foreach m $lower {
+            if {[dict exists $span $m]} { dict lappend below $net $m }
         }
     }
     set placed [dict create]

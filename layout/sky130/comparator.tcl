@@ -19,7 +19,19 @@
 #            axis, mirror-symmetric (the rn half left, the sn half right;
 #            from the axis out the second inverters J, whose outputs cross
 #            to the other half's pull-up, the output drivers N, the
-#            keepers K).
+#            keepers K); right of it, 20 um on (clear of the SR latch's
+#            pairs' risers, which keep 1.5 um from other risers), the
+#            clock generator: from the left the latch clock's driver I4
+#            (lclk rises to the latch), the NAND, the delay node's devices
+#            side by side (I3, Cd, Ns; Pc over Ns), the bias device Nc, and
+#            I2, I1 at the right end (clkb and clkbuf rise to the
+#            preamplifiers). In rows as short as its devices (the upper
+#            band's are 9 to 11 um tall for the preamplifiers), its gate
+#            stubs and risers are short: extracted, rc 5.8 fF, dclk 6.5,
+#            lclkb 7.4, lclk 16.5 (against 8.9, 10.1, 13.8, 21.2 beside
+#            preamp3). The bias line's riser stands 20 um left of the SR
+#            latch, clear of the latch's channels (Nc's gate reaches it
+#            along channel 2).
 #   N1, P1   lower band: trim, lp side | latch | trim, ln side. The latch
 #            mirror-symmetric about its axis (the clock switch M0's two
 #            halves), the SR latch's input inverters IC (gate ln) and ID
@@ -32,30 +44,29 @@
 #            to the latch (Cf on lp, s/d on
 #            vss; Cg on ln, s/d on vdd): the banks mirror images about the
 #            latch's axis and only they and the latch lie under lp/ln.
-#   N2, P2, R   upper band: preamp1 | preamp2 | preamp3 | clkgen. Each
+#   N2, P2, R   upper band: preamp1 | preamp2 | preamp3. Each
 #            preamplifier mirror-symmetric about its own axis: the reset
 #            switch M6 on the axis between the input pair M1/M2, the tail
 #            M0 (m fingers) and M5 outside; the loads M3/M4 either side of
 #            the reset switch M7; the resistors in one row, R3 on the axis,
 #            the common-mode pair R1/R2 (folded in two) and the loads R6/R7
-#            mirrored, a poly dummy of the loads' size at each end. The
-#            clock generator: I1 I2 (clkb, clkbuf run left to the
-#            preamplifiers) and I4 (lclk, to the latch) at its left end,
-#            then the NAND, the delay node's devices side by side (I3, Cd,
-#            Ns; Pc over Ns) and the bias device Nc.
+#            mirrored, a poly dummy of the loads' size at each end.
 #   guard ring, top side
 # The lower and bottom bands stand under preamp3, their axis on its axis:
-# o3p/o3n drop straight into the latch, the latch clock comes from the
-# clock generator beside preamp3, snb/rnb drop from IC/ID to the SR latch
-# (12 fF of wiring each, against 37/29 with the SR latch at the end of the
-# trim), and ts from M0 to M0b. The stages alternate in orientation
+# o3p/o3n drop straight into the latch, the latch clock rises from the
+# clock generator below the trim's ln half, snb/rnb drop from IC/ID to the
+# SR latch (12 to 13 fF of wiring each, against 37/29 with the SR latch at
+# the end of the trim), and ts from M0 to M0b. The stages alternate in orientation
 # (preamp2 and the latch mirrored), so each stage's outp side feeds the
 # next stage's inp side. Differential pairs get risers placed together
 # at equal track lengths, clear of other nets' risers, and tracks side by
 # side (cells::place_risers, cells::assign_tracks); other nets' risers
 # where their tracks are shortest. A few tracks are extended to even the
-# pairs (see cells::track_extend in layout::draw): extracted, o1, o2, o3,
-# lp/ln, xn/xp and sa/sb agree within 2 %.
+# pairs (see cells::track_extend in layout::draw), and in the channels
+# where a pair's two tracks cannot be mirror images a quiet track stands
+# between them and what switches (cells::track_above in layout::draw):
+# extracted, o1, o2, o3, lp/ln, xn/xp agree within 1 %, sa/sb within
+# about 2 %.
 # Flat: one cell, so the pins and the net labels sit on paint of the top
 # cell. Pins (ports) on each pin net's met2 track; every other net is
 # labelled too: the top level's by name (o1p ... lclk), a schematic cell's
@@ -361,23 +372,28 @@ proc layout::trim_half {s} {
 # The clock generator: clk -> I1 -> clkb -> I2 -> clkbuf; clkbuf low
 # precharges rc (Pc), high lets the capped current of Nc (gate nb) through
 # Ns discharge rc and Cd; I3 makes dclk, N1 (NAND of clkbuf, dclk) and I4
-# the latch clock lclk. I1 and I2 at the left end (clkb and clkbuf run
-# left to the three preamplifiers' reset switches), the latch clock's
-# driver I4 next (the latch stands to the left, under preamp3), then the
-# NAND, and the delay node rc's devices side by side (I3's gate, Cd, Ns
-# and Pc's drains: its wiring adds to Cd and lengthens the delay), the
-# bias device Nc outermost.
+# the latch clock lclk. Drawn in the bottom band right of the SR latch,
+# so that its internal nets stay among its own devices: from the left
+# (the latch's side) the latch clock's driver I4, the NAND, the delay
+# node rc's devices side by side (I3's gate, Cd, Ns and Pc's drains: its
+# wiring adds to Cd and lengthens the delay), the bias device Nc beside
+# Ns (their joint dx), then I2 and I1 at the right end, whence clkb and
+# clkbuf rise to the three preamplifiers' reset switches.
 proc layout::clkgen {} {
-    set n [list {tap} [dev clkgen.I1n c.I1n n vss clk clkb] [dev clkgen.I2n c.I2n n clkbuf clkb vss] \
-               [dev clkgen.I4n c.I4n n vss c.lclkb lclk] \
+    set n [list {tap} [dev clkgen.I4n c.I4n n vss c.lclkb lclk] \
                [dev clkgen.N1na c.N1na n c.lclkb clkbuf c.N1x] [dev clkgen.N1nb c.N1nb n c.N1x c.dclk vss] \
                [dev clkgen.I3n c.I3n n c.dclk c.rc vss] [dev clkgen.Cd c.Cd n vss c.rc vss] \
-               [dev clkgen.Ns c.Ns n c.rc clkbuf c.dx] [dev clkgen.Nc c.Nc n c.dx ibias vss] {tap}]
-    set p [list {tap} [dev clkgen.I1p c.I1p p vdd clk clkb] [dev clkgen.I2p c.I2p p clkbuf clkb vdd] \
-               [dev clkgen.I4p c.I4p p vdd c.lclkb lclk] \
+               [dev clkgen.Ns c.Ns n c.rc clkbuf c.dx] [dev clkgen.Nc c.Nc n c.dx ibias vss] \
+               [dev clkgen.I2n c.I2n n vss clkb clkbuf] [dev clkgen.I1n c.I1n n clkb clk vss] {tap}]
+    # Pc over Ns: a gap makes up Ns's longer gate.
+    set pad [expr {[cells::item_width [dev clkgen.Ns c.Ns n c.rc clkbuf c.dx]] \
+                   - [cells::item_width [dev clkgen.Pc c.Pc p c.rc clkbuf vdd]] - [cells::item_gap p]}]
+    set p [list {tap} [dev clkgen.I4p c.I4p p vdd c.lclkb lclk] \
                [dev clkgen.N1pa c.N1pa p c.lclkb clkbuf vdd] [dev clkgen.N1pb c.N1pb p vdd c.dclk c.lclkb] \
                [dev clkgen.I3p c.I3p p c.dclk c.rc vdd] [gap_of clkgen.Cd] \
-               [dev clkgen.Pc c.Pc p c.rc clkbuf vdd] [gap_of clkgen.Nc] {tap}]
+               [dev clkgen.Pc c.Pc p c.rc clkbuf vdd] {*}[expr {$pad > 0 ? [list [list gap [cells::g $pad]]] : {}}] \
+               [gap_of clkgen.Nc] \
+               [dev clkgen.I2p c.I2p p vdd clkb clkbuf] [dev clkgen.I1p c.I1p p clkb clk vdd] {tap}]
     return [list $n $p]
 }
 
@@ -417,7 +433,7 @@ proc layout::draw {} {
     lassign [latch] ln lp
     set lower [list [list $tpn $tpp] [list [mirror $ln] [mirror $lp]] [list [mirror $tnn] [mirror $tnp]]]
     set lx [pack $lower {n p} 1.0]
-    # Upper band: preamp1 | preamp2 | preamp3 | clkgen.
+    # Upper band: preamp1 | preamp2 | preamp3.
     # A stage drawn as preamp draws it has inp on the left and outp on the
     # right (M1: gate inp, drain outn). The stages alternate: preamp2 is
     # drawn mirrored, so each stage's outp side feeds the next stage's inp
@@ -425,20 +441,25 @@ proc layout::draw {} {
     set p1 [preamp p1 preamp1 inp inn o1p o1n]
     set p2 [lmap rowitems [preamp p2 preamp2 o1p o1n o2p o2n] { mirror $rowitems }]
     set p3 [preamp p3 preamp3 o2p o2n o3p o3n]
-    set upper [list $p1 $p2 $p3 [clkgen]]
+    set upper [list $p1 $p2 $p3]
     set ux [pack $upper {n p r} 1.5]
     # The lower band moved so that the latch stands under preamp3: o3p/o3n
-    # then drop straight from preamp3's outputs to the latch's input gates,
-    # and the latch clock comes from the clock generator beside preamp3.
+    # then drop straight from preamp3's outputs to the latch's input gates.
     set dx [expr {[lindex $ux 2] - [lindex $lx 1]}]
     set lx [lmap x $lx { cells::g [expr {$x + $dx}] }]
     set ax [lindex $lx 1]
     # Bottom band (rows N0, P0), under the latch: the SR latch on the
     # latch's axis (snb and rnb drop from IC and ID at the latch's ends,
-    # mirror images). Under it the row T of the tail's current cap M0b,
-    # also on the axis (ts rises to the clock switch M0 on the axis).
+    # mirror images), the clock generator right of it (lclk rises a short
+    # way to the latch's clock devices). Under them the row T of the tail's
+    # current cap M0b, on the axis (ts rises to the clock switch M0 there).
     lassign [srlatch] sn sp
-    set rows [list [list n down [list $ax [tailcap]]] [list n down [list $ax $sn]] [list p up [list $ax $sp]]]
+    set cg [clkgen]
+    set wc [expr {max([cells::group_width n [lindex $cg 0]], [cells::group_width p [lindex $cg 1]])}]
+    set ws [expr {max([cells::group_width n $sn], [cells::group_width p $sp])}]
+    set xc [cells::g [expr {$ax + $ws/2.0 + 20 + $wc/2.0}]]
+    set rows [list [list n down [list $ax [tailcap]]] \
+                   [list n down [list $ax $sn $xc [lindex $cg 0]]] [list p up [list $ax $sp $xc [lindex $cg 1]]]]
     foreach {k dir i} {n down 0 p up 1} {
         set groups {}
         foreach b $lower cx $lx { lappend groups $cx [lindex $b $i] }
@@ -467,36 +488,74 @@ proc layout::draw {} {
         ibias p1.cm p2.cm p3.cm p1.tail p2.tail p3.tail}
     # lp/ln: their tracks keep every other net two tracks away.
     set cells::alone {lp ln}
-    # o3p/o3n: one span, so that the latch clock's stubs cross both tracks
-    # alike.
-    set cells::union {{o3p o3n}}
+    # A pair's riser beside a preamplifier's reset-switch gate stub (clkb
+    # from M6 up, clkbuf from M7 down, on each stage's axis) couples that
+    # clock into one side only: o1n's riser beside preamp1's axis had 0.1 fF
+    # more of each clock than o1p. Pair risers keep 1.5 um from them.
+    set cells::stub_clear [dict create clkb 1.5 clkbuf 1.5]
+    # o3p/o3n need no common span (cells::union): in channel 4 the two
+    # tracks are mirror images on one track, and in channel 5 they are
+    # shielded from the latch (below). A common span made them run side by
+    # side on two tracks in both channels, 22.7 fF each against 16.8.
+    set cells::union {}
     # The latch's pairs' risers (o3p/o3n, lp/ln, xn/xp, snb/rnb)
     # mirror-symmetric about its axis.
     set cells::riser_axis [dict create o3p $ax lp $ax l.xn $ax s.snb $ax s.snbb $ax dout $ax]
+    # Channels: c lies under row c (T 0, N0 1, P0 2, N1 3, P1 4, N2 5, P2 6
+    # ...): 4 is the latch's middle channel, 5 the one between the lower band
+    # and the preamplifiers, 6 the preamplifiers' gate channel.
+    # Where a pair's two tracks cannot share one track (their spans meet at
+    # a stage's axis), the upper one sees what lies above it and the lower
+    # one is shielded by it: a switching net above them couples into one
+    # side. Measured on the extraction (code-0 trip point at tt, the
+    # couplings of one group of nets replaced by caps to ground): with
+    # clkb and clkbuf right above o1/o2 in channel 6 (o2p 1.04 fF of clkb,
+    # o2n 0.38) the offset was 1.31 LSB, 0.26 without those couplings; with
+    # o3n's track in channel 5 next to the latch's xp (0.90 fF against
+    # o3p's 0.61 to xn; xn/xp and lp/ln fall at each evaluation) it moved
+    # by 0.4 to 0.7 LSB with the corner. So the tracks are ordered
+    # (cells::track_above, net and channel -> nets below it): in channel 6
+    # the stages' outputs, then the bias line ibias over them all (quiet,
+    # a shield), then clkb and clkbuf; in channel 5 lp/ln lowest (the
+    # latch's p-row drains come from below; 22 fF each, against 25 with
+    # their track at the channel's top), then xn/xp and snb/rnb, then
+    # vdd and vss (shields), then o3n, o3p and preamp3's sa/sb and tail
+    # (whose stubs come from above). Extracted, o1/o2 then see 0.15 to
+    # 0.55 fF of each clock, the two sides alike within 0.06 fF, and o3p/o3n 0.46/0.47 fF of
+    # xn/xp; the trip point (postsim) is 0.15, 0.15, 0.19 LSB at tt, ss,
+    # ff.
+    set cells::track_above [dict create {ibias 6} {o1p o1n o2p o2n} {clkb 6} {ibias} {clkbuf 6} {ibias}]
+    foreach n {s.rnb s.snb l.xp l.xn} { dict set cells::track_above [list $n 5] {lp ln} }
+    dict set cells::track_above {vdd 5} {lp ln s.rnb s.snb l.xp l.xn}
+    dict set cells::track_above {vss 5} {lp ln s.rnb s.snb l.xp l.xn vdd}
+    dict set cells::track_above {o3n 5} {lp ln s.rnb s.snb l.xp l.xn vdd vss}
+    dict set cells::track_above {o3p 5} {lp ln s.rnb s.snb l.xp l.xn vdd vss o3n}
+    foreach n {p3.sa p3.sb p3.tail} { dict set cells::track_above [list $n 5] {lp ln l.xp l.xn s.rnb s.snb vdd vss o3n o3p} }
     # The surroundings of the latch and of the stages are not mirror images
-    # (the clock generator and the other stages' tracks pass by one side):
-    # without help the extraction gives one side of o1, o2, lp/ln and
-    # xn/xp 0.3 to 1.6 fF more wiring than the other (2 to 11 %), an offset
-    # that moves with the common modes. The lighter net's track is extended in one
-    # channel ({net channel} -> um, > 0 its right end, < 0 its left end):
-    # o1, o2, o3, lp/ln, xn/xp within about 1 %. lp's longer than 4.5 um
-    # reaches the trim drivers' stubs and re-packs the channel. Any change
-    # of the rows, or of what the channels carry, re-routes them: compare
-    # the pairs' wiring (pexcheck) again after it.
-    # Channels: c lies under row c (T 0, N0 1, P0 2, N1 3, P1 4, N2 5 ...):
-    # 4 is the latch's middle channel, 5 the one between the lower band and
-    # the preamplifiers.
-    set cells::track_extend [dict create {lp 4} -4.5 {o1n 5} 1.3 {o2p 5} 3.8 {o3n 5} 1.7]
+    # (the other stages' tracks pass by one side): a pair's net can get more
+    # wiring than its partner, an offset that moves with the common modes.
+    # The lighter net's track is extended in one channel ({net channel} ->
+    # um, > 0 its right end, < 0 its left end). lp's longer than 4.5 um
+    # reaches the trim drivers' stubs and re-packs the channel. With the
+    # track order above, o1, o2, o3, lp/ln and xn/xp agree within 1 %
+    # with lp's alone. Any change of the rows, or of what the channels
+    # carry, re-routes them: compare the pairs' wiring (pexcheck) again.
+    set cells::track_extend [dict create {lp 4} -4.5]
     # Supply risers at each preamplifier (their bias currents), besides the
     # main ones: their current then runs only a short way along a 0.28 um
-    # track; the clock generator's at its right end, clear of the clocks'
-    # risers at its left.
-    set cg [lindex $upper 3 0]
+    # track; the clock generator's near its right end.
     # preamp3's beside its left end: its axis is taken by the latch's
-    # pairs' risers, and one pushed off it would land in the clock
-    # generator and drive the clocks' risers away from their devices.
+    # pairs' risers.
     set xs [list {*}[lrange $ux 0 1] [cells::g [expr {[lindex $ux 2] - 12.0}]]]
-    lappend xs [cells::g [expr {[lindex $ux 3] + [cells::group_width n $cg]/2.0 - 2.0}]]
+    lappend xs [cells::g [expr {$xc + $wc/2.0 - 1.0}]]
+    # Risers placed right after the pairs (cells::riser_first): ts on the
+    # latch's axis (its track in channel 3 then spans the clock switch M0's
+    # two halves alike: xn/xp 0.75 fF of ts each, against 0.42/0.58 with the
+    # riser at one end); the bias line left of the SR latch (placed late,
+    # its riser landed on the latch's axis and pushed preamp3's tail riser
+    # 20 um away); preamp3's tail and common mode
+    # and the clock generator's nets next, near their devices.
+    set cells::riser_first [list [list l.ts $ax] [list ibias [cells::g [expr {$ax - $ws/2.0 - 20}]]] p3.tail p3.cm c.rc c.dclk c.lclkb lclk clkbuf clkb]
     set info [cells::build $rows {vdd 3 vss 3} $pairs [dict create vdd $xs vss $xs]]
     set anchors [dict create]
     pins $info
