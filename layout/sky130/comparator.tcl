@@ -93,7 +93,7 @@ namespace eval layout {
         preamp3.R6  {1.41 20 1}  preamp3.R7  {1.41 20 1}
         clatch.M0   {1.5 0.15 12} clatch.M0b  {2 0.5 160}
         clatch.M1   {2 0.15 2}   clatch.M2   {2 0.15 2}
-        clatch.M3   {1 0.15 3}   clatch.M4   {1 0.15 3}
+        clatch.M3   {2 0.15 3}   clatch.M4   {2 0.15 3}
         clatch.M5   {0.84 0.15 3} clatch.M6  {0.84 0.15 3}
         clatch.M7   {0.84 0.15 1} clatch.M8  {0.84 0.15 1}
         clatch.M9   {0.42 0.15 1} clatch.M10 {0.42 0.15 1}
@@ -114,14 +114,14 @@ namespace eval layout {
         srlatch.NBn {2 0.15 2}   srlatch.NBp {3 0.15 2}
         srlatch.KAn {0.42 0.15 1} srlatch.KAp {0.55 0.15 1}
         srlatch.KBn {0.42 0.15 1} srlatch.KBp {0.55 0.15 1}
-        clkgen.I1n  {0.84 0.15 3} clkgen.I1p {1.68 0.15 3}
-        clkgen.I2n  {0.84 0.15 3} clkgen.I2p {1.68 0.15 3}
-        clkgen.Pc   {0.84 0.15 1} clkgen.Ns  {0.42 0.8 1}
-        clkgen.Nc   {4 1 6}      clkgen.Cd   {2.6 1 1}
+        clkgen.I1n  {0.84 0.15 4} clkgen.I1p {1.68 0.15 4}
+        clkgen.I2n  {0.84 0.15 6} clkgen.I2p {1.68 0.15 6}
+        clkgen.Pc   {0.84 0.15 1} clkgen.Ns  {0.5 0.8 1}
+        clkgen.Nc   {4 1 7}      clkgen.Cd   {2.6 1 1}
         clkgen.I3n  {0.64 0.15 2} clkgen.I3p {1.26 0.15 2}
-        clkgen.N1na {0.84 0.15 2} clkgen.N1nb {0.84 0.15 2}
+        clkgen.N1na {0.84 0.15 3} clkgen.N1nb {0.84 0.15 3}
         clkgen.N1pa {1.68 0.15 1} clkgen.N1pb {1.68 0.15 1}
-        clkgen.I4n  {1 0.15 4}   clkgen.I4p  {2 0.15 4}
+        clkgen.I4n  {1 0.15 6}   clkgen.I4p  {2 0.15 6}
     }
 }
 

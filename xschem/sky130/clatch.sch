@@ -14,7 +14,11 @@ current, and the current sets both the speed and the trim's effect (the pair's o
 with 80 units the trim step was 0.64..0.89 of nominal over tt, ss, ff and the decision at ss
 2.27 ns, with 160 units 0.83..0.98 and 2.18 ns (make sim FORM=short). The pair is 2 x 2/0.15 um:
 against 2 x 1/0.15 um (with M0 8, M0b 80 units) the decision at ss went from 2.66 to 2.22 ns
-and the trim step at ff from 0.75 to 0.89 of nominal.
+and the trim step at ff from 0.75 to 0.89 of nominal; 2 x 3/0.15 um was 0.2 ns faster
+extracted at ss but cut the trim step by about 15 %. M3/M4 are 3 x 2/0.15 um: regeneration,
+not the integration, follows the decision extracted (lp/ln carry about 22 fF of wiring, 31 fF
+at the max corner), and 2 um against 1 um took about 0.15 ns off the decision at ss postsim;
+a wider M0b (3 um) or M0 changed nothing (the pair's current is set by the o3 common mode).
 inp > inn keeps outp high and pulls outn low.} -560 -800 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -500 -300 0 0 {name=M9
 W=0.42
@@ -113,7 +117,7 @@ C {lab_pin.sym} 380 -300 0 0 {name=l22 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 420 -330 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 -300 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -100 0 0 {name=M3
-W=1
+W=2
 L=0.15
 nf=1
 mult=3
@@ -129,7 +133,7 @@ C {lab_pin.sym} -220 -100 0 0 {name=l26 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -180 -70 0 1 {name=l27 sig_type=std_logic lab=xn}
 C {lab_pin.sym} -180 -100 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -100 0 0 {name=M4
-W=1
+W=2
 L=0.15
 nf=1
 mult=3

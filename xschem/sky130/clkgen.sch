@@ -9,19 +9,21 @@ switches (closed while clk is low); the latch clock lclk = clk AND (clk delayed 
 current into Cd and an inverter, then N1 and I4): it rises a set time after the memory
 switches open, so the preamplifier settles first, and falls with clk. The delay: clkbuf high
 lets Ns and Nc in series discharge rc, precharged by Pc while clk is low, to the switching
-point of I3. Ns is a weak switch (0.42/0.8 um) and sets the current at ss and tt, so the delay
-follows the corner as the preamplifier's settling does (clk to lclk 1.08 ns ss, 0.72 ns tt,
-0.51 ns ff) and the gain at the decision stays about the same (5.1, 6.0, 6.0: make sim), and
-with it the trim step in LSB. Nc (6 units of 4/1 um on nb, a mirror of the bias diode: 60 uA
-at most) caps the current at ff, where with 8 units the gain at the decision fell to 4.5 and
-the trim step rose to 1.27 of nominal. With Nc alone setting the current (Ns 1/0.15 um, Nc 2 units) the
-delay was about the same at every corner and the gain at the decision spread 4.6x from ss to
-ff (5.1 to 23).} -560 -800 0 0 0.4 0.4 {}
+point of I3. Ns is a weak switch (0.5/0.8 um) and sets the current at ss and tt, so the delay
+follows the corner as the preamplifier's settling does; Nc (7 units of 4/1 um on nb, a mirror
+of the bias diode) caps the current at ff. The gain at the decision is what the delay buys:
+make sim FORM=short 4.93, 4.28, 5.06 (tt, ss, ff; clk to lclk 0.96 ns at ss), postsim
+5.36, 4.11, 5.08. Extracted, rc carries about 9 fF of wiring (14 fF at the max corner) and
+the preamplifiers settle about half as fast, so the delay stretches about 2x at ss (lclk 1.85 ns
+postsim): Cd stays large (2.6/1 um) so that the wiring adds a smaller share, and Ns is widened
+instead (Cd 1.8 um with Ns 0.42 um gave a gain of 3.66 at ss on the schematic, noise 0.43 LSB,
+and moved lclk only 0.1 ns postsim). I1 (4), I2 (6), N1's NMOS (3) and I4 (6 fingers) drive
+clkb, clkbuf, lclkb and lclk with their 20 to 40 fF of wiring.} } -560 -800 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -300 0 0 {name=I1n
 W=0.84
 L=0.15
 nf=1
-mult=3
+mult=4
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -37,7 +39,7 @@ C {sky130_fd_pr/pfet_01v8.sym} -180 -300 0 0 {name=I1p
 W=1.68
 L=0.15
 nf=1
-mult=3
+mult=4
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -53,7 +55,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 40 -300 0 0 {name=I2n
 W=0.84
 L=0.15
 nf=1
-mult=3
+mult=6
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -69,7 +71,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 260 -300 0 0 {name=I2p
 W=1.68
 L=0.15
 nf=1
-mult=3
+mult=6
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -98,7 +100,7 @@ C {lab_pin.sym} -640 -300 0 0 {name=l18 sig_type=std_logic lab=clkbuf}
 C {lab_pin.sym} -600 -270 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -600 -300 0 1 {name=l62 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -620 -80 0 0 {name=Ns
-W=0.42
+W=0.5
 L=0.8
 nf=1
 mult=1
@@ -117,7 +119,7 @@ C {sky130_fd_pr/nfet_01v8.sym} -620 140 0 0 {name=Nc
 W=4
 L=1
 nf=1
-mult=6
+mult=7
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -213,7 +215,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 40 140 0 0 {name=N1na
 W=0.84
 L=0.15
 nf=1
-mult=2
+mult=3
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -229,7 +231,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 260 140 0 0 {name=N1nb
 W=0.84
 L=0.15
 nf=1
-mult=2
+mult=3
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -245,7 +247,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 480 140 0 0 {name=I4n
 W=1
 L=0.15
 nf=1
-mult=4
+mult=6
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
@@ -261,7 +263,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 700 140 0 0 {name=I4p
 W=2
 L=0.15
 nf=1
-mult=4
+mult=6
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
