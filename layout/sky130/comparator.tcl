@@ -103,7 +103,7 @@ namespace eval layout {
         preamp3.R4  {1.41 2.0 1} preamp3.R5  {1.41 2.0 1}
         preamp3.R6  {1.41 20 1}  preamp3.R7  {1.41 20 1}
         clatch.M0   {1.5 0.15 12} clatch.M0b  {2 0.5 160}
-        clatch.M1   {2 0.15 2}   clatch.M2   {2 0.15 2}
+        clatch.M1   {3 0.15 2}   clatch.M2   {3 0.15 2}
         clatch.M3   {2 0.15 3}   clatch.M4   {2 0.15 3}
         clatch.M5   {0.84 0.15 3} clatch.M6  {0.84 0.15 3}
         clatch.M7   {0.84 0.15 1} clatch.M8  {0.84 0.15 1}
@@ -114,11 +114,11 @@ namespace eval layout {
         trim.Dn0p {0.42 0.15 1} trim.Dn1p {0.42 0.15 2} trim.Dn2p {0.42 0.15 4} trim.Dn3p {0.42 0.15 8} trim.Dn4p {0.42 0.15 16}
         trim.Dp0n {0.42 0.15 1} trim.Dp1n {0.42 0.15 2} trim.Dp2n {0.42 0.15 4} trim.Dp3n {0.42 0.15 8} trim.Dp4n {0.42 0.15 16}
         trim.Dp0p {0.42 0.15 1} trim.Dp1p {0.42 0.15 2} trim.Dp2p {0.42 0.15 4} trim.Dp3p {0.42 0.15 8} trim.Dp4p {0.42 0.15 16}
-        trim.Cn0 {0.42 0.6 1} trim.Cn1 {0.42 0.6 2} trim.Cn2 {0.42 0.6 4} trim.Cn3 {0.42 0.6 8} trim.Cn4 {0.42 0.6 16}
-        trim.Cp0 {0.42 0.6 1} trim.Cp1 {0.42 0.6 2} trim.Cp2 {0.42 0.6 4} trim.Cp3 {0.42 0.6 8} trim.Cp4 {0.42 0.6 16}
+        trim.Cn0 {0.42 0.6 1} trim.Cn1 {0.42 0.6 2} trim.Cn2 {0.42 0.6 4} trim.Cn3 {0.42 0.6 8} trim.Cn4 {0.43 0.6 16}
+        trim.Cp0 {0.42 0.6 1} trim.Cp1 {0.42 0.6 2} trim.Cp2 {0.42 0.6 4} trim.Cp3 {0.42 0.6 8} trim.Cp4 {0.43 0.6 16}
         trim.Cf  {0.42 0.6 1}     trim.Cg  {0.42 0.6 1}
-        srlatch.ICn {0.42 0.15 1} srlatch.ICp {3 0.15 1}
-        srlatch.IDn {0.42 0.15 1} srlatch.IDp {3 0.15 1}
+        srlatch.ICn {0.42 0.15 1} srlatch.ICp {5 0.15 1}
+        srlatch.IDn {0.42 0.15 1} srlatch.IDp {5 0.15 1}
         srlatch.JCn {1 0.15 1}   srlatch.JCp {1.68 0.15 1}
         srlatch.JDn {1 0.15 1}   srlatch.JDp {1.68 0.15 1}
         srlatch.NAn {2 0.15 2}   srlatch.NAp {3 0.15 2}

@@ -12,10 +12,11 @@ falling from VDD on the pair's current, sets most of the decision time. During a
 M0b's units run in triode (its drain about 50 mV): a source resistance that limits the tail
 current, and the current sets both the speed and the trim's effect (the pair's overdrive):
 with 80 units the trim step was 0.64..0.89 of nominal over tt, ss, ff and the decision at ss
-2.27 ns, with 160 units 0.83..0.98 and 2.18 ns (make sim FORM=short). The pair is 2 x 2/0.15 um:
-against 2 x 1/0.15 um (with M0 8, M0b 80 units) the decision at ss went from 2.66 to 2.22 ns
-and the trim step at ff from 0.75 to 0.89 of nominal; 2 x 3/0.15 um was 0.2 ns faster
-extracted at ss but cut the trim step by about 15 %. M3/M4 are 3 x 2/0.15 um: regeneration,
+2.27 ns, with 160 units 0.83..0.98 and 2.18 ns (make sim FORM=short). The pair is 2 x 3/0.15 um:
+against 2 x 1/0.15 um (with M0 8, M0b 80 units) 2 x 2 took the decision at ss from 2.66 to 2.22 ns
+and the trim step at ff from 0.75 to 0.89 of nominal; 2 x 3 took about 0.2 ns more off the
+extracted decision at ss and cut the trim step by about 15 % (the trim's bank 4 evened, see
+trim.sch, gave that margin back); 2 x 4 cost noise (0.446 LSB at ss). M3/M4 are 3 x 2/0.15 um: regeneration,
 not the integration, follows the decision extracted (lp/ln carry about 22 fF of wiring, 31 fF
 at the max corner), and 2 um against 1 um took about 0.15 ns off the decision at ss postsim;
 a wider M0b (3 um) or M0 changed nothing (the pair's current is set by the o3 common mode).
@@ -149,7 +150,7 @@ C {lab_pin.sym} 80 -100 0 0 {name=l30 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 120 -70 0 1 {name=l31 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 120 -100 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -200 100 0 0 {name=M1
-W=2
+W=3
 L=0.15
 nf=1
 mult=2
@@ -165,7 +166,7 @@ C {lab_pin.sym} -220 100 0 0 {name=l34 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -180 130 0 1 {name=l35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -180 100 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=M2
-W=2
+W=3
 L=0.15
 nf=1
 mult=2

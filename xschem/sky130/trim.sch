@@ -18,7 +18,12 @@ Unit 0.42/0.6 um: about 2.1 fF on and 0.5 fF off, so a step moves about 1.6 fF o
 latch node (ac probe). A long, narrow unit puts less of its capacitance in the overlaps, which
 are the same on and off: 0.42/0.5 um against 0.8/0.2 um gave steps 1.5x larger at about the
 same decision time; 0.42/1.0 um only 1.3x larger again, and the decision at ss 0.5 ns longer
-(the trim's units are most of the latch node's capacitance).} -560 -760 0 0 0.4 0.4 {}
+(the trim's units are most of the latch node's capacitance).
+Bank 4's units are 0.43/0.6 um: with 0.42 the extraction's step from code -1 to 0 (bank 4
+against banks 0-3 and Cf) came out about 0.7 of the others (0.547 against 0.78 LSB at tt), as if
+bank 4 counted about 0.3 unit (2 %) short; the cause was not found (the extracted units are the
+same finger by finger). 0.43 evens that step extracted; on the schematic it is then about 1.4x
+the others.} -560 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -300 0 0 {name=E0n
 W=0.64
 L=0.15
@@ -596,7 +601,7 @@ C {lab_pin.sym} 4200 -80 0 0 {name=l142 sig_type=std_logic lab=t4}
 C {lab_pin.sym} 4240 -50 0 1 {name=l143 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4240 -80 0 1 {name=l144 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4440 -80 0 0 {name=Cn4
-W=0.42
+W=0.43
 L=0.6
 nf=1
 mult=16
@@ -644,7 +649,7 @@ C {lab_pin.sym} 4200 140 0 0 {name=l154 sig_type=std_logic lab=tb4}
 C {lab_pin.sym} 4240 170 0 1 {name=l155 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4240 140 0 1 {name=l156 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4440 140 0 0 {name=Cp4
-W=0.42
+W=0.43
 L=0.6
 nf=1
 mult=16
