@@ -14,12 +14,24 @@ foreach kit {sky130 sg13g2} {
 # The comparator (issue 8): laid out, clean in DRC, LVS and the ring check
 # on both kits; these rows are not met yet after extraction (or, where
 # said, on the schematic). Figures: reports/comparator-<kit>.md.
-set trim_why "one trim unit cannot hold every step within 0.5..1.5 over the corners, the codes and both views: the step follows the latch input pair's overdrive (largest at the fast corner, smallest at the slow one) and shrinks by about a quarter toward codes +-15, and the extraction's wiring on lp/ln cuts it further; a larger unit would push the typical corner's steps past 1 LSB, and the search's residual past 0.5 LSB. It needs a trim whose step does not follow the corner"
-set pex_ss "extracted at ss (1.62 V, 85 C) the latch clock comes 2.0 ns after clk and the latch and the SR latch need 2.2 ns more (lp/ln carry 18 fF of wiring beside 52 fF of devices): 4.2 ns against 3.46"
-spec::unmet cmp_tdec           sky130 "$pex_ss"
-spec::unmet cmp_recovery       sky130 "extracted at ss: after a full-scale input the first stage's common mode sits 0.18 V off its steady value when the latch fires (its common-mode loop, the load gates' 1 pF, has not settled in 0.7 ns), and stages 2 and 3 turn that into a few mV of difference (tt and ff recover)"
-spec::unmet cmp_trim_step_min  sky130 "$trim_why (0.48 on the schematic at tt and ff toward codes +-15, 0.42 extracted at tt; extracted at ff and ss the steps of positive codes alternate between 0.02 and 1.6: the trip points of those codes move with the decision's history)"
-spec::unmet cmp_trim_step_max  sky130 "$trim_why (extracted ff 1.64, ss 1.67: see cmp_trim_step_min)"
-spec::unmet cmp_trim_cover     sky130 "the extraction's steps at tt are three quarters of the schematic's (0.42 to 0.64 LSB) and its offsets spread wider (sigma 3.85 LSB, mean 1.5 LSB): the trim reaches 0.59 of mean + 3 sigma there, 0.99 on the schematic; a larger unit would push the schematic's steps at tt past 1 LSB, where the search's residual (0.48 LSB now) passes 0.5"
-spec::unmet cmp_offset_trimmed sky130 "extracted, three of the 30 samples lie beyond the trim's reach (they end at code -15): worst residual 1.87 LSB; the schematic's worst is 0.48 (see cmp_trim_cover)"
-unset trim_why pex_ss
+# SKY130's attempts at the extracted decision time at ss (each figure the
+# extraction at ss, 1.62 V, 85 C): (1) the first design, an RC-delayed
+# latch clock and a sign-and-magnitude trim: 4.20 ns (the datasheet
+# committed in 0d22544); (2) the SG13G2 comparator's topology (capped
+# latch tail, a capped-current delay, an SR latch with its own drivers,
+# the offset-binary trim with its centring pair) in its first layout:
+# 4.49 ns (make postsim FORM=short at 419b32c with the first sizes); (3)
+# resized for speed (the delay from a weak switch, a wider latch pair,
+# stronger clock drivers) with the clock generator in short rows beside
+# the SR latch and the pairs shielded from the clocks: 3.73 ns (make
+# datasheet at a80d8ce); (4) the latch pair 2 x 3 um, the SR latch's input
+# PMOS 5 um, the trim's bank 4 evened: 3.48 ns (make datasheet at
+# 5076fa1). Tried on the way and not kept: a smaller Cd (the delay's
+# capacitor; the gain at the decision fell, noise at ss 0.43), the latch
+# pair 2 x 4 um (noise at ss 0.446 LSB), M3/M4 3 um with the SR latch's
+# PMOS 6 um (0.025 ns), the clock generator in the upper band's rows
+# (4.42 ns: its stubs cross the preamplifiers' tall rows).
+set tdec_why "extracted at ss (1.62 V, 85 C) 3.48 ns against 3.46 (schematic 1.91): the extracted preamplifier settles about half as fast as the schematic's (its -3 dB frequency 81 against 151 MHz at ss, measured by a probe of the extracted netlist: o1, o2 and o3 carry 17 to 36 fF of wiring), so the latch clock must come about 1.85 ns after clk to give the gain the noise row needs (an earlier latch clock or a wider latch pair takes the noise at ss past 0.43 LSB), and the latch with the trim on its nodes (lp/ln 23 fF of wiring beside 85 fF of devices, most of it the trim's units) and the SR latch need the rest. Attempts: 4.20, 4.49, 3.73, 3.48 ns (see above)"
+spec::unmet cmp_tdec     sky130 $tdec_why
+spec::unmet cmp_recovery sky130 "extracted at ss only (tt and ff recover, the schematic at every corner): probes of the extracted netlist (the sizes of 568af1a on the layout of d8fe265) put the trip point after a positive full-scale decision 1.25 LSB below the settled one and 0.25 LSB below after a negative one, about 1 LSB of memory: the stages' common modes, swung by the full-scale input (o1's from 0.8 to 1.3 V within 0.75 ns of the input's step), have not settled when the latch fires at ss, and the extraction's uneven couplings turn that into a difference (on the layout of 710e1c7, o2 against preamp2's own source and tail nodes, about 1 fF: grounding them in a probe set the decision after the positive full scale right, to 0.53 of full swing). Attempts: the first design (fails at ss extracted), the SG13G2 topology's first layout (fails at ss), the resized design with the pairs shielded from the clocks (a80d8ce: fails at ss, -0.998), and on 5076fa1: preamp2's rows reordered so that o2p/o2n lie below the supplies and sa/sb/tail above them (the imbalance 1.36 -> 0.70 fF, still failing at ss and newly at ff), preamp1's reset switches 4 and 5 fingers (noise at ss 0.415 and 0.433 LSB, still failing at ss). On 5076fa1 a probe found the coupling: preamp2's sb node 1.74 fF to o2p against 0.92 fF to o2n; 0.94 fF more from sb to o2n in a copy of the extracted netlist made the decision right. It needs preamp2's sources laid out so that each couples to both outputs alike at every corner"
+unset tdec_why

@@ -77,7 +77,7 @@ judges the 30-run result, or the one shorter run a run folder holds).
 | mc30, mc | mismatch Monte Carlo: 30 runs of the schematic (gating; postsim runs the extraction's), or RUNS=300 of both | mc/<view>/ramp/n30, n300 |
 | layout | Magic draws the cell from `layout/<kit>/<block>.tcl` | layout/ |
 | drc | Magic drc(full) and the kit's KLayout deck | drc/ |
-| lvs | Magic extraction against the xschem netlist in netgen | lvs/ |
+| lvs | Magic extraction against the xschem netlist in netgen: unique match, pins, and every device's size, counted in each matched subcircuit as well as the top cell (netgen lists a subcircuit's property errors under that subcircuit only) | lvs/ |
 | ring | closed tap ring around every gate (Magic layer check) | ring/ |
 | pex | flattened R+C extraction at each RC corner, then its sanity gate (`flow/pexcheck.tcl`: each signal net's capacitance against the C-only extraction, and the nets' wiring against the devices' own capacitance) | pex/<rc>/, pexcheck/ |
 | postsim | the PVT bench and the 30-run MC (`MCRUNS_PEX`, by default `MCRUNS`; 0: none) on the extracted netlists; `PEXCORNERS=nominal` (or a list) runs only those corners, the others' results say they were skipped | sim/pex, mc/pex |
@@ -188,21 +188,24 @@ switch that shorts its outputs while the clock is low (no decision
 remembers the one before); a StrongARM latch of its own, `clatch` (the
 signed-off `latch` block's topology sized for the comparator's load: the
 extracted latch nodes carry 25-30 fF, the latch was sized for 5 fF and
-decided 3-4 times slower there; on SG13G2 its tail current capped by a
-mirror of the bias, so that the trim step follows the corner less); an SR latch that holds
+decided 3-4 times slower there), its tail a clock switch over a mirror of
+the bias that caps the tail current, so that the latch's sensitivity, and
+with it the trim step, follows the corner less; an SR latch whose outputs
+have drivers of their own (both move at once) and a weak keeper that holds
 full-swing levels for the SAR logic through the next reset; a 5-bit
 capacitive trim on the latch's output nodes, offset binary (the word
 trim4..trim0 = code + 16, codes -16..15: bit k puts MOS capacitors of
 2^k units on one latch node when set and on the other when clear, so a
 code step moves one unit across and the nodes' total trim capacitance,
 hence the step, does not change with the code; a nominal step of 1 LSB;
-on SG13G2 a centring pair, one unit always on one node and one always
-off on the other, evens the two nodes at code 0); a clock generator that makes the
+a centring pair, one unit always on one node and one always off on the
+other, evens the two nodes at code 0); a clock generator that makes the
 preamplifiers' reset phases and the latch clock, delayed so that the
-preamplifier settles first (SKY130: an RC; SG13G2: a current capped by a
-mirror of the bias into a capacitor, a delay longer at the fast corner,
-where the preamplifier reaches more gain by the decision, so that the trim
-step, the latch's imbalance over that gain, follows the corner less). One xschem tree and one layout script a
+preamplifier settles first: a current capped by a mirror of the bias
+discharges a capacitor to an inverter's threshold, so the delay tracks the
+preamplifier's settling rather than the clock chain's own speed (SKY130:
+a long, weak switch in series with the mirror sets the current; SG13G2:
+the mirror alone). One xschem tree and one layout script a
 kit (`layout/<kit>/comparator.tcl` on the procs of `layout/<kit>/cells.tcl`:
 devices, mirrored rows, resistor rows with dummies, channels of tracks,
 risers, the ring, pins), shared benches (`benches/comparator/`), the hand
