@@ -147,7 +147,8 @@ proc hand::cmp::chain {netlist} {
 }
 
 # The latch clock's delay after clk (netlist, nominal corner): clk's
-# rising edge at 50 % to lclk's at 50 %, inputs at the common mode.
+# rising edge at 50 % to lclk's at 50 %, inputs at the common mode, the
+# trim at code 0 (the bench's word).
 proc hand::cmp::lclk_delay {netlist} {
     set c [nominal]
     set vdd [flow::corner_value $c vdd]
@@ -155,9 +156,9 @@ proc hand::cmp::lclk_delay {netlist} {
     set tr [bench::c trf]; set T [bench::c tclk]
     set body [join [list ".include $netlist" "Vdd vdd 0 $vdd" "Vss vss 0 0" "Ib vdd ibias dc [bench::c ibias]" \
         "Vclk clk 0 pulse(0 $vdd [expr {$T/2}] $tr $tr [expr {$T/2-$tr}] $T)" "Vp inp 0 dc [bench::c vcm]" "Vn inn 0 dc [bench::c vcm]" \
-        {*}[lmap k {0 1 2 3 4} { format "Vt%d trim%d 0 dc %s" $k $k [expr {$k == 4 ? $vdd : 0}] }] $inst] \n]
+        {*}[lmap k {0 1 2 3 4} b [bench::trim_bits 0] { format "Vt%d trim%d 0 dc %s" $k $k [expr {$b ? $vdd : 0}] }] $inst] \n]
     set ctl [list "tran [bench::c tstep] [expr {2*$T}] 0 [bench::c tmax]" \
-        "meas tran td trig v(clk) val=[expr {$vdd/2}] rise=2 targ v(xdut.lclk) val=[expr {$vdd/2}] rise=2" "echo LD td \$&td"]
+        "meas tran td trig v(clk) val=[expr {$vdd/2}] rise=2 targ v([bench::node lclk]) val=[expr {$vdd/2}] rise=2" "echo LD td \$&td"]
     set d [num [run lclk $body [join $ctl \n]] LD]
     if {![dict exists $d td]} { error "lclk delay probe: no result" }
     dict get $d td

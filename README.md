@@ -7,8 +7,8 @@ A 12-bit hybrid resistor-capacitor SAR ADC for wide-band bio-impedance
 inverter latch with a 5-bit capacitive offset trim; an Rbig precharge comes
 before fast-charge sampling; a foreground calibration measures the MSB
 capacitor weights and holds them as a digital correction. Target:
-6.25 MS/s, SNDR >= 62 dB near Nyquist, <= 2.19 mW. The brief is
-`../shared/reference/brief.md`.
+6.25 MS/s, SNDR >= 62 dB near Nyquist, <= 2.19 mW. The brief is the
+user's brief among the shared reference documents (their index names each).
 
 Each block walks one path: hand analysis, xschem schematic, ngspice
 benches over corners and mismatch, Magic layout, DRC (Magic and KLayout),
