@@ -88,6 +88,11 @@ namespace eval cells {
     # runs beside a clock's gate stub through a row couples that clock into
     # one side of the pair.
     variable stub_clear {}
+    # Devices (row item names) whose gates are contacted at every finger
+    # and joined by an li and met1 strap along the poly bar: through the
+    # bar alone a wide multi-finger gate (48 ohm/sq) is an RC of a tenth
+    # of a nanosecond, slow enough to hold part of the last input.
+    variable gate_strap {}
     variable terms {}     ;# terminal records: net x y row dir
 }
 
@@ -189,7 +194,7 @@ proc cells::mos_gate_ext {} { g [expr {0.24 + [r ct] + 0.08}] }
 # finger by finger); gate: the gate net. Several fingers share one poly
 # bar past their end caps with one contact in its middle. Records the
 # terminals; returns a dict of the device's x columns.
-proc cells::mos {kind x0 yref w l left gate right dir row {nf 1}} {
+proc cells::mos {kind x0 yref w l left gate right dir row {nf 1} {strap 0}} {
     set h [expr {[r ct]/2.0}]
     set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
     set p [ct_pitch $l]
@@ -231,6 +236,15 @@ proc cells::mos {kind x0 yref w l left gate right dir row {nf 1}} {
                       [g [expr {[lindex $gates end]+$l/2.0}]] [g [expr {$pcy + $sg*$e}]]
     }
     poly_contact $xc $pcy
+    # Strapped (cells::gate_strap): a contact on every finger's end of the
+    # bar, li and met1 along them from the first to the last.
+    if {$strap && $nf > 1} {
+        foreach xg $gates { if {$xg != $xc} { poly_contact $xg $pcy } }
+        set xa [lindex $gates 0]; set xb [lindex $gates end]
+        paint_um li [g [expr {$xa - $h - 0.08}]] [g [expr {$pcy - $h - 0.01}]] [g [expr {$xb + $h + 0.08}]] [g [expr {$pcy + $h + 0.01}]]
+        variable stub_w
+        route m1 $stub_w [list $xa $pcy $xb $pcy] [expr {$h + 0.06}]
+    }
     term [expr {$dir eq "down" ? "up" : "down"}] $gate $xc $pcy $row
     # A long gate (one finger, W >= 5, L >= 0.6) is contacted at both ends
     # and strapped in met1 over its length between the source/drain straps:
@@ -418,7 +432,8 @@ proc cells::row_draw {kind dir yb yt groups row} {
                 mos {
                     lassign $it - name k wd l left gate right nf
                     if {$nf eq ""} { set nf 1 }
-                    set d [mos $k $x $yref $wd $l $left $gate $right $dir $row $nf]
+                    variable gate_strap
+                    set d [mos $k $x $yref $wd $l $left $gate $right $dir $row $nf [expr {$name in $gate_strap}]]
                     variable devs; dict set devs $name $d
                 }
                 tap { tap [expr {$kind eq "n" ? "p" : "n"}] $x $yref [expr {$kind eq "n" ? "vss" : "vdd"}] $dir $row $wmax }

@@ -119,8 +119,8 @@ namespace eval layout {
         trim.Cf  {0.42 0.6 1}     trim.Cg  {0.42 0.6 1}
         srlatch.ICn {0.42 0.15 1} srlatch.ICp {5 0.15 1}
         srlatch.IDn {0.42 0.15 1} srlatch.IDp {5 0.15 1}
-        srlatch.JCn {1 0.15 1}   srlatch.JCp {1.68 0.15 1}
-        srlatch.JDn {1 0.15 1}   srlatch.JDp {1.68 0.15 1}
+        srlatch.JCn {2 0.15 1}   srlatch.JCp {1.26 0.15 1}
+        srlatch.JDn {2 0.15 1}   srlatch.JDp {1.26 0.15 1}
         srlatch.NAn {2 0.15 2}   srlatch.NAp {3 0.15 2}
         srlatch.NBn {2 0.15 2}   srlatch.NBp {3 0.15 2}
         srlatch.KAn {0.42 0.15 1} srlatch.KAp {0.55 0.15 1}
@@ -493,6 +493,19 @@ proc layout::draw {} {
     # clock into one side only: o1n's riser beside preamp1's axis had 0.1 fF
     # more of each clock than o1p. Pair risers keep 1.5 um from them.
     set cells::stub_clear [dict create clkb 1.5 clkbuf 1.5]
+    # preamp1's input pair gets a contact on every finger and an li/met1
+    # strap along its poly bar (cells::gate_strap). With the bar contacted
+    # in its middle only, the extraction put up to about 0.9 kOhm of poly
+    # before the outer fingers of each 8 x 5/1 um gate: the gates lagged
+    # the pins with a time constant of about 0.13 ns at ss, and 0.75 ns
+    # after a full-scale step (the recovery bench's landing) inp.t0 - inn.t0
+    # still held 2.6 mV when the memory switches opened. That residue
+    # moved the trip point after a positive full scale by about 1.25 LSB
+    # (after a negative one by much less: the stages' common-mode
+    # recovery added its own shift of one sign), the cause of the failed
+    # recovery at ss. Strapped, the trip points after +-FS lie within
+    # 0.06 LSB of each other in the same probe.
+    set cells::gate_strap {p1.M1 p1.M2}
     # o3p/o3n need no common span (cells::union): in channel 4 the two
     # tracks are mirror images on one track, and in channel 5 they are
     # shielded from the latch (below). A common span made them run side by

@@ -7,11 +7,15 @@ E {}
 T {disar-rc comparator output latch, SKY130: each latch node drives one inverter and nothing else
 (snb = not sn, sn = latch outn; rnb = not rn, rn = latch outp; a weak NMOS and a strong PMOS),
 so the latch nodes see the same load whatever the state behind them. Each output has its own
-drivers, so both move at once: rnb pulls dout down (NBn) and, through a second inverter (rnbb),
+drivers, so neither output waits for the other to move: rnb pulls dout down (NBn) and, through a second inverter (rnbb),
 doutb up (NAp); snb the reverse. A weak pair of cross-coupled inverters (K) holds the result
 through the next reset, when every driver is off (rnb, snb low). inp > inn gives dout high.
 ICp/IDp 5/0.15 um (3 before): the inverters flip earlier in the latch nodes' fall, about
-0.09 ns off the extracted decision at ss, the trim step 3-5 % smaller.} -560 -760 0 0 0.4 0.4 {}
+0.09 ns off the extracted decision at ss, the trim step 3-5 % smaller. JC/JD (2/0.15 NMOS,
+1.26/0.15 PMOS; 1 and 1.68 before) switch lower on snb/rnb's rise: the output that waits on
+them (dout after doutb, or the reverse) now follows the first 0.11 ns later instead of
+0.19 ns (extracted at ss, decision 3.41 ns against 3.48). Lower still, they would switch on
+rnb/snb's rise to about 0.4 V while both latch nodes fall together.} -560 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -300 0 0 {name=ICn
 W=0.42
 L=0.15
@@ -77,7 +81,7 @@ C {lab_pin.sym} 240 -300 0 0 {name=l14 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 280 -270 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 -300 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -300 0 0 {name=JCn
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -93,7 +97,7 @@ C {lab_pin.sym} 460 -300 0 0 {name=l18 sig_type=std_logic lab=snb}
 C {lab_pin.sym} 500 -270 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 -300 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=JCp
-W=1.68
+W=1.26
 L=0.15
 nf=1
 mult=1
@@ -109,7 +113,7 @@ C {lab_pin.sym} 680 -300 0 0 {name=l22 sig_type=std_logic lab=snb}
 C {lab_pin.sym} 720 -270 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 -300 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 920 -300 0 0 {name=JDn
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -125,7 +129,7 @@ C {lab_pin.sym} 900 -300 0 0 {name=l26 sig_type=std_logic lab=rnb}
 C {lab_pin.sym} 940 -270 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 -300 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 -300 0 0 {name=JDp
-W=1.68
+W=1.26
 L=0.15
 nf=1
 mult=1
