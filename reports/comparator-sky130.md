@@ -32,14 +32,14 @@ Bench `benches/comparator/` (driver.tcl runs the decks): decisions at +-0.5 LSB 
 
 | row | limit | sch tt | sch ss | sch ff | pex tt | pex ss | pex ff | verdict |
 |---|---|---|---|---|---|---|---|---|
-| cmp_noise | <= 0.43 LSB | 0.3494 | 0.3937 | 0.3162 | 0.3014 | 0.3934 | 0.3255 | PASS |
-| cmp_tdec | <= 3.46 ns (given <= 4.15 ns) | 1.22 | 1.91 | 0.8429 | 2.039 | 3.48 **miss** | 1.327 | UNMET |
-| cmp_power | <= 0.9 mW | 0.6372 | 0.5393 | 0.7542 | 0.6926 | 0.6017 | 0.8126 | PASS |
+| cmp_noise | <= 0.43 LSB | 0.3494 | 0.3937 | 0.3162 | 0.2974 | 0.3884 | 0.3208 | PASS |
+| cmp_tdec | <= 3.46 ns (given <= 4.15 ns) | 1.201 | 1.88 | 0.8343 | 2 | 3.406 | 1.297 | PASS |
+| cmp_power | <= 0.9 mW | 0.6377 | 0.5396 | 0.7558 | 0.6934 | 0.6022 | 0.8128 | PASS |
 | cmp_sense | >= 0.9 VDD | 1 | 1 | 1 | 0.9981 | 0.9976 | 0.9985 | PASS |
-| cmp_recovery | >= 0.9 VDD | 1 | 1 | 1 | 0.9982 | -0.9979 **miss** | 0.9987 | UNMET |
-| cmp_kickback | <= 0.1 LSB | 0.008762 | 0.008872 | 0.00951 | 0.01906 | 0.02033 | 0.01817 | PASS |
-| cmp_trim_step_min | >= 0.5 ratio | 0.7344 | 0.8594 | 0.7969 | 0.6406 | 0.6719 | 0.8281 | PASS |
-| cmp_trim_step_max | <= 1.5 ratio | 1.047 | 1.203 | 1.172 | 0.7656 | 0.7656 | 0.9531 | PASS |
+| cmp_recovery | >= 0.9 VDD | 1 | 1 | 1 | 0.9982 | 0.9977 | 0.9986 | PASS |
+| cmp_kickback | <= 0.1 LSB | 0.008762 | 0.008872 | 0.00951 | 0.01925 | 0.02144 | 0.01827 | PASS |
+| cmp_trim_step_min | >= 0.5 ratio | 0.7344 | 0.8594 | 0.7969 | 0.6406 | 0.6406 | 0.8281 | PASS |
+| cmp_trim_step_max | <= 1.5 ratio | 1.047 | 1.203 | 1.172 | 0.7344 | 0.7656 | 0.9531 | PASS |
 
 ![decisions at tt](comparator-sky130-decision.png)
 
@@ -53,12 +53,12 @@ Per sample (seed 4242 + i): the offset by a staircase of 24 decisions over +-12 
 |---|---|---|---|---|
 | cmp_offset_sigma | <= 5 LSB | 2.539 | 3.023 | PASS |
 | cmp_offset_trimmed | -0.5 .. 0.5 LSB | -0.3672 | -0.3203 | PASS |
-| cmp_trim_cover | >= 1 ratio | 1.648 | 1.131 | PASS |
+| cmp_trim_cover | >= 1 ratio | 1.648 | 1.114 | PASS |
 
 | view | runs | seed | offset mean | offset sigma | worst residual after trim | trim reach (sample 0) | reach / 3 sigma |
 |---|---|---|---|---|---|---|---|
 | sch | 30 | 4242 | 0.367 LSB | 2.539 LSB | -0.367 LSB | 12.188 LSB | 1.648 |
-| pex | 30 | 4242 | -0.367 LSB | 3.023 LSB | -0.32 LSB | 10.625 LSB | 1.131 |
+| pex | 30 | 4242 | -0.367 LSB | 3.023 LSB | -0.32 LSB | 10.469 LSB | 1.114 |
 
 ![offsets](comparator-sky130-offset.png)
 
@@ -187,10 +187,10 @@ Per sample (seed 4242 + i): the offset by a staircase of 24 decisions over +-12 
 | xs_ICp | pfet_01v8 | 5 | 0.15 | 1 | vdd | ln | xs.snb | vdd |
 | xs_IDn | nfet_01v8 | 0.42 | 0.15 | 1 | xs.rnb | lp | vss | vss |
 | xs_IDp | pfet_01v8 | 5 | 0.15 | 1 | vdd | lp | xs.rnb | vdd |
-| xs_JCn | nfet_01v8 | 1 | 0.15 | 1 | xs.snbb | xs.snb | vss | vss |
-| xs_JCp | pfet_01v8 | 1.68 | 0.15 | 1 | vdd | xs.snb | xs.snbb | vdd |
-| xs_JDn | nfet_01v8 | 1 | 0.15 | 1 | xs.rnbb | xs.rnb | vss | vss |
-| xs_JDp | pfet_01v8 | 1.68 | 0.15 | 1 | vdd | xs.rnb | xs.rnbb | vdd |
+| xs_JCn | nfet_01v8 | 2 | 0.15 | 1 | xs.snbb | xs.snb | vss | vss |
+| xs_JCp | pfet_01v8 | 1.26 | 0.15 | 1 | vdd | xs.snb | xs.snbb | vdd |
+| xs_JDn | nfet_01v8 | 2 | 0.15 | 1 | xs.rnbb | xs.rnb | vss | vss |
+| xs_JDp | pfet_01v8 | 1.26 | 0.15 | 1 | vdd | xs.rnb | xs.rnbb | vdd |
 | xs_NAn | nfet_01v8 | 2 | 0.15 | 2 | doutb | xs.snb | vss | vss |
 | xs_NAp | pfet_01v8 | 3 | 0.15 | 2 | vdd | xs.rnbb | doutb | vdd |
 | xs_NBn | nfet_01v8 | 2 | 0.15 | 2 | dout | xs.rnb | vss | vss |
@@ -214,8 +214,8 @@ Cell 162.575 x 107.170 um (17423.16 um2), drawn by `layout/sky130/comparator.tcl
 <!-- source benches/comparator/recovery.cir 3cfd7f768fcaab99432124944d4c99d6 -->
 <!-- source benches/comparator/trip.cir af4121bc978b3de4ff4a8a0b6ced1e0c -->
 <!-- source kits/sky130.tcl 177c9a9612a03ff45f7cf32c2cdaf58f -->
-<!-- source layout/sky130/cells.tcl f37254875a451f80acb145e1c35ff110 -->
-<!-- source layout/sky130/comparator.tcl c580b3f251775243997be487ed2a80e4 -->
+<!-- source layout/sky130/cells.tcl 02a6a2319f6a3cb6bb362b1175ba64da -->
+<!-- source layout/sky130/comparator.tcl 3c730ad40ec03f707523b85a06cef737 -->
 <!-- source spec/corners.tcl 9c59a359bbc86759a949416d475e66d9 -->
 <!-- source xschem/sky130/clatch.sch 383b613b8f551100fc8a40066be2dd07 -->
 <!-- source xschem/sky130/clatch.sym 8a30a643c0d0be2a1f506609087a7e3d -->
@@ -228,7 +228,7 @@ Cell 162.575 x 107.170 um (17423.16 um2), drawn by `layout/sky130/comparator.tcl
 <!-- source xschem/sky130/preamp2.sym a142d3004f61166926f81947c5b53ea9 -->
 <!-- source xschem/sky130/preamp3.sch bef9a00b325c17efe4011b65a888de84 -->
 <!-- source xschem/sky130/preamp3.sym a142d3004f61166926f81947c5b53ea9 -->
-<!-- source xschem/sky130/srlatch.sch 9bbdc87a45ef3b77e9a12c63c050b3f4 -->
+<!-- source xschem/sky130/srlatch.sch bab5195eb642af32c82c05c88dd009eb -->
 <!-- source xschem/sky130/srlatch.sym a38e1eb1938e9730ef17a9d5c94962bb -->
 <!-- source xschem/sky130/trim.sch 0d58e47068393ba075568e8a18e71eae -->
 <!-- source xschem/sky130/trim.sym d582c5256857a13f3d913d12208f5bd2 -->
