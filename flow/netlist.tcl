@@ -15,8 +15,19 @@ proc netlist::xschem {sch dir out tclset} {
     set tree [file join $flow::top xschem [flow::opt kit]]
     if {$tree ni $lib} { lappend lib $tree }
     append tclset "; set XSCHEM_LIBRARY_PATH \"[join $lib :]:\$XSCHEM_LIBRARY_PATH\""
-    flow::run $dir [file rootname $out].log xschem -n -s -q -x --rcfile [kit::get xschemrc] \
-        --tcl $tclset -o $dir -N $out $sch
+    # xschem makes ~/.xschem on its first start: two starting at once in
+    # a fresh HOME (CI's parallel reference flows) raced there and one
+    # wrote no netlist. Each run gets a HOME of its own under its folder;
+    # the rc file is given explicitly, nothing is read from the user's.
+    set home $::env(HOME)
+    set ::env(HOME) [file join $dir xschem-home]
+    file mkdir $::env(HOME)
+    try {
+        flow::run $dir [file rootname $out].log xschem -n -s -q -x --rcfile [kit::get xschemrc] \
+            --tcl $tclset -o $dir -N $out $sch
+    } finally {
+        set ::env(HOME) $home
+    }
     set f [file join $dir $out]
     if {![file exists $f]} { error "xschem wrote no $out (see [file join $dir [file rootname $out].log])" }
     set text [flow::slurp $f]
