@@ -209,9 +209,13 @@ the mirror alone). One xschem tree and one layout script a
 kit (`layout/<kit>/comparator.tcl` on the procs of `layout/<kit>/cells.tcl`:
 devices, mirrored rows, resistor rows with dummies, channels of tracks,
 risers, the ring, pins; on SKY130 the first stage's input gates are
-contacted at every finger and strapped in met1, because through the poly
-bar alone they lagged the pins by about 0.13 ns at ss and carried part of
-a full-scale input into the next decision), shared benches (`benches/comparator/`), the hand
+contacted at every finger and strapped in met1: contacted only in the
+middle of their poly bar, they lagged the pins by about 0.13 ns at ss and
+carried part of a full-scale input into the next decision, which failed
+the recovery row (a probe, not a make target: the recovery deck of
+`make postsim PEXCORNERS=ss` at 509bf96 run by hand on copies of the
+max-corner extraction, the inputs' wire resistances shorted in one copy;
+the probe is not in the repository), shared benches (`benches/comparator/`), the hand
 analysis `hand/comparator.tcl` (`make hand BLOCK=comparator`: gain, band,
 noise and offset per stage, trim step, power).
 
