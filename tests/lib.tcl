@@ -29,6 +29,63 @@ proc make_run {build args} {
     if {$rcv eq ""} { set rcv 1 }
     return [list $rcv $out]
 }
+# make in a copy of the design (design_copy) with its own run folder.
+proc make_copy_run {copy build args} {
+    set rc [catch {exec -ignorestderr make -C $copy --no-print-directory BUILD=$build JOBS=1 {*}$args 2>@1} out]
+    if {$rc} { set out [string trimright $out] }
+    set rcv [expr {$rc ? [lindex $::errorCode 2] : 0}]
+    if {$rcv eq ""} { set rcv 1 }
+    return [list $rcv $out]
+}
+proc make_copy_ok {copy build args} {
+    lassign [make_copy_run $copy $build {*}$args] rc out
+    if {$rc != 0} { error "make [join $args] in $copy failed:\n[string range $out end-1500 end]" }
+    return $out
+}
+
+# A planted fault is a patch applied to a copy of the design, never an
+# option of the product. design_copy copies the project's files (all but
+# build/ and .git) into DIR and applies each patch in order with
+# `patch -p1 --fuzz=0`: a unified diff under tests/cases/ (or a path) whose
+# first non-blank line says it is a deliberate test bug. A patch without
+# that line, or one that does not apply exactly (a hunk failed, or it was
+# already applied), is an error, so a case whose target has moved fails
+# instead of planting nothing. Returns DIR; the flow in the copy is the
+# product's, unchanged (make -C DIR, make_copy_ok).
+proc patch_file {p} {
+    if {[file pathtype $p] ne "absolute"} { set p [file join $t::top tests cases $p] }
+    if {![file isfile $p]} { error "no patch $p" }
+    return $p
+}
+proc patch_header_ok {p} {
+    foreach line [split [flow::slurp $p] \n] {
+        if {[string trim $line] eq ""} continue
+        return [regexp -nocase {deliberate test bug} $line]
+    }
+    return 0
+}
+proc design_copy {dir args} {
+    set dir [file normalize $dir]
+    if {[string first $t::top/ $dir/] == 0 && ![string match $t::top/build/* $dir]} {
+        error "design_copy: $dir lies inside the design but not under build/"
+    }
+    file delete -force $dir
+    file mkdir $dir
+    foreach f [lsort -unique [concat [glob -nocomplain -tails -directory $t::top *] [glob -nocomplain -tails -directory $t::top -types hidden *]]] {
+        if {$f in {. .. build .git}} continue
+        file copy [file join $t::top $f] [file join $dir $f]
+    }
+    foreach p $args {
+        set p [patch_file $p]
+        if {![patch_header_ok $p]} { error "patch $p: its first line does not say it is a deliberate test bug" }
+        set rc [catch {exec patch -p1 --batch --forward --fuzz=0 --no-backup-if-mismatch -d $dir -i $p 2>@1} out]
+        if {$rc || [regexp -nocase {FAILED|Reversed|ignored|malformed|Only garbage} $out]} {
+            error "patch [file tail $p] does not apply to the design:\n$out"
+        }
+    }
+    return $dir
+}
+
 # make that must succeed.
 proc make_ok {build args} {
     lassign [make_run $build {*}$args] rc out
