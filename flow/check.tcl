@@ -116,9 +116,7 @@ proc check::run {build rows kits} {
             set v [check::verdict $row $kit $st]
             if {$v eq "FAIL"} { incr fails }
             set shown [lmap p $pts { lassign $p view corner val j; format %s/%s=%s%s $view $corner [spec::show $row $val] [expr {$j eq "miss" ? "!" : ""}] }]
-            set given [spec::given_text $row]
             set lim [spec::limit_text $row]
-            if {$given ne ""} { append lim " (given: $given)" }
             lappend lines [format "%-7s %-18s %-6s %-10s %-28s %s" $v $row $kit $st $lim [join $shown " "]]
         }
     }

@@ -28,8 +28,7 @@ proc ds::device_section {} {
 }
 
 # One line a row of the block measured at the given kind of corner (pvt or
-# mc): the limit (and the figure first given), each view and corner, the
-# check's verdict.
+# mc): the limit, each view and corner, the check's verdict.
 proc ds::figure_table {kind} {
     set kit [flow::opt kit]
     set rows [spec::rows [list -block [flow::opt block] -corners $kind -kits $kit]]
@@ -42,7 +41,6 @@ proc ds::figure_table {kind} {
     lassign [check::run [flow::opt build] $rows $kit] fails lines
     foreach row $rows {
         set lim "[spec::limit_text $row]"
-        if {[spec::given_text $row] ne ""} { append lim " (given [spec::given_text $row])" }
         set cells {}
         foreach p [check::points [flow::opt build] $row $kit] {
             lassign $p view corner v j

@@ -8,7 +8,7 @@
 #   2. floor: the wiring capacitance of all signal nets together against
 #      what the devices on them give on their own, worked out here from the
 #      schematic's sizes and the kit's junction capacitance and oxide (not
-#      from any extraction): routed nets hold at least a twentieth of that
+#      from any extraction): routed nets hold at least a tenth of that
 #      (measured 0.13 on the compact SG13G2 latch, 0.25-0.39 on SKY130; the
 #      large input gates dominate the devices' share). A signal net with no
 #      capacitance at all gives 0.

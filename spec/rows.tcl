@@ -31,9 +31,7 @@ spec::row cmp_offset_sigma   {*}$blk -block comparator -figure offset_sigma -ben
 spec::row cmp_offset_trimmed {*}$blk -block comparator -figure offset_trimmed -bench trim -corners mc -min -0.5 -max 0.5 -unit LSB -minruns 30 \
     -note "largest |offset| after the trim search over the Monte Carlo: half a 1-LSB trim step"
 spec::row cmp_tdec           {*}$blk -block comparator -figure tdec -bench decide -max 3.46e-9 -unit ns \
-    -note "preamplifier settling and latch decision at 0.5 LSB from the trip point (trim code 0): 37.5 % of a 9.23 ns bit cycle (13 decisions after 40 ns of tracking)" \
-    -given {-max 4.15e-9} \
-    -why "make synth: the SAR logic mapped to sky130_fd_sc_hd needs 22 % of the bit cycle at the slow Liberty (0.84 ns clock-to-output of the DAC control flops plus 0.185 ns clock uncertainty on each side of the edge), not the 10 % milestone one first gave it; the logic share became 25 % (static timing then passes at typical, slow and fast on both kits), and the comparator and the DAC each gave 7.5 points: 45 % -> 37.5 % of 9.23 ns."
+    -note "preamplifier settling and latch decision at 0.5 LSB from the trip point (trim code 0): 37.5 % of a 9.23 ns bit cycle (13 decisions after 40 ns of tracking); the SAR logic mapped to standard cells takes 25 % of the cycle at the slow Liberty (make synth), the comparator and the DAC 37.5 % each"
 spec::row cmp_power          {*}$blk -block comparator -figure power -bench power -max 0.9e-3 -unit mW \
     -note "comparator at 6.25 MS/s, 13 decisions a conversion: its share of 2.19 mW"
 spec::row dac_settle         {*}$blk -block dac -figure settle -bench settle -max 0.5 -unit LSB \
@@ -78,7 +76,7 @@ spec::row cmp_drc_klayout {*}$gate -figure klayout_errors -bench drc  -max 0 -un
 spec::row cmp_lvs         {*}$gate -figure mismatches     -bench lvs  -max 0 -unit count -note "netgen: not a unique match, pin, net, device or property differences"
 spec::row cmp_pex_match   {*}$gate -figure cap_match -bench pexcheck -max 0.05 -unit ratio \
     -note "worst |C(R+C netlist) - C(C-only extraction)| / C over the signal nets and RC corners"
-spec::row cmp_pex_floor   {*}$gate -figure cap_floor -bench pexcheck -min 0.05 -unit ratio \
+spec::row cmp_pex_floor   {*}$gate -figure cap_floor -bench pexcheck -min 0.1 -unit ratio \
     -note "signal-net wiring capacitance of the R+C netlist over the devices' own (hand-computed junction and gate), worst RC corner; 0 if a net has none"
 spec::row cmp_ring        {*}$gate -figure open_gates     -bench ring -max 0 -unit count -note "gates not enclosed by a closed tap ring"
 unset gate
@@ -91,11 +89,8 @@ spec::row latch_sense  {*}$latch -figure sense  -bench decide -corners pvt -min 
     -note "(outp-outn)*sign(inp-inn)/VDD at the end of evaluation, worse of both polarities"
 spec::row latch_reset  {*}$latch -figure treset -bench decide -corners pvt -max 1e-9 -unit ns \
     -note "clock falling 50 % to both outputs >= 0.9 VDD"
-spec::row latch_energy -kits sky130 -block latch -source {issue 2} -figure energy -bench decide -corners pvt -max 100e-15 -unit fJ \
-    -note "energy per decision from the supply and the clock driver, 5 fF on each output" -given {-max 50e-15} \
-    -why "make hand (hand/latch.tcl): at ff, 1.98 V, the full-swing floor alone (the 5 fF load, one output, both internal nodes) takes most of 50 fJ; the winning output's common-mode dip and the crowbar current while the pair regenerates add about as much again, and wiring adds more. 100 fJ at 12 decisions a conversion and 6.25 MS/s is 7.5 uW, 0.34 % of the ADC budget of 2.19 mW."
-spec::row latch_energy_sg13g2 -kits sg13g2 -block latch -source {issue 5} -figure energy -bench decide -corners pvt \
-    -max 50e-15 -unit fJ -note "energy per decision from the supply and the clock driver, 5 fF on each output"
+spec::row latch_energy {*}$latch -figure energy -bench decide -corners pvt -max 50e-15 -unit fJ \
+    -note "energy per decision from the supply and the clock driver, 5 fF on each output"
 spec::row latch_offset_mean  {*}$latch -figure offset_mean  -bench offset -corners mc -min -2e-3 -max 2e-3 -unit mV \
     -note "mean input offset over the fixed-seed mismatch Monte Carlo, slow input ramp"
 spec::row latch_offset_sigma {*}$latch -figure offset_sigma -bench offset -corners mc -max 10e-3 -unit mV \
@@ -107,7 +102,7 @@ spec::row latch_drc_klayout {*}$gate -figure klayout_errors -bench drc  -max 0 -
 spec::row latch_lvs         {*}$gate -figure mismatches     -bench lvs  -max 0 -unit count -note "netgen: not a unique match, pin, net, device or property differences"
 spec::row latch_pex_match   {*}$gate -figure cap_match -bench pexcheck -max 0.05 -unit ratio \
     -note "worst |C(R+C netlist) - C(C-only extraction)| / C over the signal nets and RC corners"
-spec::row latch_pex_floor   {*}$gate -figure cap_floor -bench pexcheck -min 0.05 -unit ratio \
+spec::row latch_pex_floor   {*}$gate -figure cap_floor -bench pexcheck -min 0.1 -unit ratio \
     -note "signal-net wiring capacitance of the R+C netlist over the devices' own (hand-computed junction and gate), worst RC corner; 0 if a net has none"
 spec::row latch_ring        {*}$gate -figure open_gates     -bench ring -max 0 -unit count -note "gates not enclosed by a closed tap ring"
 unset latch gate

@@ -2,9 +2,11 @@
 # judged against it. Rows are data (spec/rows.tcl, spec/corners.tcl,
 # spec/unmet.tcl); this file only holds the procs that read them.
 #
-# Limits are in SI units (s, V, J, W, dB, LSB, counts). A row's -given is the
-# limit as the brief or issue first stated it; a row whose limit differs
-# carries -why, and the ratio may not exceed 2 (6 dB for dB rows).
+# Limits are in SI units (s, V, J, W, dB, LSB, counts). A limit is the one
+# the brief or the issue stated and never changes: a row takes no option
+# for a revised limit, and tests/test_spec.tcl holds every row to the
+# committed table of tests/cases/limits.tcl. A row out of reach goes on the
+# unmet list (spec/unmet.tcl) with its best figure and the attempts.
 
 namespace eval spec {
     variable here    [file dirname [file normalize [info script]]]
@@ -17,8 +19,12 @@ namespace eval spec {
 
 proc spec::row {name args} {
     variable rows
-    set r [dict merge {-kits {} -block {} -figure {} -bench {} -corners {} -views {sch pex}
-                       -min {} -max {} -unit {} -given {} -why {} -kind binding -source {} -note {} -minruns {} -fullform {}} $args]
+    set defaults {-kits {} -block {} -figure {} -bench {} -corners {} -views {sch pex}
+                  -min {} -max {} -unit {} -kind binding -source {} -note {} -minruns {} -fullform {}}
+    foreach {k v} $args {
+        if {![dict exists $defaults $k]} { error "spec row $name: unknown option $k (have: [dict keys $defaults])" }
+    }
+    set r [dict merge $defaults $args]
     foreach k {-kits -block -figure -bench -unit -source} {
         if {[dict get $r $k] eq ""} { error "spec row $name lacks $k" }
     }
@@ -87,12 +93,6 @@ proc spec::limit_text {name {which {}}} {
     if {$lo ne "" && $hi ne ""} { return "[spec::show $name $lo] .. [spec::show $name $hi] $u" }
     if {$lo ne ""} { return ">= [spec::show $name $lo] $u" }
     return "<= [spec::show $name $hi] $u"
-}
-# The limit as first given (brief or issue), for printing beside a revision.
-proc spec::given_text {name} {
-    set g [spec::get $name -given]
-    if {$g eq ""} { return "" }
-    return [spec::limit_text $name [dict merge {-min {} -max {}} $g]]
 }
 
 

@@ -1,5 +1,5 @@
-# Hand analysis: it runs on the schematic's sizes and prints every revised
-# limit beside the figure first given, with its reason. The reference flow
+# Hand analysis: it runs on the schematic's sizes and prints each spec
+# row's estimate beside its limit. The reference flow
 # "main" runs it once a kit (make hand after make signoff, into the same
 # run folder: tests/run.tcl) and keeps its printed table as hand-<kit>.txt
 # there; these tests read that table and the files beside it.
@@ -13,22 +13,21 @@ proc hand_printed {kit} {
     return $out
 }
 
-test hand_analysis_prints_revisions -needs main {
+test hand_analysis_prints_limits -needs main {
     set out [hand_printed sky130]
-    foreach row [spec::rows {-block latch}] {
-        if {[spec::get $row -given] eq ""} continue
-        expect {[string first "revised: $row [spec::given_text $row] -> [spec::limit_text $row]" $out] >= 0} "$row revision printed:\n$out"
+    foreach row {latch_tdec latch_energy latch_offset_sigma} {
+        expect {[regexp "(?n)^$row\\s+\\S+ \\S+\\s+[string map {. \\. ( \\( ) \\)} [spec::limit_text $row]]\\s" $out]} "$row printed beside its limit [spec::limit_text $row]:\n$out"
     }
+    expect {![regexp {(?n)^revised:} $out]} "no revision printed:\n$out"
     expect {[regexp {latch_offset_sigma\s+[0-9.]+ mV} $out]} "an offset estimate:\n$out"
 }
 
-# The energy revision rests on the hand-analysis floor at ff taking most of
-# the 50 fJ first given: hold that claim to the printed estimate.
-test hand_energy_floor_backs_revision -needs main {
+# The energy estimate names its floor at ff, 1.98 V (the load alone and
+# the node capacitances), a number below the printed estimate.
+test hand_energy_floor_printed -needs main {
     set out [hand_printed sky130]
-    expect {[regexp {(?n)^latch_energy\s+([0-9.]+) fJ .*\mff 1\.98 V} $out -> floor]} "an ff energy floor:\n$out"
-    set given [expr {[dict get [spec::get latch_energy -given] -max]*1e15}]
-    expect {$floor > 0.5*$given && $floor < $given} "floor $floor fJ is most of the $given fJ first given"
+    expect {[regexp {(?n)^latch_energy\s+([0-9.]+) fJ .*\mff 1\.98 V: floor, load alone ([0-9.]+) fJ} $out -> est load]} "an ff energy floor:\n$out"
+    expect {$load > 0 && $load < $est} "load alone $load fJ below the estimate $est fJ"
 }
 
 # The offset estimate (issue 5, item g): each cross-coupled pair's Pelgrom

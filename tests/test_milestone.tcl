@@ -1,51 +1,7 @@
-# Milestone one (issue 6): the table is fixed. Every limit stays as the
-# committed fixture has it, unless the row carries the fixture's value as
-# -given and a written reason; no row of the fixture disappears. The hand
-# analysis prints the table on both kits, confirms each ADC row, and the
-# block budgets in the spec are the ones it derives.
-
-proc milestone_rows {} {
-    set rows {}
-    foreach line [split [flow::slurp [file join $t::top tests cases milestone1_limits.tcl]] \n] {
-        if {[string match #* $line] || [string trim $line] eq ""} continue
-        lappend rows $line
-    }
-    return $rows
-}
-
-test spec_milestone_limits {
-    set n 0
-    foreach r [milestone_rows] {
-        lassign $r row kits lo hi
-        expect {[dict exists $spec::rows $row]} "milestone row $row still in the table"
-        expect {[spec::get $row -kits] eq $kits} "$row on $kits"
-        set same [expr {[spec::get $row -min] eq $lo && [spec::get $row -max] eq $hi}]
-        if {!$same} {
-            set g [dict merge {-min {} -max {}} [spec::get $row -given]]
-            expect {[dict get $g -min] eq $lo && [dict get $g -max] eq $hi && [string length [spec::get $row -why]] > 40} \
-                "$row changed from {$lo $hi} to {[spec::get $row -min] [spec::get $row -max]} without -given {$lo $hi} and a reason"
-        }
-        incr n
-    }
-    expect {$n >= 30} "the fixture holds the table ($n rows)"
-}
-
-# The fixture test catches a changed limit: a copy of the table with one
-# limit moved fails it.
-test spec_milestone_catches_a_change {
-    set row adc_sndr
-    set saved [dict get $spec::rows $row]
-    dict set spec::rows $row -min 61
-    set caught [catch {
-        foreach r [milestone_rows] {
-            lassign $r name kits lo hi
-            if {$name ne $row} continue
-            if {[spec::get $name -min] ne $lo} { error "changed" }
-        }
-    }]
-    dict set spec::rows $row $saved
-    expect {$caught} "a moved limit is noticed"
-}
+# Milestone one (issue 6): the hand analysis prints the table on both
+# kits, confirms each ADC row, and the block budgets in the spec are the
+# ones it derives. (The limits themselves are held to the committed table
+# by tests/test_spec.tcl.)
 
 foreach kit [kits] {
     test hand_adc_table_$kit [string map [list @KIT@ $kit] {
@@ -78,14 +34,4 @@ foreach kit [kits] {
         set beh [flow::read_results [file join $::rundir @KIT@ adc hand beh.tcl]]
         expect {[llength [dict get $beh weights]] == 13 && [dict get $beh vref] == [kit::get vdd]} "beh.tcl written on @KIT@: $beh"
     }]
-}
-
-# The one revision milestone one made (cmp_tdec) is printed with its first
-# figure and reason by the hand analysis that set it.
-test hand_adc_prints_revision {
-    set out [make_ok $::rundir BLOCK=adc hand]
-    foreach row [dict keys $spec::rows] {
-        if {[spec::get $row -given] eq "" || [string first hand/adc.tcl [spec::get $row -source]] < 0} continue
-        expect {[string first "revised: $row [spec::given_text $row] -> [spec::limit_text $row]" $out] >= 0} "$row revision printed:\n$out"
-    }
 }

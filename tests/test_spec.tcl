@@ -1,7 +1,8 @@
 # The specification table holds the brief's rows for both kits and the
-# latch rows of issue 2 with their stated values; revisions stay within a
-# factor of 2 and carry a reason; benches and checker use the spec's
-# corners, R/C and extraction pairs and limits.
+# latch rows of issues 2 and 5 with their stated values; every row keeps
+# the limit of the committed table (tests/cases/limits.tcl) and no row can
+# carry a revised one; benches and checker use the spec's corners, R/C and
+# extraction pairs and limits.
 
 proc row_limit {row} { list [spec::get $row -min] [spec::get $row -max] }
 
@@ -17,7 +18,6 @@ test spec_brief_rows {
         expect {[spec::get $row -kind] eq "binding"} "$row binding"
         lassign $lim lo hi; lassign [row_limit $row] glo ghi
         expect {($lo eq "" ? $glo eq "" : $glo == $lo) && ($hi eq "" ? $ghi eq "" : $ghi == $hi)} "$row limit $lim, have [row_limit $row]"
-        expect {[spec::get $row -given] eq ""} "$row not revised"
     }
     foreach row {adc_sndr_under adc_sndr_slow} {
         expect {[spec::get $row -kind] eq "stretch"} "$row stretch"
@@ -30,41 +30,91 @@ test spec_brief_rows {
 
 test spec_latch_rows {
     set want {
-        latch_tdec {{} 1.5e-9} latch_sense {0.9 {}} latch_reset {{} 1e-9}
-        latch_offset_mean {-2e-3 2e-3} latch_offset_sigma {{} 10e-3} latch_energy_sg13g2 {{} 50e-15}
+        latch_tdec {{} 1.5e-9} latch_sense {0.9 {}} latch_reset {{} 1e-9} latch_energy {{} 50e-15}
+        latch_offset_mean {-2e-3 2e-3} latch_offset_sigma {{} 10e-3} latch_pex_floor {0.1 {}}
+        latch_pex_match {{} 0.05} cmp_pex_floor {0.1 {}}
     }
     dict for {row lim} $want {
         expect {[row_limit $row] eq $lim} "$row limit $lim, have [row_limit $row]"
-        expect {[spec::get $row -given] eq ""} "$row not revised"
     }
-    foreach row {latch_tdec latch_sense latch_reset latch_offset_mean latch_offset_sigma
+    foreach row {latch_tdec latch_sense latch_reset latch_energy latch_offset_mean latch_offset_sigma
                  latch_drc_magic latch_drc_klayout latch_lvs latch_ring latch_pex_match latch_pex_floor} {
         expect {[spec::get $row -kits] eq {sky130 sg13g2}} "$row on both kits"
     }
-    expect {[spec::get latch_energy -kits] eq "sky130" && [spec::get latch_energy_sg13g2 -kits] eq "sg13g2"} "one energy row a kit"
-    expect {[dict get [spec::get latch_energy -given] -max] == 50e-15} "SKY130 energy given as 50 fJ"
-    foreach kit {sky130 sg13g2} {
-        foreach row [spec::rows [list -block latch -kits $kit]] {
-            expect {![spec::is_unmet $row $kit]} "latch row $row not on the unmet list for $kit"
-        }
-    }
 }
 
-test spec_revisions_within_factor_2 {
-    foreach row [dict keys $spec::rows] {
-        set g [spec::get $row -given]
-        set why [spec::get $row -why]
-        if {$g eq ""} { expect {$why eq ""} "$row: a reason only with a revision"; continue }
-        expect {[string length $why] > 40} "$row: a written reason"
-        foreach side {-min -max} {
-            if {![dict exists $g $side]} continue
-            set old [dict get $g $side]; set new [spec::get $row $side]
-            if {[spec::get $row -unit] eq "dB"} {
-                expect {abs($new - $old) <= 6} "$row $side within 6 dB"
-            } else {
-                expect {$old != 0 && $new/$old <= 2.0 && $new/$old >= 0.5} "$row $side within a factor of 2 ($old -> $new)"
-            }
+# The committed table of limits, row by row: {row kits kind min max}.
+proc fixed_limits {} {
+    set rows {}
+    foreach line [split [flow::slurp [file join $t::top tests cases limits.tcl]] \n] {
+        if {[string match #* $line] || [string trim $line] eq ""} continue
+        if {[llength $line] != 5} { error "limits.tcl: not {row kits kind min max}: $line" }
+        lappend rows $line
+    }
+    return $rows
+}
+# Every difference between the spec's rows and the table, as text.
+proc limit_differences {table} {
+    set bad {}
+    set seen {}
+    foreach r $table {
+        lassign $r row kits kind lo hi
+        lappend seen $row
+        if {![dict exists $spec::rows $row]} { lappend bad "$row: in the table, not in the spec"; continue }
+        foreach {k want} [list -kits $kits -kind $kind -min $lo -max $hi] {
+            set have [spec::get $row $k]
+            set same [expr {$k in {-min -max} && $have ne "" && $want ne ""
+                            ? [string is double -strict $have] && $have == $want : $have eq $want}]
+            if {!$same} { lappend bad "$row $k: spec {$have}, table {$want}" }
         }
+    }
+    foreach row [dict keys $spec::rows] {
+        if {$row ni $seen} { lappend bad "$row: in the spec, not in the table" }
+    }
+    return $bad
+}
+
+test spec_limits_fixed {
+    set bad [limit_differences [fixed_limits]]
+    expect {![llength $bad]} "the spec to hold the committed limits: [join $bad {; }]"
+    expect {[llength [fixed_limits]] == [dict size $spec::rows] && [dict size $spec::rows] >= 40} "every row in the table"
+}
+
+# The comparison catches each kind of change: a limit moved either way on
+# either side, a side added, kits or kind changed, a row dropped or added.
+test spec_limits_catch_each_change {
+    set table [fixed_limits]
+    set saved $spec::rows
+    set cases [list \
+        {adc_sndr -min 61.99} {adc_sndr -min 62.01} {latch_energy -max 50.1e-15} {latch_energy -max 49.9e-15} \
+        {latch_pex_floor -min 0.0999} {cmp_pex_floor -min 0.05} {cmp_tdec -max 4.15e-9} {adc_dnl -max 1.001} \
+        {adc_dnl -min -1.001} {adc_rate -max 1e9} {adc_power -min 0} {latch_energy -kits sky130} {adc_sndr_slow -kind binding}]
+    foreach c $cases {
+        lassign $c row key v
+        set spec::rows $saved
+        dict set spec::rows $row $key $v
+        expect {[llength [limit_differences $table]] == 1} "$row $key $v noticed: [limit_differences $table]"
+    }
+    set spec::rows $saved
+    dict unset spec::rows latch_sense
+    expect {[llength [limit_differences $table]] == 1} "a dropped row noticed"
+    set spec::rows $saved
+    dict set spec::rows latch_new [dict get $saved latch_sense]
+    expect {[llength [limit_differences $table]] == 1} "a row without its line noticed"
+    set spec::rows $saved
+    expect {![llength [limit_differences $table]]} "the table itself passes"
+}
+
+# A row takes no option for a revised limit: -given and -why are refused
+# like any unknown option.
+test spec_no_revision_option {
+    foreach opt {-given -why -revised} {
+        set rc [catch {spec::row test_row -kits sky130 -block latch -figure x -bench b -unit fJ -max 1 $opt {-max 2}} err]
+        expect {$rc == 1 && [string match "*unknown option $opt*" $err]} "$opt refused: $err"
+    }
+    expect {![dict exists $spec::rows test_row]} "no row made"
+    foreach row [dict keys $spec::rows] {
+        expect {![dict exists [dict get $spec::rows $row] -given] && ![dict exists [dict get $spec::rows $row] -why]} "$row carries no revision"
     }
 }
 
