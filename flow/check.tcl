@@ -3,7 +3,10 @@
 #   tclsh flow/check.tcl -unmet 1      print the unmet list only
 # A binding row that is not met fails, unless it stands in the unmet list
 # (spec/unmet.tcl); a listed row that is met fails too, until it is taken
-# off. Stretch rows are printed and gate nothing. Exit 1 on any failure.
+# off. Stretch rows are printed and gate nothing. A whole check (no -rows)
+# also holds the blocks, cells, views and planted faults of spec/blocks.tcl
+# against the tree: each is built or listed, never both. Exit 1 on any
+# failure.
 
 source [file join [file dirname [info script]] lib.tcl]
 namespace eval check {
@@ -124,13 +127,68 @@ proc check::run {build rows kits} {
 }
 
 proc check::unmet_list {} {
-    set lines [list "Unmet list ([dict size $spec::unmet] rows; no release while it holds one):"]
+    set n [expr {[dict size $spec::unmet] + [dict size $spec::unbuilt]}]
+    set lines [list "Unmet list ($n entries: [dict size $spec::unmet] rows not met, [dict size $spec::unbuilt] blocks, cells, views and planted faults not built; no release while it holds one):"]
     dict for {key reason} $spec::unmet {
         lassign $key row kit
         set lim [expr {[dict exists $spec::rows $row] ? [spec::limit_text $row] : "?"}]
         lappend lines [format "  %-14s %-6s %-16s %s" $row $kit $lim $reason]
     }
+    dict for {key reason} $spec::unbuilt {
+        lassign $key item kit
+        lappend lines [format "  %-31s %-6s %s" $item $kit $reason]
+    }
     return $lines
+}
+
+# The names of the tests in tests/test_*.tcl, as tests/run.tcl collects
+# them (in an interpreter of their own: the test files define procs).
+proc check::test_names {} {
+    set i [interp create]
+    set names {}
+    if {[catch {
+        $i eval [list set ::argv0 [file join $flow::top tests run.tcl]]
+        $i eval [list set ::argv {}]
+        $i eval [list source [file join $flow::top tests lib.tcl]]
+        foreach f [lsort [glob -directory [file join $flow::top tests] test_*.tcl]] {
+            $i eval [list set t::tests {}]
+            $i eval [list source $f]
+            foreach t [$i eval {set t::tests}] { lappend names [lindex $t 0] }
+        }
+    } err]} {
+        interp delete $i
+        error "check: could not collect the tests' names: $err"
+    }
+    interp delete $i
+    return $names
+}
+
+# Blocks, cells, views and planted faults of spec/blocks.tcl against the
+# tree: each is built (its file exists, or its test does) or stands in the
+# unmet list, never both. Returns {fails lines}.
+proc check::items {{kits {}} {tests {}}} {
+    if {$tests eq ""} { set tests [check::test_names] }
+    set fails 0; set lines {}; set known {}
+    foreach kit [expr {[llength $kits] ? $kits : {sky130 sg13g2}}] {
+        foreach it [spec::items $kit] {
+            lassign $it item what
+            lappend known [list $item $kit]
+            set built [expr {[string match fault:* $item] ? $what in $tests : [file exists [file join $flow::top $what]]}]
+            set listed [spec::is_unbuilt $item $kit]
+            if {$built && $listed} {
+                incr fails; lappend lines [format "FAIL    %-31s %-6s built (%s) but still in the unmet list" $item $kit $what]
+            } elseif {!$built && !$listed} {
+                incr fails; lappend lines [format "FAIL    %-31s %-6s neither built (no %s) nor in the unmet list" $item $kit $what]
+            } else {
+                lappend lines [format "%-7s %-31s %-6s %s" [expr {$built ? "BUILT" : "UNBUILT"}] $item $kit $what]
+            }
+        }
+    }
+    dict for {key reason} $spec::unbuilt {
+        if {[llength $kits] && [lindex $key 1] ni $kits} continue
+        if {$key ni $known} { incr fails; lappend lines "FAIL    unmet list names no item of spec/blocks.tcl: $key" }
+    }
+    return [list $fails $lines]
 }
 
 flow::main {
@@ -141,6 +199,12 @@ flow::main {
     if {$rows eq ""} { set rows [dict keys $spec::rows] }
     lassign [check::run [file normalize [dict get $o build]] $rows [dict get $o kit]] fails lines
     puts [join $lines \n]
+    # The blocks, cells, views and faults: on a whole check (no -rows).
+    if {[dict get $o rows] eq ""} {
+        lassign [check::items [dict get $o kit]] ifails ilines
+        puts [join $ilines \n]
+        incr fails $ifails
+    }
     dict for {f why} $check::stale { puts "STALE   $f: $why" }
     puts [join [check::unmet_list] \n]
     puts "spec check: $fails failing row(s)"

@@ -13,6 +13,10 @@ namespace eval spec {
     variable rows    [dict create]
     variable corners [dict create]
     variable unmet   [dict create]
+    variable views   [dict create]
+    variable blocks  [dict create]
+    variable faults  [dict create]
+    variable unbuilt [dict create]
     variable units   {s 1 ns 1e-9 ps 1e-12 V 1 mV 1e-3 uV 1e-6 J 1 fJ 1e-15 pJ 1e-12
                       W 1 mW 1e-3 uW 1e-6 S/s 1 MS/s 1e6 kS/s 1e3 dB 1 LSB 1 count 1 VDD 1 ratio 1}
 }
@@ -42,6 +46,43 @@ proc spec::corner {kit name args} {
 proc spec::unmet {name kit reason} {
     variable unmet
     dict set unmet [list $name $kit] $reason
+}
+
+# Blocks, views, cells and planted faults (spec/blocks.tcl).
+proc spec::view {name path} { dict set spec::views $name $path }
+proc spec::block {name args} {
+    set b [dict merge {-kits {} -views {} -cells {} -note {}} $args]
+    foreach v [dict get $b -views] {
+        if {![dict exists $spec::views $v]} { error "spec block $name: unknown view $v" }
+    }
+    dict set spec::blocks $name $b
+}
+proc spec::fault {name args} {
+    set f [dict merge {-block {} -test {} -note {}} $args]
+    if {![dict exists $spec::blocks [dict get $f -block]]} { error "spec fault $name: unknown block [dict get $f -block]" }
+    dict set spec::faults $name $f
+}
+# An item not built yet, in the unmet list: view:BLOCK/VIEW, cell:BLOCK/CELL
+# or fault:NAME, for one kit.
+proc spec::unbuilt {item kit reason} { dict set spec::unbuilt [list $item $kit] $reason }
+proc spec::is_unbuilt {item kit} { dict exists $spec::unbuilt [list $item $kit] }
+# Every item of the table for a kit, as {item path-or-test}.
+proc spec::items {kit} {
+    set out {}
+    dict for {b d} $spec::blocks {
+        if {$kit ni [dict get $d -kits]} continue
+        foreach v [dict get $d -views] {
+            lappend out [list view:$b/$v [string map [list @KIT@ $kit @NAME@ $b] [dict get $spec::views $v]]]
+        }
+        foreach c [dict get $d -cells] {
+            lappend out [list cell:$b/$c [string map [list @KIT@ $kit @NAME@ $c] [dict get $spec::views schematic]]]
+        }
+    }
+    dict for {f d} $spec::faults {
+        if {$kit ni [dict get $spec::blocks [dict get $d -block] -kits]} continue
+        lappend out [list fault:$f [dict get $d -test]_$kit]
+    }
+    return $out
 }
 
 proc spec::rows {{filter {}}} {
@@ -108,4 +149,5 @@ proc spec::mc_corner {kit} {
 
 source [file join $spec::here corners.tcl]
 source [file join $spec::here rows.tcl]
+source [file join $spec::here blocks.tcl]
 source [file join $spec::here unmet.tcl]

@@ -1,12 +1,44 @@
-# spec/unmet.tcl -- THE list of binding rows not yet met. CI prints it.
-# A row missing and not listed here fails CI; a listed row that now passes
-# fails CI too, until it is taken off. No release is cut while it holds a row.
+# spec/unmet.tcl -- THE unmet list: every binding row not met yet and every
+# block, cell, view and planted fault of spec/blocks.tcl not built yet. CI
+# prints it. A row missing and not listed fails the check, and so does an
+# item neither built nor listed; a listed row that is met, or a listed item
+# that is built, fails too, until it is taken off. No release is cut while
+# it holds an entry.
 
 foreach kit {sky130 sg13g2} {
+    # ---- rows ----
     foreach row {adc_rate adc_missing adc_dnl adc_sndr adc_offset adc_kickback adc_power} {
-        spec::unmet $row $kit "the ADC is not built yet: its behavioural view runs (make BLOCK=adc beh), the transistor blocks follow"
+        spec::unmet $row $kit "the ADC's transistor view is not built yet: these rows gate it after extraction and trim (its behavioural view runs: make BLOCK=adc beh)"
     }
-    foreach row {dac_settle dac_power rdac_power logic_power pch_residual sample_hd sample_power} {
-        spec::unmet $row $kit "block budget from milestone one; its block is not built yet"
+    foreach row {dac_settle dac_power rdac_power} {
+        spec::unmet $row $kit "block budget from milestone one; the DAC is not built yet"
     }
+    foreach row {pch_residual sample_hd sample_power} {
+        spec::unmet $row $kit "block budget from milestone one; the sampler is not built yet"
+    }
+    spec::unmet logic_power $kit "block budget from milestone one; the SAR logic's layout is not built yet (its power is measured after place and route)"
+
+    # ---- blocks, cells and views not built ----
+    foreach v {schematic layout symbol lef veriloga datasheet} {
+        spec::unbuilt view:adc/$v $kit "the ADC's transistor view and hand-over views follow its blocks"
+    }
+    foreach v {schematic layout datasheet} {
+        spec::unbuilt view:sampler/$v $kit "the sampler is not built yet"
+        spec::unbuilt view:dac/$v $kit "the DAC is not built yet (issues 14 and 17)"
+    }
+    foreach c {rbig fastcharge bootstrap} { spec::unbuilt cell:sampler/$c $kit "the sampler is not built yet" }
+    spec::unbuilt cell:dac/cdac $kit "the capacitive DAC is not built yet (issue 14)"
+    spec::unbuilt cell:dac/rdac $kit "the resistive DAC is not built yet (issue 17)"
+    spec::unbuilt cell:dac/bpdrv $kit "the bottom-plate drivers are not built yet (issue 17)"
+    spec::unbuilt view:sar/layout $kit "the SAR logic is synthesised and timed (make synth) but not placed and routed"
+    foreach b {adc_driver ia} {
+        foreach v {schematic layout datasheet} { spec::unbuilt view:$b/$v $kit "next release, after the ADC" }
+    }
+    foreach v {rtl datasheet} { spec::unbuilt view:matched_filter/$v $kit "next release, after the ADC driver and the IA" }
+
+    # ---- planted faults not built ----
+    spec::unbuilt fault:msb_missized $kit "needs the C-DAC (the behavioural view's fault, density_planted_msb, exists)"
+    spec::unbuilt fault:rbig_shorted $kit "needs the sampler"
+    spec::unbuilt fault:dac_net_opened $kit "needs the DAC's layout"
+    spec::unbuilt fault:mim_spacing_cut $kit "needs the C-DAC's layout"
 }

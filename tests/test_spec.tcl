@@ -200,3 +200,56 @@ test spec_bench_conditions {
         expect {abs([bench::c vid] - $lsb) < 0.002*$lsb + 1e-6} "1 LSB of 12 bits over a 2 VDD span on $kit"
     }
 }
+
+# Every block, cell, view and planted fault of spec/blocks.tcl is built or
+# stands in the unmet list, never both; every row gates a block of the
+# table; and the brief's blocks and proof faults are all in it.
+test spec_items_built_or_listed {
+    source [file join $t::top flow check.tcl]
+    lassign [check::items] fails lines
+    puts [join [lsearch -all -inline -not $lines UNBUILT*] \n]
+    expect {$fails == 0} "every item built or listed:\n[join [lsearch -all -inline $lines FAIL*] \n]"
+    foreach row [dict keys $spec::rows] {
+        expect {[dict exists $spec::blocks [spec::get $row -block]]} "$row's block [spec::get $row -block] in spec/blocks.tcl"
+    }
+    foreach b {adc sampler dac comparator latch sar adc_driver ia matched_filter} {
+        expect {[dict exists $spec::blocks $b]} "block $b in the table"
+    }
+    foreach v {symbol lef veriloga datasheet layout} {
+        expect {$v in [dict get $spec::blocks adc -views]} "the ADC's $v view in the table"
+    }
+    foreach f {msb_missized rbig_shorted input_halved dac_net_opened mim_spacing_cut ring_deleted beh_bit_swap} {
+        expect {[dict exists $spec::faults $f]} "the brief's planted fault $f in the table"
+    }
+}
+
+# The item check catches each kind of slip, one item at a time, on either
+# kit: an unbuilt item taken off the list, a built one left on it, a fault
+# whose test is gone, a list entry naming nothing, a new block with no view
+# built and none listed.
+test spec_items_catch_each_slip {
+    source [file join $t::top flow check.tcl]
+    set tests [check::test_names]
+    set saved [list $spec::unbuilt $spec::blocks]
+    proc restore {} { lassign $::saved spec::unbuilt spec::blocks }
+    lassign [check::items {} $tests] f0
+    expect {$f0 == 0} "the tree passes"
+    foreach kit {sky130 sg13g2} {
+        restore; dict unset spec::unbuilt [list view:sampler/layout $kit]
+        lassign [check::items {} $tests] f lines
+        expect {$f == 1 && [llength [lsearch -all $lines "FAIL*view:sampler/layout*$kit*neither built*"]] == 1} "$kit: an unbuilt view off the list fails:\n[join [lsearch -all -inline $lines FAIL*] \n]"
+        restore; spec::unbuilt view:latch/layout $kit "test"
+        lassign [check::items {} $tests] f lines
+        expect {$f == 1 && [llength [lsearch -all $lines "FAIL*view:latch/layout*$kit*still in the unmet list"]] == 1} "$kit: a built view on the list fails"
+        restore
+        lassign [check::items {} [lsearch -all -inline -not -exact $tests fault_cmp_ring_deleted_$kit]] f lines
+        expect {$f == 1 && [llength [lsearch -all $lines "FAIL*fault:ring_deleted*$kit*"]] == 1} "$kit: a fault without its test fails"
+        restore; spec::unbuilt view:nothing/schematic $kit "test"
+        lassign [check::items {} $tests] f lines
+        expect {$f == 1} "$kit: an entry naming no item fails"
+    }
+    restore; spec::block newblock -kits sg13g2 -views {schematic}
+    lassign [check::items {} $tests] f lines
+    expect {$f == 1 && [llength [lsearch -all $lines "FAIL*view:newblock/schematic*sg13g2*"]] == 1} "a new block neither built nor listed fails"
+    restore
+}

@@ -82,7 +82,7 @@ judges the 30-run result, or the one shorter run a run folder holds).
 | pex | flattened R+C extraction at each RC corner, then its sanity gate (`flow/pexcheck.tcl`: each signal net's capacitance against the C-only extraction, and the nets' wiring against the devices' own capacitance) | pex/<rc>/, pexcheck/ |
 | postsim | the PVT bench and the 30-run MC (`MCRUNS_PEX`, by default `MCRUNS`; 0: none) on the extracted netlists; `PEXCORNERS=nominal` (or a list) runs only those corners, the others' results say they were skipped | sim/pex, mc/pex |
 | datasheet | (after signoff and hand) `reports/<block>-<kit>.md`, its plots and layout PNG; it names the design sources it was made from, with their md5 | |
-| check | every spec row against what was measured; refuses a stale result; prints the unmet list | |
+| check | every spec row against what was measured; refuses a stale result; holds each block, cell, view and planted fault of `spec/blocks.tcl` against the tree (built, or in the unmet list, never both); prints the unmet list | |
 | beh | (BLOCK=adc) the behavioural converter's coherent FFT: SAR logic `rtl/sar.v` in Icarus through d_cosim, ideal track/hold, B-source DAC and comparator from a parameter file (`PARAMS=`, default the hand analysis's `hand/beh.tcl`); SNDR, SFDR, ENOB and a four-parameter sine fit, beside the spec rows. `FORM=short` (N = 256) for CI, full (N = 1024) by default; `DECK=` a replacement netlist template | beh/<form>/ |
 | beh (issue 7) | the stretch rows' forms: `FORM=under` (N = 1024; `under_short` 256): a coherent input fs + J fs/N with J nearest N/10 (6.8787 MHz, the nearest to 6.875 MHz) aliasing to about 625 kHz, key `sndr_under`; `FORM=slow` (1024; `slow_short` 128): the 160 kS/s mode, frame 6.25 us with the same bit cycle, key `sndr_slow`. `CAL=1`: the same conversions again with the calibrated correction (`cal::run`), keys `sndr_cal`, `sndr_under_cal`, `sndr_slow_cal` | beh/<form>/ |
 | density | (BLOCK=adc) code density before and after calibration: a sine histogram of the bit-true model (`flow/bittrue.tcl`, the same decisions and codes as the ngspice view) with its noise, N = 2^20 (about 220 hits a code, 160 at mid-scale; `FORM=short` 2^18: 56, 40); transition levels by search (noise off) beside it; a slow ramp on the ngspice view over codes 2048 +-48 (short +-16), 8 steps a code. DNL (worst of histogram and search, both signs), INL, missing codes, offset (best-fit line at 0 V). `CALSWAP=` plants a bit-order swap in the calibration | density/<form>/ |
@@ -101,7 +101,7 @@ layout): the last two plant faults.
 | folder | holds |
 |---|---|
 | kits/ | one adapter per kit (`kits/sky130.tcl`): every kit fact and path; nothing else names a kit file |
-| spec/ | the specification table (`rows.tcl`), the corner table (`corners.tcl`) and the one unmet list (`unmet.tcl`) |
+| spec/ | the specification table (`rows.tcl`), the corner table (`corners.tcl`), the blocks, cells, views and planted faults the brief names (`blocks.tcl`) and the one unmet list (`unmet.tcl`) |
 | hand/ | hand analysis in Tcl |
 | xschem/<kit>/ | schematics, one hierarchy per kit |
 | layout/<kit>/ | Magic Tcl that draws each cell |
@@ -114,8 +114,11 @@ layout): the last two plant faults.
 
 Every figure is traceable: spec row (`spec/rows.tcl`, with its bench) ->
 bench (`benches/`) -> result file (`build/.../results.tcl`) -> datasheet
-(`reports/`). A limit revised from hand analysis carries the figure first
-given and the reason, and both are printed.
+(`reports/`). A limit never changes: no row takes a revised limit, and
+`tests/cases/limits.tcl` holds every row's kits, kind and limits
+(`tests/test_spec.tcl` compares it with `spec/rows.tcl` both ways). A row
+out of reach after the analysis and three recorded attempts stays on the
+unmet list with its best figure and the attempts.
 
 Every result file records what it was made from: `_inputs` holds the md5
 of each input file (schematic or netlist, layout script and patch, the
@@ -156,12 +159,12 @@ choices and why:
   the range); the bootstrapped NMOS is 2-3 um.
 - 40 ns of tracking (20 ns Rbig precharge, 20 ns fast charge) and 13 bit
   cycles of 9.23 ns (37.5 % comparator, 25 % logic, 37.5 % DAC settling;
-  first 45/10/45, revised once: the mapped logic needs 22 % at the slow
-  Liberty, see the cmp_tdec row).
+  the first plan was 45/10/45; the mapped logic needs 22 % at the slow
+  Liberty, so the comparator's row, cmp_tdec, was set at 3.46 ns before
+  the comparator was built).
 
-The table is fixed: `tests/cases/milestone1_limits.tcl` holds every row's
-limits and `tests/test_milestone.tcl` fails if one changes without its
-first figure as `-given` and a written reason. The budgets the hand
+The table is fixed: `tests/cases/limits.tcl` holds every row's limits and
+`tests/test_spec.tcl` fails if one changes, appears or disappears. The budgets the hand
 analysis derives for the blocks to come (comparator noise, offset before
 and after trim, decision time, DAC settling, precharge residual, sampling
 distortion, power per block) are spec rows, each naming its bench, and
@@ -290,7 +293,7 @@ What differs between the two kits (all of it in `kits/<kit>.tcl`):
 | KLayout DRC | sky130A_mr.drc, feol beol offgrid | run_drc.py, main and extra rules, no density (a cell, not a tile), `--mp=1` |
 | Pelgrom factor | nfet_01v8 scales the mismatch term by a W/L factor | none |
 | latch input | +-0.88 mV at 0.9 V | +-0.586 mV at 0.6 V |
-| latch energy limit | 100 fJ (50 fJ given, revised in issue 2) | 50 fJ |
+| latch energy limit | 50 fJ | 50 fJ |
 
 The latch's energy per decision counts the clock driver's share: VDD times
 the net charge the driver's pull-up pushes into clk, from the start of the
