@@ -77,7 +77,7 @@ judges the 30-run result, or the one shorter run a run folder holds).
 | mc30, mc | mismatch Monte Carlo: 30 runs of the schematic (gating; postsim runs the extraction's), or RUNS=300 of both | mc/<view>/ramp/n30, n300 |
 | layout | Magic draws the cell from `layout/<kit>/<block>.tcl` | layout/ |
 | drc | Magic drc(full) and the kit's KLayout deck | drc/ |
-| lvs | Magic extraction against the xschem netlist in netgen: unique match, pins, and every device's size, counted in each matched subcircuit as well as the top cell (netgen lists a subcircuit's property errors under that subcircuit only) | lvs/ |
+| lvs | Magic extraction against the xschem netlist in netgen with the kit's set-up: unique match, pins, and every device's size, counted in each matched subcircuit as well as the top cell (netgen lists a subcircuit's property errors under that subcircuit only); then the order of the top's ports, held pairwise between the schematic netlist's `.subckt` line, the layout's (Magic's port indices) and the block's symbol `xschem/<kit>/<block>.sym` (`port_order`; a missing or unreadable symbol fails) | lvs/ |
 | ring | closed tap ring around every gate (Magic layer check) | ring/ |
 | pex | flattened R+C extraction at each RC corner, then its sanity gate (`flow/pexcheck.tcl`: each signal net's capacitance against the C-only extraction, and the nets' wiring against the devices' own capacitance) | pex/<rc>/, pexcheck/ |
 | postsim | the PVT bench and the 30-run MC (`MCRUNS_PEX`, by default `MCRUNS`; 0: none) on the extracted netlists; `PEXCORNERS=nominal` (or a list) runs only those corners, the others' results say they were skipped | sim/pex, mc/pex |

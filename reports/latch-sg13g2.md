@@ -97,3 +97,4 @@ Cell 5.320 x 7.270 um (38.68 um2), drawn by `layout/sg13g2/latch.tcl`.
 <!-- source layout/sg13g2/latch.tcl 83984029df2b7ebbf2a3abccfc03757d -->
 <!-- source spec/corners.tcl 9c59a359bbc86759a949416d475e66d9 -->
 <!-- source xschem/sg13g2/latch.sch 9e7dac4f8e00532e91cfd757776bdcac -->
+<!-- source xschem/sg13g2/latch.sym 46a7cfdc0a38cf5d569fdfd14378a882 -->

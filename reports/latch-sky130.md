@@ -97,3 +97,4 @@ Cell 3.310 x 9.200 um (30.45 um2), drawn by `layout/sky130/latch.tcl`.
 <!-- source layout/sky130/latch.tcl 56551d24eece7288d9a9e385d1e2c20b -->
 <!-- source spec/corners.tcl 9c59a359bbc86759a949416d475e66d9 -->
 <!-- source xschem/sky130/latch.sch 0ca0eccb822092e3fd3fc9a5702ff055 -->
+<!-- source xschem/sky130/latch.sym 46a7cfdc0a38cf5d569fdfd14378a882 -->
