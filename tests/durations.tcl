@@ -1,6 +1,7 @@
 # tests/durations.tcl -- how long each job of make test took (seconds, wall),
 # measured by tests/run.tcl -jobs 2 on 2026-12-18: the order of the
 # next runs (tests/run.tcl). A test missing here counts as $unknown seconds.
+# The lvs_* tests: tests/run.tcl -jobs 2 -only 'lvs_*' on 2026-12-18.
 set durations {
     cmp                                       380
     main                                      291
@@ -15,9 +16,21 @@ set durations {
     cal_accuracy_noise_sg13g2                  29
     indep_offset_pex_sg13g2                    28
     cal_accuracy_noise_sky130                  27
+    lvs_comparator_sky130_top_l_inside_short   24
+    lvs_comparator_sky130_top_l_past_long      23
+    lvs_comparator_sky130_top_w_inside_narrow   23
+    lvs_comparator_sky130_top_w_inside_wide    23
     indep_offset_sch_sky130                    22
+    lvs_comparator_sky130_symbol_garbled       22
+    lvs_comparator_sky130_symbol_missing       22
+    lvs_comparator_sky130_top_l_past_short     22
+    lvs_comparator_sky130_w_past_wide          22
+    lvs_comparator_sky130_top_l_inside_long    21
     fault_cmp_input_halved_sg13g2              20
     carry_reference_sg13g2                     20
+    lvs_comparator_sky130_top_w_past_wide      20
+    lvs_comparator_sky130_w_inside_wide        20
+    lvs_comparator_sky130_w_past_narrow        20
     density_cal_swap_sg13g2                    19
     carry_reference_sky130                     19
     indep_offset_pex_sky130                    19
@@ -26,12 +39,20 @@ set durations {
     behds_short_sg13g2                         17
     behds_short_sky130                         17
     fault_cmp_input_halved_sky130              17
+    lvs_comparator_sky130_ports_dout_doutb     17
+    lvs_comparator_sky130_trim_w_wide          17
     comparator_mc_sg13g2                       16
     beh_sar_every_code                         16
+    lvs_comparator_sky130_l_inside_short       16
+    lvs_comparator_sky130_l_past_long          16
+    lvs_comparator_sky130_w_inside_narrow      16
+    lvs_comparator_sky130_l_inside_long        15
+    lvs_comparator_sky130_l_past_short         15
     beh_noise_sum_sky130                       14
     comparator_mc_sky130                       13
     edge_drc_spacing_inside_sg13g2             13
     synth_fault_sky130                         13
+    lvs_comparator_sky130_top_w_past_narrow    13
     beh_noise_sum_sg13g2                       12
     edge_drc_spacing_past_sg13g2               12
     fault_c_spacing_cut_sg13g2                 12
@@ -42,6 +63,7 @@ set durations {
     cal_sar_logic                              12
     fault_cmp_trim_swapped_sky130              12
     fault_e_outputs_swapped_sg13g2             12
+    lvs_comparator_sky130_ports_inp_inn        12
     beh_redundancy_sg13g2                      11
     beh_redundancy_sky130                      11
     cal_code_matches_dsp_sky130                10
@@ -58,6 +80,7 @@ set durations {
     fault_cmp_memory_switch_sg13g2              7
     synth_fault_sg13g2                          7
     flow_mc_seeds_repeatable_sg13g2             7
+    lvs_comparator_sg13g2_top_w_past_narrow     7
     beh_fault_bit_swap_sg13g2                   6
     beh_fault_bit_swap_sky130                   6
     beh_offset_sense_sg13g2                     6
@@ -65,11 +88,28 @@ set durations {
     flow_datasheet_current_sg13g2               6
     flow_datasheet_current_sky130               6
     density_hist_vs_search_sg13g2               6
+    lvs_comparator_sg13g2_l_inside_short        6
+    lvs_comparator_sg13g2_ports_dout_doutb      6
+    lvs_comparator_sg13g2_ports_inp_inn         6
+    lvs_comparator_sg13g2_top_l_past_long       6
+    lvs_comparator_sg13g2_top_w_inside_narrow    6
+    lvs_comparator_sg13g2_top_w_past_wide       6
+    lvs_comparator_sg13g2_trim_w_wide           6
+    lvs_comparator_sg13g2_w_inside_narrow       6
+    lvs_comparator_sg13g2_w_past_wide           6
     fault_cmp_memory_switch_sky130              5
     beh_offset_sense_sky130                     5
     fault_e_outputs_swapped_sky130              5
     synth_gatesim_sky130                        5
     cal_accuracy_ideal_sky130                   5
+    lvs_comparator_sg13g2_l_inside_long         5
+    lvs_comparator_sg13g2_l_past_short          5
+    lvs_comparator_sg13g2_symbol_garbled        5
+    lvs_comparator_sg13g2_top_l_inside_long     5
+    lvs_comparator_sg13g2_top_l_inside_short    5
+    lvs_comparator_sg13g2_top_l_past_short      5
+    lvs_comparator_sg13g2_top_w_inside_wide     5
+    lvs_comparator_sg13g2_w_past_narrow         5
     fault_c_spacing_cut_sky130                  4
     synth_sta_edge_sky130                       4
     cal_accuracy_ideal_sg13g2                   4
@@ -80,10 +120,24 @@ set durations {
     fault_cmp_net_opened_sky130                 4
     fault_cmp_ring_deleted_sky130               4
     synth_gatesim_sg13g2                        4
+    lvs_comparator_sg13g2_l_past_long           4
+    lvs_comparator_sg13g2_symbol_missing        4
+    lvs_comparator_sg13g2_w_inside_wide         4
     edge_drc_spacing_inside_sky130              3
     flow_mc_seeds_repeatable_sky130             3
     synth_map_sky130                            3
     synth_sta_sky130                            3
+    lvs_latch_sg13g2_l_inside_short             3
+    lvs_latch_sg13g2_ports_outp_outn            3
+    lvs_latch_sg13g2_symbol_garbled             3
+    lvs_latch_sg13g2_symbol_missing             3
+    lvs_latch_sg13g2_w_inside_narrow            3
+    lvs_latch_sg13g2_w_inside_wide              3
+    lvs_latch_sg13g2_w_past_narrow              3
+    lvs_latch_sg13g2_w_past_wide                3
+    lvs_latch_sky130_l_past_short               3
+    lvs_latch_sky130_w_inside_wide              3
+    lvs_latch_sky130_w_past_narrow              3
     bittrue_matches_ngspice_sg13g2              2
     bittrue_matches_ngspice_sky130              2
     fault_cmp_net_opened_sg13g2                 2
@@ -91,11 +145,18 @@ set durations {
     synth_sta_edge_sg13g2                       2
     synth_sta_sg13g2                            2
     fault_cmp_ring_deleted_sg13g2               2
+    lvs_latch_sg13g2_l_inside_long              2
+    lvs_latch_sg13g2_l_past_long                2
+    lvs_latch_sg13g2_l_past_short               2
+    lvs_latch_sg13g2_ports_inp_inn              2
+    lvs_latch_sky130_l_inside_long              2
+    lvs_latch_sky130_l_inside_short             2
+    lvs_latch_sky130_l_past_long                2
+    lvs_latch_sky130_ports_outp_outn            2
+    lvs_latch_sky130_symbol_garbled             2
+    lvs_latch_sky130_w_inside_narrow            2
+    lvs_latch_sky130_w_past_wide                2
     fault_stale_lvs_refused_sky130              1
-    edge_lvs_width_inside_sg13g2                1
-    edge_lvs_width_inside_sky130                1
-    edge_lvs_width_past_sg13g2                  1
-    edge_lvs_width_past_sky130                  1
     edge_ring_neck_inside_sky130                1
     fault_b_net_opened_sky130                   1
     fault_d_ring_corner_sg13g2                  1
@@ -116,6 +177,9 @@ set durations {
     fault_d_ring_ntap_sg13g2                    1
     fault_d_ring_ntap_sky130                    1
     hand_adc_table_sky130                       1
+    lvs_latch_sky130_ports_inp_inn              1
+    lvs_latch_sky130_symbol_missing             1
+    lvs_symbol_pins_read                        1
     comparator_pvt_sg13g2                       0
     edge_ring_neck_inside_sg13g2                0
     fault_b_net_opened_sg13g2                   0
@@ -167,4 +231,6 @@ set durations {
     spec_milestone_limits                       0
     spec_pairs_used_by_benches                  0
     spec_revisions_within_factor_2              0
+    lvs_patches_current                         0
+    lvs_tolerance_from_setup                    0
 }

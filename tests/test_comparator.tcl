@@ -396,16 +396,8 @@ foreach kit [kits] {
         expect {[spec::judge cmp_lvs [dict get $r mismatches]] eq "miss"} "LVS to fail: $r"
     }]
 
-    # A device size inside a subcircuit: one trim capacitor's W 5 % off in
-    # the schematic. netgen matches the hierarchy cell by cell and lists
-    # such a pair under that cell only, not under the top or in the final
-    # verdict: LVS must still count it.
-    test fault_cmp_subcell_width_$kit [string map $K {
-        set sch [cmp_w_scaled [file join $::rundir sch] @KIT@ trim.sch Cp0 1.05]
-        cmp_make $::rundir KIT=@KIT@ SCH=$sch lvs
-        set r [cmp_results $::rundir @KIT@ lvs]
-        expect {[spec::judge cmp_lvs [dict get $r mismatches]] eq "miss"} "LVS to fail on the width: $r"
-    }]
+    # A device size inside a subcircuit (a trim capacitor's W 5 % wide):
+    # tests/test_lvs.tcl, lvs_comparator_<kit>_trim_w_wide.
 
     # A metal spacing cut -> both DRC decks fail.
     test fault_cmp_spacing_cut_$kit [string map $K {

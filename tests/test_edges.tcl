@@ -63,7 +63,9 @@ test edge_unmet_list_rules {
 # Layout gate edges on both kits. DRC: a metal1 spacing at exactly the
 # minimum passes both decks, one grid step (5 nm) less fails both. Ring: a
 # band narrowed to exactly the minimum tap width still closes the ring, one
-# grid step narrower opens it, and so does a gap of one grid step.
+# grid step narrower opens it, and so does a gap of one grid step. (LVS's
+# edges, a W or L just inside and just past the netgen set-up's tolerance,
+# are in tests/test_lvs.tcl.)
 foreach kit [kits] {
     set K [list @KIT@ $kit]
     test edge_drc_spacing_inside_$kit [string map $K {
@@ -86,19 +88,5 @@ foreach kit [kits] {
         make_ok $::rundir KIT=@KIT@ PATCH=[file join $t::top tests cases latch_ring_neck_past.tcl] ring
         set r [results $::rundir @KIT@ ring]
         expect {[dict get $r open_gates] > 0} "a band one grid step under the minimum opens the ring: $r"
-    }]
-    # LVS: a schematic W 0.5 % off still matches (netgen's tolerance is
-    # 1 % in both kits' set-ups), 2 % off is a property error.
-    test edge_lvs_width_inside_$kit [string map $K {
-        set sch [schematic_w_scaled $::rundir @KIT@ M1 1.005]
-        make_ok $::rundir KIT=@KIT@ SCH=$sch lvs
-        set r [results $::rundir @KIT@ lvs]
-        expect {[dict get $r mismatches] == 0} "W +0.5 % within tolerance: $r"
-    }]
-    test edge_lvs_width_past_$kit [string map $K {
-        set sch [schematic_w_scaled $::rundir @KIT@ M1 1.02]
-        make_ok $::rundir KIT=@KIT@ SCH=$sch lvs
-        set r [results $::rundir @KIT@ lvs]
-        expect {[dict get $r mismatches] > 0 && [dict get $r property_errors] > 0} "W +2 % is a property error: $r"
     }]
 }

@@ -112,6 +112,37 @@ layout): the last two plant faults.
 | tests/ | tests; `tests/cases/` inputs the project writes (fault patches), `tests/fixtures/` files taken from elsewhere |
 | reports/ | datasheets, made by `make datasheet` |
 
+LVS and its planted faults (`tests/test_lvs.tcl`). netgen holds a device's
+W and L to the tolerance of the kit's set-up (`tolerance {w 0.01} {l 0.01}`
+for the MOSFETs of both kits): two values a and b pass while 2|a-b|/(a+b)
+is at most 1 %, relative to their mean, compared after netgen has merged
+parallel devices (equal L: W added; equal W and L: their M summed, so a
+device drawn as fingers is held per unit). netgen matches ports by name,
+so a `.subckt` line with two ports the other way round still matches,
+while a parent's instance line connects by position; xschem writes the
+top `.subckt` line in the order of the block's symbol when there is one
+(else in the order of the schematic's pin instances), so the LVS step
+also compares the three orders (the comparator's symbol,
+`xschem/<kit>/comparator.sym`, lists the schematic's pins in its order).
+Each laid-out block on each kit is damaged in a copy by a patch of
+`tests/cases/` (written by `tests/cases/make_lvs_patches.tcl` from the
+schematics, symbols and set-ups as they are; a test holds the committed
+patches to what it writes): one NMOS's W wider and narrower and its L
+longer and shorter by 1.2 times the set-up's tolerance (must fail on a
+property error) and by 0.8 times (must pass), each test reading the
+tolerance from the set-up and checking the patch against it. The values
+are rounded to 1 nm (finer than the kits' 5 nm grid: only the schematic
+changes, the layout stays), which puts the latch's cases (its smaller
+device) at 1.14-1.22 and 0.78-0.86 times. The devices: the latch's input
+transistor M1 (the latch being symmetric, netgen then also pairs the
+changed device with its mirror image and the match is no longer unique),
+the comparator's first-preamplifier input transistor M1 (a subcircuit)
+and its bias diode MB (the top cell); and a trim capacitor's W 5 % wide
+(`lvs_comparator_<kit>_trim_w_wide`). Two pins swapped on the symbol (inp/inn, and
+outp/outn or dout/doutb) must fail on the port order with netgen's own
+verdict clean, and so must the symbol deleted or one pin box's attributes
+left unterminated.
+
 Every figure is traceable: spec row (`spec/rows.tcl`, with its bench) ->
 bench (`benches/`) -> result file (`build/.../results.tcl`) -> datasheet
 (`reports/`). A limit revised from hand analysis carries the figure first
