@@ -87,7 +87,7 @@ beh:
 BEHRUNS = $(if $(filter command line environment,$(origin RUNS)),$(RUNS),30)
 BEHOPT = $(if $(PARAMS),-params $(PARAMS)) $(if $(DECK),-deck $(DECK))
 density:
-	$(TCLSH) flow/density.tcl $(F) -form $(FORM) $(BEHOPT) $(if $(CALSWAP),-calswap $(CALSWAP)) $(if $(CALMETHOD),-cal $(CALMETHOD))
+	$(TCLSH) flow/density.tcl $(F) -form $(FORM) $(BEHOPT) $(if $(CALMETHOD),-cal $(CALMETHOD))
 carry:
 	$(TCLSH) flow/carry.tcl $(F) -form $(FORM) $(BEHOPT) $(if $(REF),-ref $(REF)) $(if $(CALMETHOD),-cal $(CALMETHOD))
 behmc:

@@ -109,7 +109,7 @@ proc behflow::params_file {given} {
 # parameter file's corr_weights (before calibration when they are nominal).
 proc behflow::calibrated {f p0 dir n mode} {
     if {[info commands ::bt::calibrate] eq ""} { uplevel #0 [list source [file join $flow::top flow bittrue.tcl]] }
-    set cal [bt::calibrate $p0 [file join $dir cal] 0 [flow::opt calmethod]]
+    set cal [bt::calibrate $p0 [file join $dir cal] [flow::opt calmethod]]
     set corr [dict get $cal corr_weights]
     set bits [beh::c bits]
     set raws [beh::raws $dir $n]

@@ -55,7 +55,7 @@ proc behmc::draw {p0 mm os seed method dir} {
     lassign [behmc::sample $p0 $mm $os $seed] p ob oa
     set lsb [beh::lsb $p]
     set bits [beh::c bits]
-    set cal [bt::calibrate $p [file join $dir cal$seed] 0 $method]
+    set cal [bt::calibrate $p [file join $dir cal$seed] $method]
     set corrs [dict create before [bt::nominal $p] after [dict get $cal corr_weights]]
     set f [dict create seed $seed offset_drawn_before $ob offset_drawn $oa \
                weights [lmap w [dict get $p weights] { format %.5f $w }] \

@@ -159,49 +159,45 @@ proc bt::cal_method {} {
 
 # Correction weights after calibration of the parameter dict p (its true
 # DAC weights in `weights`); rundir: a folder for the calibration's files.
-# swap: a planted fault in the calibration path, as rtl/sar.v's CAL_SWAP:
-# the weight measured for calibrated cycle i goes to cycle i ^ swap's
-# place (1: 2048 <-> 1024 and 512 <-> 256). method:
+# method:
 #   cal::run  flow/cal.tcl: the SAR logic calibrates in ngspice
 #   emulate   bt::cal_emulate: the same algorithm in the bit-true model
 #             (for the Monte Carlo; it agrees with cal::run, see the tests),
 #             its noise seeded from the parameter file's seed + 7919
 #   ideal     the true weights of the calibrated cycles, on the weight
 #             registers' grid (2^-frac LSB)
-# Returns a dict: corr_weights (13), wcal (the calibrated cycles'), method,
-# swap.
-proc bt::calibrate {p rundir {swap 0} {method {}}} {
+# Returns a dict: corr_weights (13), wcal (the calibrated cycles'), method.
+proc bt::calibrate {p rundir {method {}}} {
     variable cal_bits
     if {$method eq ""} { set method [bt::cal_method] }
-    if {![string is integer -strict $swap] || $swap < 0 || $swap >= $cal_bits} { error "calibration swap '$swap': 0 .. [expr {$cal_bits - 1}]" }
     switch -- $method {
         ideal {
             set g [expr {double(1 << [bt::frac])}]
             set true [lrange [dict get $p weights] 0 [expr {$cal_bits - 1}]]
             set wcal [lrepeat $cal_bits 0]
             for {set i 0} {$i < $cal_bits} {incr i} {
-                lset wcal [expr {$i ^ $swap}] [expr {round([lindex $true $i] * $g) / $g}]
+                lset wcal $i [expr {round([lindex $true $i] * $g) / $g}]
             }
         }
         emulate {
             # Its noise from a stream of its own: the parameter file's seed
             # plus a constant (cal::run's ngspice run takes the seed itself).
             bt::seed [expr {int([dict get $p seed]) + 7919}]
-            set wcal [dict get [bt::cal_emulate $p $swap] wcal]
+            set wcal [dict get [bt::cal_emulate $p] wcal]
         }
         cal::run {
             if {![namespace exists ::cal]} { uplevel #0 [list source [file join $flow::top flow cal.tcl]] }
             file mkdir $rundir
             set pf [file join $rundir params.tcl]
             bt::write_params $pf $p "parameters handed to cal::run"
-            set r [cal::run $pf [file join $rundir cal] -swap $swap]
+            set r [cal::run $pf [file join $rundir cal]]
             set wcal [dict get $r wcal]
         }
         default { error "unknown calibration method '$method' (cal::run, emulate, ideal)" }
     }
     set corr [concat $wcal [lrange [bt::nominal $p] $cal_bits end]]
     if {[llength $corr] != [dict get $p ncycles]} { error "calibration gave [llength $corr] weights, want [dict get $p ncycles]" }
-    dict create corr_weights $corr wcal $wcal method $method swap $swap
+    dict create corr_weights $corr wcal $wcal method $method
 }
 
 # The weight registers' fractional bits (rtl/sar.v FRAC) and the
@@ -227,12 +223,12 @@ proc bt::cal_extra {} { return {0 0 1 2} }
 # cal_pedestal_lsb, to the self-sample); f = 1 samples {cycle i, cycle cal_low} and forces
 # cycle i to 1 (2^(kavg + extra_i) pairs, bt::cal_extra). D, the lower cycles' sum with the registers' weights (the
 # calibrated cycles below i already measured, the rest nominal) plus half
-# an LSB, in 2^-frac LSB: the pair adds D0 - D1 + W_low(nominal); the
-# register gets the sum / 2^(kavg + extra_i) rounded (half up, an arithmetic shift),
-# clamped, at cycle i ^ swap. Noise as the model's (noise 0: none).
+# an LSB, in 2^-frac LSB: the pair adds D0 - D1 + W_low(nominal); cycle
+# i's register gets the sum / 2^(kavg + extra_i) rounded (half up, an
+# arithmetic shift), clamped. Noise as the model's (noise 0: none).
 # Returns a dict: wreg (integers), wcal (LSB), frames (each calibration
 # frame's raw word: forced cycles as forced, then the decisions).
-proc bt::cal_emulate {p {swap 0} {noise 1} {kavg {}}} {
+proc bt::cal_emulate {p {noise 1} {kavg {}}} {
     variable cal_bits
     if {$kavg eq ""} { set kavg [bt::kavg] }
     set m [bt::model $p]
@@ -284,7 +280,7 @@ proc bt::cal_emulate {p {swap 0} {noise 1} {kavg {}}} {
         }
         set wm [expr {($cacc + ((1 << $sh) >> 1)) >> $sh}]
         set wm [expr {$wm < 0 ? 0 : ($wm > (1 << $ww) - 1 ? (1 << $ww) - 1 : $wm)}]
-        lset wreg [expr {$i ^ $swap}] $wm
+        lset wreg $i $wm
     }
     dict create frames $frames wreg $wreg wcal [lmap r $wreg { expr {$r % $one == 0 ? $r / $one : $r / double($one)} }]
 }

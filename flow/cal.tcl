@@ -16,8 +16,6 @@
 #   -kavg K      averaging: 2^K pairs of frames for cycles 0 and 1 (2048,
 #                1024), 2^(K+1) for 512, 2^(K+2) for 256 (default 5, the
 #                design's: 16 * 2^K = 512 calibration frames)
-#   -swap S      planted fault (tests): a measured weight of cycle i is
-#                written to the register of cycle i ^ S (default 0: none)
 #   -deck T      a replacement for benches/adc/beh.cir
 # results.tcl, "key value" lines (flow::read_results reads them):
 #   wcal           the 4 measured weights in LSB, cycle order (2048, 1024,
@@ -39,12 +37,12 @@
 #   params_cal     a copy of the parameter file with corr_weights set to
 #                  the calibrated list, in rundir (flow/beh.tcl -params
 #                  takes it for "after calibration" figures)
-#   params kit frac kavg cal_low cal_swap offset_lsb cmp_noise_lsb
+#   params kit frac kavg cal_low offset_lsb cmp_noise_lsb
 #   ktc_noise_lsb deck, and _inputs (md5 of every file the result is made
 #   from: flow::stale reads it)
 #
 # Command line: tclsh flow/cal.tcl -params FILE -dir RUNDIR [-kavg K]
-#   [-swap S] [-convert N] [-deck T]  (prints the weights)
+#   [-convert N] [-deck T]  (prints the weights)
 #
 # ---- method (rtl/sar.v has the details) -------------------------------------
 # Cycles 3, 2, 1, 0 in turn, lowest first, so that each is measured with
@@ -75,7 +73,7 @@ namespace eval cal {
     # The Verilog's nominal weights (sar.v's WNOM) and its calibrated cycles.
     variable nominal {2048 1024 512 256 128 64 64 32 16 8 4 2 1}
     variable ncal 4
-    variable defaults {convert 16 kavg 5 swap 0 deck {}}
+    variable defaults {convert 16 kavg 5 deck {}}
 }
 
 # A register value (LSB * 2^frac) in LSB: an integer when it is one.
@@ -135,7 +133,7 @@ proc cal::run {params_file rundir args} {
     file mkdir $rundir
     foreach f {results.tcl sar_raw.txt sar_code.txt beh.log beh.cir sar.vvp} { file delete [file join $rundir $f] }
     set deck [beh::deck $rundir $tpl $p $frames "calibration [dict get $p kit]" \
-                  [dict create cal 1 vparams [list KAVG $kavg CAL_SWAP [dict get $o swap]]]]
+                  [dict create cal 1 vparams [list KAVG $kavg]]]
     lassign [beh::simulate $deck] log secs_sim
     set lg [beh::code_log $rundir]
     set fr [dict get $lg frames]
@@ -177,7 +175,7 @@ proc cal::run {params_file rundir args} {
         secs_sim $secs_sim secs_per_frame [expr {$secs_sim / $frames}] \
         code_checked $nconv code_mismatch $bad params_cal $pcal \
         params $params_file kit [dict get $p kit] deck $tpl \
-        frac $frac kavg [dict get $lg kavg] cal_low [dict get $lg cal_low] cal_swap [dict get $lg cal_swap] \
+        frac $frac kavg [dict get $lg kavg] cal_low [dict get $lg cal_low] \
         offset_lsb [expr {[dict get $p offset] / $lsb}] cmp_noise_lsb [expr {[dict get $p cmp_noise] / $lsb}] \
         ktc_noise_lsb [expr {[dict get $p ktc_noise] / $lsb}]]
     dict set r secs [expr {([clock milliseconds] - $t0) / 1000.0}]
@@ -192,7 +190,7 @@ proc cal::run {params_file rundir args} {
 
 flow::main {
     set o [flow::options $argv [dict merge {params {} dir {}} $cal::defaults]]
-    if {[dict get $o params] eq "" || [dict get $o dir] eq ""} { error "usage: tclsh flow/cal.tcl -params FILE -dir RUNDIR \[-kavg K\] \[-swap S\] \[-convert N\] \[-deck T\]" }
+    if {[dict get $o params] eq "" || [dict get $o dir] eq ""} { error "usage: tclsh flow/cal.tcl -params FILE -dir RUNDIR \[-kavg K\] \[-convert N\] \[-deck T\]" }
     set r [cal::run [dict get $o params] [dict get $o dir] {*}[dict remove $o params dir]]
     puts [format "calibration (%s, %s): %d frames (%d calibrating) in %.1f s" [dict get $r kit] [dict get $r params] \
               [dict get $r frames] [dict get $r cal_frames] [dict get $r secs]]

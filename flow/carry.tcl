@@ -128,7 +128,7 @@ proc carry::measure {p form dir tpl {method {}}} {
     dict set p cmp_noise 0; dict set p ktc_noise 0
     set bits [beh::c bits]
     set m [bt::model $p]
-    set cal [bt::calibrate $p [file join $dir cal] 0 $method]
+    set cal [bt::calibrate $p [file join $dir cal] $method]
     set corrs [dict create before [bt::nominal $p] after [dict get $cal corr_weights]]
     set all [carry::list_all $bits]
     # Bit-true: every transition, then the carries.

@@ -3,7 +3,7 @@
 # the transition levels found by search beside them, and the converter's
 # offset.
 #   tclsh flow/density.tcl -kit sky130 -block adc [-form full|short]
-#                          [-params file] [-deck template] [-calswap S]
+#                          [-params file] [-deck template]
 #                          [-cal cal::run|emulate|ideal] (bt::calibrate's method)
 #
 # Three measurements, each before calibration (the parameter file's
@@ -321,16 +321,16 @@ proc dens::window {p dir half hits corrs tpl} {
 
 # Every figure of the density bench for parameters p: a dict with the
 # figures after calibration (plain keys) and before (_before), and lists
-# for the plot. opts: log2n, window, window_hits, tpl, rundir, calswap, cal,
+# for the plot. opts: log2n, window, window_hits, tpl, rundir, cal,
 # ngspice (0 skips the window).
 proc dens::measure {p opts} {
     set t0 [clock milliseconds]
     set m [bt::model $p]
     set bits [dict get $m bits]
-    set cal [bt::calibrate $p [file join [dict get $opts rundir] cal] [dict get $opts calswap] [dict get $opts cal]]
+    set cal [bt::calibrate $p [file join [dict get $opts rundir] cal] [dict get $opts cal]]
     set corrs [dict create before [bt::nominal $p] after [dict get $cal corr_weights]]
     set f [dict create cal_method [dict get $cal method] wcal [dict get $cal wcal] \
-               corr_after [dict get $cal corr_weights] corr_before [bt::nominal $p] calswap [dict get $opts calswap]]
+               corr_after [dict get $cal corr_weights] corr_before [bt::nominal $p]]
     # 1. Sine histogram.
     set s [dens::sine_hist $m $p $corrs [dict get $opts log2n]]
     dict set f sine_n [dict get $s n]; dict set f sine_j [dict get $s j]; dict set f sine_amp_lsb [dict get $s amp]
@@ -391,8 +391,7 @@ proc dens::measure {p opts} {
 }
 
 proc dens::report {f} {
-    puts [format "code density, %s, form %s (%s calibration%s):" [flow::opt kit] [flow::opt form] \
-              [dict get $f cal_method] [expr {[dict get $f calswap] ? ", planted fault: calibration swap [dict get $f calswap]" : ""}]]
+    puts [format "code density, %s, form %s (%s calibration):" [flow::opt kit] [flow::opt form] [dict get $f cal_method]]
     puts [format "  sine histogram, bit-true with noise: N = %d, J = %d, amplitude %.0f LSB (2 %% over full scale); hits a code: mean %.0f, fewest %d" \
               [dict get $f sine_n] [dict get $f sine_j] [dict get $f sine_amp_lsb] [dict get $f hits_mean_hist] [dict get $f hits_min_hist]]
     puts "  search: a ramp of 16 steps a code brackets each code's first level, bisection to 1e-5 LSB, bit-true without noise"
@@ -431,7 +430,7 @@ proc dens::write_table {file lists} {
 }
 
 flow::main {
-    flow::setup $argv {form full params {} deck {} calswap 0 cal {}}
+    flow::setup $argv {form full params {} deck {} cal {}}
     if {[flow::opt block] ne "adc"} { error "density is the ADC's bench: BLOCK=adc" }
     source [file join $flow::top benches adc beh.tcl]
     set form [flow::opt form]
@@ -449,7 +448,7 @@ flow::main {
                       [file join $flow::top rtl sar.v] [file join $flow::top rtl sar_tb_log.v] \
                       {*}[expr {[file exists $calf] ? [list $calf] : {}}]]
     lassign [dens::measure $p [dict create log2n [dict get $fd sine_log2n] window [dict get $fd window] \
-        window_hits [dict get $fd window_hits] tpl $tpl rundir $dir calswap [flow::opt calswap] cal [flow::opt cal] ngspice 1]] f lists
+        window_hits [dict get $fd window_hits] tpl $tpl rundir $dir cal [flow::opt cal] ngspice 1]] f lists
     dict set f form $form
     dict set f params $pfile
     dict set f deck $tpl

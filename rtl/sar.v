@@ -134,9 +134,6 @@
 // after reset. wcal shows them: cycle 0's in the top 12+FRAC bits, then
 // cycles 1, 2, 3, each in LSB * 2^FRAC.
 //
-// CAL_SWAP is a planted fault for the tests, 0 in the design: a measured
-// weight of cycle i is written to the register of cycle i ^ CAL_SWAP.
-//
 // trim_en (comparator offset trim) is a hook, tied 0 for now: instead of a
 // conversion, each cycle will step the 5-bit capacitive trim of the latch
 // nodes by one successive-approximation step on the comparator's decision
@@ -150,8 +147,7 @@ module sar #(
                                     12'd64, 12'd64, 12'd32, 12'd16, 12'd8, 12'd4, 12'd2, 12'd1},
     parameter FRAC = 4,      // fractional bits of the weights
     parameter KAVG = 5,      // 2^KAVG pairs of frames for cycles 0, 1; 2x, 4x for 2, 3
-    parameter CAL_LOW = 7,   // the lower cycle added to the f = 1 pattern (32 LSB)
-    parameter CAL_SWAP = 0   // planted fault (tests only): 0 in the design
+    parameter CAL_LOW = 7    // the lower cycle added to the f = 1 pattern (32 LSB)
 ) (
     input  wire            clk,
     input  wire            rst_n,
@@ -282,7 +278,6 @@ module sar #(
     wire            cal_end = step_cyc & (ci == 2'd0);
     wire [1:0]      ci_dn = ci - 1'b1;
     wire [1:0]      ci_n  = stepq ? ci_dn : ci;
-    wire [1:0]      wdest = ci ^ CAL_SWAP;
 
     // ---- edges ----------------------------------------------------------------
     // The edge that ends tracking, the first decision edge, the decision
@@ -502,11 +497,12 @@ module sar #(
             end
             if (fin2 && calf) begin
                 // The edge after a calibration frame's result edge: the
-                // accumulator is complete; the measured weight after the
-                // last pair; the next frame's pair and cycle.
+                // accumulator is complete; after the last pair, the
+                // measured weight goes to the register of the cycle
+                // measured (ci); the next frame's pair and cycle.
                 if (stepq) begin
                     for (j = 0; j < NCAL; j = j + 1)
-                        if (wdest == j) begin
+                        if (ci == j) begin
                             wfld[(NCAL-j)*WW-1 -: WW] <= wfield;
                             wneg[NCAL-1-j] <= cfin[CW-1];
                             wovr[NCAL-1-j] <= wover;

@@ -11,7 +11,8 @@
 // The timescale sets the co-simulation's tick (ivlng advances Icarus in
 // units of it; without a timescale Icarus never advances). Compile this
 // file before sar.v so that sar inherits it. The parameters pass through
-// to sar (the tests set CAL_SWAP and KAVG with iverilog -P).
+// to sar (beh::compile sets NCYC, and for flow/cal.tcl KAVG, with
+// iverilog -P).
 //
 // Logs, written in the simulator's folder when done rises, on the SAR's
 // result edge one bit cycle after the conversion's last decision
@@ -19,7 +20,7 @@
 // their new values):
 //   sar_raw.txt   one line a conversion: "<time in ps> <raw bits, cycle 0
 //                 first>" (every frame, calibration frames included)
-//   sar_code.txt  a header "# frac F kavg K cal_low L cal_swap S", then one
+//   sar_code.txt  a header "# frac F kavg K cal_low L", then one
 //                 line a conversion: "<time in ps> <raw bits> <code>
 //                 <frame was a calibration frame 0/1> <cal_done>
 //                 <w0> <w1> <w2> <w3>", the weight registers of cycles
@@ -35,8 +36,7 @@ module sar_tb_log #(
     parameter NCYC = 13,
     parameter FRAC = 4,
     parameter KAVG = 5,
-    parameter CAL_LOW = 7,
-    parameter CAL_SWAP = 0
+    parameter CAL_LOW = 7
 ) (
     input  wire            clk,
     input  wire            rst_n,
@@ -55,7 +55,7 @@ module sar_tb_log #(
     localparam WW = 12 + FRAC;
     wire [4*WW-1:0] wcal;
 
-    sar #(.NCYC(NCYC), .FRAC(FRAC), .KAVG(KAVG), .CAL_LOW(CAL_LOW), .CAL_SWAP(CAL_SWAP)) u_sar (
+    sar #(.NCYC(NCYC), .FRAC(FRAC), .KAVG(KAVG), .CAL_LOW(CAL_LOW)) u_sar (
         .clk(clk), .rst_n(rst_n), .start(start), .comp(comp),
         .cal_en(cal_en), .trim_en(trim_en),
         .sample(sample), .b(b), .done(done), .raw(raw),
@@ -71,7 +71,7 @@ module sar_tb_log #(
     initial begin
         log = $fopen("sar_raw.txt");
         clog = $fopen("sar_code.txt");
-        $fdisplay(clog, "# frac %0d kavg %0d cal_low %0d cal_swap %0d", FRAC, KAVG, CAL_LOW, CAL_SWAP);
+        $fdisplay(clog, "# frac %0d kavg %0d cal_low %0d", FRAC, KAVG, CAL_LOW);
     end
     always @(posedge done) begin
         $fstrobe(log, "%0t %b", $time, raw);

@@ -6,7 +6,8 @@
 # the sequence); the calibration's accuracy on both kits without and with
 # the hand analysis' noise and a comparator offset; the Verilog code
 # against dsp::code in the behavioural bench; a bit-order swap planted in
-# the calibration path, caught by the SNDR row.
+# the calibration path (tests/cases/sar_cal_swap.patch on a copy of the
+# design), caught by the weights and by the SNDR row.
 
 source [file join $t::top flow cal.tcl]
 
@@ -28,7 +29,6 @@ module cal_tb;
     parameter NCYC = 13;
     parameter W0 = 2048*16, W1 = 1024*16, W2 = 512*16, W3 = 256*16;
     parameter OFF = 0;
-    parameter CAL_SWAP = 0;
     parameter KAVG = 5;
     parameter NOISE = 0;
     parameter NLEV = 0;          // normal conversions after the calibration, a level each
@@ -38,7 +38,7 @@ module cal_tb;
     wire [NCYC-1:0] b, raw;
     wire [11:0] code;
     wire [63:0] wcal;
-    sar #(.NCYC(NCYC), .KAVG(KAVG), .CAL_SWAP(CAL_SWAP)) dut (.clk(clk), .rst_n(rst_n), .start(start),
+    sar #(.NCYC(NCYC), .KAVG(KAVG)) dut (.clk(clk), .rst_n(rst_n), .start(start),
         .comp(comp), .cal_en(cal_en), .trim_en(1'b0), .sample(sample), .b(b), .done(done), .raw(raw),
         .cal_sample(cal_sample), .code(code), .cal_done(cal_done), .wcal(wcal));
     integer w [0:NCYC-1];
@@ -97,14 +97,26 @@ module cal_tb;
     end
 endmodule
 }
-proc cal_tb_run {dir name pars} {
+# The testbench on rtl/sar.v of the design, or of the copy `top`
+# (design_copy: a planted fault).
+proc cal_tb_run {dir name pars {top {}}} {
+    if {$top eq ""} { set top $t::top }
     set tb [file join $dir cal_tb.v]
     flow::spit $tb $::cal_tb
     set vvp [file join $dir $name.vvp]
     set pp {}
     foreach {k v} $pars { lappend pp -P cal_tb.$k=$v }
-    exec iverilog -g2005 -o $vvp {*}$pp $tb [file join $t::top rtl sar.v] 2>@1
+    exec iverilog -g2005 -o $vvp {*}$pp $tb [file join $top rtl sar.v] 2>@1
     exec vvp -n $vvp
+}
+# Whether result r (flow::write_results' _inputs) was made from the copy
+# top's rtl/sar.v, and that file differs from the design's: the planted
+# fault is what ran.
+proc cal_ran_patched {r top} {
+    set sv [file join $top rtl sar.v]
+    set i [lsearch -exact -index 0 [dict get $r _inputs] $sv]
+    expr {$i >= 0 && [lindex [dict get $r _inputs] $i 1] eq [flow::md5 $sv]
+          && [flow::md5 $sv] ne [flow::md5 [file join $t::top rtl sar.v]]}
 }
 proc cal_tb_weights {out} {
     set l [regexp -all -inline -line {^CAL .*$} $out]
@@ -165,11 +177,13 @@ test cal_sar_logic {
     puts "$nconv conversions: $bad codes differ from dsp::code, $far more than 1 LSB off the level"
     expect {$nconv == 4096 && $bad == 0} "Verilog code = dsp::code over 4096 conversions"
     expect {$far == 0} "codes within 1 LSB of the input level"
-    # The planted swap (CAL_SWAP = 1: cycle i's weight into cycle i^1's
-    # register): the registers are wrong by hundreds of LSB.
-    set out [cal_tb_run $::rundir swap {W0 33408 W1 16704 W2 8144 W3 4128 OFF 50 CAL_SWAP 1}]
+    # The planted swap (tests/cases/sar_cal_swap.patch on a copy of the
+    # design: cycle i's weight into cycle i^1's register): the registers
+    # are wrong by hundreds of LSB.
+    set copy [design_copy [file join $::rundir design] sar_cal_swap.patch]
+    set out [cal_tb_run $::rundir swap {W0 33408 W1 16704 W2 8144 W3 4128 OFF 50} $copy]
     lassign [lindex [cal_tb_weights $out] 0] ncal nfr r0 r1 r2 r3
-    puts "CAL_SWAP 1: registers [expr {$r0/16.0}] [expr {$r1/16.0}] [expr {$r2/16.0}] [expr {$r3/16.0}] LSB"
+    puts "sar_cal_swap.patch: registers [expr {$r0/16.0}] [expr {$r1/16.0}] [expr {$r2/16.0}] [expr {$r3/16.0}] LSB"
     expect {abs($r0/16.0 - 2088) > 100 && abs($r3/16.0 - 258) > 100} "swapped weights wrong"
 }
 
@@ -259,21 +273,32 @@ foreach kit [kits] {
         expect {$spread > 3000} "the sine spans the range"
     }]
 
-    # (c) a bit-order swap planted in the calibration path (CAL_SWAP = 1:
-    # cycle i's measured weight written to cycle i^1's register): the
+    # (c) a bit-order swap planted in the calibration path
+    # (tests/cases/sar_cal_swap.patch on a copy of the design: cycle i's
+    # measured weight written to cycle i^1's register), calibrated and
+    # converted by the copy's own flow (flow/cal.tcl, make beh): the
     # calibrated weights are wrong, and the coherent FFT (make beh, short
-    # form) with those corr_weights misses the SNDR row; the same
-    # calibration without the fault meets it. The true weights: MSB +40,
-    # 1024 +20 LSB, the hand's noise.
+    # form) with those corr_weights misses the SNDR row; the design's
+    # calibration of the same converter meets it. The true weights: MSB
+    # +40, 1024 +20 LSB, the hand's noise.
     test cal_fault_swap_$kit [string map $K {
         make_ok $::rundir KIT=@KIT@ BLOCK=adc hand
         set base [file join $::rundir @KIT@ adc hand beh.tcl]
         set f [cal_params $::rundir true $base [list weights [cal_weights 40]]]
-        foreach {name swap} {good 0 swapped 1} {
-            set r [cal::run $f [file join $::rundir cal_$name] -swap $swap]
+        set copy [design_copy [file join $::rundir design] sar_cal_swap.patch]
+        foreach name {good swapped} {
+            set dir [file join $::rundir cal_$name]
+            set build [file join $::rundir beh_$name]
+            if {$name eq "good"} {
+                set r [cal::run $f $dir]
+            } else {
+                exec tclsh [file join $copy flow cal.tcl] -params $f -dir $dir 2>@1
+                set r [flow::read_results [file join $dir results.tcl]]
+                expect {[cal_ran_patched $r $copy]} "the calibration ran the patched copy's rtl/sar.v"
+            }
             puts "@KIT@ $name: [cal_line $r]"
             puts "  corr_weights [dict get $r corr_weights] ([dict get $r params_cal])"
-            set b [beh_run_short [file join $::rundir beh_$name] @KIT@ [dict get $r params_cal]]
+            set b [beh_run_short $build @KIT@ [dict get $r params_cal] [expr {$name eq "good" ? "" : $copy}]]
             puts "  make beh FORM=short PARAMS=params_cal: SNDR [format %.2f [dict get $b sndr]] dB, SFDR [format %.2f [dict get $b sfdr]] dB ([spec::judge adc_sndr [dict get $b sndr]])"
             dict set res $name [list $r $b]
         }
@@ -281,14 +306,19 @@ foreach kit [kits] {
         expect {[dict get $r wcal_err_max] <= 1.0} "unfaulted calibration within 1 LSB"
         expect {[spec::judge adc_sndr [dict get $b sndr]] eq "pass"} "unfaulted: the SNDR row met"
         lassign [dict get $res swapped] r b
-        expect {[dict get $r cal_swap] == 1 && [dict get $r wcal_err_max] > 100} "the swap makes the weights wrong: [dict get $r wcal_err]"
+        expect {[dict get $r wcal_err_max] > 100} "the swap makes the weights wrong: [dict get $r wcal_err]"
         expect {[dict get $b sndr] < 62 && [spec::judge adc_sndr [dict get $b sndr]] eq "miss"} "swapped: SNDR below 62 dB"
     }]
 }
 
-# make beh (short form) in a run folder of its own with a parameter file.
-proc beh_run_short {build kit params} {
-    make_ok $build BLOCK=adc KIT=$kit FORM=short PARAMS=$params beh
+# make beh (short form) in a run folder of its own with a parameter file,
+# in the design or in a copy of it (design_copy).
+proc beh_run_short {build kit params {copy {}}} {
+    if {$copy eq ""} {
+        make_ok $build BLOCK=adc KIT=$kit FORM=short PARAMS=$params beh
+    } else {
+        make_copy_ok $copy $build BLOCK=adc KIT=$kit FORM=short PARAMS=$params beh
+    }
     set f [file join $build $kit adc beh short results.tcl]
     if {![file exists $f]} { error "no results file $f" }
     flow::read_results $f

@@ -2,7 +2,7 @@
 # against the ngspice view, its calibration against the SAR's own, the
 # code-density predictions for a mis-sized MSB, histogram against search,
 # the planted faults (MSB beyond the calibration range, a bit-order swap in
-# the calibration path), the row edges, the major-carry reference and its
+# the calibration path: tests/cases/sar_cal_swap.patch), the row edges, the major-carry reference and its
 # hold, the Monte Carlo's draws and the stretch-row forms. Both kits.
 
 # The flow's procs in this test process, for kit k.
@@ -32,9 +32,18 @@ proc dt_weight {p k d} {
 proc dt_say {f keys} { join [lmap k $keys { format "%s=%.4g" $k [dict get $f $k] }] " " }
 # Static figures (ramp histogram and search, noise off) before (nominal
 # correction) and after (calibration method m) for p.
-proc dt_static {p {method ideal} {swap 0}} {
-    set cal [bt::calibrate $p [file join $::rundir cal] $swap $method]
+proc dt_static {p {method ideal}} {
+    set cal [bt::calibrate $p [file join $::rundir cal] $method]
     dens::static [bt::model $p] [dict create before [bt::nominal $p] after [dict get $cal corr_weights]]
+}
+# Whether result r (flow::write_results' _inputs) was made from the copy
+# top's rtl/sar.v, and that file differs from the design's: the planted
+# fault is what ran.
+proc dt_ran_patched_rtl {r top} {
+    set sv [file join $top rtl sar.v]
+    set i [lsearch -exact -index 0 [dict get $r _inputs] $sv]
+    expr {$i >= 0 && [lindex [dict get $r _inputs] $i 1] eq [flow::md5 $sv]
+          && [flow::md5 $sv] ne [flow::md5 [file join $t::top rtl sar.v]]}
 }
 # Codes whose value in a list (first code code0) is above x.
 proc dt_codes_above {vals code0 x} {
@@ -60,7 +69,7 @@ foreach kit [kits] {
         set p [bt::draw $p 0.01 0.02]
         dict set p offset [expr {0.37 * [beh::lsb $p]}]
         set m [bt::model $p]
-        set cal [bt::calibrate $p [file join $::rundir cal] 0 ideal]
+        set cal [bt::calibrate $p [file join $::rundir cal] ideal]
         set corrs [dict create nominal [bt::nominal $p] calibrated [dict get $cal corr_weights]]
         set lv [dict get [dens::search $m [dict create n [bt::nominal $p]]] n]
         set us {}
@@ -118,18 +127,35 @@ foreach kit [kits] {
 
     # The bit-true emulation of the SAR's calibration (the Monte Carlo's)
     # against cal::run (the SAR's own, in ngspice), noise off: the same
-    # weight registers on two mismatch draws, and with the planted swap.
+    # weight registers on two mismatch draws. The comparison sees a fault
+    # in the SAR's calibration path: with tests/cases/sar_cal_swap.patch
+    # (cycle i's weight into cycle i^1's register) on a copy of the
+    # design, the copy's flow/cal.tcl on the first draw gives registers
+    # hundreds of LSB off the emulation's.
     test cal_emulation_$kit [string map $K {
         dt_load @KIT@
-        foreach {seed swap} {11 0 12 0 11 1} {
+        foreach seed {11 12} {
             bt::seed $seed
             set p [bt::draw [dt_params @KIT@] 0.003 0.05]
             dict set p offset [expr {(rand() - 0.5) * [beh::lsb $p]}]
-            set e [bt::calibrate $p [file join $::rundir c$seed$swap] $swap emulate]
-            set r [bt::calibrate $p [file join $::rundir c$seed$swap] $swap cal::run]
-            puts "seed $seed swap $swap: true [lmap w [lrange [dict get $p weights] 0 3] { format %.3f $w }]; emulate [dict get $e wcal]; cal::run [dict get $r wcal]"
-            expect {[dict get $e wcal] eq [dict get $r wcal]} "the same weights (seed $seed, swap $swap)"
+            set e [bt::calibrate $p [file join $::rundir c$seed] emulate]
+            set r [bt::calibrate $p [file join $::rundir c$seed] cal::run]
+            puts "seed $seed: true [lmap w [lrange [dict get $p weights] 0 3] { format %.3f $w }]; emulate [dict get $e wcal]; cal::run [dict get $r wcal]"
+            expect {[dict get $e wcal] eq [dict get $r wcal]} "the same weights (seed $seed)"
+            dict set draw $seed [list $p $e]
         }
+        lassign [dict get $draw 11] p e
+        set copy [design_copy [file join $::rundir design] sar_cal_swap.patch]
+        set dir [file join $::rundir c11_swap]
+        file mkdir $dir
+        set pf [file join $dir params.tcl]
+        bt::write_params $pf $p "seed 11's draw, for the patched copy's cal::run"
+        exec tclsh [file join $copy flow cal.tcl] -params $pf -dir [file join $dir cal] 2>@1
+        set r [flow::read_results [file join $dir cal results.tcl]]
+        expect {[dt_ran_patched_rtl $r $copy]} "the calibration ran the patched copy's rtl/sar.v"
+        set d [tcl::mathfunc::max {*}[lmap a [dict get $e wcal] b [dict get $r wcal] { expr {abs($a - $b)} }]]
+        puts "seed 11, sar_cal_swap.patch: emulate [dict get $e wcal]; the copy's cal::run [dict get $r wcal] ($d LSB apart)"
+        expect {$d > 100} "the emulation and the patched SAR's calibration disagree: $d LSB"
     }]
 
     # The MSB mis-sized by k LSB (its DAC weight 2048 + k), noise off, the
@@ -233,7 +259,7 @@ foreach kit [kits] {
         set p [bt::draw [dt_params @KIT@] 0.003 0.05]
         dict set p offset [expr {0.2 * [beh::lsb $p]}]
         set m [bt::model $p]
-        set corr [dict get [bt::calibrate $p [file join $::rundir cal] 0 ideal] corr_weights]
+        set corr [dict get [bt::calibrate $p [file join $::rundir cal] ideal] corr_weights]
         set swapped $corr
         lset swapped 7 [lindex $corr 8]; lset swapped 8 [lindex $corr 7]
         set s [dens::sine_hist $m $p [dict create right $corr swapped $swapped] 18]
@@ -271,18 +297,22 @@ foreach kit [kits] {
         expect {[spec::judge adc_dnl [dict get $f dnl_min]] eq "pass" && [spec::judge adc_dnl [dict get $f dnl]] eq "miss"} "min alone would pass, the worst fails"
     }]
 
-    # A bit-order swap planted in the calibration path (rtl/sar.v's
-    # CAL_SWAP through cal::run, CALSWAP=1: 2048 <-> 1024, 512 <-> 256
-    # registers) fails adc_dnl after calibration, through the bench; the
-    # histogram alone cannot see it (the swap only reorders code segments
-    # of equal width), the search can.
+    # A bit-order swap planted in the calibration path
+    # (tests/cases/sar_cal_swap.patch on a copy of the design: 2048 <->
+    # 1024, 512 <-> 256 registers; make density in the copy, whose
+    # cal::run calibrates the patched rtl/sar.v) fails adc_dnl after
+    # calibration, through the bench; the histogram alone cannot see it
+    # (the swap only reorders code segments of equal width), the search
+    # can.
     test density_cal_swap_$kit [string map $K {
         dt_load @KIT@
-        set f [file join $t::top tests cases adc_beh_ideal_@KIT@.tcl]
-        make_ok $::rundir BLOCK=adc KIT=@KIT@ FORM=short PARAMS=$f CALSWAP=1 density
+        set copy [design_copy [file join $::rundir design] sar_cal_swap.patch]
+        set f [file join $copy tests cases adc_beh_ideal_@KIT@.tcl]
+        make_copy_ok $copy $::rundir BLOCK=adc KIT=@KIT@ FORM=short PARAMS=$f density
         set r [flow::read_results [file join $::rundir @KIT@ adc density short results.tcl]]
-        puts "swap 1: [dt_say $r {dnl_before dnl dnl_hist dnl_max_search dnl_min_search missing}] corr [dict get $r corr_after]"
-        expect {[dict get $r calswap] == 1 && [lrange [dict get $r corr_after] 0 3] eq {1024 2048 256 512}} "the swap reached the correction"
+        puts "sar_cal_swap.patch: [dt_say $r {dnl_before dnl dnl_hist dnl_max_search dnl_min_search missing}] corr [dict get $r corr_after]"
+        expect {[dict get $r cal_method] eq "cal::run" && [dt_ran_patched_rtl $r $copy]} "the SAR's calibration ran on the patched copy's rtl/sar.v"
+        expect {[lrange [dict get $r corr_after] 0 3] eq {1024 2048 256 512}} "the swap reached the correction"
         expect {[spec::judge adc_dnl [dict get $r dnl_before]] eq "pass"} "before calibration the row is met"
         expect {[spec::judge adc_dnl [dict get $r dnl]] eq "miss"} "after the swapped calibration adc_dnl fails"
         expect {abs([dict get $r dnl_hist]) < 1} "the histogram alone is blind to it"

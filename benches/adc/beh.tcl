@@ -183,8 +183,8 @@ proc beh::fields {p n title vvp {opts {}}} {
 
 # Compile the SAR logic with its logging wrapper into dir; returns the
 # .vvp file. The wrapper goes first: sar inherits its timescale.
-# vparams: more parameters of the wrapper, {name value ...} (KAVG, and
-# CAL_SWAP for a planted fault).
+# vparams: more parameters of the wrapper, {name value ...} (KAVG: the
+# calibration's averaging, flow/cal.tcl).
 proc beh::compile {dir ncycles {vparams {}}} {
     set vvp [file join $dir sar.vvp]
     file delete $vvp
@@ -233,7 +233,7 @@ proc beh::raws {dir n} {
 }
 
 # The wrapper's second log (rtl/sar_tb_log.v): a dict with frac kavg
-# cal_low cal_swap (its header) and frames, a list of one dict a
+# cal_low (its header) and frames, a list of one dict a
 # conversion: t raw code cal (1: a calibration frame) cal_done and wreg
 # (the four weight registers, integers in LSB * 2^frac, cycle 0 first).
 proc beh::code_log {dir} {

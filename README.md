@@ -85,7 +85,7 @@ judges the 30-run result, or the one shorter run a run folder holds).
 | check | every spec row against what was measured; refuses a stale result; prints the unmet list | |
 | beh | (BLOCK=adc) the behavioural converter's coherent FFT: SAR logic `rtl/sar.v` in Icarus through d_cosim, ideal track/hold, B-source DAC and comparator from a parameter file (`PARAMS=`, default the hand analysis's `hand/beh.tcl`); SNDR, SFDR, ENOB and a four-parameter sine fit, beside the spec rows. `FORM=short` (N = 256) for CI, full (N = 1024) by default; `DECK=` a replacement netlist template | beh/<form>/ |
 | beh (issue 7) | the stretch rows' forms: `FORM=under` (N = 1024; `under_short` 256): a coherent input fs + J fs/N with J nearest N/10 (6.8787 MHz, the nearest to 6.875 MHz) aliasing to about 625 kHz, key `sndr_under`; `FORM=slow` (1024; `slow_short` 128): the 160 kS/s mode, frame 6.25 us with the same bit cycle, key `sndr_slow`. `CAL=1`: the same conversions again with the calibrated correction (`cal::run`), keys `sndr_cal`, `sndr_under_cal`, `sndr_slow_cal` | beh/<form>/ |
-| density | (BLOCK=adc) code density before and after calibration: a sine histogram of the bit-true model (`flow/bittrue.tcl`, the same decisions and codes as the ngspice view) with its noise, N = 2^20 (about 220 hits a code, 160 at mid-scale; `FORM=short` 2^18: 56, 40); transition levels by search (noise off) beside it; a slow ramp on the ngspice view over codes 2048 +-48 (short +-16), 8 steps a code. DNL (worst of histogram and search, both signs), INL, missing codes, offset (best-fit line at 0 V). `CALSWAP=` plants a bit-order swap in the calibration | density/<form>/ |
+| density | (BLOCK=adc) code density before and after calibration: a sine histogram of the bit-true model (`flow/bittrue.tcl`, the same decisions and codes as the ngspice view) with its noise, N = 2^20 (about 220 hits a code, 160 at mid-scale; `FORM=short` 2^18: 56, 40); transition levels by search (noise off) beside it; a slow ramp on the ngspice view over codes 2048 +-48 (short +-16), 8 steps a code. DNL (worst of histogram and search, both signs), INL, missing codes, offset (best-fit line at 0 V) | density/<form>/ |
 | carry | (BLOCK=adc) major carries (code transitions at multiples of 8 LSB) by search on a DC input: all 511 on the bit-true model, the calibrated bits' 15 (`FORM=short`: the top two bits' 3) on the ngspice view, noise off, before and after calibration; `reference.tcl` the levels a transistor view (`DECK=`) is held to within 0.25 LSB; `REF=` holds the view against a reference written before (`tests/cases/adc_carry_<kit>.tcl`) | carry/<form>/ |
 | behmc | (BLOCK=adc) mismatch Monte Carlo of the behavioural converter in the bit-true model, RUNS=30 (RUNS=300 when given): unit-group capacitor and R-DAC string draws from the hand analysis' sigmas, comparator offset before trim (5 LSB sigma) and after (+-0.5 LSB), the SAR's calibration emulated; DNL, INL, missing codes, SNDR, offset and each row's yield, before and after calibration; draw i seed 4242 + i | behmc/n<runs>/ |
 | behds | (BLOCK=adc) runs every behavioural bench's full form (`behviews`: hand, beh full/under/slow with CAL=1, density, carry, behmc) and writes `reports/adc-beh-<kit>.md` with its FFT and DNL/INL plots | behds/ |
