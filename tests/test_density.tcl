@@ -2,8 +2,9 @@
 # against the ngspice view, its calibration against the SAR's own, the
 # code-density predictions for a mis-sized MSB, histogram against search,
 # the planted faults (MSB beyond the calibration range, a bit-order swap in
-# the calibration path: tests/cases/sar_cal_swap.patch), the row edges, the major-carry reference and its
-# hold, the Monte Carlo's draws and the stretch-row forms. Both kits.
+# the calibration path: tests/cases/sar_cal_swap.patch), the row edges,
+# the major-carry reference and its hold, the Monte Carlo's draws and the
+# stretch-row forms. Both kits.
 
 # The flow's procs in this test process, for kit k.
 proc dt_load {kit} {
