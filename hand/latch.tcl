@@ -153,26 +153,58 @@ proc hand::offset_sigma {sz} {
     list $sig $p1 $p3 $p5 [dict get $dv M3 corner]
 }
 
-# Junction capacitance (F) of one drain of a device, bottom area only.
-proc hand::cj {sz dev type} {
-    lassign [dict get $sz $dev] w l
-    expr {[kit::get cj_$type] * $w*1e-6 * [kit::get diff_len_um]*1e-6}
+# First-order capacitances (F) from the LVS netlist's devices (flow::devices
+# dicts): a junction is its bottom area only (W times the source/drain
+# extent the symbols assume), a gate is Cox W L.
+proc hand::is_pmos {d} { string equal -nocase [dict get $d model] [kit::get pmos] }
+proc hand::cj_of {d} {
+    set cj [kit::get [expr {[hand::is_pmos $d] ? "cj_p" : "cj_n"}]]
+    expr {$cj * [dict get $d w]*1e-6 * [kit::get diff_len_um]*1e-6}
 }
-proc hand::cgate {sz dev} {
-    lassign [dict get $sz $dev] w l
-    expr {3.9*8.854e-12/[kit::get tox] * $w*1e-6 * $l*1e-6}
+proc hand::cgate_of {d} {
+    expr {3.9*8.854e-12/[kit::get tox] * [dict get $d w]*1e-6 * [dict get $d l]*1e-6}
+}
+# What a net carries: every drain or source junction on it, every gate on it.
+proc hand::net_cap {devs net} {
+    set c 0.0
+    foreach d $devs {
+        foreach t {d s} { if {[dict get $d $t] eq $net} { set c [expr {$c + [hand::cj_of $d]}] } }
+        if {[dict get $d g] eq $net} { set c [expr {$c + [hand::cgate_of $d]}] }
+    }
+    return $c
+}
+# Does a clocked device reset the net to vdd (an internal-node reset)?
+proc hand::has_reset {devs net} {
+    foreach d $devs {
+        if {[dict get $d g] eq "clk" && [hand::is_pmos $d]
+            && [lsort [list [dict get $d d] [dict get $d s]]] eq [lsort [list $net vdd]]} { return 1 }
+    }
+    return 0
 }
 
-# Energy floor per decision at a supply: one output (load + own drains +
-# the gates it drives) and both internal nodes swing the full supply.
-proc hand::energy_floor {sz vdd cload} {
-    set cx [expr {[cj $sz M1 n] + [cj $sz M3 n] + [cj $sz M9 p]}]
-    set co [expr {[cj $sz M3 n] + [cj $sz M5 p] + [cj $sz M7 p] + [cgate $sz M4] + [cgate $sz M6]}]
-    list [expr {$vdd**2 * ($cload + $co + 2*$cx)}] $cx $co [expr {$vdd**2 * $cload}]
+# Energy floor per decision at a supply, what the decide bench counts, to
+# first order: one output (the load, its own drains, the gates it drives)
+# swings the full supply; both internal nodes fall to 0 each decision and
+# are recharged to the supply when they have reset devices of their own
+# (without them they recharge through M3/M4 to about a threshold below it,
+# which no kit fact here gives: not counted); the clock driver charges every
+# gate on clk. Not counted (measured instead, see the energy report): the
+# input pair's inversion charge, the winning output's dip and the crowbar
+# current while the pair regenerates, and wiring.
+proc hand::energy_floor {devs vdd cload} {
+    set co [hand::net_cap $devs outn]
+    set cx [hand::net_cap $devs xn]
+    set reset [expr {[hand::has_reset $devs xn] && [hand::has_reset $devs xp]}]
+    set cxn [expr {$reset ? [hand::net_cap $devs xn] + [hand::net_cap $devs xp] : 0.0}]
+    set cclk 0.0
+    foreach d $devs { if {[dict get $d g] eq "clk"} { set cclk [expr {$cclk + [hand::cgate_of $d]}] } }
+    list [expr {$vdd**2 * ($cload + $co + $cxn + $cclk)}] $cx $co [expr {$vdd**2 * $cload}] $cclk $reset
 }
 
 proc hand::latch_table {} {
-    set sz [hand::sizes [file join [flow::dir netlist] latch_lvs.spice]]
+    set lvs [file join [flow::dir netlist] latch_lvs.spice]
+    set sz [hand::sizes $lvs]
+    set devs [flow::devices $lvs]
     set cload [bench::c cload]
     set rows {}
     lassign [hand::offset_sigma $sz] sig p1 p3 p5 corner
@@ -187,9 +219,10 @@ proc hand::latch_table {} {
     lappend rows [list latch_offset_sigma $sig $basis]
     foreach corner [flow::pvt_corners] {
         set vdd [flow::corner_value $corner vdd]
-        lassign [hand::energy_floor $sz $vdd $cload] e cx co eload
-        lappend rows [list latch_energy $e [format "%s %.2f V: floor, load alone %.1f fJ, Cx %.2f fF, Co %.2f fF" \
-            $corner $vdd [expr {$eload*1e15}] [expr {$cx*1e15}] [expr {$co*1e15}]]]
+        lassign [hand::energy_floor $devs $vdd $cload] e cx co eload cclk reset
+        lappend rows [list latch_energy $e [format "%s %.2f V: floor, load alone %.1f fJ, Co %.2f fF, Cx %.2f fF%s, clk gates %.2f fF" \
+            $corner $vdd [expr {$eload*1e15}] [expr {$co*1e15}] [expr {$cx*1e15}] \
+            [expr {$reset ? "" : " (not counted: no reset of its own)"}] [expr {$cclk*1e15}]]]
     }
     return $rows
 }
