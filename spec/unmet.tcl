@@ -5,6 +5,11 @@
 # that is built, fails too, until it is taken off. No release is cut while
 # it holds an entry.
 
+# The SKY130 latch's energy: out of reach after the analysis and three
+# recorded attempts (report "SKY130 latch: energy per decision against
+# 50 fJ", sections Analysis and Attempts).
+spec::unmet latch_energy sky130 "out of reach after the analysis and three recorded attempts (report: SKY130 latch, energy per decision against 50 fJ): shipped design 93.8 fJ at pex ff; best with every other row met 81.8 fJ (attempt 1, internal-node resets removed, not adopted); 50 fJ at 1.98 V allows 12.8 fF switched in all, and the 5 fF load, the winning output's dip and crowbar (20-22 fJ) and the input pair the offset limit protects use it up before wiring"
+
 foreach kit {sky130 sg13g2} {
     # ---- rows ----
     foreach row {adc_rate adc_missing adc_dnl adc_sndr adc_offset adc_kickback adc_power} {

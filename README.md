@@ -330,9 +330,13 @@ The latch's energy per decision counts the clock driver's share: VDD times
 the net charge the driver's pull-up pushes into clk, from the start of the
 rising edge to the middle of the falling one (the outputs' Miller charge
 that the pin hands back while clk is high returns to that supply). With it
-the issue-2 SKY130 latch measured 102 fJ at ff after extraction; it was
-resized (tail 1 -> 0.8 um, input pair 2/0.6 -> 1.5/0.6 um, cross-coupled
-NMOS 0.64 -> 0.5 um) rather than the limit.
+the issue-2 SKY130 latch measured 102 fJ at ff after extraction; resized
+(tail 1 -> 0.8 um, input pair 2/0.6 -> 1.5/0.6 um, cross-coupled NMOS
+0.64 -> 0.5 um) it measures 93.8 fJ there, against the 50 fJ limit: the row
+stands on the unmet list. The report "SKY130 latch: energy per decision
+against 50 fJ" (issue 13) splits where the energy goes at ff and records
+three attempts; the best that keeps every other row met reached 81.8 fJ,
+and 50 fJ at 1.98 V allows only 12.8 fF switched in all.
 
 - SKY130 corners are composed from the kit's combined model library's
   parameter files, because its `.lib ss`/`ff` sections tie slow and fast

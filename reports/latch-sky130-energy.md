@@ -114,13 +114,14 @@ extraction. The SG13G2 latch meets 50 fJ at 1.32 V, 2.25 times less V^2.
 
 ## What was committed
 
-- Main: the hand analysis's floor (hand/latch.tcl) and this report; the
-  shipped design is unchanged.
-- Attempt 1 is kept as a commit on the branch `attempt1-no-xreset` of the
-  working clone, not on main: with it, `tclsh tests/run.tcl -only
-  "fault_*_sky130"` gave 14 passed, 4 failed; the four ring fault tests
-  (fault_d_ring_gap, _ntap, _corner, _deleted) still see the ring fail but
-  expect the 11 gates of the shipped cell, and the cell then has 9. The
-  datasheet's description of the latch ("PMOS reset on both outputs and both
-  internal nodes") would also need a change. Neither file is this
-  report's to edit.
+- The hand analysis's floor (hand/latch.tcl) and this report; the shipped
+  design is unchanged.
+- Attempt 1 was not adopted in this issue. The row stays missed with it
+  too (81.8 fJ against 50 fJ), and adopting it means changing the latch's
+  ring tests, which expect the shipped cell's 11 gates (the cell then has
+  9), the datasheet's description of the latch ("PMOS reset on both outputs
+  and both internal nodes") and the datasheet itself. With it, `tclsh
+  tests/run.tcl -only "fault_*_sky130"` gave 14 passed, 4 failed: the four
+  ring fault tests (fault_d_ring_gap, _ntap, _corner, _deleted) still saw
+  the ring fail but not the 11 gates they expect. It is the first change to
+  weigh at the latch's next revision.
