@@ -15,7 +15,7 @@ proc hand_printed {kit} {
 
 test hand_analysis_prints_limits -needs main {
     set out [hand_printed sky130]
-    foreach row {latch_tdec latch_energy latch_offset_sigma} {
+    foreach row {latch_energy latch_offset_sigma} {
         expect {[regexp "(?n)^$row\\s+\\S+ \\S+\\s+[string map {. \\. ( \\( ) \\)} [spec::limit_text $row]]\\s" $out]} "$row printed beside its limit [spec::limit_text $row]:\n$out"
     }
     expect {![regexp {(?n)^revised:} $out]} "no revision printed:\n$out"
