@@ -47,6 +47,14 @@ foreach f [lsort [glob -directory [file join $top tests] test_*.tcl]] {
     }
 }
 
+# A selection that holds no test ran nothing: that is a failure, never a
+# pass (a mistyped -only pattern, or test files that define nothing).
+if {![llength $queue]} {
+    puts "no test matches -only '$opt(-only)'"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+
 # The reference flows: the same make targets a designer runs, into one
 # run folder (each block its own subfolder), both kits one after the
 # other, each with its ngspice runs spread over the slots the flow holds.
