@@ -75,6 +75,17 @@ proc design_copy {dir args} {
         if {$f in {. .. build .git}} continue
         file copy [file join $t::top $f] [file join $dir $f]
     }
+    design_patch $dir {*}$args
+}
+# The same patches applied in place to a copy made before (its run folder
+# and results kept): a fault planted after a step ran, e.g. to see the
+# step's result named stale.
+proc design_patch {dir args} {
+    set dir [file normalize $dir]
+    if {[string first $t::top/ $dir/] == 0 && ![string match $t::top/build/* $dir]} {
+        error "design_patch: $dir lies inside the design but not under build/"
+    }
+    if {[string first $dir/ $t::top/] == 0} { error "design_patch: $dir holds the design itself" }
     foreach p $args {
         set p [patch_file $p]
         if {![patch_header_ok $p]} { error "patch $p: its first line does not say it is a deliberate test bug" }
@@ -102,29 +113,6 @@ proc results {build kit args} {
 
 # The kits the tests run on.
 proc kits {} { list sky130 sg13g2 }
-
-# A copy of a kit's schematic with a text change, for a planted fault.
-proc schematic_with {dir kit map} {
-    set src [file join $t::top xschem $kit latch.sch]
-    set text [flow::slurp $src]
-    set new [string map $map $text]
-    if {$new eq $text} { error "planted fault changed nothing in $src" }
-    file mkdir $dir
-    set f [file join $dir latch.sch]
-    flow::spit $f $new
-    return $f
-}
-
-# A copy of a kit's schematic with one device's W scaled by k (the unit
-# suffix kept: SKY130 writes W=2, SG13G2 w=1.4u).
-proc schematic_w_scaled {dir kit dev k} {
-    set text [flow::slurp [file join $t::top xschem $kit latch.sch]]
-    if {![regexp "name=$dev\n(\[wW\])=(\[0-9.\]+)(\[a-z\]*)\n" $text whole key w unit]} {
-        error "no W of $dev in the $kit schematic"
-    }
-    set new [format "name=%s\n%s=%s%s\n" $dev $key [format %g [expr {$w * $k}]] $unit]
-    schematic_with $dir $kit [list $whole $new]
-}
 
 # Load spec and kit into this test process, as the flow scripts do.
 proc use_kit {{kit sky130}} {

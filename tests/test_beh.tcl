@@ -136,27 +136,19 @@ foreach kit [kits] {
     }]
 
     # A bit-order swap planted in the behavioural view: two adjacent C-DAC
-    # bits' DAC wiring swapped in the netlist (SKY130 the lowest C-DAC pair,
-    # 16 and 8 LSB; SG13G2 1024 and 512) -> the SNDR row fails.
+    # bits' DAC wiring swapped in the bench's netlist (SKY130 the lowest
+    # C-DAC pair, 16 and 8 LSB; SG13G2 1024 and 512), a patch of the copy's
+    # benches/adc/beh.cir -> the SNDR row fails.
     test beh_fault_bit_swap_$kit [string map $K {
         set pair [dict get {sky130 {4 3} sg13g2 {11 10}} @KIT@]
-        set tpl [flow::slurp [file join $t::top benches adc beh.cir]]
-        set line {Abits [@DBITS@] [@ABITS@] to_analog}
-        set d {}; set a {}
-        for {set k 12} {$k >= 0} {incr k -1} {
-            lappend d db$k
-            set ak [expr {$k == [lindex $pair 0] ? [lindex $pair 1] : ($k == [lindex $pair 1] ? [lindex $pair 0] : $k)}]
-            lappend a ab$ak
-        }
-        set new [string map [list $line "Abits \[$d\] \[$a\] to_analog"] $tpl]
-        expect {$new ne $tpl} "the planted swap changed the netlist"
-        set deck [file join $::rundir beh_swapped.cir]
-        flow::spit $deck $new
-        set r [beh_run $::rundir @KIT@ PARAMS=[file join $t::top tests cases adc_beh_ideal_@KIT@.tcl] DECK=$deck]
+        set copy [design_copy [file join $::rundir design] beh_bit_swap_@KIT@.patch]
+        make_copy_ok $copy $::rundir BLOCK=adc KIT=@KIT@ FORM=short PARAMS=[file join $copy tests cases adc_beh_ideal_@KIT@.tcl] beh
+        set r [flow::read_results [file join $::rundir @KIT@ adc beh short results.tcl]]
         puts "swapped b$pair: [say $r {sndr sfdr sndr_ideal}]"
         expect {[spec::judge adc_sndr [dict get $r sndr]] eq "miss"} "the SNDR row to fail: [dict get $r sndr]"
+        set ab [lmap k {12 11 10 9 8 7 6 5 4 3 2 1 0} { expr {$k == [lindex $pair 0] ? "ab[lindex $pair 1]" : ($k == [lindex $pair 1] ? "ab[lindex $pair 0]" : "ab$k")} }]
         set ran [flow::slurp [file join $::rundir @KIT@ adc beh short beh.cir]]
-        expect {[string first "Abits \[$d\] \[$a\]" $ran] >= 0} "the deck that ran carries the swap"
+        expect {[string first "\[$ab\] to_analog" $ran] >= 0} "the deck that ran carries the swap"
     }]
 
     # The redundant cycle: the MSB 20 LSB heavier than binary. With the

@@ -10,40 +10,6 @@
 # time from meas against the waveform, power from the supply integral
 # against the charge drawn).
 
-# The comparator's schematic tree of a kit copied into a folder, with a text
-# change to one of its files (a planted fault); returns the top schematic.
-proc cmp_tree_with {dir kit file map} {
-    file mkdir $dir
-    foreach f [glob -directory [file join $t::top xschem $kit] *.sch *.sym] {
-        file copy -force $f $dir
-    }
-    set path [file join $dir $file]
-    set text [flow::slurp $path]
-    set new [string map $map $text]
-    if {$new eq $text} { error "planted fault changed nothing in $file" }
-    flow::spit $path $new
-    return [file join $dir comparator.sch]
-}
-# One device's W scaled in a copied tree (the unit kept: W=40 or w=48u).
-proc cmp_w_scaled {dir kit file dev k} {
-    set text [flow::slurp [file join $t::top xschem $kit $file]]
-    if {![regexp "name=$dev\n(\[wW\])=(\[0-9.\]+)(\[a-z\]*)\n" $text whole key w unit]} {
-        error "no W of $dev in $kit $file"
-    }
-    cmp_tree_with $dir $kit $file [list $whole [format "name=%s\n%s=%s%s\n" $dev $key [format %g [expr {$w*$k}]] $unit]]
-}
-# One device taken out of a schematic of a copied tree (its line and labels
-# stay; xschem nets them to nothing once the component is gone).
-proc cmp_without {dir kit file devs} {
-    set src [flow::slurp [file join $t::top xschem $kit $file]]
-    set out $src
-    foreach dev $devs {
-        if {![regexp "(?s)C \{\[^\}\]*\} \[-0-9 \]+\{name=$dev\n\[^\}\]*\}\n" $out whole]} { error "no $dev in $kit $file" }
-        set out [string map [list $whole ""] $out]
-    }
-    cmp_tree_with $dir $kit $file [list $src $out]
-}
-
 # Load a kit and the comparator's bench into this process, with its own
 # build folder.
 proc cmp_use {kit build {form short}} {
@@ -222,9 +188,9 @@ foreach kit [kits] {
     # a. One input device of the first stage halved in width: its offset
     # lies beyond the trim's reach, the offset after trim fails.
     test fault_cmp_input_halved_$kit [string map $K {
-        set sch [cmp_w_scaled [file join $::rundir sch] @KIT@ preamp1.sch M1 0.5]
-        cmp_tcl netlist.tcl -kit @KIT@ -block comparator -build $::rundir -sch $sch
-        cmp_tcl mc.tcl -kit @KIT@ -block comparator -build $::rundir -view sch -runs 1 -jobs 1
+        set copy [design_copy [file join $::rundir design] comparator_input_halved_@KIT@.patch]
+        make_copy_ok $copy $::rundir BLOCK=comparator KIT=@KIT@ netlist
+        exec tclsh [file join $copy flow mc.tcl] -kit @KIT@ -block comparator -build $::rundir -view sch -runs 1 -jobs 1 2>@1
         set r [cmp_results $::rundir @KIT@ mc sch ramp n1]
         expect {[spec::judge cmp_offset_trimmed [dict get $r offset_trimmed]] eq "miss"} "offset after trim to fail: $r"
     }]
@@ -232,8 +198,8 @@ foreach kit [kits] {
     # b. The first stage's memory switch removed: the decision after a
     # full-scale input follows the old input, recovery fails.
     test fault_cmp_memory_switch_$kit [string map $K {
-        set sch [cmp_without [file join $::rundir sch] @KIT@ preamp1.sch {M6 M7}]
-        cmp_tcl netlist.tcl -kit @KIT@ -block comparator -build $::rundir -sch $sch
+        set copy [design_copy [file join $::rundir design] comparator_memory_switch_@KIT@.patch]
+        make_copy_ok $copy $::rundir BLOCK=comparator KIT=@KIT@ netlist
         cmp_use @KIT@ $::rundir
         set f [cmp_parts @KIT@ $::rundir [lindex [spec::pvt_corners @KIT@] 0] {recovery}]
         expect {[spec::judge cmp_recovery [dict get $f recovery]] eq "miss"} "recovery to fail: $f"
@@ -243,14 +209,8 @@ foreach kit [kits] {
     # c. Trim bits 0 and 1 swapped at the comparator's pins: the trim
     # steps are no longer monotonic.
     test fault_cmp_trim_swapped_$kit [string map $K {
-        set src [flow::slurp [file join $t::top xschem @KIT@ comparator.sch]]
-        if {![regexp {(?n)^C \{lab_pin.sym\} \S+ \S+ \S+ \S+ \{name=\S+ sig_type=std_logic lab=trim0\}$} $src a] ||
-            ![regexp {(?n)^C \{lab_pin.sym\} \S+ \S+ \S+ \S+ \{name=\S+ sig_type=std_logic lab=trim1\}$} $src b]} {
-            error "no trim0/trim1 labels at the trim instance"
-        }
-        set sch [cmp_tree_with [file join $::rundir sch] @KIT@ comparator.sch \
-                     [list $a [string map {lab=trim0 lab=trim1} $a] $b [string map {lab=trim1 lab=trim0} $b]]]
-        cmp_tcl netlist.tcl -kit @KIT@ -block comparator -build $::rundir -sch $sch
+        set copy [design_copy [file join $::rundir design] comparator_trim_swapped_@KIT@.patch]
+        make_copy_ok $copy $::rundir BLOCK=comparator KIT=@KIT@ netlist
         set f [cmp_parts @KIT@ $::rundir [lindex [spec::pvt_corners @KIT@] 0] {trim}]
         expect {[spec::judge cmp_trim_step_min [dict get $f trim_step_min]] eq "miss"} "trim step row to fail: $f"
     }]
@@ -367,9 +327,10 @@ proc integ {rows ta tb col} {
 
 # ---- The comparator's layout (issue 8): gates and planted faults ----
 # The layout gates run in the comparator's reference flow (-needs cmp);
-# the faults plant with the layout's anchors (the patches of
-# tests/cases/ act on anchors, so they serve any block).
-proc cmp_make {build args} { make_ok $build BLOCK=comparator {*}$args }
+# each fault is a patch of the copy's layout/<kit>/comparator.tcl
+# (tests/cases/comparator_*_<kit>.patch) that paints it where the anchors
+# layout::draw returns say.
+proc cmp_copy_make {copy build args} { make_copy_ok $copy $build BLOCK=comparator {*}$args }
 foreach kit [kits] {
     set K [list @KIT@ $kit]
 
@@ -391,7 +352,8 @@ foreach kit [kits] {
 
     # A net opened in the layout -> LVS fails.
     test fault_cmp_net_opened_$kit [string map $K {
-        cmp_make $::rundir KIT=@KIT@ PATCH=[file join $t::top tests cases latch_open_net.tcl] lvs
+        set copy [design_copy [file join $::rundir design] comparator_open_net_@KIT@.patch]
+        cmp_copy_make $copy $::rundir KIT=@KIT@ lvs
         set r [cmp_results $::rundir @KIT@ lvs]
         expect {[spec::judge cmp_lvs [dict get $r mismatches]] eq "miss"} "LVS to fail: $r"
     }]
@@ -401,7 +363,8 @@ foreach kit [kits] {
 
     # A metal spacing cut -> both DRC decks fail.
     test fault_cmp_spacing_cut_$kit [string map $K {
-        cmp_make $::rundir KIT=@KIT@ PATCH=[file join $t::top tests cases latch_spacing_cut.tcl] drc
+        set copy [design_copy [file join $::rundir design] comparator_spacing_cut_@KIT@.patch]
+        cmp_copy_make $copy $::rundir KIT=@KIT@ drc
         set r [cmp_results $::rundir @KIT@ drc]
         expect {[spec::judge cmp_drc_magic [dict get $r magic_errors]] eq "miss"} "Magic DRC to fail: $r"
         expect {[spec::judge cmp_drc_klayout [dict get $r klayout_errors]] eq "miss"} "KLayout DRC to fail: $r"
@@ -409,7 +372,8 @@ foreach kit [kits] {
 
     # The guard ring deleted -> the ring check fails, every gate still found.
     test fault_cmp_ring_deleted_$kit [string map $K {
-        cmp_make $::rundir KIT=@KIT@ PATCH=[file join $t::top tests cases latch_ring_deleted.tcl] ring
+        set copy [design_copy [file join $::rundir design] comparator_ring_deleted_@KIT@.patch]
+        cmp_copy_make $copy $::rundir KIT=@KIT@ ring
         set r [cmp_results $::rundir @KIT@ ring]
         expect {[spec::judge cmp_ring [dict get $r open_gates]] eq "miss"} "ring check to fail: $r"
         expect {[dict get $r gates] == [dict get $r gates_expected] && [dict get $r gates] > 100} "every gate found: $r"

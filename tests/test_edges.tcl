@@ -63,29 +63,34 @@ test edge_unmet_list_rules {
 # Layout gate edges on both kits. DRC: a metal1 spacing at exactly the
 # minimum passes both decks, one grid step (5 nm) less fails both. Ring: a
 # band narrowed to exactly the minimum tap width still closes the ring, one
-# grid step narrower opens it, and so does a gap of one grid step. (LVS's
-# edges, a W or L just inside and just past the netgen set-up's tolerance,
-# are in tests/test_lvs.tcl.)
+# grid step narrower opens it, and so does a gap of one grid step. Each
+# case is a patch of tests/cases/ on a copy of the design (design_copy).
+# (LVS's edges, a W or L just inside and just past the netgen set-up's
+# tolerance, are in tests/test_lvs.tcl.)
 foreach kit [kits] {
     set K [list @KIT@ $kit]
     test edge_drc_spacing_inside_$kit [string map $K {
-        make_ok $::rundir KIT=@KIT@ PATCH=[file join $t::top tests cases latch_spacing_inside.tcl] drc
+        set copy [design_copy [file join $::rundir design] latch_spacing_inside_@KIT@.patch]
+        make_copy_ok $copy $::rundir KIT=@KIT@ drc
         set r [results $::rundir @KIT@ drc]
         expect {[dict get $r magic_errors] == 0 && [dict get $r klayout_errors] == 0} "0 errors at min spacing: $r"
     }]
     test edge_drc_spacing_past_$kit [string map $K {
-        make_ok $::rundir KIT=@KIT@ PATCH=[file join $t::top tests cases latch_spacing_edge.tcl] drc
+        set copy [design_copy [file join $::rundir design] latch_spacing_edge_@KIT@.patch]
+        make_copy_ok $copy $::rundir KIT=@KIT@ drc
         set r [results $::rundir @KIT@ drc]
         expect {[dict get $r magic_errors] > 0} "Magic flags min spacing - 5 nm: $r"
         expect {[dict get $r klayout_errors] > 0} "KLayout flags min spacing - 5 nm: $r"
     }]
     test edge_ring_neck_inside_$kit [string map $K {
-        make_ok $::rundir KIT=@KIT@ PATCH=[file join $t::top tests cases latch_ring_neck_inside.tcl] ring
+        set copy [design_copy [file join $::rundir design] latch_ring_neck_inside_@KIT@.patch]
+        make_copy_ok $copy $::rundir KIT=@KIT@ ring
         set r [results $::rundir @KIT@ ring]
         expect {[dict get $r open_gates] == 0 && [dict get $r gates] == 11} "a band of the minimum tap width closes the ring: $r"
     }]
     test edge_ring_neck_past_$kit [string map $K {
-        make_ok $::rundir KIT=@KIT@ PATCH=[file join $t::top tests cases latch_ring_neck_past.tcl] ring
+        set copy [design_copy [file join $::rundir design] latch_ring_neck_past_@KIT@.patch]
+        make_copy_ok $copy $::rundir KIT=@KIT@ ring
         set r [results $::rundir @KIT@ ring]
         expect {[dict get $r open_gates] > 0} "a band one grid step under the minimum opens the ring: $r"
     }]

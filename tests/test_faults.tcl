@@ -1,6 +1,7 @@
 # Planted faults (issue 2, item 7; issue 5, item 4 and a-d), on both kits:
-# each on a copy in its own run folder; the test passes only if the gate
-# fails for the planted reason.
+# each a patch of tests/cases/ applied to a copy of the design
+# (design_copy), whose unchanged flow runs into the test's own run folder;
+# the test passes only if the gate fails for the planted reason.
 
 foreach kit [kits] {
     set K [list @KIT@ $kit]
@@ -14,8 +15,8 @@ foreach kit [kits] {
     # four must also lie past the row's limit by three standard errors of
     # four such draws (2 + 3*10/sqrt(4) = 17 mV): the fault, not the draws.
     test fault_a_input_device_halved_$kit [string map $K {
-        set sch [schematic_w_scaled $::rundir @KIT@ M1 0.5]
-        make_ok $::rundir KIT=@KIT@ SCH=$sch MCRUNS=4 mc30
+        set copy [design_copy [file join $::rundir design] latch_input_halved_@KIT@.patch]
+        make_copy_ok $copy $::rundir KIT=@KIT@ MCRUNS=4 mc30
         set r [results $::rundir @KIT@ mc sch ramp n4]
         expect {[dict get $r runs] == 4} "4 runs: $r"
         expect {[spec::judge latch_offset_mean [dict get $r offset_mean]] eq "miss"} "offset mean row to fail: $r"
@@ -25,14 +26,16 @@ foreach kit [kits] {
 
     # b. A net opened in the layout -> LVS fails.
     test fault_b_net_opened_$kit [string map $K {
-        make_ok $::rundir KIT=@KIT@ PATCH=[file join $t::top tests cases latch_open_net.tcl] lvs
+        set copy [design_copy [file join $::rundir design] latch_open_net_@KIT@.patch]
+        make_copy_ok $copy $::rundir KIT=@KIT@ lvs
         set r [results $::rundir @KIT@ lvs]
         expect {[spec::judge latch_lvs [dict get $r mismatches]] eq "miss"} "LVS to fail: $r"
     }]
 
     # c. A metal spacing cut -> both DRC decks fail.
     test fault_c_spacing_cut_$kit [string map $K {
-        make_ok $::rundir KIT=@KIT@ PATCH=[file join $t::top tests cases latch_spacing_cut.tcl] drc
+        set copy [design_copy [file join $::rundir design] latch_spacing_cut_@KIT@.patch]
+        make_copy_ok $copy $::rundir KIT=@KIT@ drc
         set r [results $::rundir @KIT@ drc]
         expect {[spec::judge latch_drc_magic [dict get $r magic_errors]] eq "miss"} "Magic DRC to fail: $r"
         expect {[spec::judge latch_drc_klayout [dict get $r klayout_errors]] eq "miss"} "KLayout DRC to fail: $r"
@@ -42,7 +45,8 @@ foreach kit [kits] {
     # corner, or a stretch of it laid in n-tap -> the ring check fails.
     foreach case {deleted gap corner ntap} {
         test fault_d_ring_${case}_$kit [string map [concat $K [list @CASE@ $case]] {
-            make_ok $::rundir KIT=@KIT@ PATCH=[file join $t::top tests cases latch_ring_@CASE@.tcl] ring
+            set copy [design_copy [file join $::rundir design] latch_ring_@CASE@_@KIT@.patch]
+            make_copy_ok $copy $::rundir KIT=@KIT@ ring
             set r [results $::rundir @KIT@ ring]
             expect {[spec::judge latch_ring [dict get $r open_gates]] eq "miss"} "ring check to fail: $r"
             expect {[dict get $r gates] == 11} "all 11 gates found: $r"
@@ -52,16 +56,8 @@ foreach kit [kits] {
     # e. outp and outn swapped at the pins -> the sense row fails at every corner.
     test fault_e_outputs_swapped_$kit [string map $K {
         # The device-side labels swap; the pins keep their names.
-        set lines {}
-        foreach line [split [flow::slurp [file join $t::top xschem @KIT@ latch.sch]] \n] {
-            if {[string match {C {lab_pin.sym}*} $line]} {
-                set line [string map {lab=outp lab=outn lab=outn lab=outp} $line]
-            }
-            lappend lines $line
-        }
-        set sch [file join $::rundir latch.sch]
-        flow::spit $sch [join $lines \n]
-        make_ok $::rundir KIT=@KIT@ SCH=$sch sim
+        set copy [design_copy [file join $::rundir design] latch_outputs_swapped_@KIT@.patch]
+        make_copy_ok $copy $::rundir KIT=@KIT@ sim
         foreach c [spec::pvt_corners @KIT@] {
             set r [results $::rundir @KIT@ sim sch $c]
             expect {[spec::judge latch_sense [dict get $r sense]] eq "miss"} "sense row to fail at $c: $r"
@@ -98,14 +94,18 @@ foreach kit [kits] {
 }
 
 # Stale results (issue 5, b): after the layout changes, the LVS result
-# made from the old layout is refused by the check, named stale.
+# made from the old layout is refused by the check, named stale. LVS runs
+# on a copy of the design; then the open-net patch is applied to the same
+# copy's layout script in place and only the layout is drawn again.
 foreach kit [kits] {
     test fault_stale_lvs_refused_$kit [string map [list @KIT@ $kit] {
-        make_ok $::rundir KIT=@KIT@ lvs
-        set ok [catch {exec tclsh [file join $t::top flow check.tcl] -build $::rundir -rows latch_lvs -kit @KIT@} out]
+        set copy [design_copy [file join $::rundir design]]
+        make_copy_ok $copy $::rundir KIT=@KIT@ lvs
+        set ok [catch {exec tclsh [file join $copy flow check.tcl] -build $::rundir -rows latch_lvs -kit @KIT@} out]
         expect {[regexp {(?n)^PASS +latch_lvs +@KIT@} $out]} "a fresh LVS result passes:\n$out"
-        make_ok $::rundir KIT=@KIT@ PATCH=[file join $t::top tests cases latch_open_net.tcl] layout
-        set rc [catch {exec tclsh [file join $t::top flow check.tcl] -build $::rundir -rows latch_lvs -kit @KIT@} out]
+        design_patch $copy latch_open_net_@KIT@.patch
+        make_copy_ok $copy $::rundir KIT=@KIT@ layout
+        set rc [catch {exec tclsh [file join $copy flow check.tcl] -build $::rundir -rows latch_lvs -kit @KIT@} out]
         expect {$rc != 0} "the check to fail:\n$out"
         expect {[regexp {(?n)^FAIL +latch_lvs +@KIT@ .*stale} $out] && [regexp {(?n)^STALE .*lvs/results.tcl: .*latch.mag changed} $out]} \
             "the LVS result named stale:\n$out"

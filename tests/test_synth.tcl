@@ -199,6 +199,14 @@ foreach kit [kits] {
     # Planted faults in the netlist: two DAC control bits swapped at the
     # port (b[4] and b[3], 16 and 8 LSB), and the first NAND2 replaced by a
     # NOR2 (same pins in both kits). Each must show mismatches.
+    # The fault is in a build output, the netlist make synth wrote, not in
+    # the design: a patch of rtl/sar.v would change the RTL side of the
+    # comparison too, and the two logs would agree. So synthesis runs once,
+    # unchanged; each fault garbles a copy of its output in a run folder of
+    # its own, and the gatesim step (flow/gatesim.tcl, unchanged) runs there
+    # directly: `make gatesim` would synthesise again first and overwrite it.
+    # The step takes the synthesis result as fresh (its inputs, the RTL and
+    # the SDC, are unchanged) and simulates the netlist it finds.
     test synth_fault_$kit [string map $K {
         set r0 [synth_run $::rundir @KIT@]
         set text [flow::slurp [dict get $r0 netlist]]
@@ -207,13 +215,20 @@ foreach kit [kits] {
         set cell [regsub {(\m[A-Za-z0-9_]*)nand2_1(\s+[^\s(]+\s*\()} $text {\1nor2_1\2} ]
         expect {$cell ne $text} "a NAND2 replaced"
         foreach {name netlist} [list swap $swap cell $cell] {
-            set f [file join $::rundir $name.v]
+            set b [file join $::rundir $name]
+            set synth [file join $b @KIT@ adc synth]
+            file mkdir [file dirname $synth]
+            file copy [file join $::rundir @KIT@ adc synth] $synth
+            set f [file join $synth sar_mapped.v]
             flow::spit $f $netlist
-            lassign [gatesim_run [file join $::rundir $name] @KIT@ NETLIST=$f] rc out r
+            set rc [catch {exec tclsh [file join $t::top flow gatesim.tcl] -kit @KIT@ -block adc -build $b -form short 2>@1} out]
+            set res [file join $b @KIT@ adc gatesim short results.tcl]
+            expect {[file exists $res]} "gatesim wrote its results on the $name fault:\n$out"
+            set r [flow::read_results $res]
             puts "$name: exit $rc, [dict get $r mismatches] mismatches (frames and the END line) against [dict get $r conversions] RTL frames"
-            expect {$rc != 0} "make gatesim to fail on the $name fault"
+            expect {$rc != 0} "gatesim to fail on the $name fault"
             expect {[dict get $r mismatches] > 0 && [dict get $r identical] == 0} "mismatches with the $name fault"
-            expect {[dict get $r netlist] eq $f} "the planted netlist simulated"
+            expect {[dict get $r netlist] eq $f && [lsearch -exact [dict get $r _inputs] [list $f [flow::md5 $f]]] >= 0} "the planted netlist simulated"
         }
     }]
 
