@@ -2,10 +2,10 @@
 #   make                     the default block and kit, whole flow, datasheet table
 #   make KIT=sky130 BLOCK=latch sim|mc|layout|drc|lvs|ring|pex|postsim|datasheet|check
 #   make test                the tests (planted faults, gate edges, independent checks)
-#   make KIT=sky130 BLOCK=adc beh [FORM=short] [PARAMS=file] [DECK=template]
+#   make KIT=sky130 BLOCK=adc beh [FORM=short] [PARAMS=file]
 #                            the behavioural converter's coherent FFT (issue 6);
 #                            FORM=under|slow (and _short): the stretch rows
-#   make KIT=sky130 BLOCK=adc density|carry [FORM=short] [PARAMS=file] [DECK=template]
+#   make KIT=sky130 BLOCK=adc density|carry [FORM=short] [PARAMS=file]
 #                            code density (DNL, INL, missing codes, offset) and the
 #                            major-carry reference, before and after calibration
 #   make KIT=sky130 BLOCK=adc behmc [RUNS=300]   mismatch Monte Carlo in behaviour (30 runs)
@@ -13,16 +13,14 @@
 #                            reports/adc-beh-<kit>.md
 #   make KIT=sky130 BLOCK=adc synth [SDC=file]
 #                            the SAR logic in standard cells, static timing
-#   make KIT=sky130 BLOCK=adc gatesim [FORM=short] [NETLIST=file]
+#   make KIT=sky130 BLOCK=adc gatesim [FORM=short]
 #                            gate-level netlist against the RTL, bit for bit
-# BUILD is the run folder (one per worker); SCH and PATCH plant faults:
-# SCH replaces the schematic, PATCH is a Magic Tcl file applied to the layout.
+# BUILD is the run folder (one per worker). No variable plants a fault: the
+# tests patch a copy of the design (tests/cases/*.patch) and run it there.
 
 KIT   ?= sky130
 BLOCK ?= latch
 BUILD ?= build
-SCH   ?=
-PATCH ?=
 RUNS  ?= 300
 # The gating Monte Carlo's runs (mc30; postsim MCRUNS_PEX, 0 for none): 30;
 # CI's short form of the comparator runs fewer (tests/run.tcl). PEXCORNERS:
@@ -36,9 +34,7 @@ JOBS  ?= $(shell nproc)
 TCLSH ?= tclsh
 FORM  ?= full
 PARAMS ?=
-DECK  ?=
 SDC   ?=
-NETLIST ?=
 
 ifeq ($(wildcard kits/$(KIT).tcl),)
 $(error nokit: no kit adapter kits/$(KIT).tcl (known: $(basename $(notdir $(filter-out kits/kit.tcl,$(wildcard kits/*.tcl))))))
@@ -52,7 +48,7 @@ all: datasheet
 hand:
 	$(TCLSH) flow/hand.tcl $(F)
 netlist:
-	$(TCLSH) flow/netlist.tcl $(F) $(if $(SCH),-sch $(SCH))
+	$(TCLSH) flow/netlist.tcl $(F)
 sim: netlist
 	$(TCLSH) flow/sim.tcl $(F) -view sch -jobs $(JOBS) -form $(FORM)
 mc30: netlist
@@ -61,7 +57,7 @@ mc: netlist pex
 	$(TCLSH) flow/mc.tcl $(F) -view sch -runs $(RUNS) -jobs $(JOBS)
 	$(TCLSH) flow/mc.tcl $(F) -view pex -runs $(RUNS) -jobs $(JOBS)
 layout:
-	$(TCLSH) flow/layout.tcl $(F) $(if $(PATCH),-patch $(PATCH))
+	$(TCLSH) flow/layout.tcl $(F)
 drc: layout
 	$(TCLSH) flow/drc.tcl $(F)
 lvs: layout netlist
@@ -78,14 +74,14 @@ signoff: sim mc30 drc lvs ring postsim
 datasheet: signoff hand
 	$(TCLSH) flow/datasheet.tcl $(F)
 beh:
-	$(TCLSH) flow/beh.tcl $(F) -form $(FORM) $(if $(PARAMS),-params $(PARAMS)) $(if $(DECK),-deck $(DECK)) $(if $(CAL),-cal $(CAL)) $(if $(CALMETHOD),-calmethod $(CALMETHOD))
+	$(TCLSH) flow/beh.tcl $(F) -form $(FORM) $(if $(PARAMS),-params $(PARAMS)) $(if $(CAL),-cal $(CAL)) $(if $(CALMETHOD),-calmethod $(CALMETHOD))
 # Issue 7, the behavioural converter's statistics (BLOCK=adc): code density,
 # major carries, mismatch Monte Carlo (RUNS=30 unless given), datasheet.
 # CALMETHOD=cal::run|emulate|ideal: the calibration the benches use
 # (default cal::run, the SAR's own in ngspice; the Monte Carlo emulates it).
 .PHONY: density carry behmc behviews behds
 BEHRUNS = $(if $(filter command line environment,$(origin RUNS)),$(RUNS),30)
-BEHOPT = $(if $(PARAMS),-params $(PARAMS)) $(if $(DECK),-deck $(DECK))
+BEHOPT = $(if $(PARAMS),-params $(PARAMS))
 density:
 	$(TCLSH) flow/density.tcl $(F) -form $(FORM) $(BEHOPT) $(if $(CALMETHOD),-cal $(CALMETHOD))
 carry:
@@ -104,7 +100,7 @@ behds: behviews
 synth:
 	$(TCLSH) flow/synth.tcl $(F) $(if $(SDC),-sdc $(SDC))
 gatesim: synth
-	$(TCLSH) flow/gatesim.tcl $(F) -form $(FORM) $(if $(NETLIST),-netlist $(NETLIST))
+	$(TCLSH) flow/gatesim.tcl $(F) -form $(FORM)
 check:
 	$(TCLSH) flow/check.tcl -build $(BUILD)
 test:

@@ -4,7 +4,7 @@
 # near Nyquist; SNDR, SFDR and ENOB from a Tcl FFT, and SNDR again from a
 # four-parameter sine fit.
 #   tclsh flow/beh.tcl -kit sky130 -block adc [-form full|short|under|under_short|slow|slow_short]
-#                      [-params file] [-deck template] [-cal 0|1]
+#                      [-params file] [-cal 0|1]
 #                      [-calmethod cal::run|emulate|ideal]
 # Forms: full (N = 1024) and short (N = 256) convert a sine near Nyquist at
 # the parameter file's rate. The stretch rows' forms (issue 7):
@@ -18,7 +18,6 @@
 # -params: the parameter file (default build/<kit>/adc/hand/beh.tcl, which
 #   the hand analysis writes; until it exists, the project's ideal file
 #   tests/cases/adc_beh_ideal_<kit>.tcl, said so in the output).
-# -deck: a replacement for benches/adc/beh.cir (planted faults).
 # Writes build/<kit>/adc/beh/<form>/results.tcl; the run folder keeps the
 # deck, the logs and codes.txt (raw decisions and codes, one a conversion).
 
@@ -239,7 +238,7 @@ proc behflow::report {f p pdesc} {
 }
 
 flow::main {
-    flow::setup $argv {form full params {} deck {} cal 0 calmethod {}}
+    flow::setup $argv {form full params {} cal 0 calmethod {}}
     if {[flow::opt block] ne "adc"} { error "beh is the ADC's behavioural view: BLOCK=adc" }
     source [file join $flow::top benches adc beh.tcl]
     set form [flow::opt form]
@@ -251,7 +250,7 @@ flow::main {
     if {[dict get $p kit] ne [flow::opt kit]} { error "parameter file $pfile is for kit [dict get $p kit], not [flow::opt kit]" }
     set p0 $p
     set p [behflow::mode_params $p $mode]
-    set deck_tpl [expr {[flow::opt deck] eq "" ? [file join $flow::top benches adc beh.cir] : [file normalize [flow::opt deck]]}]
+    set deck_tpl [file join $flow::top benches adc beh.cir]
 
     set dir [flow::dir beh $form]
     file delete -force {*}[glob -nocomplain -directory $dir *] [file join $dir .spiceinit]

@@ -16,7 +16,6 @@
 #   -kavg K      averaging: 2^K pairs of frames for cycles 0 and 1 (2048,
 #                1024), 2^(K+1) for 512, 2^(K+2) for 256 (default 5, the
 #                design's: 16 * 2^K = 512 calibration frames)
-#   -deck T      a replacement for benches/adc/beh.cir
 # results.tcl, "key value" lines (flow::read_results reads them):
 #   wcal           the 4 measured weights in LSB, cycle order (2048, 1024,
 #                  512, 256 nominal), multiples of 2^-frac
@@ -42,7 +41,7 @@
 #   from: flow::stale reads it)
 #
 # Command line: tclsh flow/cal.tcl -params FILE -dir RUNDIR [-kavg K]
-#   [-convert N] [-deck T]  (prints the weights)
+#   [-convert N]  (prints the weights)
 #
 # ---- method (rtl/sar.v has the details) -------------------------------------
 # Cycles 3, 2, 1, 0 in turn, lowest first, so that each is measured with
@@ -73,7 +72,7 @@ namespace eval cal {
     # The Verilog's nominal weights (sar.v's WNOM) and its calibrated cycles.
     variable nominal {2048 1024 512 256 128 64 64 32 16 8 4 2 1}
     variable ncal 4
-    variable defaults {convert 16 kavg 5 deck {}}
+    variable defaults {convert 16 kavg 5}
 }
 
 # A register value (LSB * 2^frac) in LSB: an integer when it is one.
@@ -121,7 +120,7 @@ proc cal::run {params_file rundir args} {
     if {$nc != [llength $nominal]} { error "cal::run: the SAR logic has [llength $nominal] cycles, $params_file $nc" }
     set kavg [dict get $o kavg]
     if {![string is integer -strict $kavg] || $kavg < 0} { error "cal::run: -kavg must be an integer >= 0" }
-    set tpl [expr {[dict get $o deck] eq "" ? [file join $flow::top benches adc beh.cir] : [file normalize [dict get $o deck]]}]
+    set tpl [file join $flow::top benches adc beh.cir]
     set ncal_frames [expr {16 * (1 << $kavg)}]
     # The first frame converts while the logic sees cal_en; the calibration
     # frames follow it, then the normal conversions.
@@ -190,7 +189,7 @@ proc cal::run {params_file rundir args} {
 
 flow::main {
     set o [flow::options $argv [dict merge {params {} dir {}} $cal::defaults]]
-    if {[dict get $o params] eq "" || [dict get $o dir] eq ""} { error "usage: tclsh flow/cal.tcl -params FILE -dir RUNDIR \[-kavg K\] \[-convert N\] \[-deck T\]" }
+    if {[dict get $o params] eq "" || [dict get $o dir] eq ""} { error "usage: tclsh flow/cal.tcl -params FILE -dir RUNDIR \[-kavg K\] \[-convert N\]" }
     set r [cal::run [dict get $o params] [dict get $o dir] {*}[dict remove $o params dir]]
     puts [format "calibration (%s, %s): %d frames (%d calibrating) in %.1f s" [dict get $r kit] [dict get $r params] \
               [dict get $r frames] [dict get $r cal_frames] [dict get $r secs]]

@@ -4,7 +4,7 @@
 # correction) and after; written as the reference the transistor view is
 # held to within 0.25 LSB.
 #   tclsh flow/carry.tcl -kit sky130 -block adc [-form short|full]
-#                        [-params file] [-deck template] [-ref file]
+#                        [-params file] [-ref file]
 #                        [-cal cal::run|emulate|ideal] (bt::calibrate's method)
 #
 # A carry is a code transition c-1/c with c a multiple of 8 LSB, the
@@ -28,9 +28,9 @@
 # reference_spice.tcl, the carries searched on ngspice only): one
 # entry a carry, level in LSB above -vref and as the differential input
 # in volts, the raw words either side, before and after calibration.
-# The hold: the view simulated (-deck: the transistor view's template
-# drops in here) against the bit-true levels of the same parameter file
-# (-params: the extracted weights), carry for carry, after calibration:
+# The hold: the view simulated (benches/adc/beh.cir) against the bit-true
+# levels of the same parameter file (-params), carry for carry, after
+# calibration:
 # hold_max the largest |difference|, hold_fail how many exceed 0.25 LSB;
 # with -ref, the same against a reference file written before (ref_max,
 # ref_fail), e.g. tests/cases/adc_carry_<kit>.tcl.
@@ -263,7 +263,7 @@ proc carry::report {f ref} {
 }
 
 flow::main {
-    flow::setup $argv {form short params {} deck {} ref {} cal {}}
+    flow::setup $argv {form short params {} ref {} cal {}}
     if {[flow::opt block] ne "adc"} { error "carry is the ADC's bench: BLOCK=adc" }
     source [file join $flow::top benches adc beh.tcl]
     set form [flow::opt form]
@@ -271,7 +271,7 @@ flow::main {
     lassign [behflow::params_file [flow::opt params]] pfile pdesc
     set p [beh::params $pfile]
     if {[dict get $p kit] ne [flow::opt kit]} { error "parameter file $pfile is for kit [dict get $p kit], not [flow::opt kit]" }
-    set tpl [expr {[flow::opt deck] eq "" ? [file join $flow::top benches adc beh.cir] : [file normalize [flow::opt deck]]}]
+    set tpl [file join $flow::top benches adc beh.cir]
     set dir [flow::dir carry $form]
     file delete -force {*}[glob -nocomplain -directory $dir *]
     set calf [file join $flow::top flow cal.tcl]

@@ -3,7 +3,7 @@
 # the transition levels found by search beside them, and the converter's
 # offset.
 #   tclsh flow/density.tcl -kit sky130 -block adc [-form full|short]
-#                          [-params file] [-deck template]
+#                          [-params file]
 #                          [-cal cal::run|emulate|ideal] (bt::calibrate's method)
 #
 # Three measurements, each before calibration (the parameter file's
@@ -29,7 +29,7 @@
 #  3. The ngspice behavioural view on a slow ramp over a window of codes
 #     around mid-scale (full: 2048 +-48 at 8 steps a code; short: +-16),
 #     with its noise: the window's DNL and the mid-scale transition, the
-#     short form the transistor view can drop into (-deck).
+#     short form a transistor view's bench can take over.
 # Reported figures (after calibration; _before: nominal correction):
 #   dnl  the worst of both signs over the histogram's and the search's DNL
 #   missing  codes 1..4094 without a hit in the histogram
@@ -430,7 +430,7 @@ proc dens::write_table {file lists} {
 }
 
 flow::main {
-    flow::setup $argv {form full params {} deck {} cal {}}
+    flow::setup $argv {form full params {} cal {}}
     if {[flow::opt block] ne "adc"} { error "density is the ADC's bench: BLOCK=adc" }
     source [file join $flow::top benches adc beh.tcl]
     set form [flow::opt form]
@@ -439,7 +439,7 @@ flow::main {
     lassign [behflow::params_file [flow::opt params]] pfile pdesc
     set p [beh::params $pfile]
     if {[dict get $p kit] ne [flow::opt kit]} { error "parameter file $pfile is for kit [dict get $p kit], not [flow::opt kit]" }
-    set tpl [expr {[flow::opt deck] eq "" ? [file join $flow::top benches adc beh.cir] : [file normalize [flow::opt deck]]}]
+    set tpl [file join $flow::top benches adc beh.cir]
     set dir [flow::dir density $form]
     file delete -force {*}[glob -nocomplain -directory $dir *]
     set calf [file join $flow::top flow cal.tcl]

@@ -5,11 +5,9 @@
 # wrote (build/<kit>/adc/synth/sar_mapped.v) with the kit's cell models.
 # The two logs must agree bit for bit.
 #   tclsh flow/gatesim.tcl -kit sky130 -block adc [-form full|short]
-#                          [-netlist file]
 # -form: short (32 frames before the calibration, 256 after) for CI; full
 #   (256 before, 4096 after) by default. The calibration's own frames
 #   come between (128 with the RTL's KAVG = 4).
-# -netlist: another gate-level netlist of `sar` (planted faults).
 # Writes build/<kit>/adc/gatesim/<form>/: rtl.txt and gate.txt (the logs),
 # the compile and run logs, results.tcl: conversions (frames of each log),
 # cal_frames, mismatches (frames whose lines differ, and a missing END line
@@ -63,7 +61,7 @@ proc gatesim::summary {lines} {
 proc gatesim::frames {lines} { lsearch -all -inline -glob $lines {F *} }
 
 flow::main {
-    flow::setup $argv [dict create form full netlist ""]
+    flow::setup $argv [dict create form full]
     if {[flow::opt block] ne "adc"} { error "gatesim: the SAR logic belongs to BLOCK=adc, not [flow::opt block]" }
     set form [flow::opt form]
     if {![dict exists $gatesim::forms $form]} { error "unknown form '$form' (short or full)" }
@@ -72,17 +70,11 @@ flow::main {
     set tb [file join $flow::top rtl sar_gatesim_tb.v]
     set rtl [file join $flow::top rtl sar.v]
     set synthres [file join [flow::opt build] [flow::opt kit] adc synth results.tcl]
-    if {[flow::opt netlist] eq ""} {
-        set netlist [file join [file dirname $synthres] sar_mapped.v]
-        if {![file exists $netlist]} { error "no mapped netlist $netlist: run make synth first" }
-        set why [flow::stale $synthres]
-        if {$why ne ""} { error "the mapped netlist is stale ($why): run make synth again" }
-        set from [list $synthres]
-    } else {
-        set netlist [file normalize [flow::opt netlist]]
-        if {![file exists $netlist]} { error "no netlist $netlist" }
-        set from {}
-    }
+    set netlist [file join [file dirname $synthres] sar_mapped.v]
+    if {![file exists $netlist]} { error "no mapped netlist $netlist: run make synth first" }
+    set why [flow::stale $synthres]
+    if {$why ne ""} { error "the mapped netlist is stale ($why): run make synth again" }
+    set from [list $synthres]
     set models [kit::get stdcell_verilog]
     foreach m $models { if {![file exists $m]} { error "nokit: [flow::opt kit] lacks its cell model $m" } }
     flow::inputs [list $tb $rtl $netlist] $from

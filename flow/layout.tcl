@@ -1,10 +1,9 @@
 # flow/layout.tcl -- draw the block's layout in Magic and write it out.
-#   tclsh flow/layout.tcl -kit sky130 -block latch [-build dir] [-patch file.tcl]
+#   tclsh flow/layout.tcl -kit sky130 -block latch [-build dir]
 # One Magic session sources layout/<kit>/<block>.tcl, draws the cell
-# (layout::draw returns the anchors dict), sources the patch if one is given
-# (a planted fault: it sees the Tcl variable `anchors`), then saves
-# <block>.mag and <block>.gds in build/<kit>/<block>/layout/ and writes
-# anchors.tcl there (`set anchors {...}`, microns) for the tests.
+# (layout::draw) and saves <block>.mag and <block>.gds in
+# build/<kit>/<block>/layout/. The step takes no fault: a planted fault is
+# a patch of a copy's layout script (tests/cases/), drawn by this same step.
 
 source [file join [file dirname [info script]] lib.tcl]
 namespace eval layout {}
@@ -41,27 +40,22 @@ proc layout::sources {script {seen {}}} {
 }
 
 flow::main {
-    flow::setup $argv {patch {}}
+    flow::setup $argv
     set kit [flow::opt kit]; set block [flow::opt block]
     set script [file join $flow::top layout $kit $block.tcl]
     if {![file exists $script]} { error "no layout script $script" }
-    set patch [flow::opt patch]
-    if {$patch ne ""} {
-        set patch [file normalize $patch]
-        if {![file exists $patch]} { error "no patch file $patch" }
-    }
     set dir [flow::dir layout]
     # The block's script and the kit's layout scripts it names (sources),
     # and theirs in turn: the shared procs of cells.tcl.
-    flow::inputs [list {*}[layout::sources $script] $patch]
+    flow::inputs [layout::sources $script]
     # Magic loads an existing <block>.mag from its folder instead of making
     # a new cell: clear the outputs of an earlier run first.
-    foreach f [list $block.mag $block.gds anchors.tcl results.tcl] { file delete -force [file join $dir $f] }
+    foreach f [list $block.mag $block.gds results.tcl] { file delete -force [file join $dir $f] }
 
     # The Magic script: values first (as Tcl words), then the fixed body.
     set vars ""
     foreach {k v} [list kittcl [file join $flow::top kits kit.tcl] kit $kit script $script \
-                       block $block patch $patch dir $dir] {
+                       block $block dir $dir] {
         append vars [list set $k $v] \n
     }
     set body $vars
@@ -76,12 +70,8 @@ flow::main {
         select top cell
         if {[box values] ne {0 0 1 1}} { error "a cell $block already exists on Magic's path" }
         select clear
-        set anchors [layout::draw]
-        if {$patch ne ""} {
-            puts "PATCH: $patch"
-            source $patch
-        }
-        # Size from the saved geometry (after any patch).
+        layout::draw
+        # Size from the saved geometry.
         select top cell
         units internal
         set grid [kit::get grid_um]
@@ -92,13 +82,9 @@ flow::main {
         # made from it stay fresh when the layout is only redrawn.
         gds datestamp 0
         gds write $block.gds
-        set f [open [file join $dir anchors.tcl] w]
-        puts $f "# Anchors of $block (microns): named boxes the fault patches use."
-        puts $f [list set anchors $anchors]
-        close $f
     }
     set log [flow::magic $dir layout $body]
-    foreach f [list $block.mag $block.gds anchors.tcl] {
+    foreach f [list $block.mag $block.gds] {
         if {![file exists [file join $dir $f]]} { error "layout: Magic wrote no $f (see $dir/layout.log)" }
     }
     layout::gds_clear_dates [file join $dir $block.gds]
@@ -107,6 +93,6 @@ flow::main {
     }
     set w [format %.3f [expr {$x2 - $x1}]]; set h [format %.3f [expr {$y2 - $y1}]]
     flow::write_results [file join $dir results.tcl] [dict create width_um $w height_um $h \
-        area_um2 [format %.2f [expr {$w * $h}]] patch [expr {$patch eq "" ? "none" : [file tail $patch]}]]
-    puts "layout: $dir/$block.mag $dir/$block.gds (${w} x ${h} um)[expr {$patch ne "" ? " patch [file tail $patch]" : ""}]"
+        area_um2 [format %.2f [expr {$w * $h}]]]
+    puts "layout: $dir/$block.mag $dir/$block.gds (${w} x ${h} um)"
 }

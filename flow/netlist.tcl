@@ -1,6 +1,8 @@
 # flow/netlist.tcl -- xschem schematic -> simulation and LVS netlists.
-#   tclsh flow/netlist.tcl -kit sky130 -block latch [-sch file.sch] [-build dir]
-# Writes build/<kit>/<block>/netlist/<block>.spice (simulation, with a
+#   tclsh flow/netlist.tcl -kit sky130 -block latch [-build dir]
+# From xschem/<kit>/<block>.sch (a planted fault is a patch of a copy's
+# schematic, netlisted by this same step), writes
+# build/<kit>/<block>/netlist/<block>.spice (simulation, with a
 # .subckt) and <block>_lvs.spice. xschem exits 0 on a missing symbol, so the
 # netlist text is read for it.
 
@@ -8,13 +10,9 @@ source [file join [file dirname [info script]] lib.tcl]
 namespace eval netlist {}
 
 # Symbols of the block's own cells (a hierarchy) are found beside the
-# schematic first, then in the kit's tree xschem/<kit>/ (a copy of one
-# schematic, as a planted fault gives, still finds the cells it uses).
+# schematic, in the kit's tree xschem/<kit>/.
 proc netlist::xschem {sch dir out tclset} {
-    set lib [list [file dirname $sch]]
-    set tree [file join $flow::top xschem [flow::opt kit]]
-    if {$tree ni $lib} { lappend lib $tree }
-    append tclset "; set XSCHEM_LIBRARY_PATH \"[join $lib :]:\$XSCHEM_LIBRARY_PATH\""
+    append tclset "; set XSCHEM_LIBRARY_PATH \"[file dirname $sch]:\$XSCHEM_LIBRARY_PATH\""
     # xschem makes ~/.xschem on its first start: two starting at once in
     # a fresh HOME (CI's parallel reference flows) raced there and one
     # wrote no netlist. Each run gets a HOME of its own under its folder;
@@ -48,10 +46,9 @@ proc netlist::sources {netlist} {
 
 
 flow::main {
-    flow::setup $argv {sch {}}
+    flow::setup $argv
     set block [flow::opt block]
-    set sch [flow::opt sch]
-    if {$sch eq ""} { set sch [file join $flow::top xschem [flow::opt kit] $block.sch] }
+    set sch [file join $flow::top xschem [flow::opt kit] $block.sch]
     set dir [flow::dir netlist]
     file delete -force [file join $dir results.tcl]
     set sim [netlist::xschem [file normalize $sch] $dir $block.spice {set top_is_subckt 1}]

@@ -83,18 +83,28 @@ judges the 30-run result, or the one shorter run a run folder holds).
 | postsim | the PVT bench and the 30-run MC (`MCRUNS_PEX`, by default `MCRUNS`; 0: none) on the extracted netlists; `PEXCORNERS=nominal` (or a list) runs only those corners, the others' results say they were skipped | sim/pex, mc/pex |
 | datasheet | (after signoff and hand) `reports/<block>-<kit>.md`, its plots and layout PNG; it names the design sources it was made from, with their md5 | |
 | check | every spec row against what was measured; refuses a stale result; holds each block, cell, view and planted fault of `spec/blocks.tcl` against the tree (built, or in the unmet list, never both); prints the unmet list | |
-| beh | (BLOCK=adc) the behavioural converter's coherent FFT: SAR logic `rtl/sar.v` in Icarus through d_cosim, ideal track/hold, B-source DAC and comparator from a parameter file (`PARAMS=`, default the hand analysis's `hand/beh.tcl`); SNDR, SFDR, ENOB and a four-parameter sine fit, beside the spec rows. `FORM=short` (N = 256) for CI, full (N = 1024) by default; `DECK=` a replacement netlist template | beh/<form>/ |
+| beh | (BLOCK=adc) the behavioural converter's coherent FFT: SAR logic `rtl/sar.v` in Icarus through d_cosim, ideal track/hold, B-source DAC and comparator from a parameter file (`PARAMS=`, default the hand analysis's `hand/beh.tcl`); SNDR, SFDR, ENOB and a four-parameter sine fit, beside the spec rows. `FORM=short` (N = 256) for CI, full (N = 1024) by default | beh/<form>/ |
 | beh (issue 7) | the stretch rows' forms: `FORM=under` (N = 1024; `under_short` 256): a coherent input fs + J fs/N with J nearest N/10 (6.8787 MHz, the nearest to 6.875 MHz) aliasing to about 625 kHz, key `sndr_under`; `FORM=slow` (1024; `slow_short` 128): the 160 kS/s mode, frame 6.25 us with the same bit cycle, key `sndr_slow`. `CAL=1`: the same conversions again with the calibrated correction (`cal::run`), keys `sndr_cal`, `sndr_under_cal`, `sndr_slow_cal` | beh/<form>/ |
 | density | (BLOCK=adc) code density before and after calibration: a sine histogram of the bit-true model (`flow/bittrue.tcl`, the same decisions and codes as the ngspice view) with its noise, N = 2^20 (about 220 hits a code, 160 at mid-scale; `FORM=short` 2^18: 56, 40); transition levels by search (noise off) beside it; a slow ramp on the ngspice view over codes 2048 +-48 (short +-16), 8 steps a code. DNL (worst of histogram and search, both signs), INL, missing codes, offset (best-fit line at 0 V) | density/<form>/ |
-| carry | (BLOCK=adc) major carries (code transitions at multiples of 8 LSB) by search on a DC input: all 511 on the bit-true model, the calibrated bits' 15 (`FORM=short`: the top two bits' 3) on the ngspice view, noise off, before and after calibration; `reference.tcl` the levels a transistor view (`DECK=`) is held to within 0.25 LSB; `REF=` holds the view against a reference written before (`tests/cases/adc_carry_<kit>.tcl`) | carry/<form>/ |
+| carry | (BLOCK=adc) major carries (code transitions at multiples of 8 LSB) by search on a DC input: all 511 on the bit-true model, the calibrated bits' 15 (`FORM=short`: the top two bits' 3) on the ngspice view, noise off, before and after calibration; `reference.tcl` the levels, to hold a transistor view to within 0.25 LSB; `REF=` holds the view against a reference written before (`tests/cases/adc_carry_<kit>.tcl`) | carry/<form>/ |
 | behmc | (BLOCK=adc) mismatch Monte Carlo of the behavioural converter in the bit-true model, RUNS=30 (RUNS=300 when given): unit-group capacitor and R-DAC string draws from the hand analysis' sigmas, comparator offset before trim (5 LSB sigma) and after (+-0.5 LSB), the SAR's calibration emulated; DNL, INL, missing codes, SNDR, offset and each row's yield, before and after calibration; draw i seed 4242 + i | behmc/n<runs>/ |
 | behds | (BLOCK=adc) runs every behavioural bench's full form (`behviews`: hand, beh full/under/slow with CAL=1, density, carry, behmc) and writes `reports/adc-beh-<kit>.md` with its FFT and DNL/INL plots | behds/ |
 | synth | (BLOCK=adc) Yosys maps `rtl/sar.v` (top `sar`) to the kit's standard cells (sky130_fd_sc_hd, sg13g2_stdcell; typical Liberty, the kit's dont_use cells), read from its log: cells, area, flip-flops; then OpenSTA checks the netlist against `constraints/sar.sdc` (the time budget of `hand/adc.tcl`) with the typical, slow and fast Liberty: worst setup and hold slack. `SDC=` another constraints file | synth/ |
-| gatesim | (BLOCK=adc, after synth) one testbench (`rtl/sar_gatesim_tb.v`: clock, reset, start, a real-valued DAC and comparator model, the calibration sequence) on the RTL and on the mapped netlist with the kit's cell models in Icarus; the two logs must agree bit for bit. `FORM=short` (32 + 256 conversions and the calibration's frames) for CI, full (256 + 4096) by default; `NETLIST=` another netlist (planted faults) | gatesim/<form>/ |
+| gatesim | (BLOCK=adc, after synth) one testbench (`rtl/sar_gatesim_tb.v`: clock, reset, start, a real-valued DAC and comparator model, the calibration sequence) on the RTL and on the mapped netlist with the kit's cell models in Icarus; the two logs must agree bit for bit. `FORM=short` (32 + 256 conversions and the calibration's frames) for CI, full (256 + 4096) by default | gatesim/<form>/ |
 
-Variables: `BUILD` (run folder), `JOBS` (parallel ngspice runs), `SCH` (a
-replacement schematic) and `PATCH` (a Magic Tcl file applied to the
-layout): the last two plant faults.
+Variables: `BUILD` (run folder), `JOBS` (parallel ngspice runs). The
+planted layout, schematic and bench faults are no variable or option of
+the product: each is a unified diff under `tests/cases/`
+(`<block>_<fault>_<kit>.patch`, `beh_bit_swap_<kit>.patch`) whose first
+lines say it is a deliberate test bug and what it breaks; a test applies
+it to a copy of the design (`design_copy` in `tests/lib.tcl`) and runs the
+unchanged flow there. A layout fault appends to the copy's
+`layout/<kit>/<block>.tcl` a wrapper of `layout::draw` that paints the
+fault where the anchors the drawing returns say; a schematic or bench
+fault edits the copy's file. The gate-level netlist faults
+(`synth_fault_<kit>`) lie in a build output, not in the design: the test
+garbles the synthesised netlist in its own run folder and runs the gatesim
+step (`flow/gatesim.tcl`, which takes no netlist option) there directly.
 
 ## Where things are
 
@@ -109,7 +119,7 @@ layout): the last two plant faults.
 | rtl/ | Verilog of the SAR logic (`sar.v`, synthesizable) and its simulation-only logging wrapper |
 | flow/ | sign-off scripts: netlist, sim, mc, layout, drc, lvs, ring, pex, check, datasheet |
 | constraints/ | timing constraints (`sar.sdc`: the SAR logic's clock and I/O delays from the time budget) |
-| tests/ | tests; `tests/cases/` inputs the project writes (fault patches), `tests/fixtures/` files taken from elsewhere |
+| tests/ | tests; `tests/cases/` inputs the project writes (planted-fault patches, reference tables), `tests/fixtures/` files taken from elsewhere |
 | reports/ | datasheets, made by `make datasheet` |
 
 LVS and its planted faults (`tests/test_lvs.tcl`). netgen holds a device's
@@ -152,12 +162,14 @@ out of reach after the analysis and three recorded attempts stays on the
 unmet list with its best figure and the attempts.
 
 Every result file records what it was made from: `_inputs` holds the md5
-of each input file (schematic or netlist, layout script and patch, the
+of each input file (schematic or netlist, layout script, the
 GDS/.mag, bench files, corner table, kit adapter, the flow script) and
 `_from` the result files of the steps it builds on. `make check` recomputes
 them and judges a figure whose inputs have changed since as `stale` (a
-miss), naming the file that changed: `make layout PATCH=...` after `make
-lvs` makes the LVS, DRC, ring and extraction results stale until re-run.
+miss), naming the file that changed: a layout script changed and `make
+layout` run again after `make lvs` (as `fault_stale_lvs_refused_<kit>`
+does in a copy of the design) makes the LVS, DRC, ring and extraction
+results stale until re-run.
 
 ## Milestone one: the converter on paper (`make hand BLOCK=adc KIT=<kit>`)
 
