@@ -69,6 +69,8 @@ proc design_copy {dir args} {
     if {[string first $t::top/ $dir/] == 0 && ![string match $t::top/build/* $dir]} {
         error "design_copy: $dir lies inside the design but not under build/"
     }
+    # It empties DIR first: never the design's own folder or one holding it.
+    if {[string first $dir/ $t::top/] == 0} { error "design_copy: $dir holds the design" }
     file delete -force $dir
     file mkdir $dir
     foreach f [lsort -unique [concat [glob -nocomplain -tails -directory $t::top *] [glob -nocomplain -tails -directory $t::top -types hidden *]]] {
