@@ -122,10 +122,21 @@ proc flow::render {text values} {
 }
 
 # Run a command in a folder with stdout and stderr to a log; return the log.
-# The exit code is kept in the log's last line but never decides a pass.
+# The exit code is left in flow::exit (0, the code, or "killed SIGNAL"): no
+# pass is read from it, but a gate may refuse a run that ended non-zero
+# (a tool that stopped part way can leave a report that reads clean).
 proc flow::run {dir log args} {
+    variable exit
     set logf [file join $dir $log]
-    set rc [catch {exec -ignorestderr sh -c {cd "$1" && shift && exec "$@" >"$0" 2>&1 </dev/null} $logf $dir {*}$args} err]
+    set exit 0
+    if {[catch {exec -ignorestderr sh -c {cd "$1" && shift && exec "$@" >"$0" 2>&1 </dev/null} $logf $dir {*}$args} err opts]} {
+        set code [dict get $opts -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS { set exit [lindex $code 2] }
+            CHILDKILLED { set exit "killed [lindex $code 2]" }
+            default     { set exit "failed: $err" }
+        }
+    }
     set text [expr {[file exists $logf] ? [flow::slurp $logf] : ""}]
     return $text
 }
@@ -138,6 +149,14 @@ proc flow::magic {dir name body} {
     set log [flow::run $dir $name.log magic -dnull -noconsole -rcfile [kit::get magicrc] $wrapper]
     if {![regexp {(?n)^FLOW-DONE$} $log]} {
         error "magic $name did not finish (see [file join $dir $name.log]): [lindex [regexp -inline {FLOW-ERROR: [^\n]*} $log] 0]"
+    }
+    # A layout file Magic could read only in part loads what it read and
+    # goes on: the step worked on a damaged layout. (A cell that does not
+    # exist yet prints "couldn't be read" and is made new: not this.)
+    # Magic prints it after its other complaints, not always on a line of
+    # its own.
+    if {[regexp {File \S+ contained format error} $log line]} {
+        error "magic $name read a damaged layout (see [file join $dir $name.log]): $line"
     }
     return $log
 }
