@@ -25,8 +25,11 @@ RUNS  ?= 300
 # The gating Monte Carlo's runs (mc30; postsim MCRUNS_PEX, 0 for none): 30;
 # CI's short form of the comparator runs fewer (tests/run.tcl). PEXCORNERS:
 # the corners postsim runs on the extraction (all unless given; "nominal"
-# the kit's first). What a run folder lacks, the check judges on the
-# committed datasheet while its design sources are unchanged.
+# the kit's first). MCRUNS_PEX=0 writes a result that says the extraction's
+# Monte Carlo was skipped. A point whose result says it is a shorter form,
+# a skipped corner or fewer runs, the check judges on the committed
+# datasheet while its design sources are unchanged; a point with no result
+# file is unmeasured.
 MCRUNS ?= 30
 MCRUNS_PEX ?= $(MCRUNS)
 PEXCORNERS ?=
@@ -69,7 +72,7 @@ pex: layout
 	$(TCLSH) flow/pexcheck.tcl $(F)
 postsim: pex
 	$(TCLSH) flow/sim.tcl $(F) -view pex -jobs $(JOBS) -form $(FORM) $(if $(PEXCORNERS),-corners "$(PEXCORNERS)")
-	$(if $(filter-out 0,$(MCRUNS_PEX)),$(TCLSH) flow/mc.tcl $(F) -view pex -runs $(MCRUNS_PEX) -jobs $(JOBS))
+	$(TCLSH) flow/mc.tcl $(F) -view pex -runs $(MCRUNS_PEX) -jobs $(JOBS)
 signoff: sim mc30 drc lvs ring postsim
 datasheet: signoff hand
 	$(TCLSH) flow/datasheet.tcl $(F)

@@ -11,52 +11,89 @@
 source [file join [file dirname [info script]] lib.tcl]
 namespace eval check {
     variable stale {}
+    # Result files that cannot be judged (unreadable, no count of runs).
+    variable bad {}
     # Where the committed datasheets are (check::datasheet_point).
     variable reports [file join $flow::top reports]
 }
 
 # One record a (row kit view corner): the value and its judgement; a value
-# never written is "none" (not measured).
+# never written, or a result file that is not there, is "none" (not
+# measured: never a figure from elsewhere).
 proc check::points {build row kit} {
     set out {}
     foreach p [flow::row_points $row $kit] {
         lassign $p view corner
         set file [flow::results_file $build $kit $row $view $corner]
-        set r [flow::read_results $file]
-        set fig [spec::get $row -figure]
-        set v [expr {[dict exists $r $fig] ? [dict get $r $fig] : "none"}]
-        set j [expr {$v eq "none" ? "none" : [spec::judge $row $v]}]
-        set runs [spec::get $row -minruns]
-        set short [expr {[spec::get $row -fullform] ne "" && [dict exists $r form] && [dict get $r form] ne "full"}]
-        # A corner the run skipped (flow/sim.tcl -corners) is judged the same way.
-        if {[dict exists $r skipped]} { set short 1 }
-        if {$short || ($runs ne "" && (![dict exists $r runs] || [dict get $r runs] < $runs))} {
-            lassign [check::datasheet_point $row $kit $view $corner] v why
-            set j [expr {$v eq "none" ? "none" : [spec::judge $row $v]}]
-            if {$v eq "stale"} { variable stale; dict set stale $file $why; set j miss }
-            lappend out [list $view $corner $v $j]
-            continue
-        }
-        # A figure made from files that have changed since is not judged.
-        if {$v ne "none"} {
-            set why [flow::stale $file]
-            if {$why ne ""} {
-                variable stale
-                dict set stale $file $why
-                set v stale; set j miss
-            }
+        lassign [check::point $row $kit $view $corner $file] v j why
+        if {$why ne ""} {
+            if {$v eq "stale"} { variable stale; dict set stale $file $why } else { variable bad; dict set bad $file $why }
         }
         lappend out [list $view $corner $v $j]
     }
     return $out
 }
 
+# One point: {value judgement why}, why a reason to print beside the
+# table ("" for none). The datasheet stands in only for a result file that
+# says it holds a shorter form (check::short_form).
+proc check::point {row kit view corner file} {
+    if {![file isfile $file]} { return [list none none ""] }
+    if {[catch {flow::read_results $file} r]} { return [list unreadable miss "not a result file: $r"] }
+    set fig [spec::get $row -figure]
+    set v [expr {[dict exists $r $fig] ? [dict get $r $fig] : "none"}]
+    lassign [check::short_form $row $r] short bad
+    if {$bad ne ""} { return [list bad miss $bad] }
+    # A figure the run failed to make (not a number) is judged as it is:
+    # a shorter run that failed is no reason to read the datasheet.
+    if {$short && ($v eq "none" || [string is double -strict $v])} {
+        lassign [check::datasheet_point $row $kit $view $corner] v why
+        if {$v eq "stale"} { return [list stale miss $why] }
+        return [list $v [expr {$v eq "none" ? "none" : [spec::judge $row $v]}] ""]
+    }
+    if {$v eq "none"} { return [list none none ""] }
+    # A figure made from files that have changed since is not judged.
+    set why [flow::stale $file]
+    if {$why ne ""} { return [list stale miss $why] }
+    list $v [spec::judge $row $v] ""
+}
+
+# Whether a result holds a shorter form than the row is judged on: {short
+# bad}. short is 1 for a result that names its short form (form short or
+# *_short, for a row over a bench's whole sweep), a skipped corner
+# (skipped 1: flow/sim.tcl -corners, flow/mc.tcl -runs 0) or fewer runs
+# than the row's -minruns; bad says why a result cannot be judged (a
+# Monte Carlo row's result without a count of runs, an unknown form).
+proc check::short_form {row r} {
+    set short 0
+    if {[dict exists $r skipped]} {
+        if {[dict get $r skipped] ne "1"} { return [list 0 "skipped is '[dict get $r skipped]', not 1"] }
+        set short 1
+    }
+    if {[spec::get $row -fullform] ne "" && [dict exists $r form]} {
+        set form [dict get $r form]
+        if {$form eq "short" || [string match *_short $form]} { set short 1 } elseif {$form ne "full"} {
+            return [list 0 "unknown form '$form'"]
+        }
+    }
+    set runs [spec::get $row -minruns]
+    if {$runs ne ""} {
+        if {![dict exists $r runs] || ![string is integer -strict [dict get $r runs]]} {
+            return [list 0 "a Monte Carlo result without its count of runs"]
+        }
+        if {[dict get $r runs] < $runs} { set short 1 }
+    }
+    list $short ""
+}
+
 # A spread over Monte Carlo samples (a row with -minruns N) is judged only
 # on N runs or more, a figure over a bench's whole sweep (-fullform 1) only
-# on its full form. A run folder that holds a shorter Monte Carlo, the
-# short form or a skipped corner (CI's) is judged on the committed datasheet's figure for the
-# point instead, when the datasheet names its design sources and none has
-# changed since; else "stale" (a miss) or "none". Returns {value why}.
+# on its full form. A run folder whose result file says it holds a shorter
+# Monte Carlo, the short form or a skipped corner (CI's) is judged on the
+# committed datasheet's figure for the point instead, when the datasheet
+# names its design sources and none has changed since; else "stale" (a
+# miss) or "none". A point without a result file is "none": the datasheet
+# never stands in for a run that is not there. Returns {value why}.
 # The design sources a datasheet names: a dict relative path -> md5 as
 # recorded (flow/datasheet.tcl writes them as <!-- source path md5 -->).
 proc check::datasheet_sources {text} {
@@ -195,6 +232,7 @@ flow::main {
     set o [flow::options $argv [dict create build [file join $flow::top build] rows {} kit {} unmet 0]]
     if {[dict get $o unmet]} { puts [join [check::unmet_list] \n]; exit 0 }
     set check::stale [dict create]
+    set check::bad [dict create]
     set rows [dict get $o rows]
     if {$rows eq ""} { set rows [dict keys $spec::rows] }
     lassign [check::run [file normalize [dict get $o build]] $rows [dict get $o kit]] fails lines
@@ -206,6 +244,7 @@ flow::main {
         incr fails $ifails
     }
     dict for {f why} $check::stale { puts "STALE   $f: $why" }
+    dict for {f why} $check::bad { puts "BAD     $f: $why" }
     puts [join [check::unmet_list] \n]
     puts "spec check: $fails failing row(s)"
     exit [expr {$fails ? 1 : 0}]

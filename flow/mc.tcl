@@ -5,6 +5,10 @@
 # Sample i always uses seed (mc_seed + i), so the result does not depend on
 # how the runs are spread over workers. Writes
 # build/<kit>/<block>/mc/<view>/<mode>/n<runs>/results.tcl and samples.tcl.
+# -runs 0 runs nothing and writes n0/results.tcl saying so (runs 0,
+# skipped 1): a run folder that leaves a Monte Carlo out on purpose (CI's
+# MCRUNS_PEX=0) names it, and the check judges that point on the committed
+# datasheet; a Monte Carlo with no result file at all is unmeasured.
 
 source [file join [file dirname [info script]] lib.tcl]
 namespace eval mc {}
@@ -28,6 +32,13 @@ flow::main {
     flow::bench_inputs $view [list $corner]
     set top [flow::dir mc $view $mode n$runs]
     if {$corner ne [flow::mc_corner]} { set top [flow::dir mc $view $mode $corner n$runs] }
+    if {![string is integer -strict $runs] || $runs < 0} { error "mc: -runs $runs is not a count" }
+    if {$runs == 0} {
+        file delete -force {*}[glob -nocomplain -directory $top *]
+        flow::write_results [file join $top results.tcl] [dict create runs 0 skipped 1]
+        puts "mc $view $mode n0: no runs asked (skipped 1)"
+        exit 0
+    }
     set jobs {}; set logs {}
     for {set w 0} {$w < $n} {incr w} {
         set first [expr {$w*$runs/$n}]; set last [expr {($w+1)*$runs/$n}]

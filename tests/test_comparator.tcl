@@ -394,6 +394,11 @@ test comparator_spread_rows_from_datasheet {
     set f [file join [file dirname [file dirname $f]] n4 results.tcl]
     file mkdir [file dirname $f]
     flow::write_results $f [dict create offset_sigma 1.0 runs 4 trim_cover 9.0]
+    # The extraction's Monte Carlo left out on purpose (MCRUNS_PEX=0): its
+    # result says so.
+    set fp [file join [string map {/mc/sch/ /mc/pex/} [file dirname [file dirname $f]]] n0 results.tcl]
+    file mkdir [file dirname $fp]
+    flow::write_results $fp [dict create runs 0 skipped 1]
     set src [file join $t::top spec corners.tcl]
     set sum [flow::md5 $src]
     foreach {sigma cover srcsum want} [list 4.999 1.001 $sum {pass pass} 5.001 0.999 $sum {miss miss} 1 2 [string repeat 0 32] {miss miss}] {
@@ -407,6 +412,14 @@ test comparator_spread_rows_from_datasheet {
             expect {$js eq [list $w $w]} "$row from the datasheet ($sigma, $cover, source $srcsum): $js, want $w"
         }
     }
+    # No result file at all for the extraction's Monte Carlo: unmeasured,
+    # whatever the datasheet holds.
+    flow::spit [file join $check::reports comparator-sky130.md] [join [list \
+        "| cmp_offset_sigma | <= 5 LSB | 4.999 | 4.999 | PASS |" "<!-- source spec/corners.tcl $sum -->"] \n]
+    file rename $fp $fp.away
+    set js [lmap p [check::points $::rundir cmp_offset_sigma sky130] { lindex $p 3 }]
+    expect {$js eq {pass none}} "the extraction's Monte Carlo without a result file: unmeasured, $js"
+    file rename $fp.away $fp
     file delete [file join $check::reports comparator-sky130.md]
     set js [lmap p [check::points $::rundir cmp_offset_sigma sky130] { lindex $p 3 }]
     expect {$js eq {none none}} "no datasheet: unmeasured, $js"
