@@ -13,12 +13,14 @@
 # after a failure: the pass is read from its log (its end marker, no
 # ERROR line, a statistics block of mapped cells only), never from its
 # exit code.
-# Static timing, when OpenSTA (`sta`) is on PATH: the netlist against the
-# SDC (default constraints/sar.sdc) with the typical, slow and fast
-# Liberty; worst setup and hold slack of each (setup_<corner>,
-# hold_<corner>, ns), timing_met 1 when every setup and hold slack is >= 0,
-# the critical paths in sta_<corner>.log. Without sta, sta "none" and no
-# slack. A timing violation is a figure, not an error of this step.
+# Static timing with OpenSTA (`sta`): the netlist against the SDC (default
+# constraints/sar.sdc) with the typical, slow and fast Liberty; worst
+# setup and hold slack of each (setup_<corner>, hold_<corner>, ns),
+# timing_met 1 when every setup and hold slack is >= 0, the critical
+# paths in sta_<corner>.log. A timing violation is a figure, not an error
+# of this step; no sta on PATH, or a report without its slacks, is an
+# error (the step cannot say whether timing is met), and no results.tcl
+# is written.
 # Prints the cell count, the area and the slacks.
 
 source [file join [file dirname [info script]] lib.tcl]
@@ -178,6 +180,7 @@ flow::main {
     set ys [file join $dir synth.ys]
     flow::spit $ys [synth::script $rtl $lib $out]
     flow::inputs [list $rtl $sdc]
+    if {[auto_execok yosys] eq ""} { error "[flow::opt kit] adc synth: no Yosys (yosys) on PATH: the mapping cannot run" }
     set t0 [clock milliseconds]
     set log [flow::run $dir yosys.log yosys -s $ys]
     set f [synth::read_log $log $lib]
@@ -194,23 +197,21 @@ flow::main {
     # Static timing at each Liberty corner.
     dict set f sdc $sdc
     if {[auto_execok sta] eq ""} {
-        dict set f sta none
-        puts "[flow::opt kit] adc timing: no OpenSTA (sta) on PATH: no static timing check"
-    } else {
-        dict set f sta [auto_execok sta]
-        set t1 [clock milliseconds]
-        set met 1
-        foreach corner {typ slow fast} {
-            set r [synth::sta $dir sta_$corner $out [synth::liberty $corner] $sdc]
-            foreach k {setup hold tns path} { dict set f ${k}_$corner [dict get $r $k] }
-            if {[dict get $r setup] < 0 || [dict get $r hold] < 0} { set met 0 }
-            puts [format "%s adc timing at %-4s (%s): worst setup slack %8.3f ns, hold %7.3f ns%s" \
-                      [flow::opt kit] $corner [dict get [kit::get liberty_pvt] $corner] \
-                      [dict get $r setup] [dict get $r hold] \
-                      [expr {[dict get $r setup] < 0 || [dict get $r hold] < 0 ? "  VIOLATED, worst [dict get $r path] (see [dict get $r log])" : ""}]]
-        }
-        dict set f timing_met $met
-        dict set f secs_sta [expr {([clock milliseconds] - $t1) / 1000.0}]
+        error "[flow::opt kit] adc timing: no OpenSTA (sta) on PATH: the static timing check cannot run"
     }
+    dict set f sta [auto_execok sta]
+    set t1 [clock milliseconds]
+    set met 1
+    foreach corner {typ slow fast} {
+        set r [synth::sta $dir sta_$corner $out [synth::liberty $corner] $sdc]
+        foreach k {setup hold tns path} { dict set f ${k}_$corner [dict get $r $k] }
+        if {[dict get $r setup] < 0 || [dict get $r hold] < 0} { set met 0 }
+        puts [format "%s adc timing at %-4s (%s): worst setup slack %8.3f ns, hold %7.3f ns%s" \
+                  [flow::opt kit] $corner [dict get [kit::get liberty_pvt] $corner] \
+                  [dict get $r setup] [dict get $r hold] \
+                  [expr {[dict get $r setup] < 0 || [dict get $r hold] < 0 ? "  VIOLATED, worst [dict get $r path] (see [dict get $r log])" : ""}]]
+    }
+    dict set f timing_met $met
+    dict set f secs_sta [expr {([clock milliseconds] - $t1) / 1000.0}]
     flow::write_results [file join $dir results.tcl] $f
 }

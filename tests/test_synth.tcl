@@ -275,7 +275,7 @@ foreach kit [kits] {
     # slow Liberty (setup) and at every corner (hold).
     test synth_sta_$kit [string map $K {
         set r [synth_run $::rundir @KIT@]
-        if {[dict get $r sta] eq "none"} { puts "no OpenSTA on PATH: the SDC's numbers only (synth_sdc_budget)"; return }
+        expect {[dict get $r sta] ne "none" && [file executable [dict get $r sta]]} "static timing run by OpenSTA: sta [dict get $r sta]"
         foreach c {typ slow fast} { puts "$c: setup [dict get $r setup_$c] ns ([dict get $r path_$c]), hold [dict get $r hold_$c] ns, TNS [dict get $r tns_$c] ns" }
         foreach c {typ slow} {
             expect {[dict get $r setup_$c] >= 0} "setup slack at $c >= 0: [dict get $r setup_$c] ns on [dict get $r path_$c] (critical paths in [file join $::rundir @KIT@ adc synth sta_$c.log])"
@@ -291,7 +291,7 @@ foreach kit [kits] {
     # doubled until it passes (said so).
     test synth_sta_edge_$kit [string map $K {
         set r [synth_run $::rundir @KIT@]
-        if {[dict get $r sta] eq "none"} { puts "no OpenSTA on PATH: no timing gate to test"; return }
+        expect {[dict get $r sta] ne "none" && [file executable [dict get $r sta]]} "static timing run by OpenSTA: sta [dict get $r sta]"
         source [file join $t::top flow synth.tcl]
         use_kit @KIT@
         set lib [synth::liberty typ]
