@@ -88,12 +88,24 @@ proc pex::census {file} {
 }
 
 # Capacitors of a netlist: {name a b farads substrate?}; Magic marks the
-# ones to the substrate node with "**FLOATING".
+# ones to the substrate node with "**FLOATING". Every C line must read as
+# one: a value that is no SPICE number (ext2spice writes 0.0413f, or 0)
+# is an error, never a capacitor left out; a C line whose value is a
+# model name is a device, not a parasitic, and is not listed.
 proc pex::caps {file} {
     set out {}
+    set i 0
     foreach line [split [flow::slurp $file] \n] {
-        if {![regexp -nocase {^(C\S+)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f} $line -> n a b v]} continue
-        lappend out [list $n $a $b [expr {$v*1e-15}] [string match {*\*\*FLOATING*} $line]]
+        incr i
+        if {![regexp -nocase {^C} $line]} continue
+        if {![regexp -nocase {^(C\S+)\s+(\S+)\s+(\S+)\s+(\S+)(\s.*)?$} $line -> n a b v]} {
+            error "$file line $i: a capacitor line without two nodes and a value: '$line'"
+        }
+        if {[regexp {^[A-Za-z_]} $v]} continue
+        if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?$} $v -> num sfx]} {
+            error "$file line $i: capacitor $n has the value '$v', not a number"
+        }
+        lappend out [list $n $a $b [flow::spice_number $v] [string match {*\*\*FLOATING*} $line]]
     }
     return $out
 }

@@ -31,15 +31,32 @@ proc beh::c {key} { dict get $beh::cond $key }
 
 # ---- the parameter file -----------------------------------------------------
 
+# A file that gives a key twice, or a value that is not a number where one
+# is read, is refused: read as it stands, the later line would win
+# unseen, or the word would reach the deck or the model.
 proc beh::params {file} {
     if {![file isfile $file]} { error "no parameter file $file" }
-    set all [flow::read_results $file]
+    if {[catch {flow::read_results $file} all]} { error "parameter file $file is not one \"key value\" a line: $all" }
+    set seen [dict create]
+    foreach line [split [flow::slurp $file] \n] {
+        set k [lindex $line 0]
+        if {$k in $beh::keys} {
+            if {[dict exists $seen $k]} { error "parameter file $file gives '$k' twice" }
+            dict set seen $k 1
+        }
+    }
     set p [dict create]
     foreach k $beh::keys {
         if {![dict exists $all $k]} { error "parameter file $file lacks '$k'" }
         dict set p $k [dict get $all $k]
     }
     set n [dict get $p ncycles]
+    if {![string is integer -strict $n] || $n < 1} { error "$file: ncycles '$n' is not a count" }
+    foreach k {weights corr_weights rdac_levels} {
+        foreach v [dict get $p $k] {
+            if {![string is double -strict $v]} { error "$file: $k holds '$v', not a number" }
+        }
+    }
     foreach k {weights corr_weights} {
         if {[llength [dict get $p $k]] != $n} { error "$file: $k has [llength [dict get $p $k]] entries, ncycles is $n" }
     }
@@ -221,12 +238,18 @@ proc beh::simulate {deck} {
 }
 
 # The raw decisions of each conversion, in order, as the wrapper logged them.
+# Every line must be "<time> <bits>": a line of another form is an error,
+# never skipped (a damaged log could otherwise still hold N conversions).
 proc beh::raws {dir n} {
     set f [file join $dir sar_raw.txt]
     if {![file exists $f]} { error "no SAR log $f: the simulation did not run (see [file join $dir beh.log])" }
     set raws {}
+    set i 0
     foreach line [split [flow::slurp $f] \n] {
-        if {[llength $line] == 2} { lappend raws [lindex $line 1] }
+        incr i
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^\s*(\d+)\s+([01]+)\s*$} $line -> t bits]} { error "$f line $i is not \"<time> <raw bits>\": '[string range $line 0 80]'" }
+        lappend raws $bits
     }
     if {[llength $raws] != $n} { error "$f has [llength $raws] conversions, want $n" }
     return $raws
@@ -241,12 +264,17 @@ proc beh::code_log {dir} {
     if {![file exists $f]} { error "no SAR log $f: the simulation did not run (see [file join $dir beh.log])" }
     set d [dict create frames {}]
     set frames {}
+    set i 0
     foreach line [split [flow::slurp $f] \n] {
+        incr i
+        if {[string trim $line] eq ""} continue
         if {[string match "#*" $line]} {
             foreach {k v} [lrange $line 1 end] { dict set d $k $v }
-        } elseif {[llength $line] == 9} {
+        } elseif {[regexp {^\s*\d+\s+[01]+(\s+\d+){7}\s*$} $line]} {
             lassign $line t raw code cal done w0 w1 w2 w3
             lappend frames [dict create t $t raw $raw code $code cal $cal cal_done $done wreg [list $w0 $w1 $w2 $w3]]
+        } else {
+            error "$f line $i is not a frame line (9 fields): '[string range $line 0 80]'"
         }
     }
     if {![dict exists $d frac]} { error "$f has no header line" }
