@@ -43,8 +43,10 @@ in `tests/durations.tcl` (a reference flow counted with its longest
 dependent test); a test that needs no reference flow runs beside them.
 Each run writes the durations it measured to `build/test/durations.tcl`,
 in the same form, to refresh the table. CI (`.ci/run`)
-installs what it needs (gnuplot-nox, tcllib when absent), names a missing
-tool or kit, prints the unmet list and runs `make test`.
+installs what it needs (gnuplot-nox, tcllib, python3, patch when absent),
+names a missing EDA tool (ngspice, magic, netgen, klayout, xschem,
+iverilog, vvp, yosys, sta) or kit and fails on it, prints the unmet list
+and runs `make test`.
 
 What the costliest tests run (CI's 30 minutes on 2 cores; each still
 checks what it says, at the same limits): the offset by bisection against
@@ -67,7 +69,8 @@ making each twice.
 (`make KIT=nokit drc`) stops with `nokit`. `FORM=short` runs a bench's
 short form (the comparator's trim sweep over codes -2..2 instead of
 -16..15); `MCRUNS=` sets the gating Monte Carlo's runs (30; the check
-judges the 30-run result, or the one shorter run a run folder holds).
+judges the 30-run result, or the one shorter run a run folder holds, whose
+-minruns rows it judges on the committed datasheet).
 
 | target | what it does | writes under build/<kit>/<block>/ |
 |---|---|---|
@@ -76,20 +79,20 @@ judges the 30-run result, or the one shorter run a run folder holds).
 | sim | the PVT bench at every corner, schematic netlist | sim/sch/<corner>/ |
 | mc30, mc | mismatch Monte Carlo: 30 runs of the schematic (gating; postsim runs the extraction's), or RUNS=300 of both | mc/<view>/ramp/n30, n300 |
 | layout | Magic draws the cell from `layout/<kit>/<block>.tcl` | layout/ |
-| drc | Magic drc(full) and the kit's KLayout deck | drc/ |
+| drc | Magic drc(full) and the kit's KLayout deck; a count only from a run that ended and a report read whole, else `fail` (see "A check that cannot run") | drc/ |
 | lvs | Magic extraction against the xschem netlist in netgen with the kit's set-up: unique match, pins, and every device's size, counted in each matched subcircuit as well as the top cell (netgen lists a subcircuit's property errors under that subcircuit only); then the order of the top's ports, held pairwise between the schematic netlist's `.subckt` line, the layout's (Magic's port indices) and the block's symbol `xschem/<kit>/<block>.sym` (`port_order`; a missing or unreadable symbol fails) | lvs/ |
 | ring | closed tap ring around every gate (Magic layer check) | ring/ |
 | pex | flattened R+C extraction at each RC corner, then its sanity gate (`flow/pexcheck.tcl`: each signal net's capacitance against the C-only extraction, and the nets' wiring against the devices' own capacitance) | pex/<rc>/, pexcheck/ |
-| postsim | the PVT bench and the 30-run MC (`MCRUNS_PEX`, by default `MCRUNS`; 0: none) on the extracted netlists; `PEXCORNERS=nominal` (or a list) runs only those corners, the others' results say they were skipped | sim/pex, mc/pex |
+| postsim | the PVT bench and the 30-run MC (`MCRUNS_PEX`, by default `MCRUNS`; 0: none run, its result `mc/pex/ramp/n0` says it was skipped) on the extracted netlists; `PEXCORNERS=nominal` (or a list) runs only those corners, the others' results say they were skipped | sim/pex, mc/pex |
 | datasheet | (after signoff and hand) `reports/<block>-<kit>.md`, its plots and layout PNG; it names the design sources it was made from, with their md5 | |
-| check | every spec row against what was measured; refuses a stale result; holds each block, cell, view and planted fault of `spec/blocks.tcl` against the tree (built, or in the unmet list, never both); prints the unmet list | |
+| check | every spec row against what was measured; refuses a stale result; a point without a result file is unmeasured (never the datasheet's figure), a result file it cannot read, or a Monte Carlo result without a count of runs, a miss (`BAD`); holds each block, cell, view and planted fault of `spec/blocks.tcl` against the tree (built, or in the unmet list, never both); prints the unmet list | |
 | beh | (BLOCK=adc) the behavioural converter's coherent FFT: SAR logic `rtl/sar.v` in Icarus through d_cosim, ideal track/hold, B-source DAC and comparator from a parameter file (`PARAMS=`, default the hand analysis's `hand/beh.tcl`); SNDR, SFDR, ENOB and a four-parameter sine fit, beside the spec rows. `FORM=short` (N = 256) for CI, full (N = 1024) by default | beh/<form>/ |
 | beh (issue 7) | the stretch rows' forms: `FORM=under` (N = 1024; `under_short` 256): a coherent input fs + J fs/N with J nearest N/10 (6.8787 MHz, the nearest to 6.875 MHz) aliasing to about 625 kHz, key `sndr_under`; `FORM=slow` (1024; `slow_short` 128): the 160 kS/s mode, frame 6.25 us with the same bit cycle, key `sndr_slow`. `CAL=1`: the same conversions again with the calibrated correction (`cal::run`), keys `sndr_cal`, `sndr_under_cal`, `sndr_slow_cal` | beh/<form>/ |
 | density | (BLOCK=adc) code density before and after calibration: a sine histogram of the bit-true model (`flow/bittrue.tcl`, the same decisions and codes as the ngspice view) with its noise, N = 2^20 (about 220 hits a code, 160 at mid-scale; `FORM=short` 2^18: 56, 40); transition levels by search (noise off) beside it; a slow ramp on the ngspice view over codes 2048 +-48 (short +-16), 8 steps a code. DNL (worst of histogram and search, both signs), INL, missing codes, offset (best-fit line at 0 V) | density/<form>/ |
 | carry | (BLOCK=adc) major carries (code transitions at multiples of 8 LSB) by search on a DC input: all 511 on the bit-true model, the calibrated bits' 15 (`FORM=short`: the top two bits' 3) on the ngspice view, noise off, before and after calibration; `reference.tcl` the levels, to hold a transistor view to within 0.25 LSB; `REF=` holds the view against a reference written before (`tests/cases/adc_carry_<kit>.tcl`) | carry/<form>/ |
 | behmc | (BLOCK=adc) mismatch Monte Carlo of the behavioural converter in the bit-true model, RUNS=30 (RUNS=300 when given): unit-group capacitor and R-DAC string draws from the hand analysis' sigmas, comparator offset before trim (5 LSB sigma) and after (+-0.5 LSB), the SAR's calibration emulated; DNL, INL, missing codes, SNDR, offset and each row's yield, before and after calibration; draw i seed 4242 + i | behmc/n<runs>/ |
 | behds | (BLOCK=adc) runs every behavioural bench's full form (`behviews`: hand, beh full/under/slow with CAL=1, density, carry, behmc) and writes `reports/adc-beh-<kit>.md` with its FFT and DNL/INL plots | behds/ |
-| synth | (BLOCK=adc) Yosys maps `rtl/sar.v` (top `sar`) to the kit's standard cells (sky130_fd_sc_hd, sg13g2_stdcell; typical Liberty, the kit's dont_use cells), read from its log: cells, area, flip-flops; then OpenSTA checks the netlist against `constraints/sar.sdc` (the time budget of `hand/adc.tcl`) with the typical, slow and fast Liberty: worst setup and hold slack. `SDC=` another constraints file | synth/ |
+| synth | (BLOCK=adc) Yosys maps `rtl/sar.v` (top `sar`) to the kit's standard cells (sky130_fd_sc_hd, sg13g2_stdcell; typical Liberty, the kit's dont_use cells), read from its log: cells, area, flip-flops; then OpenSTA checks the netlist against `constraints/sar.sdc` (the time budget of `hand/adc.tcl`) with the typical, slow and fast Liberty: worst setup and hold slack. No yosys or sta on PATH, or a timing report without its slacks: the step fails and writes no result. `SDC=` another constraints file | synth/ |
 | gatesim | (BLOCK=adc, after synth) one testbench (`rtl/sar_gatesim_tb.v`: clock, reset, start, a real-valued DAC and comparator model, the calibration sequence) on the RTL and on the mapped netlist with the kit's cell models in Icarus; the two logs must agree bit for bit. `FORM=short` (32 + 256 conversions and the calibration's frames) for CI, full (256 + 4096) by default | gatesim/<form>/ |
 
 Variables: `BUILD` (run folder), `JOBS` (parallel ngspice runs). The
@@ -170,6 +173,45 @@ miss), naming the file that changed: a layout script changed and `make
 layout` run again after `make lvs` (as `fault_stale_lvs_refused_<kit>`
 does in a copy of the design) makes the LVS, DRC, ring and extraction
 results stale until re-run.
+
+### A check that cannot run
+
+No tool's exit code makes a pass; a gate reads what the tool wrote, and a
+missing tool, file or report part, an unparsed line or a run that stopped
+is a failure, never a zero. `tests/test_inputs.tcl` holds one test or
+more a gate that removes or garbles the gate's input (on a copy in its own
+run folder, or with a PATH of its own: a stand-in tool that damages what
+the real one wrote, or a PATH without the tool) and must see it fail:
+
+- DRC (`flow/drc.tcl`): Magic's count only from its printed count line,
+  after the line that its DRC style was set, and a count of 0 only with
+  Magic's own "No errors found."; a layout file Magic reports a format
+  error in (read in part) fails every Magic step (`flow::magic`). KLayout:
+  what the kit's command runs is read from it (SKY130: sky130A_mr.drc,
+  one report, its FEOL, BEOL and OFFGRID sections each logged; SG13G2:
+  run_drc.py's main tables and extra rules, each part's log ending in its
+  "completed" line, the two merged into one report); the run must end
+  with exit 0 (run_drc.py: exit 1 only with its own verdict that there
+  are violations), no part left out of the merge, the one report read
+  whole by Python's XML parser, of this cell, holding every rule the run
+  printed a count for. Else `klayout_errors fail`. Tests
+  `input_drc_report_missing_*` (SG13G2: the extra rules never run),
+  `input_drc_report_truncated_*`, `input_drc_klayout_stopped_*` (SKY130:
+  the deck stopped as it enters BEOL), `input_drc_magic_layout_truncated_*`.
+- LVS: netgen's text report removed, its JSON report cut
+  (`input_lvs_*`); ring: the layout removed or cut
+  (`input_ring_layout_*`); extraction sanity: an R+C netlist removed, one
+  capacitor's value garbled (every C line must read as a number,
+  `input_pexcheck_*`).
+- The check: no result file, a figure that is no number, an unreadable
+  result file, a count of runs that is no number, a skip mark of another
+  value (`input_check_*`).
+- Synthesis and timing: sta or yosys missing from PATH, sta printing no
+  slack (`input_synth_*`).
+- Behavioural benches (beh, density, carry, behmc): the parameter file
+  missing, a weight that is no number, a key given twice
+  (`input_beh_params_*`); the SAR's raw log with a line of another form,
+  ngspice's measurements of the sampling instants gone (`input_beh_log_*`).
 
 ## Milestone one: the converter on paper (`make hand BLOCK=adc KIT=<kit>`)
 
@@ -292,10 +334,14 @@ What CI runs and what make runs: `make test`'s `cmp` reference flow is the
 comparator's whole flow in its short form (trim codes -2..2, a 4-run
 Monte Carlo on the schematic; the extraction at its nominal corner only),
 and the check judges every row at the three corners on both views: on
-CI's own runs, except the extraction's other corners and its Monte Carlo,
+CI's own runs, except the extraction's other corners and its Monte Carlo
+(each of which leaves a result file saying it was skipped: `skipped 1`,
+and `runs 0` for the Monte Carlo, `MCRUNS_PEX=0`),
 and the rows whose figure spans a whole sweep or 30 runs (`-fullform`: the trim steps; `-minruns 30`: offset
 sigma, residual after trim, the trim's cover), which a short form cannot
-give: those are judged on the committed datasheet's figures (the
+give: those are judged on the committed datasheet's figures, and only
+where a result file names its short form, the skip or fewer runs (a point
+with no result file at all is unmeasured and fails) (the
 extraction's 3 corners, sweeps and 30 runs take longer than CI's 30
 minutes on 2 cores allow). `make
 signoff BLOCK=comparator` runs the full forms (trim codes -16..15, 30
