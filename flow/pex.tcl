@@ -97,17 +97,26 @@ proc pex::caps {file} {
     set i 0
     foreach line [split [flow::slurp $file] \n] {
         incr i
-        if {![regexp -nocase {^C} $line]} continue
-        if {![regexp -nocase {^(C\S+)\s+(\S+)\s+(\S+)\s+(\S+)(\s.*)?$} $line -> n a b v]} {
-            error "$file line $i: a capacitor line without two nodes and a value: '$line'"
-        }
-        if {[regexp {^[A-Za-z_]} $v]} continue
-        if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?$} $v -> num sfx]} {
-            error "$file line $i: capacitor $n has the value '$v', not a number"
-        }
-        lappend out [list $n $a $b [flow::spice_number $v] [string match {*\*\*FLOATING*} $line]]
+        lassign [pex::cap_line $line "$file line $i"] n a b f
+        if {$f eq ""} continue
+        lappend out [list $n $a $b $f [string match {*\*\*FLOATING*} $line]]
     }
     return $out
+}
+# One line of a netlist as a capacitor: {name a b farads rest}, or {} for a
+# line that is no capacitor (not a C line, or a device capacitor: its value
+# a model name); an error for a C line that does not read. The value in
+# any SPICE unit (ext2spice writes 0.0413f, 0.30165p or 0).
+proc pex::cap_line {line where} {
+    if {![regexp -nocase {^C} $line]} { return {} }
+    if {![regexp -nocase {^(C\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$} $line -> n a b v rest]} {
+        error "$where: a capacitor line without two nodes and a value: '$line'"
+    }
+    if {[regexp {^[A-Za-z_]} $v]} { return {} }
+    if {![regexp -nocase {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?(?:meg|[tgkmunpfa])?$} $v]} {
+        error "$where: capacitor $n has the value '$v', not a number"
+    }
+    list $n $a $b [flow::spice_number $v] $rest
 }
 proc pex::dget {d k} { expr {[dict exists $d $k] ? [dict get $d $k] : 0.0} }
 proc pex::net {node} { string tolower [regsub {\.[tn][0-9]+$} $node {}] }
@@ -145,13 +154,17 @@ proc pex::fix_substrate_caps {file cfile} {
     }
     set removed 0.0
     set out {}
+    # Every capacitor pex::caps counted is scaled, whatever its unit (a
+    # capacitor written in pF was once left out of both the sums and the
+    # scaling).
     foreach line [split [flow::slurp $file] \n] {
-        if {[regexp -nocase {^(C\S+)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f(.*)$} $line -> n a b v rest]} {
+        lassign [pex::cap_line $line $file] n a b f rest
+        if {$f ne ""} {
             set x [apply $other [list $n $a $b] $sub]
             if {$x ne "" && [pex::dget $have $x] > 0} {
                 set k [expr {[pex::dget $want $x] / [dict get $have $x]}]
-                set removed [expr {$removed + $v*1e-15*(1-$k)}]
-                set line [format "%s %s %s %.6gf%s" $n $a $b [expr {$v*$k}] $rest]
+                set removed [expr {$removed + $f*(1-$k)}]
+                set line [format "%s %s %s %.6gf%s" $n $a $b [expr {$f*1e15*$k}] $rest]
             }
         }
         lappend out $line
@@ -224,12 +237,13 @@ proc pex::fix_floating_bodies {file extfile} {
     }
     set out {}
     foreach line $lines {
-        # (Magic writes a capacitor of nothing as a bare 0.)
-        if {[regexp -nocase {^(C\S+)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)(f?)(.*)$} $line -> n a b v unit rest]
-            && ([dict exists $spread $a] || [dict exists $spread $b])} {
+        # (Magic writes a capacitor of nothing as a bare 0; a value in
+        # any unit reads, pex::cap_line.)
+        lassign [pex::cap_line $line $file] n a b f rest
+        if {$f ne "" && ([dict exists $spread $a] || [dict exists $spread $b])} {
             if {$dropsub && (([dict exists $bodysub $a] && [pex::net $b] eq [dict get $bodysub $a])
                              || ([dict exists $bodysub $b] && [pex::net $a] eq [dict get $bodysub $b]))} continue
-            if {$unit eq ""} { set v [expr {$v*1e15}] }
+            set v [expr {$f*1e15}]
             set ea [expr {[dict exists $spread $a] ? [dict get $spread $a] : [list [list $a 1.0]]}]
             set eb [expr {[dict exists $spread $b] ? [dict get $spread $b] : [list [list $b 1.0]]}]
             set i 0

@@ -134,8 +134,9 @@ foreach kit [kits] {
             # The reference flow's runs of this view (4 on the schematic,
             # none on the extraction: tests/run.tcl).
             set n [mc_runs $::mainbuild @KIT@ $view]
-            # CI runs none on the extraction (its rows: the datasheet's).
-            if {$n eq "" && $view eq "pex"} continue
+            # CI runs none on the extraction (MCRUNS_PEX=0 leaves n0, whose
+            # result says it was skipped; its rows: the datasheet's).
+            if {($n eq "" || $n == 0) && $view eq "pex"} continue
             set r [cmp_results $::mainbuild @KIT@ mc $view ramp n$n]
             # The residual after the trim search is judged sample by sample,
             # so four samples are a fair short form of its row; sigma and the
