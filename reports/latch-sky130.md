@@ -13,7 +13,7 @@ Bench `benches/latch/decide.cir`: +-0.88 mV (1 LSB) differential input at 0.9 V 
 | latch_tdec | <= 1.5 ns | 0.6197 | 0.8438 | 0.4846 | 0.8686 | 1.197 | 0.6793 | PASS |
 | latch_sense | >= 0.9 VDD | 1 | 0.9998 | 1 | 0.9997 | 0.9662 | 1 | PASS |
 | latch_reset | <= 1 ns | 0.1855 | 0.2706 | 0.1322 | 0.2762 | 0.4038 | 0.1944 | PASS |
-| latch_energy | <= 100 fJ (given <= 50 fJ) | 66.22 | 55.2 | 77.69 | 82.1 | 70.09 | 93.78 | PASS |
+| latch_energy | <= 50 fJ | 66.22 **miss** | 55.2 **miss** | 77.69 **miss** | 82.1 **miss** | 70.09 **miss** | 93.78 **miss** | UNMET |
 
 ![decision at tt](latch-sky130-decision.png)
 
@@ -50,7 +50,7 @@ Bench `benches/latch/offset.cir` with `offset_ramp.ctl`: a slow differential ram
 | Magic DRC, drc(full) | 0 errors | <= 0 count |
 | KLayout DRC, sky130A_mr.drc (feol, beol, offgrid) | 0 errors | <= 0 count |
 | Extraction sanity: R+C against C-only, worst signal net | 0.00 % | 5 % |
-| Extraction sanity: signal-net wiring over the devices' own capacitance | 0.25 | >= 0.05 ratio |
+| Extraction sanity: signal-net wiring over the devices' own capacitance | 0.25 | >= 0.1 ratio |
 | LVS, netgen against the xschem netlist | 0 differences (unique match 1, property errors 0, pins differing 0) | <= 0 count |
 | Guard ring, Magic layer check | 0 of 11 gates outside a closed tap ring | <= 0 count |
 
