@@ -2,6 +2,8 @@
 # measured by tests/run.tcl -jobs 2 on 2026-12-18: the order of the
 # next runs (tests/run.tcl). A test missing here counts as $unknown seconds.
 # The lvs_* tests: tests/run.tcl -jobs 2 -only 'lvs_*' on 2026-12-18.
+# The input_* tests: tests/run.tcl -jobs 2 (the whole suite, 28 min wall,
+# the machine shared with other runs) on 2026-12-18.
 set durations {
     cmp                                       380
     main                                      291
@@ -233,4 +235,35 @@ set durations {
     spec_revisions_within_factor_2              0
     lvs_patches_current                         0
     lvs_tolerance_from_setup                    0
+    input_drc_report_truncated_sg13g2          20
+    input_drc_klayout_stopped_sg13g2           10
+    input_drc_report_missing_sg13g2            10
+    input_beh_log_raw_line_sky130               7
+    input_beh_log_meas_gone_sky130              6
+    input_drc_report_missing_sky130             6
+    input_drc_report_truncated_sky130           6
+    input_drc_klayout_stopped_sky130            5
+    input_synth_sta_garbled_sky130              3
+    input_synth_sta_missing_sky130              2
+    input_drc_magic_layout_truncated_sg13g2     1
+    input_drc_magic_layout_truncated_sky130     1
+    input_lvs_json_garbled_sky130               1
+    input_lvs_report_missing_sky130             1
+    input_ring_layout_truncated_sg13g2          1
+    input_synth_sta_missing_sg13g2              1
+    input_beh_params_garbled_sky130             0
+    input_beh_params_missing_sky130             0
+    input_check_figure_garbled                  0
+    input_check_result_missing                  0
+    input_check_runs_garbled                    0
+    input_lvs_json_garbled_sg13g2               0
+    input_lvs_report_missing_sg13g2             0
+    input_pexcheck_netlist_garbled_sg13g2       0
+    input_pexcheck_netlist_garbled_sky130       0
+    input_pexcheck_netlist_missing_sg13g2       0
+    input_pexcheck_netlist_missing_sky130       0
+    input_ring_layout_missing_sg13g2            0
+    input_ring_layout_missing_sky130            0
+    input_ring_layout_truncated_sky130          0
+    input_synth_yosys_missing_sky130            0
 }
