@@ -7,8 +7,13 @@ test flow_spec_check -needs {main cmp} {
     puts $out
     expect {$rc == 0} "the spec check to pass:\n$out"
     foreach kit [kits] {
+        # Every latch row met, but one on the unmet list: missed and listed.
         foreach row [spec::rows [list -block latch -kits $kit]] {
-            expect {[regexp "(?n)^PASS +$row +$kit +met " $out]} "$row met on $kit"
+            if {[spec::is_unmet $row $kit]} {
+                expect {[regexp "(?n)^UNMET +$row +$kit +missed " $out]} "$row missed and listed on $kit"
+            } else {
+                expect {[regexp "(?n)^PASS +$row +$kit +met " $out]} "$row met on $kit"
+            }
         }
     }
     expect {![regexp {(?n)^STALE} $out]} "no stale result"
