@@ -32,12 +32,12 @@ Bench `benches/comparator/` (driver.tcl runs the decks): decisions at +-0.5 LSB 
 
 | row | limit | sch typ | sch wcs | sch bcs | pex typ | pex wcs | pex bcs | verdict |
 |---|---|---|---|---|---|---|---|---|
-| cmp_noise | <= 0.43 LSB | 0.3312 | 0.4083 | 0.2547 | 0.3226 | 0.4041 | 0.2499 | PASS |
-| cmp_tdec | <= 3.46 ns (given <= 4.15 ns) | 1.458 | 2.019 | 1.221 | 2.181 | 3.247 | 1.701 | PASS |
-| cmp_power | <= 0.9 mW | 0.6127 | 0.5178 | 0.7103 | 0.6344 | 0.5392 | 0.7337 | PASS |
+| cmp_noise | <= 0.43 LSB | 0.3312 | 0.4083 | 0.2547 | 0.3226 | 0.4043 | 0.25 | PASS |
+| cmp_tdec | <= 3.46 ns | 1.458 | 2.019 | 1.221 | 2.181 | 3.247 | 1.701 | PASS |
+| cmp_power | <= 0.9 mW | 0.6127 | 0.5178 | 0.7103 | 0.6344 | 0.5391 | 0.7337 | PASS |
 | cmp_sense | >= 0.9 VDD | 1 | 1 | 1 | 1 | 1 | 1 | PASS |
 | cmp_recovery | >= 0.9 VDD | 1 | 1 | 1 | 1 | 1 | 1 | PASS |
-| cmp_kickback | <= 0.1 LSB | 0.01562 | 0.009748 | 0.02334 | 0.02387 | 0.01448 | 0.03421 | PASS |
+| cmp_kickback | <= 0.1 LSB | 0.01562 | 0.009748 | 0.02334 | 0.02387 | 0.01448 | 0.0342 | PASS |
 | cmp_trim_step_min | >= 0.5 ratio | 0.8594 | 0.7969 | 0.7969 | 0.7031 | 0.6094 | 0.7031 | PASS |
 | cmp_trim_step_max | <= 1.5 ratio | 0.9531 | 0.8906 | 0.8906 | 0.7656 | 0.6406 | 0.7656 | PASS |
 
@@ -71,7 +71,7 @@ Per sample (seed 4242 + i): the offset by a staircase of 24 decisions over +-12 
 | Magic DRC, drc(full) | 0 errors | <= 0 count |
 | KLayout DRC, run_drc.py (main and extra rules, no density) | 0 errors | <= 0 count |
 | Extraction sanity: R+C against C-only, worst signal net | 0.44 % | 5 % |
-| Extraction sanity: signal-net wiring over the devices' own capacitance | 0.17 | >= 0.05 ratio |
+| Extraction sanity: signal-net wiring over the devices' own capacitance | 0.17 | >= 0.1 ratio |
 | LVS, netgen against the xschem netlist | 0 differences (unique match 1, property errors 0, pins differing 0) | <= 0 count |
 | Guard ring, Magic layer check | 0 of 379 gates outside a closed tap ring | <= 0 count |
 
@@ -222,6 +222,7 @@ Cell 223.240 x 122.440 um (27333.51 um2), drawn by `layout/sg13g2/comparator.tcl
 <!-- source xschem/sg13g2/clkgen.sch b0b055d65537cd4a2dd3fffd54c046d6 -->
 <!-- source xschem/sg13g2/clkgen.sym 5fd42ae2aca940071d57a735befa8a01 -->
 <!-- source xschem/sg13g2/comparator.sch 70c8029802e108129010f969d47ca7b9 -->
+<!-- source xschem/sg13g2/comparator.sym 7447c6d000d5f4c1a8ca36c09019e211 -->
 <!-- source xschem/sg13g2/preamp1.sch 9d824857857d416d2fc4ac7d2c31b248 -->
 <!-- source xschem/sg13g2/preamp1.sym a142d3004f61166926f81947c5b53ea9 -->
 <!-- source xschem/sg13g2/preamp2.sch bb40cb30638c5cdffa6f893afd9c8b50 -->

@@ -32,12 +32,12 @@ Bench `benches/comparator/` (driver.tcl runs the decks): decisions at +-0.5 LSB 
 
 | row | limit | sch tt | sch ss | sch ff | pex tt | pex ss | pex ff | verdict |
 |---|---|---|---|---|---|---|---|---|
-| cmp_noise | <= 0.43 LSB | 0.3494 | 0.3937 | 0.3162 | 0.2974 | 0.3884 | 0.3208 | PASS |
-| cmp_tdec | <= 3.46 ns (given <= 4.15 ns) | 1.201 | 1.88 | 0.8343 | 2 | 3.406 | 1.297 | PASS |
-| cmp_power | <= 0.9 mW | 0.6377 | 0.5396 | 0.7558 | 0.6934 | 0.6022 | 0.8128 | PASS |
+| cmp_noise | <= 0.43 LSB | 0.3494 | 0.3937 | 0.3162 | 0.2974 | 0.3885 | 0.3205 | PASS |
+| cmp_tdec | <= 3.46 ns | 1.201 | 1.88 | 0.8343 | 2 | 3.406 | 1.297 | PASS |
+| cmp_power | <= 0.9 mW | 0.6377 | 0.5396 | 0.7558 | 0.6934 | 0.6022 | 0.8127 | PASS |
 | cmp_sense | >= 0.9 VDD | 1 | 1 | 1 | 0.9981 | 0.9976 | 0.9985 | PASS |
 | cmp_recovery | >= 0.9 VDD | 1 | 1 | 1 | 0.9982 | 0.9977 | 0.9986 | PASS |
-| cmp_kickback | <= 0.1 LSB | 0.008762 | 0.008872 | 0.00951 | 0.01925 | 0.02144 | 0.01827 | PASS |
+| cmp_kickback | <= 0.1 LSB | 0.008762 | 0.008872 | 0.00951 | 0.0193 | 0.02148 | 0.01832 | PASS |
 | cmp_trim_step_min | >= 0.5 ratio | 0.7344 | 0.8594 | 0.7969 | 0.6406 | 0.6406 | 0.8281 | PASS |
 | cmp_trim_step_max | <= 1.5 ratio | 1.047 | 1.203 | 1.172 | 0.7344 | 0.7656 | 0.9531 | PASS |
 
@@ -71,7 +71,7 @@ Per sample (seed 4242 + i): the offset by a staircase of 24 decisions over +-12 
 | Magic DRC, drc(full) | 0 errors | <= 0 count |
 | KLayout DRC, sky130A_mr.drc (feol, beol, offgrid) | 0 errors | <= 0 count |
 | Extraction sanity: R+C against C-only, worst signal net | 0.16 % | 5 % |
-| Extraction sanity: signal-net wiring over the devices' own capacitance | 0.21 | >= 0.05 ratio |
+| Extraction sanity: signal-net wiring over the devices' own capacitance | 0.21 | >= 0.1 ratio |
 | LVS, netgen against the xschem netlist | 0 differences (unique match 1, property errors 0, pins differing 0) | <= 0 count |
 | Guard ring, Magic layer check | 0 of 552 gates outside a closed tap ring | <= 0 count |
 
@@ -222,6 +222,7 @@ Cell 162.575 x 107.170 um (17423.16 um2), drawn by `layout/sky130/comparator.tcl
 <!-- source xschem/sky130/clkgen.sch 490d189b00f86ccf4c61d344b40866a5 -->
 <!-- source xschem/sky130/clkgen.sym 5fd42ae2aca940071d57a735befa8a01 -->
 <!-- source xschem/sky130/comparator.sch a3edcffb5eacebcb260f1f360bff00b4 -->
+<!-- source xschem/sky130/comparator.sym 7447c6d000d5f4c1a8ca36c09019e211 -->
 <!-- source xschem/sky130/preamp1.sch 16e36064e0348a911918fbda1f2eee0c -->
 <!-- source xschem/sky130/preamp1.sym a142d3004f61166926f81947c5b53ea9 -->
 <!-- source xschem/sky130/preamp2.sch ef199503474d2ec564d41ead9a7af2d4 -->

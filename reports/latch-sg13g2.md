@@ -13,7 +13,7 @@ Bench `benches/latch/decide.cir`: +-0.5860000000000001 mV (1 LSB) differential i
 | latch_tdec | <= 1.5 ns | 0.5496 | 0.8254 | 0.4045 | 0.6136 | 0.9244 | 0.4482 | PASS |
 | latch_sense | >= 0.9 VDD | 1 | 0.9977 | 1 | 1 | 0.9901 | 1 | PASS |
 | latch_reset | <= 1 ns | 0.2209 | 0.3704 | 0.1358 | 0.2427 | 0.4074 | 0.1481 | PASS |
-| latch_energy_sg13g2 | <= 50 fJ | 34.3 | 27.2 | 42.41 | 38.36 | 30.54 | 46.97 | PASS |
+| latch_energy | <= 50 fJ | 34.3 | 27.2 | 42.41 | 38.36 | 30.54 | 46.97 | PASS |
 
 ![decision at typ](latch-sg13g2-decision.png)
 
@@ -50,7 +50,7 @@ Bench `benches/latch/offset.cir` with `offset_ramp.ctl`: a slow differential ram
 | Magic DRC, drc(full) | 0 errors | <= 0 count |
 | KLayout DRC, run_drc.py (main and extra rules, no density) | 0 errors | <= 0 count |
 | Extraction sanity: R+C against C-only, worst signal net | 0.00 % | 5 % |
-| Extraction sanity: signal-net wiring over the devices' own capacitance | 0.13 | >= 0.05 ratio |
+| Extraction sanity: signal-net wiring over the devices' own capacitance | 0.13 | >= 0.1 ratio |
 | LVS, netgen against the xschem netlist | 0 differences (unique match 1, property errors 0, pins differing 0) | <= 0 count |
 | Guard ring, Magic layer check | 0 of 11 gates outside a closed tap ring | <= 0 count |
 
