@@ -15,6 +15,14 @@
 #                            the SAR logic in standard cells, static timing
 #   make KIT=sky130 BLOCK=adc gatesim [FORM=short]
 #                            gate-level netlist against the RTL, bit for bit
+#   make KIT=sky130 BLOCK=cdac signoff|datasheet
+#                            the C-DAC (issue 14): sim/postsim measure its
+#                            weights (and the converter's code density on
+#                            the extraction's), mc30 their mismatch spread
+#   make KIT=sky130 BLOCK=adc behext [FORM=short] [WEIGHTS=extracted|extracted:<corner>]
+#                            FFT, code density and carries on the C-DAC's
+#                            extracted weights (make BLOCK=cdac postsim first);
+#                            WEIGHTS= also serves beh, density and carry
 # BUILD is the run folder (one per worker). No variable plants a fault: the
 # tests patch a copy of the design (tests/cases/*.patch) and run it there.
 
@@ -37,6 +45,7 @@ JOBS  ?= $(shell nproc)
 TCLSH ?= tclsh
 FORM  ?= full
 PARAMS ?=
+WEIGHTS ?=
 SDC   ?=
 
 ifeq ($(wildcard kits/$(KIT).tcl),)
@@ -44,17 +53,31 @@ $(error nokit: no kit adapter kits/$(KIT).tcl (known: $(basename $(notdir $(filt
 endif
 
 F := -kit $(KIT) -block $(BLOCK) -build $(BUILD)
+# The C-DAC (BLOCK=cdac) has no transistor, so no guard ring to check, and
+# no Monte Carlo of its extraction (its mismatch rows are the schematic's);
+# its benches read the ADC's hand analysis (the behavioural parameter file
+# and the unit's sigma), made first.
+CDAC := $(filter cdac,$(BLOCK))
+SIGNOFF := sim mc30 drc lvs $(if $(CDAC),,ring) postsim
+HANDFILE := $(BUILD)/$(KIT)/adc/hand/beh.tcl
+HANDFIRST := $(if $(CDAC),$(MAKE) --no-print-directory BLOCK=adc $(HANDFILE),true)
 
 .PHONY: all netlist sim mc mc30 layout drc lvs ring pex postsim signoff datasheet check hand beh synth gatesim test clean
 all: datasheet
 
 hand:
 	$(TCLSH) flow/hand.tcl $(F)
+# The ADC's hand analysis, made once for a run folder when a bench of
+# another block reads it (the kit's models alone decide it).
+$(BUILD)/%/adc/hand/beh.tcl:
+	$(TCLSH) flow/hand.tcl -kit $* -block adc -build $(BUILD)
 netlist:
 	$(TCLSH) flow/netlist.tcl $(F)
 sim: netlist
+	$(HANDFIRST)
 	$(TCLSH) flow/sim.tcl $(F) -view sch -jobs $(JOBS) -form $(FORM)
 mc30: netlist
+	$(HANDFIRST)
 	$(TCLSH) flow/mc.tcl $(F) -view sch -runs $(MCRUNS) -jobs $(JOBS)
 mc: netlist pex
 	$(TCLSH) flow/mc.tcl $(F) -view sch -runs $(RUNS) -jobs $(JOBS)
@@ -71,26 +94,30 @@ pex: layout
 	$(TCLSH) flow/pex.tcl $(F)
 	$(TCLSH) flow/pexcheck.tcl $(F)
 postsim: pex
+	$(HANDFIRST)
 	$(TCLSH) flow/sim.tcl $(F) -view pex -jobs $(JOBS) -form $(FORM) $(if $(PEXCORNERS),-corners "$(PEXCORNERS)")
-	$(TCLSH) flow/mc.tcl $(F) -view pex -runs $(MCRUNS_PEX) -jobs $(JOBS)
-signoff: sim mc30 drc lvs ring postsim
+	$(if $(CDAC),,$(TCLSH) flow/mc.tcl $(F) -view pex -runs $(MCRUNS_PEX) -jobs $(JOBS))
+signoff: $(SIGNOFF)
 datasheet: signoff hand
 	$(TCLSH) flow/datasheet.tcl $(F)
 beh:
-	$(TCLSH) flow/beh.tcl $(F) -form $(FORM) $(if $(PARAMS),-params $(PARAMS)) $(if $(CAL),-cal $(CAL)) $(if $(CALMETHOD),-calmethod $(CALMETHOD))
+	$(TCLSH) flow/beh.tcl $(F) -form $(FORM) $(BEHOPT) $(if $(CAL),-cal $(CAL)) $(if $(CALMETHOD),-calmethod $(CALMETHOD))
 # Issue 7, the behavioural converter's statistics (BLOCK=adc): code density,
 # major carries, mismatch Monte Carlo (RUNS=30 unless given), datasheet.
 # CALMETHOD=cal::run|emulate|ideal: the calibration the benches use
 # (default cal::run, the SAR's own in ngspice; the Monte Carlo emulates it).
 .PHONY: density carry behmc behviews behds
 BEHRUNS = $(if $(filter command line environment,$(origin RUNS)),$(RUNS),30)
-BEHOPT = $(if $(PARAMS),-params $(PARAMS))
+# WEIGHTS=extracted (or extracted:<corner>): the parameter file the
+# C-DAC's bench wrote from its extracted weights (make BLOCK=cdac postsim),
+# the kit's nominal corner unless named.
+BEHOPT = $(if $(WEIGHTS),-params $(WEIGHTS),$(if $(PARAMS),-params $(PARAMS)))
 density:
 	$(TCLSH) flow/density.tcl $(F) -form $(FORM) $(BEHOPT) $(if $(CALMETHOD),-cal $(CALMETHOD))
 carry:
 	$(TCLSH) flow/carry.tcl $(F) -form $(FORM) $(BEHOPT) $(if $(REF),-ref $(REF)) $(if $(CALMETHOD),-cal $(CALMETHOD))
 behmc:
-	$(TCLSH) flow/behmc.tcl $(F) -runs $(BEHRUNS) -jobs $(JOBS) $(if $(PARAMS),-params $(PARAMS)) $(if $(filter-out cal::run,$(CALMETHOD)),-cal $(CALMETHOD))
+	$(TCLSH) flow/behmc.tcl $(F) -runs $(BEHRUNS) -jobs $(JOBS) $(BEHOPT) $(if $(filter-out cal::run,$(CALMETHOD)),-cal $(CALMETHOD))
 behviews: hand
 	$(MAKE) --no-print-directory beh FORM=full CAL=1
 	$(MAKE) --no-print-directory beh FORM=under CAL=1
@@ -100,6 +127,13 @@ behviews: hand
 	$(MAKE) --no-print-directory behmc
 behds: behviews
 	$(TCLSH) flow/behds.tcl $(F)
+# The FFT (before and after calibration), code density and carries on the
+# C-DAC's extracted weights.
+.PHONY: behext
+behext:
+	$(MAKE) --no-print-directory beh CAL=1 WEIGHTS=$(or $(WEIGHTS),extracted)
+	$(MAKE) --no-print-directory density WEIGHTS=$(or $(WEIGHTS),extracted)
+	$(MAKE) --no-print-directory carry WEIGHTS=$(or $(WEIGHTS),extracted)
 synth:
 	$(TCLSH) flow/synth.tcl $(F) $(if $(SDC),-sdc $(SDC))
 gatesim: synth

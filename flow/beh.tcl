@@ -91,6 +91,16 @@ proc behflow::ideal_inputs {p n t0 fin} {
 
 # The parameter file to use and what it is, e.g. {file "hand analysis"}.
 proc behflow::params_file {given} {
+    # extracted, extracted:<corner>: the parameter file the C-DAC's bench
+    # wrote from the weights of its extraction at that PVT corner (the
+    # kit's nominal one unless named; make BLOCK=cdac postsim).
+    if {[regexp {^extracted(?::(\S+))?$} $given -> corner]} {
+        if {$corner eq ""} { set corner [lindex [flow::pvt_corners] 0] }
+        if {$corner ni [flow::pvt_corners]} { error "no PVT corner '$corner' for kit [flow::opt kit] (have: [flow::pvt_corners])" }
+        set f [file join [flow::opt build] [flow::opt kit] cdac sim pex $corner beh.tcl]
+        if {![file exists $f]} { error "no extracted weights $f (run make KIT=[flow::opt kit] BLOCK=cdac postsim first)" }
+        return [list $f "the C-DAC's extracted weights, $corner"]
+    }
     if {$given ne ""} { return [list [file normalize $given] "given (-params)"] }
     set hand [file join [flow::opt build] [flow::opt kit] adc hand beh.tcl]
     if {[file exists $hand]} { return [list $hand "hand analysis"] }

@@ -9,7 +9,9 @@
 # 0 V), with dac_k = the kept C-DAC weights plus this cycle's trial plus
 # the R-DAC level that the last rdac_bits cycles index (cycle ncycles-3 the
 # index's MSB; level 0 while the C-DAC cycles run, as the bench's B source
-# has it). The raw word is the decisions, cycle 0 first, as rtl/sar.v logs
+# has it), plus dac_shift (in the model: off carries offset - dac_shift,
+# and the calibration's self-sample carries dac_shift, as the bench's
+# v(dac) does). The raw word is the decisions, cycle 0 first, as rtl/sar.v logs
 # them; the code is dsp::code of the raw word with corr_weights. Noise:
 # kT/C once a conversion (on the sample), the comparator's once a decision,
 # both Gaussian from Tcl's seeded rand() (not ngspice's stream: with noise
@@ -37,7 +39,8 @@ proc bt::model {p} {
     set lsb [beh::lsb $p]
     dict create n $n nr $nr bits [beh::c bits] lsb $lsb vref [dict get $p vref] \
         cw [lrange [dict get $p weights] 0 end-$nr] levels [dict get $p rdac_levels] \
-        off [expr {[dict get $p offset] / $lsb}] \
+        off [expr {([dict get $p offset] - [dict get $p dac_shift]) / $lsb}] \
+        shift [expr {[dict get $p dac_shift] / $lsb}] \
         ktc [expr {[dict get $p ktc_noise] / $lsb}] cmp [expr {[dict get $p cmp_noise] / $lsb}] \
         corr [dict get $p corr_weights]
 }
@@ -251,7 +254,7 @@ proc bt::cal_emulate {p {noise 1} {kavg {}}} {
         for {set rep 0} {$rep < (1 << $sh)} {incr rep} {
             foreach f {0 1} {
                 # The sampled pattern, in LSB above the bottom.
-                set u [expr {[lindex $cw $i] + ($f ? [lindex $cw $low] : 0.0) + $l0 + $ped}]
+                set u [expr {[lindex $cw $i] + ($f ? [lindex $cw $low] : 0.0) + $l0 + $ped + [dict get $m shift]}]
                 if {$noise && $ktc != 0} { set u [expr {$u + $ktc * [bt::gauss]}] }
                 set x [expr {$u + $off}]
                 set acc [expr {$f ? [lindex $cw $i] : 0.0}]

@@ -65,7 +65,12 @@ proc carry::list_all {bits} {
 # (a raw word's code under each correction is known without another
 # conversion, but the brackets differ). Returns a dict name -> {c level
 # ...}, plus runs, conversions, secs.
-proc carry::spice_search {p cs corrs dir tpl} {
+# centres (optional, a dict name -> the bit-true model's levels of codes
+# 1 .. 2^bits-1): each bracket starts about the bit-true level instead of
+# the ideal one (a DAC whose weights carry a common gain, such as a
+# C-DAC's top-plate parasitic, moves the transitions away from c by more
+# than the bracket far from mid-scale).
+proc carry::spice_search {p cs corrs dir tpl {centres {}}} {
     variable points; variable bracket; variable tol
     set bits [beh::c bits]
     set runs 0; set conv 0; set secs 0.0
@@ -74,8 +79,9 @@ proc carry::spice_search {p cs corrs dir tpl} {
     dict for {name corr} $corrs {
         foreach c $cs {
             lappend keys [list $name $c]
-            dict set lo [list $name $c] [expr {$c - $bracket}]
-            dict set hi [list $name $c] [expr {$c + $bracket}]
+            set at [expr {[dict exists $centres $name] ? [lindex [dict get $centres $name] [expr {$c - 1}]] : $c}]
+            dict set lo [list $name $c] [expr {$at - $bracket}]
+            dict set hi [list $name $c] [expr {$at + $bracket}]
         }
     }
     # The brackets' ends must straddle: code(lo) < c <= code(hi).
@@ -135,7 +141,7 @@ proc carry::measure {p form dir tpl {method {}}} {
     set lv [dens::search $m $corrs]
     set min [dict get [dict get $forms $form] min_bit]
     set short [lmap cw $all { lassign $cw c w; if {$w < $min} continue; set c }]
-    set sp [carry::spice_search $p $short $corrs [file join $dir spice] $tpl]
+    set sp [carry::spice_search $p $short $corrs [file join $dir spice] $tpl $lv]
     set lsb [beh::lsb $p]
     set ref [dict create]
     set dmax 0.0; set dwhere {}

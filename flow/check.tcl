@@ -164,8 +164,8 @@ proc check::run {build rows kits} {
 }
 
 proc check::unmet_list {} {
-    set n [expr {[dict size $spec::unmet] + [dict size $spec::unbuilt]}]
-    set lines [list "Unmet list ($n entries: [dict size $spec::unmet] rows not met, [dict size $spec::unbuilt] blocks, cells, views and planted faults not built; no release while it holds one):"]
+    set n [expr {[dict size $spec::unmet] + [dict size $spec::unbuilt] + [dict size $spec::missed]}]
+    set lines [list "Unmet list ($n entries: [dict size $spec::unmet] rows not met, [dict size $spec::unbuilt] blocks, cells, views and planted faults not built, [dict size $spec::missed] cases of the project's own that fail; no release while it holds one):"]
     dict for {key reason} $spec::unmet {
         lassign $key row kit
         set lim [expr {[dict exists $spec::rows $row] ? [spec::limit_text $row] : "?"}]
@@ -174,6 +174,10 @@ proc check::unmet_list {} {
     dict for {key reason} $spec::unbuilt {
         lassign $key item kit
         lappend lines [format "  %-31s %-6s %s" $item $kit $reason]
+    }
+    dict for {key reason} $spec::missed {
+        lassign $key test kit
+        lappend lines [format "  %-31s %-6s %s" case:${test}_$kit $kit $reason]
     }
     return $lines
 }
@@ -224,6 +228,12 @@ proc check::items {{kits {}} {tests {}}} {
     dict for {key reason} $spec::unbuilt {
         if {[llength $kits] && [lindex $key 1] ni $kits} continue
         if {$key ni $known} { incr fails; lappend lines "FAIL    unmet list names no item of spec/blocks.tcl: $key" }
+    }
+    # A case listed as missed names a test of tests/.
+    dict for {key reason} $spec::missed {
+        lassign $key test kit
+        if {[llength $kits] && $kit ni $kits} continue
+        if {"${test}_$kit" ni $tests} { incr fails; lappend lines "FAIL    unmet list names a missed case with no test: ${test}_$kit" }
     }
     return [list $fails $lines]
 }

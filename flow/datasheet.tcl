@@ -66,13 +66,21 @@ proc ds::signoff_table {} {
     # digits of a worst-case ratio are rounding noise of the extraction.
     set pct {{d k} { set v [expr {[dict exists $d $k] ? [dict get $d $k] : "none"}]; expr {[string is double -strict $v] ? [format "%.2f %%" [expr {100*$v}]] : $v} }}
     set two {{d k} { set v [expr {[dict exists $d $k] ? [dict get $d $k] : "none"}]; expr {[string is double -strict $v] ? [format %.2f $v] : $v} }}
-    list "| check | result | limit |" "|---|---|---|" \
+    # A line for each gate the block has a row for (the C-DAC has no guard
+    # ring and no wiring floor).
+    set has {{bench figure} { llength [spec::rows [list -block [flow::opt block] -corners none -bench $bench -figure $figure]] }}
+    set out [list "| check | result | limit |" "|---|---|---|" \
         "| Magic DRC, [kit::get magic_drc_style] | [apply $g $drc magic_errors] errors | [spec::limit_text [ds::gate_row drc magic_errors]] |" \
         "| KLayout DRC, [kit::get klayout_drc_name] | [apply $g $drc klayout_errors] errors | [spec::limit_text [ds::gate_row drc klayout_errors]] |" \
-        "| Extraction sanity: R+C against C-only, worst signal net | [apply $pct $pxc cap_match] | [format "%.0f %%" [expr {100*[spec::get [ds::gate_row pexcheck cap_match] -max]}]] |" \
-        "| Extraction sanity: signal-net wiring over the devices' own capacitance | [apply $two $pxc cap_floor] | [spec::limit_text [ds::gate_row pexcheck cap_floor]] |" \
-        "| LVS, netgen against the xschem netlist | [apply $g $lvs mismatches] differences (unique match [apply $g $lvs unique], property errors [apply $g $lvs property_errors], pins differing [apply $g $lvs pin_diff]) | [spec::limit_text [ds::gate_row lvs mismatches]] |" \
-        "| Guard ring, Magic layer check | [apply $g $ring open_gates] of [apply $g $ring gates] gates outside a closed tap ring | [spec::limit_text [ds::gate_row ring open_gates]] |"
+        "| Extraction sanity: R+C against C-only, worst signal net | [apply $pct $pxc cap_match] | [format "%.0f %%" [expr {100*[spec::get [ds::gate_row pexcheck cap_match] -max]}]] |"]
+    if {[apply $has pexcheck cap_floor]} {
+        lappend out "| Extraction sanity: signal-net wiring over the devices' own capacitance | [apply $two $pxc cap_floor] | [spec::limit_text [ds::gate_row pexcheck cap_floor]] |"
+    }
+    lappend out "| LVS, netgen against the xschem netlist | [apply $g $lvs mismatches] differences (unique match [apply $g $lvs unique], property errors [apply $g $lvs property_errors], pins differing [apply $g $lvs pin_diff]) | [spec::limit_text [ds::gate_row lvs mismatches]] |"
+    if {[apply $has ring open_gates]} {
+        lappend out "| Guard ring, Magic layer check | [apply $g $ring open_gates] of [apply $g $ring gates] gates outside a closed tap ring | [spec::limit_text [ds::gate_row ring open_gates]] |"
+    }
+    return $out
 }
 
 # The design sources the datasheet's figures were made from: every input

@@ -28,11 +28,14 @@ proc layout::gds_clear_dates {file} {
     set f [open $file wb]; puts -nonewline $f $data; close $f
 }
 
-# A layout script and every script of its folder it names, recursively.
+# A layout script and every script it names, recursively: those of its
+# own folder (the kit's) and those of layout/ shared by the kits (the
+# C-DAC's common-centroid pattern).
 proc layout::sources {script {seen {}}} {
     lappend seen $script
     set text [flow::slurp $script]
-    foreach f [glob -directory [file dirname $script] *.tcl] {
+    foreach f [concat [glob -directory [file dirname $script] *.tcl] \
+                   [glob -nocomplain -directory [file join $flow::top layout] *.tcl]] {
         if {$f in $seen} continue
         if {[string first [file tail $f] $text] >= 0} { set seen [layout::sources $f $seen] }
     }

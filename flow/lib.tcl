@@ -82,7 +82,7 @@ proc flow::inputs {files {from {}}} {
     variable prov
     variable top
     set all [list [file normalize $::argv0] [file join $top flow lib.tcl] \
-                 [file join $top kits [flow::opt kit].tcl]]
+                 [file join $top kits [flow::opt kit].tcl] {*}[kit::topic_files [flow::opt kit]]]
     foreach f $files { if {$f ne ""} { lappend all [file normalize $f] } }
     set sums {}
     foreach f [lsort -unique $all] { lappend sums [list $f [flow::md5 $f]] }

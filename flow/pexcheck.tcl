@@ -78,6 +78,16 @@ flow::main {
     set supplies {vdd vss}
     set devcap [pexcheck::device_caps $lvs]
     set nets [lsort [lmap n [dict keys $devcap] { if {$n in $supplies} continue; set n }]]
+    # A block without transistors (the C-DAC: capacitors only) has no
+    # device capacitance to hold its wiring against: its signal nets are its
+    # pins but the supplies, and only the match is judged (its rows have no
+    # floor; its weights are the benches' figures).
+    set mos [llength $nets]
+    if {!$mos} {
+        set nets [lsort [lmap n [flow::subckt_pins $lvs $block] { if {$n in $supplies} continue; set n }]]
+        foreach n $nets { dict set devcap $n 0.0 }
+        if {![llength $nets]} { error "pexcheck: $lvs has neither transistors nor signal pins" }
+    }
     set match 0.0; set floor inf; set wm ""; set wf ""
     set devsum 0.0
     foreach n $nets { set devsum [expr {$devsum + [dict get $devcap $n]}] }
@@ -88,19 +98,20 @@ flow::main {
         foreach n $nets {
             set ca [pex::dget $a $n]; set cb [pex::dget $b $n]; set cd [dict get $devcap $n]
             set dev [expr {$cb > 0 ? abs($ca - $cb)/$cb : ($ca > 0 ? 1.0 : 0.0)}]
-            set rat [expr {$ca / $cd}]
+            set rat [expr {$cd > 0 ? $ca / $cd : 0.0}]
             puts [format "pexcheck: %-4s %-5s rc %7.3f fF  c-only %7.3f fF  devices %7.3f fF  diff %5.1f %%  rc/devices %.2f" \
                       $rc $n [expr {$ca*1e15}] [expr {$cb*1e15}] [expr {$cd*1e15}] [expr {100*$dev}] $rat]
             if {$dev > $match} { set match $dev; set wm "$rc $n" }
             set wiring [expr {$wiring + $ca}]
             if {$ca <= 0} { lappend empty $n }
         }
-        set rat [expr {[llength $empty] ? 0.0 : $wiring / $devsum}]
+        set rat [expr {[llength $empty] || !$mos ? 0.0 : $wiring / $devsum}]
         puts [format "pexcheck: %-4s signal nets: wiring %.3f fF, devices %.3f fF, ratio %.3f%s" $rc \
                   [expr {$wiring*1e15}] [expr {$devsum*1e15}] $rat [expr {[llength $empty] ? " (no capacitance on $empty)" : ""}]]
         if {$rat < $floor} { set floor $rat; set wf $rc }
     }
-    flow::write_results [file join $dir results.tcl] [dict create cap_match $match cap_floor $floor \
-        match_net $wm floor_net $wf nets $nets]
-    puts "pexcheck: worst match [format %.2f [expr {100*$match}]] % ($wm), worst floor ratio [format %.2f $floor] ($wf)"
+    set res [dict create cap_match $match match_net $wm nets $nets]
+    if {$mos} { dict set res cap_floor $floor; dict set res floor_net $wf }
+    flow::write_results [file join $dir results.tcl] $res
+    puts "pexcheck: worst match [format %.2f [expr {100*$match}]] % ($wm)[expr {$mos ? ", worst floor ratio [format %.2f $floor] ($wf)" : ", no transistor: no floor"}]"
 }

@@ -80,3 +80,21 @@ proc plot::histogram {png title xlabel ylabel series bin {extra {}}} {
         "set ylabel [plot::quote $ylabel]" "set grid" "set key outside right" "set boxwidth [expr {0.9*$bin}]" \
         "set yrange \[0:*\]" {*}$extra "plot [join $cmds {, }]"] \n]
 }
+
+# Scatter plot: one marker a point. series: list of {legend xs ys ?style?}
+# (style: gnuplot's point options, "pt 5 ps 1" by default).
+proc plot::points {png title xlabel ylabel series {extra {}}} {
+    set base [plot::base $png]
+    set cmds {}
+    set i 0
+    foreach s $series {
+        lassign $s legend xs ys style
+        if {$style eq ""} { set style "pt 5 ps 1" }
+        set dat $base.p[incr i].dat
+        plot::data $dat [list $xs $ys]
+        lappend cmds "[plot::quote $dat] using 1:2 with points $style title [plot::quote $legend]"
+    }
+    plot::run $png [join [list "set title [plot::quote $title]" "set xlabel [plot::quote $xlabel]" \
+        "set ylabel [plot::quote $ylabel]" "set key outside right" {*}$extra \
+        "plot [join $cmds {, }]"] \n]
+}

@@ -19,7 +19,7 @@ flow::main {
     set run [string map [list nominal [lindex [flow::pvt_corners] 0]] [flow::opt corners]]
     foreach corner [flow::pvt_corners] {
         set dir [flow::dir sim $view $corner]
-        file delete {*}[glob -nocomplain -directory $dir *]
+        file delete -force {*}[glob -nocomplain -directory $dir *]
         if {[llength $run] && $corner ni $run} {
             set fig [dict create form [flow::opt form] skipped 1]
             flow::write_results [file join $dir results.tcl] $fig

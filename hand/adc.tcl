@@ -428,7 +428,7 @@ proc hand::adc::write_beh {f file} {
         [list kit [flow::opt kit]] [list vdd $vdd] [list vcm [expr {$vdd/2}]] [list vref $vdd] \
         [list fs [c fs]] [list tstrack [c t_track]] [list ncycles [llength $w]] \
         [list weights $w] [list corr_weights $w] [list rdac_levels {0 1 2 3 4 5 6 7}] \
-        [list offset 0.0] [list cmp_noise [dict get $f cmp_noise]] [list ktc_noise [dict get $f ktc_v]] \
+        [list offset 0.0] [list dac_shift 0.0] [list cmp_noise [dict get $f cmp_noise]] [list ktc_noise [dict get $f ktc_v]] \
         [list seed 4242]]
     flow::spit $file "# behavioural converter parameters, written by hand/adc.tcl ([flow::opt kit])\n[join $lines \n]\n"
 }
@@ -512,6 +512,10 @@ proc hand::adc_table {} {
     lappend rows [list sample_power [dict get $f p_boot] "bootstrap"]
     set beh [file join [flow::dir hand] beh.tcl]
     hand::adc::write_beh $f $beh
-    flow::write_results [file join [flow::dir hand] results.tcl] [dict map {k v} [dict remove $f mim res unit] {set v}]
+    # The MIM's figures too: the C-DAC's bench and tests hold its measured
+    # weights and their spread against them.
+    flow::write_results [file join [flow::dir hand] results.tcl] [dict merge [dict map {k v} [dict remove $f mim res unit] {set v}] \
+        [dict create mim_ca [dict get $mim ca] mim_cp [dict get $mim cp] mim_ac_pct_um [dict get $mim ac_pct_um] \
+             unit_side_um [dict get $u side] unit_su [dict get $u su]]]
     return $rows
 }

@@ -29,6 +29,11 @@ proc kit::load {name} {
         error "nokit: PDK_ROOT is not set, kit '$name' cannot be found"
     }
     namespace eval ::kit [list source [file join $here $name.tcl]]
+    # Facts of one topic that later blocks need (kits/<kit>/*.tcl, e.g. the
+    # MIM capacitor's layout rules for the C-DAC), sourced after the
+    # adapter: the adapter itself, which the earlier blocks' results and
+    # datasheets name as a source, stays as it was.
+    foreach f [kit::topic_files $name] { namespace eval ::kit [list source $f] }
     variable root
     if {![file isdirectory $root]} {
         error "nokit: kit '$name' is not installed (no $root)"
@@ -38,6 +43,12 @@ proc kit::load {name} {
     }
     set kit::name $name
     return $name
+}
+
+# The topic files of a kit (kits/<kit>/*.tcl), sorted.
+proc kit::topic_files {name} {
+    variable here
+    lsort [glob -nocomplain -directory [file join $here $name] *.tcl]
 }
 
 # A fact by key, e.g. [kit::get vdd]; a missing key is an error, never a default.

@@ -29,6 +29,11 @@ spec::block sampler -kits $both -views {schematic layout datasheet} -cells {rbig
     -note "Rbig precharge, then the fast-charge sampling through a bootstrapped switch"
 spec::block dac -kits $both -views {schematic layout datasheet} -cells {cdac rdac bpdrv} \
     -note "9-bit binary C-DAC (common-centroid, dummies, shielded top plate), 3-bit R-DAC, bottom-plate drivers"
+# The C-DAC on its own (issue 14): the dac block's cell cdac, laid out and
+# signed off as a block (BLOCK=cdac), its extracted weights in the
+# behavioural converter.
+spec::block cdac -kits $both -views {schematic layout symbol datasheet} \
+    -note "the 9-bit binary C-DAC with the redundant decision's and the R-DAC's units, both sides, common centroid with dummies and a shielded top plate"
 spec::block comparator -kits $both -views {schematic layout symbol datasheet} \
     -cells {preamp1 preamp2 preamp3 clatch srlatch trim clkgen} \
     -note "three-stage preamplifier, back-to-back-inverter latch, 5-bit capacitive offset trim"
@@ -47,11 +52,11 @@ spec::block matched_filter -kits $both -views {rtl datasheet} \
 # The planted faults of the brief's proof list, each in its block, and the
 # test name (less its _<kit> suffix) that plants it.
 spec::fault msb_missized      -block dac        -test fault_dac_msb_missized \
-    -note "MSB capacitor mis-sized beyond the calibration range: DNL fails (the behavioural view's density_planted_msb exists; the C-DAC's does not)"
+    -note "MSB capacitor mis-sized beyond the calibration range in the C-DAC's layout: the converter's DNL or missing codes after calibration on its extracted weights fail (the behavioural view's own case is density_planted_msb)"
 spec::fault rbig_shorted      -block sampler    -test fault_sampler_rbig_shorted -note "Rbig shorted: kickback fails"
 spec::fault input_halved      -block comparator -test fault_cmp_input_halved -note "one comparator input device halved in width: offset beyond trim"
-spec::fault dac_net_opened    -block dac        -test fault_dac_net_opened -note "a DAC net opened in layout: LVS fails"
-spec::fault mim_spacing_cut   -block dac        -test fault_dac_mim_spacing_cut -note "a MiM spacing cut: DRC fails"
+spec::fault dac_net_opened    -block dac        -test fault_dac_net_opened -note "a DAC net opened in the C-DAC's layout: LVS fails"
+spec::fault mim_spacing_cut   -block dac        -test fault_dac_mim_spacing_cut -note "a MiM spacing cut in the C-DAC's layout: both DRC decks fail"
 spec::fault ring_deleted      -block comparator -test fault_cmp_ring_deleted -note "the comparator's guard ring deleted: the Magic layer check fails"
 spec::fault beh_bit_swap      -block adc        -test beh_fault_bit_swap -note "a bit-order swap planted in the behavioural view: the FFT fails"
 unset both

@@ -106,3 +106,43 @@ spec::row latch_pex_floor   {*}$gate -figure cap_floor -bench pexcheck -min 0.1 
     -note "signal-net wiring capacitance of the R+C netlist over the devices' own (hand-computed junction and gate), worst RC corner; 0 if a net has none"
 spec::row latch_ring        {*}$gate -figure open_gates     -bench ring -max 0 -unit count -note "gates not enclosed by a closed tap ring"
 unset latch gate
+
+# ---- The capacitive DAC (issue 14): derived from milestone one's budgets ----
+# Both kits, on the R+C extraction at each PVT corner's RC corner (the
+# schematic's weights are the ideal ratios by construction). Weights in the
+# behavioural converter's LSB (hand/adc.tcl: 8 LSB a unit of the array),
+# each side's capacitances over its own mean unit (benches/cdac/bench.tcl).
+set cdac {-kits {sky130 sg13g2} -block cdac -corners pvt -views pex -source {issue 14}}
+spec::row cdac_cal_err_max {*}$cdac -figure cal_err_max -bench weights -max 64 -unit LSB \
+    -note "largest weight error of the four calibrated bits (256..32 units) against the ideal binary ratio: inside the calibration range, the redundant decision's 64 LSB (hand/adc.tcl cal_range)"
+spec::row cdac_cal_err_min {*}$cdac -figure cal_err_min -bench weights -min -64 -unit LSB \
+    -note "smallest (most negative) weight error of the four calibrated bits: a bit 64 LSB light leaves the top of the range to the redundancy"
+spec::row cdac_uncal_err_max {*}$cdac -figure uncal_err_max -bench weights -max 0.5 -unit LSB \
+    -note "largest weight error of the uncalibrated groups (16, 8 redundant, 8, 4, 2, 1 units and the R-DAC's unit): the 0.5 LSB of DNL the hand analysis sized the unit for (dnl_target)"
+spec::row cdac_uncal_err_min {*}$cdac -figure uncal_err_min -bench weights -min -0.5 -unit LSB \
+    -note "smallest weight error of the uncalibrated groups"
+spec::row cdac_top_ratio {*}$cdac -figure top_ratio -bench weights -max 0.059 -unit ratio \
+    -note "top plate's parasitic over the array's capacitance, worse side: against an input sampled on the top plate it scales the DAC's reach, so the full scale, by C/(C+Cp), and the SNDR with it; the milestone left 2 dB between the design SNDR (64 dB) and the row, and the C-DAC's top plate takes a quarter of it, 0.5 dB: C/(C+Cp) >= 10^(-0.5/20) = 0.944, Cp/C <= 0.059 (the FFT bench's -0.5 dBFS input then still lies inside the reach)"
+spec::row cdac_dnl {*}$cdac -figure dnl -bench weights -min -1 -max 1 -unit LSB -source brief \
+    -note "the converter's DNL after the SAR's calibration on the extracted weights (code density, bit-true, worst of both signs): the brief's linearity proof through the behavioural loop"
+spec::row cdac_missing {*}$cdac -figure missing -bench weights -max 0 -unit count -source brief \
+    -note "missing codes after calibration on the extracted weights"
+# The mismatch Monte Carlo of the schematic (the kit's MIM mismatch, 30
+# fixed-seed runs).
+set cmc {-kits {sky130 sg13g2} -block cdac -corners mc -views sch -source {issue 14} -minruns 30}
+spec::row cdac_mc_dnl_sigma {*}$cmc -figure dnl4_sigma -bench weights -max 0.1667 -unit LSB \
+    -note "sigma of the DNL at the first uncalibrated bit's transition (16 units against the 16 below it, both sides' mean): the hand analysis' 0.5 LSB at 3 sigma"
+spec::row cdac_mc_hand_ratio {*}$cmc -figure hand_ratio -bench weights -min 0.707 -max 1.414 -unit ratio \
+    -note "the groups' measured sigma over the hand analysis' (rms over both sides' eleven groups): the unit was sized on that sigma, and a factor sqrt(2) either way would move its area by 2"
+spec::row cdac_mc_msb_sigma {*}$cmc -figure msb_sigma -bench weights -max 21.3 -unit LSB \
+    -note "sigma of the MSB's weight error: three of them inside the calibration range's 64 LSB"
+# Sign-off gates of the C-DAC's layout, as for the other blocks (no guard
+# ring: it has no transistor; no wiring floor: its signal nets are
+# capacitor plates, and its weights are the benches' figures).
+set gate {-kits {sky130 sg13g2} -block cdac -corners none -views layout -source {issue 14}}
+spec::row cdac_drc_magic   {*}$gate -figure magic_errors   -bench drc -max 0 -unit count -note "Magic drc(full) errors"
+spec::row cdac_drc_klayout {*}$gate -figure klayout_errors -bench drc -max 0 -unit count -note "KLayout errors on the kit's full deck (SKY130 sky130A_mr.drc feol beol offgrid; SG13G2 run_drc.py main and extra rules)"
+spec::row cdac_lvs         {*}$gate -figure mismatches     -bench lvs -max 0 -unit count -note "netgen: not a unique match, pin, net, device or property differences, port order"
+spec::row cdac_pex_match   {*}$gate -figure cap_match -bench pexcheck -max 0.05 -unit ratio \
+    -note "worst |C(R+C netlist) - C(C-only extraction)| / C over the signal nets and RC corners"
+unset cdac cmc gate

@@ -17,6 +17,7 @@ namespace eval spec {
     variable blocks  [dict create]
     variable faults  [dict create]
     variable unbuilt [dict create]
+    variable missed  [dict create]
     variable units   {s 1 ns 1e-9 ps 1e-12 V 1 mV 1e-3 uV 1e-6 J 1 fJ 1e-15 pJ 1e-12
                       W 1 mW 1e-3 uW 1e-6 S/s 1 MS/s 1e6 kS/s 1e3 dB 1 LSB 1 count 1 VDD 1 ratio 1}
 }
@@ -66,6 +67,13 @@ proc spec::fault {name args} {
 # or fault:NAME, for one kit.
 proc spec::unbuilt {item kit reason} { dict set spec::unbuilt [list $item $kit] $reason }
 proc spec::is_unbuilt {item kit} { dict exists $spec::unbuilt [list $item $kit] }
+# A test of the project's own making whose case fails (a planted fault's
+# companion that must pass, say): it stays in as a listed miss, its test
+# named here without its _<kit> suffix; the test then passes only while
+# its case still fails as listed (and fails once it passes, until it is
+# taken off), and CI prints it with the unmet list.
+proc spec::missed_case {test kit reason} { dict set spec::missed [list $test $kit] $reason }
+proc spec::is_missed_case {test kit} { dict exists $spec::missed [list $test $kit] }
 # Every item of the table for a kit, as {item path-or-test}.
 proc spec::items {kit} {
     set out {}

@@ -2,9 +2,10 @@
 # the machine's cores, one run folder a test under build/test/.
 #   tclsh tests/run.tcl [-jobs N] [-only glob] [-root folder]
 # The reference flows: job "main" (the latch's whole flow and its hand
-# analysis), job "cmp" (the comparator's, short form) and job "beh" (the
-# behavioural converter's short forms); a test marked -needs main (or
-# cmp, beh, or more) starts once they have ended.
+# analysis), job "cmp" (the comparator's, short form), job "beh" (the
+# behavioural converter's short forms) and job "cdac" (the C-DAC's, short
+# form); a test marked -needs main (or cmp, beh, cdac, or more) starts
+# once they have ended.
 # -jobs N is the number of job slots (one core each): a reference flow
 # takes one slot and runs its ngspice jobs one at a time in it
 # (JOBS=1; N/4 slots and JOBS each from 8 slots up), a test takes one.
@@ -72,10 +73,16 @@ if {![llength $queue]} {
 # parameter file (tests/cases/adc_beh_ideal_<kit>.tcl), and the ADC's
 # hand analysis: the runs three tests read (the quantisation limit, the
 # stretch forms, the behavioural datasheet), made once.
+# cdac: the C-DAC, whole flow in its short form: its weights on the
+# schematic and on the extraction at every corner (the converter's code
+# density on them in its short form), a 4-run Monte Carlo (its 30-run rows
+# judged on the committed datasheet), the layout's gates and the
+# extraction.
 set refs [dict create \
     main "reference flow (make signoff, latch, both kits)" \
     cmp  "reference flow (comparator, short form, both kits)" \
-    beh  "reference flow (behavioural short forms, both kits)"]
+    beh  "reference flow (behavioural short forms, both kits)" \
+    cdac "reference flow (C-DAC, short form, both kits)"]
 proc ref_commands {ref kit} {
     global top mainbuild refjobs
     set mk "make -C '$top' --no-print-directory BUILD='$mainbuild' KIT=$kit JOBS=$refjobs"
@@ -85,6 +92,9 @@ proc ref_commands {ref kit} {
         }
         cmp {
             list "$mk BLOCK=comparator FORM=short MCRUNS=4 MCRUNS_PEX=0 PEXCORNERS=nominal signoff"
+        }
+        cdac {
+            list "$mk BLOCK=cdac FORM=short MCRUNS=4 signoff"
         }
         beh {
             set v "BLOCK=adc PARAMS='[file join $top tests cases adc_beh_ideal_$kit.tcl]' CALMETHOD=ideal"

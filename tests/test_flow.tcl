@@ -2,7 +2,7 @@
 # extracted, all corners, MC), the brief's ADC rows on the unmet list, seeds
 # repeatable, and the committed datasheets made from these very figures.
 
-test flow_spec_check -needs {main cmp} {
+test flow_spec_check -needs {main cmp cdac} {
     set rc [catch {exec tclsh [file join $t::top flow check.tcl] -build $::mainbuild} out]
     puts $out
     expect {$rc == 0} "the spec check to pass:\n$out"

@@ -1,5 +1,5 @@
 # LVS alone must fail on two damaged copies of every laid-out block (the
-# latch and the comparator, both kits): one device's W or L just past the
+# latch, the comparator and the C-DAC, both kits): one device's W or L just past the
 # tolerance of the kit's netgen set-up, and two ports swapped in the
 # subcircuit line. Each case applies one patch of tests/cases/ (written by
 # tests/cases/make_lvs_patches.tcl) to a copy of the design and runs the
@@ -19,7 +19,7 @@
 proc lvs_load {} { uplevel #0 [list source [file join $t::top flow lvs.tcl]] }
 
 # The spec row that gates a block's LVS.
-proc lvs_row {block} { dict get {latch latch_lvs comparator cmp_lvs} $block }
+proc lvs_row {block} { dict get {latch latch_lvs comparator cmp_lvs cdac cdac_lvs} $block }
 
 # What a property patch changes: {key old new symbol}, from its one
 # changed W or L line (values in um; SG13G2 writes the u suffix) and the
@@ -28,8 +28,8 @@ proc lvs_patch_change {patch} {
     set minus {}; set plus {}; set sym ""
     foreach line [split [flow::slurp [patch_file $patch]] \n] {
         if {[regexp {^ C \{([^\}]+)\} .*\{name=} $line -> s]} { set sym $s }
-        if {[regexp {^-([wWlL])=([0-9.]+)u?$} $line -> k v]} { lappend minus $k $v }
-        if {[regexp {^\+([wWlL])=([0-9.]+)u?$} $line -> k v]} { lappend plus $k $v }
+        if {[regexp {^-([wWlL])=([0-9.]+)(?:u|e-6)?$} $line -> k v]} { lappend minus $k $v }
+        if {[regexp {^\+([wWlL])=([0-9.]+)(?:u|e-6)?$} $line -> k v]} { lappend plus $k $v }
     }
     if {[llength $minus] != 2 || [llength $plus] != 2 || [lindex $minus 0] ne [lindex $plus 0] || $sym eq ""} {
         error "$patch does not change exactly one W or L of one instance"
@@ -61,16 +61,21 @@ proc lvs_netgen_clean {r} {
 # One property case: the patch held to the set-up's tolerance (1.1..1.3
 # times it past, 0.7..0.9 inside: a set-up that moves its tolerance fails
 # these until the patches are written again), then LVS on the copy.
+# The C-DAC's case changes a MIM capacitor's W; its set-up holds W itself
+# (SKY130) or the area netgen derives from W and L (SG13G2): at fixed L the
+# area's relative change is W's.
 proc lvs_property_case {kit block prop side patch} {
     lvs_load
     kit::load $kit
     lassign [lvs_patch_change $patch] key old new sym
-    set class [kit::get nmos]
+    set class [kit::get [expr {$block eq "cdac" ? "mim" : "nmos"}]]
     expect {[string tolower $key] eq $prop} "$patch to change $prop, not $key"
     expect {[string match *[file rootname [file tail $sym]] $class]} "$patch to change a $class, not $sym"
-    set t [lvs::tolerance $class $prop]
+    set tprop $prop
+    if {$block eq "cdac" && [catch {lvs::tolerance $class w}]} { set tprop area }
+    set t [lvs::tolerance $class $tprop]
     set ratio [expr {2*abs($new - $old)/($new + $old)/$t}]
-    puts [format "%s: %s %s -> %s um, %.3f times the set-up's tolerance %g on %s of %s" $patch $key $old $new $ratio $t $prop $class]
+    puts [format "%s: %s %s -> %s um, %.3f times the set-up's tolerance %g on %s of %s" $patch $key $old $new $ratio $t $tprop $class]
     if {$side eq "past"} {
         expect {$ratio >= 1.1 && $ratio <= 1.3} "$patch just past the tolerance $t (1.1..1.3 times; regenerate with tests/cases/make_lvs_patches.tcl): $ratio"
     } else {
@@ -133,6 +138,30 @@ foreach kit [kits] {
             }]
         }
     }
+
+    # The C-DAC (issue 14): its group b4's units' W just past and just
+    # inside the tolerance, wider and narrower; the two top plates swapped
+    # on the symbol; the symbol deleted.
+    foreach side {past inside} {
+        foreach dir {wide narrow} {
+            set case lvs_cdac_${kit}_w_${side}_$dir
+            test $case [string map [list @KIT@ $kit @SIDE@ $side @NAME@ $case] {
+                lvs_property_case @KIT@ cdac w @SIDE@ @NAME@.patch
+            }]
+        }
+    }
+    test lvs_cdac_${kit}_ports_topp_topn [string map [list @KIT@ $kit] {
+        set r [lvs_run @KIT@ cdac lvs_cdac_@KIT@_ports_topp_topn.patch]
+        expect {[lvs_netgen_clean $r]} "netgen alone clean on swapped ports: $r"
+        set s [dict get $r ports_schematic]; set l [dict get $r ports_layout]
+        expect {[lsearch $s topn] < [lsearch $s topp] && [lsearch $l topp] < [lsearch $l topn]} "topn before topp in the schematic's .subckt line only: $r"
+        expect {[dict get $r port_order] > 0 && [spec::judge cdac_lvs [dict get $r mismatches]] eq "miss"} "cdac_lvs to miss on the port order: $r"
+    }]
+    test lvs_cdac_${kit}_symbol_missing [string map [list @KIT@ $kit] {
+        set r [lvs_run @KIT@ cdac lvs_cdac_@KIT@_symbol_missing.patch]
+        expect {[lvs_netgen_clean $r]} "netgen alone clean: $r"
+        expect {[string match missing:* [dict get $r symbol]] && [spec::judge cdac_lvs [dict get $r mismatches]] eq "miss"} "the symbol missing fails cdac_lvs: $r"
+    }]
 
     # A device size inside a subcircuit: one trim capacitor's W 5 % wide in
     # the schematic. Where the layout keeps the hierarchy (SG13G2), netgen

@@ -10,6 +10,7 @@ weights {2048 1024 512 256 128 64 64 32 16 8 4 2 1}
 corr_weights {2048 1024 512 256 128 64 64 32 16 8 4 2 1}
 rdac_levels {0 1 2 3 4 5 6 7}
 offset 0
+dac_shift 0
 cmp_noise 0
 ktc_noise 0
 seed 1

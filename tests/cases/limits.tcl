@@ -50,3 +50,17 @@ pch_residual {sky130 sg13g2} binding {} 480
 rdac_power {sky130 sg13g2} binding {} 0.1e-3
 sample_hd {sky130 sg13g2} binding {} -76
 sample_power {sky130 sg13g2} binding {} 0.1e-3
+cdac_cal_err_max {sky130 sg13g2} binding {} 64
+cdac_cal_err_min {sky130 sg13g2} binding -64 {}
+cdac_uncal_err_max {sky130 sg13g2} binding {} 0.5
+cdac_uncal_err_min {sky130 sg13g2} binding -0.5 {}
+cdac_top_ratio {sky130 sg13g2} binding {} 0.059
+cdac_dnl {sky130 sg13g2} binding -1 1
+cdac_missing {sky130 sg13g2} binding {} 0
+cdac_mc_dnl_sigma {sky130 sg13g2} binding {} 0.1667
+cdac_mc_hand_ratio {sky130 sg13g2} binding 0.707 1.414
+cdac_mc_msb_sigma {sky130 sg13g2} binding {} 21.3
+cdac_drc_magic {sky130 sg13g2} binding {} 0
+cdac_drc_klayout {sky130 sg13g2} binding {} 0
+cdac_lvs {sky130 sg13g2} binding {} 0
+cdac_pex_match {sky130 sg13g2} binding {} 0.05

@@ -34,6 +34,18 @@
 # And lvs_comparator_<kit>_trim_w_wide: a trim capacitor's W (Cp0 of
 # trim.sch, a subcircuit) 5 % wide (rounded to 1 nm), the planted fault
 # issue 8 added.
+# The C-DAC (issue 14): the units of group b4 (C4[15:0], 16 units a side,
+# in cdac_half.sch, used on both sides) W wider and narrower by 1.2 (past)
+# and 0.8 (inside) times the tolerance the kit's set-up gives its MIM: W
+# itself on SKY130 (tolerance {w 0.01}), the area on SG13G2 (netgen
+# derives area and perimeter and compares those; the area moves with W at
+# fixed L). A group of a size no other group has: netgen merges each
+# group's parallel units into one device, and where two groups look alike
+# (b0 and bx one unit each, br and b3 eight) it resolves them by their
+# properties, so a size changed there reads as a swapped connection, not
+# as the property error this case is about;
+# lvs_cdac_<kit>_ports_topp_topn (the two top plates swapped on the
+# symbol) and lvs_cdac_<kit>_symbol_missing.
 
 set top [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $top flow lvs.tcl]
@@ -175,4 +187,59 @@ foreach kit {sky130 sg13g2} {
  the layout keeps the hierarchy, netgen lists it under the subcircuit only)." \
         "Written by tests/cases/make_lvs_patches.tcl (tests/test_lvs.tcl applies it to a copy of the design)."] \
         [design_diff $rel $edited]
+}
+
+# The C-DAC's cases (see the head). The value as the schematic writes it:
+# um on SKY130 (W=2), metres on SG13G2 (w=2.8e-6).
+proc cdac_value {text dev} {
+    set at [string first "\{name=$dev\n" $text]
+    if {$at < 0} { error "no instance $dev" }
+    set attrs [string range $text $at [string first "\}" $text $at]]
+    if {![regexp -line {^([Ww])=([0-9.]+)(e-6)?$} $attrs line key v exp]} { error "no W of $dev" }
+    list $line $key $v $exp
+}
+foreach kit {sky130 sg13g2} {
+    kit::load $kit
+    set class [kit::get mim]
+    set prop [expr {[catch {lvs::tolerance $class w}] ? "area" : "w"}]
+    set t [lvs::tolerance $class $prop]
+    set rel xschem/$kit/cdac_half.sch
+    set text [flow::slurp [file join $top $rel]]
+    set dev {C4[15:0]}
+    lassign [cdac_value $text $dev] line key v exp
+    foreach side {past inside} {
+        foreach dir {wide narrow} {
+            set r [dict get {past 1.2 inside 0.8} $side]
+            set k [expr {(1 + $r*$t/2) / (1 - $r*$t/2)}]
+            if {$dir eq "narrow"} { set k [expr {1/$k}] }
+            set new [um_text [expr {$v * $k}]]
+            set got [expr {2*abs($new - $v)/($new + $v) / $t}]
+            if {$got < $r - 0.1 || $got > $r + 0.1} { error "cdac $kit $side $dir: $v -> $new is [format %.3f $got] times the tolerance" }
+            set at [string first "\{name=$dev\n" $text]
+            set end [string first "\}" $text $at]
+            set blk [string range $text $at $end]
+            set blk2 [string map [list "\n$line\n" "\n$key=$new$exp\n"] $blk]
+            if {$blk2 eq $blk} { error "cdac $kit: nothing changed" }
+            set name lvs_cdac_${kit}_w_${side}_$dir
+            write_patch $name [list \
+                "deliberate test bug: the C-DAC's group b4, $dev ($kit, $rel, 16 units on each side): schematic $key $v -> $new um\
+ (the layout is not changed), [format %.2f $got] times the tolerance [format %g [expr {100*$t}]] % that the kit's netgen set-up\
+ gives $prop of $class. [expr {$side eq "past" ? "LVS must fail on a property error." : "LVS must still pass."}]" \
+                "Written by tests/cases/make_lvs_patches.tcl (tests/test_lvs.tcl applies it to a copy of the design)."] \
+                [design_diff $rel [string replace $text $at $end $blk2]]
+        }
+    }
+    set rel xschem/$kit/cdac.sym
+    set sym [flow::slurp [file join $top $rel]]
+    write_patch lvs_cdac_${kit}_ports_topp_topn [list \
+        "deliberate test bug: the cdac symbol ($kit, $rel) with pins topp and topn swapped: xschem writes the\
+ .subckt line in the symbol's pin order (topn before topp) while the layout keeps topp before topn. netgen matches ports\
+ by name and passes; the LVS step's port-order check must fail." \
+        "Written by tests/cases/make_lvs_patches.tcl (tests/test_lvs.tcl applies it to a copy of the design)."] \
+        [design_diff $rel [swap_pins $sym topp topn]]
+    write_patch lvs_cdac_${kit}_symbol_missing [list \
+        "deliberate test bug: the cdac symbol ($kit, $rel) deleted: xschem then orders the .subckt line by the\
+ schematic's pin instances and netgen passes; the LVS step cannot check the order a parent connects by and must fail." \
+        "Written by tests/cases/make_lvs_patches.tcl (tests/test_lvs.tcl applies it to a copy of the design)."] \
+        [design_diff $rel -]
 }

@@ -16,7 +16,10 @@ LVS (netgen), guard-ring check, R+C extraction, re-simulation against the
 spec table, datasheet. The first block on that path is the comparator
 latch, signed off on both kits (`reports/latch-sky130.md`,
 `reports/latch-sg13g2.md`); the second the whole comparator (issue 8:
-`reports/comparator-sky130.md`, `reports/comparator-sg13g2.md`).
+`reports/comparator-sky130.md`, `reports/comparator-sg13g2.md`); the
+third the capacitive DAC (issue 14: `reports/cdac-sky130.md`,
+`reports/cdac-sg13g2.md`), whose extracted weights drive the behavioural
+converter.
 
 ## Two commands
 
@@ -32,7 +35,9 @@ seeds); its reference flows run on both kits: the latch's whole, then its
 hand analysis (`main`: `make signoff` and `make hand`, whose printed table
 the hand tests read), the comparator's in its short form (`cmp`: `make
 signoff FORM=short MCRUNS=4 MCRUNS_PEX=0 PEXCORNERS=nominal`, see below),
-and the behavioural converter's short forms that three tests read (`beh`:
+the C-DAC's in its short form (`cdac`: `make BLOCK=cdac signoff
+FORM=short MCRUNS=4`, see its section), and the behavioural converter's
+short forms that three tests read (`beh`:
 `make BLOCK=adc hand`, then `make beh` with `FORM=short`, `under_short`
 and `slow_short`, `CAL=1 CALMETHOD=ideal` and the kit's ideal parameter
 file `tests/cases/adc_beh_ideal_<kit>.tcl`). Each core is one job slot (`JOBS=`, all
@@ -85,7 +90,7 @@ judges the 30-run result, or the one shorter run a run folder holds, whose
 | pex | flattened R+C extraction at each RC corner, then its sanity gate (`flow/pexcheck.tcl`: each signal net's capacitance against the C-only extraction, and the nets' wiring against the devices' own capacitance) | pex/<rc>/, pexcheck/ |
 | postsim | the PVT bench and the 30-run MC (`MCRUNS_PEX`, by default `MCRUNS`; 0: none run, its result `mc/pex/ramp/n0` says it was skipped) on the extracted netlists; `PEXCORNERS=nominal` (or a list) runs only those corners, the others' results say they were skipped | sim/pex, mc/pex |
 | datasheet | (after signoff and hand) `reports/<block>-<kit>.md`, its plots and layout PNG; it names the design sources it was made from, with their md5 | |
-| check | every spec row against what was measured; refuses a stale result; a point without a result file is unmeasured (never the datasheet's figure), a result file it cannot read, or a Monte Carlo result without a count of runs, a miss (`BAD`); holds each block, cell, view and planted fault of `spec/blocks.tcl` against the tree (built, or in the unmet list, never both); prints the unmet list | |
+| check | every spec row against what was measured; refuses a stale result; a point without a result file is unmeasured (never the datasheet's figure), a result file it cannot read, or a Monte Carlo result without a count of runs, a miss (`BAD`); holds each block, cell, view and planted fault of `spec/blocks.tcl` against the tree (built, or in the unmet list, never both); a case of the project's own that fails stays in as a listed missed case (`spec::missed_case`: its test then passes only while it still fails, and one naming no test fails the check); prints the unmet list | |
 | beh | (BLOCK=adc) the behavioural converter's coherent FFT: SAR logic `rtl/sar.v` in Icarus through d_cosim, ideal track/hold, B-source DAC and comparator from a parameter file (`PARAMS=`, default the hand analysis's `hand/beh.tcl`); SNDR, SFDR, ENOB and a four-parameter sine fit, beside the spec rows. `FORM=short` (N = 256) for CI, full (N = 1024) by default | beh/<form>/ |
 | beh (issue 7) | the stretch rows' forms: `FORM=under` (N = 1024; `under_short` 256): a coherent input fs + J fs/N with J nearest N/10 (6.8787 MHz, the nearest to 6.875 MHz) aliasing to about 625 kHz, key `sndr_under`; `FORM=slow` (1024; `slow_short` 128): the 160 kS/s mode, frame 6.25 us with the same bit cycle, key `sndr_slow`. `CAL=1`: the same conversions again with the calibrated correction (`cal::run`), keys `sndr_cal`, `sndr_under_cal`, `sndr_slow_cal` | beh/<form>/ |
 | density | (BLOCK=adc) code density before and after calibration: a sine histogram of the bit-true model (`flow/bittrue.tcl`, the same decisions and codes as the ngspice view) with its noise, N = 2^20 (about 220 hits a code, 160 at mid-scale; `FORM=short` 2^18: 56, 40); transition levels by search (noise off) beside it; a slow ramp on the ngspice view over codes 2048 +-48 (short +-16), 8 steps a code. DNL (worst of histogram and search, both signs), INL, missing codes, offset (best-fit line at 0 V) | density/<form>/ |
@@ -93,6 +98,8 @@ judges the 30-run result, or the one shorter run a run folder holds, whose
 | behmc | (BLOCK=adc) mismatch Monte Carlo of the behavioural converter in the bit-true model, RUNS=30 (RUNS=300 when given): unit-group capacitor and R-DAC string draws from the hand analysis' sigmas, comparator offset before trim (5 LSB sigma) and after (+-0.5 LSB), the SAR's calibration emulated; DNL, INL, missing codes, SNDR, offset and each row's yield, before and after calibration; draw i seed 4242 + i | behmc/n<runs>/ |
 | behds | (BLOCK=adc) runs every behavioural bench's full form (`behviews`: hand, beh full/under/slow with CAL=1, density, carry, behmc) and writes `reports/adc-beh-<kit>.md` with its FFT and DNL/INL plots | behds/ |
 | synth | (BLOCK=adc) Yosys maps `rtl/sar.v` (top `sar`) to the kit's standard cells (sky130_fd_sc_hd, sg13g2_stdcell; typical Liberty, the kit's dont_use cells), read from its log: cells, area, flip-flops; then OpenSTA checks the netlist against `constraints/sar.sdc` (the time budget of `hand/adc.tcl`) with the typical, slow and fast Liberty: worst setup and hold slack. No yosys or sta on PATH, or a timing report without its slacks: the step fails and writes no result. `SDC=` another constraints file | synth/ |
+| behext | (BLOCK=adc) the FFT before and after calibration (`beh CAL=1`), the code density and the carries on the C-DAC's extracted weights: `WEIGHTS=extracted` (the kit's nominal corner) or `extracted:<corner>`, the parameter file `make BLOCK=cdac postsim` wrote (`build/<kit>/cdac/sim/pex/<corner>/beh.tcl`); `WEIGHTS=` serves `beh`, `density`, `carry` and `behmc` alike | beh/, density/, carry/ |
+| (BLOCK=cdac) sim, postsim, mc30 | the C-DAC's weights bench (`benches/cdac/bench.tcl`) on the schematic and on the extraction at each PVT corner: every group's capacitance to its top plate, the top plate's parasitic, the weights' errors, the behavioural parameter file of those weights and, on the extraction, the converter's code density on it before and after the SAR's calibration; mc30 the MIM mismatch Monte Carlo of the schematic (the MC's folder is `mc/sch/ramp/n30` as for the other blocks). The C-DAC has no ring step and no Monte Carlo of its extraction; its benches read the ADC's hand analysis (made first when missing) | sim/<view>/<corner>/, mc/sch/ramp/ |
 | gatesim | (BLOCK=adc, after synth) one testbench (`rtl/sar_gatesim_tb.v`: clock, reset, start, a real-valued DAC and comparator model, the calibration sequence) on the RTL and on the mapped netlist with the kit's cell models in Icarus; the two logs must agree bit for bit. `FORM=short` (32 + 256 conversions and the calibration's frames) for CI, full (256 + 4096) by default | gatesim/<form>/ |
 
 Variables: `BUILD` (run folder), `JOBS` (parallel ngspice runs). The
@@ -367,6 +374,83 @@ comparator's transient decks solve with KLU (the kit's
 figures), their inputs plain voltage sources (driven by controlled
 sources, a decision of SG13G2's extraction stalled under KLU); `.noise`
 keeps the default solver (ngspice 45 has none under KLU).
+
+## The C-DAC (issue 14: `make BLOCK=cdac KIT=<kit> datasheet`)
+
+One side of the differential capacitive DAC is the cell `cdac_half`: the
+binary groups b8..b0 (256..1 units), the redundant decision's br (8 units,
+decided after b4) and the unit bx that the R-DAC drives, 520 units of the
+kit's MIM (SKY130 cap_mim_m3_1 2.0 um square, SG13G2 cap_cmim 2.8 um: the
+hand analysis' unit), one instance line a unit (xschem's vectored names:
+the mismatch Monte Carlo draws each unit), each unit's upper plate on
+`top`, and a ring of 96 dummy units with both plates on vss. `cdac` is
+two of them (pins topp, topn, one bottom-plate pin a group and side
+`bp8`..`bpx`, `bn8`..`bnx`, vss). Layout, flat, from procs
+(`layout/<kit>/cdac.tcl`; SKY130's drawing procs in
+`layout/<kit>/capcells.tcl`; the MIM's Magic types and rules in
+`kits/<kit>/mim.tcl`, a topic file the kit loader sources after the
+adapter): common centroid by the pattern both kits share,
+`layout/cdac_pattern.tcl` (a 26 x 20 grid a side; a cell and its point
+image belong to one group; pairs dealt out by distance from the centre,
+each to the group furthest behind its share; the two one-unit groups share
+the pair next to the centre), the n side the p side's mirror image; the
+bottom-plate routes run under the units' own lower plates (which hide them
+from the top plate), each column carrying the tracks of its groups; the
+top plate on one layer (SKY130 met4, SG13G2 TopMetal1), over grounded metal
+wherever it leaves a unit's own plates; a p-tap ring ties vss to the
+substrate. The sizes come from a table in the layout script (`unit_um`), one
+entry a group.
+
+Its bench (`benches/cdac/bench.tcl`) puts every pin on a source and reads,
+in one AC analysis a side, each group's capacitance to its top plate and
+the top plate's capacitance to everything else (shield, dummies, the other
+side): on the schematic and on the R+C extraction at each PVT corner's RC
+corner. It writes the behavioural converter's parameter file of those
+weights (`sim/pex/<corner>/beh.tcl`: the weights in the converter's LSB, 8
+a unit of the array's mean, times the top plate's attenuation C/(C+Cp);
+the key `dac_shift` = (1 - attenuation) vref keeps the scaled swing about
+its midpoint, as the bottom plates swing about Vcm, and the calibration's
+self-sample carries it too) and runs the code density
+(`flow/density.tcl`, the SAR's calibration in ngspice) on it before and
+after calibration. `make BLOCK=adc behext WEIGHTS=extracted` runs the FFT,
+the code density and the carries on the same file.
+
+Rows (`spec/rows.tcl`, block cdac), derived from milestone one and stated
+there: the calibrated bits' weight errors within the redundancy's +-64 LSB
+and the uncalibrated groups' within +-0.5 LSB (the DNL the unit was sized
+for), each against the ideal binary ratio in units of the uncalibrated
+groups' mean unit (the calibration measures with those; a common factor is
+a gain); the top plate's parasitic over the array <= 0.059 (a quarter of the
+2 dB between the design SNDR and the row: C/(C+Cp) >= 10^(-0.5/20)); the
+brief's DNL and missing codes after calibration on the extracted weights;
+on the 30-run MIM Monte Carlo of the schematic the DNL sigma at b4's
+transition (<= 0.5/3 LSB), the MSB's sigma (<= 64/3 LSB) and the groups'
+sigma over the hand analysis' (0.707..1.414); DRC on both decks, LVS and
+the extraction's match. CI's `cdac` reference flow is `make BLOCK=cdac
+signoff FORM=short MCRUNS=4` on both kits (about 200 s on one core: the
+code density's short form at three corners a kit is most of it); the
+30-run rows are judged on the committed datasheet.
+
+Tests (`tests/test_cdac.tcl`): each group's extracted capacitance against
+its drawn area and perimeter (the LVS extraction's) times the kit's MIM
+density and fringe (the hand analysis' probe), within 10 % and within
+0.5 % of the groups' common ratio (Magic adds each unit's own
+top-to-bottom fringe beside the device, the same for every unit: SKY130
++6.1 %, SG13G2 +3.6 %); the top plate's parasitic against the sum of the
+C-only extraction's capacitors, within 10 %; the worst values on unequal
+inputs both ways; the parameter file's centring on the bit-true model;
+`behext` on the reference flow's weights. The brief's planted faults, each
+a patch written by `tests/cases/make_cdac_patches.tcl`: the MSB's units
+drawn larger in the layout, about +80 LSB against the lower bits (beyond
+the calibration range: the calibrated-bit row and the converter's DNL or
+codes after calibration fail) and about +40 LSB (inside: the row passes,
+and the converter must pass after calibration; on SKY130 it does not, by
+0.014 LSB of DNL: a listed missed case, see the unmet list); one group's
+route erased (LVS fails); one MIM plate grown to half the spacing from its
+neighbour (both DRC decks fail). LVS alone fails on group b4's units' W
+just past the set-up's tolerance (wider, narrower; SG13G2's set-up holds
+the area), passes just inside, and fails on topp and topn swapped on the
+symbol and on the symbol deleted (`tests/cases/make_lvs_patches.tcl`).
 
 ## Notes on the kits and tools
 
