@@ -8,7 +8,7 @@ namespace eval beh {
     # Keys a parameter file must give (format: one "key value" a line, as
     # flow::read_results reads; other keys, "#" and "_..." are ignored).
     variable keys {kit vdd vcm vref fs tstrack ncycles weights corr_weights
-                   rdac_levels offset cmp_noise ktc_noise seed}
+                   rdac_levels offset dac_shift cmp_noise ktc_noise seed}
     # Bench conditions, not design values.
     #   bits      code width: codes 0 .. 2^bits-1, 1 LSB = 2 vref / 2^bits
     #   rdac_bits the last cycles that index the R-DAC's levels
@@ -62,7 +62,7 @@ proc beh::params {file} {
     }
     set levels [expr {1 << [c rdac_bits]}]
     if {[llength [dict get $p rdac_levels]] != $levels} { error "$file: rdac_levels needs $levels values" }
-    foreach k {vdd vcm vref fs tstrack offset cmp_noise ktc_noise seed} {
+    foreach k {vdd vcm vref fs tstrack offset dac_shift cmp_noise ktc_noise seed} {
         if {![string is double -strict [dict get $p $k]]} { error "$file: $k is not a number" }
     }
     if {[dict get $p tstrack] >= 1.0 / [dict get $p fs]} { error "$file: tracking fills the whole frame" }
@@ -105,9 +105,14 @@ proc beh::nets {prefix n} {
     return $l
 }
 
-# The DAC: vdac = -vref + LSB * (sum over the C-DAC cycles of b_k w_k
-# + the R-DAC level picked by the last rdac_bits cycles' bits, cycle
-# ncycles-3 the index's MSB). Analog bits are 0/1 (dac_bridge).
+# The DAC: vdac = -vref + dac_shift + LSB * (sum over the C-DAC cycles of
+# b_k w_k + the R-DAC level picked by the last rdac_bits cycles' bits,
+# cycle ncycles-3 the index's MSB). Analog bits are 0/1 (dac_bridge).
+# dac_shift (V, 0 for the ideal converter) moves the DAC's whole output:
+# weights scaled by a factor g (a C-DAC's top-plate parasitic) with
+# dac_shift = (1 - g) vref scale the swing about its midpoint, as the
+# array's bottom plates swing about Vcm; the calibration's self-sample
+# (of v(dac)) carries it too, so it cancels there as in the array.
 proc beh::dac_expr {p} {
     set n [dict get $p ncycles]
     set nr [c rdac_bits]
@@ -128,7 +133,7 @@ proc beh::dac_expr {p} {
         lappend terms "[format %.10g $level]*[join $f *]"
         incr i
     }
-    format "%.10g + %.10g*(%s)" [expr {-[dict get $p vref]}] [beh::lsb $p] [join $terms " + "]
+    format "%.10g + %.10g*(%s)" [expr {-[dict get $p vref] + [dict get $p dac_shift]}] [beh::lsb $p] [join $terms " + "]
 }
 
 # The bit clock as a repeating PWL of one frame, shifted by tstrack/2 so
