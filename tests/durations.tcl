@@ -4,9 +4,20 @@
 # The lvs_* tests: tests/run.tcl -jobs 2 -only 'lvs_*' on 2026-12-18.
 # The input_* tests: tests/run.tcl -jobs 2 (the whole suite, 28 min wall,
 # the machine shared with other runs) on 2026-12-18.
+# The C-DAC's (cdac, cdac_*, fault_dac_*): tests/run.tcl -jobs 6 -only
+# '*dac*' on 2026-12-18, the longest rounded up.
 set durations {
     cmp                                       380
     main                                      291
+    cdac                                      200
+    cdac_behext_sky130                         70
+    cdac_behext_sg13g2                         70
+    fault_dac_msb_missized_sky130              45
+    fault_dac_msb_missized_sg13g2              45
+    cdac_msb_inside_sky130                     45
+    cdac_msb_inside_sg13g2                     45
+    fault_dac_mim_spacing_cut_sky130           10
+    fault_dac_mim_spacing_cut_sg13g2           15
     indep_offset_sch_sg13g2                    56
     beh                                        53
     cal_fault_swap_sg13g2                      43
