@@ -66,6 +66,7 @@ HANDFIRST := $(if $(CDAC),$(MAKE) --no-print-directory BLOCK=adc $(HANDFILE),tru
 all: datasheet
 
 hand:
+	$(HANDFIRST)
 	$(TCLSH) flow/hand.tcl $(F)
 # The ADC's hand analysis, made once for a run folder when a bench of
 # another block reads it (the kit's models alone decide it).
