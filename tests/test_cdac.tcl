@@ -354,3 +354,37 @@ test spec_missed_case_rules {
     set spec::missed $saved
     expect {$f == 1 && [llength [lsearch -all $lines "FAIL*no_such_case_sky130*"]] == 1} "a missed case with no test fails:\n[join [lsearch -all -inline $lines FAIL*] \n]"
 }
+
+# The extraction's sanity gate on a block without transistors (its signal
+# nets are its pins): the reference flow's R+C netlists copied, every
+# parasitic capacitor removed or halved, must fail cdac_pex_match; the
+# copies as they are pass it.
+foreach kit [kits] {
+    foreach {how scale} {asis 1 removed 0 halved 0.5} {
+        test cdac_pexcheck_${how}_$kit -needs cdac [string map [list @KIT@ $kit @SCALE@ $scale @HOW@ $how] {
+            file mkdir [file join $::rundir @KIT@ cdac]
+            foreach d {netlist layout pex} {
+                file copy -force [file join $::mainbuild @KIT@ cdac $d] [file join $::rundir @KIT@ cdac $d]
+            }
+            set n 0
+            foreach f [glob [file join $::rundir @KIT@ cdac pex * cdac.spice]] {
+                set out {}
+                foreach line [split [flow::slurp $f] \n] {
+                    if {[regexp -nocase {^(C\S+\s+\S+\s+\S+\s+)([0-9.eE+-]+)f(.*)$} $line -> head v tail]} {
+                        incr n
+                        if {@SCALE@ == 0} continue
+                        set line "$head[expr {$v*@SCALE@}]f$tail"
+                    }
+                    lappend out $line
+                }
+                flow::spit $f [join $out \n]
+            }
+            expect {$n > 1000} "parasitic capacitors found in the R+C netlists: $n"
+            exec tclsh [file join $t::top flow pexcheck.tcl] -kit @KIT@ -block cdac -build $::rundir
+            set r [cdac_results $::rundir @KIT@ pexcheck]
+            set want [expr {@SCALE@ == 1 ? "pass" : "miss"}]
+            expect {[spec::judge cdac_pex_match [dict get $r cap_match]] eq $want} "cdac_pex_match @HOW@: $want ($r)"
+            expect {[llength [dict get $r nets]] == 24} "the 24 signal pins judged: [dict get $r nets]"
+        }]
+    }
+}

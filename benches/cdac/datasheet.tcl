@@ -152,6 +152,8 @@ proc ds::dnl_plot {file} {
 proc ds::pattern_plot {file} {
     set map [cdac::pattern]
     set series {}
+    # One colour a group, none repeated (gnuplot's own cycle repeats after 8).
+    set colours {#1f1f9f #d62728 #2ca02c #ff7f0e #9467bd #8c564b #e377c2 #17becf #bcbd22 #000000 #7f7f7f #d8d8d8}
     set i 0
     foreach g [concat [bench::groups] dummy] {
         set xs {}; set ys {}
@@ -161,7 +163,8 @@ proc ds::pattern_plot {file} {
                 if {$here eq $g} { lappend xs $x; lappend ys $y }
             }
         }
-        lappend series [list "$g ([expr {$g eq "dummy" ? [llength $xs] : [bench::units $g]}])" $xs $ys "pt 5 ps 1.1"]
+        lappend series [list "$g ([expr {$g eq "dummy" ? [llength $xs] : [bench::units $g]}])" $xs $ys "pt 5 ps 1.1 lc rgb '[lindex $colours $i]'"]
+        incr i
     }
     plot::points $file "C-DAC, one side: group of each unit (p side; the n side its mirror image)" \
         "column" "row" $series [list "set size ratio -1" "set xrange \[-2:[expr {$cdac::cols + 1}]\]" "set yrange \[-2:[expr {$cdac::rows + 1}]\]"]
@@ -207,10 +210,10 @@ proc ds::body {out name png} {
     lappend L {*}[ds::figure_table pvt] ""
     lappend L {*}[ds::figure_table mc] ""
     lappend L "## Weights" ""
-    lappend L "Each group's capacitance to its side's top plate, the two sides' mean (AC analysis with every other pin at AC ground, `benches/cdac/bench.tcl`); drawn: the layout's LVS extraction's areas and perimeters times the kit's MIM density ([ds::num [expr {[ds::get $hand mim_ca]*1e15}] %.4f] fF/um2) and fringe ([ds::num [expr {[ds::get $hand mim_cp]*1e18}] %.1f] aF/um), measured by the hand analysis on 4 and 16 um squares. Error: the weight against the ideal binary ratio, each side over its own mean unit (C_array/520), 8 LSB a unit." ""
+    lappend L "Each group's capacitance to its side's top plate, the two sides' mean (AC analysis with every other pin at AC ground, `benches/cdac/bench.tcl`); drawn: the layout's LVS extraction's areas and perimeters times the kit's MIM density ([ds::num [expr {[ds::get $hand mim_ca]*1e15}] %.4f] fF/um2) and fringe ([ds::num [expr {[ds::get $hand mim_cp]*1e18}] %.1f] aF/um), measured by the hand analysis on 4 and 16 um squares. Error: the weight against the ideal binary ratio, in units of the uncalibrated groups' mean unit (b4 br b3 b2 b1 b0 bx, 40 units; the calibration measures with them), 8 LSB a unit, the two sides' mean." ""
     lappend L {*}[ds::weights_table $hand] ""
     lappend L "## Top plate" ""
-    lappend L "The top plate's capacitance to everything but its own bottom plates (shield, dummies, substrate, the other side). Against an input sampled on the top plate it scales the DAC's reach by C/(C+Cp): the full scale the converter resolves shrinks by that factor (column full scale); the behavioural parameter file carries it as the weights' factor and an offset that keeps the scaled swing centred." ""
+    lappend L "The top plate's capacitance to everything but its own bottom plates (shield, dummies, substrate, the other side). Against an input sampled on the top plate it scales the DAC's reach by C/(C+Cp): the full scale the converter resolves shrinks by that factor (column full scale); the behavioural parameter file carries it as the weights' factor and `dac_shift` = (1 - reach) vref, which keeps the scaled swing centred on the DAC's midpoint." ""
     lappend L {*}[ds::top_table] ""
     lappend L "## The converter on the extracted weights" ""
     lappend L "The behavioural converter (the SAR logic `rtl/sar.v`, its foreground calibration run in ngspice) with each corner's extracted weights (`sim/pex/<corner>/beh.tcl` of the run folder): code density before and after calibration (`flow/density.tcl`, bit-true model with the hand analysis' noise)." ""
