@@ -50,9 +50,9 @@ proc flow::write_results {file values {record 1}} {
         dict set values _inputs [lindex $prov 0]
         dict set values _from [lindex $prov 1]
     }
-    set f [open $file w]
-    foreach k [lsort [dict keys $values]] { puts $f [list $k [dict get $values $k]] }
-    close $f
+    set text ""
+    foreach k [lsort [dict keys $values]] { append text [list $k [dict get $values $k]] \n }
+    flow::spit $file $text
 }
 proc flow::read_results {file} {
     if {![file exists $file]} { return {} }
@@ -110,7 +110,15 @@ proc flow::stale {file {seen {}}} {
 }
 
 proc flow::slurp {file} { set f [open $file]; set t [read $f]; close $f; return $t }
-proc flow::spit {file text} { set f [open $file w]; puts -nonewline $f $text; close $f }
+# A file written whole or not at all: to a name of this process beside it,
+# then renamed over it, so that another process reading it (a bench of
+# another block reading the hand analysis' files, made by a run beside it)
+# never sees it half written.
+proc flow::spit {file text} {
+    set tmp $file.part[pid]
+    set f [open $tmp w]; puts -nonewline $f $text; close $f
+    file rename -force $tmp $file
+}
 
 # Fill @KEY@ fields of a template.
 proc flow::render {text values} {

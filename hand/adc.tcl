@@ -37,7 +37,10 @@ proc hand::adc::lsb {} { expr {2.0*[kit::get vdd]/4096} }
 # Run one probe in its own folder (circuit and control file, a fixed seed);
 # returns the log text.
 proc hand::adc::probe {name body control mismatch} {
-    set dir [flow::dir hand probe $name]
+    # A folder of this process: two hand analyses of one kit may run at
+    # once in one run folder (CI's reference flows: the behavioural one's,
+    # and the C-DAC's, whose bench reads it).
+    set dir [flow::dir hand probe $name-[pid]]
     set corner [expr {$mismatch ? [flow::mc_corner] : [lindex [flow::pvt_corners] 0]}]
     set fields [dict create TITLE "$name [flow::opt kit] $corner" MODELS [flow::corner_lines $corner] \
         BODY $body CONTROL $control SEED 4242 CIRCUIT [file join $dir $name.cir] REDRAW [kit::get mc_redraw]]
@@ -124,7 +127,7 @@ proc hand::adc::probe_switch {} {
         "set wr_singlescale" "wrdata switch.txt rtg rbs"]
     probe switch [join $body \n] [join $ctl \n] 0
     set rows {}
-    set f [open [file join [flow::dir hand probe switch] switch.txt]]
+    set f [open [file join [flow::dir hand probe switch-[pid]] switch.txt]]
     while {[gets $f line] >= 0} {
         if {[llength $line] == 3 && [string is double -strict [lindex $line 0]]} { lappend rows $line }
     }
