@@ -43,19 +43,25 @@ proc plot::run {png script} {
 
 # Line plot. series: list of {legend xs ys ?style?}.
 proc plot::lines {png title xlabel ylabel series {extra {}}} {
+    plot::series $png $title $xlabel $ylabel $series lines "lw 2" [list "set grid" "set key outside right" {*}$extra]
+}
+
+# One curve or marker set a series, each from a data file of its own:
+# `with` gnuplot's plot style (lines, points), defstyle a series' options
+# when it gives none, setup the lines before the plot command.
+proc plot::series {png title xlabel ylabel series with defstyle setup} {
     set base [plot::base $png]
     set cmds {}
     set i 0
     foreach s $series {
         lassign $s legend xs ys style
-        if {$style eq ""} { set style "lw 2" }
-        set dat $base.s[incr i].dat
+        if {$style eq ""} { set style $defstyle }
+        set dat $base.[string index $with 0][incr i].dat
         plot::data $dat [list $xs $ys]
-        lappend cmds "[plot::quote $dat] using 1:2 with lines $style title [plot::quote $legend]"
+        lappend cmds "[plot::quote $dat] using 1:2 with $with $style title [plot::quote $legend]"
     }
     plot::run $png [join [list "set title [plot::quote $title]" "set xlabel [plot::quote $xlabel]" \
-        "set ylabel [plot::quote $ylabel]" "set grid" "set key outside right" {*}$extra \
-        "plot [join $cmds {, }]"] \n]
+        "set ylabel [plot::quote $ylabel]" {*}$setup "plot [join $cmds {, }]"] \n]
 }
 
 # Histogram of several sets of values in bins of width bin (stacked side by
@@ -84,17 +90,5 @@ proc plot::histogram {png title xlabel ylabel series bin {extra {}}} {
 # Scatter plot: one marker a point. series: list of {legend xs ys ?style?}
 # (style: gnuplot's point options, "pt 5 ps 1" by default).
 proc plot::points {png title xlabel ylabel series {extra {}}} {
-    set base [plot::base $png]
-    set cmds {}
-    set i 0
-    foreach s $series {
-        lassign $s legend xs ys style
-        if {$style eq ""} { set style "pt 5 ps 1" }
-        set dat $base.p[incr i].dat
-        plot::data $dat [list $xs $ys]
-        lappend cmds "[plot::quote $dat] using 1:2 with points $style title [plot::quote $legend]"
-    }
-    plot::run $png [join [list "set title [plot::quote $title]" "set xlabel [plot::quote $xlabel]" \
-        "set ylabel [plot::quote $ylabel]" "set key outside right" {*}$extra \
-        "plot [join $cmds {, }]"] \n]
+    plot::series $png $title $xlabel $ylabel $series points "pt 5 ps 1" [list "set key outside right" {*}$extra]
 }

@@ -135,3 +135,20 @@ proc beh_ref {kit form} {
     if {$why ne ""} { error "$f is stale: $why" }
     return $r
 }
+
+# The committed patches of a generator of tests/cases/ (the files matching
+# pattern there) are what it writes from the design as it is now, byte for
+# byte: it writes them into this test's run folder and each is compared.
+# Returns how many.
+proc patches_current {script pattern} {
+    set gen [file join $::rundir gen]
+    file mkdir $gen
+    exec tclsh [file join $t::top tests cases $script] $gen
+    set made [lsort [glob -nocomplain -tails -directory $gen $pattern]]
+    set have [lsort [glob -nocomplain -tails -directory [file join $t::top tests cases] $pattern]]
+    expect {[llength $made] && $made eq $have} "the same patch files: written [llength $made] ($made), committed [llength $have] ($have)"
+    foreach p $made {
+        expect {[flow::slurp [file join $gen $p]] eq [flow::slurp [file join $t::top tests cases $p]]} "$p as $script writes it"
+    }
+    return [llength $made]
+}

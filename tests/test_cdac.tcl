@@ -325,15 +325,7 @@ foreach kit [kits] {
 # The committed C-DAC fault patches are what the generator writes from the
 # layout scripts as they are now.
 test cdac_patches_current {
-    set gen [file join $::rundir gen]
-    file mkdir $gen
-    exec tclsh [file join $t::top tests cases make_cdac_patches.tcl] $gen
-    set made [lsort [glob -tails -directory $gen cdac_*.patch]]
-    set have [lsort [glob -tails -directory [file join $t::top tests cases] cdac_*.patch]]
-    expect {$made eq $have} "the same patch files: written $made, committed $have"
-    foreach p $made {
-        expect {[flow::slurp [file join $gen $p]] eq [flow::slurp [file join $t::top tests cases $p]]} "$p as the generator writes it"
-    }
+    puts "[patches_current make_cdac_patches.tcl cdac_*.patch] patches current"
 }
 
 # The unmet list's missed cases: each names a test of tests/; one naming

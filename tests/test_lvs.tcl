@@ -249,14 +249,5 @@ test lvs_tolerance_from_setup {
 # The committed patches are what the generator writes from the design and
 # the set-ups as they are now (the same files, byte for byte).
 test lvs_patches_current {
-    set gen [file join $::rundir gen]
-    file mkdir $gen
-    exec tclsh [file join $t::top tests cases make_lvs_patches.tcl] $gen
-    set made [lsort [glob -tails -directory $gen lvs_*.patch]]
-    set have [lsort [glob -tails -directory [file join $t::top tests cases] lvs_*.patch]]
-    expect {$made eq $have} "the same patch files: written [llength $made], committed [llength $have]"
-    foreach p $made {
-        expect {[flow::slurp [file join $gen $p]] eq [flow::slurp [file join $t::top tests cases $p]]} "$p as the generator writes it"
-    }
-    puts "[llength $made] patches current"
+    puts "[patches_current make_lvs_patches.tcl lvs_*.patch] patches current"
 }

@@ -27,27 +27,13 @@ set out [file normalize [expr {[llength $argv] ? [lindex $argv 0] : [file join $
 file mkdir $out
 set msb {sky130 {2.0 2.04 2.02} sg13g2 {2.8 2.855 2.83}}
 
-proc design_diff {rel new} {
-    global top
-    catch {exec diff -u --label a/$rel --label b/$rel [file join $top $rel] - << $new} d
-    if {![string match "--- a/*" $d]} { error "diff of $rel gave no patch: $d" }
-    return [regsub {\nchild process exited abnormally$} $d ""]\n
-}
-proc write_patch {name header diff} {
-    global out
-    set text ""
-    foreach line $header { append text $line \n }
-    set f [open [file join $out $name.patch] w]
-    puts -nonewline $f $text\n$diff
-    close $f
-    puts "wrote $name.patch"
-}
-proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+source [file join $top flow lib.tcl]
+source [file join $top tests cases patch_writer.tcl]
 
 foreach {kit sizes} $msb {
     lassign $sizes nominal past inside
     set rel layout/$kit/cdac.tcl
-    set text [slurp [file join $top $rel]]
+    set text [flow::slurp [file join $top $rel]]
     # (\x7b: the size table's opening brace)
     if {![regexp -line "^(\\s*variable unit_um \x7bb8 )${nominal}( .*)\$" $text line head tail]} {
         error "$rel: no line 'variable unit_um \x7bb8 $nominal ...'"

@@ -52,28 +52,7 @@ source [file join $top flow lvs.tcl]
 set out [file normalize [expr {[llength $argv] ? [lindex $argv 0] : [file join $top tests cases]}]]
 file mkdir $out
 
-# A unified diff of one file of the design against new text (or its
-# deletion when new is the empty list marker "-").
-proc design_diff {rel new} {
-    global top
-    set cmd [list diff -u --label a/$rel]
-    if {$new eq "-"} {
-        lappend cmd --label /dev/null [file join $top $rel] /dev/null
-    } else {
-        lappend cmd --label b/$rel [file join $top $rel] - << $new
-    }
-    # diff exits 1 when the files differ: that is the expected case.
-    catch {exec {*}$cmd} d
-    if {![string match "--- a/*" $d]} { error "diff of $rel gave no patch: $d" }
-    return [regsub {\nchild process exited abnormally$} $d ""]\n
-}
-proc write_patch {name header diff} {
-    global out
-    set text ""
-    foreach line $header { append text $line \n }
-    flow::spit [file join $out $name.patch] $text\n$diff
-    puts "wrote $name.patch"
-}
+source [file join $top tests cases patch_writer.tcl]
 
 # The attribute block of instance dev in a schematic's text, and within it
 # the line key=value (key W/w or L/l); returns {line value_um unit}.

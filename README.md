@@ -436,7 +436,8 @@ its drawn area and perimeter (the LVS extraction's) times the kit's MIM
 density and fringe (the hand analysis' probe), within 10 % and within
 0.5 % of the groups' common ratio (Magic adds each unit's own
 top-to-bottom fringe beside the device, the same for every unit: SKY130
-+6.1 %, SG13G2 +3.6 %); the top plate's parasitic against the sum of the
++6.1 %, SG13G2 +3.6 %, as cdac_weights_drawn_<kit> printed on the `cdac`
+reference flow at 5f99d71); the top plate's parasitic against the sum of the
 C-only extraction's capacitors, within 10 %; the worst values on unequal
 inputs both ways; the parameter file's centring on the bit-true model;
 `behext` on the reference flow's weights. The brief's planted faults, each
